@@ -1,0 +1,41 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNERS ?= typ_1p20V_25C
+CELLS ?= sg13g2_inv_1
+CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
+CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
+
+.PHONY: all lib check test signoff pending clean
+
+all: lib
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+lib: $(VENV)/.installed
+	$(PY) -m niscale lib $(CORNER_ARGS) $(CELL_ARGS)
+
+check: $(VENV)/.installed
+	$(PY) -m niscale.checks.pending signoff/pending
+	for corner in $(CORNERS); do \
+	  $(PY) -m niscale.checks.unseen --corner $$corner || exit 1; \
+	  $(PY) -m niscale.checks.paths --corner $$corner --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
+	  $(PY) -m niscale.checks.mapping --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
+	  $(PY) -m niscale.checks.playback --corner $$corner || exit 1; \
+	done
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run signoff/sg13g2.toml
+
+pending: $(VENV)/.installed
+	$(PY) -m niscale.checks.pending signoff/pending
+
+clean:
+	rm -rf build

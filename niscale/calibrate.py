@@ -1,0 +1,187 @@
+import json
+import os
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+
+from . import fit, kit, measure, model, netlist
+
+RAW_BOUND = 0.20          # raw model against ngspice, Tout50, at every lattice point
+LATTICE_SIDE = 3
+DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
+MAX_RUNS = 8
+EDGES = ("rise", "fall")
+CALIB = kit.ROOT / "build" / "calib"
+
+
+class CalibrationError(Exception):
+    pass
+
+
+@dataclass
+class Lattice:
+    slews: np.ndarray     # s
+    loads: np.ndarray     # F
+
+    @property
+    def points(self):
+        return [(float(self.slews[i]), float(self.loads[j]))
+                for i in range(len(self.slews)) for j in range(len(self.loads)) if (i, j) != DROPPED]
+
+    @property
+    def nodes(self):
+        return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads)) if (i, j) != DROPPED]
+
+
+def lattice(slew_range, load_range):
+    (slew_min, slew_max), (load_min, load_max) = slew_range, load_range
+    if not (0 < slew_min < slew_max and 0 < load_min < load_max):
+        raise CalibrationError(f"bad table range: slews {slew_range}, loads {load_range}")
+    slews = np.geomspace(slew_min, slew_max, LATTICE_SIDE)
+    loads = np.geomspace(load_min, load_max, LATTICE_SIDE)
+    return Lattice(slews, loads)
+
+
+def inverter(cell, params):
+    if len(cell.stages) != 1:
+        raise CalibrationError(f"{cell.name}: {len(cell.stages)} stages; chained stages come with the buffers")
+    stage = cell.stages[0]
+    def device(item):
+        return params[(item.kind, round(item.finger_width, 12), round(item.l, 12))]
+    return model.Inverter(device(stage.nmos), device(stage.pmos), stage.nmos.w, stage.pmos.w)
+
+
+def evaluate(cell_model, vdd, slews, loads, edge):
+    """Model Tout50 and output transition on slews x loads (Liberty slews, s)."""
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    timing = model.evaluate(cell_model, vdd, slews / measure.SLEW_SPAN, loads, edge)
+    return np.asarray(timing.tout50, dtype=float), np.asarray(timing.transition, dtype=float)
+
+
+@dataclass
+class Calibration:
+    cell: str
+    corner: str
+    slews: list
+    loads: list
+    points: list              # (slew, load) of the runs
+    ngspice: dict             # edge -> {"tout50": [...], "transition": [...]}
+    raw: dict                 # edge -> {"tout50": [...], "transition": [...]}, the model before correction
+    capacitance: float        # F, median input charge over swing of the runs
+    runs: int
+    errors: dict = field(default_factory=dict)   # edge -> raw Tout50 relative errors
+
+    @property
+    def worst(self):
+        return max(abs(value) for edge in EDGES for value in self.errors[edge])
+
+    @property
+    def passed(self):
+        return self.worst <= RAW_BOUND
+
+    def misses(self):
+        rows = []
+        for edge in EDGES:
+            for (slew, load), error in zip(self.points, self.errors[edge]):
+                if abs(error) > RAW_BOUND:
+                    rows.append(f"{edge} slew {slew * 1e12:.1f} ps load {load * 1e15:.1f} fF raw Tout50 {error:+.1%}")
+        return rows
+
+    def save(self):
+        path = CALIB / self.corner / f"{self.cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".tmp{os.getpid()}")
+        temporary.write_text(json.dumps(asdict(self), indent=1))
+        os.replace(temporary, path)
+        return path
+
+
+def raw_errors(ngspice, raw):
+    return [float(m / s - 1.0) for m, s in zip(raw, ngspice)]
+
+
+def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written"):
+    """At most eight pulse runs of the cell at the corner, on the fixed lattice, in one ngspice process."""
+    grid = lattice(slew_range, load_range)
+    points = grid.points
+    if len(points) > MAX_RUNS:
+        raise CalibrationError(f"{cell.name}: {len(points)} runs planned, at most {MAX_RUNS}")
+    if params is None:
+        params = fit.cell_params(cell, corner)
+    cell_model = inverter(cell, params)
+    results = measure.pulse_points(cell, corner, points, netlist=netlist_source)
+    ngspice, raw, errors = {}, {}, {}
+    slews = np.array([point[0] for point in points])
+    loads = np.array([point[1] for point in points])
+    for edge in EDGES:
+        tout50, transition = evaluate(cell_model, corner.vdd, slews, loads, edge)
+        ngspice[edge] = {"tout50": [getattr(result, edge).tout50 for result in results],
+                         "transition": [getattr(result, edge).transition for result in results]}
+        raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist()}
+        errors[edge] = raw_errors(ngspice[edge]["tout50"], raw[edge]["tout50"])
+    capacitance = float(np.median([result.capacitance for result in results]))
+    return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
+                       ngspice, raw, capacitance, len(points), errors)
+
+
+def ratio_grid(calibration, edge, quantity):
+    """ngspice over model at the lattice nodes; the dropped node is filled along the slew axis."""
+    side = len(calibration.slews)
+    grid = np.full((side, side), np.nan)
+    lattice_nodes = Lattice(np.array(calibration.slews), np.array(calibration.loads)).nodes
+    measured = calibration.ngspice[edge][quantity]
+    estimated = calibration.raw[edge][quantity]
+    for (i, j), spice_value, model_value in zip(lattice_nodes, measured, estimated):
+        if not (spice_value > 0 and model_value > 0):
+            raise CalibrationError(f"{calibration.cell} {calibration.corner} {edge} {quantity}: "
+                                   f"non-positive value at node {(i, j)} (ngspice {spice_value}, model {model_value})")
+        grid[i, j] = spice_value / model_value
+    i, j = DROPPED
+    x = np.log(calibration.slews)
+    weight = (x[i] - x[i - 1]) / (x[i + 1] - x[i - 1])
+    grid[i, j] = (1 - weight) * grid[i - 1, j] + weight * grid[i + 1, j]
+    return grid
+
+
+def bilinear_log(grid, slews, loads, slew, load):
+    """Bilinear in log slew and log load, held at the edge values outside the lattice."""
+    x = np.clip(np.log(np.asarray(slew, dtype=float)), np.log(slews[0]), np.log(slews[-1]))
+    y = np.clip(np.log(np.asarray(load, dtype=float)), np.log(loads[0]), np.log(loads[-1]))
+    xs, ys = np.log(slews), np.log(loads)
+    i = np.clip(np.searchsorted(xs, x, side="right") - 1, 0, len(xs) - 2)
+    j = np.clip(np.searchsorted(ys, y, side="right") - 1, 0, len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
+            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+
+
+class Surrogate:
+    """Model tables corrected by the ngspice/model ratio at the lattice, exact at the lattice points."""
+
+    def __init__(self, cell_model, vdd, calibration):
+        self.cell_model = cell_model
+        self.vdd = vdd
+        self.calibration = calibration
+        self.slews = np.array(calibration.slews)
+        self.loads = np.array(calibration.loads)
+        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity)
+                       for edge in EDGES for quantity in ("tout50", "transition")}
+
+    def _mesh(self, slews, loads):
+        return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
+
+    def tout50(self, edge, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        raw, _ = evaluate(self.cell_model, self.vdd, slew, load, edge)
+        return raw * bilinear_log(self.ratios[(edge, "tout50")], self.slews, self.loads, slew, load)
+
+    def delay(self, edge, slews, loads):
+        slew, _ = self._mesh(slews, loads)
+        return self.tout50(edge, slews, loads) - slew / measure.SLEW_SPAN / 2
+
+    def transition(self, edge, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        _, raw = evaluate(self.cell_model, self.vdd, slew, load, edge)
+        return raw * bilinear_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)

@@ -1,0 +1,471 @@
+import argparse
+import json
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .. import kit, liberty, spice
+from . import pending
+
+BOUND = 0.10
+CASES = kit.ROOT / "tests" / "cases"
+PENDING = kit.ROOT / "signoff" / "pending"
+TCL = kit.ROOT / "sta" / "paths.tcl"
+STA = "sta"
+SETTLE = 4.0              # windows per edge, in OpenSTA path delays
+STEPS = 50                # largest time step per input ramp and per stage delay
+RAIL = 0.1                # settled output within this share of the supply
+EDGES = ("rise", "fall")
+MARK = {"rise": "^", "fall": "v"}
+
+
+class PathsError(Exception):
+    pass
+
+
+# LIBRARY
+
+@dataclass
+class Library:
+    path: Path
+    cells: dict           # name to niscale.liberty.CellModel
+    time_unit: float      # s
+    capacitance_unit: float
+    voltage: float
+    temperature: float
+    thresholds: dict      # delay and slew thresholds, share of the supply
+
+    def transitions(self, cell):
+        """Input transition index of the cell's first delay table, s."""
+        arcs = self.cells[cell].arcs
+        if not arcs:
+            raise PathsError(f"{self.path}: {cell} has no timing arc")
+        return list(arcs[0].cell_rise.index_1)
+
+
+def read_library(path):
+    try:
+        header = liberty.read_header(path)
+        cells = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise PathsError(f"cannot read the library: {error}") from None
+    if header.slew_derate != 1.0:
+        raise PathsError(f"{path}: slew_derate_from_library {header.slew_derate:g} is not supported, only 1")
+    return Library(Path(path), cells, header.time_scale, header.capacitance_scale, header.nom_voltage,
+                   header.nom_temperature, {name: value / 100.0 for name, value in header.thresholds.items()})
+
+
+# PATH NETLISTS
+
+@dataclass
+class Instance:
+    cell: str
+    name: str
+    pins: dict            # pin to net
+
+
+@dataclass
+class PathCase:
+    name: str
+    netlist: Path
+    top: str
+    input: str
+    output: str
+    instances: list
+    loads: dict           # net to F
+    transition_index: int
+
+    @property
+    def cells(self):
+        return sorted({instance.cell for instance in self.instances})
+
+
+STATEMENT_COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
+MODULE = re.compile(r"module\s+(\w+)\s*\(([^)]*)\)$", re.DOTALL)
+DECLARATION = re.compile(r"(input|output|wire)\s+([\w\s,]+)$")
+INSTANCE = re.compile(r"(\w+)\s+(\w+)\s*\((.*)\)$", re.DOTALL)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
+
+
+def read_netlist(path):
+    """A flat structural Verilog module of cell instances with named connections."""
+    text = STATEMENT_COMMENT.sub(" ", Path(path).read_text())
+    top, ports, instances, declared = None, [], [], set()
+    for statement in (part.strip() for part in text.split(";")):
+        statement = re.sub(r"^endmodule\b", "", statement).strip()
+        if not statement:
+            continue
+        if match := MODULE.match(statement):
+            top, ports = match.group(1), [port.strip() for port in match.group(2).split(",")]
+        elif match := DECLARATION.match(statement):
+            declared.update(net.strip() for net in match.group(2).split(","))
+        elif match := INSTANCE.match(statement):
+            connections = dict(CONNECTION.findall(match.group(3)))
+            leftover = CONNECTION.sub("", match.group(3)).replace(",", "").strip()
+            if leftover or not connections:
+                raise PathsError(f"{path}: cannot read the connections of {match.group(2)}")
+            instances.append(Instance(match.group(1), match.group(2), connections))
+        else:
+            raise PathsError(f"{path}: cannot read {statement.splitlines()[0]!r}")
+    if top is None or not instances:
+        raise PathsError(f"{path}: no module with cell instances")
+    for instance in instances:
+        for net in instance.pins.values():
+            if net not in declared:
+                raise PathsError(f"{path}: net {net} of {instance.name} is not declared")
+            if net.lower() in ("vdd", "vss", "0"):
+                raise PathsError(f"{path}: net {net} clashes with a supply node of the deck")
+    return top, ports, instances
+
+
+def read_case(netlist_path):
+    netlist_path = Path(netlist_path)
+    load_path = netlist_path.with_suffix(".json")
+    if not load_path.is_file():
+        raise PathsError(f"{netlist_path} has no load file {load_path.name} beside it")
+    top, ports, instances = read_netlist(netlist_path)
+    try:
+        setup = json.loads(load_path.read_text())
+        case = PathCase(netlist_path.stem, netlist_path, top, setup["input"], setup["output"], instances,
+                        {net: float(value) * 1e-15 for net, value in setup["loads_ff"].items()},
+                        int(setup["transition_index"]))
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise PathsError(f"cannot read {load_path}: {error!r}") from None
+    for port in (case.input, case.output):
+        if port not in ports:
+            raise PathsError(f"{load_path}: {port} is not a port of {top}")
+    nets = {net for instance in instances for net in instance.pins.values()}
+    for net in case.loads:
+        if net not in nets:
+            raise PathsError(f"{load_path}: load on {net}, which no instance connects")
+    return case
+
+
+def cases(folder=CASES):
+    found = [read_case(path) for path in sorted(Path(folder).glob("paths_*.v"))]
+    if not found:
+        raise PathsError(f"no path netlists paths_*.v in {folder}")
+    return found
+
+
+# COMPARISON
+
+def compare(sta, ngspice, bound=BOUND):
+    """Relative error of the OpenSTA delay against ngspice, and whether it is within the bound."""
+    if not ngspice > 0:
+        raise PathsError(f"ngspice path delay {ngspice} s is not positive, so no relative error can be taken")
+    error = (sta - ngspice) / ngspice
+    return error, abs(error) <= bound
+
+
+def missing_row(cell, corner_name):
+    return f"sg13g2:liberty:{cell}/{corner_name}/present"
+
+
+# OPENSTA
+
+@dataclass
+class StaPath:
+    edge: str             # input edge
+    output_edge: str
+    delay: float          # s
+    pins: list
+
+
+def _tcl_word(value):
+    text = str(value)
+    if any(character in text for character in "{}\\") or not text:
+        raise PathsError(f"cannot pass {text!r} to Tcl")
+    return "{" + text + "}"
+
+
+def parse_sta(log, case):
+    """Net loads and the two paths from the 'niscale' lines of an OpenSTA log."""
+    problems = [line.strip() for line in log.splitlines()
+                if re.match(r"\s*(Error|Warning)\b", line) or line.startswith("niscale error")]
+    if problems:
+        raise PathsError(f"OpenSTA on {case.name}: " + "; ".join(problems[:5]))
+    nets, timed, done = {}, {}, False
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "niscale":
+            continue
+        try:
+            if words[1] == "net" and len(words) == 6:
+                nets[words[2]] = tuple(float(word) for word in words[3:6])
+            elif words[1] == "path" and words[2] in EDGES and len(words) > 7:
+                start, end = float(words[5]), float(words[6])
+                timed[words[2]] = (words[3], words[4], end - start, words[7:])
+            elif words == ["niscale", "done"]:
+                done = True
+            else:
+                raise ValueError(line)
+        except (ValueError, IndexError):
+            raise PathsError(f"unparsable OpenSTA report line for {case.name}: {line!r}") from None
+    if not done or set(timed) != set(EDGES):
+        raise PathsError(f"unparsable OpenSTA report for {case.name}: "
+                         f"{'no end line' if not done else 'paths for ' + ', '.join(sorted(timed)) + ' only'}")
+
+    # set_load must be all the wire that OpenSTA sees, with no wire load model on top
+    for net in {net for instance in case.instances for net in instance.pins.values()}:
+        if net not in nets:
+            raise PathsError(f"OpenSTA reported no load for net {net} of {case.name}")
+        wanted = case.loads.get(net, 0.0)
+        if abs(nets[net][1] - wanted) > 1e-3 * wanted + 1e-19:
+            raise PathsError(f"{case.name}: OpenSTA sees {nets[net][1]:.4g} F of wire on {net}, not {wanted:.4g} F")
+
+    paths = {}
+    for edge, (start_mark, end_mark, delay, pins) in timed.items():
+        if start_mark != MARK[edge] or pins[0] != case.input or pins[-1] != case.output:
+            raise PathsError(f"OpenSTA timed {start_mark} {pins[0]} to {pins[-1]} for the {edge} path of {case.name}")
+        on_path = [pin.split("/")[0] for pin in pins[1:-1]]
+        if sorted(set(on_path)) != sorted(instance.name for instance in case.instances):
+            raise PathsError(f"OpenSTA's {edge} path of {case.name} passes {', '.join(pins)}")
+        paths[edge] = StaPath(edge, "rise" if end_mark == "^" else "fall", delay, pins)
+    return paths
+
+
+def time_with_sta(library, case, transition):
+    if shutil.which(STA) is None:
+        raise PathsError(f"OpenSTA ({STA}) is not on PATH")
+    loads = " ".join(f"{{{net} {load / library.capacitance_unit:.6g}}}" for net, load in case.loads.items())
+    driver = "\n".join([
+        f"set library {_tcl_word(library.path.resolve())}",
+        f"set netlist {_tcl_word(case.netlist.resolve())}",
+        f"set top {case.top}",
+        f"set input {case.input}",
+        f"set output {case.output}",
+        f"set transition {transition / library.time_unit:.6g}",
+        f"set loads {{{loads}}}",
+        f"source {_tcl_word(TCL)}",
+    ]) + "\n"
+    with tempfile.TemporaryDirectory(prefix="niscale-paths-") as folder:
+        script = Path(folder) / "driver.tcl"
+        script.write_text(driver)
+        process = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                                 capture_output=True, text=True)
+    log = process.stdout + process.stderr
+    if process.returncode != 0:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise PathsError(f"OpenSTA exited with {process.returncode} on {case.name}\n{tail}")
+    return parse_sta(log, case)
+
+
+# NGSPICE
+
+@lru_cache(maxsize=None)
+def kit_ports(cell):
+    for line in kit.cell_spice().read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return tuple(words[2:])
+    raise PathsError(f"cell {cell} is not in the kit's SPICE netlist")
+
+
+def path_deck(case, corner, library, transition, span, step):
+    """Both input edges in one run, as straight ramps whose 20 % to 80 % time is the transition."""
+    thresholds = library.thresholds
+    ramp = {edge: transition / (thresholds[f"slew_upper_threshold_pct_{edge}"]
+                                - thresholds[f"slew_lower_threshold_pct_{edge}"]) for edge in EDGES}
+    vdd = corner.vdd
+    rise_start = ramp["rise"]
+    fall_start = rise_start + ramp["rise"] + span
+    stop = fall_start + ramp["fall"] + span
+
+    lines = [f"* paths {case.name} {corner.name}", spice.models(corner.section), f".include {kit.cell_spice()}",
+             f".temp {corner.temp:g}", ".options reltol=1e-4", "",
+             f"vsupply vdd 0 {vdd:g}", "vground vss 0 0",
+             f"vinput {case.input} 0 pwl(0 0 {rise_start:.6e} 0 {rise_start + ramp['rise']:.6e} {vdd:g} "
+             f"{fall_start:.6e} {vdd:g} {fall_start + ramp['fall']:.6e} 0 {stop:.6e} 0)"]
+    for instance in case.instances:
+        nodes = []
+        for port in kit_ports(instance.cell):
+            if port in ("VDD", "VSS"):
+                nodes.append(port.lower())
+            elif port in instance.pins:
+                nodes.append(instance.pins[port])
+            else:
+                raise PathsError(f"{case.name}: pin {port} of {instance.name} is not connected")
+        lines.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
+    for net, load in case.loads.items():
+        lines.append(f"cload_{net} {net} 0 {load:.6e}")
+
+    # One threshold serves both directions, so a crossing is found without knowing its sense.
+    input_level = thresholds["input_threshold_pct_rise"] * vdd
+    output_level = thresholds["output_threshold_pct_rise"] * vdd
+    lines += ["", ".control", "set num_threads=1", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              f"meas tran input_rise when v({case.input})={input_level:.6g} rise=1",
+              f"meas tran input_fall when v({case.input})={input_level:.6g} fall=1",
+              f"meas tran output_rise when v({case.output})={output_level:.6g} td={rise_start:.6e} cross=1",
+              f"meas tran output_fall when v({case.output})={output_level:.6g} td={fall_start:.6e} cross=1",
+              f"meas tran level_start find v({case.output}) at={rise_start:.6e}",
+              f"meas tran level_rise find v({case.output}) at={fall_start:.6e}",
+              f"meas tran level_fall find v({case.output}) at={stop:.6e}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(case, corner, library, transition, span, step):
+    """ngspice delays of both input edges by the library's thresholds, and the output edges they give."""
+    thresholds = library.thresholds
+    for kind in ("input", "output"):
+        if thresholds[f"{kind}_threshold_pct_rise"] != thresholds[f"{kind}_threshold_pct_fall"]:
+            raise PathsError(f"{library.path}: {kind} thresholds differ by edge, which the path deck does not support")
+    deck = path_deck(case, corner, library, transition, span, step)
+    values = spice.run(deck, expect=["input_rise", "input_fall", "output_rise", "output_fall",
+                                     "level_start", "level_rise", "level_fall"]).values
+
+    vdd = corner.vdd
+    start, risen, fallen = (values[name] for name in ("level_start", "level_rise", "level_fall"))
+    high = [level > vdd / 2 for level in (start, risen, fallen)]
+    settled = all(abs(level - vdd * side) <= RAIL * vdd for level, side in zip((start, risen, fallen), high))
+    if not settled or high[0] == high[1] or high[0] != high[2]:
+        raise PathsError(f"{case.name} at {corner.name}: the output did not settle and switch in the window "
+                         f"({start:.3g} V, {risen:.3g} V, {fallen:.3g} V), which was sized from OpenSTA's delay")
+    output_edges = {"rise": "rise" if high[1] else "fall", "fall": "fall" if high[1] else "rise"}
+    return {edge: values[f"output_{edge}"] - values[f"input_{edge}"] for edge in EDGES}, output_edges
+
+
+# CHECK
+
+@dataclass
+class EdgeResult:
+    edge: str             # input edge
+    sta: float            # s
+    ngspice: float        # s
+    error: float
+    passed: bool
+
+
+@dataclass
+class PathResult:
+    name: str
+    cells: list
+    timed: bool
+    transition: float = 0.0
+    edges: list = field(default_factory=list)
+    missing: list = field(default_factory=list)     # pending rows that name the missing cells
+    unlisted: list = field(default_factory=list)    # of those, the rows the list lacks
+    problem: str = ""
+
+    @property
+    def passed(self):
+        if not self.timed:
+            return not self.unlisted
+        return not self.problem and len(self.edges) == len(EDGES) and all(edge.passed for edge in self.edges)
+
+
+@dataclass
+class Report:
+    library: Path
+    corner: str
+    paths: list
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems and all(path.passed for path in self.paths)
+
+    def text(self):
+        lines = [f"timed paths at {self.corner}, {self.library}, bound {BOUND:.0%}"]
+        for path in self.paths:
+            if path.timed:
+                for edge in path.edges:
+                    lines.append(f"  {path.name:24} {edge.edge:4} input  OpenSTA {edge.sta * 1e12:10.2f} ps  "
+                                 f"ngspice {edge.ngspice * 1e12:10.2f} ps  {edge.error:+7.1%}  "
+                                 f"{'pass' if edge.passed else 'FAIL'}")
+                if path.problem:
+                    lines.append(f"  {path.name:24} FAIL {path.problem}")
+            else:
+                for row in path.missing:
+                    state = "not on the list" if row in path.unlisted else "listed"
+                    lines.append(f"  {path.name:24} not timed, {row} ({state})")
+        lines += [f"  FAIL {problem}" for problem in self.problems]
+        lines.append("PASS" if self.passed else "FAIL")
+        return "\n".join(lines)
+
+
+def _corner(corner):
+    return corner if isinstance(corner, kit.Corner) else kit.corner(corner)
+
+
+def time_path(case, corner, library):
+    first = case.instances[0].cell
+    transitions = library.transitions(first)
+    if not 0 <= case.transition_index < len(transitions):
+        raise PathsError(f"{case.name}: transition index {case.transition_index} is outside {first}'s "
+                         f"{len(transitions)} index values")
+    transition = transitions[case.transition_index]
+    timed = time_with_sta(library, case, transition)
+
+    longest = max(path.delay for path in timed.values())
+    stages = max(len(path.pins) // 2 for path in timed.values())
+    ramp = transition / min(library.thresholds["slew_upper_threshold_pct_rise"]
+                            - library.thresholds["slew_lower_threshold_pct_rise"],
+                            library.thresholds["slew_upper_threshold_pct_fall"]
+                            - library.thresholds["slew_lower_threshold_pct_fall"])
+    if not longest > 0:
+        raise PathsError(f"OpenSTA gives {case.name} a path delay of {longest} s")
+    delays, output_edges = simulate(case, corner, library, transition, SETTLE * longest,
+                                    min(ramp, longest / stages) / STEPS)
+
+    result = PathResult(case.name, case.cells, True, transition)
+    for edge in EDGES:
+        if timed[edge].output_edge != output_edges[edge]:
+            result.problem = (f"OpenSTA's output edge for the {edge} input is {timed[edge].output_edge}, "
+                              f"ngspice's is {output_edges[edge]}")
+        error, passed = compare(timed[edge].delay, delays[edge])
+        result.edges.append(EdgeResult(edge, timed[edge].delay, delays[edge], error, passed))
+    return result
+
+
+def check(library_path, corner, pending_path=PENDING, folder=CASES):
+    """Time every path of the folder whose cells the library holds, against ngspice."""
+    corner = _corner(corner)
+    library = read_library(library_path)
+    if abs(library.voltage - corner.vdd) > 1e-6 or abs(library.temperature - corner.temp) > 1e-6:
+        raise PathsError(f"{library_path} is written for {library.voltage:g} V and {library.temperature:g} C, "
+                         f"not for {corner.name}")
+    pending_path = Path(pending_path)
+    if not pending_path.is_file():
+        raise PathsError(f"no pending list {pending_path}")
+    listed = [row.key for row in pending.read_rows(pending_path)]
+
+    report = Report(Path(library_path), corner.name, [])
+    for case in cases(folder):
+        absent = [cell for cell in case.cells if cell not in library.cells]
+        if absent:
+            rows = [missing_row(cell, corner.name) for cell in absent]
+            unlisted = [row for row in rows if not any(pending.matches(key, row) for key in listed)]
+            report.paths.append(PathResult(case.name, case.cells, False, missing=rows, unlisted=unlisted))
+            continue
+        report.paths.append(time_path(case, corner, library))
+
+    if not any(path.timed for path in report.paths):
+        report.problems.append(f"no path at {corner.name} is built from cells that the library holds")
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m niscale.checks.paths")
+    parser.add_argument("--lib", required=True, help="Liberty file of one corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--cases", default=str(CASES))
+    arguments = parser.parse_args(argv)
+    try:
+        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases)
+    except (PathsError, spice.SpiceError, kit.KitError) as error:
+        print(f"timed paths at {arguments.corner}: FAIL\n{error}")
+        return 1
+    print(report.text())
+    return 0 if report.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .. import device, fit, measure, spice
+
+
+class PlaybackError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    slew: float               # s, input 20 % to 80 %
+    load: float               # F
+    playback: measure.Point
+    transistor: measure.Point
+
+    def error(self, edge, figure="delay"):
+        played = getattr(getattr(self.playback, edge), figure)
+        simulated = getattr(getattr(self.transistor, edge), figure)
+        return played / simulated - 1.0
+
+
+def coupling(params, vdd):
+    """Gate-drain coupling per width over the swing, equation (11): linear above threshold, off below."""
+    vth = float(device.threshold(params, vdd))
+    if vth >= vdd:
+        return params.cm_off
+    vth = max(vth, 0.0)
+    return (params.cm_lin * (vdd - vth) + params.cm_off * vth) / vdd
+
+
+def _arguments(params, width):
+    values = (width, params.i0, params.n, params.vth0, params.eta, params.alpha, params.ksat, params.klin, params.lam)
+    return ", ".join(f"{value:.8g}" for value in values)
+
+
+def stage_params(cell, params):
+    if len(cell.stages) != 1:
+        raise PlaybackError(f"{cell.name}: playback covers one inverter stage, this cell has {len(cell.stages)}")
+    stage = cell.stages[0]
+    found = []
+    for transistor in (stage.nmos, stage.pmos):
+        key = (transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))
+        if key not in params:
+            raise PlaybackError(f"{cell.name}: no fitted parameters for {key}")
+        found.append((params[key], transistor.w))
+    return found
+
+
+def control(corner, points, current):
+    """Pulse at each point, rising input first, measured as measure.pulse_points measures the cell."""
+    vdd = corner.vdd
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    lines = []
+    for index, (slew, load) in enumerate(points):
+        ramp, tau = measure.window(slew, load, vdd, current)
+        settle = ramp + measure.SETTLE * tau
+        start, back = ramp, 2 * ramp + measure.SETTLE * tau
+        stop = back + settle
+
+        # The step is capped per output time constant only; the ramp corners are pwl breakpoints,
+        # so a step-like input does not force fine steps over the whole window.
+        largest = tau / measure.STEPS
+        first = min(ramp, tau) / measure.STEPS
+        wave = f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {back:.6e} {vdd} {back + ramp:.6e} 0"
+        lines += [f"alter @vin[pwl] = [ {wave} ]", f"alter cl = {load:.6e}",
+                  f"tran {first:.4e} {stop:.6e} 0 {largest:.4e}"]
+        for edge, begin, sense in (("fall", start, "rise"), ("rise", back, "fall")):
+            early, late = (high, low) if edge == "fall" else (low, high)
+            lines += [
+                f"meas tran o50_{edge}_{index} when v(out)={half} {edge}=1 from={begin:.6e}",
+                f"meas tran o1_{edge}_{index} when v(out)={early} {edge}=1 from={begin:.6e}",
+                f"meas tran o2_{edge}_{index} when v(out)={late} {edge}=1 from={begin:.6e}",
+                f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.6e}",
+                f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
+                f"print tout50_{edge}_{index} slew_{edge}_{index}",
+                f"meas tran q_{sense}_{index} integ i(vin) from={begin:.6e} to={begin + settle:.6e}",
+            ]
+    return "\n".join(lines)
+
+
+def deck(cell, corner, points, params):
+    (nmos, width_n), (pmos, width_p) = stage_params(cell, params)
+    vdd = corner.vdd
+    current = min(float(device.current(nmos, width_n, vdd, vdd)), float(device.current(pmos, width_p, vdd, vdd)))
+    return spice.fill(
+        "playback.sp",
+        title=f"playback {cell.name} {corner.name} {len(points)} points",
+        temp=corner.temp,
+        ut=f"{nmos.ut:.8g}",
+        vdd=vdd,
+        nmos=_arguments(nmos, width_n),
+        pmos=_arguments(pmos, width_p),
+        gate=f"{nmos.cg * width_n + pmos.cg * width_p:.6e}",
+        coupling=f"{coupling(nmos, vdd) * width_n + coupling(pmos, vdd) * width_p:.6e}",
+        junction=f"{nmos.cj * width_n + pmos.cj * width_p:.6e}",
+        control=control(corner, points, current),
+    )
+
+
+def playback_points(cell, corner, points, params):
+    """Both edges at each (slew, load) point, played back on the fitted equations in one ngspice process."""
+    if not points:
+        raise PlaybackError("no points to play back")
+    text = deck(cell, corner, points, params)
+    expect = [f"{name}_{edge}_{index}" for index in range(len(points)) for edge in ("rise", "fall")
+              for name in ("tout50", "slew", "q")]
+    values = spice.run(text, expect=expect).values
+    found = []
+    for index, (slew, load) in enumerate(points):
+        ramp = slew / measure.SLEW_SPAN
+        edges = {}
+        for edge in ("rise", "fall"):
+            tout50 = values[f"tout50_{edge}_{index}"]
+            edges[edge] = measure.Edge(tout50, tout50 - ramp / 2, values[f"slew_{edge}_{index}"])
+        charge = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"]))
+        found.append(measure.Point(slew, load, edges["rise"], edges["fall"], charge / corner.vdd))
+    return found
+
+
+def playback(cell, corner, points, params=None):
+    """Playback delay against the kit netlist's delay at the same points."""
+    if params is None:
+        params = fit.cell_params(cell, corner)
+    played = playback_points(cell, corner, points, params)
+    simulated = measure.pulse_points(cell, corner, points, netlist="kit")
+    return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
+
+
+def report(results):
+    lines = ["slew ps  load fF  rise pb ps  rise tr ps  error %  fall pb ps  fall tr ps  error %"]
+    for item in results:
+        row = [f"{item.slew * 1e12:7.1f}", f"{item.load * 1e15:7.2f}"]
+        for edge in ("rise", "fall"):
+            row += [f"{getattr(item.playback, edge).delay * 1e12:10.2f}",
+                    f"{getattr(item.transistor, edge).delay * 1e12:10.2f}",
+                    f"{item.error(edge) * 100:7.1f}"]
+        lines.append("  ".join(row))
+    errors = np.array([abs(item.error(edge)) for item in results for edge in ("rise", "fall")])
+    lines.append(f"delay error: median {np.median(errors) * 100:.1f} %, worst {errors.max() * 100:.1f} %")
+    return "\n".join(lines)

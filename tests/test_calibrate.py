@@ -1,0 +1,92 @@
+import re
+
+import numpy as np
+import pytest
+
+from niscale import calibrate, measure, spice
+
+SLEWS = (18.6e-12, 2.5074e-9)
+LOADS = (1e-15, 300e-15)
+
+
+def test_lattice_holds_fastest_and_slowest_slew_at_the_smallest_load():
+    grid = calibrate.lattice(SLEWS, LOADS)
+    points = grid.points
+    assert len(points) == 8
+    assert (pytest.approx(SLEWS[0]), pytest.approx(LOADS[0])) in [(s, c) for s, c in points]
+    assert any(s == pytest.approx(SLEWS[1]) and c == pytest.approx(LOADS[0]) for s, c in points)
+    assert len(set(points)) == 8
+
+
+def test_bad_range_is_refused():
+    with pytest.raises(calibrate.CalibrationError, match="bad table range"):
+        calibrate.lattice((2e-9, 1e-11), LOADS)
+
+
+def test_transient_runs_per_cell_and_corner(monkeypatch, inv1, typical):
+    decks = []
+
+    def fake_run(deck, expect=(), tables=(), cache=True):
+        decks.append(deck)
+        return spice.Result({name: 1e-10 for name in expect})
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    grid = calibrate.lattice(SLEWS, LOADS)
+    measure.pulse_points(inv1, typical, grid.points)
+    pulse_decks = [deck for deck in decks if "tran " in deck]
+    assert len(pulse_decks) == 1
+    runs = len(re.findall(r"^tran ", pulse_decks[0], flags=re.MULTILINE))
+    assert runs == 8 <= calibrate.MAX_RUNS
+
+
+def calibration(errors_rise, errors_fall):
+    grid = calibrate.lattice(SLEWS, LOADS)
+    points = grid.points
+    spice_values = [1e-10 * (index + 1) for index in range(8)]
+    raw = {"rise": [value * (1 + error) for value, error in zip(spice_values, errors_rise)],
+           "fall": [value * (1 + error) for value, error in zip(spice_values, errors_fall)]}
+    result = calibrate.Calibration(
+        "sg13g2_inv_1", "typ_1p20V_25C", grid.slews.tolist(), grid.loads.tolist(), points,
+        {edge: {"tout50": spice_values, "transition": spice_values} for edge in calibrate.EDGES},
+        {edge: {"tout50": raw[edge], "transition": spice_values} for edge in calibrate.EDGES},
+        3e-15, 8)
+    result.errors = {edge: calibrate.raw_errors(spice_values, raw[edge]) for edge in calibrate.EDGES}
+    return result
+
+
+def test_raw_bound_just_inside_and_just_past():
+    inside = calibration([0.199] + [0.0] * 7, [-0.1] * 8)
+    past = calibration([0.0] * 8, [0.0] * 7 + [-0.201])
+    assert inside.passed
+    assert not past.passed and "fall" in past.misses()[0] and "-20.1%" in past.misses()[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.05, -0.15), (-0.15, 0.05)])
+def test_worst_picks_the_largest_in_either_order(first, second):
+    result = calibration([first] + [0.0] * 7, [second] + [0.0] * 7)
+    assert result.worst == pytest.approx(0.15)
+
+
+def test_ratio_grid_fills_the_dropped_node_and_rejects_bad_values():
+    result = calibration([0.0] * 8, [0.0] * 8)
+    result.ngspice["rise"]["tout50"] = [2.0, 2.0, 2.0, 4.0, 4.0, 6.0, 6.0, 6.0]
+    result.raw["rise"]["tout50"] = [1.0] * 8
+    grid = calibrate.ratio_grid(result, "rise", "tout50")
+    assert grid[1, 2] == pytest.approx(4.0)
+    result.ngspice["rise"]["tout50"][0] = float("nan")
+    with pytest.raises(calibrate.CalibrationError, match="non-positive"):
+        calibrate.ratio_grid(result, "rise", "tout50")
+
+
+def test_bilinear_log_off_grid_and_in_the_last_interval():
+    slews = np.array([1.0, 10.0, 100.0])
+    loads = np.array([1.0, 4.0, 16.0])
+    grid = np.array([[1.0, 2.0, 3.0], [4.0, 5.5, 7.0], [8.0, 11.0, 13.0]])
+    # off the grid in both axes, first interval: u = 0.5 (sqrt 10), v = 0.5 (load 2)
+    value = calibrate.bilinear_log(grid, slews, loads, np.sqrt(10.0), 2.0)
+    assert value == pytest.approx(0.25 * (1.0 + 4.0 + 2.0 + 5.5))
+    # last interval in both axes: u = log(50/10)/log(10), v = log(8/4)/log(4) = 0.5
+    u = np.log(5.0) / np.log(10.0)
+    expected = (1 - u) * 0.5 * (5.5 + 7.0) + u * 0.5 * (11.0 + 13.0)
+    assert calibrate.bilinear_log(grid, slews, loads, 50.0, 8.0) == pytest.approx(expected)
+    assert calibrate.bilinear_log(grid, slews, loads, 100.0, 16.0) == pytest.approx(13.0)

@@ -1,0 +1,179 @@
+import json
+
+import numpy as np
+import pytest
+
+from niscale import device, fit, kit, spice
+
+NMOS = ("n", 0.74e-6, 0.13e-6)
+PMOS = ("p", 1.12e-6, 0.13e-6)
+
+
+def sample(**changes):
+    values = dict(kind="n", process="tt", temp=25.0, l=0.13e-6, finger_width=0.74e-6, i0=1.5, n=1.5,
+                  vth0=0.45, eta=0.05, alpha=1.5, ksat=500.0, klin=1200.0, lam=0.1)
+    values.update(changes)
+    return device.DeviceParams(**values)
+
+
+def figure(worst):
+    return {"median": worst / 2, "worst": worst, "worst_at": [1.2, 0.05], "judged": 10, "excluded": 0}
+
+
+# BOUND
+def test_judge_passes_just_inside_bound():
+    fit.judge("nmos", {"id_vgs": figure(fit.WORST_ERROR * 0.999), "id_vds": figure(0.01)})
+
+
+@pytest.mark.parametrize("order", [("id_vgs", "id_vds"), ("id_vds", "id_vgs")])
+def test_judge_raises_just_past_bound_in_either_sweep(order):
+    failing, passing = order
+    report = {failing: figure(fit.WORST_ERROR * 1.001), passing: figure(fit.WORST_ERROR * 0.5)}
+    with pytest.raises(fit.FitError, match=f"nmos.*{failing} worst") as caught:
+        fit.judge("nmos", report)
+    assert passing not in str(caught.value)
+
+
+def test_judge_raises_on_nan():
+    with pytest.raises(fit.FitError):
+        fit.judge("nmos", {"id_vgs": figure(float("nan"))})
+
+
+# FIGURES
+@pytest.mark.parametrize("errors", [(0.05, 0.08), (0.08, 0.05)])
+def test_figures_pick_worst_in_judged_region(errors):
+    params = sample()
+    vgs = np.array([1.2, 1.0, 0.8, 0.2, 1.0])
+    vds = np.array([0.6, 0.6, 0.6, 0.6, 1.5])
+    exact = device.current(params, params.finger_width, vgs, vds)
+    on = np.full(5, exact[0])
+    measured = exact.copy()
+    measured[1] = exact[1] / (1 + errors[0])
+    measured[2] = exact[2] / (1 + errors[1])
+    measured[3] = exact[3] / 1.5          # below 1e-3 of the on current
+    measured[4] = exact[4] / 1.5          # above vmax
+    assert measured[3] < fit.JUDGED_FRACTION * on[3]
+    report = fit.figures(params, {"id_vds": (vgs, vds, measured, on)}, vmax=1.2)["id_vds"]
+    assert report["worst"] == pytest.approx(0.08, rel=1e-9)
+    assert report["worst_at"][0] == (1.0 if errors[0] > errors[1] else 0.8)
+    assert report["judged"] == 3 and report["excluded"] == 2
+
+
+def test_figures_refuse_empty_judged_region():
+    params = sample()
+    vgs, vds = np.array([0.0, 0.1]), np.array([0.05, 0.05])
+    current = device.current(params, params.finger_width, vgs, vds)
+    with pytest.raises(fit.FitError, match="no point in the judged region"):
+        fit.figures(params, {"id_vgs": (vgs, vds, current, np.full(2, 1e-3))}, vmax=1.2)
+
+
+# TABLES
+def good_table(blocks=3, points=5):
+    rows = []
+    for block in range(blocks):
+        for index in range(points):
+            rows.append([0.1 * index, 0.1 * index, 0.05 * (block + 1), -1e-6 * index])
+    return np.array(rows)
+
+
+def test_table_splits_sweeps():
+    parts = fit.table(spice.Result({}, {"id_vgs.txt": good_table()}), "id_vgs.txt", 4, 3, "nmos")
+    assert [len(part) for part in parts] == [5, 5, 5]
+
+
+def test_table_missing_raises():
+    with pytest.raises(fit.FitError, match="id_vgs.txt is missing"):
+        fit.table(spice.Result({}, {}), "id_vgs.txt", 4, 3, "nmos")
+
+
+def test_table_wrong_columns_raises():
+    with pytest.raises(fit.FitError, match="columns"):
+        fit.table(spice.Result({}, {"id_vgs.txt": good_table()[:, :3]}), "id_vgs.txt", 4, 3, "nmos")
+
+
+def test_table_nan_raises():
+    rows = good_table()
+    rows[4, 3] = np.nan
+    with pytest.raises(fit.FitError, match="NaN"):
+        fit.table(spice.Result({}, {"id_vgs.txt": rows}), "id_vgs.txt", 4, 3, "nmos")
+
+
+def test_table_short_sweep_count_raises():
+    with pytest.raises(fit.FitError, match="expected 3"):
+        fit.table(spice.Result({}, {"id_vgs.txt": good_table(blocks=2)}), "id_vgs.txt", 4, 3, "nmos")
+
+
+# INPUTS
+def test_unknown_process_raises():
+    with pytest.raises(fit.FitError, match="unknown process"):
+        fit.device_params("n", 0.74e-6, 0.13e-6, "xx", 25, 1.2)
+
+
+def test_unknown_kind_raises():
+    with pytest.raises(fit.FitError, match="unknown device kind"):
+        fit.device_params("q", 0.74e-6, 0.13e-6, "tt", 25, 1.2)
+
+
+def test_kit_nokit_raises(monkeypatch):
+    monkeypatch.setattr(kit, "KIT", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        fit.device_params("n", 0.74e-6, 0.13e-6, "tt", 25, 1.2)
+
+
+def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
+    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}})
+    path = tmp_path / "fit.json"
+    fit._store(path, params)
+    assert fit._cached(path, {"id_vgs": "a", "id_vds": "b"}).vth0 == params.vth0
+    assert fit._cached(path, {"id_vgs": "a", "id_vds": "c"}) is None
+    assert not list(tmp_path.glob("*.tmp*"))
+    assert json.loads(path.read_text())["kind"] == "n"
+
+
+# SWEEPS AND FIT
+@pytest.fixture(scope="module")
+def inv1_fits():
+    return {geometry[0]: fit.fitted(*geometry, "tt", 25.0, 1.2) for geometry in (NMOS, PMOS)}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_vth0_matches_constant_current_threshold(inv1_fits, kind):
+    params = inv1_fits[kind]
+    drains = params.source["drains"]
+    assert drains[0] == pytest.approx(0.05)
+    measured = params.source["threshold_cc"][0]
+    assert 0.25 < measured < 0.7
+    assert float(device.threshold(params, drains[0])) == pytest.approx(measured, abs=0.05)
+
+
+@pytest.mark.spice
+def test_on_currents_follow_their_own_sweep(inv1_fits):
+    on = {}
+    for kind, params in inv1_fits.items():
+        fields = fit._fields(kind, params.finger_width, params.l, "tt", 25.0)
+        deck = fit._id_vgs_deck(fields, fit.SIGNS[kind], 1.2)
+        rows = spice.run(deck, expect=["sweeps_done"], tables=["id_vgs.txt"]).tables["id_vgs.txt"]
+        measured = abs(rows[-1, 3])
+        model = float(device.current(params, params.finger_width, 1.2, 1.2))
+        assert model == pytest.approx(measured, rel=0.15)
+        on[kind] = measured / params.finger_width
+    assert on["n"] > 1.5 * on["p"]
+
+
+@pytest.mark.spice
+def test_capacitances_per_width_are_plausible(inv1_fits):
+    for params in inv1_fits.values():
+        assert 0.8e-9 < params.cg < 3e-9
+        assert 0.1e-9 < params.cm_off < params.cm_lin < params.cg
+        assert 0.1e-9 < params.cj < 1e-9
+        checks = params.source["capacitance_checks"]
+        assert checks["cm_drain_ramp"] == pytest.approx(params.cm_off, rel=0.3)
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="niscale:miss:fit_bound equations (2) to (4) miss 10 % at tt 25 C "
+                                       "(nmos worst 61.7 %, pmos 45.9 %, in moderate inversion at small Vds)")
+@pytest.mark.parametrize("geometry", [NMOS, PMOS])
+def test_device_params_meet_bound_at_tt_25(geometry):
+    fit.device_params(*geometry, "tt", 25.0, 1.2)

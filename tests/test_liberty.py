@@ -1,0 +1,281 @@
+import dataclasses
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from niscale import kit, liberty
+from niscale.liberty import Arc, CellModel, LibertyError
+from niscale.tables import Table
+
+NS = 1e-9
+PS = 1e-12
+PF = 1e-12
+FF = 1e-15
+KIT_SLEWS = np.array([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]) * NS
+KIT_LOADS = np.array([0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]) * PF
+CORNER = "typ_1p20V_25C"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return liberty.read_header(kit.kit_liberty(CORNER))
+
+
+@pytest.fixture(scope="module")
+def header_text():
+    text = kit.kit_liberty(CORNER).read_text()
+    return text[:text.index("\n  cell (")] + "\n}\n"
+
+
+def synthetic(slews, loads, seed):
+    # smooth, all entries distinct; one negative entry as a low-supply rise delay can be
+    generator = np.random.default_rng(seed)
+    values = (3 * PS + 0.3 * slews[:, None] + 2e3 * loads[None, :]
+              + generator.uniform(0, 1 * PS, (slews.size, loads.size)))
+    values[-1, 0] = -2.5e-5 * NS
+    return Table(slews, loads, values)
+
+
+def arc(related, sense, slews, loads, seed):
+    return Arc(related, sense, *(synthetic(slews, loads, seed + offset) for offset in range(4)))
+
+
+def cells():
+    refined_slews = np.sort(np.concatenate([KIT_SLEWS, [0.0424 * NS, 0.24 * NS]]))
+    refined_loads = np.sort(np.concatenate([KIT_LOADS, [0.006 * PF]]))
+    inverter = CellModel("sg13g2_inv_1", liberty.cell_area("sg13g2_inv_1"), "A", 3.17 * FF, "Y", "!A", 0.3 * PF,
+                         [arc("A", "negative_unate", KIT_SLEWS, KIT_LOADS, 1)])
+    buffer = CellModel("sg13g2_buf_1", liberty.cell_area("sg13g2_buf_1"), "A", 2.31 * FF, "X", "A", 0.3 * PF,
+                       [arc("A", "positive_unate", refined_slews, refined_loads, 11)])
+    return [inverter, buffer]
+
+
+def write(path, header, models=None, comment=("synthetic tables",)):
+    return liberty.write_library(path, "niscale_test", header, kit.corner(CORNER),
+                                 models if models is not None else cells(), list(comment))
+
+
+# KIT HEADER
+
+def test_kit_header(header):
+    assert header.time_unit == "1ns" and header.time_scale == 1e-9
+    assert header.capacitive_load_unit == (1.0, "pf") and header.capacitance_scale == 1e-12
+    assert header.voltage_unit == "1V" and header.current_unit == "1uA" and header.leakage_power_unit == "1pW"
+    assert header.thresholds["input_threshold_pct_rise"] == 50
+    assert header.thresholds["output_threshold_pct_fall"] == 50
+    assert header.thresholds["slew_lower_threshold_pct_rise"] == 20
+    assert header.thresholds["slew_upper_threshold_pct_fall"] == 80
+    assert header.slew_derate == 1
+    assert header.delay_template == "TIMING_DELAY_7x7ds1"
+    template = header.templates[header.delay_template]
+    assert template.variables == ("input_net_transition", "total_output_net_capacitance")
+    assert template.index_1 * NS == pytest.approx(KIT_SLEWS)
+    assert template.index_2 * PF == pytest.approx(KIT_LOADS)
+    assert (header.nom_voltage, header.nom_temperature, header.nom_process) == (1.2, 25, 1)
+    assert [conditions.name for conditions in header.operating_conditions] == ["sg13g2_stdcell_typ_1p20V_25C"]
+
+
+@pytest.mark.parametrize("removed, named", [
+    ("threshold_pct", "input_threshold_pct_rise"),
+    ("slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_fall"),
+    ("time_unit", "time_unit"),
+    ("capacitive_load_unit", "capacitive_load_unit"),
+])
+def test_header_without_thresholds_or_units_raises(tmp_path, header_text, removed, named):
+    path = tmp_path / "header.lib"
+    path.write_text("\n".join(line for line in header_text.splitlines() if removed not in line))
+    with pytest.raises(LibertyError, match=named):
+        liberty.read_header(path)
+
+
+def test_header_with_unknown_unit_raises(tmp_path, header_text):
+    path = tmp_path / "header.lib"
+    path.write_text(header_text.replace('time_unit : "1ns"', 'time_unit : "1 fortnight"'))
+    with pytest.raises(LibertyError, match="fortnight"):
+        liberty.read_header(path)
+
+
+# ROUND TRIP
+
+def test_round_trip_every_figure(tmp_path, header):
+    models = cells()
+    path = write(tmp_path / "lib" / "round.lib", header, models)
+    back = liberty.read_library(path)
+    assert list(back) == [model.name for model in models]
+
+    for model in models:
+        read = back[model.name]
+        assert read.area == pytest.approx(model.area, rel=1e-12)
+        assert (read.input_pin, read.output_pin, read.function) == (model.input_pin, model.output_pin, model.function)
+        assert read.input_capacitance == pytest.approx(model.input_capacitance, rel=1e-7)
+        assert read.max_capacitance == pytest.approx(model.max_capacitance, rel=1e-7)
+        assert len(read.arcs) == len(model.arcs)
+        for read_arc, arc_written in zip(read.arcs, model.arcs):
+            assert (read_arc.related_pin, read_arc.timing_sense) == (arc_written.related_pin, arc_written.timing_sense)
+            for name in liberty.TABLE_NAMES:
+                table, written = getattr(read_arc, name), getattr(arc_written, name)
+                assert table.index_1 == pytest.approx(written.index_1, rel=1e-7)
+                assert table.index_2 == pytest.approx(written.index_2, rel=1e-7)
+                assert table.values == pytest.approx(written.values, rel=1e-7, abs=1e-21)
+
+    text = path.read_text()
+    assert "lu_table_template (TIMING_DELAY_7x7ds1)" in text
+    assert "lu_table_template (TIMING_DELAY_9x8ds1)" in text
+    assert text.startswith("/*\n * synthetic tables\n */\n")
+
+    written = liberty.read_header(path)
+    assert written.thresholds == header.thresholds
+    assert written.time_unit == header.time_unit and written.capacitive_load_unit == header.capacitive_load_unit
+    assert (written.nom_voltage, written.nom_temperature) == (1.2, 25)
+    assert [(item.name, item.voltage, item.temperature) for item in written.operating_conditions] == \
+        [(CORNER, 1.2, 25)]
+
+
+def test_corner_values_written(tmp_path, header):
+    corner = kit.corner("typ_0p40V_m40C")
+    path = liberty.write_library(tmp_path / "low.lib", "low", header, corner, cells(), [])
+    written = liberty.read_header(path)
+    assert (written.nom_voltage, written.nom_temperature) == (0.4, -40)
+    assert [(item.name, item.voltage, item.temperature) for item in written.operating_conditions] == \
+        [("typ_0p40V_m40C", 0.4, -40)]
+
+
+def test_one_femtofarad_in_a_picofarad_library(tmp_path, header):
+    model = cells()[0]
+    model.input_capacitance = 1 * FF
+    path = write(tmp_path / "pf.lib", header, [model])
+    assert re.search(r"^\s*capacitance : 0\.001;$", path.read_text(), re.MULTILINE)
+    assert liberty.read_library(path)["sg13g2_inv_1"].input_capacitance == pytest.approx(1 * FF, rel=1e-12)
+
+    femto = dataclasses.replace(header, capacitive_load_unit=(1.0, "ff"))
+    path = write(tmp_path / "ff.lib", femto, [model])
+    text = path.read_text()
+    assert re.search(r"^\s*capacitance : 1;$", text, re.MULTILINE)
+    assert 'index_2 ("1, 23.4, 39, 64.8, 108, 180, 300");' in text
+    assert liberty.read_library(path)["sg13g2_inv_1"].input_capacitance == pytest.approx(1 * FF, rel=1e-12)
+
+
+def test_picosecond_library(tmp_path, header):
+    pico = dataclasses.replace(header, time_unit="1ps")
+    path = write(tmp_path / "ps.lib", pico)
+    assert 'index_1 ("18.6, 96.6, 174, 329.4, 640.8, 1263, 2507.4");' in path.read_text()
+    table = liberty.read_library(path)["sg13g2_inv_1"].arcs[0].cell_rise
+    assert table.values == pytest.approx(cells()[0].arcs[0].cell_rise.values, rel=1e-7, abs=1e-21)
+
+
+# GARBLED INPUT
+
+def test_garbled_file_raises(tmp_path, header):
+    path = write(tmp_path / "good.lib", header)
+    text = path.read_text()
+
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:len(text) // 2])
+    with pytest.raises(LibertyError, match="not a readable Liberty"):
+        liberty.read_library(cut)
+
+    short = tmp_path / "short.lib"
+    short.write_text(text.replace('"0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"',
+                                  '"0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263"', 2))
+    with pytest.raises(LibertyError, match="values for a 6 x 7 index"):
+        liberty.read_library(short)
+
+    empty = tmp_path / "empty.lib"
+    empty.write_text("")
+    with pytest.raises(LibertyError):
+        liberty.read_library(empty)
+    with pytest.raises(LibertyError, match="no Liberty file"):
+        liberty.read_library(tmp_path / "missing.lib")
+
+
+def test_writer_refuses_bad_cells(tmp_path, header):
+    bad = cells()[0]
+    bad.arcs[0].timing_sense = "non_unate"
+    with pytest.raises(LibertyError, match="timing_sense"):
+        write(tmp_path / "sense.lib", header, [bad])
+
+    bad = cells()[0]
+    bad.arcs[0].related_pin = "B"
+    with pytest.raises(LibertyError, match="arc from B"):
+        write(tmp_path / "pin.lib", header, [bad])
+
+    bad = cells()[0]
+    bad.arcs[0].cell_fall.values[2, 3] = np.nan
+    with pytest.raises(LibertyError, match="cell_fall: table values hold NaN"):
+        write(tmp_path / "nan.lib", header, [bad])
+
+    with pytest.raises(LibertyError, match="comment"):
+        write(tmp_path / "comment.lib", header, comment=["ends */ early"])
+    with pytest.raises(LibertyError, match="comment_lines"):
+        liberty.write_library(tmp_path / "comment.lib", "niscale_test", header, kit.corner(CORNER), cells(),
+                              "one string")
+    assert list(tmp_path.iterdir()) == []
+
+
+# ATOMIC WRITE
+
+def test_crash_leaves_no_file(tmp_path, header, monkeypatch):
+    written = []
+
+    def crash(cell, header, shapes):
+        for count, line in enumerate(original(cell, header, shapes)):
+            if count == 20:
+                raise RuntimeError("crash while writing")
+            written.append(line)
+            yield line
+
+    original = liberty._cell_lines
+    monkeypatch.setattr(liberty, "_cell_lines", crash)
+    folder = tmp_path / "lib"
+    with pytest.raises(RuntimeError, match="crash while writing"):
+        write(folder / "crash.lib", header)
+    assert len(written) == 20
+    assert list(folder.iterdir()) == []
+
+    # a library already in place stays as it was
+    monkeypatch.setattr(liberty, "_cell_lines", original)
+    path = write(folder / "crash.lib", header)
+    before = path.read_text()
+    monkeypatch.setattr(liberty, "_cell_lines", crash)
+    with pytest.raises(RuntimeError):
+        write(path, header)
+    assert path.read_text() == before
+    assert list(folder.iterdir()) == [path]
+
+
+# TOOLS READ THE FILE
+
+def test_opensta_reads_without_warning(tmp_path, header):
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    path = write(tmp_path / "sta.lib", header)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells niscale_test/*]]\"\n")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "cells 2" in output, output
+
+
+def test_yosys_reads(tmp_path, header):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    path = write(tmp_path / "yosys.lib", header)
+    process = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 2 cell types" in output, output
+
+
+# LEF AREA
+
+def test_area_from_lef():
+    assert liberty.cell_area("sg13g2_inv_1") == pytest.approx(1.44 * 3.78, rel=1e-12)
+    assert liberty.cell_area("sg13g2_inv_1") == pytest.approx(5.4432, rel=1e-12)
+    with pytest.raises(LibertyError, match="sg13g2_nocell_1"):
+        liberty.cell_area("sg13g2_nocell_1")

@@ -1,0 +1,63 @@
+import pytest
+
+from niscale import device, fit, kit, netlist
+from niscale.checks import playback
+
+
+def sample(kind, **changes):
+    values = dict(kind=kind, process="tt", temp=25.0, l=0.13e-6, finger_width=0.74e-6, i0=1.5, n=1.5,
+                  vth0=0.45, eta=0.05, alpha=1.5, ksat=500.0, klin=1200.0, lam=0.1, cg=1.5e-9,
+                  cm_off=0.5e-9, cm_lin=0.9e-9, cj=0.35e-9)
+    values.update(changes)
+    return device.DeviceParams(**values)
+
+
+def test_coupling_weighs_linear_and_off_by_threshold():
+    params = sample("n")
+    vth = 0.45 - 0.05 * 1.2
+    assert playback.coupling(params, 1.2) == pytest.approx((0.9e-9 * (1.2 - vth) + 0.5e-9 * vth) / 1.2)
+
+
+def test_coupling_off_when_threshold_above_supply():
+    assert playback.coupling(sample("n", vth0=0.5), 0.3) == pytest.approx(0.5e-9)
+
+
+def test_deck_puts_nmos_on_pull_down(inv1, typical):
+    nmos, pmos = sample("n", vth0=0.111), sample("p", finger_width=1.12e-6, vth0=0.222)
+    params = {("n", 7.4e-07, 1.3e-07): nmos, ("p", 1.12e-06, 1.3e-07): pmos}
+    text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
+    pull_down = next(line for line in text.splitlines() if line.startswith("BN "))
+    pull_up = next(line for line in text.splitlines() if line.startswith("BP "))
+    assert "0.111" in pull_down and "0.222" in pull_up
+
+
+def test_missing_geometry_raises(inv1, typical):
+    with pytest.raises(playback.PlaybackError, match="no fitted parameters"):
+        playback.deck(inv1, typical, [(20e-12, 1e-15)], {})
+
+
+def test_buffer_refused(typical):
+    with pytest.raises(playback.PlaybackError, match="one inverter stage"):
+        playback.stage_params(netlist.read_cell("sg13g2_buf_1"), {})
+
+
+def test_no_points_raises(inv1, typical):
+    with pytest.raises(playback.PlaybackError, match="no points"):
+        playback.playback_points(inv1, typical, [], {})
+
+
+@pytest.mark.spice
+def test_step_into_large_load_matches_charge_over_current(inv1, typical):
+    params = {geometry: fit.fitted(*geometry, "tt", 25.0, 1.2) for geometry in netlist.geometries([inv1])}
+    (nmos, width_n), (pmos, width_p) = playback.stage_params(inv1, params)
+    load, vdd = 200e-15, typical.vdd
+    point = playback.playback_points(inv1, typical, [(1e-12, load)], params)[0]
+
+    # a step charges the coupling by a full swing on top of the output's half swing
+    cm = playback.coupling(nmos, vdd) * width_n + playback.coupling(pmos, vdd) * width_p
+    output = load + nmos.cj * width_n + pmos.cj * width_p + cm
+    charge = output * vdd / 2 + cm * vdd
+    fall = charge / float(device.current(nmos, width_n, vdd, 0.75 * vdd))
+    rise = charge / float(device.current(pmos, width_p, vdd, 0.75 * vdd))
+    assert point.fall.delay == pytest.approx(fall, rel=0.03)
+    assert point.rise.delay == pytest.approx(rise, rel=0.03)

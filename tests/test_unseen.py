@@ -1,0 +1,82 @@
+import json
+
+import numpy as np
+import pytest
+
+from niscale import calibrate, kit, tables
+from niscale.checks import unseen
+from niscale.flow import DELAY_TEMPLATE, header_corner
+
+CORNER = "typ_1p20V_25C"
+
+
+def kit_axes(corner):
+    return tables.kit_index(header_corner(corner), DELAY_TEMPLATE)
+
+
+def test_committed_points_equal_the_generator():
+    corner = kit.corner(CORNER)
+    generated = unseen.generate(corner, *kit_axes(corner))
+    committed = unseen.read_cases(CORNER, "sg13g2_inv_1")
+    assert np.allclose(generated, committed, rtol=1e-12)
+
+
+def test_points_keep_their_rules():
+    corner = kit.corner(CORNER)
+    slews, loads = kit_axes(corner)
+    points = unseen.generate(corner, slews, loads)
+    grid = calibrate.lattice((slews[0], slews[-1]), (loads[0], loads[-1]))
+    assert len(points) == unseen.COUNT
+    assert not any(unseen.near_lattice(s, c, grid) for s, c in points[1:])
+    assert slews[-2] < points[0][0] < slews[-1] and loads[-2] < points[0][1] < loads[-1]
+    assert all(slews[0] <= s <= slews[-1] and loads[0] <= c <= loads[-1] for s, c in points)
+
+
+def test_low_supply_point_lies_midway_between_lattice_points():
+    corner = kit.corner("typ_0p20V_m40C")
+    slews, loads = kit_axes(kit.corner(CORNER))
+    points = unseen.generate(corner, slews, loads)
+    grid = calibrate.lattice((slews[0], slews[-1]), (loads[0], loads[-1]))
+    slew, load = points[1]
+    assert slew == pytest.approx(np.sqrt(grid.slews[-1] * grid.slews[-2]))
+    assert load == pytest.approx(np.sqrt(grid.loads[0] * grid.loads[1]))
+    assert not unseen.near_lattice(slew, load, grid)
+
+
+def test_bound_just_inside_and_just_past():
+    assert unseen.within(105.0e-12 * 0.9999, 100e-12)
+    assert not unseen.within(105.1e-12, 100e-12)
+    assert unseen.within(21.99e-12, 20e-12)
+    assert not unseen.within(22.01e-12, 20e-12)
+    assert unseen.within(-1.9e-12, 0.05e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.07), (-0.07, 0.02)])
+def test_worst_in_either_order(first, second):
+    items = [unseen.Item("a", "cell_rise", 1e-11, 1e-15, 1e-10, 1e-10 * (1 + first)),
+             unseen.Item("a", "cell_fall", 1e-11, 1e-15, 1e-10, 1e-10 * (1 + second))]
+    assert unseen.worst(items).error == pytest.approx(-0.07)
+    assert unseen.worst(list(reversed(items))).error == pytest.approx(-0.07)
+
+
+def test_missing_and_garbled_cases(tmp_path, monkeypatch):
+    monkeypatch.setattr(unseen, "CASES", tmp_path)
+    with pytest.raises(unseen.UnseenError, match="missing"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1")
+    unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps({"points": [{"slew_s": "x"}]}))
+    with pytest.raises(unseen.UnseenError, match="cannot read"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1")
+    unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps({"points": [{"slew_s": 1e-11, "load_f": 1e-15}]}))
+    with pytest.raises(unseen.UnseenError, match="expected 16"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1")
+
+
+def test_missing_library(tmp_path):
+    with pytest.raises(unseen.UnseenError, match="no library"):
+        unseen.check(CORNER, tmp_path / "none.lib")
+
+
+def test_histogram_counts_every_error():
+    counts = unseen.histogram([-0.2, -0.03, 0.0, 0.004, 0.3])
+    assert sum(count for _, count in counts) == 5
+    assert counts[0][1] == 1 and counts[-1][1] == 1

@@ -1,0 +1,30 @@
+# niscale
+
+niscale writes NLDM Liberty for IHP SG13G2 inverters and buffers at supplies from 1.2 V down to 0.2 V and at any temperature. It fits the charge-based inverter delay model of "CMOS Inverter Analytical Delay Model Considering All Operating Regions" (Marranghello, Reis and Ribas, ISCAS 2014) to ngspice sweeps of the kit's low-voltage devices, calibrates the model per cell and corner with at most eight ngspice transients, and predicts the delay and transition tables from the calibrated model. OpenSTA and Yosys read the result.
+
+The flow for one cell at one corner is:
+
+- `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
+- `fit.py` fits equations (2) to (4) of the paper and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses.
+- `model.py` evaluates Section II of the paper for both output edges over input slew and load.
+- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, bilinear in log axes.
+- `tables.py` and `liberty.py` refine the kit's index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
+
+`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | builds the libraries of `CORNERS` for `CELLS` into `build/lib/` |
+| `make test` | runs the unit tests (pytest) |
+| `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping and the playback report |
+| `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
+
+`.ci/run` does all four on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
+
+## Tools
+
+The project needs, on PATH: ngspice 45 (with the kit's OSDI models), OpenSTA (`sta`), Yosys, GNU make, Python 3.11 and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off. It re-simulates every Liberty delay and slew table, reads the files in OpenSTA and Yosys, and compares them with the kit's tables at the shipped corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not built or not met.
