@@ -24,6 +24,7 @@ class CornerBuild:
     calibrations: dict = field(default_factory=dict)
     indexes: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
+    fit_misses: dict = field(default_factory=dict)
 
 
 def header_corner(corner):
@@ -51,6 +52,8 @@ def comment_lines(corner, build):
         f"  than a third of 5 % or 2 ps, at most {MAX_ADDED} added per axis.",
         f"Device parameters: lmfit of equations (2) to (4) to ngspice sweeps at {corner.process} {corner.temp:g} C.",
     ]
+    for label, miss in build.fit_misses.items():
+        lines.append(f"Fit bound missed (reported, listed as niscale:miss:fit_bound): {miss}")
     for cell, reason in build.left_out.items():
         lines.append(f"Left out: {cell}: {reason}")
     return lines
@@ -106,6 +109,9 @@ def build_corner(corner_name, cell_names):
     for name in cell_names:
         cell = netlist.read_cell(name)
         params = fit.cell_params(cell, corner)
+        for item in params.values():
+            if item.source.get("miss"):
+                build.fit_misses[fit.device_label(item)] = item.source["miss"]
         calibration = calibrate.calibrate(cell, corner, (slews[0], slews[-1]), (loads[0], loads[-1]), params)
         calibration.save()
         build.calibrations[name] = {"worst_raw_tout50": calibration.worst, "runs": calibration.runs}

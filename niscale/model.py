@@ -14,7 +14,8 @@ NEWTON_STEPS = 16
 BISECTION_STEPS = 80
 SLOWEST_RATIO = 1e9               # upper end of the Tinrefslow search, in units of Tinref
 DERIVATIVE_STEP = 1e-6            # V, central difference for equation (9)
-ROOT_STEPS = 40
+ROOT_ROUNDS = 4
+ROOT_POINTS = 33
 
 
 class ModelError(Exception):
@@ -64,8 +65,8 @@ class Terms:
     tinref: np.ndarray
     tmax: np.ndarray
     tov: np.ndarray
-    vtinv: float
-    ivtinv: float
+    vtinv: float            # V, DC input at which the output sits at this level
+    ivtinv: np.ndarray
     time: np.ndarray        # s, output crossing from the start of the ramp
     region: np.ndarray      # 0 very slow (driver below threshold), 1 slow, 2 fast
 
@@ -146,15 +147,15 @@ def _stage(inverter, edge):
 
 # SECTION II.A, INVERTER THRESHOLD
 
-def _dc_currents(stage, vdd, vin):
-    """Driver and opposing currents at the output Vdd/2, with their derivatives in the input."""
+def _paper_threshold(stage, vdd, pn, v0):
+    """Equation (9), one Newton step from V0 on the currents at the output Vdd/2."""
     half = 0.5 * vdd
-    points = vin + DERIVATIVE_STEP * np.array([-1.0, 0.0, 1.0])
+    points = v0 + DERIVATIVE_STEP * np.array([-1.0, 0.0, 1.0])
     below, driver, above = device.current(stage.driver, stage.wd, points, half)
     lower, other, upper = device.current(stage.other, stage.wo, vdd - points, half)
     slope_driver = (above - below) / (2.0 * DERIVATIVE_STEP)
     slope_other = (upper - lower) / (2.0 * DERIVATIVE_STEP)
-    return float(driver), float(other), float(slope_driver), float(slope_other)
+    return float(v0 + (other - driver) / (slope_driver - slope_other))
 
 
 def _threshold(stage, vdd):
@@ -170,7 +171,7 @@ def _threshold(stage, vdd):
         return float(device.current(stage.driver, 1.0, vin, half) / device.current(stage.other, 1.0, vdd - vin, half))
     pnref1, pnref2 = ratio(low), ratio(high)
 
-    # V0, equation (8)
+    # V0, equation (8), and case (4) in closed form
     if pn < pnref1:
         case, v0 = 2, low * pn / pnref1
     elif pn > pnref2:
@@ -178,40 +179,31 @@ def _threshold(stage, vdd):
     elif vov > 0.0:
         case, v0 = 1, low + (high - low) * (pn - pnref1) / (pnref2 - pnref1)
     else:
-        case, v0 = 4, None
-
-    if case == 4:
-        # both devices below threshold, solved exactly
         driver, other = stage.driver, stage.other
         slope_n, slope_p = driver.n * driver.ut, other.n * other.ut
         logs = np.log(pn * other.i0 / driver.i0)
-        vtinv = (logs + vthn / slope_n + (vdd - vthp) / slope_p) / (1.0 / slope_n + 1.0 / slope_p)
-        return Threshold(float(vtinv), float(vtinv), pn, pnref1, pnref2, vov, case, float(vtinv))
-
-    current_n, current_p, slope_n, slope_p = _dc_currents(stage, vdd, v0)
-    paper = v0 + (current_p - current_n) / (slope_n - slope_p)
-    return Threshold(_dc_root(stage, vdd, paper), float(v0), pn, pnref1, pnref2, vov, case, float(paper))
+        case, v0 = 4, float((logs + vthn / slope_n + (vdd - vthp) / slope_p) / (1.0 / slope_n + 1.0 / slope_p))
+    paper = v0 if case == 4 else _paper_threshold(stage, vdd, pn, v0)
+    return Threshold(_dc_root(stage, vdd, half), v0, pn, pnref1, pnref2, vov, case, paper)
 
 
-def _dc_root(stage, vdd, start):
-    """Input at which the driver and opposing currents balance with the output at Vdd/2.
+def _dc_root(stage, vdd, vout):
+    """Input at which the driver and opposing currents balance with the driver's Vds at vout.
 
     Equation (9) is one Newton step from V0, which lands up to 0.1 V off when PNref1 and PNref2
-    lie decades apart, so the step is repeated inside a bracket until the balance is exact.
+    lie decades apart, so the balance is solved exactly by narrowing a bracket on a fixed grid.
     """
     low, high = 0.0, vdd
-    guess = float(np.clip(start, low, high))
-    for _ in range(ROOT_STEPS):
-        current_n, current_p, slope_n, slope_p = _dc_currents(stage, vdd, guess)
-        excess = current_n - current_p
-        if excess > 0.0:
-            high = guess
-        else:
-            low = guess
-        slope = slope_n - slope_p
-        step = guess - excess / slope if slope > 0.0 else np.nan
-        guess = step if low < step < high else 0.5 * (low + high)
-    return float(guess)
+    for _ in range(ROOT_ROUNDS):
+        grid = np.linspace(low, high, ROOT_POINTS)
+        excess = (device.current(stage.driver, stage.wd, grid, vout)
+                  - device.current(stage.other, stage.wo, vdd - grid, vdd - vout))
+        index = int(np.clip(np.searchsorted(excess, 0.0), 1, ROOT_POINTS - 1))
+        low, high = grid[index - 1], grid[index]
+        below, above = excess[index - 1], excess[index]
+    if above == below:
+        return float(0.5 * (low + high))
+    return float(np.clip(low - below * (high - low) / (above - below), low, high))
 
 
 def inverter_threshold(inverter, vdd, edge="fall"):
@@ -270,7 +262,7 @@ def _cubic_root(linear, square, cube, target, upper):
     return x
 
 
-def _balance(stage, vdd, tin, cload, cmeff, threshold, swing):
+def _balance(stage, vdd, tin, cload, cmeff, swing):
     driver, width = stage.driver, stage.wd
     alpha = driver.alpha
     slope_voltage = driver.n * driver.ut
@@ -309,8 +301,12 @@ def _balance(stage, vdd, tin, cload, cmeff, threshold, swing):
     tmax = np.clip(np.nan_to_num(tmax, nan=0.0, posinf=np.inf, neginf=0.0), 0.0, tin)
     tov = tmax * (1.0 + vdd * (cload + cmeff) / (ihigh * tinref))
 
-    # Qsc, equation (17)
-    ivtinv = float(device.current(driver, width, threshold.vtinv, 0.5 * vdd))
+    # Qsc, equation (17). At the transition levels Vtinv moves to the DC input of that level and
+    # Ivtinv is taken at Vdseff, so that a very slow input crosses each level at its DC input
+    # plus one common offset, which then cancels in the transition.
+    vout = vdd * (1.0 - swing)
+    vtinv = _dc_root(stage, vdd, vout)
+    ivtinv = device.current(driver, width, vtinv, vout if swing == DELAY_SWING else vdseff)
     qsc = np.where(fast, 0.0, SHORT_CIRCUIT_SHARE * ivtinv * np.maximum(tin - tov, 0.0) * (1.0 - tinref / tin))
 
     # Output crossing, equations (25), (26), (28), (29)
@@ -332,7 +328,7 @@ def _balance(stage, vdd, tin, cload, cmeff, threshold, swing):
     region = np.where(charge <= at_tvthn, 0, np.where(charge <= at_tin, 1, 2))
     time = np.select([region == 0, region == 1], [very_slow_time, slow_time], fast_time)
     return Terms(tin, cload, cmeff, vdseff, vth, ihigh, isubn, qout, qcm, qsc, tinref, tmax, tov,
-                 threshold.vtinv, ivtinv, time, region)
+                 vtinv, ivtinv, time, region)
 
 
 def _prepare(inverter, vdd, tin, cload, edge):
@@ -341,36 +337,34 @@ def _prepare(inverter, vdd, tin, cload, edge):
     stage = _stage(inverter, edge)
     tin, cload = _operands(tin, cload)
     cmeff = _coupling(inverter.pmos, inverter.wp, vdd) + _coupling(inverter.nmos, inverter.wn, vdd)
-    lumped = cload + _junction(inverter)
-    return vdd, stage, tin, lumped, cmeff, _threshold(stage, vdd)
+    return vdd, stage, tin, cload + _junction(inverter), cmeff
 
 
 def terms(inverter, vdd, tin, cload, edge, swing=DELAY_SWING):
     """The charge balance at one output swing fraction (0.5 gives Tout50)."""
     if not 0.0 < swing < 1.0:
         raise ModelError(f"output swing fraction must lie between 0 and 1, got {swing}")
-    vdd, stage, tin, lumped, cmeff, threshold = _prepare(inverter, vdd, tin, cload, edge)
-    return _balance(stage, vdd, tin, lumped, cmeff, threshold, swing)
+    vdd, stage, tin, lumped, cmeff = _prepare(inverter, vdd, tin, cload, edge)
+    return _balance(stage, vdd, tin, lumped, cmeff, swing)
 
 
 def evaluate(inverter, vdd, tin, cload, edge):
     """Tout50, delay and output transition for a full input ramp tin (s) into an external load cload (F)."""
-    vdd, stage, tin, lumped, cmeff, threshold = _prepare(inverter, vdd, tin, cload, edge)
-    tout50 = _balance(stage, vdd, tin, lumped, cmeff, threshold, DELAY_SWING).time
-    early, late = (_balance(stage, vdd, tin, lumped, cmeff, threshold, swing).time for swing in TRANSITION_SWINGS)
+    vdd, stage, tin, lumped, cmeff = _prepare(inverter, vdd, tin, cload, edge)
+    tout50 = _balance(stage, vdd, tin, lumped, cmeff, DELAY_SWING).time
+    early, late = (_balance(stage, vdd, tin, lumped, cmeff, swing).time for swing in TRANSITION_SWINGS)
     return Timing(tout50, tout50 - 0.5 * tin, late - early)
 
 
 def tinrefslow(inverter, vdd, cload, edge):
     """Input ramp above which the output crosses Vdd/2 with the driver still below threshold (inf if never)."""
-    vdd, stage, _, lumped, cmeff, threshold = _prepare(inverter, vdd, 1.0, cload, edge)
-    lower = _balance(stage, vdd, np.ones_like(lumped), lumped, cmeff, threshold, DELAY_SWING).tinref
-    lower = np.log(lower)
-    upper = lower + np.log(SLOWEST_RATIO)
+    vdd, stage, _, lumped, cmeff = _prepare(inverter, vdd, 1.0, cload, edge)
 
     def very_slow(log_tin):
-        return _balance(stage, vdd, np.exp(log_tin), lumped, cmeff, threshold, DELAY_SWING).region == 0
+        return _balance(stage, vdd, np.exp(log_tin), lumped, cmeff, DELAY_SWING).region == 0
 
+    lower = np.log(_balance(stage, vdd, np.ones_like(lumped), lumped, cmeff, DELAY_SWING).tinref)
+    upper = lower + np.log(SLOWEST_RATIO)
     exists = very_slow(upper)
     for _ in range(BISECTION_STEPS):
         middle = 0.5 * (lower + upper)

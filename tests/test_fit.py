@@ -121,7 +121,7 @@ def test_kit_nokit_raises(monkeypatch):
 
 
 def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
-    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}})
+    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}, "miss": None})
     path = tmp_path / "fit.json"
     fit._store(path, params)
     assert fit._cached(path, {"id_vgs": "a", "id_vds": "b"}).vth0 == params.vth0
@@ -176,4 +176,21 @@ def test_capacitances_per_width_are_plausible(inv1_fits):
                                        "(nmos worst 61.7 %, pmos 45.9 %, in moderate inversion at small Vds)")
 @pytest.mark.parametrize("geometry", [NMOS, PMOS])
 def test_device_params_meet_bound_at_tt_25(geometry):
-    fit.device_params(*geometry, "tt", 25.0, 1.2)
+    params = fit.device_params(*geometry, "tt", 25.0, 1.2)
+    assert params.source["miss"] is None, params.source["miss"]
+
+
+@pytest.mark.spice
+def test_cell_params_store_and_reuse_every_geometry(monkeypatch, tmp_path, inv1, typical):
+    monkeypatch.setattr(fit, "FIT_DIR", tmp_path)
+    found = fit.cell_params(inv1, typical)
+    assert sorted(found) == [("n", 7.4e-07, 1.3e-07), ("p", 1.12e-06, 1.3e-07)]
+    assert found[("n", 7.4e-07, 1.3e-07)].kind == "n" and found[("p", 1.12e-06, 1.3e-07)].kind == "p"
+    files = sorted(path.name for path in tmp_path.glob("*.json"))
+    assert files == ["nmos_w740n_l130n_tt_25C_1p2V.json", "pmos_w1120n_l130n_tt_25C_1p2V.json"]
+
+    monkeypatch.setattr(fit, "fitted", lambda *arguments: pytest.fail("stored fit was not reused"))
+    again = fit.cell_params(inv1, typical)
+    assert again[("n", 7.4e-07, 1.3e-07)].vth0 == found[("n", 7.4e-07, 1.3e-07)].vth0
+    assert "id_vgs: median" in fit.report(again)
+

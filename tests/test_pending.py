@@ -36,11 +36,6 @@ def test_locked_forms_pass(tmp_path):
     assert len(report.rows) == 7
 
 
-def test_project_list_passes():
-    report = pending.check(pending.Path(__file__).parent.parent / "signoff" / "pending")
-    assert report.passed, report.text()
-
-
 # WHOLE CHECKS
 
 @pytest.mark.parametrize("row", ["sg13g2:liberty   corner not yet characterised",

@@ -17,7 +17,7 @@ CASES = kit.ROOT / "tests" / "cases"
 PENDING = kit.ROOT / "signoff" / "pending"
 TCL = kit.ROOT / "sta" / "paths.tcl"
 STA = "sta"
-SETTLE = 4.0              # windows per edge, in OpenSTA path delays
+SETTLE = 4.0              # window after each edge, in OpenSTA path delays
 STEPS = 50                # largest time step per input ramp and per stage delay
 RAIL = 0.1                # settled output within this share of the supply
 EDGES = ("rise", "fall")
@@ -78,7 +78,7 @@ class PathCase:
     output: str
     instances: list
     loads: dict           # net to F
-    transition_index: int
+    transition_scale: float   # input transition over the first cell's smallest index transition
 
     @property
     def cells(self):
@@ -133,7 +133,7 @@ def read_case(netlist_path):
         setup = json.loads(load_path.read_text())
         case = PathCase(netlist_path.stem, netlist_path, top, setup["input"], setup["output"], instances,
                         {net: float(value) * 1e-15 for net, value in setup["loads_ff"].items()},
-                        int(setup["transition_index"]))
+                        float(setup["transition_over_smallest"]))
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise PathsError(f"cannot read {load_path}: {error!r}") from None
     for port in (case.input, case.output):
@@ -298,7 +298,7 @@ def path_deck(case, corner, library, transition, span, step):
     # One threshold serves both directions, so a crossing is found without knowing its sense.
     input_level = thresholds["input_threshold_pct_rise"] * vdd
     output_level = thresholds["output_threshold_pct_rise"] * vdd
-    lines += ["", ".control", "set num_threads=1", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    lines += ["", ".control", "set num_threads=1", f"tran {step:.4e} {stop + 4 * step:.6e} 0 {step:.4e}",
               f"meas tran input_rise when v({case.input})={input_level:.6g} rise=1",
               f"meas tran input_fall when v({case.input})={input_level:.6g} fall=1",
               f"meas tran output_rise when v({case.output})={output_level:.6g} td={rise_start:.6e} cross=1",
@@ -360,6 +360,13 @@ class PathResult:
         return not self.problem and len(self.edges) == len(EDGES) and all(edge.passed for edge in self.edges)
 
 
+def seconds(value):
+    for scale, unit in ((1e-12, "ps"), (1e-9, "ns"), (1e-6, "us")):
+        if abs(value) < 1000 * scale:
+            return f"{value / scale:8.2f} {unit}"
+    return f"{value * 1e3:8.2f} ms"
+
+
 @dataclass
 class Report:
     library: Path
@@ -376,8 +383,8 @@ class Report:
         for path in self.paths:
             if path.timed:
                 for edge in path.edges:
-                    lines.append(f"  {path.name:24} {edge.edge:4} input  OpenSTA {edge.sta * 1e12:10.2f} ps  "
-                                 f"ngspice {edge.ngspice * 1e12:10.2f} ps  {edge.error:+7.1%}  "
+                    lines.append(f"  {path.name:24} {edge.edge:4} input  OpenSTA {seconds(edge.sta)}  "
+                                 f"ngspice {seconds(edge.ngspice)}  {edge.error:+7.1%}  "
                                  f"{'pass' if edge.passed else 'FAIL'}")
                 if path.problem:
                     lines.append(f"  {path.name:24} FAIL {path.problem}")
@@ -395,12 +402,14 @@ def _corner(corner):
 
 
 def time_path(case, corner, library):
+    # The smallest index transition follows the corner's time scale, and added grid points never
+    # fall below it, so the same multiple gives a like input at every corner and grid.
     first = case.instances[0].cell
     transitions = library.transitions(first)
-    if not 0 <= case.transition_index < len(transitions):
-        raise PathsError(f"{case.name}: transition index {case.transition_index} is outside {first}'s "
-                         f"{len(transitions)} index values")
-    transition = transitions[case.transition_index]
+    transition = case.transition_scale * transitions[0]
+    if not transitions[0] <= transition <= transitions[-1]:
+        raise PathsError(f"{case.name}: input transition {transition:.4g} s lies outside {first}'s index "
+                         f"{transitions[0]:.4g} to {transitions[-1]:.4g} s")
     timed = time_with_sta(library, case, transition)
 
     longest = max(path.delay for path in timed.values())

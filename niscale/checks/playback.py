@@ -1,3 +1,4 @@
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -141,3 +142,34 @@ def report(results):
     errors = np.array([abs(item.error(edge)) for item in results for edge in ("rise", "fall")])
     lines.append(f"delay error: median {np.median(errors) * 100:.1f} %, worst {errors.max() * 100:.1f} %")
     return "\n".join(lines)
+
+
+def main(argv=None):
+    import argparse
+
+    from .. import kit, liberty, netlist
+    from ..flow import library_path
+    from .unseen import read_cases
+
+    parser = argparse.ArgumentParser(prog="python -m niscale.checks.playback")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib")
+    args = parser.parse_args(argv)
+    corner = kit.corner(args.corner)
+    path = args.lib or library_path(corner)
+    lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, "
+             "at the unseen points (a reported figure, no bound until the own solver exists)"]
+    for name in sorted(liberty.read_library(path)):
+        cell = netlist.read_cell(name)
+        results = playback(cell, corner, read_cases(corner.name, name))
+        lines += ["", name, report(results)]
+    text = "\n".join(lines)
+    out = kit.ROOT / "build" / "checks" / f"playback_{corner.name}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text + "\n")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

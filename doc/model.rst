@@ -1,0 +1,397 @@
+Delay model
+===========
+
+``niscale/model.py`` implements Section II of "CMOS Inverter Analytical Delay Model Considering All Operating Regions" (Marranghello, Reis and Ribas, ISCAS 2014). The output discharge is a charge balance. The charge that must leave the output node to reach a level equals the charge that the driving transistor drains while the input ramps and after it. Every term is a closed form in the input ramp time and the load, so a whole table is one set of numpy expressions. The stored text of the paper lost its equation layout, and we rebuilt each equation from the section's prose and from first principles. Each place where the rebuild had to choose is marked **Choice** below and listed again at the end.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``Inverter(nmos, pmos, wn, wp)``
+     - ``DeviceParams`` per metre of width (magnitudes) and total widths in m
+   * - ``evaluate(inverter, vdd, tin, cload, edge)``
+     - ``Timing`` with ``tout50``, ``delay`` and ``transition`` in s, in the broadcast shape of ``tin`` and ``cload``
+   * - ``tin``
+     - full 0 to 100 % input ramp in s (a Liberty slew s with 20/80 thresholds is a ramp of s/0.6)
+   * - ``cload``
+     - external load in F. The junctions ``cj·(wn, wp)`` and the coupling Cmeff are added inside.
+   * - ``edge``
+     - ``"fall"`` (rising input, the NMOS drives) or ``"rise"`` (falling input, the PMOS drives)
+   * - ``vtinv(inverter, vdd)``
+     - switching threshold in V, Section II.A
+   * - ``input_capacitance(inverter, vdd)``
+     - ``cg·wn + cg·wp`` in F
+   * - ``inverter_threshold``, ``coupling``, ``terms``, ``tinrefslow``
+     - the intermediate quantities, for tests and reports
+   * - ``ModelError``
+     - non-positive or non-finite ramp, negative load, supply at or below zero, unknown edge, widths at or below zero, alpha outside 1 to 2
+
+``tout50`` runs from the start of the input ramp to the output crossing Vdd/2, so it never crosses zero. ``delay`` is equation (1), :math:`T_d = T_{out50} - T_{in}/2`. ``transition`` is the output 20 % to 80 % time from the same balance solved at those two levels.
+
+The paper treats the rising input. For the falling input we exchange the roles of the devices and measure every voltage from the opposite rail, so the PMOS becomes the driver with its own parameters and width. Below, subscript n means the driver and p the opposing device. One 7 × 7 table of one edge takes 3.0 ms (best of ten runs, 4.3 ms median) on this machine.
+
+Device current
+--------------
+
+Equations (2) to (4) live in ``niscale/device.py`` and are used unchanged.
+
+.. math::
+
+   I_{ds} =
+   \begin{cases}
+   I_0 W e^{(V_{gs}-V_{th})/(n U_t)} \left(1 - e^{-V_{ds}/U_t}\right) & V_{gs} < V_{th} \\
+   K_{lin} W (V_{gs}-V_{th})^{\alpha/2} V_{ds} + I_{sub} & V_{ds} < V_{dsat} \\
+   K_{sat} W (V_{gs}-V_{th})^{\alpha} (1 + \lambda V_{ds}) + I_{sub} & V_{ds} \ge V_{dsat}
+   \end{cases}
+
+.. math::
+
+   I_{sub} = I_0 W \left(1 - e^{-V_{ds}/U_t}\right), \qquad V_{th} = V_{th0} - \eta V_{ds}
+
+The balance of equation (5) is
+
+.. math::
+
+   Q_{load} + Q_{cm} + Q_{sc} = Q_{subrise} + Q_{subhigh} + Q_{strrise} + Q_{strhigh}
+
+and the paper's Qout in (25) to (33) is Qload.
+
+Inverter threshold (Section II.A)
+---------------------------------
+
+Vtinv is the input at which the DC output sits at Vdd/2, where the two currents are equal with |Vds| = Vdd/2 on both devices. With :math:`V_{ov} = V_{dd} - |V_{thp0p5}| - V_{thn0p5}` and the thresholds taken at |Vds| = Vdd/2, the reference width ratios are
+
+.. math::
+
+   PN_{ref1} = \begin{cases}
+   \dfrac{I_{0n} e^{V_{ov}/(n_n U_t)}}{I_{0p}} & V_{ov} < 0 \\[1ex]
+   \dfrac{I_{0n}}{K_{sat,p} V_{ov}^{\alpha_p} (1 + 0.5 \lambda_p V_{dd}) + I_{0p}} & V_{ov} > 0
+   \end{cases}
+   \qquad
+   PN_{ref2} = \begin{cases}
+   \dfrac{I_{0n}}{I_{0p}} e^{-V_{ov}/(n_p U_t)} & V_{ov} < 0 \\[1ex]
+   \dfrac{K_{sat,n} V_{ov}^{\alpha_n} (1 + 0.5 \lambda_n V_{dd}) + I_{0n}}{I_{0p}} & V_{ov} > 0
+   \end{cases}
+
+Each is the ratio of the two currents per width at the input where one device sits exactly at its threshold (the lower of Vthn0p5 and Vdd - |Vthp0p5| for PNref1, the higher for PNref2). We compute them as that ratio from ``device.current``, which gives the forms above when the superthreshold device is saturated.
+
+**Choice.** The stored text shows no I0 term in the Vov > 0 forms. Without it PNref1 runs to infinity and PNref2 to zero as Vov falls to zero, while the Vov < 0 forms tend to I0n/I0p, so we keep the Isub of equation (2) in the superthreshold current. Both references then meet at I0n/I0p at Vov = 0 and the band of cases (1) and (4) closes there.
+
+The expansion point V0 of equation (8), with PN = Wp/Wn, is
+
+.. math::
+
+   V_0 = \begin{cases}
+   V_{thn0p5} + V_{ov} \dfrac{PN - PN_{ref1}}{PN_{ref2} - PN_{ref1}} & \text{case (1)},\ PN_{ref1} \le PN \le PN_{ref2},\ V_{ov} > 0 \\[1ex]
+   (V_{dd} - |V_{thp0p5}|)\, PN / PN_{ref1} & \text{case (2)},\ V_{ov} < 0 \\
+   V_{thn0p5}\, PN / PN_{ref1} & \text{case (2)},\ V_{ov} > 0 \\
+   V_{dd} - (V_{dd} - V_{thn0p5})\, PN_{ref2} / PN & \text{case (3)},\ V_{ov} < 0 \\
+   V_{dd} - |V_{thp0p5}|\, PN_{ref2} / PN & \text{case (3)},\ V_{ov} > 0
+   \end{cases}
+
+**Choice.** The stored text of (8e) reads like :math:`V_{dd} - (V_{dd} - |V_{thp0p5}|) PN_{ref2}/PN`, which gives |Vthp0p5| at PN = PNref2 instead of the boundary value Vdd - |Vthp0p5|. We take the form that meets the boundary, which is also the mirror image of (8c) under the exchange of the devices.
+
+Case (4), both devices below threshold, is solved exactly,
+
+.. math::
+
+   V_{tinv} = \frac{\ln(PN\, I_{0p}/I_{0n}) + V_{thn0p5}/(n_n U_t) + (V_{dd} - |V_{thp0p5}|)/(n_p U_t)}{1/(n_n U_t) + 1/(n_p U_t)}
+
+and cases (1) to (3) take one Newton step from V0 (equation 9),
+
+.. math::
+
+   V_{tinv} = V_0 + \frac{I_p - I_n}{I_n' - I_p'}
+
+with the currents and their input derivatives at Vin = V0 and Vout = Vdd/2.
+
+**Choice.** We keep (9) as ``Threshold.paper`` but use the exact balance for Vtinv. PNref1 and PNref2 lie four to five decades apart for these devices (0.006 and 775 for the synthetic test set at 1.2 V), so V0 of case (1) stays within a few mV of Vthn0p5 for any practical width ratio, and one step lands far off. On the synthetic set at 1.2 V, (9) gives 0.654 V against an exact balance of 0.551 V, and the same step taken from the PMOS side gives 0.483 V, so the two edges would disagree on one inverter. The exact balance is found on ``device.current`` by narrowing a bracket of [0, Vdd] four times on a 33-point grid and interpolating linearly in the last interval (a resolution near Vdd/10^6 before interpolation). It is continuous in every parameter and identical for both edges.
+
+Vdseff and Cmeff (Section II.B)
+-------------------------------
+
+.. math::
+
+   V_{dseff} = \frac{V_{dd}}{2}\left(1.5 + \frac{C_{meff}}{C_{load} + C_{meff}}\right)
+
+.. math::
+
+   C_{gdp} = \begin{cases}
+   W_p \dfrac{C_{mlin,p} (V_{dd} - |V_{thpmin}|) + C_{moff,p} |V_{thpmin}|}{V_{dd}} & |V_{thpmin}| < V_{dd} \\[1ex]
+   W_p C_{moff,p} & |V_{thpmin}| \ge V_{dd}
+   \end{cases}
+   \qquad C_{meff} = C_{gdp} + C_{dgn}
+
+Vthpmin is the threshold at |Vds| = Vdd (clipped at zero), and Cdgn follows with the NMOS parameters. Cload is the external load plus ``cj·wn + cj·wp``.
+
+**Choice.** The sign inside (10) is lost. We take the plus sign, because the average drain voltage between the overshoot peak, :math:`V_{dd}(1 + C_{meff}/(C_{load}+C_{meff}))` for a step, and Vdd/2 is exactly this expression.
+
+**Choice.** The numerator of (11a) is garbled. We weight the linear and the off coupling by the share of the input swing for which the device is on and off, which meets (11b) at |Vthpmin| = Vdd. ``checks/playback.py`` uses the same form.
+
+Output and coupling charge (Section II.C)
+-----------------------------------------
+
+.. math::
+
+   Q_{load} = (C_{load} + C_{meff}) \frac{V_{dd}}{2}
+   \qquad
+   Q_{cm} = \begin{cases} C_{meff} V_{dd} & T_{in} \le T_{inref} \\ C_{meff} V_{dd}\, T_{inref}/T_{in} & T_{in} > T_{inref} \end{cases}
+
+Short-circuit charge (Sections II.D and II.F)
+---------------------------------------------
+
+With :math:`I_{cm} = C_{meff} V_{dd} / T_{in}` (equation 15), Vthneff and Isubn at Vds = Vdseff, and Ihigh the driver current at Vgs = Vdd and Vds = Vdseff, the overshoot peak of equation (14) is
+
+.. math::
+
+   T_{max} = \begin{cases}
+   \dfrac{T_{in}}{V_{dd}} \left[ (V_{dd} - V_{thneff}) \left(\dfrac{I_{cm} - I_{subn}}{I_{high} - I_{subn}}\right)^{1/\alpha_n} + V_{thneff} \right] & I_{cm} > I_{subn} \\[1ex]
+   \dfrac{T_{in}}{V_{dd}} \left[ n_n U_t \ln(I_{cm}/I_{subn}) + V_{thneff} \right] & I_{cm} < I_{subn}
+   \end{cases}
+
+where the driver current equals the coupling current. Both forms give Tin·Vthneff/Vdd at Icm = Isubn. Tmax is limited to [0, Tin] (the paper replaces Tmax by Tin when it is larger). Below threshold (Vdd < Vthneff) the second form is used for either sign of the logarithm, and a positive logarithm puts Tmax beyond Tin.
+
+.. math::
+
+   T_{ov} = T_{max} \left(1 + \frac{V_{dd} (C_{load} + C_{meff})}{I_{high} T_{inref}}\right)
+   \qquad
+   Q_{sc} = \begin{cases} 0 & T_{in} \le T_{inref} \\ 0.25\, I_{vtinv} \max(T_{in} - T_{ov}, 0) (1 - T_{inref}/T_{in}) & T_{in} > T_{inref} \end{cases}
+
+Ivtinv is the driver current at Vgs = Vtinv and Vds = Vdd/2.
+
+**Choice.** The operator inside (16) is lost. We take the plus sign, because the overshoot must end after its peak. The bracket then lies between 1 and about 1.7 for these devices.
+
+**Choice.** The fast-input value of Qsc is not stated. We set it to zero, where (17) itself gives zero at Tin = Tinref, and we keep Tin - Tov from going negative.
+
+Drained charge (Section II.E)
+-----------------------------
+
+The input ramp is :math:`V_{in} = V_{dd} t / T_{in}` and reaches Vthneff at :math:`T_{vthn} = T_{in} V_{thneff} / V_{dd}`. Below threshold, from the start to t1,
+
+.. math::
+
+   Q_{subrise} = T_{in} K_{subn} \left(e^{V_{dd} t_1/(T_{in} n_n U_t)} - 1\right),
+   \qquad
+   K_{subn} = \frac{I_{subn}\, n_n U_t\, e^{-V_{thneff}/(n_n U_t)}}{V_{dd}}
+
+and after the ramp when the driver stays below threshold (equation 20, which equals Ihigh there)
+
+.. math::
+
+   Q_{subhigh} = I_{0n} W_n e^{(V_{dd} - V_{thneff})/(n_n U_t)} \left(1 - e^{-V_{dseff}/U_t}\right) (t_1 - T_{in})
+
+Above threshold, from Tvthn to t1 (equations 21 to 23),
+
+.. math::
+
+   Q_{strrise,\alpha} = (I_{high} - I_{subn}) \frac{T_{in} (V_{dd} t_1/T_{in} - V_{thneff})^{\alpha + 1}}{(\alpha + 1) V_{dd} (V_{dd} - V_{thneff})^{\alpha}} + I_{subn} (t_1 - T_{vthn})
+
+.. math::
+
+   Q_{strrise} = Q_{strrise,1} (2 - \alpha_n) + Q_{strrise,2} (\alpha_n - 1)
+
+and after the ramp (equation 24) :math:`Q_{strhigh} = I_{high} (t_1 - T_{in})`.
+
+**Choice.** The stored text of (21) multiplies by Ihigh, which already holds Isubn, and then adds Qsub again. We integrate equation (2c) directly, so the alpha-power term carries Ihigh - Isubn and the driver current at the end of the ramp equals Ihigh. The difference is Isubn/Ihigh, below 1e-6 at 1.2 V, and it matters only near Vdd = Vthneff.
+
+**Choice.** The blend (23) is applied to the charges in every input class, so the drained charge is one continuous, increasing function of time. Alpha must therefore lie between 1 and 2, and ``ModelError`` is raised outside.
+
+Output crossing (Sections II.F and II.G)
+----------------------------------------
+
+The required charge is :math:`Q = Q_{load} + Q_{cm} + Q_{sc}`. The drained charge D(t) runs through three pieces, joined at Tvthn and Tin, and the crossing lies in whichever piece holds Q.
+
+Fast inputs (the crossing after Tin) follow equation (25),
+
+.. math::
+
+   T_{out50} = T_{in} + \frac{Q - D(T_{in})}{I_{high}}
+
+and D(Tin) is proportional to Tin, which gives the boundary Tinref of equations (26) and (27) in closed form,
+
+.. math::
+
+   T_{inref} = \frac{Q_{load} + C_{meff} V_{dd}}{\left[ I_{subn} (V_{dd} - V_{thneff} + k_1) + (I_{high} - I_{subn}) (V_{dd} - V_{thneff}) c_\alpha \right] / V_{dd}},
+   \qquad k_1 = n_n U_t \left(1 - e^{-V_{thneff}/(n_n U_t)}\right)
+
+above threshold, with :math:`c_\alpha = (2 - \alpha_n)/2 + (\alpha_n - 1)/3`, and
+
+.. math::
+
+   T_{inref} = \frac{Q_{load} + C_{meff} V_{dd}}{I_{subn}\, n_n U_t \left(e^{(V_{dd} - V_{thneff})/(n_n U_t)} - e^{-V_{thneff}/(n_n U_t)}\right) / V_{dd}}
+
+below threshold.
+
+**Choice.** The stored (26a) shows 1/(alpha + 1) for the rising part. With the blend applied in every class the factor is :math:`c_\alpha`, which keeps Tinref on the boundary where the slow crossing reaches Tin.
+
+Slow inputs (the crossing between Tvthn and Tin) satisfy equation (28). With the blend, the time Δt past Tvthn solves
+
+.. math::
+
+   I_{subn} \Delta t + (2 - \alpha_n) \frac{(I_{high} - I_{subn}) V_{dd}}{2 T_{in} (V_{dd} - V_{thneff})} \Delta t^2 + (\alpha_n - 1) \frac{(I_{high} - I_{subn}) V_{dd}^2}{3 T_{in}^2 (V_{dd} - V_{thneff})^2} \Delta t^3 = Q - Q_{subrise}(T_{vthn})
+
+**Choice.** The paper solves (28) for alpha = 1 and alpha = 2 separately and blends the two Δt. We blend the charges instead and solve the cubic. It has non-negative coefficients, so we start at the smallest of the single-term roots (which lies within a factor of three of the root and to its right) and take 16 Newton steps, which cannot overshoot an increasing convex function. No tolerance in seconds is involved.
+
+When the crossing comes before Tvthn (very slow inputs above threshold, and slow inputs below threshold) equations (29) and (30) give
+
+.. math::
+
+   T_{out50} = \frac{n_n U_t T_{in}}{V_{dd}} \ln\left(\frac{Q}{k T_{in}} + 1\right), \qquad k = K_{subn}
+
+The boundary Tinrefslow solves the quadratic (31) to (34), in which Tov is linearised around :math:`t_0 = C_{meff} V_{dd} / I_{subn}`. We do not need it to evaluate, because the piece that holds Q decides the class. ``tinrefslow`` finds it for reports and tests by 80 halvings in log Tin between Tinref and 1e9·Tinref on the same balance, with Tov unlinearised, and returns infinity when no very slow class exists (as at 1.2 V).
+
+Output transition
+-----------------
+
+The paper gives only the 50 % level. For a swing fraction s of the output (0.2 and 0.8 for the 80 % and 20 % crossings of a falling output) we write the same balance with
+
+.. math::
+
+   Q_{load}(s) = (C_{load} + C_{meff}) V_{dd}\, s,
+   \qquad
+   V_{dseff}(s) = \frac{V_{dd}}{2}\left(2 - s + \frac{C_{meff}}{C_{load} + C_{meff}}\right)
+
+and Tinref, Qcm, Tmax, Tov and Qsc taken at that level. At s = 0.5 these are equations (10) and (12).
+
+**Choice.** At the transition levels, Vtinv moves to the DC input at which the output sits at that level, and Ivtinv is the driver current there at Vds = Vdseff(s), the drain voltage that the balance uses. A very slow input then crosses each level at its DC input plus one common offset, which cancels in the difference. With Ivtinv at the level's own DC drain voltage, the transition of inv_1 at typ_0p20V_25C (slowest slew, 1 fF) came out 69 % short of ngspice, because the DC drain voltage and Vdseff then differ between the two levels. With the change it is 8 % short. Tout50 keeps the paper's Ivtinv at Vds = Vdd/2.
+
+Continuity
+----------
+
+Every piece of D(t) meets its neighbour at Tvthn and Tin, Qcm and Qsc are continuous at Tinref, both forms of Tmax meet at Icm = Isubn, the superthreshold and subthreshold forms meet at Vdd = Vthneff, and Vtinv is an exact root. The model is therefore continuous by construction at each class boundary. ``tests/test_model.py`` sweeps each boundary over 41 points spaced 1e-6 apart (relative) and bounds the relative change between neighbours at 1e-4, and at five times the median change of the sweep. Each sweep is checked to cross its class boundary.
+
+.. list-table:: Largest change between neighbours, synthetic set, both edges
+   :header-rows: 1
+
+   * - boundary
+     - sweeps
+     - largest change
+     - over the median change
+   * - Tinref
+     - 1.2, 0.4, 0.2 V, swings 0.5, 0.2, 0.8, loads 1 and 30 fF
+     - 9.2e-7
+     - 1.21
+   * - Tinrefslow
+     - 0.4 V, loads 1 and 30 fF, Tout50 and transition
+     - 1.4e-6
+     - 1.00
+   * - Vdd = Vthneff
+     - ramps 1 ps, 10 ns, 1 us into 5 fF, Tout50 and transition
+     - 8.7e-6
+     - 1.68
+   * - PNref1, PNref2
+     - 1.2 V (cases 2/1 and 1/3) and 0.4 V (cases 2/4 and 4/3), Vtinv and Tout50
+     - 7.4e-7
+     - 2.37
+
+Against ngspice
+---------------
+
+We ran ``measure.pulse_points`` on the kit netlist of sg13g2_inv_1 at typ_1p20V_25C on the calibration lattice (3 × 3 less one, slews 18.6 ps to 2.507 ns, loads 1 fF to 300 fF) and compared the raw model, before any correction. The device parameters were those of ``fit.device_params`` at tt, 25 °C and Vmax 1.2 V, which still miss the fit's own 10 % current bound (``doc/fit.rst``), so the figures are to be repeated when the fit passes.
+
+.. list-table:: Raw model against ngspice, sg13g2_inv_1, typ_1p20V_25C
+   :header-rows: 1
+
+   * - slew (ps)
+     - load (fF)
+     - fall Tout50
+     - fall transition
+     - rise Tout50
+     - rise transition
+   * - 18.6
+     - 1.0
+     - +6.4 %
+     - +3.9 %
+     - +8.3 %
+     - -1.8 %
+   * - 18.6
+     - 17.3
+     - +0.9 %
+     - -3.6 %
+     - +1.1 %
+     - -8.6 %
+   * - 18.6
+     - 300
+     - -1.8 %
+     - -5.4 %
+     - -2.2 %
+     - -10.0 %
+   * - 215.9
+     - 1.0
+     - -0.6 %
+     - +10.0 %
+     - -0.9 %
+     - +7.5 %
+   * - 215.9
+     - 17.3
+     - +0.9 %
+     - +5.7 %
+     - +0.8 %
+     - +0.2 %
+   * - 2507
+     - 1.0
+     - +3.2 %
+     - +4.2 %
+     - +2.0 %
+     - +5.6 %
+   * - 2507
+     - 17.3
+     - +1.6 %
+     - +11.2 %
+     - +0.9 %
+     - +12.9 %
+   * - 2507
+     - 300
+     - +0.6 %
+     - -1.8 %
+     - +0.1 %
+     - -6.5 %
+
+Every lattice point holds the 20 % raw bound in Tout50, the worst being +8.3 % (rise, fastest slew, 1 fF). We ran the same lattice at 0.6, 0.4 and 0.2 V (25 °C) with the slews scaled by the model's step delay into four input capacitances (10.8, 235 and 36 800 times the 1.2 V value) and the devices fitted at each supply. The worst Tout50 errors were 3.7 %, 2.5 % and 7.4 %.
+
+Choices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - stored text
+     - rebuilt as
+   * - (6b), (7b)
+     - no I0 term
+     - I0 kept, so PNref1 and PNref2 meet at Vov = 0
+   * - (8e)
+     - :math:`V_{dd} - (V_{dd} - |V_{thp0p5}|) PN_{ref2}/PN`
+     - :math:`V_{dd} - |V_{thp0p5}| PN_{ref2}/PN`, the mirror of (8c)
+   * - (9)
+     - one Newton step from V0
+     - kept for the record, Vtinv from the exact balance
+   * - (10)
+     - sign lost
+     - plus
+   * - (11a)
+     - numerator garbled
+     - on and off coupling weighted by the input swing
+   * - (16)
+     - operator lost
+     - plus
+   * - (17)
+     - no fast-input value
+     - zero below Tinref, Tin - Tov not negative
+   * - (21)
+     - Ihigh times the alpha-power integral, plus Qsub
+     - Ihigh - Isubn times the integral, plus Qsub
+   * - (23), (26a), (28)
+     - blend of the two Δt for slow inputs, 1/(alpha + 1) for Tinref
+     - blend of the charges everywhere, cubic solved by 16 Newton steps
+   * - (31) to (34)
+     - Tinrefslow from a quadratic with Tov linearised
+     - not needed to evaluate, found by bisection for reports
+   * - transition
+     - not in the paper
+     - the balance at 20 % and 80 %, with the level's DC input and Ivtinv at Vdseff

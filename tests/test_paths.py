@@ -1,0 +1,263 @@
+import shutil
+
+import pytest
+
+from niscale import kit, spice
+from niscale.checks import paths
+
+CASES = paths.CASES
+SYNTHETIC = CASES / "paths_synthetic.lib"
+CORNER = "typ_1p20V_25C"
+LOCKED_ROWS = ["sg13g2:liberty:sg13g2_inv_1/*/present   cell not yet characterised at these corners",
+               "sg13g2:liberty:sg13g2_inv_8/*/present   cell not yet characterised at these corners",
+               "sg13g2:liberty:sg13g2_buf_4/*/present   cell not yet characterised at these corners"]
+
+# synthetic tables, ns and pF: delay = d0 + a * transition + r * load, transition = d0 / 2 + a / 2 * transition
+# + 2 r * load; rise and fall name the output edge
+SYNTHETIC_INV_1 = {"rise": (0.02, 0.3, 8.0), "fall": (0.015, 0.2, 5.0)}
+SYNTHETIC_PIN = 0.004
+
+
+def drop_cell(text, name):
+    start = text.index(f"  cell ({name})")
+    depth, position = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+        if depth == 0:
+            return text[:start] + text[position:].lstrip("\n")
+
+
+def library_without(tmp_path, *names):
+    text = SYNTHETIC.read_text()
+    for name in names:
+        text = drop_cell(text, name)
+    path = tmp_path / "library.lib"
+    path.write_text(text)
+    return path
+
+
+def cases_folder(tmp_path, *names):
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    for name in names:
+        for suffix in (".v", ".json"):
+            shutil.copy(CASES / f"{name}{suffix}", folder)
+    return folder
+
+
+def pending_list(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+# COMPARISON
+
+@pytest.mark.parametrize("sta, passed", [(1.1001e-9, False), (1.0999e-9, True), (0.8999e-9, False), (0.9001e-9, True)])
+def test_bound_at_ten_percent(sta, passed):
+    error, within = paths.compare(sta, 1e-9)
+    assert within is passed
+    assert error == pytest.approx(sta / 1e-9 - 1)
+
+
+def test_nonpositive_ngspice_delay_is_undecided():
+    with pytest.raises(paths.PathsError, match="not positive"):
+        paths.compare(1e-9, 0.0)
+
+
+# LEFT-OUT CELLS
+
+def test_path_with_a_left_out_cell_names_its_row(tmp_path):
+    report = paths.check(library_without(tmp_path, "sg13g2_inv_1"), CORNER, pending_list(tmp_path, LOCKED_ROWS),
+                         cases_folder(tmp_path, "paths_inv1_chain"))
+    [path] = report.paths
+    assert not path.timed
+    assert path.missing == ["sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present"]
+    assert path.unlisted == [] and path.passed
+    assert not report.passed
+    assert "no path at typ_1p20V_25C" in report.problems[0]
+
+
+def test_left_out_cell_off_the_list_fails(tmp_path):
+    rows = ["sg13g2:liberty:sg13g2_inv_8/*/present   cell not yet characterised at these corners"]
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, rows), cases_folder(tmp_path, "paths_mixed"))
+    [path] = report.paths
+    assert path.missing == ["sg13g2:liberty:sg13g2_buf_4/typ_1p20V_25C/present",
+                            "sg13g2:liberty:sg13g2_inv_8/typ_1p20V_25C/present"]
+    assert path.unlisted == ["sg13g2:liberty:sg13g2_buf_4/typ_1p20V_25C/present"]
+    assert not path.passed and not report.passed
+    assert "not on the list" in report.text()
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="no Liberty file"):
+        paths.check(tmp_path / "absent.lib", CORNER)
+
+
+def test_garbled_library_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(SYNTHETIC.read_text()[:3000])
+    with pytest.raises(paths.PathsError, match="cannot read the library"):
+        paths.check(garbled, CORNER)
+
+
+def test_library_of_another_corner_fails():
+    with pytest.raises(paths.PathsError, match="not for typ_0p20V_25C"):
+        paths.check(SYNTHETIC, "typ_0p20V_25C")
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="no pending list"):
+        paths.check(SYNTHETIC, CORNER, tmp_path / "pending")
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(paths.PathsError, match="not on PATH"):
+        paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
+
+
+def test_unreadable_sta_report_fails(tmp_path, monkeypatch):
+    script = tmp_path / "paths.tcl"
+    script.write_text('puts "niscale path rise ^ ^ zero"\nputs "niscale done"\n')
+    monkeypatch.setattr(paths, "TCL", script)
+    with pytest.raises(paths.PathsError, match="unparsable OpenSTA report"):
+        paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
+
+
+def test_command_fails_on_a_missing_library(tmp_path, capsys):
+    assert paths.main(["--lib", str(tmp_path / "absent.lib"), "--corner", CORNER]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_garbled_netlist_fails(tmp_path):
+    folder = cases_folder(tmp_path, "paths_inv1_chain")
+    netlist = folder / "paths_inv1_chain.v"
+    netlist.write_text(netlist.read_text().replace(".A(n2)", "A n2"))
+    with pytest.raises(paths.PathsError, match="connections of stage3"):
+        paths.cases(folder)
+
+
+def test_netlist_without_loads_fails(tmp_path):
+    folder = cases_folder(tmp_path, "paths_inv1_chain")
+    (folder / "paths_inv1_chain.json").unlink()
+    with pytest.raises(paths.PathsError, match="no load file"):
+        paths.cases(folder)
+
+
+# OPENSTA REPORT
+
+def sta_log(rise="niscale path rise ^ ^ 0.0 1e-10 a stage1/A stage1/Y y"):
+    return "\n".join(["niscale net a 4e-15 0.0 4e-15", "niscale net y 1.5e-14 1.5e-14 0.0", rise,
+                      "niscale path fall v v 0.0 2e-10 a stage1/A stage1/Y y", "niscale done"])
+
+
+def one_stage():
+    instance = paths.Instance("sg13g2_inv_1", "stage1", {"A": "a", "Y": "y"})
+    return paths.PathCase("one", CASES / "one.v", "one", "a", "y", [instance], {"y": 15e-15}, 9.0)
+
+
+def test_sta_report_reads_both_edges():
+    timed = paths.parse_sta(sta_log(), one_stage())
+    assert timed["rise"].delay == pytest.approx(1e-10) and timed["rise"].output_edge == "rise"
+    assert timed["fall"].delay == pytest.approx(2e-10) and timed["fall"].output_edge == "fall"
+
+
+@pytest.mark.parametrize("log, message", [
+    (sta_log().replace("niscale done", ""), "no end line"),
+    (sta_log().replace("rise ^ ^ 0.0 1e-10", "rise ^ ^ 0.0 fast"), "unparsable"),
+    (sta_log() + "\nWarning: module sg13g2_inv_8 not found. Creating black box", "black box"),
+    (sta_log().replace("net y 1.5e-14 1.5e-14", "net y 1.5e-14 1.6e-14"), "wire on y"),
+    (sta_log().replace("rise ^ ^", "rise v ^"), "OpenSTA timed v"),
+])
+def test_sta_report_faults_fail(log, message):
+    with pytest.raises(paths.PathsError, match=message):
+        paths.parse_sta(log, one_stage())
+
+
+def test_sta_delay_against_hand_calculation(tmp_path):
+    """The synthetic tables are linear, so OpenSTA's path delay is the sum of the formulas stage by stage."""
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    library = paths.read_library(SYNTHETIC)
+    transition = 0.16
+    timed = paths.time_with_sta(library, case, transition * 1e-9)
+
+    nets = ["n1", "n2", "n3", "n4", "n5", "y"]
+    for edge in ("rise", "fall"):
+        slew, delay, output = transition, 0.0, "fall" if edge == "rise" else "rise"
+        for index, net in enumerate(nets):
+            load = case.loads.get(net, 0.0) * 1e12 + (SYNTHETIC_PIN if index < len(nets) - 1 else 0.0)
+            d0, a, r = SYNTHETIC_INV_1[output]
+            delay += d0 + a * slew + r * load
+            slew = d0 / 2 + a / 2 * slew + 2 * r * load
+            output = "rise" if output == "fall" else "fall"
+        assert timed[edge].delay == pytest.approx(delay * 1e-9, rel=1e-4)
+        assert timed[edge].output_edge == edge
+    assert timed["rise"].delay != pytest.approx(timed["fall"].delay, rel=0.05)
+
+
+# NGSPICE
+
+@pytest.fixture(scope="module")
+def synthetic_report(tmp_path_factory):
+    return paths.check(SYNTHETIC, CORNER, pending_list(tmp_path_factory.mktemp("pending"), LOCKED_ROWS))
+
+
+def single_stage_sum(case, corner, transition):
+    """Second simulation: each stage alone, driven by a ramp of the slew that the stage before gave."""
+    nets = [instance.pins["Y"] for instance in case.instances]
+    total = {"rise": 0.0, "fall": 0.0}
+    slew = {"rise": transition, "fall": transition}     # keyed by the path's input edge
+    edge = {"rise": "rise", "fall": "fall"}             # the current stage's input edge
+    vdd = corner.vdd
+    for index, net in enumerate(nets):
+        ramp = {edge[path]: slew[path] / 0.6 for path in total}
+        follower = []
+        if index + 1 < len(nets):
+            follower = ["xnext next out vdd vss sg13g2_inv_1",
+                        f"cnext next 0 {case.loads.get(nets[index + 1], 0.0):.6e}"]
+        deck = "\n".join([
+            f"* single stage {index + 1} of {case.name}", spice.models(corner.section), f".include {kit.cell_spice()}",
+            f".temp {corner.temp:g}", ".options reltol=1e-4",
+            f"vsupply vdd 0 {vdd}", "vground vss 0 0",
+            f"vinput in 0 pwl(0 0 1n 0 {1e-9 + ramp['rise']:.6e} {vdd} 4n {vdd} {4e-9 + ramp['fall']:.6e} 0 8n 0)",
+            "xstage out in vdd vss sg13g2_inv_1", f"cload out 0 {case.loads.get(net, 0.0):.6e}", *follower,
+            ".control", "set num_threads=1", "tran 1p 8n 0 1p",
+            f"meas tran delay_rise trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} fall=1",
+            f"meas tran delay_fall trig v(in) val={vdd / 2} fall=1 targ v(out) val={vdd / 2} rise=1",
+            f"meas tran slew_fall trig v(out) val={0.8 * vdd} fall=1 targ v(out) val={0.2 * vdd} fall=1",
+            f"meas tran slew_rise trig v(out) val={0.2 * vdd} rise=1 targ v(out) val={0.8 * vdd} rise=1",
+            ".endc", ".end"])
+        values = spice.run(deck, expect=["delay_rise", "delay_fall", "slew_rise", "slew_fall"]).values
+        for path in total:
+            total[path] += values[f"delay_{edge[path]}"]
+            slew[path] = values["slew_fall" if edge[path] == "rise" else "slew_rise"]
+            edge[path] = "fall" if edge[path] == "rise" else "rise"
+    return total
+
+
+@pytest.mark.spice
+def test_synthetic_library_misses_the_bound(synthetic_report):
+    chain = next(path for path in synthetic_report.paths if path.name == "paths_inv1_chain")
+    assert chain.timed and [edge.edge for edge in chain.edges] == ["rise", "fall"]
+    assert all(edge.error > 0.5 and not edge.passed for edge in chain.edges)
+    mixed = next(path for path in synthetic_report.paths if path.name == "paths_mixed")
+    assert not mixed.timed and mixed.passed
+    assert not synthetic_report.passed
+
+
+@pytest.mark.spice
+def test_path_simulation_against_single_stages(synthetic_report):
+    chain = next(path for path in synthetic_report.paths if path.name == "paths_inv1_chain")
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    stages = single_stage_sum(case, kit.corner(CORNER), chain.transition)
+    simulated = {edge.edge: edge.ngspice for edge in chain.edges}
+    for edge in ("rise", "fall"):
+        assert simulated[edge] == pytest.approx(stages[edge], rel=0.05)
+
+    # the edges differ by more than the tolerance, so a swap would show
+    assert simulated["rise"] != pytest.approx(stages["fall"], rel=0.05)
+    assert simulated["fall"] != pytest.approx(stages["rise"], rel=0.05)
