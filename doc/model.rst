@@ -63,7 +63,7 @@ and the paper's Qout in (25) to (33) is Qload.
 Inverter threshold (Section II.A)
 ---------------------------------
 
-Vtinv is the input at which the DC output sits at Vdd/2, where the two currents are equal with |Vds| = Vdd/2 on both devices. With :math:`V_{ov} = V_{dd} - |V_{thp0p5}| - V_{thn0p5}` and the thresholds taken at |Vds| = Vdd/2, the reference width ratios are
+Vtinv is the input at which the DC output sits at Vdd/2, where the two currents are equal with :math:`|V_{ds}| = V_{dd}/2` on both devices. With :math:`V_{ov} = V_{dd} - |V_{thp0p5}| - V_{thn0p5}` and the thresholds taken at :math:`|V_{ds}| = V_{dd}/2`, the reference width ratios are
 
 .. math::
 
@@ -77,7 +77,7 @@ Vtinv is the input at which the DC output sits at Vdd/2, where the two currents 
    \dfrac{K_{sat,n} V_{ov}^{\alpha_n} (1 + 0.5 \lambda_n V_{dd}) + I_{0n}}{I_{0p}} & V_{ov} > 0
    \end{cases}
 
-Each is the ratio of the two currents per width at the input where one device sits exactly at its threshold (the lower of Vthn0p5 and Vdd - |Vthp0p5| for PNref1, the higher for PNref2). We compute them as that ratio from ``device.current``, which gives the forms above when the superthreshold device is saturated.
+Each is the ratio of the two currents per width at the input where one device sits exactly at its threshold (the lower of :math:`V_{thn0p5}` and :math:`V_{dd} - |V_{thp0p5}|` for PNref1, the higher for PNref2). We compute them as that ratio from ``device.current``, which gives the forms above when the superthreshold device is saturated.
 
 **Choice.** The stored text shows no I0 term in the Vov > 0 forms. Without it PNref1 runs to infinity and PNref2 to zero as Vov falls to zero, while the Vov < 0 forms tend to I0n/I0p, so we keep the Isub of equation (2) in the superthreshold current. Both references then meet at I0n/I0p at Vov = 0 and the band of cases (1) and (4) closes there.
 
@@ -93,7 +93,7 @@ The expansion point V0 of equation (8), with PN = Wp/Wn, is
    V_{dd} - |V_{thp0p5}|\, PN_{ref2} / PN & \text{case (3)},\ V_{ov} > 0
    \end{cases}
 
-**Choice.** The stored text of (8e) reads like :math:`V_{dd} - (V_{dd} - |V_{thp0p5}|) PN_{ref2}/PN`, which gives |Vthp0p5| at PN = PNref2 instead of the boundary value Vdd - |Vthp0p5|. We take the form that meets the boundary, which is also the mirror image of (8c) under the exchange of the devices.
+**Choice.** The stored text of (8e) reads like :math:`V_{dd} - (V_{dd} - |V_{thp0p5}|) PN_{ref2}/PN`, which gives :math:`|V_{thp0p5}|` at PN = PNref2 instead of the boundary value :math:`V_{dd} - |V_{thp0p5}|`. We take the form that meets the boundary, which is also the mirror image of (8c) under the exchange of the devices.
 
 Case (4), both devices below threshold, is solved exactly,
 
@@ -126,11 +126,11 @@ Vdseff and Cmeff (Section II.B)
    \end{cases}
    \qquad C_{meff} = C_{gdp} + C_{dgn}
 
-Vthpmin is the threshold at |Vds| = Vdd (clipped at zero), and Cdgn follows with the NMOS parameters. Cload is the external load plus ``cj·wn + cj·wp``.
+:math:`|V_{thpmin}|` is the threshold at :math:`|V_{ds}| = V_{dd}` (clipped at zero), and Cdgn follows with the NMOS parameters. Cload is the external load plus ``cj·wn + cj·wp``.
 
 **Choice.** The sign inside (10) is lost. We take the plus sign, because the average drain voltage between the overshoot peak, :math:`V_{dd}(1 + C_{meff}/(C_{load}+C_{meff}))` for a step, and Vdd/2 is exactly this expression.
 
-**Choice.** The numerator of (11a) is garbled. We weight the linear and the off coupling by the share of the input swing for which the device is on and off, which meets (11b) at |Vthpmin| = Vdd. ``checks/playback.py`` uses the same form.
+**Choice.** The numerator of (11a) is garbled. We weight the linear and the off coupling by the share of the input swing for which the device is on and off, which meets (11b) at :math:`|V_{thpmin}| = V_{dd}`. ``checks/playback.py`` uses the same form.
 
 Output and coupling charge (Section II.C)
 -----------------------------------------
@@ -257,7 +257,7 @@ The paper gives only the 50 % level. For a swing fraction s of the output (0.2 a
 
 and Tinref, Qcm, Tmax, Tov and Qsc taken at that level. At s = 0.5 these are equations (10) and (12).
 
-**Choice.** At the transition levels, Vtinv moves to the DC input at which the output sits at that level, and Ivtinv is the driver current there at Vds = Vdseff(s), the drain voltage that the balance uses. A very slow input then crosses each level at its DC input plus one common offset, which cancels in the difference. With Ivtinv at the level's own DC drain voltage, the transition of inv_1 at typ_0p20V_25C (slowest slew, 1 fF) came out 69 % short of ngspice, because the DC drain voltage and Vdseff then differ between the two levels. With the change it is 8 % short. Tout50 keeps the paper's Ivtinv at Vds = Vdd/2.
+**Choice.** At the transition levels, Vtinv moves to the DC input at which the output sits at that level, and Ivtinv is the driver current there at Vds = Vdseff(s), the drain voltage that the balance uses. A very slow input then crosses each level at its DC input plus one common offset, which cancels in the difference. With Ivtinv at the level's own DC drain voltage, the transition of inv_1 at typ_0p20V_25C (slowest slew, 1 fF) came out 69 % short of ngspice, because the DC drain voltage and Vdseff then differ between the two levels. With the change it is 8 % short on the fall and 10 % short on the rise. Tout50 keeps the paper's Ivtinv at Vds = Vdd/2.
 
 Continuity
 ----------
@@ -351,7 +351,54 @@ We ran ``measure.pulse_points`` on the kit netlist of sg13g2_inv_1 at typ_1p20V_
      - +0.1 %
      - -6.5 %
 
-Every lattice point holds the 20 % raw bound in Tout50, the worst being +8.3 % (rise, fastest slew, 1 fF). We ran the same lattice at 0.6, 0.4 and 0.2 V (25 °C) with the slews scaled by the model's step delay into four input capacitances (10.8, 235 and 36 800 times the 1.2 V value) and the devices fitted at each supply. The worst Tout50 errors were 3.7 %, 2.5 % and 7.4 %.
+Every lattice point holds the 20 % raw bound in Tout50, the worst being +8.3 % (rise, fastest slew, 1 fF). The transition, which has no raw bound, is within 13 %.
+
+We ran the same lattice at other corners, with the devices fitted at each corner and the slews scaled by the model's step delay into four input capacitances relative to typ_1p20V_25C.
+
+.. list-table:: Worst raw errors over both edges, sg13g2_inv_1
+   :header-rows: 1
+
+   * - corner
+     - slew scale
+     - worst Tout50
+     - worst transition
+   * - typ_1p20V_25C
+     - 1
+     - +8.3 %
+     - +12.9 %
+   * - typ_1p20V_125C
+     - 1.11
+     - +8.3 %
+     - -11.9 %
+   * - typ_0p60V_25C
+     - 10.8
+     - +3.7 %
+     - +16.7 %
+   * - typ_0p40V_25C
+     - 235
+     - -2.5 %
+     - +23.0 %
+   * - typ_0p40V_125C
+     - 49.4
+     - +5.8 %
+     - -14.1 %
+   * - typ_0p20V_25C
+     - 36 800
+     - +7.4 %
+     - -18.1 %
+   * - typ_0p20V_m40C
+     - 640 000
+     - +7.9 %
+     - -21.5 %
+
+The largest transition errors sit at the slowest slews into 1 fF and 17 fF, where the output follows the DC transfer curve and the balance carries it only through Qsc.
+
+Limits
+------
+
+* With Qcm set to zero in the balance, the raw Tout50 at typ_1p20V_25C moves by 17 (fall) and 20 (rise) points at the fastest slew into 1 fF, by 9 points into 17 fF and by less elsewhere, to a worst error of -11.2 % (rise, fastest slew, 1 fF). The 20 % raw bound alone therefore does not reveal a dropped Qcm at this corner, because Tout50 includes the input ramp, which is as long as the delay there. With the NMOS and PMOS parameters exchanged, the fall errors reach +83 % and the rise errors -47 %.
+* The transition of a very slow input into a small load follows the DC transfer curve, which the balance reaches only through one Qsc term per level (errors up to 23 % in the table above).
+* Alpha must lie between 1 and 2 for the blend of Section II.E.
 
 Choices
 -------
@@ -362,34 +409,34 @@ Choices
    * - where
      - stored text
      - rebuilt as
-   * - (6b), (7b)
+   * - equations (6b), (7b)
      - no I0 term
      - I0 kept, so PNref1 and PNref2 meet at Vov = 0
-   * - (8e)
+   * - equation (8e)
      - :math:`V_{dd} - (V_{dd} - |V_{thp0p5}|) PN_{ref2}/PN`
      - :math:`V_{dd} - |V_{thp0p5}| PN_{ref2}/PN`, the mirror of (8c)
-   * - (9)
+   * - equation (9)
      - one Newton step from V0
      - kept for the record, Vtinv from the exact balance
-   * - (10)
+   * - equation (10)
      - sign lost
      - plus
-   * - (11a)
+   * - equation (11a)
      - numerator garbled
      - on and off coupling weighted by the input swing
-   * - (16)
+   * - equation (16)
      - operator lost
      - plus
-   * - (17)
+   * - equation (17)
      - no fast-input value
      - zero below Tinref, Tin - Tov not negative
-   * - (21)
+   * - equation (21)
      - Ihigh times the alpha-power integral, plus Qsub
      - Ihigh - Isubn times the integral, plus Qsub
-   * - (23), (26a), (28)
+   * - equations (23), (26a), (28)
      - blend of the two Δt for slow inputs, 1/(alpha + 1) for Tinref
      - blend of the charges everywhere, cubic solved by 16 Newton steps
-   * - (31) to (34)
+   * - equations (31) to (34)
      - Tinrefslow from a quadratic with Tov linearised
      - not needed to evaluate, found by bisection for reports
    * - transition

@@ -46,7 +46,7 @@ class Threshold:
     pnref2: float
     vov: float              # V, Vdd - |Vthp0p5| - Vthn0p5
     case: int               # 1 to 4 as in Section II.A
-    paper: float            # V, equation (9) itself, one step from V0
+    paper: float            # V, equation (9), or the closed form of case (4)
 
 
 @dataclass
@@ -68,7 +68,7 @@ class Terms:
     vtinv: float            # V, DC input at which the output sits at this level
     ivtinv: np.ndarray
     time: np.ndarray        # s, output crossing from the start of the ramp
-    region: np.ndarray      # 0 very slow (driver below threshold), 1 slow, 2 fast
+    region: np.ndarray      # 0 driver below threshold at the crossing, 1 slow, 2 fast
 
 
 @dataclass
@@ -147,7 +147,7 @@ def _stage(inverter, edge):
 
 # SECTION II.A, INVERTER THRESHOLD
 
-def _paper_threshold(stage, vdd, pn, v0):
+def _paper_threshold(stage, vdd, v0):
     """Equation (9), one Newton step from V0 on the currents at the output Vdd/2."""
     half = 0.5 * vdd
     points = v0 + DERIVATIVE_STEP * np.array([-1.0, 0.0, 1.0])
@@ -183,7 +183,7 @@ def _threshold(stage, vdd):
         slope_n, slope_p = driver.n * driver.ut, other.n * other.ut
         logs = np.log(pn * other.i0 / driver.i0)
         case, v0 = 4, float((logs + vthn / slope_n + (vdd - vthp) / slope_p) / (1.0 / slope_n + 1.0 / slope_p))
-    paper = v0 if case == 4 else _paper_threshold(stage, vdd, pn, v0)
+    paper = v0 if case == 4 else _paper_threshold(stage, vdd, v0)
     return Threshold(_dc_root(stage, vdd, half), v0, pn, pnref1, pnref2, vov, case, paper)
 
 
@@ -337,7 +337,10 @@ def _prepare(inverter, vdd, tin, cload, edge):
     stage = _stage(inverter, edge)
     tin, cload = _operands(tin, cload)
     cmeff = _coupling(inverter.pmos, inverter.wp, vdd) + _coupling(inverter.nmos, inverter.wn, vdd)
-    return vdd, stage, tin, cload + _junction(inverter), cmeff
+    lumped = cload + _junction(inverter)
+    if not np.all(lumped + cmeff > 0.0):
+        raise ModelError("the output has no capacitance (no load, junction or coupling)")
+    return vdd, stage, tin, lumped, cmeff
 
 
 def terms(inverter, vdd, tin, cload, edge, swing=DELAY_SWING):

@@ -337,3 +337,12 @@ def test_missing_device(inverter):
 def test_bad_swing(inverter):
     with pytest.raises(model.ModelError, match="swing fraction"):
         model.terms(inverter, 1.2, 20e-12, 1e-15, "fall", swing=1.0)
+
+
+def test_output_without_capacitance(inverter):
+    bare = {"cj": 0.0, "cm_off": 0.0, "cm_lin": 0.0}
+    empty = model.Inverter(dataclasses.replace(inverter.nmos, **bare), dataclasses.replace(inverter.pmos, **bare),
+                           inverter.wn, inverter.wp)
+    with pytest.raises(model.ModelError, match="no capacitance"):
+        model.evaluate(empty, 1.2, 20e-12, 0.0, "fall")
+    assert float(model.evaluate(empty, 1.2, 20e-12, 1e-15, "fall").tout50) > 0
