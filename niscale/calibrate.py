@@ -144,21 +144,31 @@ def ratio_grid(calibration, edge, quantity):
     return grid
 
 
-def bilinear_log(grid, slews, loads, slew, load):
-    """Bilinear in log slew and log load, held at the edge values outside the lattice."""
+def quadratic_weights(nodes, x):
+    """Lagrange weights of three nodes at x, vectorised over x."""
+    a, b, c = nodes
+    return ((x - b) * (x - c) / ((a - b) * (a - c)),
+            (x - a) * (x - c) / ((b - a) * (b - c)),
+            (x - a) * (x - b) / ((c - a) * (c - b)))
+
+
+def biquadratic_log(grid, slews, loads, slew, load):
+    """Lagrange interpolation through the 3 x 3 lattice, quadratic in log slew and in log load.
+
+    The ratio of ngspice to the model peaks between the lattice slews at small loads, where the delay is
+    a small part of Tout50, so a bilinear reading missed 5 % of the delay there. Outside the lattice the
+    value is held at its edge.
+    """
     x = np.clip(np.log(np.asarray(slew, dtype=float)), np.log(slews[0]), np.log(slews[-1]))
     y = np.clip(np.log(np.asarray(load, dtype=float)), np.log(loads[0]), np.log(loads[-1]))
-    xs, ys = np.log(slews), np.log(loads)
-    i = np.clip(np.searchsorted(xs, x, side="right") - 1, 0, len(xs) - 2)
-    j = np.clip(np.searchsorted(ys, y, side="right") - 1, 0, len(ys) - 2)
-    u = (x - xs[i]) / (xs[i + 1] - xs[i])
-    v = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - u) * (1 - v) * grid[i, j] + u * (1 - v) * grid[i + 1, j]
-            + (1 - u) * v * grid[i, j + 1] + u * v * grid[i + 1, j + 1])
+    u = quadratic_weights(np.log(slews), x)
+    v = quadratic_weights(np.log(loads), y)
+    return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))
 
 
 class Surrogate:
     """Model tables corrected by the ngspice/model ratio at the lattice, exact at the lattice points."""
+
 
     def __init__(self, cell_model, vdd, calibration):
         self.cell_model = cell_model
@@ -175,7 +185,7 @@ class Surrogate:
     def tout50(self, edge, slews, loads):
         slew, load = self._mesh(slews, loads)
         raw, _ = evaluate(self.cell_model, self.vdd, slew, load, edge)
-        return raw * bilinear_log(self.ratios[(edge, "tout50")], self.slews, self.loads, slew, load)
+        return raw * biquadratic_log(self.ratios[(edge, "tout50")], self.slews, self.loads, slew, load)
 
     def delay(self, edge, slews, loads):
         slew, _ = self._mesh(slews, loads)
@@ -184,4 +194,4 @@ class Surrogate:
     def transition(self, edge, slews, loads):
         slew, load = self._mesh(slews, loads)
         _, raw = evaluate(self.cell_model, self.vdd, slew, load, edge)
-        return raw * bilinear_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)
+        return raw * biquadratic_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)

@@ -17,7 +17,10 @@ def lib(args):
     cells = args.cell or kit.library_cells()
     for name in args.corner:
         build = flow.build_corner(name, cells)
-        print(f"{name}: wrote {', '.join(build.cells) or 'no cell'} to {build.library}")
+        if build.cells:
+            print(f"{name}: wrote {', '.join(build.cells)} to {build.library}")
+        else:
+            print(f"{name}: no cell passed, so no library is written at {build.library}")
         for cell, reason in build.left_out.items():
             print(f"{name}: left out {cell}: {reason}")
     return 0

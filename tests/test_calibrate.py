@@ -78,15 +78,30 @@ def test_ratio_grid_fills_the_dropped_node_and_rejects_bad_values():
         calibrate.ratio_grid(result, "rise", "tout50")
 
 
-def test_bilinear_log_off_grid_and_in_the_last_interval():
+def test_biquadratic_log_off_grid_and_in_the_last_interval():
     slews = np.array([1.0, 10.0, 100.0])
     loads = np.array([1.0, 4.0, 16.0])
-    grid = np.array([[1.0, 2.0, 3.0], [4.0, 5.5, 7.0], [8.0, 11.0, 13.0]])
-    # off the grid in both axes, first interval: u = 0.5 (sqrt 10), v = 0.5 (load 2)
-    value = calibrate.bilinear_log(grid, slews, loads, np.sqrt(10.0), 2.0)
-    assert value == pytest.approx(0.25 * (1.0 + 4.0 + 2.0 + 5.5))
-    # last interval in both axes: u = log(50/10)/log(10), v = log(8/4)/log(4) = 0.5
-    u = np.log(5.0) / np.log(10.0)
-    expected = (1 - u) * 0.5 * (5.5 + 7.0) + u * 0.5 * (11.0 + 13.0)
-    assert calibrate.bilinear_log(grid, slews, loads, 50.0, 8.0) == pytest.approx(expected)
-    assert calibrate.bilinear_log(grid, slews, loads, 100.0, 16.0) == pytest.approx(13.0)
+    grid = np.array([[1.0, 2.0, 3.5], [4.0, 5.5, 7.0], [8.0, 11.0, 13.0]])
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            assert calibrate.biquadratic_log(grid, slews, loads, slew, load) == pytest.approx(grid[i, j])
+
+    # off the grid in both axes: x = 0.25, y = 0.25 on nodes 0, 0.5, 1 (log10 slew / 2, log4 load / 2)
+    weights = np.array([(0.25 - 0.5) * (0.25 - 1) / 0.5, 0.25 * (0.25 - 1) / -0.25, 0.25 * (0.25 - 0.5) / 0.5])
+    expected = weights @ grid @ weights
+    assert calibrate.biquadratic_log(grid, slews, loads, 10 ** 0.5, 2.0) == pytest.approx(expected)
+
+    # last interval in both axes, x = y = 0.75
+    weights = np.array([(0.75 - 0.5) * (0.75 - 1) / 0.5, 0.75 * (0.75 - 1) / -0.25, 0.75 * (0.75 - 0.5) / 0.5])
+    expected = weights @ grid @ weights
+    assert calibrate.biquadratic_log(grid, slews, loads, 10 ** 1.5, 8.0) == pytest.approx(expected)
+
+    # held at the edge outside the lattice
+    assert calibrate.biquadratic_log(grid, slews, loads, 1000.0, 64.0) == pytest.approx(13.0)
+
+
+def test_quadratic_weights_follow_a_parabola():
+    nodes = np.array([0.0, 1.0, 3.0])
+    weights = calibrate.quadratic_weights(nodes, 2.0)
+    assert sum(weights) == pytest.approx(1.0)
+    assert sum(w * n ** 2 for w, n in zip(weights, nodes)) == pytest.approx(4.0)

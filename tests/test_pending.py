@@ -28,12 +28,11 @@ def test_locked_forms_pass(tmp_path):
             "niscale:inversion:sg13g2_inv_1/rise     temperature-inversion supply not yet computed",
             "niscale:fault:fit_swapped               fault not yet planted",
             "sg13g2:faults:*                         a planted fault that no check catches",
-            "niscale:miss:*                          a failing test case with its measured figure",
             "",
             "# a comment line"]
     report = pending.check(project(tmp_path, rows))
     assert report.passed, report.text()
-    assert len(report.rows) == 7
+    assert len(report.rows) == 6
 
 
 # WHOLE CHECKS
@@ -55,6 +54,7 @@ def test_row_naming_a_part_passes(tmp_path, row):
 # OWN WILDCARDS
 
 @pytest.mark.parametrize("row", ["niscale:fault:*   faults not yet planted",
+                                 "niscale:miss:*   a failing test case with its measured figure",
                                  "niscale:miss:slow_*   slow corners off by 6 %",
                                  "niscale:inversion:sg13g2_inv_1/*   supply not yet computed"])
 def test_own_wildcard_fails(tmp_path, row):

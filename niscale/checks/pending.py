@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KEY = re.compile(r"^[\w.*-]+:[\w.*-]+(?::\S+)?$")
-LOCKED_WILDCARDS = ("sg13g2:faults:*", "niscale:miss:*")
+LOCKED_WILDCARDS = ("sg13g2:faults:*",)
 GATE_PARTS = {"unseen", "paths", "reference", "arcs", "median"}
 GATE_WORDS = re.compile(r"\bunseen\b|\btimed paths?\b|\bkit median\b|\bmedian error\b|\breference gate\b|"
                         r"\baccuracy gate\b", re.IGNORECASE)
