@@ -6,7 +6,7 @@ CELLS ?= sg13g2_inv_1
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all lib check test signoff pending clean
+.PHONY: all lib check test signoff pending sample bench clean
 
 all: lib
 
@@ -36,6 +36,13 @@ signoff:
 
 pending: $(VENV)/.installed
 	$(PY) -m niscale.checks.pending signoff/pending
+
+sample: lib
+	mkdir -p samples
+	cp build/lib/typ_1p20V_25C/niscale_sg13g2_typ_1p20V_25C.lib samples/
+
+bench: $(VENV)/.installed
+	$(PY) bench/model_table.py
 
 clean:
 	rm -rf build

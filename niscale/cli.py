@@ -20,7 +20,7 @@ def lib(args):
         if build.cells:
             print(f"{name}: wrote {', '.join(build.cells)} to {build.library}")
         else:
-            print(f"{name}: no cell passed, so no library is written at {build.library}")
+            print(f"{name}: no cell passed; wrote a library without cells to {build.library}")
         for cell, reason in build.left_out.items():
             print(f"{name}: left out {cell}: {reason}")
     return 0

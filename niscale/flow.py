@@ -125,12 +125,9 @@ def build_corner(corner_name, cell_names):
         build.indexes[name] = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]
         cells.append(model)
         build.cells.append(name)
+    # A corner where every cell is left out still gets its library, so the left-out cells show as missing.
     path = library_path(corner)
-    if cells:
-        liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, cells,
-                              comment_lines(corner, build))
-    elif path.exists():
-        path.unlink()
+    liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, cells, comment_lines(corner, build))
     report = path.parent / "build.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     temporary = report.with_suffix(f".tmp{os.getpid()}")

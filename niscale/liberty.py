@@ -375,6 +375,13 @@ def _templates(header, cells):
                 shape = table.values.shape
                 if shape not in shapes:
                     shapes[shape] = (_template_name(header, shape), table)
+
+    # a library without cells keeps the header's delay template, so it still reads as a header
+    if not shapes:
+        template = header.templates[header.delay_template]
+        table = Table(template.index_1 * header.time_scale, template.index_2 * header.capacitance_scale,
+                      np.zeros((template.index_1.size, template.index_2.size)))
+        shapes[table.values.shape] = (header.delay_template, table)
     return shapes
 
 
@@ -466,8 +473,6 @@ def write_library(path, library_name, header, corner, cells, comment_lines):
     if isinstance(comment_lines, str):
         raise LibertyError("comment_lines must be a list of lines, not one string")
     cells = list(cells)
-    if not cells:
-        raise LibertyError(f"no cells to write to {path}")
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise LibertyError(f"cell names repeat in {', '.join(names)}")

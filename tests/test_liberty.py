@@ -279,3 +279,11 @@ def test_area_from_lef():
     assert liberty.cell_area("sg13g2_inv_1") == pytest.approx(5.4432, rel=1e-12)
     with pytest.raises(LibertyError, match="sg13g2_nocell_1"):
         liberty.cell_area("sg13g2_nocell_1")
+
+
+def test_library_without_cells_reads_back_empty(tmp_path):
+    header = liberty.read_header(kit.kit_liberty("typ_1p20V_25C"))
+    path = liberty.write_library(tmp_path / "empty.lib", "empty", header, kit.corner("typ_1p20V_25C"), [],
+                                 ["Left out: sg13g2_inv_1: raw model misses Tout50"])
+    assert liberty.read_library(path) == {}
+    assert "Left out: sg13g2_inv_1" in path.read_text()

@@ -50,3 +50,30 @@ def test_bad_points_are_refused(inv1, typical):
         measure.pulse_points(inv1, typical, [(-1e-12, 1e-15)])
     with pytest.raises(ValueError, match="netlist source"):
         measure.subckt(inv1, "nokit")
+
+
+CHARGE = """* input charge of inv_1 over one rising ramp, 100 ps slew, 10 fF
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+{subckt}
+VDD vdd 0 1.2
+VSS vss 0 0
+VIN a 0 pwl(0 0 1n 0 {end} 1.2)
+X1 y a vdd vss sg13g2_inv_1
+C1 y 0 10f
+.control
+set num_threads=1
+tran 0.2p 4n
+meas tran qin integ i(vin) from=1n to=4n
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_input_capacitance_against_a_second_deck(inv1, typical):
+    (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
+    end = 1e-9 + 100e-12 / 0.6
+    second = spice.run(CHARGE.format(subckt=measure.kit_subckt("sg13g2_inv_1"), end=f"{end:.6e}"),
+                       expect=["qin"]).values
+    assert point.capacitance == pytest.approx(abs(second["qin"]) / 1.2, rel=0.03)
