@@ -80,7 +80,6 @@ def window(slew, load, vdd, current):
 
 def pulse_control(cell, corner, points, current):
     vdd = corner.vdd
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     first, second = ("fall", "rise") if inverting(cell) else ("rise", "fall")
     lines = []
     for index, (slew, load) in enumerate(points):
@@ -93,19 +92,24 @@ def pulse_control(cell, corner, points, current):
         wave = f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {back:.6e} {vdd} {back + ramp:.6e} 0"
         lines += [f"alter @vin[pwl] = [ {wave} ]", f"alter cl = {load:.6e}",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
-        for edge, begin, sense in ((first, start, "rise"), (second, back, "fall")):
-            out = "fall" if edge == "fall" else "rise"
-            early, late = (high, low) if out == "fall" else (low, high)
-            lines += [
-                f"meas tran o50_{edge}_{index} when v(out)={half} {out}=1 from={begin:.6e}",
-                f"meas tran o1_{edge}_{index} when v(out)={early} {out}=1 from={begin:.6e}",
-                f"meas tran o2_{edge}_{index} when v(out)={late} {out}=1 from={begin:.6e}",
-                f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.6e}",
-                f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
-                f"print tout50_{edge}_{index} slew_{edge}_{index}",
-            ]
-            lines += [f"meas tran q_{sense}_{index} integ i(vin) from={begin:.6e} to={begin + settle:.6e}"]
+        lines += edge_lines(first, start, "rise", index, vdd, settle)
+        lines += edge_lines(second, back, "fall", index, vdd, settle)
     return "\n".join(lines), (first, second)
+
+
+def edge_lines(edge, begin, sense, index, vdd, settle):
+    """Measures of one output edge that starts with the input ramp at `begin`; `sense` is the input's."""
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    early, late = (high, low) if edge == "fall" else (low, high)
+    return [
+        f"meas tran o50_{edge}_{index} when v(out)={half} {edge}=1 from={begin:.6e}",
+        f"meas tran o1_{edge}_{index} when v(out)={early} {edge}=1 from={begin:.6e}",
+        f"meas tran o2_{edge}_{index} when v(out)={late} {edge}=1 from={begin:.6e}",
+        f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.6e}",
+        f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
+        f"print tout50_{edge}_{index} slew_{edge}_{index}",
+        f"meas tran q_{sense}_{index} integ i(vin) from={begin:.6e} to={begin + settle:.6e}",
+    ]
 
 
 def pulse_points(cell, corner, points, netlist="written"):

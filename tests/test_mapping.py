@@ -6,27 +6,8 @@ from niscale.checks import mapping
 SYNTHETIC = kit.ROOT / "tests" / "cases" / "paths_synthetic.lib"
 
 
-def drop_cell(text, name):
-    start = text.index(f"  cell ({name})")
-    depth, position = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        position += 1
-        if depth == 0:
-            return text[:start] + text[position:].lstrip("\n")
-
-
-def library_without(tmp_path, *names):
-    text = SYNTHETIC.read_text()
-    for name in names:
-        text = drop_cell(text, name)
-    path = tmp_path / "library.lib"
-    path.write_text(text)
-    return path
-
-
-def test_maps_onto_inverters_only(tmp_path):
-    report = mapping.check(library_without(tmp_path, "sg13g2_inv_2", "sg13g2_buf_1"), tmp_path / "out")
+def test_maps_onto_inverters_only(tmp_path, library_without):
+    report = mapping.check(library_without("sg13g2_inv_2", "sg13g2_buf_1"), tmp_path / "out")
     assert report.passed, report.text()
     assert set(report.cells) == {"sg13g2_inv_1"}
     assert sum(report.cells.values()) == 10       # two inversions, four buffers as inverter pairs
@@ -40,23 +21,23 @@ def test_maps_buffers_onto_the_buffer_cell(tmp_path):
     assert report.cells == {"sg13g2_inv_1": 2, "sg13g2_buf_1": 4}
 
 
-def test_library_without_the_inverter_fails(tmp_path):
-    report = mapping.check(library_without(tmp_path, "sg13g2_inv_1"), tmp_path / "out")
+def test_library_without_the_inverter_fails(tmp_path, library_without):
+    report = mapping.check(library_without("sg13g2_inv_1"), tmp_path / "out")
     assert not report.passed
     assert "holds no sg13g2_inv_1" in report.problems[0]
     assert mapping.main(["--lib", str(tmp_path / "library.lib"), "--folder", str(tmp_path / "out")]) == 1
 
 
-def test_inverter_with_other_pin_names_fails(tmp_path):
-    path = library_without(tmp_path, "sg13g2_buf_1")
+def test_inverter_with_other_pin_names_fails(tmp_path, library_without):
+    path = library_without("sg13g2_buf_1")
     path.write_text(path.read_text().replace("pin (Y)", "pin (Z)"))
     report = mapping.check(path, tmp_path / "out")
     assert not report.passed
     assert "yosys" in report.problems[0]
 
 
-def test_wrong_function_fails_the_equivalence(tmp_path):
-    path = library_without(tmp_path, "sg13g2_buf_1")
+def test_wrong_function_fails_the_equivalence(tmp_path, library_without):
+    path = library_without("sg13g2_buf_1")
     text = path.read_text()
     start = text.index("cell (sg13g2_inv_1)")
     path.write_text(text[:start] + text[start:].replace('function : "!A"', 'function : "A"', 1))
@@ -93,7 +74,7 @@ def test_unreadable_sta_report_fails(tmp_path, monkeypatch):
     assert "unparsable" in report.problems[0]
 
 
-def test_unmapped_gates_fail(tmp_path, monkeypatch):
+def test_unmapped_gates_fail(tmp_path, monkeypatch, library_without):
     folder = tmp_path / "yosys"
     folder.mkdir()
     for name in ("design.v", "techmap.v"):
@@ -102,6 +83,6 @@ def test_unmapped_gates_fail(tmp_path, monkeypatch):
     assert "yosys techmap -map $here/techmap.v\n" in script
     (folder / "map.tcl").write_text(script.replace("yosys techmap -map $here/techmap.v\n", ""))
     monkeypatch.setattr(mapping, "SCRIPT", folder / "map.tcl")
-    report = mapping.check(library_without(tmp_path, "sg13g2_buf_1"), tmp_path / "out")
+    report = mapping.check(library_without("sg13g2_buf_1"), tmp_path / "out")
     assert not report.passed
     assert "selection is not empty" in report.problems[0]

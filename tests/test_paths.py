@@ -18,25 +18,6 @@ SYNTHETIC_INV_1 = {"rise": (0.02, 0.3, 8.0), "fall": (0.015, 0.2, 5.0)}
 SYNTHETIC_PIN = 0.004
 
 
-def drop_cell(text, name):
-    start = text.index(f"  cell ({name})")
-    depth, position = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        position += 1
-        if depth == 0:
-            return text[:start] + text[position:].lstrip("\n")
-
-
-def library_without(tmp_path, *names):
-    text = SYNTHETIC.read_text()
-    for name in names:
-        text = drop_cell(text, name)
-    path = tmp_path / "library.lib"
-    path.write_text(text)
-    return path
-
-
 def cases_folder(tmp_path, *names):
     folder = tmp_path / "cases"
     folder.mkdir()
@@ -68,8 +49,8 @@ def test_nonpositive_ngspice_delay_is_undecided():
 
 # LEFT-OUT CELLS
 
-def test_path_with_a_left_out_cell_names_its_row(tmp_path):
-    report = paths.check(library_without(tmp_path, "sg13g2_inv_1"), CORNER, pending_list(tmp_path, LOCKED_ROWS),
+def test_path_with_a_left_out_cell_names_its_row(tmp_path, library_without):
+    report = paths.check(library_without("sg13g2_inv_1"), CORNER, pending_list(tmp_path, LOCKED_ROWS),
                          cases_folder(tmp_path, "paths_inv1_chain"))
     [path] = report.paths
     assert not path.timed

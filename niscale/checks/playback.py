@@ -53,7 +53,6 @@ def stage_params(cell, params):
 def control(corner, points, current):
     """Pulse at each point, rising input first, measured as measure.pulse_points measures the cell."""
     vdd = corner.vdd
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     lines = []
     for index, (slew, load) in enumerate(points):
         ramp, tau = measure.window(slew, load, vdd, current)
@@ -68,17 +67,8 @@ def control(corner, points, current):
         wave = f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {back:.6e} {vdd} {back + ramp:.6e} 0"
         lines += [f"alter @vin[pwl] = [ {wave} ]", f"alter cl = {load:.6e}",
                   f"tran {first:.4e} {stop:.6e} 0 {largest:.4e}"]
-        for edge, begin, sense in (("fall", start, "rise"), ("rise", back, "fall")):
-            early, late = (high, low) if edge == "fall" else (low, high)
-            lines += [
-                f"meas tran o50_{edge}_{index} when v(out)={half} {edge}=1 from={begin:.6e}",
-                f"meas tran o1_{edge}_{index} when v(out)={early} {edge}=1 from={begin:.6e}",
-                f"meas tran o2_{edge}_{index} when v(out)={late} {edge}=1 from={begin:.6e}",
-                f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.6e}",
-                f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
-                f"print tout50_{edge}_{index} slew_{edge}_{index}",
-                f"meas tran q_{sense}_{index} integ i(vin) from={begin:.6e} to={begin + settle:.6e}",
-            ]
+        lines += measure.edge_lines("fall", start, "rise", index, vdd, settle)
+        lines += measure.edge_lines("rise", back, "fall", index, vdd, settle)
     return "\n".join(lines)
 
 
