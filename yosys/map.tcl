@@ -10,7 +10,7 @@ yosys synth -top $top -flatten
 yosys insbuf
 
 # MAPPING
-# ABC refuses a library of only inverters and buffers, so the two gate types are mapped by hand.
+# ABC refuses a library of only inverters and buffers, so the two gate types are mapped with techmap.v.
 if {[info exists ::env(NISCALE_BUFFER)]} {
   yosys techmap -D NISCALE_BUFFER -map $here/techmap.v
 } else {
