@@ -74,8 +74,8 @@ Findings
 Cases from the second reading
 -----------------------------
 
-C1. Near the sign change of the low-supply rise delay, a 1 % error in Tout50 is larger than 5 % of the delay, and the refinement would keep adding points along the crossing. The refinement is limited by a count of added points per axis (``flow.MAX_ADDED``). For 0.4 V and below, the transition axis is to end before the delay nears zero, that end is to be written as ``max_transition``, and the cells' own output transitions are to be checked against it. This is not built yet (step 2) and stands on the list.
+C1. Near the sign change of the low-supply rise delay, a 1 % error in Tout50 is larger than 5 % of the delay, and the refinement would keep adding points along the crossing. The case holds. ``tests/test_low_supply.py`` runs inv_1 at typ_0p20V_m40C into 1 fF: cell_rise is +17.7 us at 0.23 ms and -3.2 us at 0.46 ms, where Tout50 is 380 us, so 5 % of the delay needs Tout50 right to 0.04 %. The refinement is already limited by a count of added points per axis (``flow.MAX_ADDED``). For 0.4 V and below, the transition axis is to end before the delay nears zero, that end is to be written as ``max_transition``, and the cells' own output transitions are to be checked against it. This comes with step 2 and stands on the list as ``niscale:miss:low_supply_rise_crossing``.
 
-C2. A table made on demand for a supply and temperature off the grid has no measured error. Such a corner is to get its own unseen points in ngspice, and a cell that misses is to be refused. The on-demand command is not built yet and stands on the list.
+C2. A table made on demand for a supply and temperature off the grid has no measured error. The case holds for the plan. Such a corner is to get its own sixteen unseen points in ngspice, the output is to carry the measured error, and a cell that misses 5 % or 2 ps is to be refused. The on-demand command is not built yet and stands on the list as ``niscale:miss:on_demand_unmeasured``.
 
 C3. The unseen point that guards the sign-change region coincided with a calibration point. The generator in ``niscale/checks/unseen.py`` places it midway in log axes between the two slowest lattice slews and the two smallest lattice loads, and keeps the 1 % distance from every lattice point. It applies at 0.4 V and below, which step 2 builds.
