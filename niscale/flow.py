@@ -96,7 +96,7 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads):
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
         input_capacitance=calibration.capacitance, output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
-        max_capacitance=float(loads[-1]), arcs=[arc]), notes
+        max_capacitance=float(loads[-1]), max_transition=float(slews[-1]), arcs=[arc]), notes
 
 
 def build_corner(corner_name, cell_names):

@@ -105,6 +105,7 @@ class CellModel:
     output_pin: str
     function: str             # e.g. "!A"
     max_capacitance: float    # F
+    max_transition: float     # s, on the input pin
     arcs: list                # of Arc
 
 
@@ -296,6 +297,7 @@ def read_library(path):
             function=_text(_attribute(output_pin, "function", output_where)),
             max_capacitance=_number(_attribute(output_pin, "max_capacitance", output_where), output_where)
             * header.capacitance_scale,
+            max_transition=_number(_attribute(input_pin, "max_transition", where), where) * header.time_scale,
             arcs=arcs,
         )
     return cells
@@ -348,7 +350,7 @@ def _check_cell(cell):
     if not cell.arcs:
         raise LibertyError(f"{where} has no timing arc")
     for value, name in ((cell.area, "area"), (cell.input_capacitance, "input capacitance"),
-                        (cell.max_capacitance, "max_capacitance")):
+                        (cell.max_capacitance, "max_capacitance"), (cell.max_transition, "max_transition")):
         if not np.isfinite(value) or value <= 0:
             raise LibertyError(f"{where}: {name} {value!r} is not a positive number")
     for arc in cell.arcs:
@@ -450,6 +452,7 @@ def _cell_lines(cell, header, shapes):
     yield f"    pin ({cell.input_pin}) {{"
     yield "      direction : input;"
     yield f"      capacitance : {number(cell.input_capacitance / header.capacitance_scale)};"
+    yield f"      max_transition : {number(cell.max_transition / header.time_scale)};"
     yield "    }"
     yield f"    pin ({cell.output_pin}) {{"
     yield "      direction : output;"

@@ -47,9 +47,9 @@ def cells():
     refined_slews = np.sort(np.concatenate([KIT_SLEWS, [0.0424 * NS, 0.24 * NS]]))
     refined_loads = np.sort(np.concatenate([KIT_LOADS, [0.006 * PF]]))
     inverter = CellModel("sg13g2_inv_1", liberty.cell_area("sg13g2_inv_1"), "A", 3.17 * FF, "Y", "!A", 0.3 * PF,
-                         [arc("A", "negative_unate", KIT_SLEWS, KIT_LOADS, 1)])
+                         2.5074 * NS, [arc("A", "negative_unate", KIT_SLEWS, KIT_LOADS, 1)])
     buffer = CellModel("sg13g2_buf_1", liberty.cell_area("sg13g2_buf_1"), "A", 2.31 * FF, "X", "A", 0.3 * PF,
-                       [arc("A", "positive_unate", refined_slews, refined_loads, 11)])
+                       2.5074 * NS, [arc("A", "positive_unate", refined_slews, refined_loads, 11)])
     return [inverter, buffer]
 
 
@@ -112,6 +112,7 @@ def test_round_trip_every_figure(tmp_path, header):
         assert (read.input_pin, read.output_pin, read.function) == (model.input_pin, model.output_pin, model.function)
         assert read.input_capacitance == pytest.approx(model.input_capacitance, rel=1e-7)
         assert read.max_capacitance == pytest.approx(model.max_capacitance, rel=1e-7)
+        assert read.max_transition == pytest.approx(model.max_transition, rel=1e-7)
         assert len(read.arcs) == len(model.arcs)
         for read_arc, arc_written in zip(read.arcs, model.arcs):
             assert (read_arc.related_pin, read_arc.timing_sense) == (arc_written.related_pin, arc_written.timing_sense)

@@ -78,7 +78,7 @@ def synthetic_inverter():
                       cell_fall=synthetic_table(4 * PS, 0.26, 1.7, 0.13),
                       rise_transition=synthetic_table(3 * PS, 0.09, 3.1, 0.05),
                       fall_transition=synthetic_table(2 * PS, 0.07, 2.3, 0.06))
-    return liberty.CellModel("sg13g2_inv_1", 5.4432, "A", 3.1 * FF, "Y", "!A", 0.3 * PF, [arc])
+    return liberty.CellModel("sg13g2_inv_1", 5.4432, "A", 3.1 * FF, "Y", "!A", 0.3 * PF, 2.5e-9, [arc])
 
 
 def sta_delays(folder, library, slew_ns, load_pf):

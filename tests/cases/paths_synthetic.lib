@@ -45,6 +45,7 @@ library (paths_synthetic) {
     pin (A) {
       direction : input;
       capacitance : 0.004;
+      max_transition : 2.56;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -106,6 +107,7 @@ library (paths_synthetic) {
     pin (A) {
       direction : input;
       capacitance : 0.008;
+      max_transition : 2.56;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -167,6 +169,7 @@ library (paths_synthetic) {
     pin (A) {
       direction : input;
       capacitance : 0.003;
+      max_transition : 2.56;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
