@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by three reviews that each hunted one kind of failure (ordinary operation, limits and errors, budgets). Each finding changed the plan. No requirement was eased. A second set of cases came from a reading of the plan and the specification (C1 to C3 below), without simulation.
+The design review of the plan, held before any design work, gave findings R1 to R11. Each was made by one of three reviews that hunted one kind of failure (ordinary operation, limits and errors, budgets), and each changed the plan without easing a requirement. A second set of cases (C1 to C3) came from a reading of the plan and the specification, without simulation. The last column names the test or run of this project that covers each.
 
 Findings
 --------

@@ -145,7 +145,7 @@ def _attribute(group, name, where):
 
 # READING
 
-def _parse(path):
+def parse(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file at {path}")
@@ -160,7 +160,7 @@ def _parse(path):
 
 @lru_cache(maxsize=8)
 def _parse_cached(path, size, modified):
-    return _parse(path)
+    return parse(path)
 
 
 def _library(path):
@@ -265,7 +265,7 @@ def _table(timing, name, header, templates, where):
 
 
 def read_library(path):
-    library = _parse(path)
+    library = parse(path)
     header = _header(library, str(path))
     cells = {}
     for cell in library.get_groups("cell"):

@@ -8,9 +8,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from .. import kit
+from .. import kit, liberty
 
 SCRIPT = kit.ROOT / "yosys" / "map.tcl"
 TCL = kit.ROOT / "sta" / "mapping.tcl"
@@ -56,11 +54,9 @@ def library_cells(path):
     if not path.is_file():
         raise MappingError(f"no library file {path}")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"cannot parse the library {path}: {error}") from None
-    if library.group_name != "library":
-        raise MappingError(f"{path} holds no library group")
+        library = liberty.parse(path)
+    except liberty.LibertyError as error:
+        raise MappingError(f"cannot parse the library: {error}") from None
     return {str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args}
 
 
