@@ -80,3 +80,12 @@ def test_histogram_counts_every_error():
     counts = unseen.histogram([-0.2, -0.03, 0.0, 0.004, 0.3])
     assert sum(count for _, count in counts) == 5
     assert counts[0][1] == 1 and counts[-1][1] == 1
+
+
+def test_points_must_reach_the_last_interval_of_the_written_table():
+    table = tables.Table(np.array([1e-11, 1e-10, 1e-9]), np.array([1e-15, 1e-14, 1e-13]), np.ones((3, 3)))
+    unseen.coverage("sg13g2_inv_1", [(5e-10, 5e-14), (2e-11, 2e-15)], table)
+    with pytest.raises(unseen.UnseenError, match="last interval"):
+        unseen.coverage("sg13g2_inv_1", [(5e-10, 5e-15), (2e-11, 2e-15)], table)
+    with pytest.raises(unseen.UnseenError, match="last interval"):
+        unseen.coverage("sg13g2_inv_1", [(1e-9, 5e-14), (2e-11, 2e-15)], table)

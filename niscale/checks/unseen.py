@@ -128,11 +128,21 @@ def histogram(errors):
     return list(zip(labels, counts.tolist()))
 
 
+def coverage(name, points, table):
+    """A point strictly inside the written table's last interval in both axes, and so off its grid too."""
+    last = [(s, c) for s, c in points
+            if table.index_1[-2] < s < table.index_1[-1] and table.index_2[-2] < c < table.index_2[-1]]
+    if not last:
+        raise UnseenError(f"{name}: no unseen point lies in the last interval of the written table in both axes")
+
+
 def judge(cells, library, points_by_cell, results_by_cell):
     items = []
     for name in cells:
         model = library[name]
         arc = model.arcs[0]
+        for table_name, _, _ in QUANTITIES:
+            coverage(name, points_by_cell[name], getattr(arc, table_name))
         for (slew, load), result in zip(points_by_cell[name], results_by_cell[name]):
             for table_name, edge, quantity in QUANTITIES:
                 table = getattr(arc, table_name)
