@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from . import kit, netlist, spice
+from . import netlist, spice
 
 SLEW_SPAN = 0.6           # 20 % to 80 % of a straight ramp
 SETTLE = 30.0             # output time constants allowed after the ramp
@@ -25,23 +25,9 @@ class Point:
     capacitance: float    # F, input charge over swing, mean of both edges
 
 
-def kit_subckt(name):
-    """The cell's subcircuit exactly as the kit writes it."""
-    lines, inside = [], False
-    for line in kit.cell_spice().read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        if inside:
-            lines.append(line)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(lines) + "\n"
-    raise netlist.NetlistError(f"cell {name} is not in the kit's SPICE netlist")
-
-
 def subckt(cell, source):
     if source == "kit":
-        return kit_subckt(cell.name)
+        return netlist.kit_subckt(cell.name)
     if source == "written":
         return netlist.write_subckt(cell)
     raise ValueError(f"netlist source must be 'kit' or 'written', not {source!r}")

@@ -199,6 +199,20 @@ def read_cell(name, spice_text=None, cdl_text=None):
     return cell
 
 
+def kit_subckt(name):
+    """The cell's subcircuit exactly as the kit writes it."""
+    lines, inside = [], False
+    for line in kit.cell_spice().read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(lines) + "\n"
+    raise NetlistError(f"cell {name} is not in the kit's SPICE netlist")
+
+
 def _format(number):
     return f"{number:.6g}"
 

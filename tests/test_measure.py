@@ -1,6 +1,6 @@
 import pytest
 
-from niscale import measure, spice
+from niscale import measure, netlist, spice
 
 SECOND = """* second simulation of inv_1, 40 ps slew, 20 fF
 .lib cornerMOSlv.lib mos_tt
@@ -26,7 +26,7 @@ meas tran fslew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
 def test_pulse_points_against_a_second_deck(inv1, typical):
     (point,) = measure.pulse_points(inv1, typical, [(40e-12, 20e-15)], netlist="kit")
     ramp = 40e-12 / 0.6
-    second = spice.run(SECOND.format(subckt=measure.kit_subckt("sg13g2_inv_1"), ramp=f"{ramp:.6e}"),
+    second = spice.run(SECOND.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), ramp=f"{ramp:.6e}"),
                        expect=["fall", "rise", "fslew"]).values
     assert point.fall.delay == pytest.approx(second["fall"], rel=0.01, abs=0.2e-12)
     assert point.rise.delay == pytest.approx(second["rise"], rel=0.01, abs=0.2e-12)
@@ -74,6 +74,6 @@ meas tran qin integ i(vin) from=1n to=4n
 def test_input_capacitance_against_a_second_deck(inv1, typical):
     (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
     end = 1e-9 + 100e-12 / 0.6
-    second = spice.run(CHARGE.format(subckt=measure.kit_subckt("sg13g2_inv_1"), end=f"{end:.6e}"),
+    second = spice.run(CHARGE.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), end=f"{end:.6e}"),
                        expect=["qin"]).values
     assert point.capacitance == pytest.approx(abs(second["qin"]) / 1.2, rel=0.03)

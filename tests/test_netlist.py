@@ -1,6 +1,6 @@
 import pytest
 
-from niscale import measure, netlist
+from niscale import netlist
 
 
 def normalise(text):
@@ -19,7 +19,7 @@ def normalise(text):
                                   "sg13g2_buf_1", "sg13g2_buf_4"])
 def test_written_subcircuit_equals_the_kits(name):
     cell = netlist.read_cell(name)
-    assert normalise(netlist.write_subckt(cell)) == normalise(measure.kit_subckt(name))
+    assert normalise(netlist.write_subckt(cell)) == normalise(netlist.kit_subckt(name))
 
 
 def test_inverter_stage(inv1):
