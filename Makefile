@@ -6,7 +6,7 @@ CELLS ?= sg13g2_inv_1
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all lib check test signoff pending sample bench clean
+.PHONY: all lib fits check test signoff pending sample bench clean
 
 all: lib
 
@@ -18,6 +18,9 @@ $(VENV)/.installed: pyproject.toml
 
 lib: $(VENV)/.installed
 	$(PY) -m niscale lib $(CORNER_ARGS) $(CELL_ARGS)
+
+fits: $(VENV)/.installed
+	$(PY) -m niscale fits
 
 check: $(VENV)/.installed
 	$(PY) -m niscale.checks.pending signoff/pending

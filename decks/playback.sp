@@ -3,17 +3,19 @@
 .options reltol=1e-4
 .param ut=${ut}
 
-* Equations (2) to (4) on magnitudes, as niscale.device.current writes them
+* Equations (2) to (4) on magnitudes, joined at threshold as niscale.device.current writes them
+.param smoothing=${smoothing} knee=${knee}
+.func softplus(x) {max(x, 0) + ln(1 + exp(-abs(x)))}
+.func logistic(x) {exp(-softplus(-x))}
 .func overdrive(gs, ds, vt0, eta) {gs - vt0 + eta*ds}
-.func isub(ds) {1 - exp(-ds/ut)}
-.func root(gs, ds, vt0, eta, al, ks, kl) {ks/kl*pwr(max(overdrive(gs, ds, vt0, eta), 0), al/2)}
-.func vdsat(gs, ds, vt0, eta, al, ks, kl, lm) {root(gs, ds, vt0, eta, al, ks, kl)/max(1 - lm*root(gs, ds, vt0, eta, al, ks, kl), 1e-3)}
+.func drive(gs, ds, sn, vt0, eta) {smoothing*sn*ut*softplus(overdrive(gs, ds, vt0, eta)/(smoothing*sn*ut))}
+.func linear(gs, ds, w, sn, vt0, eta, al, kl) {kl*w*pwr(drive(gs, ds, sn, vt0, eta), al/2)*ds}
+.func saturated(gs, ds, w, sn, vt0, eta, al, ks, lm) {ks*w*pwr(drive(gs, ds, sn, vt0, eta), al)*(1 + lm*ds)}
+.func strong(l, s) {l*s/pwr(pwr(abs(l), knee) + pwr(s, knee), 1/knee)}
 .func ids(gs, ds, w, i0, sn, vt0, eta, al, ks, kl, lm)
-+ {overdrive(gs, ds, vt0, eta) < 0
-+  ? i0*w*exp(min(overdrive(gs, ds, vt0, eta), 0)/(sn*ut))*isub(ds)
-+  : (ds >= vdsat(gs, ds, vt0, eta, al, ks, kl, lm)
-+     ? ks*w*pwr(max(overdrive(gs, ds, vt0, eta), 0), al)*(1 + lm*ds) + i0*w*isub(ds)
-+     : kl*w*pwr(max(overdrive(gs, ds, vt0, eta), 0), al/2)*ds + i0*w*isub(ds))}
++ {logistic(overdrive(gs, ds, vt0, eta)/(sn*ut))
++  * (i0*w*(1 - exp(-ds/ut))
++     + strong(linear(gs, ds, w, sn, vt0, eta, al, kl), saturated(gs, ds, w, sn, vt0, eta, al, ks, lm)))}
 
 VDD vdd 0 ${vdd}
 VIN in 0 pwl(0 0 1 0)

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import flow, kit
+from . import fits, flow, kit
 from .calibrate import CalibrationError
 from .fit import FitError
 from .kit import KitError
@@ -10,7 +10,7 @@ from .model import ModelError
 from .netlist import NetlistError
 from .spice import SpiceError
 
-ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError)
+ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError, fits.FitsError)
 
 
 def lib(args):
@@ -26,6 +26,21 @@ def lib(args):
     return 0
 
 
+def fit_corners(args):
+    table, problems = fits.main(args.corner, args.cell, args.rst)
+    for name, entry in sorted(table.items()):
+        if entry["misses"]:
+            for record in entry["misses"]:
+                print(f"{name}: miss {fits.miss_text(record)}")
+        else:
+            worst = max(entry["devices"], key=lambda record: record["worst"])
+            print(f"{name}: within bound, worst {fits.miss_text(worst)}")
+    print(f"report: {fits.REPORT}")
+    for problem in problems:
+        print(f"niscale: list: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niscale")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -33,10 +48,15 @@ def main(argv=None):
     build.add_argument("--corner", action="append", required=True)
     build.add_argument("--cell", action="append")
     build.add_argument("--kit", default=kit.KIT)
+    fitting = commands.add_parser("fits", help="fit every device geometry of the cells at every corner")
+    fitting.add_argument("--corner", action="append")
+    fitting.add_argument("--cell", action="append")
+    fitting.add_argument("--rst", help="also write the document tables to this file")
+    fitting.add_argument("--kit", default=kit.KIT)
     args = parser.parse_args(argv)
     try:
         kit.check_kit(args.kit)
-        return lib(args)
+        return fit_corners(args) if args.command == "fits" else lib(args)
     except ERRORS as error:
         print(f"niscale: {error}", file=sys.stderr)
         return 2

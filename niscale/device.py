@@ -49,6 +49,12 @@ class DeviceParams:
         return cls(**data)
 
 
+# FORM OF THE JOIN
+SMOOTHING = 3.0           # overdrive softplus width, in units of n·Ut
+KNEE = 2.0                # order of the smooth minimum of (2b) and (2c)
+FORM = f"logistic join, softplus overdrive {SMOOTHING:g} n Ut, knee order {KNEE:g}"
+
+
 def threshold(params, vds):
     """Equation (4)."""
     return params.vth0 - params.eta * np.asarray(vds, dtype=float)
@@ -59,23 +65,30 @@ def isub(params, width, vds):
     return params.i0 * width * (1.0 - np.exp(-np.asarray(vds, dtype=float) / params.ut))
 
 
-def vdsat(params, vov):
-    """Saturation voltage where (2b) meets (2c)."""
-    root = params.ksat / params.klin * np.power(np.maximum(vov, 0.0), params.alpha / 2.0)
-    return root / np.maximum(1.0 - params.lam * root, 1e-3)
+def softplus(x):
+    return np.maximum(x, 0.0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def logistic(x):
+    return np.exp(-softplus(-x))
 
 
 def current(params, width, vgs, vds):
-    """Drain current magnitude of equation (2), vectorised over vgs and vds."""
+    """Drain current magnitude of equations (2) to (4), joined smoothly at threshold.
+
+    Isub and the strong-inversion current share one logistic factor in vov/(n·Ut), and the overdrive
+    of (2b) and (2c) is a softplus of width SMOOTHING·n·Ut, so the current and its slope are continuous
+    at Vth. Well below threshold this is (2a); well above it, (2b) or (2c), whichever is smaller, with a
+    smooth minimum of order KNEE at Vdsat. The piecewise form missed the kit's devices by up to 62 % in
+    moderate inversion at small Vds.
+    """
     vgs = np.asarray(vgs, dtype=float)
     vds = np.asarray(vds, dtype=float)
-    vth = threshold(params, vds)
-    vov = vgs - vth
-    sub = isub(params, width, vds)
-    below = params.i0 * width * np.exp(np.minimum(vov, 0.0) / (params.n * params.ut)) * (1.0 - np.exp(-vds / params.ut))
-    drive = np.maximum(vov, 0.0)
-    saturation = vds >= vdsat(params, drive)
-    linear = params.klin * width * np.power(drive, params.alpha / 2.0) * vds + sub
-    saturated = params.ksat * width * np.power(drive, params.alpha) * (1.0 + params.lam * vds) + sub
-    above = np.where(saturation, saturated, linear)
-    return np.where(vov < 0.0, below, above)
+    slope = params.n * params.ut
+    vov = vgs - threshold(params, vds)
+    width_smoothing = SMOOTHING * slope
+    drive = width_smoothing * softplus(vov / width_smoothing)
+    linear = params.klin * width * np.power(drive, params.alpha / 2.0) * vds
+    saturated = params.ksat * width * np.power(drive, params.alpha) * (1.0 + params.lam * vds)
+    strong = linear * saturated / np.power(np.abs(linear) ** KNEE + saturated ** KNEE, 1.0 / KNEE)
+    return logistic(vov / slope) * (isub(params, width, vds) + strong)

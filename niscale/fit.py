@@ -169,17 +169,34 @@ def _start(gate_curves, drain_curves, finger_width, length, vmax, ut):
     return dict(i0=i0, n=n, vth0=vth0, eta=eta, alpha=alpha, ksat=ksat, klin=klin, lam=0.1)
 
 
-def _parameters(start, vmax):
+# Bounds of the eight parameters; the fit runs on their logarithms.
+BOUNDS = {
+    "i0": (1e-3, 1e4),        # A/m
+    "n": (1.0, 3.0),
+    "vth0": (0.01, 1.5),      # V
+    "eta": (1e-4, 0.3),
+    "alpha": (1.0, 2.0),
+    "ksat": (1.0, 1e5),
+    "klin": (1.0, 1e5),
+    "lam": (1e-4, 2.0),
+}
+MAX_EVALUATIONS = 4000
+TOLERANCE = 1e-6          # relative change of cost and of parameters that ends a pass
+MINIMAX_POWER = 4         # second pass: residuals to this power, so the sum of squares leans on the worst
+
+
+def _parameters(start):
     parameters = lmfit.Parameters()
-    parameters.add("i0", value=start["i0"], min=start["i0"] / 100.0, max=start["i0"] * 100.0)
-    parameters.add("n", value=start["n"], min=1.0, max=3.0)
-    parameters.add("vth0", value=start["vth0"], min=0.0, max=max(vmax, start["vth0"] + 0.3))
-    parameters.add("eta", value=start["eta"], min=0.0, max=0.3)
-    parameters.add("alpha", value=start["alpha"], min=1.0, max=2.0)
-    parameters.add("ksat", value=start["ksat"], min=start["ksat"] / 10.0, max=start["ksat"] * 10.0)
-    parameters.add("klin", value=start["klin"], min=start["klin"] / 10.0, max=start["klin"] * 10.0)
-    parameters.add("lam", value=start["lam"], min=0.0, max=2.0)
+    for name in PARAMETERS:
+        low, high = BOUNDS[name]
+        value = float(np.clip(start[name], low * 1.0001, high / 1.0001))
+        parameters.add(f"log_{name}", value=np.log(value), min=np.log(low), max=np.log(high))
     return parameters
+
+
+def _values(parameters):
+    values = parameters.valuesdict()
+    return {name: float(np.exp(values[f"log_{name}"])) for name in PARAMETERS}
 
 
 def _points(curves, on_currents):
@@ -196,28 +213,43 @@ def _residual(params, width, vgs, vds, current, below):
     return np.where(below, np.log(ratio), ratio - 1.0)
 
 
-def _fit(template, sweeps, finger_width, length, vmax, start):
+def _fit(template, sweeps, finger_width, length, vmax, start, label):
+    """Least squares from the start, then a minimax-leaning pass from there and from the start.
+
+    The pass with the smaller worst error in the judged region is kept. Every pass must converge
+    within MAX_EVALUATIONS.
+    """
     threshold = THRESHOLD_CURRENT * finger_width / length
-    selected = []
-    for vgs, vds, current, on in sweeps:
-        keep = (vds > 0) & (vds <= vmax * (1 + 1e-9)) & (current >= FIT_FRACTION * on)
-        selected.append((vgs[keep], vds[keep], current[keep]))
-    vgs = np.concatenate([item[0] for item in selected])
-    vds = np.concatenate([item[1] for item in selected])
-    current = np.concatenate([item[2] for item in selected])
-    below = current < threshold
+    vgs, vds, current, on = (np.concatenate([sweep[index] for sweep in sweeps]) for index in range(4))
+    inside = (vds > 0) & (vds <= vmax * (1 + 1e-9))
+    keep = inside & (current >= FIT_FRACTION * on)
+    judged = inside & (current >= JUDGED_FRACTION * on)
+    below = current[keep] < threshold
 
-    def objective(parameters):
-        values = parameters.valuesdict()
-        for name in PARAMETERS:
-            setattr(template, name, values[name])
-        return _residual(template, finger_width, vgs, vds, current, below)
+    def apply(values):
+        for name, value in values.items():
+            setattr(template, name, value)
 
-    result = lmfit.minimize(objective, _parameters(start, vmax), method="least_squares", max_nfev=4000)
-    if not result.success and result.nfev >= 4000:
-        raise FitError(f"{device_label(template)}: the fit did not converge ({result.message})")
-    for name in PARAMETERS:
-        setattr(template, name, float(result.params[name].value))
+    def objective(parameters, power):
+        apply(_values(parameters))
+        residual = _residual(template, finger_width, vgs[keep], vds[keep], current[keep], below)
+        return np.sign(residual) * np.abs(residual) ** power
+
+    def run(first, power):
+        result = lmfit.minimize(objective, _parameters(first), method="least_squares", args=(power,),
+                                max_nfev=MAX_EVALUATIONS, x_scale="jac",
+                                ftol=TOLERANCE, xtol=TOLERANCE)
+        if result.nfev >= MAX_EVALUATIONS or not result.success:
+            raise FitError(f"{label}: the fit did not converge within {MAX_EVALUATIONS} evaluations "
+                           f"({result.message})")
+        values = _values(result.params)
+        apply(values)
+        model = device.current(template, finger_width, vgs[judged], vds[judged])
+        return float(np.max(np.abs(model / current[judged] - 1.0))), values, result
+
+    _, plain, _ = run(start, 1)
+    worst, values, result = min((run(plain, MINIMAX_POWER), run(start, MINIMAX_POWER)), key=lambda item: item[0])
+    apply(values)
     return result
 
 
@@ -318,7 +350,7 @@ def _cached(path, keys):
         params = device.DeviceParams.from_json(path.read_text())
     except (ValueError, TypeError):
         return None
-    if params.source.get("sweeps") != keys or "miss" not in params.source:
+    if params.source.get("sweeps") != keys or params.source.get("form") != device.FORM or "miss" not in params.source:
         return None
     return params
 
@@ -372,7 +404,8 @@ def _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax):
 
     sweeps = {"id_vgs": _points(gate_curves, on_gate), "id_vds": _points(drain_curves, on_drain)}
     start = _start(gate_curves, drain_curves, finger_width, length, vmax, params.ut)
-    result = _fit(params, list(sweeps.values()), finger_width, length, vmax, start)
+    result = _fit(params, list(sweeps.values()), finger_width, length, vmax, start,
+                  f"{device_label(params)}, vmax {vmax:g} V")
     report = figures(params, sweeps, vmax)
 
     capacitances, extra = _capacitances(params, results["cgate"], results["cdrain"], sign, vmax)
@@ -380,6 +413,7 @@ def _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax):
         setattr(params, name, float(value))
     params.source = {
         "sweeps": keys,
+        "form": device.FORM,
         "vmax": float(vmax),
         "gates": gates,
         "drains": [float(curve[1][0]) for curve in gate_curves],

@@ -271,7 +271,13 @@ def _balance(stage, vdd, tin, cload, cmeff, swing):
     vdseff = 0.5 * vdd * (2.0 - swing + cmeff / (cload + cmeff))
     vth = device.threshold(driver, vdseff)
     ihigh = device.current(driver, width, vdd, vdseff)
-    isubn = device.isub(driver, width, vdseff)
+
+    # Isubn is the prefactor of the subthreshold exponential, anchored to the current function at
+    # Vin = Vthneff, or at Vin = Vdd when the input never reaches threshold. For the piecewise
+    # current of (2) this is equation (3) exactly; on the joined current it keeps the closed
+    # forms of Sections II.E to II.G on the one current function.
+    anchor = np.minimum(vdd, vth)
+    isubn = device.current(driver, width, anchor, vdseff) * np.exp((vth - anchor) / slope_voltage)
     above = vdd > vth
     gap = np.where(above, vdd - vth, 1.0)
     strong = np.where(above, ihigh - isubn, 0.0)

@@ -112,6 +112,17 @@ def _store(path, payload):
     os.replace(temporary, path)
 
 
+def load_table(path, log_path):
+    """A wrdata table of numbers; a missing file or a line that is not all numbers raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no table {path.name}\nlog: {log_path}")
+    try:
+        return np.atleast_2d(np.loadtxt(path))
+    except ValueError as error:
+        raise SpiceError(f"ngspice table {path.name} cannot be read ({error})\nlog: {log_path}") from None
+
+
 def run(deck, expect=(), tables=(), cache=True):
     """Run one deck in this worker's folder and return its `name = value` lines and wrdata tables."""
     if not deck.split("\n", 1)[0].strip():
@@ -138,10 +149,7 @@ def run(deck, expect=(), tables=(), cache=True):
     values = check_log(log, expect, folder / "deck.log")
     loaded = {}
     for name in tables:
-        path = folder / name
-        if not path.is_file():
-            raise SpiceError(f"ngspice wrote no table {name}\nlog: {folder / 'deck.log'}")
-        loaded[name] = np.atleast_2d(np.loadtxt(path))
+        loaded[name] = load_table(folder / name, folder / "deck.log")
     if cache:
         _store(cache_path, {"values": values, "tables": {name: rows.tolist() for name, rows in loaded.items()}})
     return Result(values, loaded, False)

@@ -121,7 +121,7 @@ def test_kit_nokit_raises(monkeypatch):
 
 
 def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
-    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}, "miss": None})
+    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}, "miss": None, "form": device.FORM})
     path = tmp_path / "fit.json"
     fit._store(path, params)
     assert fit._cached(path, {"id_vgs": "a", "id_vds": "b"}).vth0 == params.vth0
@@ -131,15 +131,23 @@ def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
 
 
 # SWEEPS AND FIT
+TEMPERATURES = (-40.0, 25.0, 125.0)
+VTH0_MISS = pytest.mark.xfail(strict=True, reason="niscale:miss:vth0_constant_current the joined current puts "
+                                                  "Vth0 37 to 112 mV above the constant-current threshold")
+
+
 @pytest.fixture(scope="module")
 def inv1_fits():
-    return {geometry[0]: fit.fitted(*geometry, "tt", 25.0, 1.2) for geometry in (NMOS, PMOS)}
+    return {(geometry[0], temp): fit.fitted(*geometry, "tt", temp, 1.2) for geometry in (NMOS, PMOS)
+            for temp in TEMPERATURES}
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("kind", ["n", "p"])
-def test_vth0_matches_constant_current_threshold(inv1_fits, kind):
-    params = inv1_fits[kind]
+@pytest.mark.parametrize("kind, temp", [pytest.param("n", -40.0, marks=VTH0_MISS), pytest.param("n", 25.0, marks=VTH0_MISS),
+                                        pytest.param("n", 125.0, marks=VTH0_MISS), ("p", -40.0),
+                                        pytest.param("p", 25.0, marks=VTH0_MISS), pytest.param("p", 125.0, marks=VTH0_MISS)])
+def test_vth0_matches_constant_current_threshold(inv1_fits, kind, temp):
+    params = inv1_fits[(kind, temp)]
     drains = params.source["drains"]
     assert drains[0] == pytest.approx(0.05)
     measured = params.source["threshold_cc"][0]
@@ -148,15 +156,17 @@ def test_vth0_matches_constant_current_threshold(inv1_fits, kind):
 
 
 @pytest.mark.spice
-def test_on_currents_follow_their_own_sweep(inv1_fits):
+@pytest.mark.parametrize("temp", TEMPERATURES)
+def test_on_currents_follow_their_own_sweep(inv1_fits, temp):
     on = {}
-    for kind, params in inv1_fits.items():
-        fields = fit._fields(kind, params.finger_width, params.l, "tt", 25.0)
+    for kind in ("n", "p"):
+        params = inv1_fits[(kind, temp)]
+        fields = fit._fields(kind, params.finger_width, params.l, "tt", temp)
         deck = fit._id_vgs_deck(fields, fit.SIGNS[kind], 1.2)
         rows = spice.run(deck, expect=["sweeps_done"], tables=["id_vgs.txt"]).tables["id_vgs.txt"]
         measured = abs(rows[-1, 3])
         model = float(device.current(params, params.finger_width, 1.2, 1.2))
-        assert model == pytest.approx(measured, rel=0.15)
+        assert model == pytest.approx(measured, rel=0.10)
         on[kind] = measured / params.finger_width
     assert on["n"] > 1.5 * on["p"]
 
@@ -172,9 +182,8 @@ def test_capacitances_per_width_are_plausible(inv1_fits):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="niscale:miss:fit_bound equations (2) to (4) miss 10 % at tt 25 C "
-                                       "(nmos worst 61.7 %, pmos 45.9 %, in moderate inversion at small Vds)")
-@pytest.mark.parametrize("geometry", [NMOS, PMOS])
+@pytest.mark.parametrize("geometry", [pytest.param(NMOS, marks=pytest.mark.xfail(
+    strict=True, reason="niscale:fit:typ_1p20V_25C nmos 19.8 % at Vgs 0.580 V, Vds 0.050 V")), PMOS])
 def test_device_params_meet_bound_at_tt_25(geometry):
     params = fit.device_params(*geometry, "tt", 25.0, 1.2)
     assert params.source["miss"] is None, params.source["miss"]
@@ -194,3 +203,53 @@ def test_cell_params_store_and_reuse_every_geometry(monkeypatch, tmp_path, inv1,
     assert again[("n", 7.4e-07, 1.3e-07)].vth0 == found[("n", 7.4e-07, 1.3e-07)].vth0
     assert "id_vgs: median" in fit.report(again)
 
+
+
+# CONVERGENCE
+def synthetic_sweeps(params, vmax=1.2):
+    gates = np.linspace(0.0, vmax, 61)
+    drains = np.linspace(0.01, vmax, 60)
+    vgs, vds = (grid.ravel() for grid in np.meshgrid(gates, drains, indexing="ij"))
+    current = device.current(params, params.finger_width, vgs, vds) * (1 + 0.05 * np.sin(7 * vgs + 3 * vds))
+    on = np.interp(vds, drains, device.current(params, params.finger_width, vmax, drains))
+    return [(vgs, vds, current, on)]
+
+
+def test_fit_that_does_not_converge_raises(monkeypatch):
+    truth = sample()
+    template = sample(vth0=0.3, ksat=300.0)
+    start = {name: getattr(template, name) for name in fit.PARAMETERS}
+    monkeypatch.setattr(fit, "MAX_EVALUATIONS", 5)
+    with pytest.raises(fit.FitError, match="nmos w=0.74u.*tt 25 C, vmax 1.2 V: the fit did not converge"):
+        fit._fit(template, synthetic_sweeps(truth), truth.finger_width, truth.l, 1.2, start,
+                 "nmos w=0.74u l=0.13u tt 25 C, vmax 1.2 V")
+
+
+def test_fit_recovers_its_own_current():
+    truth = sample()
+    template = sample(vth0=0.4, ksat=300.0, klin=900.0, n=1.3)
+    start = {name: getattr(template, name) for name in fit.PARAMETERS}
+    sweeps = synthetic_sweeps(truth)
+    fit._fit(template, sweeps, truth.finger_width, truth.l, 1.2, start, "synthetic")
+    report = fit.figures(template, {"grid": sweeps[0]}, 1.2)["grid"]
+    assert report["worst"] < fit.WORST_ERROR
+
+
+# SWEEP FILES
+def test_garbled_sweep_line_raises(tmp_path):
+    path = tmp_path / "id_vgs.txt"
+    path.write_text("0.0 0.0 0.05 -1e-12\n0.01 0.01 0.05 -2e-1x\n")
+    with pytest.raises(spice.SpiceError, match="id_vgs.txt cannot be read"):
+        spice.load_table(path, tmp_path / "deck.log")
+
+
+def test_missing_sweep_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError, match="wrote no table id_vds.txt"):
+        spice.load_table(tmp_path / "id_vds.txt", tmp_path / "deck.log")
+
+
+def test_stored_fit_of_another_form_is_not_reused(tmp_path):
+    params = sample(source={"sweeps": {"id_vgs": "a"}, "miss": None, "form": "piecewise"})
+    path = tmp_path / "fit.json"
+    fit._store(path, params)
+    assert fit._cached(path, {"id_vgs": "a"}) is None

@@ -81,6 +81,8 @@ def deck(cell, corner, points, params):
         title=f"playback {cell.name} {corner.name} {len(points)} points",
         temp=corner.temp,
         ut=f"{nmos.ut:.8g}",
+        smoothing=f"{device.SMOOTHING:g}",
+        knee=f"{device.KNEE:g}",
         vdd=vdd,
         nmos=_arguments(nmos, width_n),
         pmos=_arguments(pmos, width_p),
