@@ -62,10 +62,10 @@ def test_well_below_threshold_is_equation_2a(kind):
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
-@pytest.mark.parametrize("vds", [0.01, 1.2])
-def test_well_above_threshold_is_equation_2b_or_2c(kind, vds):
-    # klin raised so that Vdsat sits far below 1.2 V, where the smooth knee has let go of (2b)
-    params = sample(kind, klin=5000.0)
+@pytest.mark.parametrize("vds, klin", [(0.01, 1200.0), (1.2, 5000.0)])
+def test_well_above_threshold_is_equation_2b_or_2c(kind, vds, klin):
+    # at 1.2 V klin is raised so that Vdsat sits far below the drain, where the smooth knee has let go of (2b)
+    params = sample(kind, klin=klin)
     width = params.finger_width
     vgs = 1.2
     joined = float(device.current(params, width, vgs, vds))

@@ -61,3 +61,26 @@ def test_step_into_large_load_matches_charge_over_current(inv1, typical):
     rise = charge / float(device.current(pmos, width_p, vdd, 0.75 * vdd))
     assert point.fall.delay == pytest.approx(fall, rel=0.03)
     assert point.rise.delay == pytest.approx(rise, rel=0.03)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_deck_current_equals_device_current(kind):
+    from niscale import spice
+    params = sample(kind)
+    text = (spice.DECKS / "playback.sp").read_text()
+    functions = text[text.index("* Equations (2) to (4)"):text.index("VDD vdd 0")]
+    biases = [(0.2, 0.05), (0.45, 0.02), (0.5, 0.6), (0.8, 0.1), (1.2, 1.2)]
+    arguments = playback._arguments(params, params.finger_width)
+    lines = ["* current function check", f".param ut={params.ut:.8g}",
+             functions.replace("${smoothing}", f"{device.SMOOTHING:g}").replace("${knee}", f"{device.KNEE:g}")]
+    for index, (vgs, vds) in enumerate(biases):
+        lines += [f"VG{index} g{index} 0 {vgs}", f"VD{index} d{index} 0 {vds}",
+                  f"B{index} d{index} 0 i = ids(v(g{index}), v(d{index}), {arguments})"]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let current_{index} = -i(vd{index})" for index in range(len(biases))]
+    lines += [f"print current_{index}" for index in range(len(biases))] + ["quit", ".endc", ".end"]
+    values = spice.run("\n".join(lines), expect=[f"current_{index}" for index in range(len(biases))]).values
+    for index, (vgs, vds) in enumerate(biases):
+        expected = float(device.current(params, params.finger_width, vgs, vds))
+        assert values[f"current_{index}"] == pytest.approx(expected, rel=1e-5)
