@@ -53,7 +53,7 @@ def comment_lines(corner, build):
         f"Device parameters: lmfit of equations (2) to (4) to ngspice sweeps at {corner.process} {corner.temp:g} C.",
     ]
     for label, miss in build.fit_misses.items():
-        lines.append(f"Fit bound missed (reported, listed as niscale:miss:fit_bound): {miss}")
+        lines.append(f"Fit bound missed (reported, listed as niscale:fit:{corner.name}): {miss}")
     for cell, reason in build.left_out.items():
         lines.append(f"Left out: {cell}: {reason}")
     return lines
