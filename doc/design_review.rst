@@ -71,6 +71,51 @@ Findings
      - Paths are built per corner from the cells that the library holds, and a path not timed names the pending row of the missing cell.
      - ``tests/test_paths.py`` on a library that lacks a cell.
 
+Review of the transition shape and the step order
+-------------------------------------------------
+
+The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25C against independent ngspice runs and found the model-shaped transition tables 5 % off at every corner measured. The plan was changed to shape them with the own solver and to move the device fit ahead of it. One review then broke the change with the fitted equations played back in ngspice, and a second compared the model with the paper section by section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A solver on the step 1 fit could not shape the transitions at -40 °C. At typ_0p60V_m40C the ratio of the kit netlist's fall transition to the played-back one went from 0.84 to 1.16 along the 1 fF column, and the fit did not converge at typ_0p40V_m40C.
+     - serious
+     - Fits per corner supply, Isub joined so that current and slope are continuous at Vth0, the 10 % bound at every judged bias, and convergence at every corner, all ahead of the solver.
+     - ``make fits`` at all 23 corners in CI (a fit that does not converge fails it), ``tests/test_device.py`` for the join, the report in ``fit.rst``, and the playback at five corners in ``fit.rst``. The full grid at -40 °C comes with the solver.
+   * - S2
+     - The step cap from the weaker device and a fixed 10 fF self-load put a 0.2 V calibration point 3.8 % off in transition, and the gates used the same deck, so they could not see it.
+     - serious
+     - The cap per edge from the driving device and the cell's own output capacitance plus the load, 40 steps per the shorter of ramp and transition, and a finer rule for the gates.
+     - ``STEP_TEST`` reruns one calibration point per corner with a ten times finer cap and requires 0.2 %.
+   * - S3
+     - Committed unseen points at 0.4 V and below would move off their axes once the low-supply end of the slew axis exists.
+     - serious
+     - Points stored as positions on the normalised log axes and resolved at run time, drawn at low supply only once the axis end exists.
+     - The step that builds inv_1 at twelve corners.
+   * - S4
+     - The CI budget still counted 16 unseen points per cell and corner.
+     - minor
+     - The row counts 32 points, 9 to 12 minutes on two cores.
+     - The step that adds every inverter, timed under ``taskset -c 0,1``.
+   * - M1
+     - The model's Tout50 can come before its own 20 % crossing (1.2 V, rise, 1 fF, Tin 4.18 ns), so its transition estimate cannot shape a table.
+     - serious
+     - The solver's transitions shape the tables, and the model's estimate stays a reported figure.
+     - The solver step, with a test of the crossing order.
+   * - M2
+     - The very slow limit of equation (17) crosses 50 % at an input 13.6 % past the DC threshold (1.2 V, fall, 1 fF, Tin 1 ms), hidden by a 20 % test tolerance.
+     - minor
+     - Kept as the paper has it, tested at 1 %, and listed with its figure.
+     - The 1 % test comes with the twelve-corner step. With the joined current the 20 % test already misses at 0.2 V on a rising output (22.7 %), listed as ``niscale:miss:very_slow_dc_threshold``.
+
 Cases from the second reading
 -----------------------------
 

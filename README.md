@@ -5,9 +5,9 @@ niscale writes NLDM Liberty for IHP SG13G2 inverters and buffers at supplies fro
 The flow for one cell at one corner is:
 
 - `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
-- `fit.py` fits equations (2) to (4) of the paper and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses.
+- `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load.
-- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, bilinear in log axes.
+- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, read quadratically in log slew and log load through the 3 x 3 lattice.
 - `tables.py` and `liberty.py` refine the kit's index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
 `doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
@@ -17,11 +17,12 @@ The flow for one cell at one corner is:
 | command | what it does |
 | --- | --- |
 | `make` | builds the libraries of `CORNERS` for `CELLS` into `build/lib/` |
+| `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping and the playback report |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 
-`.ci/run` does all four on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
+`.ci/run` does all of these on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
 
 ## Tools
 
