@@ -37,7 +37,7 @@ The paper treats the rising input. For the falling input we exchange the roles o
 Device current
 --------------
 
-Equations (2) to (4) live in ``niscale/device.py`` and are used unchanged.
+Equations (2) to (4) live in ``niscale/device.py``. As the paper writes them,
 
 .. math::
 
@@ -51,6 +51,19 @@ Equations (2) to (4) live in ``niscale/device.py`` and are used unchanged.
 .. math::
 
    I_{sub} = I_0 W \left(1 - e^{-V_{ds}/U_t}\right), \qquad V_{th} = V_{th0} - \eta V_{ds}
+
+the current is continuous at Vth but its slope drops from :math:`I_{sub}/(n U_t)` to zero there, and (2b) meets (2c) with a kink at Vdsat. Fitted to the kit's devices, that form missed the current by up to 86 % in moderate inversion at small Vds (``fit.rst``), which is the bias that sets the output transition at low supply.
+
+**Choice.** ``device.current`` joins the regions smoothly with the same eight parameters. With :math:`x = (V_{gs} - V_{th})/(n U_t)`, :math:`\sigma(x) = 1/(1 + e^{-x})` and the overdrive :math:`V_{ov} = 3 n U_t \ln(1 + e^{x/3})`,
+
+.. math::
+
+   I_{ds} = \sigma(x) \left( I_{sub} + \frac{I_{lin} I_{sat}}{\left(I_{lin}^2 + I_{sat}^2\right)^{1/2}} \right),
+   \quad I_{lin} = K_{lin} W V_{ov}^{\alpha/2} V_{ds}, \quad I_{sat} = K_{sat} W V_{ov}^{\alpha} (1 + \lambda V_{ds})
+
+Well below threshold :math:`\sigma(x) \to e^x` and the strong part dies faster than the exponential (as :math:`e^{(1+\alpha/3)x}`), so this is (2a). Well above threshold :math:`\sigma \to 1` and :math:`V_{ov} \to V_{gs} - V_{th}`, and the smooth minimum returns (2b) or (2c) away from Vdsat. The current and its slope are continuous everywhere (``tests/test_device.py``). The softplus width of three times :math:`n U_t` and the order 2 of the minimum are constants of the form, not fitted. Widths of 1 to 6 and orders 1.5 to 3 were tried on the fits of every corner (scratch runs of the same residual), and 3 and 2 gave the smallest worst errors at 0.6 V and below with little to choose above.
+
+The playback deck writes the same expression as ngspice functions, and a test compares the two at five biases within 1e-5.
 
 The balance of equation (5) is
 
@@ -153,7 +166,9 @@ With :math:`I_{cm} = C_{meff} V_{dd} / T_{in}` (equation 15), Vthneff and Isubn 
    \dfrac{T_{in}}{V_{dd}} \left[ n_n U_t \ln(I_{cm}/I_{subn}) + V_{thneff} \right] & I_{cm} < I_{subn}
    \end{cases}
 
-where the driver current equals the coupling current. Both forms give Tin·Vthneff/Vdd at Icm = Isubn. Tmax is limited to [0, Tin] (the paper replaces Tmax by Tin when it is larger). Below threshold (Vdd < Vthneff) the second form is used for either sign of the logarithm, and a positive logarithm puts Tmax beyond Tin.
+where the driver current equals the coupling current. Both forms give Tin·Vthneff/Vdd at Icm = Isubn.
+
+**Choice.** Isubn, the prefactor of every subthreshold closed form below, is not equation (3) but the current function itself at Vin = Vthneff (or at Vin = Vdd, scaled back along the exponential, when the input never reaches threshold), with Vds = Vdseff. For the paper's piecewise current both are the same. On the joined current, (3) alone left the subthreshold charges out of step with the current that Ihigh and Vtinv come from. With the fits of the corners, the raw model missed the 20 % Tout50 bound at slow inputs into 1 fF at typ_0p60V_25C (+35.0 %), typ_0p80V_125C (+28.9 %), typ_0p60V_m40C (+25.5 %) and typ_0p20V_m40C (+24.8 %). With the anchor the worst of twelve inv_1 corners is 15.2 % (a scratch calibration on slews scaled by Vdd/Ion, before the slew index of ``tables`` was scaled). Tmax is limited to [0, Tin] (the paper replaces Tmax by Tin when it is larger). Below threshold (Vdd < Vthneff) the second form is used for either sign of the logarithm, and a positive logarithm puts Tmax beyond Tin.
 
 .. math::
 
@@ -409,6 +424,12 @@ Choices
    * - where
      - stored text
      - rebuilt as
+   * - equations (2) to (4)
+     - piecewise, slope step at Vth, kink at Vdsat
+     - joined by a logistic factor, a softplus overdrive of 3 n Ut and a smooth minimum of order 2
+   * - equation (3) in Sections II.D to II.G
+     - Isubn = I0 W (1 - exp(-Vdseff/Ut))
+     - Isubn from the current function at Vin = min(Vthneff, Vdd), scaled along the exponential
    * - equations (6b), (7b)
      - no I0 term
      - I0 kept, so PNref1 and PNref2 meet at Vov = 0
