@@ -25,6 +25,8 @@ UNITS = ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit", "l
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 UNIT_TEXT = re.compile(r"^\s*([0-9.]+)\s*([fpnumk]?)(s|v|a|w|f|ohm)\s*$", re.IGNORECASE)
 SHAPE = re.compile(r"\d+x\d+")
+COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
+TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|[{}]|\bcell\s*\(', re.DOTALL)
 
 
 class LibertyError(Exception):
@@ -145,30 +147,63 @@ def _attribute(group, name, where):
 
 # READING
 
+def _parse_text(text, where):
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{where}: not a readable Liberty file ({error})") from None
+    if library.group_name != "library" or not library.args:
+        raise LibertyError(f"{where}: top group is {library.group_name}, not a named library")
+    return library
+
+
 def parse(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file at {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise LibertyError(f"{path}: not a readable Liberty file ({error})") from None
-    if library.group_name != "library" or not library.args:
-        raise LibertyError(f"{path}: top group is {library.group_name}, not a named library")
-    return library
+    return _parse_text(path.read_text(), path)
+
+
+def _line(text, position):
+    return text.count("\n", 0, position) + 1
+
+
+def header_text(text, where):
+    """The library group up to its first cell group, closed with a brace; the whole text if it has no cell group."""
+    depth = 0
+    for match in TOKEN.finditer(text):
+        token = match.group()
+        if token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth == 0:
+                if COMMENT.sub("", text[match.end():]).strip():
+                    raise LibertyError(f"{where}: braces do not balance; the library group closes at line "
+                                       f"{_line(text, match.start())}, before the end of the file")
+                return text
+            if depth < 0:
+                raise LibertyError(f"{where}: braces do not balance; a group closes at line "
+                                   f"{_line(text, match.start())} before any opens")
+        elif token.startswith("cell") and depth == 1:
+            return text[:match.start()] + "}\n"
+    if depth:
+        raise LibertyError(f"{where}: braces do not balance; {depth} group{'s' * (depth != 1)} still open "
+                           f"at the end of the file")
+    return text
 
 
 @lru_cache(maxsize=8)
-def _parse_cached(path, size, modified):
-    return parse(path)
+def _parse_header_cached(path, size, modified):
+    return _parse_text(header_text(Path(path).read_text(), path), path)
 
 
-def _library(path):
+def _header_library(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file at {path}")
     status = path.stat()
-    return _parse_cached(str(path), status.st_size, status.st_mtime_ns)
+    return _parse_header_cached(str(path), status.st_size, status.st_mtime_ns)
 
 
 def _header(library, where):
@@ -232,12 +267,12 @@ def _header(library, where):
 
 
 def read_header(liberty_path):
-    """Units, thresholds, templates and nominal conditions of a Liberty file; nothing of its cells is kept.
+    """Units, thresholds, templates and nominal conditions of a Liberty file, parsed up to its first cell group.
 
     The delay template is the first lu_table_template indexed by input_net_transition then
     total_output_net_capacitance (the kit has exactly one).
     """
-    return _header(_library(liberty_path), str(liberty_path))
+    return _header(_header_library(liberty_path), str(liberty_path))
 
 
 def _table(timing, name, header, templates, where):

@@ -98,6 +98,63 @@ def test_header_with_unknown_unit_raises(tmp_path, header_text):
         liberty.read_header(path)
 
 
+def header_figures(header):
+    figures = dataclasses.asdict(header)
+    figures["templates"] = {name: (template.variables, template.index_1.tolist(), template.index_2.tolist())
+                            for name, template in header.templates.items()}
+    return figures
+
+
+def test_header_up_to_the_first_cell_equals_the_whole_file():
+    path = kit.kit_liberty("slow_1p08V_125C")
+    whole = liberty._header(liberty.parse(path), str(path))
+    assert "cell (" not in liberty.header_text(path.read_text(), str(path))
+    assert header_figures(liberty.read_header(path)) == header_figures(whole)
+    assert whole.nom_voltage == 1.08 and whole.nom_temperature == 125
+
+
+def test_header_without_cells_reads(tmp_path, header, header_text):
+    path = tmp_path / "header.lib"
+    path.write_text(header_text)
+    assert header_figures(liberty.read_header(path)) == header_figures(header)
+
+
+def test_braces_in_comments_and_strings_are_not_counted(tmp_path, header):
+    text = kit.kit_liberty(CORNER).read_text()
+    text = text.replace('  delay_model : table_lookup;',
+                        '  /* a { in a comment, and cell (x) */\n  delay_model : table_lookup;\n'
+                        '  default_wire_load_selection : "} cell (y) {";')
+    path = tmp_path / "braces.lib"
+    path.write_text(text)
+    assert header_figures(liberty.read_header(path)) == header_figures(header)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    voltage : 1.2;\n  }", "    voltage : 1.2;\n", "1 group still open at the end"),
+    ("    voltage : 1.2;\n  }", "    voltage : 1.2;\n  }\n  }", "library group closes at line 61"),
+    ("library (sg13g2_stdcell_typ_1p20V_25C) {", "}\nlibrary (sg13g2_stdcell_typ_1p20V_25C) {",
+     "closes at line 19 before any opens"),
+    ('  time_unit : "1ns";\n', "", "no unit time_unit"),
+    ('  time_unit : "1ns";\n', '  time_unit : "1 fortnight";\n', "fortnight"),
+])
+def test_garbled_kit_header_raises(tmp_path, old, new, message):
+    text = kit.kit_liberty(CORNER).read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_header(path)
+
+
+def test_header_of_a_missing_or_empty_file_raises(tmp_path):
+    with pytest.raises(LibertyError, match="no Liberty file"):
+        liberty.read_header(tmp_path / "missing.lib")
+    empty = tmp_path / "empty.lib"
+    empty.write_text("")
+    with pytest.raises(LibertyError, match="not a readable Liberty"):
+        liberty.read_header(empty)
+
+
 # ROUND TRIP
 
 def test_round_trip_every_figure(tmp_path, header):
