@@ -7,8 +7,9 @@ The flow for one cell at one corner is:
 - `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
 - `fit.py` fits equations (2) to (4) of the paper and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load.
-- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, bilinear in log axes.
-- `tables.py` and `liberty.py` refine the kit's index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
+- `flow.corner_index` takes the kit's index of the header corner. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners); the loads are kept. The scale stands in the library's header comment and in `build.json`.
+- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load over that index. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, bilinear in log axes.
+- `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
 `doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
 
