@@ -3,15 +3,21 @@ import json
 import numpy as np
 import pytest
 
-from niscale import calibrate, kit, tables
+from niscale import calibrate, flow, kit, tables
 from niscale.checks import unseen
-from niscale.flow import DELAY_TEMPLATE, header_corner
 
 CORNER = "typ_1p20V_25C"
+SCALED = "typ_0p40V_25C"
 
 
 def kit_axes(corner):
-    return tables.kit_index(header_corner(corner), DELAY_TEMPLATE)
+    index = flow.corner_index(corner.name)
+    return index.slews, index.loads
+
+
+def scaled_index(scale):
+    slews, loads = tables.kit_index(kit.kit_liberty(CORNER), flow.DELAY_TEMPLATE)
+    return flow.CornerIndex(SCALED, CORNER, slews * scale, loads, scale, {SCALED: scale * 1e-11, CORNER: 1e-11})
 
 
 def test_committed_points_equal_the_generator():
@@ -34,13 +40,53 @@ def test_points_keep_their_rules():
 
 def test_low_supply_point_lies_midway_between_lattice_points():
     corner = kit.corner("typ_0p20V_m40C")
-    slews, loads = kit_axes(kit.corner(CORNER))
+    slews, loads = tables.kit_index(kit.kit_liberty(CORNER), flow.DELAY_TEMPLATE)
     points = unseen.generate(corner, slews, loads)
     grid = calibrate.lattice((slews[0], slews[-1]), (loads[0], loads[-1]))
     slew, load = points[1]
     assert slew == pytest.approx(np.sqrt(grid.slews[-1] * grid.slews[-2]))
     assert load == pytest.approx(np.sqrt(grid.loads[0] * grid.loads[1]))
     assert not unseen.near_lattice(slew, load, grid)
+
+
+def test_committed_points_keep_their_absolute_slews():
+    payload = json.loads(unseen.case_path(CORNER, "sg13g2_inv_1").read_text())
+    assert "scale" not in payload
+    stored = [(item["slew_s"], item["load_f"]) for item in payload["points"]]
+    assert unseen.read_cases(CORNER, "sg13g2_inv_1") == stored
+
+
+def test_points_drawn_on_a_scaled_index_resolve_against_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(unseen, "CASES", tmp_path)
+    monkeypatch.setattr(unseen, "corner_index", lambda name: scaled_index(200.0))
+    unseen.write_cases(SCALED, "sg13g2_inv_1")
+    assert json.loads(unseen.case_path(SCALED, "sg13g2_inv_1").read_text())["scale"] == 200.0
+    index = scaled_index(200.0)
+    points = unseen.read_cases(SCALED, "sg13g2_inv_1", index)
+    assert all(index.slews[0] <= s <= index.slews[-1] and index.loads[0] <= c <= index.loads[-1] for s, c in points)
+    table = tables.Table(index.slews, index.loads, np.ones((7, 7)))
+    unseen.coverage("sg13g2_inv_1", points, table)
+
+    # a later scale moves the slews with the index and leaves the loads
+    moved = unseen.read_cases(SCALED, "sg13g2_inv_1", scaled_index(300.0))
+    assert [s for s, _ in moved] == pytest.approx([1.5 * s for s, _ in points], rel=1e-12)
+    assert [c for _, c in moved] == [c for _, c in points]
+    unseen.coverage("sg13g2_inv_1", moved, tables.Table(index.slews * 1.5, index.loads, np.ones((7, 7))))
+
+
+def test_points_without_a_scale_were_drawn_on_the_kit_index(tmp_path, monkeypatch):
+    payload = json.loads(unseen.case_path(CORNER, "sg13g2_inv_1").read_text())
+    monkeypatch.setattr(unseen, "CASES", tmp_path)
+    unseen.case_path(SCALED, "sg13g2_inv_1").write_text(json.dumps(payload))
+    points = unseen.read_cases(SCALED, "sg13g2_inv_1", scaled_index(40.0))
+    stored = [(item["slew_s"], item["load_f"]) for item in payload["points"]]
+    assert [s for s, _ in points] == pytest.approx([40.0 * s for s, _ in stored], rel=1e-12)
+    assert [c for _, c in points] == [c for _, c in stored]
+
+
+def test_points_refuse_the_index_of_another_corner():
+    with pytest.raises(unseen.UnseenError, match="cannot resolve against the index of typ_0p40V_25C"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1", scaled_index(40.0))
 
 
 def test_bound_just_inside_and_just_past():
@@ -69,6 +115,18 @@ def test_missing_and_garbled_cases(tmp_path, monkeypatch):
     unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps({"points": [{"slew_s": 1e-11, "load_f": 1e-15}]}))
     with pytest.raises(unseen.UnseenError, match="expected 16"):
         unseen.read_cases(CORNER, "sg13g2_inv_1")
+    unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps([1e-11, 1e-15]))
+    with pytest.raises(unseen.UnseenError, match="cannot read"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1")
+
+    points = [{"slew_s": 1e-11, "load_f": 1e-15}] * unseen.COUNT
+    unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps({"scale": "x", "points": points}))
+    with pytest.raises(unseen.UnseenError, match="cannot read"):
+        unseen.read_cases(CORNER, "sg13g2_inv_1")
+    for scale in (0, -2.0):
+        unseen.case_path(CORNER, "sg13g2_inv_1").write_text(json.dumps({"scale": scale, "points": points}))
+        with pytest.raises(unseen.UnseenError, match="not a positive number"):
+            unseen.read_cases(CORNER, "sg13g2_inv_1")
 
 
 def test_missing_library(tmp_path):

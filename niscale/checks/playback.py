@@ -138,7 +138,7 @@ def main(argv=None):
     import argparse
 
     from .. import kit, liberty, netlist
-    from ..flow import library_path
+    from ..flow import corner_index, library_path
     from .unseen import read_cases
 
     parser = argparse.ArgumentParser(prog="python -m niscale.checks.playback")
@@ -149,9 +149,10 @@ def main(argv=None):
     path = args.lib or library_path(corner)
     lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, "
              "at the unseen points (a reported figure, no bound until the own solver exists)"]
+    index = corner_index(corner.name)
     for name in sorted(liberty.read_library(path)):
         cell = netlist.read_cell(name)
-        results = playback(cell, corner, read_cases(corner.name, name))
+        results = playback(cell, corner, read_cases(corner.name, name, index))
         lines += ["", name, report(results)]
     text = "\n".join(lines)
     out = kit.ROOT / "build" / "checks" / f"playback_{corner.name}.txt"

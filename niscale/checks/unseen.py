@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import calibrate, kit, liberty, measure, netlist, tables
-from ..flow import BOUND_PCT, BOUND_S, DELAY_TEMPLATE, header_corner, library_path
+from ..flow import BOUND_PCT, BOUND_S, corner_index, library_path
 
 CASES = kit.ROOT / "tests" / "cases"
 SEED = 1
@@ -63,28 +63,39 @@ def generate(corner, slews, loads):
 
 def write_cases(corner_name, cell_name):
     corner = kit.corner(corner_name)
-    slews, loads = tables.kit_index(header_corner(corner), DELAY_TEMPLATE)
-    points = generate(corner, slews, loads)
+    index = corner_index(corner.name)
+    points = generate(corner, index.slews, index.loads)
     payload = {"generator": f"python -m niscale.checks.unseen --generate --corner {corner_name} --cell {cell_name}",
-               "seed": SEED, "corner": corner_name, "cell": cell_name,
+               "seed": SEED, "corner": corner_name, "cell": cell_name, "scale": index.scale,
                "points": [{"slew_s": s, "load_f": c} for s, c in points]}
     path = case_path(corner_name, cell_name)
     path.write_text(json.dumps(payload, indent=1) + "\n")
     return path
 
 
-def read_cases(corner_name, cell_name):
+def read_cases(corner_name, cell_name, index=None):
+    """The stored points, their slews moved from the stored slew scale to that of the corner's index.
+
+    A file without a scale was drawn on the kit's own index, scale 1.
+    """
     path = case_path(corner_name, cell_name)
     if not path.is_file():
         raise UnseenError(f"no unseen points for {cell_name} at {corner_name}: {path} is missing")
     try:
         payload = json.loads(path.read_text())
+        stored = float(payload.get("scale", 1.0))
         points = [(float(item["slew_s"]), float(item["load_f"])) for item in payload["points"]]
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise UnseenError(f"{path}: cannot read the unseen points ({error})") from None
+    if not (np.isfinite(stored) and stored > 0):
+        raise UnseenError(f"{path}: slew scale {stored!r} is not a positive number")
     if len(points) != COUNT:
         raise UnseenError(f"{path}: {len(points)} points, expected {COUNT}")
-    return points
+    if index is None:
+        index = corner_index(corner_name)
+    if index.corner != corner_name:
+        raise UnseenError(f"{path}: the points of {corner_name} cannot resolve against the index of {index.corner}")
+    return [(slew * index.scale / stored, load) for slew, load in points]
 
 
 def within(table_value, spice_value):
@@ -162,9 +173,10 @@ def check(corner_name, library_file=None, cell_names=None):
     missing = [name for name in names if name not in library]
     if missing:
         raise UnseenError(f"{path} lacks {', '.join(missing)}")
+    index = corner_index(corner.name)
     points, results = {}, {}
     for name in names:
-        points[name] = read_cases(corner.name, name)
+        points[name] = read_cases(corner.name, name, index)
         results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit")
     return judge(names, library, points, results)
 
