@@ -147,3 +147,33 @@ def test_points_must_reach_the_last_interval_of_the_written_table():
         unseen.coverage("sg13g2_inv_1", [(5e-10, 5e-15), (2e-11, 2e-15)], table)
     with pytest.raises(unseen.UnseenError, match="last interval"):
         unseen.coverage("sg13g2_inv_1", [(1e-9, 5e-14), (2e-11, 2e-15)], table)
+
+
+def written_table(index_1, index_2):
+    values = np.add.outer(np.arange(len(index_1)), np.arange(len(index_2))) + 1.0
+    return tables.Table(np.array(index_1), np.array(index_2), values * 1e-12)
+
+
+def test_last_interval_point_added_when_refinement_split_it():
+    grid = calibrate.lattice((10e-12, 2.5e-9), (1e-15, 300e-15))
+    table = written_table([10e-12, 100e-12, 1.8e-9, 2.1e-9, 2.5e-9], [1e-15, 20e-15, 180e-15, 300e-15])
+    stored = [(1.79e-9, 250e-15), (50e-12, 5e-15)]
+    points = unseen.with_last_interval(stored, table, grid)
+    assert points[:2] == stored and len(points) == 3
+    slew, load = points[2]
+    assert slew == pytest.approx(np.sqrt(2.1e-9 * 2.5e-9)) and load == pytest.approx(np.sqrt(180e-15 * 300e-15))
+    unseen.coverage("cell", points, table)
+
+
+def test_last_interval_point_not_added_when_a_stored_point_lies_there():
+    grid = calibrate.lattice((10e-12, 2.5e-9), (1e-15, 300e-15))
+    table = written_table([10e-12, 100e-12, 1.8e-9, 2.5e-9], [1e-15, 20e-15, 180e-15, 300e-15])
+    stored = [(1.9e-9, 250e-15), (50e-12, 5e-15)]
+    assert unseen.with_last_interval(stored, table, grid) == stored
+
+
+def test_last_interval_point_next_to_a_calibration_point_fails():
+    grid = calibrate.lattice((10e-12, 2.5e-9), (1e-15, 300e-15))
+    table = written_table([10e-12, 100e-12, 2.48e-9, 2.5e-9], [1e-15, 20e-15, 297e-15, 300e-15])
+    with pytest.raises(unseen.UnseenError, match="within 1 % of a calibration point"):
+        unseen.with_last_interval([(50e-12, 5e-15)], table, grid)

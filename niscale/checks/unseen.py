@@ -163,6 +163,24 @@ def judge(cells, library, points_by_cell, results_by_cell):
     return items
 
 
+def with_last_interval(points, table, grid):
+    """The stored points, and the log midpoint of the written last interval when none of them lies there.
+
+    Refinement can split the kit's last interval, so the stored point drawn in it may fall short of
+    the written one. The added point is resolved against the written index at run time.
+    """
+    inside = [(s, c) for s, c in points
+              if table.index_1[-2] < s < table.index_1[-1] and table.index_2[-2] < c < table.index_2[-1]]
+    if inside:
+        return list(points)
+    slew = float(np.sqrt(table.index_1[-2] * table.index_1[-1]))
+    load = float(np.sqrt(table.index_2[-2] * table.index_2[-1]))
+    if near_lattice(slew, load, grid):
+        raise UnseenError(f"the written table's last interval lies within {NEAR * 100:g} % of a calibration point "
+                          f"(slew {slew:.4g} s, load {load:.4g} F)")
+    return list(points) + [(slew, load)]
+
+
 def check(corner_name, library_file=None, cell_names=None):
     corner = kit.corner(corner_name)
     path = Path(library_file) if library_file else library_path(corner)
@@ -175,8 +193,10 @@ def check(corner_name, library_file=None, cell_names=None):
         raise UnseenError(f"{path} lacks {', '.join(missing)}")
     index = corner_index(corner.name)
     points, results = {}, {}
+    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
     for name in names:
-        points[name] = read_cases(corner.name, name, index)
+        stored = read_cases(corner.name, name, index)
+        points[name] = with_last_interval(stored, library[name].arcs[0].cell_rise, grid)
         results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit")
     return judge(names, library, points, results)
 
