@@ -16,7 +16,8 @@
 +     : kl*w*pwr(max(overdrive(gs, ds, vt0, eta), 0), al/2)*ds + i0*w*isub(ds))}
 
 VDD vdd 0 ${vdd}
-VIN in 0 pwl(0 0 1 0)
+VIN in fall pwl(0 0 1 0)
+VFALL fall 0 pwl(0 0 1 0)
 BN out 0 i = ids(v(in), v(out), ${nmos})
 BP vdd out i = ids(v(vdd) - v(in), v(vdd) - v(out), ${pmos})
 CG in 0 ${gate}

@@ -6,7 +6,8 @@ ${models}
 ${subckt}
 VDD vdd 0 ${vdd}
 VSS vss 0 0
-VIN in 0 pwl(0 0 1 0)
+VIN in fall pwl(0 0 1 0)
+VFALL fall 0 pwl(0 0 1 0)
 XDUT ${pins}
 CL out 0 1f
 

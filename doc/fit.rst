@@ -129,7 +129,7 @@ Both devices miss the 10 % bound, and ``tests/test_fit.py`` holds the miss as an
 Playback
 --------
 
-``decks/playback.sp`` writes equations (2) to (4) as ngspice B sources, with the same piecewise form and magnitudes as ``device.current``. One source pulls down for the NMOS and one pulls up for the PMOS, with ``cg·W`` at the input, the coupling of equation (11) between input and output, ``cj·W`` and the load at the output. ``checks.playback.playback`` drives both edges at each (slew, load) point in one ngspice process and compares with ``measure.pulse_points`` on the kit netlist. The time step is capped at τ/40 per output time constant, and the ramp corners are breakpoints.
+``decks/playback.sp`` writes equations (2) to (4) as ngspice B sources, with the same piecewise form and magnitudes as ``device.current``. One source pulls down for the NMOS and one pulls up for the PMOS, with ``cg·W`` at the input, the coupling of equation (11) between input and output, ``cj·W`` and the load at the output. ``checks.playback.playback`` drives both edges at each (slew, load) point in one ngspice process and compares with ``measure.pulse_points`` on the kit netlist. Both decks step by the rule of ``measure.pulse_control`` with the gates' count ``measure.GATE_STEPS``; the playback deck takes its on currents and output capacitance from its own sources and capacitors.
 
 At a step-like input (1 ps slew) into 200 fF, the playback gives 440.3 ps fall and 550.8 ps rise delay. The charge (C·V/2 plus a full swing on the coupling) over the current of ``device.current`` at Vgs = Vdd and Vds = 0.75 Vdd gives 439.6 ps and 549.4 ps.
 

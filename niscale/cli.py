@@ -6,11 +6,12 @@ from .calibrate import CalibrationError
 from .fit import FitError
 from .kit import KitError
 from .liberty import LibertyError
+from .measure import MeasureError
 from .model import ModelError
 from .netlist import NetlistError
 from .spice import SpiceError
 
-ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError)
+ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError, MeasureError)
 
 
 def lib(args):

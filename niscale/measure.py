@@ -4,9 +4,16 @@ from dataclasses import dataclass
 from . import netlist, spice
 
 SLEW_SPAN = 0.6           # 20 % to 80 % of a straight ramp
-SETTLE = 30.0             # output time constants allowed after the ramp
-STEPS = 40                # steps per ramp and per output time constant
-SELF_LOAD = 10e-15
+SETTLE = 30.0             # expected output transitions allowed after the ramp
+STEPS = 40                # calibration: steps per input ramp and per output transition
+GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the calibration
+FREQUENCY = 1e9           # Hz, small-signal capacitance read
+ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
+EDGES = ("rise", "fall")
+
+
+class MeasureError(ValueError):
+    pass
 
 
 @dataclass
@@ -42,45 +49,152 @@ def inverting(cell):
     return len(cell.stages) % 2 == 1
 
 
-def drive_current(cell, corner, source="written"):
-    """Weakest on-current of the output stage, for the time scale of a run's window."""
-    pull_input = f"{corner.vdd}" if inverting(cell) else "0"
-    push_input = "0" if inverting(cell) else f"{corner.vdd}"
+# TIME STEP RULE
+
+@dataclass(frozen=True)
+class EdgeTime:
+    ramp: float           # s, input 0 % to 100 %
+    transition: float     # s, expected output transition
+    steps: int
+
+    @property
+    def step(self):
+        """Largest step while the edge is in flight."""
+        return min(self.ramp, self.transition) / self.steps
+
+    @property
+    def settle(self):
+        return self.ramp + SETTLE * self.transition
+
+
+def positive(name, value):
+    if value is None or not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def step_count(steps):
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise MeasureError(f"step count must be a positive integer, got {steps!r}")
+    return steps
+
+
+def expected_transition(capacitance, load, vdd, current):
+    """(Cout + Cload) Vdd / Ion of one output edge."""
+    capacitance = positive("output capacitance", capacitance)
+    current = positive("on current", current)
+    vdd = positive("supply", vdd)
+    if load is None or not (math.isfinite(load) and load >= 0):
+        raise MeasureError(f"load must be zero or positive, got {load!r}")
+    return (capacitance + load) * vdd / current
+
+
+def edge_times(slew, load, vdd, drive, steps=STEPS):
+    """Ramp, expected transition and largest step of both output edges at one point, by output edge."""
+    steps = step_count(steps)
+    ramp = positive("input slew", slew) / SLEW_SPAN
+    currents = drive.currents or {}
+    missing = [edge for edge in EDGES if edge not in currents]
+    if missing:
+        raise MeasureError(f"no on current for the {' and '.join(missing)} output edge")
+    return {edge: EdgeTime(ramp, expected_transition(drive.output, load, vdd, currents[edge]), steps)
+            for edge in EDGES}
+
+
+def step_cap(transitions, steps=STEPS):
+    """tmax of a run that carries several output edges: the shortest expected transition over the step count.
+
+    A ramp shorter than that gets its own finer steps from the breakpoints of ramp_wave, so a fast input
+    does not force its step over a slow output.
+    """
+    steps = step_count(steps)
+    if not transitions:
+        raise MeasureError("no output edge to cap the step by")
+    return min(positive("expected transition", item) for item in transitions) / steps
+
+
+def ramp_wave(start, ramp, low, high, steps):
+    """Evenly spaced points of one straight ramp, each a breakpoint that ngspice lands on."""
+    steps = step_count(steps)
+    return [(start + ramp * k / steps, low + (high - low) * k / steps) for k in range(steps + 1)]
+
+
+def pwl(points):
+    """Times to 13 digits: ramp points a fraction of a picosecond apart sit microseconds into a run."""
+    return " ".join(f"{time:.12e} {level:.9g}" for time, level in points)
+
+
+# DRIVE
+
+@dataclass
+class Drive:
+    currents: dict        # A, output stage on current by output edge: pull-down for fall, pull-up for rise
+    output: float         # F, output capacitance, mean of the high and the low output
+    input: float          # F, input capacitance with the output held, mean of both levels
+
+
+def cell_drive(cell, corner, source="written"):
+    """On currents at operating points, and small-signal capacitances at each output level."""
+    vdd = corner.vdd
+    pull_input = f"{vdd}" if inverting(cell) else "0"
+    push_input = "0" if inverting(cell) else f"{vdd}"
+    omega = 2 * math.pi * FREQUENCY
+    sweep = f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
     control = "\n".join([
-        f"alter vout dc = {corner.vdd}", f"alter vin dc = {pull_input}", "op",
+        f"alter vout dc = {vdd}", f"alter vin dc = {pull_input}", "op",
         "let ipull = abs(i(vout))", "print ipull",
         "alter vout dc = 0", f"alter vin dc = {push_input}", "op",
         "let ipush = abs(i(vout))", "print ipush",
+
+        # each output at the level its input drives, so no DC current flows
+        "alter vout acmag = 1",
+        f"alter vout dc = {vdd}", sweep, f"let cout_high = abs(imag(i(vout))) / {omega:.12g}", "print cout_high",
+        "alter vout dc = 0", f"alter vin dc = {pull_input}", sweep,
+        f"let cout_low = abs(imag(i(vout))) / {omega:.12g}", "print cout_low",
+        "alter vout acmag = 0", "alter vin acmag = 1", sweep,
+        f"let cin_low = abs(imag(i(vin))) / {omega:.12g}", "print cin_low",
+        f"alter vout dc = {vdd}", f"alter vin dc = {push_input}", sweep,
+        f"let cin_high = abs(imag(i(vin))) / {omega:.12g}", "print cin_high",
     ])
     deck = spice.fill("drive.sp", title=f"drive {cell.name} {corner.name}", models=spice.models(corner.section),
-                      temp=corner.temp, subckt=subckt(cell, source), vdd=corner.vdd, pins=pins(cell), control=control)
-    values = spice.run(deck, expect=["ipull", "ipush"]).values
-    return min(values["ipull"], values["ipush"])
+                      temp=corner.temp, subckt=subckt(cell, source), vdd=vdd, pins=pins(cell), control=control)
+    values = spice.run(deck, expect=["ipull", "ipush", "cout_high", "cout_low", "cin_high", "cin_low"]).values
+    found = Drive({"fall": values["ipull"], "rise": values["ipush"]},
+                  0.5 * (values["cout_high"] + values["cout_low"]), 0.5 * (values["cin_high"] + values["cin_low"]))
+    for edge, current in found.currents.items():
+        positive(f"{cell.name} {corner.name} {edge} on current", current)
+    positive(f"{cell.name} {corner.name} output capacitance", found.output)
+    positive(f"{cell.name} {corner.name} input capacitance", found.input)
+    return found
 
 
-def window(slew, load, vdd, current):
-    ramp = slew / SLEW_SPAN
-    tau = (load + SELF_LOAD) * vdd / current
-    return ramp, tau
+# PULSE DECK
 
+def pulse_control(points, vdd, drive, edges, steps=STEPS):
+    """One tran per point; `edges` names the output edges of the rising and the falling input.
 
-def pulse_control(cell, corner, points, current):
-    vdd = corner.vdd
-    first, second = ("fall", "rise") if inverting(cell) else ("rise", "fall")
+    The rising ramp is VIN's and the falling one VFALL's, in series, because ngspice takes at most
+    ALTER_VALUES numbers in one alter and a pulse of both ramps would need twice as many.
+    """
+    steps = step_count(steps)
+    if 2 * (steps + 2) > ALTER_VALUES:
+        raise MeasureError(f"{steps} steps per ramp need {2 * (steps + 2)} numbers in one alter, "
+                           f"ngspice takes at most {ALTER_VALUES}")
     lines = []
     for index, (slew, load) in enumerate(points):
-        ramp, tau = window(slew, load, vdd, current)
-        settle = ramp + SETTLE * tau
-        start = ramp
-        back = start + settle
-        stop = back + settle
-        step = min(ramp, tau) / STEPS
-        wave = f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {back:.6e} {vdd} {back + ramp:.6e} 0"
-        lines += [f"alter @vin[pwl] = [ {wave} ]", f"alter cl = {load:.6e}",
-                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
-        lines += edge_lines(first, start, "rise", index, vdd, settle)
-        lines += edge_lines(second, back, "fall", index, vdd, settle)
-    return "\n".join(lines), (first, second)
+        times = edge_times(slew, load, vdd, drive, steps)
+        first, second = times[edges[0]], times[edges[1]]
+        start = first.ramp
+        back = start + first.settle
+        stop = back + second.settle
+        rising = [(0.0, 0.0)] + ramp_wave(start, first.ramp, 0.0, vdd, steps)
+        falling = [(0.0, 0.0)] + ramp_wave(back, second.ramp, 0.0, -vdd, steps)
+        cap = step_cap([first.transition, second.transition], steps)
+        lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
+                  f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
+        lines += edge_lines(edges[0], start, "rise", index, vdd, first.settle)
+        lines += edge_lines(edges[1], back, "fall", index, vdd, second.settle)
+    return "\n".join(lines)
 
 
 def edge_lines(edge, begin, sense, index, vdd, settle):
@@ -88,40 +202,51 @@ def edge_lines(edge, begin, sense, index, vdd, settle):
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     early, late = (high, low) if edge == "fall" else (low, high)
     return [
-        f"meas tran o50_{edge}_{index} when v(out)={half} {edge}=1 from={begin:.6e}",
-        f"meas tran o1_{edge}_{index} when v(out)={early} {edge}=1 from={begin:.6e}",
-        f"meas tran o2_{edge}_{index} when v(out)={late} {edge}=1 from={begin:.6e}",
-        f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.6e}",
+        f"meas tran o50_{edge}_{index} when v(out)={half} {edge}=1 from={begin:.12e}",
+        f"meas tran o1_{edge}_{index} when v(out)={early} {edge}=1 from={begin:.12e}",
+        f"meas tran o2_{edge}_{index} when v(out)={late} {edge}=1 from={begin:.12e}",
+        f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.12e}",
         f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
         f"print tout50_{edge}_{index} slew_{edge}_{index}",
-        f"meas tran q_{sense}_{index} integ i(vin) from={begin:.6e} to={begin + settle:.6e}",
+        f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + settle:.12e}",
     ]
 
 
-def pulse_points(cell, corner, points, netlist="written"):
-    """Both edges at each (slew, load) point, all points in one ngspice process."""
+def check_points(points):
     if not points:
-        raise ValueError("no points to simulate")
+        raise MeasureError("no points to simulate")
     for slew, load in points:
         if not (slew > 0 and load >= 0 and math.isfinite(slew) and math.isfinite(load)):
-            raise ValueError(f"bad point (slew {slew}, load {load})")
-    current = drive_current(cell, corner, netlist)
-    control, _ = pulse_control(cell, corner, points, current)
-    deck = spice.fill("pulse.sp", title=f"pulse {cell.name} {corner.name} {len(points)} points",
-                      models=spice.models(corner.section), temp=corner.temp, subckt=subckt(cell, netlist),
-                      vdd=corner.vdd, pins=pins(cell), control=control)
-    expect = []
-    for index in range(len(points)):
-        for edge in ("rise", "fall"):
-            expect += [f"tout50_{edge}_{index}", f"slew_{edge}_{index}", f"q_{edge}_{index}"]
-    values = spice.run(deck, expect=expect).values
+            raise MeasureError(f"bad point (slew {slew}, load {load})")
+
+
+def read_points(values, points, vdd):
     results = []
     for index, (slew, load) in enumerate(points):
         ramp = slew / SLEW_SPAN
         edges = {}
-        for edge in ("rise", "fall"):
+        for edge in EDGES:
             tout50 = values[f"tout50_{edge}_{index}"]
             edges[edge] = Edge(tout50, tout50 - ramp / 2, values[f"slew_{edge}_{index}"])
         charge = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"]))
-        results.append(Point(slew, load, edges["rise"], edges["fall"], charge / corner.vdd))
+        results.append(Point(slew, load, edges["rise"], edges["fall"], charge / vdd))
     return results
+
+
+def expected_values(count):
+    return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES
+            for name in ("tout50", "slew", "q")]
+
+
+def pulse_points(cell, corner, points, netlist="written", steps=STEPS):
+    """Both edges at each (slew, load) point, all points in one ngspice process, `steps` per ramp and transition."""
+    check_points(points)
+    steps = step_count(steps)
+    found = cell_drive(cell, corner, netlist)
+    edges = ("fall", "rise") if inverting(cell) else ("rise", "fall")
+    control = pulse_control(points, corner.vdd, found, edges, steps)
+    deck = spice.fill("pulse.sp", title=f"pulse {cell.name} {corner.name} {len(points)} points",
+                      models=spice.models(corner.section), temp=corner.temp, subckt=subckt(cell, netlist),
+                      vdd=corner.vdd, pins=pins(cell), control=control)
+    values = spice.run(deck, expect=expected_values(len(points))).values
+    return read_points(values, points, corner.vdd)

@@ -43,6 +43,58 @@ def test_written_and_kit_netlists_agree(inv1, typical):
     assert written.fall.delay == pytest.approx(kit_point.fall.delay, rel=1e-6)
 
 
+def fake_drive_run(values):
+    def run(deck, expect=(), tables=(), cache=True):
+        return spice.Result({name: values.get(name, 1e-15) for name in expect})
+    return run
+
+
+def test_drive_keeps_both_currents(monkeypatch, inv1, typical):
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4, "cout_high": 2e-15,
+                                                      "cout_low": 1e-15}))
+    found = measure.cell_drive(inv1, typical)
+    assert found.currents == {"fall": 3e-4, "rise": 2e-4}
+    assert found.output == pytest.approx(1.5e-15)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"ipull": 0.0, "ipush": 2e-4}, "fall on current"),
+    ({"ipull": 3e-4, "ipush": -1e-9}, "rise on current"),
+    ({"ipull": 3e-4, "ipush": 2e-4, "cout_high": 0.0, "cout_low": 0.0}, "output capacitance"),
+    ({"ipull": 3e-4, "ipush": 2e-4, "cin_high": 0.0, "cin_low": 0.0}, "input capacitance"),
+])
+def test_drive_with_a_non_positive_reading_fails(monkeypatch, inv1, typical, values, message):
+    monkeypatch.setattr(spice, "run", fake_drive_run(values))
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.cell_drive(inv1, typical)
+
+
+def levels_at(lines, head):
+    """DC levels of the sources when the control line that starts with `head` runs."""
+    levels = {}
+    for line in lines:
+        if line.startswith(head):
+            return levels
+        words = line.split()
+        if words[:1] == ["alter"] and words[2:4] == ["dc", "="]:
+            levels[words[1]] = float(words[4])
+    raise AssertionError(f"no line {head}")
+
+
+def test_drive_deck_reads_each_output_level(monkeypatch, inv1, typical):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda deck, expect=(), **_: decks.append(deck) or
+                        spice.Result({name: 1e-4 for name in expect}))
+    measure.cell_drive(inv1, typical)
+    lines = decks[0].splitlines()
+    assert levels_at(lines, "let ipull") == {"vout": 1.2, "vin": 1.2}
+    assert levels_at(lines, "let ipush") == {"vout": 0.0, "vin": 0.0}
+    for name in ("cout_high", "cin_high"):
+        assert levels_at(lines, f"let {name}") == {"vout": 1.2, "vin": 0.0}
+    for name in ("cout_low", "cin_low"):
+        assert levels_at(lines, f"let {name}") == {"vout": 0.0, "vin": 1.2}
+
+
 def test_bad_points_are_refused(inv1, typical):
     with pytest.raises(ValueError, match="no points"):
         measure.pulse_points(inv1, typical, [])
@@ -50,6 +102,8 @@ def test_bad_points_are_refused(inv1, typical):
         measure.pulse_points(inv1, typical, [(-1e-12, 1e-15)])
     with pytest.raises(ValueError, match="netlist source"):
         measure.subckt(inv1, "nokit")
+    with pytest.raises(measure.MeasureError, match="step count"):
+        measure.pulse_points(inv1, typical, [(20e-12, 1e-15)], steps=0)
 
 
 CHARGE = """* input charge of inv_1 over one rising ramp, 100 ps slew, 10 fF

@@ -1,6 +1,6 @@
 import pytest
 
-from niscale import device, fit, kit, netlist
+from niscale import device, fit, kit, measure, netlist
 from niscale.checks import playback
 
 
@@ -29,6 +29,20 @@ def test_deck_puts_nmos_on_pull_down(inv1, typical):
     pull_down = next(line for line in text.splitlines() if line.startswith("BN "))
     pull_up = next(line for line in text.splitlines() if line.startswith("BP "))
     assert "0.111" in pull_down and "0.222" in pull_up
+
+
+def test_deck_steps_by_its_own_currents_and_output(inv1, typical):
+    nmos, pmos = sample("n"), sample("p", finger_width=1.12e-6)
+    params = {("n", 7.4e-07, 1.3e-07): nmos, ("p", 1.12e-06, 1.3e-07): pmos}
+    text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
+    width_n, width_p = 0.74e-6, 1.12e-6
+    output = (nmos.cj * width_n + pmos.cj * width_p + playback.coupling(nmos, 1.2) * width_n
+              + playback.coupling(pmos, 1.2) * width_p)
+    stronger = max(float(device.current(nmos, width_n, 1.2, 1.2)), float(device.current(pmos, width_p, 1.2, 1.2)))
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx((output + 1e-15) * 1.2 / stronger / measure.GATE_STEPS, rel=1e-3)
+    rising = next(line for line in text.splitlines() if line.startswith("alter @vin[pwl]"))
+    assert len(rising.split(" = [ ")[1].split()) == 2 * (measure.GATE_STEPS + 2) + 1
 
 
 def test_missing_geometry_raises(inv1, typical):

@@ -50,32 +50,19 @@ def stage_params(cell, params):
     return found
 
 
-def control(corner, points, current):
-    """Pulse at each point, rising input first, measured as measure.pulse_points measures the cell."""
-    vdd = corner.vdd
-    lines = []
-    for index, (slew, load) in enumerate(points):
-        ramp, tau = measure.window(slew, load, vdd, current)
-        settle = ramp + measure.SETTLE * tau
-        start, back = ramp, 2 * ramp + measure.SETTLE * tau
-        stop = back + settle
-
-        # The step is capped per output time constant only; the ramp corners are pwl breakpoints,
-        # so a step-like input does not force fine steps over the whole window.
-        largest = tau / measure.STEPS
-        first = min(ramp, tau) / measure.STEPS
-        wave = f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {back:.6e} {vdd} {back + ramp:.6e} 0"
-        lines += [f"alter @vin[pwl] = [ {wave} ]", f"alter cl = {load:.6e}",
-                  f"tran {first:.4e} {stop:.6e} 0 {largest:.4e}"]
-        lines += measure.edge_lines("fall", start, "rise", index, vdd, settle)
-        lines += measure.edge_lines("rise", back, "fall", index, vdd, settle)
-    return "\n".join(lines)
+def control(corner, points, drive, steps=measure.GATE_STEPS):
+    """Pulse at each point, rising input first, measured and stepped as measure.pulse_points does the cell."""
+    return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps)
 
 
 def deck(cell, corner, points, params):
     (nmos, width_n), (pmos, width_p) = stage_params(cell, params)
     vdd = corner.vdd
-    current = min(float(device.current(nmos, width_n, vdd, vdd)), float(device.current(pmos, width_p, vdd, vdd)))
+    junction = nmos.cj * width_n + pmos.cj * width_p
+    cm = coupling(nmos, vdd) * width_n + coupling(pmos, vdd) * width_p
+    gate = nmos.cg * width_n + pmos.cg * width_p
+    currents = {"fall": float(device.current(nmos, width_n, vdd, vdd)),
+                "rise": float(device.current(pmos, width_p, vdd, vdd))}
     return spice.fill(
         "playback.sp",
         title=f"playback {cell.name} {corner.name} {len(points)} points",
@@ -84,10 +71,10 @@ def deck(cell, corner, points, params):
         vdd=vdd,
         nmos=_arguments(nmos, width_n),
         pmos=_arguments(pmos, width_p),
-        gate=f"{nmos.cg * width_n + pmos.cg * width_p:.6e}",
-        coupling=f"{coupling(nmos, vdd) * width_n + coupling(pmos, vdd) * width_p:.6e}",
-        junction=f"{nmos.cj * width_n + pmos.cj * width_p:.6e}",
-        control=control(corner, points, current),
+        gate=f"{gate:.6e}",
+        coupling=f"{cm:.6e}",
+        junction=f"{junction:.6e}",
+        control=control(corner, points, measure.Drive(currents, junction + cm, gate)),
     )
 
 
@@ -96,19 +83,8 @@ def playback_points(cell, corner, points, params):
     if not points:
         raise PlaybackError("no points to play back")
     text = deck(cell, corner, points, params)
-    expect = [f"{name}_{edge}_{index}" for index in range(len(points)) for edge in ("rise", "fall")
-              for name in ("tout50", "slew", "q")]
-    values = spice.run(text, expect=expect).values
-    found = []
-    for index, (slew, load) in enumerate(points):
-        ramp = slew / measure.SLEW_SPAN
-        edges = {}
-        for edge in ("rise", "fall"):
-            tout50 = values[f"tout50_{edge}_{index}"]
-            edges[edge] = measure.Edge(tout50, tout50 - ramp / 2, values[f"slew_{edge}_{index}"])
-        charge = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"]))
-        found.append(measure.Point(slew, load, edges["rise"], edges["fall"], charge / corner.vdd))
-    return found
+    values = spice.run(text, expect=measure.expected_values(len(points))).values
+    return measure.read_points(values, points, corner.vdd)
 
 
 def playback(cell, corner, points, params=None):
@@ -116,7 +92,7 @@ def playback(cell, corner, points, params=None):
     if params is None:
         params = fit.cell_params(cell, corner)
     played = playback_points(cell, corner, points, params)
-    simulated = measure.pulse_points(cell, corner, points, netlist="kit")
+    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS)
     return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
 
 

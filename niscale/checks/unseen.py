@@ -165,7 +165,8 @@ def check(corner_name, library_file=None, cell_names=None):
     points, results = {}, {}
     for name in names:
         points[name] = read_cases(corner.name, name)
-        results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit")
+        results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit",
+                                             steps=measure.GATE_STEPS)
     return judge(names, library, points, results)
 
 

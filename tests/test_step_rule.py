@@ -1,0 +1,176 @@
+import numpy as np
+import pytest
+
+from niscale import kit, measure, spice
+
+CORNERS = ("typ_1p20V_25C", "typ_0p60V_m40C", "typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p20V_125C")
+SMALLEST_LOAD = 1e-15
+SLEW_OVER_TRANSITION = 3.0
+FINER = 10
+AGREEMENT = 0.002
+
+
+def drive_of(fall=2e-4, rise=1e-4, output=2e-15):
+    return measure.Drive({"fall": fall, "rise": rise}, output, 3e-15)
+
+
+def numbers(line):
+    return [float(word) for word in line.split(" = [ ")[1].split(" ]")[0].split()]
+
+
+def control_line(control, head):
+    return next(line for line in control.splitlines() if line.startswith(head))
+
+
+# RULE
+
+def test_expected_transition_is_charge_over_on_current():
+    assert measure.expected_transition(2e-15, 8e-15, 1.2, 1e-4) == pytest.approx(120e-12)
+
+
+def test_step_follows_the_ramp_where_the_ramp_is_shorter():
+    # ramp 10 ps, fall transition (2 + 98) fF x 1.2 V / 0.2 mA = 600 ps
+    fall = measure.edge_times(6e-12, 98e-15, 1.2, drive_of(), 40)["fall"]
+    assert fall.ramp == pytest.approx(10e-12)
+    assert fall.transition == pytest.approx(600e-12)
+    assert fall.step == pytest.approx(10e-12 / 40)
+    assert measure.step_cap([fall.transition], 40) == pytest.approx(600e-12 / 40)
+
+
+def test_step_follows_the_transition_where_the_transition_is_shorter():
+    # ramp 1 ns, fall transition (2 + 1) fF x 1.2 V / 0.2 mA = 18 ps
+    fall = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(), 40)["fall"]
+    assert fall.step == pytest.approx(18e-12 / 40)
+    assert measure.step_cap([fall.transition], 40) == pytest.approx(fall.step)
+
+
+@pytest.mark.parametrize("scale, follows", [(0.999, "ramp"), (1.001, "transition")])
+def test_step_just_either_side_of_equal_ramp_and_transition(scale, follows):
+    fall = measure.edge_times(0.6 * 600e-12 * scale, 98e-15, 1.2, drive_of(), 40)["fall"]
+    assert fall.step == pytest.approx(getattr(fall, follows) / 40)
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_cap_picks_the_shorter_transition_in_either_order(first, second):
+    assert measure.step_cap([first, second], 40) == pytest.approx(20e-12 / 40)
+
+
+@pytest.mark.parametrize("fall, rise", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_pulse_takes_the_smaller_edge_cap_in_either_order(fall, rise):
+    control = measure.pulse_control([(100e-12, 10e-15)], 1.2, drive_of(fall, rise), ("fall", "rise"), 40)
+    tmax = float(control_line(control, "tran ").split()[4])
+    assert tmax == pytest.approx(12e-15 * 1.2 / max(fall, rise) / 40, rel=1e-3)
+
+
+def test_each_edge_settles_by_its_own_transition():
+    # ramp 100 ps; fall 60 ps and rise 120 ps into (2 + 8) fF
+    control = measure.pulse_control([(60e-12, 8e-15)], 1.2, drive_of(), ("fall", "rise"), 40)
+    back = 100e-12 + 100e-12 + measure.SETTLE * 60e-12
+    stop = back + 100e-12 + measure.SETTLE * 120e-12
+    falling = numbers(control_line(control, "alter @vfall[pwl]"))
+    assert falling[2] == pytest.approx(back)
+    assert float(control_line(control, "tran ").split()[2]) == pytest.approx(stop)
+    assert f"to={back:.12e}" in control and f"to={stop:.12e}" in control
+
+
+def test_ramp_is_evenly_spaced_breakpoints():
+    wave = measure.ramp_wave(1e-9, 40e-12, 0.0, 1.2, 40)
+    times, levels = np.array(wave).T
+    assert len(wave) == 41
+    assert np.allclose(np.diff(times), 1e-12, rtol=1e-9)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.2)
+
+
+def test_ramp_points_keep_their_order_deep_into_a_run():
+    wave = measure.ramp_wave(3e-6, 10e-12, 0.0, 0.4, 40)
+    written = np.array(measure.pwl(wave).split(), dtype=float)[::2]
+    assert np.all(np.diff(written) > 0.2e-12)
+
+
+@pytest.mark.parametrize("capacitance, current, message", [
+    (0.0, 1e-4, "output capacitance"), (-1e-15, 1e-4, "output capacitance"), (None, 1e-4, "output capacitance"),
+    (float("nan"), 1e-4, "output capacitance"), (2e-15, 0.0, "on current"), (2e-15, -1e-4, "on current"),
+    (2e-15, None, "on current"), (2e-15, float("inf"), "on current"),
+])
+def test_missing_or_non_positive_drive_is_refused(capacitance, current, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.expected_transition(capacitance, 1e-15, 1.2, current)
+
+
+def test_missing_edge_current_is_refused():
+    with pytest.raises(measure.MeasureError, match="no on current for the rise output edge"):
+        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive({"fall": 1e-4}, 2e-15, 3e-15))
+    with pytest.raises(measure.MeasureError, match="no on current"):
+        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive(None, 2e-15, 3e-15))
+
+
+@pytest.mark.parametrize("steps", [0, -40, 2.5, True, None])
+def test_bad_step_count_is_refused(steps):
+    with pytest.raises(measure.MeasureError, match="step count"):
+        measure.step_cap([1e-12], steps)
+
+
+def test_step_count_at_the_alter_limit():
+    measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 497)
+    with pytest.raises(measure.MeasureError, match="at most 998"):
+        measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 498)
+
+
+# NGSPICE
+
+def count_deck(cell, corner, slew, load, drive):
+    """The pulse deck of one point, with the time points inside each input ramp counted."""
+    times = measure.edge_times(slew, load, corner.vdd, drive)
+    first, second = times["fall"], times["rise"]
+    back = first.ramp + first.settle
+    count = []
+    for name, begin, ramp in (("rising", first.ramp, first.ramp), ("falling", back, second.ramp)):
+        count += [f"let inside = (time ge {begin:.12e}) * (time le {begin + ramp:.12e})",
+                  f"let {name} = mean(inside) * length(inside)", f"print {name}"]
+    count += ["let points = length(time)", "print points"]
+    control = measure.pulse_control([(slew, load)], corner.vdd, drive, ("fall", "rise"))
+    deck = spice.fill("pulse.sp", title=f"ramp points {cell.name} {corner.name}", models=spice.models(corner.section),
+                      temp=corner.temp, subckt=measure.subckt(cell, "kit"), vdd=corner.vdd, pins=measure.pins(cell),
+                      control=control + "\n" + "\n".join(count))
+    values = spice.run(deck, expect=measure.expected_values(1) + ["rising", "falling", "points"]).values
+    return values, back + second.settle, first.ramp
+
+
+@pytest.mark.spice
+def test_fast_ramp_gets_its_steps_without_forcing_them_on_a_slow_output(inv1, typical, monkeypatch):
+    drive = measure.cell_drive(inv1, typical, "kit")
+    values, stop, ramp = count_deck(inv1, typical, 18.6e-12, 300e-15, drive)
+    assert values["rising"] >= measure.STEPS and values["falling"] >= measure.STEPS
+    assert values["points"] < 0.1 * stop / (ramp / measure.STEPS)
+
+    # with its corners alone the ramp falls short of its steps
+    monkeypatch.setattr(measure, "ramp_wave", lambda start, ramp, low, high, steps:
+                        [(start, low), (start + ramp, high)])
+    values, _, _ = count_deck(inv1, typical, 18.6e-12, 300e-15, drive)
+    assert values["rising"] < measure.STEPS and values["falling"] < measure.STEPS
+
+
+def corner_point(cell, corner):
+    """The lattice point of the smallest load, its slew three expected transitions of the slower edge.
+
+    The calibration's slew axis is not yet scaled to low supplies, so the slew is taken from the corner's
+    own speed, where ramp and output are alike and either may set the step.
+    """
+    drive = measure.cell_drive(cell, corner, "written")
+    transition = max(measure.expected_transition(drive.output, SMALLEST_LOAD, corner.vdd, drive.currents[edge])
+                     for edge in measure.EDGES)
+    return SLEW_OVER_TRANSITION * transition, SMALLEST_LOAD
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_simulation_ten_times_finer_step_agrees(inv1, corner_name):
+    corner = kit.corner(corner_name)
+    point = corner_point(inv1, corner)
+    (calibrated,) = measure.pulse_points(inv1, corner, [point])
+    (finer,) = measure.pulse_points(inv1, corner, [point], steps=FINER * measure.STEPS)
+    for edge in measure.EDGES:
+        for figure in ("delay", "transition"):
+            value = getattr(getattr(calibrated, edge), figure)
+            reference = getattr(getattr(finer, edge), figure)
+            assert value == pytest.approx(reference, rel=AGREEMENT), f"{corner_name} {edge} {figure}"
