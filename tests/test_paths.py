@@ -2,7 +2,9 @@ import shutil
 
 import pytest
 
-from niscale import kit, spice
+import numpy as np
+
+from niscale import kit, measure, spice
 from niscale.checks import paths
 
 CASES = paths.CASES
@@ -181,6 +183,25 @@ def test_sta_delay_against_hand_calculation(tmp_path):
 
 
 # NGSPICE
+
+def test_path_cap_takes_the_shortest_stage_with_its_fanout(monkeypatch):
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    drive = measure.Drive({"fall": 2e-4, "rise": 1e-4}, 2e-15, 3e-15)
+    monkeypatch.setattr(measure, "cell_drive", lambda cell, corner, source: drive)
+    # n4 has no wire, only the next input's 3 fF: (2 + 3) fF x 1.2 V / 0.2 mA = 30 ps
+    assert paths.path_cap(case, kit.corner(CORNER), 160) == pytest.approx(30e-12 / 160)
+
+
+def test_path_deck_ramps_are_breakpoints_under_the_cap():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    text = paths.path_deck(case, kit.corner(CORNER), paths.read_library(SYNTHETIC), 60e-12, 1e-9, 0.2e-12, 160)
+    line = next(line for line in text.splitlines() if line.startswith("vinput "))
+    wave = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    assert len(wave) == 2 * 161 + 2 and np.all(np.diff(wave[:, 0]) > 0)
+    assert np.allclose(np.diff(wave[1:162, 0]), 100e-12 / 160)
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[4]) == pytest.approx(0.2e-12)
+
 
 @pytest.fixture(scope="module")
 def synthetic_report(tmp_path_factory):

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import kit, liberty, spice
+from .. import kit, liberty, measure, netlist, spice
 from . import pending
 
 BOUND = 0.10
@@ -18,7 +18,7 @@ PENDING = kit.ROOT / "signoff" / "pending"
 TCL = kit.ROOT / "sta" / "paths.tcl"
 STA = "sta"
 SETTLE = 4.0              # window after each edge, in OpenSTA path delays
-STEPS = 50                # largest time step per input ramp and per stage delay
+STEPS = measure.GATE_STEPS
 RAIL = 0.1                # settled output within this share of the supply
 EDGES = ("rise", "fall")
 MARK = {"rise": "^", "fall": "v"}
@@ -267,7 +267,7 @@ def kit_ports(cell):
     raise PathsError(f"cell {cell} is not in the kit's SPICE netlist")
 
 
-def path_deck(case, corner, library, transition, span, step):
+def path_deck(case, corner, library, transition, span, cap, steps=STEPS):
     """Both input edges in one run, as straight ramps whose 20 % to 80 % time is the transition."""
     thresholds = library.thresholds
     ramp = {edge: transition / (thresholds[f"slew_upper_threshold_pct_{edge}"]
@@ -276,12 +276,14 @@ def path_deck(case, corner, library, transition, span, step):
     rise_start = ramp["rise"]
     fall_start = rise_start + ramp["rise"] + span
     stop = fall_start + ramp["fall"] + span
+    wave = ([(0.0, 0.0)] + measure.ramp_wave(rise_start, ramp["rise"], 0.0, vdd, steps)
+            + measure.ramp_wave(fall_start, ramp["fall"], vdd, 0.0, steps) + [(stop, 0.0)])
+    first = min(min(ramp.values()) / steps, cap)
 
     lines = [f"* paths {case.name} {corner.name}", spice.models(corner.section), f".include {kit.cell_spice()}",
              f".temp {corner.temp:g}", ".options reltol=1e-4", "",
              f"vsupply vdd 0 {vdd:g}", "vground vss 0 0",
-             f"vinput {case.input} 0 pwl(0 0 {rise_start:.6e} 0 {rise_start + ramp['rise']:.6e} {vdd:g} "
-             f"{fall_start:.6e} {vdd:g} {fall_start + ramp['fall']:.6e} 0 {stop:.6e} 0)"]
+             f"vinput {case.input} 0 pwl({measure.pwl(wave)})"]
     for instance in case.instances:
         nodes = []
         for port in kit_ports(instance.cell):
@@ -298,7 +300,7 @@ def path_deck(case, corner, library, transition, span, step):
     # One threshold serves both directions, so a crossing is found without knowing its sense.
     input_level = thresholds["input_threshold_pct_rise"] * vdd
     output_level = thresholds["output_threshold_pct_rise"] * vdd
-    lines += ["", ".control", "set num_threads=1", f"tran {step:.4e} {stop + 4 * step:.6e} 0 {step:.4e}",
+    lines += ["", ".control", "set num_threads=1", f"tran {first:.4e} {stop + 4 * cap:.12e} 0 {cap:.4e}",
               f"meas tran input_rise when v({case.input})={input_level:.6g} rise=1",
               f"meas tran input_fall when v({case.input})={input_level:.6g} fall=1",
               f"meas tran output_rise when v({case.output})={output_level:.6g} td={rise_start:.6e} cross=1",
@@ -310,13 +312,33 @@ def path_deck(case, corner, library, transition, span, step):
     return "\n".join(lines) + "\n"
 
 
-def simulate(case, corner, library, transition, span, step):
+def path_cap(case, corner, steps=STEPS):
+    """tmax of the path deck: the shortest expected output transition of any instance over the step count.
+
+    The load of a net is its wire load plus the input capacitance of the cells it drives.
+    """
+    cells = {name: netlist.read_cell(name) for name in case.cells}
+    drives = {name: measure.cell_drive(cell, corner, "kit") for name, cell in cells.items()}
+    loads = dict(case.loads)
+    for instance in case.instances:
+        net = instance.pins[cells[instance.cell].inputs[0]]
+        loads[net] = loads.get(net, 0.0) + drives[instance.cell].input
+    transitions = []
+    for instance in case.instances:
+        drive = drives[instance.cell]
+        net = instance.pins[cells[instance.cell].outputs[0]]
+        transitions += [measure.expected_transition(drive.output, loads.get(net, 0.0), corner.vdd, drive.currents[edge])
+                        for edge in EDGES]
+    return measure.step_cap(transitions, steps)
+
+
+def simulate(case, corner, library, transition, span, cap):
     """ngspice delays of both input edges by the library's thresholds, and the output edges they give."""
     thresholds = library.thresholds
     for kind in ("input", "output"):
         if thresholds[f"{kind}_threshold_pct_rise"] != thresholds[f"{kind}_threshold_pct_fall"]:
             raise PathsError(f"{library.path}: {kind} thresholds differ by edge, which the path deck does not support")
-    deck = path_deck(case, corner, library, transition, span, step)
+    deck = path_deck(case, corner, library, transition, span, cap)
     values = spice.run(deck, expect=["input_rise", "input_fall", "output_rise", "output_fall",
                                      "level_start", "level_rise", "level_fall"]).values
 
@@ -413,15 +435,9 @@ def time_path(case, corner, library):
     timed = time_with_sta(library, case, transition)
 
     longest = max(path.delay for path in timed.values())
-    stages = max(len(path.pins) // 2 for path in timed.values())
-    ramp = transition / min(library.thresholds["slew_upper_threshold_pct_rise"]
-                            - library.thresholds["slew_lower_threshold_pct_rise"],
-                            library.thresholds["slew_upper_threshold_pct_fall"]
-                            - library.thresholds["slew_lower_threshold_pct_fall"])
     if not longest > 0:
         raise PathsError(f"OpenSTA gives {case.name} a path delay of {longest} s")
-    delays, output_edges = simulate(case, corner, library, transition, SETTLE * longest,
-                                    min(ramp, longest / stages) / STEPS)
+    delays, output_edges = simulate(case, corner, library, transition, SETTLE * longest, path_cap(case, corner))
 
     result = PathResult(case.name, case.cells, True, transition)
     for edge in EDGES:
@@ -469,7 +485,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases)
-    except (PathsError, spice.SpiceError, kit.KitError) as error:
+    except (PathsError, spice.SpiceError, kit.KitError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"timed paths at {arguments.corner}: FAIL\n{error}")
         return 1
     print(report.text())
