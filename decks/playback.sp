@@ -18,7 +18,8 @@
 +     + strong(linear(gs, ds, w, sn, vt0, eta, al, kl), saturated(gs, ds, w, sn, vt0, eta, al, ks, lm)))}
 
 VDD vdd 0 ${vdd}
-VIN in 0 pwl(0 0 1 0)
+VIN in fall pwl(0 0 1 0)
+VFALL fall 0 pwl(0 0 1 0)
 BN out 0 i = ids(v(in), v(out), ${nmos})
 BP vdd out i = ids(v(vdd) - v(in), v(vdd) - v(out), ${pmos})
 CG in 0 ${gate}

@@ -197,7 +197,8 @@ def check(corner_name, library_file=None, cell_names=None):
     for name in names:
         stored = read_cases(corner.name, name, index)
         points[name] = with_last_interval(stored, library[name].arcs[0].cell_rise, grid)
-        results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit")
+        results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit",
+                                             steps=measure.GATE_STEPS)
     return judge(names, library, points, results)
 
 
