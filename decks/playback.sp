@@ -3,25 +3,28 @@
 .options reltol=1e-4
 .param ut=${ut}
 
-* Equations (2) to (4) on magnitudes, joined at threshold as niscale.device.current writes them
-.param smoothing=${smoothing} knee=${knee}
+* Equations (2) to (4) on magnitudes, joined at threshold as niscale.device.current writes them.
+* The overdrive and its softplus sit on nodes of their own, because ngspice expands every .func
+* call inline and the nested form ran six times slower than the kit's transistors.
+.param ut=${ut} smoothing=${smoothing} knee=${knee}
 .func softplus(x) {max(x, 0) + ln(1 + exp(-abs(x)))}
 .func logistic(x) {exp(-softplus(-x))}
-.func overdrive(gs, ds, vt0, eta) {gs - vt0 + eta*ds}
-.func drive(gs, ds, sn, vt0, eta) {smoothing*sn*ut*softplus(overdrive(gs, ds, vt0, eta)/(smoothing*sn*ut))}
-.func linear(gs, ds, w, sn, vt0, eta, al, kl) {kl*w*pwr(drive(gs, ds, sn, vt0, eta), al/2)*ds}
-.func saturated(gs, ds, w, sn, vt0, eta, al, ks, lm) {ks*w*pwr(drive(gs, ds, sn, vt0, eta), al)*(1 + lm*ds)}
 .func strong(l, s) {l*s/pwr(pwr(abs(l), knee) + pwr(s, knee), 1/knee)}
-.func ids(gs, ds, w, i0, sn, vt0, eta, al, ks, kl, lm)
-+ {logistic(overdrive(gs, ds, vt0, eta)/(sn*ut))
-+  * (i0*w*(1 - exp(-ds/ut))
-+     + strong(linear(gs, ds, w, sn, vt0, eta, al, kl), saturated(gs, ds, w, sn, vt0, eta, al, ks, lm)))}
+
+* current from top to bottom, Vgs = v(gate, source), Vds = v(top, bottom)
+.subckt joined top bottom gate source w=1 i0=1 sn=1 vt0=0.4 eta=0 al=1.5 ks=1 kl=1 lm=0
+Bovd overdrive 0 v = v(gate, source) - vt0 + eta*v(top, bottom)
+Bdrv drive 0 v = smoothing*sn*ut*softplus(v(overdrive)/(smoothing*sn*ut))
+Bids top bottom i = logistic(v(overdrive)/(sn*ut))
++ * (i0*w*(1 - exp(-v(top, bottom)/ut))
++    + strong(kl*w*pwr(v(drive), al/2)*v(top, bottom), ks*w*pwr(v(drive), al)*(1 + lm*v(top, bottom))))
+.ends
 
 VDD vdd 0 ${vdd}
 VIN in fall pwl(0 0 1 0)
 VFALL fall 0 pwl(0 0 1 0)
-BN out 0 i = ids(v(in), v(out), ${nmos})
-BP vdd out i = ids(v(vdd) - v(in), v(vdd) - v(out), ${pmos})
+XN out 0 in 0 joined ${nmos}
+XP vdd out vdd in joined ${pmos}
 CG in 0 ${gate}
 CM in out ${coupling}
 CJ out 0 ${junction}

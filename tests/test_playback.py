@@ -26,8 +26,8 @@ def test_deck_puts_nmos_on_pull_down(inv1, typical):
     nmos, pmos = sample("n", vth0=0.111), sample("p", finger_width=1.12e-6, vth0=0.222)
     params = {("n", 7.4e-07, 1.3e-07): nmos, ("p", 1.12e-06, 1.3e-07): pmos}
     text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
-    pull_down = next(line for line in text.splitlines() if line.startswith("BN "))
-    pull_up = next(line for line in text.splitlines() if line.startswith("BP "))
+    pull_down = next(line for line in text.splitlines() if line.startswith("XN "))
+    pull_up = next(line for line in text.splitlines() if line.startswith("XP "))
     assert "0.111" in pull_down and "0.222" in pull_up
 
 
@@ -84,13 +84,13 @@ def test_deck_current_equals_device_current(kind):
     params = sample(kind)
     text = (spice.DECKS / "playback.sp").read_text()
     functions = text[text.index("* Equations (2) to (4)"):text.index("VDD vdd 0")]
+    functions = functions.replace("${ut}", f"{params.ut:.8g}").replace("${smoothing}", f"{device.SMOOTHING:g}")
     biases = [(0.2, 0.05), (0.45, 0.02), (0.5, 0.6), (0.8, 0.1), (1.2, 1.2)]
     arguments = playback._arguments(params, params.finger_width)
-    lines = ["* current function check", f".param ut={params.ut:.8g}",
-             functions.replace("${smoothing}", f"{device.SMOOTHING:g}").replace("${knee}", f"{device.KNEE:g}")]
+    lines = ["* current function check", functions.replace("${knee}", f"{device.KNEE:g}")]
     for index, (vgs, vds) in enumerate(biases):
         lines += [f"VG{index} g{index} 0 {vgs}", f"VD{index} d{index} 0 {vds}",
-                  f"B{index} d{index} 0 i = ids(v(g{index}), v(d{index}), {arguments})"]
+                  f"X{index} d{index} 0 g{index} 0 joined {arguments}"]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let current_{index} = -i(vd{index})" for index in range(len(biases))]
     lines += [f"print current_{index}" for index in range(len(biases))] + ["quit", ".endc", ".end"]

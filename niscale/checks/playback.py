@@ -1,4 +1,6 @@
+import json
 import sys
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -33,8 +35,9 @@ def coupling(params, vdd):
 
 
 def _arguments(params, width):
+    names = ("w", "i0", "sn", "vt0", "eta", "al", "ks", "kl", "lm")
     values = (width, params.i0, params.n, params.vth0, params.eta, params.alpha, params.ksat, params.klin, params.lam)
-    return ", ".join(f"{value:.8g}" for value in values)
+    return " ".join(f"{name}={value:.8g}" for name, value in zip(names, values))
 
 
 def stage_params(cell, params):
@@ -98,18 +101,50 @@ def playback(cell, corner, points, params=None):
     return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
 
 
+def figures(results):
+    """Median and worst absolute error of the delay and of the transition, both edges."""
+    found = {}
+    for figure in ("delay", "transition"):
+        errors = np.array([abs(item.error(edge, figure)) for item in results for edge in ("rise", "fall")])
+        if errors.size == 0 or not np.all(np.isfinite(errors)):
+            raise PlaybackError(f"no finite {figure} errors to report")
+        found[figure] = {"median": float(np.median(errors)), "worst": float(errors.max())}
+    return found
+
+
 def report(results):
-    lines = ["slew ps  load fF  rise pb ps  rise tr ps  error %  fall pb ps  fall tr ps  error %"]
+    lines = ["slew ps     load fF   rise delay pb / tr ps   error  rise tran error  "
+             "fall delay pb / tr ps   error  fall tran error"]
     for item in results:
-        row = [f"{item.slew * 1e12:7.1f}", f"{item.load * 1e15:7.2f}"]
+        row = [f"{item.slew * 1e12:11.4g}", f"{item.load * 1e15:7.2f}"]
         for edge in ("rise", "fall"):
-            row += [f"{getattr(item.playback, edge).delay * 1e12:10.2f}",
-                    f"{getattr(item.transistor, edge).delay * 1e12:10.2f}",
-                    f"{item.error(edge) * 100:7.1f}"]
+            row += [f"{getattr(item.playback, edge).delay * 1e12:11.4g} / {getattr(item.transistor, edge).delay * 1e12:<9.4g}",
+                    f"{item.error(edge) * 100:+6.1f} %", f"{item.error(edge, 'transition') * 100:+9.1f} %"]
         lines.append("  ".join(row))
-    errors = np.array([abs(item.error(edge)) for item in results for edge in ("rise", "fall")])
-    lines.append(f"delay error: median {np.median(errors) * 100:.1f} %, worst {errors.max() * 100:.1f} %")
+    for figure, values in figures(results).items():
+        lines.append(f"{figure} error: median {values['median'] * 100:.1f} %, worst {values['worst'] * 100:.1f} %")
     return "\n".join(lines)
+
+
+def reference_points(corner):
+    """The eight calibration lattice points and sixteen drawn by the unseen generator, on the corner's index."""
+    from .. import calibrate
+    from ..flow import corner_index
+    from .unseen import generate
+
+    index = corner_index(corner.name)
+    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
+    return grid.points + generate(corner, index.slews, index.loads)
+
+
+def read_points(path):
+    try:
+        points = [(float(slew), float(load)) for slew, load in json.loads(Path(path).read_text())["points"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PlaybackError(f"{path}: cannot read the points ({error})") from None
+    if not points:
+        raise PlaybackError(f"{path}: no points")
+    return points
 
 
 def main(argv=None):
@@ -122,20 +157,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m niscale.checks.playback")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--lib")
+    parser.add_argument("--cell", action="append")
+    parser.add_argument("--reference", action="store_true",
+                        help="the lattice and sixteen drawn points instead of the unseen points")
+    parser.add_argument("--points", help="a JSON file of the points to play back")
     args = parser.parse_args(argv)
     corner = kit.corner(args.corner)
-    path = args.lib or library_path(corner)
-    lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, "
-             "at the unseen points (a reported figure, no bound until the own solver exists)"]
-    index = corner_index(corner.name)
-    for name in sorted(liberty.read_library(path)):
+    out = kit.ROOT / "build" / "checks"
+    out.mkdir(parents=True, exist_ok=True)
+    if args.points or args.reference:
+        names = args.cell or ["sg13g2_inv_1"]
+        points = read_points(args.points) if args.points else reference_points(corner)
+        (out / f"playback_points_{corner.name}.json").write_text(json.dumps({"points": points}) + "\n")
+        where = f"points of {args.points}" if args.points else "the calibration lattice and sixteen drawn points"
+    else:
+        path = args.lib or library_path(corner)
+        names = args.cell or sorted(liberty.read_library(path))
+        index = corner_index(corner.name)
+        where = "the unseen points"
+    lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, at {where} "
+             "(a reported figure, no bound until the own solver exists)"]
+    summary = {}
+    for name in names:
         cell = netlist.read_cell(name)
-        results = playback(cell, corner, read_cases(corner.name, name, index))
+        cell_points = points if (args.points or args.reference) else read_cases(corner.name, name, index)
+        results = playback(cell, corner, cell_points)
+        summary[name] = figures(results)
         lines += ["", name, report(results)]
     text = "\n".join(lines)
-    out = kit.ROOT / "build" / "checks" / f"playback_{corner.name}.txt"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text + "\n")
+    suffix = "_reference" if (args.points or args.reference) else ""
+    (out / f"playback_{corner.name}{suffix}.txt").write_text(text + "\n")
+    (out / f"playback_{corner.name}{suffix}.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(text)
     return 0
 
