@@ -102,9 +102,13 @@ def playback(cell, corner, points, params=None):
 
 
 def figures(results):
-    """Median and worst absolute error of the delay and of the transition, both edges."""
+    """Median and worst absolute error of the delay, Tout50 and transition, both edges.
+
+    Tout50 is reported beside the delay, because near the sign change of a low-supply delay a
+    small error in Tout50 is a large part of the delay.
+    """
     found = {}
-    for figure in ("delay", "transition"):
+    for figure in ("delay", "tout50", "transition"):
         errors = np.array([abs(item.error(edge, figure)) for item in results for edge in ("rise", "fall")])
         if errors.size == 0 or not np.all(np.isfinite(errors)):
             raise PlaybackError(f"no finite {figure} errors to report")
