@@ -94,7 +94,7 @@ The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25
      - The step cap from the weaker device and a fixed 10 fF self-load put a 0.2 V calibration point 3.8 % off in transition, and the gates used the same deck, so they could not see it.
      - serious
      - The cap per edge from the driving device and the cell's own output capacitance plus the load, 40 steps per the shorter of ramp and transition, and a finer rule for the gates.
-     - ``STEP_TEST`` reruns one calibration point per corner with a ten times finer cap and requires 0.2 %.
+     - ``tests/test_step_rule.py`` reruns one calibration point at each of five corners from 1.2 V to 0.2 V with a ten times finer cap and requires 0.2 % (worst seen 0.024 %).
    * - S3
      - Committed unseen points at 0.4 V and below would move off their axes once the low-supply end of the slew axis exists.
      - serious

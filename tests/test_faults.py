@@ -37,7 +37,7 @@ def test_raw_bound_catches_swapped_fit(tmp_path):
 
 @pytest.mark.spice
 @pytest.mark.xfail(strict=True, reason="niscale:miss:qcm_raw_bound the raw Tout50 bound does not catch a dropped "
-                                       "Qcm at typ_1p20V_25C (worst raw error 11.2 %, bound 20 %)")
+                                       "Qcm at typ_1p20V_25C (worst raw error 12.1 %, bound 20 %)")
 def test_raw_bound_catches_dropped_qcm(tmp_path):
     result = planted(tmp_path, "qcm_dropped")
     assert not result["passed"], f"worst raw Tout50 error {result['worst']:.1%}"
