@@ -46,6 +46,7 @@ sample: lib
 
 bench: $(VENV)/.installed
 	$(PY) bench/model_table.py
+	$(PY) bench/timing.py
 
 clean:
 	rm -rf build

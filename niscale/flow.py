@@ -126,7 +126,8 @@ def comment_lines(corner, build, index):
         "  by the model's own 20 %/80 % charge balance, the ratio quadratic in log axes.",
         "capacitance: ngspice input charge over swing, median of the 8 runs.",
         *index_lines(index),
-        f"Device parameters: lmfit of equations (2) to (4) to ngspice sweeps at {corner.process} {corner.temp:g} C.",
+        f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
+        f"{corner.temp:g} C and {corner.vdd:g} V.",
     ]
     for label, miss in build.fit_misses.items():
         lines.append(f"Fit bound missed (reported, listed as niscale:fit:{corner.name}): {miss}")
