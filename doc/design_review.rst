@@ -29,7 +29,7 @@ Findings
      - The calibration could absorb a model fault (Qcm dropped, NMOS and PMOS swapped).
      - serious
      - The raw model must hold Tout50 within 20 % at every lattice point before correction, or the cell is left out.
-     - ``calibrate.RAW_BOUND`` with ``tests/test_calibrate.py``, and the faults fit_swapped and qcm_dropped in ``signoff/sg13g2.toml``.
+     - ``calibrate.RAW_BOUND`` with ``tests/test_calibrate.py``, and the faults fit_swapped and qcm_dropped in ``signoff/sg13g2.toml``. Since the joined fit of step 2 no check catches qcm_dropped (raw worst 12.1 %, corrected tables within 4.2 %), and it stands on the list as ``sg13g2:faults:qcm_dropped``.
    * - R4
      - Two constant factors per stage cannot remove the model's shape error at low supply.
      - serious

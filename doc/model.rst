@@ -306,7 +306,7 @@ Every piece of D(t) meets its neighbour at Tvthn and Tin, Qcm and Qsc are contin
 Against ngspice
 ---------------
 
-We ran ``measure.pulse_points`` on the kit netlist of sg13g2_inv_1 at typ_1p20V_25C on the calibration lattice (3 × 3 less one, slews 18.6 ps to 2.507 ns, loads 1 fF to 300 fF) and compared the raw model, before any correction. The device parameters were those of ``fit.device_params`` at tt, 25 °C and Vmax 1.2 V, which still miss the fit's own 10 % current bound (``doc/fit.rst``), so the figures are to be repeated when the fit passes.
+``make lib`` runs ``measure.pulse_points`` on the netlist of sg13g2_inv_1 at typ_1p20V_25C at the calibration lattice (3 × 3 less one, slews 18.6 ps to 2.507 ns, loads 1 fF to 300 fF), and ``build/calib/typ_1p20V_25C/sg13g2_inv_1.json`` keeps the raw model beside ngspice, before any correction. The devices are the joined fit at tt, 25 °C and 1.2 V, which misses the 10 % current bound on the NMOS (``fit.rst``).
 
 .. list-table:: Raw model against ngspice, sg13g2_inv_1, typ_1p20V_25C
    :header-rows: 1
@@ -319,94 +319,114 @@ We ran ``measure.pulse_points`` on the kit netlist of sg13g2_inv_1 at typ_1p20V_
      - rise transition
    * - 18.6
      - 1.0
-     - +6.4 %
-     - +3.9 %
-     - +8.3 %
-     - -1.8 %
+     - +9.3 %
+     - +4.9 %
+     - +9.9 %
+     - -7.0 %
    * - 18.6
      - 17.3
-     - +0.9 %
-     - -3.6 %
-     - +1.1 %
-     - -8.6 %
-   * - 18.6
-     - 300
-     - -1.8 %
-     - -5.4 %
-     - -2.2 %
-     - -10.0 %
-   * - 215.9
-     - 1.0
-     - -0.6 %
-     - +10.0 %
+     - +3.6 %
      - -0.9 %
-     - +7.5 %
-   * - 215.9
-     - 17.3
-     - +0.9 %
-     - +5.7 %
-     - +0.8 %
-     - +0.2 %
-   * - 2507
+     - -0.0 %
+     - -11.3 %
+   * - 18.6
+     - 300.0
+     - +1.3 %
+     - -2.3 %
+     - -4.9 %
+     - -12.2 %
+   * - 216.0
      - 1.0
-     - +3.2 %
      - +4.2 %
-     - +2.0 %
-     - +5.6 %
-   * - 2507
+     - +7.3 %
+     - +6.0 %
+     - +1.1 %
+   * - 216.0
      - 17.3
-     - +1.6 %
-     - +11.2 %
-     - +0.9 %
-     - +12.9 %
-   * - 2507
-     - 300
-     - +0.6 %
-     - -1.8 %
-     - +0.1 %
-     - -6.5 %
+     - +3.7 %
+     - +1.9 %
+     - +3.5 %
+     - -7.3 %
+   * - 2507.4
+     - 1.0
+     - +9.7 %
+     - -5.6 %
+     - +12.1 %
+     - -5.2 %
+   * - 2507.4
+     - 17.3
+     - +6.9 %
+     - +6.0 %
+     - +8.7 %
+     - +3.8 %
+   * - 2507.4
+     - 300.0
+     - +3.0 %
+     - -4.2 %
+     - +2.1 %
+     - -12.4 %
 
-Every lattice point holds the 20 % raw bound in Tout50, the worst being +8.3 % (rise, fastest slew, 1 fF). The transition, which has no raw bound, is within 13 %.
+Every lattice point holds the 20 % raw bound in Tout50, the worst being +12.1 % (rise, slowest slew, 1 fF). The transition, which has no raw bound, is within 12.4 %.
 
-We ran the same lattice at other corners, with the devices fitted at each corner and the slews scaled by the model's step delay into four input capacitances relative to typ_1p20V_25C.
+``bench/raw_corners.py`` runs the same calibration at twelve corners, with the devices fitted at each corner and the slew index scaled as ``flow.corner_index`` scales it.
 
-.. list-table:: Worst raw errors over both edges, sg13g2_inv_1
+.. list-table:: Worst raw errors over both edges and the eight lattice points, sg13g2_inv_1
    :header-rows: 1
 
    * - corner
      - slew scale
-     - worst Tout50
-     - worst transition
+     - Tout50
+     - transition
+   * - typ_1p20V_m40C
+     - 0.9889
+     - 10.3 %
+     - 12.0 %
    * - typ_1p20V_25C
      - 1
-     - +8.3 %
-     - +12.9 %
+     - 12.1 %
+     - 12.4 %
    * - typ_1p20V_125C
-     - 1.11
-     - +8.3 %
-     - -11.9 %
+     - 1.034
+     - 15.1 %
+     - 15.1 %
+   * - typ_0p60V_m40C
+     - 15.02
+     - 10.1 %
+     - 62.6 %
    * - typ_0p60V_25C
-     - 10.8
-     - +3.7 %
-     - +16.7 %
+     - 10.34
+     - 10.9 %
+     - 36.2 %
+   * - typ_0p60V_125C
+     - 6.429
+     - 7.9 %
+     - 25.2 %
+   * - typ_0p40V_m40C
+     - 933.7
+     - 4.1 %
+     - 36.7 %
    * - typ_0p40V_25C
-     - 235
-     - -2.5 %
-     - +23.0 %
+     - 197.5
+     - 2.6 %
+     - 23.3 %
    * - typ_0p40V_125C
-     - 49.4
-     - +5.8 %
-     - -14.1 %
-   * - typ_0p20V_25C
-     - 36 800
-     - +7.4 %
-     - -18.1 %
+     - 39.84
+     - 7.0 %
+     - 19.5 %
    * - typ_0p20V_m40C
-     - 640 000
-     - +7.9 %
-     - -21.5 %
+     - 3.911e+05
+     - 14.4 %
+     - 22.1 %
+   * - typ_0p20V_25C
+     - 2.248e+04
+     - 12.8 %
+     - 13.1 %
+   * - typ_0p20V_125C
+     - 971.1
+     - 11.1 %
+     - 16.0 %
 
-The largest transition errors sit at the slowest slews into 1 fF and 17 fF, where the output follows the DC transfer curve and the balance carries it only through Qsc.
+Tout50 holds the 20 % bound at every corner. The transition estimate misses by up to 62.6 % at 0.6 V and by 13 to 37 % at 0.4 V and 0.2 V, at the slowest slews into small loads, where the output follows the DC transfer curve and the balance carries it only through Qsc. It is corrected at the lattice and is the shape of the transition tables only until the own solver replaces it (finding M1).
 
 Limits
 ------

@@ -1,7 +1,7 @@
 Step 1 report: sg13g2_inv_1 at typ_1p20V_25C
 ============================================
 
-We built sg13g2_inv_1 at typ_1p20V_25C (mos_tt, 1.2 V, 25 °C) through the whole method. Every figure below comes from the run named with it. The runs were made on 2026-12-19 from the commit that adds this file, and ``.ci/run`` repeats all of them.
+We built sg13g2_inv_1 at typ_1p20V_25C (mos_tt, 1.2 V, 25 °C) through the whole method. Every figure below comes from the run named with it. The runs were made on 2026-12-19 from the commit that adds this file. Step 2 changed the current function, the device fit and the deck time step, so ``.ci/run`` no longer repeats these figures exactly, and ``fit.rst`` and ``model.rst`` give the step 2 figures.
 
 Calibration
 -----------
@@ -142,5 +142,5 @@ Budgets
 Open
 ----
 
-* The device fit misses its own 10 % current bound in moderate inversion at small Vds (``niscale:miss:fit_bound``, see ``fit.rst``).
+* The device fit misses its own 10 % current bound in moderate inversion at small Vds (then listed as ``niscale:miss:fit_bound``; since step 2 the row is ``niscale:fit:typ_1p20V_25C``, see ``fit.rst``).
 * Every other cell, corner, fault and step of the plan stands on ``signoff/pending``.
