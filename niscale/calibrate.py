@@ -101,16 +101,33 @@ def raw_errors(ngspice, raw):
     return [float(m / s - 1.0) for m, s in zip(raw, ngspice)]
 
 
-def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written"):
-    """At most eight pulse runs of the cell at the corner, on the fixed lattice, in one ngspice process."""
+def lattice_points(cell, slew_range, load_range):
     grid = lattice(slew_range, load_range)
+    if len(grid.points) > MAX_RUNS:
+        raise CalibrationError(f"{cell.name}: {len(grid.points)} runs planned, at most {MAX_RUNS}")
+    return grid
+
+
+def run_lattice(cell, corner, slew_range, load_range, netlist_source="written"):
+    """The pulse runs of the lattice, all in one ngspice process."""
+    return measure.pulse_points(cell, corner, lattice_points(cell, slew_range, load_range).points,
+                                netlist=netlist_source)
+
+
+def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None):
+    """At most eight pulse runs of the cell at the corner, on the fixed lattice, against the raw model.
+
+    The runs may be passed in as `results` when they were made apart from the fit.
+    """
+    grid = lattice_points(cell, slew_range, load_range)
     points = grid.points
-    if len(points) > MAX_RUNS:
-        raise CalibrationError(f"{cell.name}: {len(points)} runs planned, at most {MAX_RUNS}")
     if params is None:
         params = fit.cell_params(cell, corner)
     cell_model = inverter(cell, params)
-    results = measure.pulse_points(cell, corner, points, netlist=netlist_source)
+    if results is None:
+        results = run_lattice(cell, corner, slew_range, load_range, netlist_source)
+    if [(result.slew, result.load) for result in results] != points:
+        raise CalibrationError(f"{cell.name} {corner.name}: the runs passed in are not those of the lattice")
     ngspice, raw, errors = {}, {}, {}
     slews = np.array([point[0] for point in points])
     loads = np.array([point[1] for point in points])

@@ -3,7 +3,6 @@ import os
 from dataclasses import asdict
 from pathlib import Path
 
-import lmfit
 import numpy as np
 
 from . import device, kit, netlist, spice
@@ -186,6 +185,8 @@ MINIMAX_POWER = 4         # second pass: residuals to this power, so the sum of 
 
 
 def _parameters(start):
+    import lmfit
+
     parameters = lmfit.Parameters()
     for name in PARAMETERS:
         low, high = BOUNDS[name]
@@ -234,6 +235,9 @@ def _fit(template, sweeps, finger_width, length, vmax, start, label):
         apply(_values(parameters))
         residual = _residual(template, finger_width, vgs[keep], vds[keep], current[keep], below)
         return np.sign(residual) * np.abs(residual) ** power
+
+    # lmfit is imported here because its import takes about two seconds that a stored fit never needs.
+    import lmfit
 
     def run(first, power):
         result = lmfit.minimize(objective, _parameters(first), method="least_squares", args=(power,),

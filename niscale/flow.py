@@ -1,5 +1,6 @@
 import json
 import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -183,13 +184,19 @@ def build_corner(corner_name, cell_names):
     slews, loads = index.slews, index.loads
     build = CornerBuild(corner.name, str(library_path(corner)), axes=index.report())
     cells = []
+    slew_range, load_range = (slews[0], slews[-1]), (loads[0], loads[-1])
     for name in cell_names:
         cell = netlist.read_cell(name)
-        params = fit.cell_params(cell, corner)
+
+        # The lattice runs need only the netlist, so they go to a second core while the devices are fitted.
+        with ProcessPoolExecutor(max_workers=1) as pool:
+            runs = pool.submit(calibrate.run_lattice, cell, corner, slew_range, load_range)
+            params = fit.cell_params(cell, corner)
+            results = runs.result()
         for item in params.values():
             if item.source.get("miss"):
                 build.fit_misses[fit.device_label(item)] = item.source["miss"]
-        calibration = calibrate.calibrate(cell, corner, (slews[0], slews[-1]), (loads[0], loads[-1]), params)
+        calibration = calibrate.calibrate(cell, corner, slew_range, load_range, params, results=results)
         calibration.save()
         build.calibrations[name] = {"worst_raw_tout50": calibration.worst, "runs": calibration.runs}
         if not calibration.passed:
