@@ -124,3 +124,9 @@ C1. Near the sign change of the low-supply rise delay, a 1 % error in Tout50 is 
 C2. A table made on demand for a supply and temperature off the grid has no measured error. The case holds for the plan. Such a corner is to get its own sixteen unseen points in ngspice, the output is to carry the measured error, and a cell that misses 5 % or 2 ps is to be refused. The on-demand command is not built yet and stands on the list as ``niscale:miss:on_demand_unmeasured``.
 
 C3. The unseen point that guards the sign-change region coincided with a calibration point. The generator in ``niscale/checks/unseen.py`` places it midway in log axes between the two slowest lattice slews and the two smallest lattice loads, and keeps the 1 % distance from every lattice point. It applies at 0.4 V and below, which step 2 builds.
+
+Found in step 2
+---------------
+
+The joined fit changed the surrogate's shape, and the refinement of the index at typ_1p20V_25C added a slew of 2.112 ns inside the kit's last interval. The committed unseen point drawn in that interval (1.794 ns, 292.5 fF) then lay one interval short of the written table's last one, and the gate refused to run. The gate now adds the log midpoint of the written last interval in both axes when no stored point lies there, resolved against the written index at run time like the guard point of C3, and it refuses to place it within 1 % of a calibration point (``tests/test_unseen.py``). No stored point was moved or dropped. The same refinement split the last interval at typ_0p20V_125C in a scratch build.
+
