@@ -128,5 +128,5 @@ C3. The unseen point that guards the sign-change region coincided with a calibra
 Found in step 2
 ---------------
 
-The joined fit changed the surrogate's shape, and the refinement of the index at typ_1p20V_25C added a slew of 2.112 ns inside the kit's last interval. The committed unseen point drawn in that interval (1.794 ns, 292.5 fF) then lay one interval short of the written table's last one, and the gate refused to run. The gate now adds the log midpoint of the written last interval in both axes when no stored point lies there, resolved against the written index at run time like the guard point of C3, and it refuses to place it within 1 % of a calibration point (``tests/test_unseen.py``). No stored point was moved or dropped. The same refinement split the last interval at typ_0p20V_125C in a scratch build.
+With the joined fit and before the new step rule, the refinement of the index at typ_1p20V_25C added a slew of 2.112 ns inside the kit's last interval (the index written now has none there). The committed unseen point drawn in that interval (1.794 ns, 292.5 fF) then lay one interval short of the written table's last one, and the gate refused to run. The gate now adds the log midpoint of the written last interval in both axes when no stored point lies there, resolved against the written index at run time like the guard point of C3, and it refuses to place it within 1 % of a calibration point (``tests/test_unseen.py``). No stored point was moved or dropped. The same refinement split the last interval at typ_0p20V_125C in a scratch build.
 
