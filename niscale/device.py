@@ -79,7 +79,7 @@ def current(params, width, vgs, vds):
     Isub and the strong-inversion current share one logistic factor in vov/(n·Ut), and the overdrive
     of (2b) and (2c) is a softplus of width SMOOTHING·n·Ut, so the current and its slope are continuous
     at Vth. Well below threshold this is (2a); well above it, (2b) or (2c), whichever is smaller, with a
-    smooth minimum of order KNEE at Vdsat. The piecewise form missed the kit's devices by up to 62 % in
+    smooth minimum of order KNEE at Vdsat. The piecewise form missed the kit's devices by up to 86 % in
     moderate inversion at small Vds.
     """
     vgs = np.asarray(vgs, dtype=float)

@@ -182,6 +182,7 @@ BOUNDS = {
 MAX_EVALUATIONS = 4000
 TOLERANCE = 1e-6          # relative change of cost and of parameters that ends a pass
 MINIMAX_POWER = 4         # second pass: residuals to this power, so the sum of squares leans on the worst
+METHOD = f"log parameters in fixed bounds, plain pass then power {MINIMAX_POWER}, tolerance {TOLERANCE:g}"
 
 
 def _parameters(start):
@@ -252,7 +253,7 @@ def _fit(template, sweeps, finger_width, length, vmax, start, label):
         return float(np.max(np.abs(model / current[judged] - 1.0))), values, result
 
     _, plain, _ = run(start, 1)
-    worst, values, result = min((run(plain, MINIMAX_POWER), run(start, MINIMAX_POWER)), key=lambda item: item[0])
+    _, values, result = min((run(plain, MINIMAX_POWER), run(start, MINIMAX_POWER)), key=lambda item: item[0])
     apply(values)
     return result
 
@@ -354,7 +355,10 @@ def _cached(path, keys):
         params = device.DeviceParams.from_json(path.read_text())
     except (ValueError, TypeError):
         return None
-    if params.source.get("sweeps") != keys or params.source.get("form") != device.FORM or "miss" not in params.source:
+    source = params.source
+    if source.get("sweeps") != keys or source.get("form") != device.FORM or source.get("method") != METHOD:
+        return None
+    if "miss" not in source:
         return None
     return params
 
@@ -418,6 +422,7 @@ def _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax):
     params.source = {
         "sweeps": keys,
         "form": device.FORM,
+        "method": METHOD,
         "vmax": float(vmax),
         "gates": gates,
         "drains": [float(curve[1][0]) for curve in gate_curves],

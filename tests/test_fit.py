@@ -121,7 +121,8 @@ def test_kit_nokit_raises(monkeypatch):
 
 
 def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
-    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}, "miss": None, "form": device.FORM})
+    params = sample(source={"sweeps": {"id_vgs": "a", "id_vds": "b"}, "miss": None, "form": device.FORM,
+                            "method": fit.METHOD})
     path = tmp_path / "fit.json"
     fit._store(path, params)
     assert fit._cached(path, {"id_vgs": "a", "id_vds": "b"}).vth0 == params.vth0
@@ -248,8 +249,9 @@ def test_missing_sweep_file_raises(tmp_path):
         spice.load_table(tmp_path / "id_vds.txt", tmp_path / "deck.log")
 
 
-def test_stored_fit_of_another_form_is_not_reused(tmp_path):
-    params = sample(source={"sweeps": {"id_vgs": "a"}, "miss": None, "form": "piecewise"})
+@pytest.mark.parametrize("form, method", [("piecewise", fit.METHOD), (device.FORM, "plain pass")])
+def test_stored_fit_of_another_form_or_method_is_not_reused(tmp_path, form, method):
+    params = sample(source={"sweeps": {"id_vgs": "a"}, "miss": None, "form": form, "method": method})
     path = tmp_path / "fit.json"
     fit._store(path, params)
     assert fit._cached(path, {"id_vgs": "a"}) is None
