@@ -61,7 +61,7 @@ the current is continuous at Vth but its slope drops from :math:`I_{sub}/(n U_t)
    I_{ds} = \sigma(x) \left( I_{sub} + \frac{I_{lin} I_{sat}}{\left(I_{lin}^2 + I_{sat}^2\right)^{1/2}} \right),
    \quad I_{lin} = K_{lin} W V_{ov}^{\alpha/2} V_{ds}, \quad I_{sat} = K_{sat} W V_{ov}^{\alpha} (1 + \lambda V_{ds})
 
-Well below threshold :math:`\sigma(x) \to e^x` and the strong part dies faster than the exponential (as :math:`e^{(1+\alpha/3)x}`), so this is (2a). Well above threshold :math:`\sigma \to 1` and :math:`V_{ov} \to V_{gs} - V_{th}`, and the smooth minimum returns (2b) or (2c) away from Vdsat. The current and its slope are continuous everywhere (``tests/test_device.py``). The softplus width of three times :math:`n U_t` and the order 2 of the minimum are constants of the form, not fitted. Widths of 1 to 6 and orders 1.5 to 3 were tried on the fits of every corner (scratch runs of the same residual), and 3 and 2 gave the smallest worst errors at 0.6 V and below with little to choose above.
+Well below threshold :math:`\sigma(x) \to e^x` and the strong part dies faster than the exponential (as :math:`e^{(1+\alpha/3)x}`), so this is (2a). Well above threshold :math:`\sigma \to 1` and :math:`V_{ov} \to V_{gs} - V_{th}`, and the smooth minimum returns (2b) or (2c) away from Vdsat. The current and its slope are continuous everywhere (``tests/test_device.py``). The softplus width of three times :math:`n U_t` and the order 2 of the minimum are constants of the form, not fitted. In scratch runs on the inv_1 sweeps of every corner, which are not kept, widths of 2 to 6 and orders of 1.5 to 3 moved the worst errors by a few points. Order 1.5 did slightly better but lets go of (2b) and (2c) further from Vdsat, width 2 with order 1.5 missed by 24 % at 0.6 V, and widths of 4 and above were worse, so we kept 3 and 2.
 
 The playback deck writes the same expression as ngspice functions, and a test compares the two at five biases within 1e-5.
 

@@ -3,6 +3,7 @@ import os
 from pathlib import Path
 
 from . import fit, kit, netlist, runner, spice
+from .checks import pending
 
 REPORT = spice.BUILD / "fit" / "report.txt"
 SUMMARY = spice.BUILD / "fit" / "summary.json"
@@ -15,8 +16,7 @@ class FitsError(Exception):
     pass
 
 
-def jobs(corners, cells):
-    geometries = netlist.geometries([netlist.read_cell(name) for name in cells])
+def jobs(corners, geometries):
     found = []
     for corner in corners:
         for kind, finger_width, length in geometries:
@@ -24,11 +24,10 @@ def jobs(corners, cells):
     return found
 
 
-def extra_jobs(corners, cells):
+def extra_jobs(corners, geometries):
     """Report supplies that are no corner: 0.2 V and the nominal supply at every process and temperature."""
     have = {(corner.process, corner.temp, corner.vdd) for corner in corners}
     wanted = sorted({(corner.process, corner.temp) for corner in corners})
-    geometries = netlist.geometries([netlist.read_cell(name) for name in cells])
     found = []
     for process, temp in wanted:
         for vdd in (NOMINAL[process], LOW_SUPPLY):
@@ -46,7 +45,8 @@ def _one(job):
 
 def run(corners, cells, max_workers=None):
     """Fit every geometry of the cells at every corner; a fit that does not converge raises, a miss is kept."""
-    work = jobs(corners, cells) + extra_jobs(corners, cells)
+    geometries = netlist.geometries([netlist.read_cell(name) for name in cells])
+    work = jobs(corners, geometries) + extra_jobs(corners, geometries)
     outcomes = runner.run_all(_one, work, max_workers)
     failures = [f"{job[0] or 'report supply'}: {error}" for job, (_, error) in zip(work, outcomes) if error]
     if failures:
@@ -84,11 +84,7 @@ def miss_text(record):
 
 def list_problems(corners, pending_path=PENDING):
     """Rows niscale:fit:CORNER must stand for exactly the corners that miss."""
-    rows = {}
-    for line in Path(pending_path).read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith("niscale:fit:"):
-            rows[words[0][len("niscale:fit:"):]] = words[1] if len(words) > 1 else ""
+    rows = {row.item for row in pending.read_rows(pending_path) if row.name == "niscale" and row.check == "fit"}
     problems = []
     for name, entry in sorted(corners.items()):
         if entry["misses"] and name not in rows:

@@ -1,6 +1,7 @@
 import pytest
 
 from niscale import device, fit, fits, runner
+from niscale.checks import pending
 
 
 def params(worsts, kind="n", temp=25.0):
@@ -55,7 +56,7 @@ def test_list_must_not_name_a_corner_that_meets_the_bound(tmp_path):
 
 
 def test_missing_list_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(pending.PendingError, match="no pending list"):
         fits.list_problems({}, tmp_path / "pending")
 
 
