@@ -29,6 +29,7 @@ check: $(VENV)/.installed
 	  $(PY) -m niscale.checks.paths --corner $$corner --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
 	  $(PY) -m niscale.checks.mapping --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
 	  $(PY) -m niscale.checks.playback --corner $$corner || exit 1; \
+	  $(PY) -m niscale.checks.solver --corner $$corner || exit 1; \
 	done
 
 test: $(VENV)/.installed

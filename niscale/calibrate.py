@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from . import fit, kit, measure, model, netlist
+from . import fit, kit, measure, model, netlist, solver
 
 RAW_BOUND = 0.20          # raw model against ngspice, Tout50, at every lattice point
 LATTICE_SIDE = 3
@@ -59,6 +59,15 @@ def evaluate(cell_model, vdd, slews, loads, edge):
     return np.asarray(timing.tout50, dtype=float), np.asarray(timing.transition, dtype=float)
 
 
+def solve(cell_model, vdd, slews, loads):
+    """Own solver's Tout50 and output transition of both edges at the (slew, load) points (Liberty slews, s)."""
+    timings = solver.timings(cell_model, vdd, np.asarray(slews, dtype=float) / measure.SLEW_SPAN,
+                             np.asarray(loads, dtype=float))
+    return {edge: {"tout50": np.asarray(timing.tout50, dtype=float).tolist(),
+                   "transition": np.asarray(timing.transition, dtype=float).tolist()}
+            for edge, timing in timings.items()}
+
+
 @dataclass
 class Calibration:
     cell: str
@@ -71,6 +80,7 @@ class Calibration:
     capacitance: float        # F, median input charge over swing of the runs
     runs: int
     errors: dict = field(default_factory=dict)   # edge -> raw Tout50 relative errors
+    solver: dict = field(default_factory=dict)   # edge -> {"tout50": [...], "transition": [...]}, the own solver
 
     @property
     def worst(self):
@@ -138,21 +148,36 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
         raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist()}
         errors[edge] = raw_errors(ngspice[edge]["tout50"], raw[edge]["tout50"])
     capacitance = float(np.median([result.capacitance for result in results]))
-    return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
-                       ngspice, raw, capacitance, len(points), errors)
+    found = Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
+                        ngspice, raw, capacitance, len(points), errors)
+
+    # the solver shapes the transition tables of a cell that is written, so a cell left out needs none
+    if found.passed:
+        found.solver = solve(cell_model, corner.vdd, slews, loads)
+    return found
 
 
-def ratio_grid(calibration, edge, quantity):
-    """ngspice over model at the lattice nodes; the dropped node is filled along the slew axis."""
+def ratio_grid(calibration, edge, quantity, shape="raw"):
+    """ngspice over the shape (the model, "raw", or the own solver, "solver") at the lattice nodes.
+
+    The dropped node is filled along the slew axis.
+    """
     side = len(calibration.slews)
     grid = np.full((side, side), np.nan)
     lattice_nodes = Lattice(np.array(calibration.slews), np.array(calibration.loads)).nodes
     measured = calibration.ngspice[edge][quantity]
-    estimated = calibration.raw[edge][quantity]
+    try:
+        estimated = getattr(calibration, shape)[edge][quantity]
+    except (AttributeError, KeyError, TypeError):
+        raise CalibrationError(f"{calibration.cell} {calibration.corner}: no {shape} {edge} {quantity} "
+                               f"at the lattice") from None
+    if len(estimated) != len(lattice_nodes) or len(measured) != len(lattice_nodes):
+        raise CalibrationError(f"{calibration.cell} {calibration.corner} {edge} {quantity}: {len(measured)} ngspice "
+                               f"and {len(estimated)} {shape} values for {len(lattice_nodes)} lattice nodes")
     for (i, j), spice_value, model_value in zip(lattice_nodes, measured, estimated):
         if not (spice_value > 0 and model_value > 0):
             raise CalibrationError(f"{calibration.cell} {calibration.corner} {edge} {quantity}: "
-                                   f"non-positive value at node {(i, j)} (ngspice {spice_value}, model {model_value})")
+                                   f"non-positive value at node {(i, j)} (ngspice {spice_value}, {shape} {model_value})")
         grid[i, j] = spice_value / model_value
     i, j = DROPPED
     x = np.log(calibration.slews)
@@ -184,8 +209,12 @@ def biquadratic_log(grid, slews, loads, slew, load):
 
 
 class Surrogate:
-    """Model tables corrected by the ngspice/model ratio at the lattice, exact at the lattice points."""
+    """Tables corrected by the ngspice ratio at the lattice, exact at the lattice points.
 
+    Tout50 is shaped by the model and the output transition by the own solver, whose crossings come
+    in order where the model's 20 %, 50 % and 80 % balances need not. The solver's results are kept
+    per point, because refinement asks for the same points many times.
+    """
 
     def __init__(self, cell_model, vdd, calibration):
         self.cell_model = cell_model
@@ -193,8 +222,10 @@ class Surrogate:
         self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
-        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity)
-                       for edge in EDGES for quantity in ("tout50", "transition")}
+        self.ratios = {(edge, "tout50"): ratio_grid(calibration, edge, "tout50") for edge in EDGES}
+        self.ratios.update({(edge, "transition"): ratio_grid(calibration, edge, "transition", "solver")
+                            for edge in EDGES})
+        self.solved = {}
 
     def _mesh(self, slews, loads):
         return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
@@ -208,7 +239,17 @@ class Surrogate:
         slew, _ = self._mesh(slews, loads)
         return self.tout50(edge, slews, loads) - slew / measure.SLEW_SPAN / 2
 
+    def solver_transition(self, edge, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        keys = list(zip(slew.ravel().tolist(), load.ravel().tolist()))
+        missing = sorted({key for key in keys if key not in self.solved})
+        if missing:
+            found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing])
+            for number, key in enumerate(missing):
+                self.solved[key] = {name: found[name]["transition"][number] for name in EDGES}
+        return np.array([self.solved[key][edge] for key in keys]).reshape(slew.shape)
+
     def transition(self, edge, slews, loads):
         slew, load = self._mesh(slews, loads)
-        _, raw = evaluate(self.cell_model, self.vdd, slew, load, edge)
-        return raw * biquadratic_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)
+        shape = self.solver_transition(edge, slews, loads)
+        return shape * biquadratic_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)

@@ -92,3 +92,51 @@ def current(params, width, vgs, vds):
     saturated = params.ksat * width * np.power(drive, params.alpha) * (1.0 + params.lam * vds)
     strong = linear * saturated / np.power(np.abs(linear) ** KNEE + saturated ** KNEE, 1.0 / KNEE)
     return logistic(vov / slope) * (isub(params, width, vds) + strong)
+
+
+def current_slope(params, width, vgs, vds):
+    """The current of `current` and its derivative in Vds, together.
+
+    The parameters may be arrays that broadcast with the biases, which is how the solver runs
+    both devices of both edges in one call.
+    """
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    slope = params.n * params.ut
+    vov = vgs - threshold(params, vds)
+
+    # softplus overdrive and its logistic slope from one exponential
+    width_smoothing = SMOOTHING * slope
+    scaled = vov / width_smoothing
+    tail = np.exp(-np.abs(scaled))
+    drive = width_smoothing * (np.maximum(scaled, 0.0) + np.log1p(tail))
+    drive_slope = np.where(scaled >= 0.0, 1.0, tail) / (1.0 + tail) * params.eta
+
+    # (2b) and (2c), and their smooth minimum
+    half = np.exp(0.5 * params.alpha * np.log(drive))
+    half_slope = 0.5 * params.alpha * half / drive * drive_slope
+    lam_factor = 1.0 + params.lam * vds
+    linear = params.klin * width * half * vds
+    linear_slope = params.klin * width * (half_slope * vds + half)
+    saturated = params.ksat * width * half * half * lam_factor
+    saturated_slope = params.ksat * width * half * (2.0 * half_slope * lam_factor + half * params.lam)
+    if KNEE == 2.0:
+        norm = np.sqrt(linear * linear + saturated * saturated)
+        norm_slope = (linear * linear_slope + saturated * saturated_slope) / norm
+    else:
+        magnitude = np.abs(linear)
+        norm = np.power(magnitude ** KNEE + saturated ** KNEE, 1.0 / KNEE)
+        norm_slope = (np.power(magnitude, KNEE - 1.0) * np.sign(linear) * linear_slope
+                      + np.power(saturated, KNEE - 1.0) * saturated_slope) * np.power(norm, 1.0 - KNEE)
+    strong = linear * saturated / norm
+    strong_slope = (linear_slope * saturated + linear * saturated_slope - strong * norm_slope) / norm
+
+    # subthreshold term and the logistic join
+    decay = np.exp(-vds / params.ut)
+    sub = params.i0 * width * (1.0 - decay)
+    sub_slope = params.i0 * width * decay / params.ut
+    gate_tail = np.exp(-np.abs(vov / slope))
+    gate = np.where(vov >= 0.0, 1.0, gate_tail) / (1.0 + gate_tail)
+    gate_slope = gate * (1.0 - gate) * params.eta / slope
+    total = sub + strong
+    return gate * total, gate_slope * total + gate * (sub_slope + strong_slope)

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import calibrate, fit, kit, liberty, measure, model, netlist, tables
+from . import calibrate, fit, kit, liberty, measure, model, netlist, solver, tables
 
 BOUND_PCT = 5.0           # arcs: 5 % or 2 ps
 BOUND_S = 2e-12
@@ -124,7 +124,8 @@ def comment_lines(corner, build, index):
         "  Considering All Operating Regions, Section II), times the ngspice/model ratio at the calibration",
         "  lattice (8 pulse runs per cell, both edges each), quadratic in log slew and log load, less half the ramp.",
         "rise_transition, fall_transition: ngspice output transitions at the same 8 runs, shaped between them",
-        "  by the model's own 20 %/80 % charge balance, the ratio quadratic in log axes.",
+        "  by the own solver (trapezoidal integration of the output node on the fitted equations and",
+        "  capacitances), the ratio quadratic in log slew and log load.",
         "capacitance: ngspice input charge over swing, median of the 8 runs.",
         *index_lines(index),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
@@ -204,7 +205,11 @@ def build_corner(corner_name, cell_names):
                                     f"(bound {calibrate.RAW_BOUND:.0%}): " + "; ".join(calibration.misses()))
             continue
         cell_model = calibrate.inverter(cell, params)
-        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads)
+        try:
+            model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads)
+        except solver.SolverError as error:
+            build.left_out[name] = f"own solver failed: {error}"
+            continue
         build.notes[name] = notes
         build.indexes[name] = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]
         cells.append(model)

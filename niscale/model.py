@@ -16,6 +16,7 @@ SLOWEST_RATIO = 1e9               # upper end of the Tinrefslow search, in units
 DERIVATIVE_STEP = 1e-6            # V, central difference for equation (9)
 ROOT_ROUNDS = 4
 ROOT_POINTS = 33
+VTINV_RULES = ("dc", "paper")     # exact DC balance, or equation (9)
 
 
 class ModelError(Exception):
@@ -206,6 +207,10 @@ def _dc_root(stage, vdd, vout):
     return float(np.clip(low - below * (high - low) / (above - below), low, high))
 
 
+def _paper_vtinv(stage, vdd):
+    return _threshold(stage, vdd).paper
+
+
 def inverter_threshold(inverter, vdd, edge="fall"):
     """Section II.A in the frame of the edge's driver (for "rise", voltages are mirrored about Vdd)."""
     vdd = _supply(vdd)
@@ -262,7 +267,7 @@ def _cubic_root(linear, square, cube, target, upper):
     return x
 
 
-def _balance(stage, vdd, tin, cload, cmeff, swing):
+def _balance(stage, vdd, tin, cload, cmeff, swing, rule="dc"):
     driver, width = stage.driver, stage.wd
     alpha = driver.alpha
     slope_voltage = driver.n * driver.ut
@@ -311,7 +316,7 @@ def _balance(stage, vdd, tin, cload, cmeff, swing):
     # Ivtinv is taken at Vdseff, so that a very slow input crosses each level at its DC input
     # plus one common offset, which then cancels in the transition.
     vout = vdd * (1.0 - swing)
-    vtinv = _dc_root(stage, vdd, vout)
+    vtinv = _paper_vtinv(stage, vdd) if rule == "paper" and swing == DELAY_SWING else _dc_root(stage, vdd, vout)
     ivtinv = device.current(driver, width, vtinv, vout if swing == DELAY_SWING else vdseff)
     qsc = np.where(fast, 0.0, SHORT_CIRCUIT_SHARE * ivtinv * np.maximum(tin - tov, 0.0) * (1.0 - tinref / tin))
 
@@ -357,10 +362,16 @@ def terms(inverter, vdd, tin, cload, edge, swing=DELAY_SWING):
     return _balance(stage, vdd, tin, lumped, cmeff, swing)
 
 
-def evaluate(inverter, vdd, tin, cload, edge):
-    """Tout50, delay and output transition for a full input ramp tin (s) into an external load cload (F)."""
+def evaluate(inverter, vdd, tin, cload, edge, rule="dc"):
+    """Tout50, delay and output transition for a full input ramp tin (s) into an external load cload (F).
+
+    rule "paper" takes Vtinv of the delay from equation (9) and the cases of Section II.A instead of
+    the exact DC balance; it is kept to report what that approximation costs.
+    """
+    if rule not in VTINV_RULES:
+        raise ModelError(f"Vtinv rule must be one of {', '.join(VTINV_RULES)}, got {rule!r}")
     vdd, stage, tin, lumped, cmeff = _prepare(inverter, vdd, tin, cload, edge)
-    tout50 = _balance(stage, vdd, tin, lumped, cmeff, DELAY_SWING).time
+    tout50 = _balance(stage, vdd, tin, lumped, cmeff, DELAY_SWING, rule).time
     early, late = (_balance(stage, vdd, tin, lumped, cmeff, swing).time for swing in TRANSITION_SWINGS)
     return Timing(tout50, tout50 - 0.5 * tin, late - early)
 

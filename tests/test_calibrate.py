@@ -105,3 +105,39 @@ def test_quadratic_weights_follow_a_parabola():
     weights = calibrate.quadratic_weights(nodes, 2.0)
     assert sum(weights) == pytest.approx(1.0)
     assert sum(w * n ** 2 for w, n in zip(weights, nodes)) == pytest.approx(4.0)
+
+
+def test_transition_ratio_needs_the_solver_values():
+    result = calibration([0.0] * 8, [0.0] * 8)
+    with pytest.raises(calibrate.CalibrationError, match="no solver rise transition"):
+        calibrate.ratio_grid(result, "rise", "transition", "solver")
+    result.solver = {edge: {"transition": [1e-10] * 7} for edge in calibrate.EDGES}
+    with pytest.raises(calibrate.CalibrationError, match="7 solver values"):
+        calibrate.ratio_grid(result, "rise", "transition", "solver")
+
+
+def test_surrogate_transition_is_ngspice_at_the_lattice_and_solver_shaped_between():
+    import json
+    import os
+
+    from niscale import device, model
+
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
+        data = json.load(handle)
+    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                              data["wn"], data["wp"])
+    result = calibration([0.0] * 8, [0.0] * 8)
+    slews = [point[0] for point in result.points]
+    loads = [point[1] for point in result.points]
+    result.solver = calibrate.solve(inverter, 1.2, slews, loads)
+
+    # ngspice a constant 1.1 times the solver: the table is the solver times 1.1 everywhere
+    for edge in calibrate.EDGES:
+        result.ngspice[edge]["transition"] = [1.1 * value for value in result.solver[edge]["transition"]]
+    surrogate = calibrate.Surrogate(inverter, 1.2, result)
+    for edge in calibrate.EDGES:
+        at_lattice = [surrogate.transition(edge, [slew], [load])[0, 0] for slew, load in result.points]
+        assert at_lattice == pytest.approx(result.ngspice[edge]["transition"], rel=1e-9)
+        between = surrogate.transition(edge, [2e-10], [2e-14])[0, 0]
+        alone = calibrate.solve(inverter, 1.2, [2e-10], [2e-14])[edge]["transition"][0]
+        assert between == pytest.approx(1.1 * alone, rel=1e-9)

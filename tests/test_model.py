@@ -357,3 +357,23 @@ def test_output_without_capacitance(inverter):
     with pytest.raises(model.ModelError, match="no capacitance"):
         model.evaluate(empty, 1.2, 20e-12, 0.0, "fall")
     assert float(model.evaluate(empty, 1.2, 20e-12, 1e-15, "fall").tout50) > 0
+
+
+def test_paper_rule_moves_vtinv_of_the_delay_to_equation_9(inverter, monkeypatch):
+    exact = model.evaluate(inverter, 1.2, 1e-8, 1e-15, "fall")
+    paper = model.evaluate(inverter, 1.2, 1e-8, 1e-15, "fall", rule="paper")
+    threshold = model.inverter_threshold(inverter, 1.2, "fall")
+    assert threshold.paper != pytest.approx(threshold.vtinv, abs=1e-3)
+    assert float(paper.delay) != pytest.approx(float(exact.delay), rel=1e-3)
+
+    # the exact rule with its Vdd/2 root moved to equation (9) gives the paper rule's delay
+    root = model._dc_root
+    monkeypatch.setattr(model, "_dc_root",
+                        lambda stage, vdd, vout: threshold.paper if vout == 0.6 else root(stage, vdd, vout))
+    moved = model.evaluate(inverter, 1.2, 1e-8, 1e-15, "fall")
+    assert float(moved.delay) == pytest.approx(float(paper.delay), rel=1e-12)
+
+
+def test_unknown_vtinv_rule_fails(inverter):
+    with pytest.raises(model.ModelError, match="Vtinv rule"):
+        model.evaluate(inverter, 1.2, 1e-8, 1e-15, "fall", rule="nokit")

@@ -180,7 +180,7 @@ def main(argv=None):
         index = corner_index(corner.name)
         where = "the unseen points"
     lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, at {where} "
-             "(a reported figure, no bound until the own solver exists)"]
+             "(the device fit's error, a reported figure)"]
     summary = {}
     for name in names:
         cell = netlist.read_cell(name)

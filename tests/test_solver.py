@@ -1,0 +1,146 @@
+import dataclasses
+import json
+import os
+
+import numpy as np
+import pytest
+
+from niscale import calibrate, device, fit, kit, measure, model, solver
+from niscale.checks import playback
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model_params.json")
+VDD = 1.2
+
+
+@pytest.fixture
+def inverter():
+    with open(CASES) as handle:
+        data = json.load(handle)
+    return model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                          data["wn"], data["wp"])
+
+
+# HAND CALCULATION
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_step_into_a_large_load_takes_cv_over_2i(inverter, edge):
+    load = 1e-12
+    stage = model._stage(inverter, edge)
+    on = float(device.current(stage.driver, stage.wd, VDD, 0.75 * VDD))
+    hand = load * VDD / (2.0 * on)
+    timing = solver.evaluate(inverter, VDD, 1e-15, load, edge)
+    assert float(timing.tout50) == pytest.approx(hand, rel=0.05)
+
+
+def test_slope_matches_a_central_difference(inverter):
+    vgs, vds = np.meshgrid(np.linspace(0.0, VDD, 13), np.linspace(-0.05, VDD, 14))
+    for params in (inverter.nmos, inverter.pmos):
+        current, slope = device.current_slope(params, 1e-6, vgs, vds)
+        step = 1e-6
+        difference = (device.current(params, 1e-6, vgs, vds + step)
+                      - device.current(params, 1e-6, vgs, vds - step)) / (2 * step)
+        assert np.allclose(current, device.current(params, 1e-6, vgs, vds), rtol=1e-12, atol=0.0)
+        assert np.allclose(slope, difference, rtol=1e-5, atol=1e-9 * np.abs(difference).max())
+
+
+# CROSSINGS
+
+def test_crossings_come_in_order_when_close(inverter):
+    # a slow ramp into no load switches the output within a small part of the ramp
+    strong = dataclasses.replace(inverter, wn=inverter.wn * 20, wp=inverter.wp * 20)
+    ramp = 2e-9
+    edges = {edge: solver.evaluate(strong, VDD, ramp, 0.0, edge) for edge in model.EDGES}
+    for edge, timing in edges.items():
+        transition = float(timing.transition)
+        assert 0.0 < transition < 0.15 * ramp, edge
+        stage = model._stage(strong, edge)
+        points = solver._Points(solver._stack([(stage.driver, stage.wd)], [1]),
+                                solver._stack([(stage.other, stage.wo)], [1]), VDD, np.array([ramp]),
+                                np.array([model.coupling(strong, VDD) + model._junction(strong)]),
+                                model.coupling(strong, VDD), np.array([solver._start(stage, VDD)]))
+        times = solver._window_times(points.ramp, np.array([0.3 * ramp]), np.array([0.7 * ramp]))
+        vout = solver._integrate(points, times)
+        crossings = [float(solver._crossings(times, vout, level * VDD)[0]) for level in solver.LEVELS]
+        assert crossings[0] < crossings[1] < crossings[2], edge
+
+
+def test_crossing_found_between_nodes_and_missing_gives_nan():
+    times = np.array([[0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0]])
+    vout = np.array([[1.0, 0.9, 0.3, 0.1], [1.0, 0.9, 0.8, 0.7]])
+    found = solver._crossings(times, vout, 0.5)
+    assert found[0] == pytest.approx(1.0 + 0.4 / 0.6)
+    assert np.isnan(found[1])
+
+
+def test_an_output_held_by_an_opposing_device_that_never_turns_off_fails(inverter):
+    held = dataclasses.replace(inverter, wn=inverter.wn * 1e-3, pmos=dataclasses.replace(inverter.pmos, vth0=-0.3))
+    with pytest.raises(solver.SolverError, match="does not reach"):
+        solver.evaluate(held, VDD, 1e-10, 1e-15, "fall")
+
+
+def test_an_output_that_starts_past_its_first_crossing_fails(inverter):
+    leaky = dataclasses.replace(inverter, wp=inverter.wp * 1e-3, nmos=dataclasses.replace(inverter.nmos, vth0=-0.3))
+    with pytest.raises(solver.SolverError, match="starts at"):
+        solver.evaluate(leaky, VDD, 1e-10, 1e-15, "fall")
+
+
+def test_negative_dibl_is_refused(inverter):
+    bent = dataclasses.replace(inverter, nmos=dataclasses.replace(inverter.nmos, eta=-0.01))
+    with pytest.raises(solver.SolverError, match="DIBL"):
+        solver.evaluate(bent, VDD, 1e-10, 1e-15, "fall")
+
+
+def test_too_few_newton_rounds_fail(inverter, monkeypatch):
+    monkeypatch.setattr(solver, "NEWTON", 1)
+    with pytest.raises(solver.SolverError, match="Newton left"):
+        solver.evaluate(inverter, VDD, 1e-9, 1e-15, "fall")
+
+
+@pytest.mark.parametrize("tin, load, edge, message", [
+    (-1e-10, 1e-15, "fall", "input transition"),
+    (1e-10, -1e-15, "fall", "load"),
+    (1e-10, 1e-15, "up", "edge"),
+    (np.nan, 1e-15, "rise", "input transition"),
+])
+def test_bad_operands_fail(inverter, tin, load, edge, message):
+    with pytest.raises(model.ModelError, match=message):
+        solver.evaluate(inverter, VDD, tin, load, edge)
+
+
+def test_edges_together_equal_edges_apart(inverter):
+    tin = np.array([2e-11, 4e-10, 3e-9])
+    load = np.array([1e-15, 2e-14, 2e-13])
+    together = solver.timings(inverter, VDD, tin, load)
+    for edge in model.EDGES:
+        apart = solver.evaluate(inverter, VDD, tin, load, edge)
+        assert np.allclose(together[edge].tout50, apart.tout50, rtol=1e-12)
+        assert np.allclose(together[edge].transition, apart.transition, rtol=1e-12)
+
+
+def test_a_steeper_ramp_and_a_smaller_load_are_faster(inverter):
+    tin = np.array([[1e-11], [1e-10], [1e-9]])
+    load = np.array([[1e-15, 1e-14, 1e-13]])
+    for edge in model.EDGES:
+        timing = solver.evaluate(inverter, VDD, tin, load, edge)
+        assert timing.tout50.shape == (3, 3)
+        assert np.all(np.diff(timing.tout50, axis=0) > 0) and np.all(np.diff(timing.tout50, axis=1) > 0)
+        assert np.all(np.diff(timing.transition, axis=1) > 0)
+
+
+# AGAINST THE PLAYBACK
+
+@pytest.mark.parametrize("name", ["typ_1p20V_25C", "typ_0p60V_m40C", "typ_0p40V_m40C", "typ_0p40V_25C",
+                                  "typ_0p20V_125C"])
+def test_solver_against_the_playback_at_one_point(name, inv1):
+    corner = kit.corner(name)
+    params = fit.cell_params(inv1, corner)
+    from niscale.flow import corner_index
+    index = corner_index(name)
+    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
+    slew, load = float(grid.slews[1]), float(grid.loads[1])
+    played = playback.playback_points(inv1, corner, [(slew, load)], params)[0]
+    solved = solver.timings(calibrate.inverter(inv1, params), corner.vdd, slew / measure.SLEW_SPAN, load)
+    for edge in model.EDGES:
+        reference = getattr(played, edge)
+        assert float(solved[edge].delay) == pytest.approx(reference.delay, rel=0.05), edge
+        assert float(solved[edge].transition) == pytest.approx(reference.transition, rel=0.01), edge
