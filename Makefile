@@ -47,6 +47,7 @@ sample: lib
 
 bench: $(VENV)/.installed
 	$(PY) bench/model_table.py
+	$(PY) bench/solver_table.py
 	$(PY) bench/timing.py
 
 clean:
