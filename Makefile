@@ -5,8 +5,10 @@ CORNERS ?= typ_1p20V_25C
 CELLS ?= sg13g2_inv_1
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
+WORKERS ?=
+WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all lib fits check test signoff pending sample bench clean
+.PHONY: all lib fits check fullgrid test signoff pending sample bench clean
 
 all: lib
 
@@ -30,6 +32,14 @@ check: $(VENV)/.installed
 	  $(PY) -m niscale.checks.mapping --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
 	  $(PY) -m niscale.checks.playback --corner $$corner || exit 1; \
 	done
+
+# Every corner runs even after a miss; the target fails at the end if any corner did.
+fullgrid: $(VENV)/.installed
+	status=0; \
+	for corner in $(CORNERS); do \
+	  $(PY) -m niscale.checks.fullgrid --corner $$corner $(CELL_ARGS) $(WORKER_ARGS) || status=1; \
+	done; \
+	exit $$status
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -21,9 +21,10 @@ The flow for one cell at one corner is:
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping and the playback report |
+| `make fullgrid` | judges every written entry of the four delay and transition tables of `CELLS` at `CORNERS`, less the calibration lattice points, against ngspice of the kit netlist at 5 % or 2 ps, and writes `build/checks/fullgrid_CORNER.txt` and `.json`; `WORKERS` caps the pool |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 
-`.ci/run` does all of these on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
+`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
 
 ## Tools
 
