@@ -39,6 +39,15 @@ def test_lattice_points_dropped_and_nothing_else():
     assert all(SLEWS[i] == s and LOADS[j] == c for i, j, s, c in found)
 
 
+def test_lattice_points_match_as_the_library_writes_them():
+    grid = calibrate.lattice((2.7928873576e-10, 3.7649923443e-08), (1e-15, 3e-13))
+    slews = np.array([0.27928874e-9, 1e-9, 37.649923e-9])
+    loads = np.array([1e-15, 3e-13])
+    assert len(fullgrid.entries(slews, loads, grid)) == 6
+    written = fullgrid.as_written(grid, 1e-9, 1e-12)
+    assert [(i, j) for i, j, _, _ in fullgrid.entries(slews, loads, written)] == [(1, 0), (1, 1)]
+
+
 def test_lattice_match_is_relative_one_in_a_billion():
     grid = calibrate.lattice((SLEWS[0], SLEWS[-1]), (LOADS[0], LOADS[-1]))
     assert fullgrid.on_lattice(SLEWS[0] * (1 + 5e-10), LOADS[0], grid)
@@ -182,5 +191,6 @@ def test_report_from_stand_in_runs(tmp_path, monkeypatch, library_without, capsy
     text = (tmp_path / f"fullgrid_{CORNER}.txt").read_text()
     assert text.startswith(f"Full grid at {CORNER}: {path}, cells sg13g2_inv_1, bound 5 % or 2 ps, "
                            f"python -m niscale.checks.fullgrid --corner {CORNER}")
+    assert "entries   25 (0 lattice points dropped)" in text
     assert "Misses:" in text and "4 of 100 entries miss" in text
     assert text == capsys.readouterr().out

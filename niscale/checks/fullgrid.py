@@ -51,6 +51,18 @@ def on_lattice(slew, load, grid):
     return any(same(slew, s) and same(load, c) for s, c in grid.points)
 
 
+def as_written(grid, time_scale, capacitance_scale):
+    """The lattice as the library writes it, eight digits in the library's units.
+
+    Match the index against this form, not the lattice itself: a scaled slew such as 2.7928873576e-10 s
+    is written 0.27928874 ns, 1.5e-9 off, and would be judged as an entry.
+    """
+    def written(values, scale):
+        return [float(liberty.number(value / scale)) * scale for value in values]
+
+    return calibrate.Lattice(written(grid.slews, time_scale), written(grid.loads, capacitance_scale))
+
+
 def shared_index(cell_name, arc):
     """The arc's index, which all four tables must carry alike."""
     first = getattr(arc, QUANTITIES[0][0])
@@ -173,18 +185,22 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
     if missing:
         raise FullgridError(f"{path} lacks {', '.join(missing)}")
 
+    header = liberty.read_header(path)
     index = corner_index(corner.name)
     grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
-    arcs, found = {}, {}
+    grid = as_written(grid, header.time_scale, header.capacitance_scale)
+    arcs, found, dropped = {}, {}, {}
     for name in names:
         arcs[name] = only_arc(name, library[name])
-        found[name] = entries(*shared_index(name, arcs[name]), grid)
+        slews, loads = shared_index(name, arcs[name])
+        found[name] = entries(slews, loads, grid)
+        dropped[name] = len(slews) * len(loads) - len(found[name])
 
     results = simulate(corner.name, {name: [(s, c) for _, _, s, c in found[name]] for name in names}, workers)
     judged = []
     for name in names:
         judged += judge(name, arcs[name], found[name], results[name])
-    return path, names, judged
+    return path, dropped, judged
 
 
 # REPORT
@@ -194,9 +210,9 @@ def figures(item):
             "error": item.error}
 
 
-def summary(corner_name, path, names, judged, command, workers, seconds):
+def summary(corner_name, path, dropped, judged, command, workers, seconds):
     return {
-        "corner": corner_name, "library": str(path), "cells": names,
+        "corner": corner_name, "library": str(path), "cells": list(dropped), "lattice_dropped": dropped,
         "bound": {"percent": BOUND_PCT, "seconds": BOUND_S},
         "netlist": "kit", "steps": measure.GATE_STEPS,
         "command": command, "workers": workers, "wall_s": seconds,
@@ -216,7 +232,8 @@ def report(data):
     for row in data["tables"]:
         item = row["worst"]
         mark = "  MISS" if item in row["misses"] else ""
-        lines.append(f"{row['cell']:14} {row['table']:16} entries {row['entries']:4}  misses {len(row['misses']):4}  "
+        lines.append(f"{row['cell']:14} {row['table']:16} entries {row['entries']:4} "
+                     f"({data['lattice_dropped'][row['cell']]} lattice points dropped)  misses {len(row['misses']):4}  "
                      f"worst {item['error']:+8.2%} at slew {item['slew_s'] * 1e12:.2f} ps, "
                      f"load {item['load_f'] * 1e15:.2f} fF (ngspice {item['ngspice_s'] * 1e12:.3f} ps, "
                      f"table {item['table_s'] * 1e12:.3f} ps){mark}")
@@ -265,7 +282,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        path, names, judged = check(args.corner, args.lib, args.cell, workers)
+        path, dropped, judged = check(args.corner, args.lib, args.cell, workers)
     except (FullgridError, kit.KitError, liberty.LibertyError, tables.TableError, measure.MeasureError,
             spice.SpiceError, netlist.NetlistError) as error:
         print(f"fullgrid: {args.corner}: {error}", file=sys.stderr)
@@ -276,7 +293,7 @@ def main(argv=None):
         return 2
     seconds = time.monotonic() - start
 
-    data = summary(args.corner, path, names, judged, " ".join([PROGRAM, shlex.join(argv)]), workers, seconds)
+    data = summary(args.corner, path, dropped, judged, " ".join([PROGRAM, shlex.join(argv)]), workers, seconds)
     text = report(data)
     CHECKS.mkdir(parents=True, exist_ok=True)
     text_path.write_text(text + "\n")
