@@ -11,6 +11,7 @@ LATTICE_SIDE = 3
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
 MAX_RUNS = 8
 EDGES = ("rise", "fall")
+QUANTITIES = ("tout50", "transition")
 CALIB = kit.ROOT / "build" / "calib"
 
 
@@ -211,9 +212,10 @@ def biquadratic_log(grid, slews, loads, slew, load):
 class Surrogate:
     """Tables corrected by the ngspice ratio at the lattice, exact at the lattice points.
 
-    Tout50 is shaped by the model and the output transition by the own solver, whose crossings come
-    in order where the model's 20 %, 50 % and 80 % balances need not. The solver's results are kept
-    per point, because refinement asks for the same points many times.
+    Both Tout50 and the output transition are shaped by the own solver. The model's Tout50 missed
+    5 % of the delay between the lattice points at slow slews into small loads, where the delay is a
+    small part of Tout50, and its transition can come before its own 20 % crossing. The solver's
+    results are kept per point, because refinement asks for the same points many times.
     """
 
     def __init__(self, cell_model, vdd, calibration):
@@ -222,34 +224,34 @@ class Surrogate:
         self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
-        self.ratios = {(edge, "tout50"): ratio_grid(calibration, edge, "tout50") for edge in EDGES}
-        self.ratios.update({(edge, "transition"): ratio_grid(calibration, edge, "transition", "solver")
-                            for edge in EDGES})
+        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, "solver")
+                       for edge in EDGES for quantity in QUANTITIES}
         self.solved = {}
 
     def _mesh(self, slews, loads):
         return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
 
-    def tout50(self, edge, slews, loads):
-        slew, load = self._mesh(slews, loads)
-        raw, _ = evaluate(self.cell_model, self.vdd, slew, load, edge)
-        return raw * biquadratic_log(self.ratios[(edge, "tout50")], self.slews, self.loads, slew, load)
-
-    def delay(self, edge, slews, loads):
-        slew, _ = self._mesh(slews, loads)
-        return self.tout50(edge, slews, loads) - slew / measure.SLEW_SPAN / 2
-
-    def solver_transition(self, edge, slews, loads):
+    def solved_values(self, edge, quantity, slews, loads):
         slew, load = self._mesh(slews, loads)
         keys = list(zip(slew.ravel().tolist(), load.ravel().tolist()))
         missing = sorted({key for key in keys if key not in self.solved})
         if missing:
             found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing])
             for number, key in enumerate(missing):
-                self.solved[key] = {name: found[name]["transition"][number] for name in EDGES}
-        return np.array([self.solved[key][edge] for key in keys]).reshape(slew.shape)
+                self.solved[key] = {(name, item): found[name][item][number] for name in EDGES for item in QUANTITIES}
+        return np.array([self.solved[key][(edge, quantity)] for key in keys]).reshape(slew.shape)
+
+    def _corrected(self, edge, quantity, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        shape = self.solved_values(edge, quantity, slews, loads)
+        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load)
+
+    def tout50(self, edge, slews, loads):
+        return self._corrected(edge, "tout50", slews, loads)
+
+    def delay(self, edge, slews, loads):
+        slew, _ = self._mesh(slews, loads)
+        return self.tout50(edge, slews, loads) - slew / measure.SLEW_SPAN / 2
 
     def transition(self, edge, slews, loads):
-        slew, load = self._mesh(slews, loads)
-        shape = self.solver_transition(edge, slews, loads)
-        return shape * biquadratic_log(self.ratios[(edge, "transition")], self.slews, self.loads, slew, load)
+        return self._corrected(edge, "transition", slews, loads)

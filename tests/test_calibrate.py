@@ -116,7 +116,7 @@ def test_transition_ratio_needs_the_solver_values():
         calibrate.ratio_grid(result, "rise", "transition", "solver")
 
 
-def test_surrogate_transition_is_ngspice_at_the_lattice_and_solver_shaped_between():
+def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
     import json
     import os
 
@@ -131,13 +131,19 @@ def test_surrogate_transition_is_ngspice_at_the_lattice_and_solver_shaped_betwee
     loads = [point[1] for point in result.points]
     result.solver = calibrate.solve(inverter, 1.2, slews, loads)
 
-    # ngspice a constant 1.1 times the solver: the table is the solver times 1.1 everywhere
+    # ngspice a constant 1.1 (Tout50) and 0.9 (transition) times the solver: the tables follow the solver
+    factors = {"tout50": 1.1, "transition": 0.9}
     for edge in calibrate.EDGES:
-        result.ngspice[edge]["transition"] = [1.1 * value for value in result.solver[edge]["transition"]]
+        for quantity, factor in factors.items():
+            result.ngspice[edge][quantity] = [factor * value for value in result.solver[edge][quantity]]
     surrogate = calibrate.Surrogate(inverter, 1.2, result)
+    alone = calibrate.solve(inverter, 1.2, [2e-10], [2e-14])
     for edge in calibrate.EDGES:
-        at_lattice = [surrogate.transition(edge, [slew], [load])[0, 0] for slew, load in result.points]
-        assert at_lattice == pytest.approx(result.ngspice[edge]["transition"], rel=1e-9)
-        between = surrogate.transition(edge, [2e-10], [2e-14])[0, 0]
-        alone = calibrate.solve(inverter, 1.2, [2e-10], [2e-14])[edge]["transition"][0]
-        assert between == pytest.approx(1.1 * alone, rel=1e-9)
+        for quantity, factor in factors.items():
+            read = getattr(surrogate, quantity)
+            at_lattice = [read(edge, [slew], [load])[0, 0] for slew, load in result.points]
+            assert at_lattice == pytest.approx(result.ngspice[edge][quantity], rel=1e-9)
+            between = read(edge, [2e-10], [2e-14])[0, 0]
+            assert between == pytest.approx(factor * alone[edge][quantity][0], rel=1e-9)
+        delay = surrogate.delay(edge, [2e-10], [2e-14])[0, 0]
+        assert delay == pytest.approx(1.1 * alone[edge]["tout50"][0] - 2e-10 / measure.SLEW_SPAN / 2, rel=1e-9)

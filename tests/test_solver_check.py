@@ -79,3 +79,19 @@ def test_missing_cell_fails(library_without):
 def test_main_exits_two_on_a_missing_library(tmp_path, capsys):
     assert check.main(["--corner", "typ_1p20V_25C", "--lib", str(tmp_path / "none.lib")]) == 2
     assert "cannot read the library" in capsys.readouterr().err
+
+
+def test_a_corner_without_stored_points_fails_unless_drawn(monkeypatch, tmp_path):
+    from niscale import kit
+    from niscale.checks import unseen
+    from niscale.flow import corner_index
+
+    monkeypatch.setattr(unseen, "CASES", tmp_path)
+    corner = kit.corner("typ_1p20V_25C")
+    index = corner_index(corner.name)
+    table = type("Table", (), {"index_1": index.slews, "index_2": index.loads})()
+    with pytest.raises(unseen.UnseenError, match="is missing"):
+        check.cell_points(corner, "sg13g2_inv_1", index, table)
+    points, kinds = check.cell_points(corner, "sg13g2_inv_1", index, table, generated=True)
+    assert kinds.count("lattice") == 8 and kinds.count("drawn") >= unseen.COUNT
+    assert points[8:8 + unseen.COUNT] == unseen.generate(corner, index.slews, index.loads)

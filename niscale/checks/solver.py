@@ -8,7 +8,7 @@ import numpy as np
 from .. import calibrate, fit, kit, liberty, netlist
 from ..flow import corner_index, library_path
 from . import playback
-from .unseen import UnseenError, read_cases, with_last_interval
+from .unseen import UnseenError, generate, read_cases, with_last_interval
 
 DELAY_BOUND = 0.05        # solver against the playback, delay and Tout50
 TRANSITION_BOUND = 0.01   # and transition, which the transition tables inherit point by point
@@ -65,13 +65,17 @@ def worst(comparisons, figure):
     return max(chosen, key=lambda item: abs(item.error) if np.isfinite(item.error) else np.inf)
 
 
-def cell_points(corner, cell_name, index, table):
+def cell_points(corner, cell_name, index, table, generated=False):
+    """The lattice and the unseen points; with `generated`, the points that the unseen generator draws
+    at the corner instead of the stored ones, for a corner that has none stored."""
     grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
-    unseen = with_last_interval(read_cases(corner.name, cell_name, index), table, grid)
-    return grid.points + unseen, ["lattice"] * len(grid.points) + ["unseen"] * len(unseen)
+    unseen = generate(corner, index.slews, index.loads) if generated else read_cases(corner.name, cell_name, index)
+    unseen = with_last_interval(unseen, table, grid)
+    kind = "drawn" if generated else "unseen"
+    return grid.points + unseen, ["lattice"] * len(grid.points) + [kind] * len(unseen)
 
 
-def check(corner_name, library_file=None, cell_names=None):
+def check(corner_name, library_file=None, cell_names=None, generated=False):
     corner = kit.corner(corner_name)
     path = library_file or library_path(corner)
     try:
@@ -90,7 +94,7 @@ def check(corner_name, library_file=None, cell_names=None):
         cell = netlist.read_cell(name)
         params = fit.cell_params(cell, corner)
         try:
-            points, kinds = cell_points(corner, name, index, library[name].arcs[0].cell_rise)
+            points, kinds = cell_points(corner, name, index, library[name].arcs[0].cell_rise, generated)
         except UnseenError as error:
             raise SolverCheckError(str(error)) from None
         played = playback.playback_points(cell, corner, points, params)
@@ -103,8 +107,10 @@ def check(corner_name, library_file=None, cell_names=None):
 
 
 def report(corner_name, comparisons):
-    lines = [f"Own solver against the ngspice playback of the same fitted equations at {corner_name}: "
-             f"bound {DELAY_BOUND:.0%} in Tout50 and delay, {TRANSITION_BOUND:.0%} in transition",
+    kinds = sorted({item.kind for item in comparisons})
+    lines = [f"Own solver against the ngspice playback of the same fitted equations at {corner_name}, "
+             f"{' and '.join(kinds)} points: bound {DELAY_BOUND:.0%} in Tout50 and delay, "
+             f"{TRANSITION_BOUND:.0%} in transition",
              "", f"{'cell':14} {'edge':4} {'figure':10} {'points':>8} {'kind':7} {'slew ps':>10} {'load fF':>8} "
              f"{'playback ps':>12} {'solver ps':>12} {'error':>9}"]
     for figure, _ in FIGURES:
@@ -129,9 +135,11 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cell", action="append")
     parser.add_argument("--lib")
+    parser.add_argument("--generated", action="store_true",
+                        help="the unseen generator's points at this corner instead of the stored ones")
     args = parser.parse_args(argv)
     try:
-        comparisons = check(args.corner, args.lib, args.cell)
+        comparisons = check(args.corner, args.lib, args.cell, args.generated)
     except (SolverCheckError, playback.PlaybackError, calibrate.solver.SolverError) as error:
         print(f"solver check: {error}", file=sys.stderr)
         return 2
