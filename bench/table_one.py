@@ -169,13 +169,17 @@ def corner_figures(name):
     summaries = {key: summary([entry[key] for entry in figures], names)
                  for key in [column for column, _, _ in COLUMNS] + [TOUT50]}
     misses = sorted({item.source["miss"] for item in params.values() if item.source.get("miss")})
+    thresholds = {}
+    for edge in EDGES:
+        found_threshold = model.inverter_threshold(inverter, vdd, edge)
+        thresholds[edge] = {"dc": found_threshold.vtinv, "paper": found_threshold.paper, "case": found_threshold.case}
     return {
         "corner": name, "vdd": vdd, "temp": corner.temp, "input_capacitance": model.input_capacitance(inverter, vdd),
         "picks": [dict(vars(item), tinrefslow=item.tinrefslow if math.isfinite(item.tinrefslow) else None)
                   for item in picks], "points": len(found), "figures": figures,
         "classes": {label: sum(entry["class"] == label for entry in figures) for label in CLASSES},
         "near_zero": sum(entry["near_zero"] for entry in figures),
-        "summary": summaries, "fit_miss": misses,
+        "summary": summaries, "fit_miss": misses, "vtinv": thresholds,
     }
 
 
@@ -236,7 +240,7 @@ def render(results, run):
     figures = [entry for result in results for entry in result["figures"]]
     total = len(figures)
     classes = {label: sum(entry["class"] == label for entry in figures) for label in CLASSES}
-    near = [entry for entry in figures if entry["near_zero"]]
+    near = [(entry, result["corner"]) for result in results for entry in result["figures"] if entry["near_zero"]]
     overall = {key: pooled(results, key) for key in [column for column, _, _ in COLUMNS] + [TOUT50]}
     point_counts = sorted({result["points"] for result in results})
 
@@ -286,8 +290,8 @@ def render(results, run):
         "",
         "The delay is Tout50 - Tin/2, which comes near zero or changes sign for slow ramps, where its relative "
         "error means little. The Tout50 error of column 1 is therefore given beside the delay (T50). "
-        f"Of the {total} figures, {len(near)} have a measured |delay| below {NEAR_ZERO * 100:g} % of the "
-        "measured Tout50.",
+        f"Of the {total} figures, {len(near)} {'has' if len(near) == 1 else 'have'} a measured |delay| below "
+        f"{NEAR_ZERO * 100:g} % of the measured Tout50.",
         "",
         "Results",
         "-------",
@@ -377,6 +381,18 @@ def standouts(results, overall, near):
     spread, corner, name = max(pairs)
     lines.append(f"- Equation (9) moves the delay error by at most {percent(spread)} points over the exact DC "
                  f"balance, at {corner}, {name}.")
+    offsets = [(abs(item["paper"] - item["dc"]), result["corner"], edge, item["case"])
+               for result in results for edge, item in result["vtinv"].items()]
+    offset, corner, edge, case = max(offsets)
+    lines.append(f"- Equation (9) places Vtinv up to {offset * 1e3:.0f} mV from the DC balance, at {corner} ({edge} edge, "
+                 f"case ({case}) of Section II.A).")
+
+    # approximation against fit
+    above = sum(result["summary"]["model_solver"]["mean"] > result["summary"]["solver_kit"]["mean"]
+                for result in results)
+    lines.append(f"- Column 2 has a larger mean than column 3 at {above} of {len(results)} corners "
+                 f"(pooled {percent(overall['model_solver']['mean'])} % against "
+                 f"{percent(overall['solver_kit']['mean'])} %).")
 
     # fit error where the fit misses its bound
     missing = [entry["solver_kit"] for result in results if result["fit_miss"] for entry in result["figures"]]
@@ -396,10 +412,14 @@ def standouts(results, overall, near):
                      "on the boundary."
                      if len(ratios) == sum(len(result["picks"]) for result in without) else
                      f"- No figure is classed slow at {corners}.")
-    if near:
-        delay = max(abs(entry["model_kit"]) for entry in near)
-        tout50 = max(abs(entry[TOUT50]) for entry in near)
-        lines.append(f"- At the {len(near)} figures with a near-zero delay the largest column 1 delay error is "
+    if len(near) == 1:
+        entry, corner = near[0]
+        lines.append(f"- The one figure with a near-zero delay, at {corner}, {entry['name']}, has a column 1 delay "
+                     f"error of {signed(entry['model_kit'])} % against {signed(entry[TOUT50])} % on Tout50.")
+    elif near:
+        delay = max(abs(entry["model_kit"]) for entry, _ in near)
+        tout50 = max(abs(entry[TOUT50]) for entry, _ in near)
+        lines.append(f"- Over the {len(near)} figures with a near-zero delay the largest column 1 delay error is "
                      f"{percent(delay)} % against {percent(tout50)} % on Tout50.")
     return lines
 
