@@ -109,7 +109,7 @@ The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25
      - The model's Tout50 can come before its own 20 % crossing (1.2 V, rise, 1 fF, Tin 4.18 ns), so its transition estimate cannot shape a table.
      - serious
      - The solver's transitions shape the tables, and the model's estimate stays a reported figure.
-     - The solver step, with a test of the crossing order.
+     - ``tests/test_solver.py`` holds the crossing order on a case whose crossings lie within 11 % of the ramp. The full-grid figures are in ``solver.rst``.
    * - M2
      - The very slow limit of equation (17) crosses 50 % at an input 13.6 % past the DC threshold (1.2 V, fall, 1 fF, Tin 1 ms), hidden by a 20 % test tolerance.
      - minor

@@ -13,8 +13,8 @@ Interface
      - meaning
    * - ``Inverter(nmos, pmos, wn, wp)``
      - ``DeviceParams`` per metre of width (magnitudes) and total widths in m
-   * - ``evaluate(inverter, vdd, tin, cload, edge)``
-     - ``Timing`` with ``tout50``, ``delay`` and ``transition`` in s, in the broadcast shape of ``tin`` and ``cload``
+   * - ``evaluate(inverter, vdd, tin, cload, edge, rule="dc")``
+     - ``Timing`` with ``tout50``, ``delay`` and ``transition`` in s, in the broadcast shape of ``tin`` and ``cload``. With ``rule="paper"`` the delay takes Vtinv from equation (9) instead of the exact DC balance (reported in ``table_one.rst``).
    * - ``tin``
      - full 0 to 100 % input ramp in s (a Liberty slew s with 20/80 thresholds is a ramp of s/0.6)
    * - ``cload``
@@ -426,7 +426,12 @@ Every lattice point holds the 20 % raw bound in Tout50, the worst being +12.1 % 
      - 11.1 %
      - 16.0 %
 
-Tout50 holds the 20 % bound at every corner. The transition estimate misses by up to 62.6 % at 0.6 V and by 13 to 37 % at 0.4 V and 0.2 V, at the slowest slews into small loads, where the output follows the DC transfer curve and the balance carries it only through Qsc. It is corrected at the lattice and is the shape of the transition tables only until the own solver replaces it (finding M1).
+Tout50 holds the 20 % bound at every corner. The transition estimate misses by up to 62.6 % at 0.6 V and by 13 to 37 % at 0.4 V and 0.2 V, at the slowest slews into small loads, where the output follows the DC transfer curve and the balance carries it only through Qsc. It was the shape of the transition tables in the first step and is now a reported figure, because the own solver shapes the tables (finding M1, ``solver.rst``).
+
+Use in the flow
+---------------
+
+The model holds the raw 20 % Tout50 bound at the calibration lattice, which leaves out a cell whose fit or netlist went wrong, and its FO4 delay scales the slew index off the shipped corners. The tables themselves are shaped by the own solver, which integrates the same fitted equations without the closed forms (``solver.rst``). On the paper's classes of input at 18 typical corners, the closed forms against the solver average 7.0 % in delay (``table_one.rst``), more than the device fit's 2.6 %.
 
 Limits
 ------

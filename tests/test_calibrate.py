@@ -18,6 +18,14 @@ def test_lattice_holds_fastest_and_slowest_slew_at_the_smallest_load():
     assert len(set(points)) == 8
 
 
+def test_lattice_sits_at_its_positions_on_the_log_axes():
+    grid = calibrate.lattice(SLEWS, LOADS)
+    for values, (low, high), positions in ((grid.slews, SLEWS, calibrate.SLEW_POSITIONS),
+                                           (grid.loads, LOADS, calibrate.LOAD_POSITIONS)):
+        assert np.log(values / low) / np.log(high / low) == pytest.approx(positions)
+        assert values[0] == low and values[-1] == high
+
+
 def test_bad_range_is_refused():
     with pytest.raises(calibrate.CalibrationError, match="bad table range"):
         calibrate.lattice((2e-9, 1e-11), LOADS)
@@ -72,7 +80,7 @@ def test_ratio_grid_fills_the_dropped_node_and_rejects_bad_values():
     result.ngspice["rise"]["tout50"] = [2.0, 2.0, 2.0, 4.0, 4.0, 6.0, 6.0, 6.0]
     result.raw["rise"]["tout50"] = [1.0] * 8
     grid = calibrate.ratio_grid(result, "rise", "tout50")
-    assert grid[1, 2] == pytest.approx(4.0)
+    assert grid[1, 2] == pytest.approx(2.0 + 4.0 * calibrate.SLEW_POSITIONS[1])
     result.ngspice["rise"]["tout50"][0] = float("nan")
     with pytest.raises(calibrate.CalibrationError, match="non-positive"):
         calibrate.ratio_grid(result, "rise", "tout50")

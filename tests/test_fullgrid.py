@@ -32,7 +32,7 @@ def arc_edge(arc, edge, i, j, scale):
 
 def test_lattice_points_dropped_and_nothing_else():
     # lattice slews 10, 30, 90 ps and loads 1, 9, 81 fF: two of its points lie on the index
-    grid = calibrate.lattice((10e-12, 90e-12), (1e-15, 81e-15))
+    grid = calibrate.Lattice(np.array([10e-12, 30e-12, 90e-12]), np.array([1e-15, 9e-15, 81e-15]))
     found = fullgrid.entries(SLEWS, LOADS, grid)
     kept = [(i, j) for i, j, _, _ in found]
     assert kept == [(i, j) for i in range(4) for j in range(3) if (i, j) not in ((0, 0), (0, 2))]

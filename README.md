@@ -7,11 +7,14 @@ The flow for one cell at one corner is:
 - `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load.
+- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point). One table of both edges takes about 0.4 s.
 - `flow.corner_index` takes the kit's index of the header corner. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
-- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load over that index. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The model is then corrected by the ngspice/model ratio, read quadratically in log slew and log load through the 3 x 3 lattice.
+- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load over that index. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The tables are the solver's Tout50 and transition times the ngspice/solver ratio, read quadratically in log slew and log load through the 3 x 3 lattice.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
-`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
+`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side), and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
+
+The delay tables were first shaped by the model's Tout50. On the full written grid that shape missed 5 % of the delay at typ_1p20V_25C (slowest slews into 1 fF, where the delay is a small part of Tout50) and at typ_0p20V_125C, while the solver's shape met it there except at the low-supply sign change (`doc/solver.rst`). The model therefore holds the raw 20 % bound and scales the slew index, and its own figures are reported in `doc/table_one.rst`.
 
 ## Commands
 
@@ -20,7 +23,7 @@ The flow for one cell at one corner is:
 | `make` | builds the libraries of `CORNERS` for `CELLS` into `build/lib/` |
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
-| `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping and the playback report |
+| `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback |
 | `make fullgrid` | judges every written entry of the four delay and transition tables of `CELLS` at `CORNERS`, less the calibration lattice points, against ngspice of the kit netlist at 5 % or 2 ps, and writes `build/checks/fullgrid_CORNER.txt` and `.json`; `WORKERS` caps the pool |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 
