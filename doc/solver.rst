@@ -51,16 +51,96 @@ Checks
    * - ``python -m niscale.checks.solver``
      - every lattice and unseen point of every cell of a built library against the playback, 5 % in Tout50 and delay and 1 % in transition; run by ``make check``
 
-SOLVER_RESULTS
+Against the playback
+--------------------
 
-Transition tables
------------------
+``python -m niscale.checks.solver`` at each corner below, on the commit that placed the lattice (``--generated`` at the four corners that have no stored unseen points, which takes the sixteen points that the unseen generator draws there). Each corner has 24 or 25 points and both edges.
 
-The rise and fall transition tables are the solver's transition times the ratio of ngspice to the solver at the eight lattice points, read quadratically in log slew and log load. The table is exact at the lattice, and between the points it inherits the solver's shape. The model's own transition estimate is kept only as a reported figure. The solver's results are kept per point during the index refinement, which asks for the same points many times.
+.. list-table::
+   :header-rows: 1
 
-FULLGRID_RESULTS
+   * - corner
+     - worst Tout50
+     - worst delay
+     - worst transition
+   * - typ_1p20V_25C
+     - +0.076 %
+     - +0.081 %
+     - +0.027 %
+   * - typ_0p60V_m40C
+     - +0.374 %
+     - +0.397 %
+     - +0.090 %
+   * - typ_0p40V_m40C
+     - -0.139 %
+     - -0.149 %
+     - +0.108 %
+   * - typ_0p40V_25C
+     - +0.385 %
+     - +0.411 %
+     - +0.065 %
+   * - typ_0p20V_125C
+     - +0.144 %
+     - +0.156 %
+     - +0.029 %
+
+Every figure holds the 5 % and 1 % bounds. The remaining error is the solver's own step count, since the playback runs at 160 steps per ramp and per output transition.
+
+Tables
+------
+
+The delay and transition tables are the solver's Tout50 and transition times the ratio of ngspice to the solver at the eight lattice points, read quadratically in log slew and log load, and the delay is Tout50 less half the ramp. The tables are exact at the lattice, and between the points they inherit the solver's shape. The model's own Tout50 and transition are kept as reported figures, and the model's Tout50 holds the raw 20 % bound at the lattice. The solver's results are kept per point during the index refinement, which asks for the same points many times.
+
+The lattice spans the table range with its middle slew at 0.3 and its middle load at 0.6 of the normalised log axes, less the middle slew at the largest load. A sweep of the middle over 0.2 to 0.6 on the full grids of the five corners below placed it (``design_review.rst``).
+
+Full grid
+---------
+
+``make fullgrid`` judges every written entry that is not a calibration point against ngspice of the kit netlist with the gates' step rule, at 5 % or 2 ps. Before is the model-shaped library (commit 8f1c0f0, lattice middle at 0.5 of both log axes), after is the solver-shaped one with the lattice placed as in ``calibrate.py`` (middle slew at 0.3, middle load at 0.6). The libraries off typ_1p20V_25C were built outside CI. Each cell gives misses and the worst error, whose point is in ``build/checks/fullgrid_CORNER.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - entries before / after
+     - cell_rise before / after
+     - cell_fall before / after
+     - rise_transition before / after
+     - fall_transition before / after
+   * - typ_1p20V_25C
+     - 217 / 176
+     - 1, +5.35 % / 0, -2.66 %
+     - 0, +4.86 % / 0, -2.89 %
+     - 0, -11.12 % / 0, -7.87 %
+     - 1, -6.15 % / 0, -6.42 %
+   * - typ_0p60V_m40C
+     - 414 / 236
+     - 0, +2.66 % / 0, +1.72 %
+     - 0, +2.10 % / 0, +3.07 %
+     - 77, +11.84 % / 0, +3.60 %
+     - 48, -11.37 % / 0, +3.63 %
+   * - typ_0p40V_m40C
+     - 395 / 320
+     - 0, +3.22 % / 0, -0.67 %
+     - 0, +1.95 % / 0, +1.25 %
+     - 64, -11.92 % / 0, -0.93 %
+     - 61, -16.51 % / 0, -2.57 %
+   * - typ_0p40V_25C
+     - 376 / 320
+     - 0, +2.80 % / 0, +1.01 %
+     - 0, +2.53 % / 0, +0.54 %
+     - 17, -9.45 % / 0, +0.91 %
+     - 41, -13.31 % / 0, -1.20 %
+   * - typ_0p20V_125C
+     - 502 / 521
+     - 59, -1620 % / 5, -106.1 %
+     - 17, +8.49 % / 0, +0.30 %
+     - 20, +11.44 % / 0, -0.26 %
+     - 33, +20.69 % / 0, +0.26 %
+
+The entries are per table. At typ_1p20V_25C the worst transitions after (-7.87 % and -6.42 %) lie at 28 to 42 ps into 1 fF, inside the 2 ps floor. The five misses left at typ_0p20V_125C are cell_rise entries along the sign change of the delay (case C1 of ``design_review.rst``), where ngspice gives between -0.68 and +2.9 ns of a Tout50 of 0.3 to 1.4 us, so the table's Tout50 is within 0.1 %. They stand on the list under ``niscale:miss:low_supply_rise_crossing`` until the transition axis ends before that crossing. The after runs used 6 workers. At typ_0p20V_125C they took 173 s and at typ_0p60V_m40C 32 s. At the other three corners the written index was the same as in an earlier run, so every deck was read from the ngspice cache of that run (the cache is keyed by the deck text and the model files).
 
 Cost
 ----
 
-BENCH_RESULTS
+``make bench`` (``bench/solver_table.py``) under ``taskset -c 0,1``: one written table with both edges takes 0.42 s at typ_1p20V_25C (15 × 12) and 0.37 s at typ_0p20V_125C (25 × 21, worst 0.57 s of five runs). The solver is called during the index refinement, so a cold build of inv_1 at typ_1p20V_25C now takes 12.5 s on two cores, against 7.2 s with the model shape.
