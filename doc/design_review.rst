@@ -135,7 +135,7 @@ Found in step 3
 ---------------
 
 * **The model's Tout50 could not shape the delay tables.** With the transitions shaped by the solver and the delays still by the model, the full grid at typ_1p20V_25C kept one miss, cell_rise +5.35 % at 1.263 ns into 1 fF. There the delay is 92 ps of a 1.14 ns Tout50, so a 0.43 % error in Tout50 misses 5 % of the delay. Along that load the ngspice/model ratio peaks between the lattice slews and falls by 5 % to the slowest, a shape that no quadratic through three slews follows, while the ngspice/solver ratio rises smoothly from 0.94 to 0.99. At typ_0p20V_125C the model shape missed 75 entries (cell_fall up to +8.49 %, Tout50 2.4 % off) and the solver shape missed 5, all of them cell_rise at the sign change of case C1. Both tables are now shaped by the solver (figures in ``solver.rst``). The model keeps the raw 20 % bound and the FO4 slew scale.
-* **The lattice was placed by a sweep.** With the solver shape, typ_0p60V_m40C missed fall_transition by +5.54 % at 636 ps into 1 fF. At the fast slews there the output switches after the ramp has ended, and the ngspice/solver ratio of the fall transition rises from 0.90 to 1.02 and falls back to 0.97 along the 1 fF column, which is the device fit's error at -40 °C. We moved the middle lattice slew and load over 0.2 to 0.6 of the normalised log axes and judged each placement on the written grids of the five corners of ``solver.rst`` (kit netlist, the gates' step rule), leaving out the delay figures whose |delay| is below 5 % of Tout50 (31 at typ_0p20V_125C, the region of case C1). Placements with the middle slew at 0.3 or 0.35 missed nothing, and 0.3 with the middle load at 0.6 had the smallest worst error (-7.88 %, a rise transition at typ_1p20V_25C inside the 2 ps floor, then +3.62 % at typ_0p60V_m40C). The geometric middle, 0.5, missed one entry and 0.2 missed up to 28 per corner. The sweep is a scratch run on grids built with the middle at 0.5. It does not use the unseen points.
+* **The lattice was placed by a sweep.** With the solver shape, typ_0p60V_m40C missed fall_transition by +5.54 % at 636 ps into 1 fF. At the fast slews there the output switches after the ramp has ended, and the ngspice/solver ratio of the fall transition rises from 0.90 to 1.02 and falls back to 0.97 along the 1 fF column, which is the device fit's error at -40 °C. We moved the middle lattice slew and load over 0.2 to 0.6 of the normalised log axes and judged each placement on the written grids of the five corners of ``solver.rst`` (kit netlist, the gates' step rule), leaving out the delay figures whose |delay| is below 5 % of Tout50 (31 to 34 at typ_0p20V_125C, the region of case C1). Placements with the middle slew at 0.3 or 0.35 missed nothing, and 0.3 with the middle load at 0.6 had the smallest worst error (-7.88 %, a rise transition at typ_1p20V_25C inside the 2 ps floor, then +3.62 % at typ_0p60V_m40C). The geometric middle, 0.5, missed one entry and 0.2 missed up to 28 per corner. The sweep (``python bench/lattice_sweep.py`` with the five corners) first ran on the grids built with the middle at 0.5, as a scratch copy of that script, and ran again on the grids built with the new placement (commit 7ae4e60) with the same ranking. It does not use the unseen points.
 * **Newton cycled with the NMOS and PMOS fits exchanged.** The planted fault ``fit_swapped`` made the solver's Newton correction cycle between two values near the rail, and the calibration crashed instead of leaving the cell out. The correction now keeps the bounds that each residual gives on the root and bisects when a step leaves them, and the solver runs only for a cell that holds the raw bound.
 * **The written lattice is not the lattice.** The library writes eight digits, so a scaled lattice slew such as 0.27928874 ns lies 1.5e-9 off the calibration point, and the full grid judged the lattice points as entries at the scaled corners. It now matches them as the writer rounds them.
 * **Equation (9) fails in case (4) at 0.8 V.** At typ_0p80V_25C the paper's Vtinv lands 68 mV from the DC balance on the rising output, and the delay of very slow inputs moves by up to 150 points (``table_one.rst``). The model keeps the exact balance, and equation (9) is a reported column.

@@ -157,7 +157,7 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
     found = Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
                         ngspice, raw, capacitance, len(points), errors)
 
-    # the solver shapes the transition tables of a cell that is written, so a cell left out needs none
+    # the solver shapes the tables of a cell that is written, so a cell left out needs none
     if found.passed:
         found.solver = solve(cell_model, corner.vdd, slews, loads)
     return found
