@@ -1,7 +1,7 @@
 Own solver
 ==========
 
-``niscale/solver.py`` integrates the output node of an inverter in time, on the same fitted device equations and capacitances that the delay model uses. It gives Tout50, the delay and the 20 % to 80 % output transition without the analytical approximations of Section II of "CMOS Inverter Analytical Delay Model Considering All Operating Regions". Its transitions shape the transition tables, and it separates the model's approximation error (model against solver) from the device fit's error (solver against the kit netlist).
+``niscale/solver.py`` integrates the output node of an inverter in time, on the same fitted device equations and capacitances that the delay model uses. It gives Tout50, the delay and the 20 % to 80 % output transition without the analytical approximations of Section II of "CMOS Inverter Analytical Delay Model Considering All Operating Regions". Its Tout50 and transition shape the delay and transition tables, and it separates the model's approximation error (model against solver) from the device fit's error (solver against the kit netlist).
 
 Circuit
 -------
