@@ -59,8 +59,8 @@ def study(name):
             {edge: {quantity: [getattr(getattr(run, edge), quantity) for run in runs]
                     for quantity in calibrate.QUANTITIES} for edge in calibrate.EDGES},
             {}, 0.0, len(grid.points))
-        calibration.solver = calibrate.solve(inverter, corner.vdd, [point[0] for point in grid.points],
-                                             [point[1] for point in grid.points])
+        at_runs = calibrate.solve(inverter, corner.vdd, [point[0] for point in grid.points],
+                                  [point[1] for point in grid.points])
         row = {"slew_middle": slew_middle, "load_middle": load_middle, "misses": 0, "near": 0}
         for edge in calibrate.EDGES:
             tout50 = np.array([getattr(result, edge).tout50 for result in results])
@@ -68,7 +68,7 @@ def study(name):
             transition = np.array([getattr(result, edge).transition for result in results])
             near = np.abs(delay) < NEAR_ZERO * tout50
             for quantity, spice, skipped in (("tout50", delay, near), ("transition", transition, np.zeros_like(near))):
-                ratio = calibrate.biquadratic_log(calibrate.ratio_grid(calibration, edge, quantity, "solver"),
+                ratio = calibrate.biquadratic_log(calibrate.ratio_grid(calibration, edge, quantity, at_runs[edge][quantity]),
                                                   grid.slews, grid.loads, slew, load)
                 table = np.array(shapes[edge][quantity]) * ratio
                 if quantity == "tout50":

@@ -143,4 +143,4 @@ The entries are per table. At typ_1p20V_25C the worst transitions after (-7.87 %
 Cost
 ----
 
-``make bench`` (``bench/solver_table.py``) under ``taskset -c 0,1``: one written table with both edges takes 0.42 s at typ_1p20V_25C (15 × 12) and 0.37 s at typ_0p20V_125C (25 × 21, worst 0.57 s of five runs). The solver is called during the index refinement, so a cold build of inv_1 at typ_1p20V_25C now takes 12.5 s on two cores, against 7.2 s with the model shape.
+``make bench`` (``bench/solver_table.py``) under ``taskset -c 0,1``: one written table with both edges takes 0.30 s at typ_1p20V_25C (15 × 12) and 0.41 s at typ_0p20V_125C (25 × 21, worst 0.42 s of five runs). The solver is called during the index refinement, so a cold build of inv_1 at typ_1p20V_25C now takes 12.5 s on two cores, against 7.2 s with the model shape.

@@ -86,7 +86,6 @@ class Calibration:
     capacitance: float        # F, median input charge over swing of the runs
     runs: int
     errors: dict = field(default_factory=dict)   # edge -> raw Tout50 relative errors
-    solver: dict = field(default_factory=dict)   # edge -> {"tout50": [...], "transition": [...]}, the own solver
 
     @property
     def worst(self):
@@ -154,17 +153,12 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
         raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist()}
         errors[edge] = raw_errors(ngspice[edge]["tout50"], raw[edge]["tout50"])
     capacitance = float(np.median([result.capacitance for result in results]))
-    found = Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
-                        ngspice, raw, capacitance, len(points), errors)
-
-    # the solver shapes the tables of a cell that is written, so a cell left out needs none
-    if found.passed:
-        found.solver = solve(cell_model, corner.vdd, slews, loads)
-    return found
+    return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
+                       ngspice, raw, capacitance, len(points), errors)
 
 
-def ratio_grid(calibration, edge, quantity, shape="raw"):
-    """ngspice over the shape (the model, "raw", or the own solver, "solver") at the lattice nodes.
+def ratio_grid(calibration, edge, quantity, shape=None):
+    """ngspice over a shape at the lattice nodes: the model's raw values, or `shape`, one value per run.
 
     The dropped node is filled along the slew axis.
     """
@@ -172,18 +166,14 @@ def ratio_grid(calibration, edge, quantity, shape="raw"):
     grid = np.full((side, side), np.nan)
     lattice_nodes = Lattice(np.array(calibration.slews), np.array(calibration.loads)).nodes
     measured = calibration.ngspice[edge][quantity]
-    try:
-        estimated = getattr(calibration, shape)[edge][quantity]
-    except (AttributeError, KeyError, TypeError):
-        raise CalibrationError(f"{calibration.cell} {calibration.corner}: no {shape} {edge} {quantity} "
-                               f"at the lattice") from None
+    estimated = calibration.raw[edge][quantity] if shape is None else list(shape)
     if len(estimated) != len(lattice_nodes) or len(measured) != len(lattice_nodes):
         raise CalibrationError(f"{calibration.cell} {calibration.corner} {edge} {quantity}: {len(measured)} ngspice "
-                               f"and {len(estimated)} {shape} values for {len(lattice_nodes)} lattice nodes")
+                               f"and {len(estimated)} shape values for {len(lattice_nodes)} lattice nodes")
     for (i, j), spice_value, model_value in zip(lattice_nodes, measured, estimated):
         if not (spice_value > 0 and model_value > 0):
             raise CalibrationError(f"{calibration.cell} {calibration.corner} {edge} {quantity}: "
-                                   f"non-positive value at node {(i, j)} (ngspice {spice_value}, {shape} {model_value})")
+                                   f"non-positive value at node {(i, j)} (ngspice {spice_value}, shape {model_value})")
         grid[i, j] = spice_value / model_value
     i, j = DROPPED
     x = np.log(calibration.slews)
@@ -229,22 +219,27 @@ class Surrogate:
         self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
-        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, "solver")
-                       for edge in EDGES for quantity in QUANTITIES}
         self.solved = {}
+        runs = [tuple(point) for point in calibration.points]
+        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
+                       for edge in EDGES for quantity in QUANTITIES}
 
     def _mesh(self, slews, loads):
         return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
 
-    def solved_values(self, edge, quantity, slews, loads):
-        slew, load = self._mesh(slews, loads)
-        keys = list(zip(slew.ravel().tolist(), load.ravel().tolist()))
-        missing = sorted({key for key in keys if key not in self.solved})
+    def at_points(self, edge, quantity, points):
+        """The solver's values at (slew, load) points, each point solved once for both edges."""
+        keys = [(float(slew), float(load)) for slew, load in points]
+        missing = sorted(set(keys) - set(self.solved))
         if missing:
             found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing])
             for number, key in enumerate(missing):
                 self.solved[key] = {(name, item): found[name][item][number] for name in EDGES for item in QUANTITIES}
-        return np.array([self.solved[key][(edge, quantity)] for key in keys]).reshape(slew.shape)
+        return np.array([self.solved[key][(edge, quantity)] for key in keys])
+
+    def solved_values(self, edge, quantity, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        return self.at_points(edge, quantity, zip(slew.ravel(), load.ravel())).reshape(slew.shape)
 
     def _corrected(self, edge, quantity, slews, loads):
         slew, load = self._mesh(slews, loads)

@@ -1,5 +1,6 @@
 import json
 from dataclasses import asdict, dataclass, field, fields
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -73,6 +74,25 @@ def logistic(x):
     return np.exp(-softplus(-x))
 
 
+def _parts(params, width, vgs, vds):
+    """The terms of the joined current, shared by `current` and `current_slope`."""
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    slope = params.n * params.ut
+    vov = vgs - threshold(params, vds)
+    width_smoothing = SMOOTHING * slope
+    drive = width_smoothing * softplus(vov / width_smoothing)
+    half = np.power(drive, params.alpha / 2.0)
+    full = np.power(drive, params.alpha)
+    linear = params.klin * width * half * vds
+    saturated = params.ksat * width * full * (1.0 + params.lam * vds)
+    norm = np.power(np.abs(linear) ** KNEE + saturated ** KNEE, 1.0 / KNEE)
+    strong = linear * saturated / norm
+    return SimpleNamespace(vds=vds, vov=vov, slope=slope, width_smoothing=width_smoothing, drive=drive,
+                           half=half, full=full, linear=linear, saturated=saturated, norm=norm, strong=strong,
+                           sub=isub(params, width, vds), gate=logistic(vov / slope))
+
+
 def current(params, width, vgs, vds):
     """Drain current magnitude of equations (2) to (4), joined smoothly at threshold.
 
@@ -82,16 +102,8 @@ def current(params, width, vgs, vds):
     smooth minimum of order KNEE at Vdsat. The piecewise form missed the kit's devices by up to 86 % in
     moderate inversion at small Vds.
     """
-    vgs = np.asarray(vgs, dtype=float)
-    vds = np.asarray(vds, dtype=float)
-    slope = params.n * params.ut
-    vov = vgs - threshold(params, vds)
-    width_smoothing = SMOOTHING * slope
-    drive = width_smoothing * softplus(vov / width_smoothing)
-    linear = params.klin * width * np.power(drive, params.alpha / 2.0) * vds
-    saturated = params.ksat * width * np.power(drive, params.alpha) * (1.0 + params.lam * vds)
-    strong = linear * saturated / np.power(np.abs(linear) ** KNEE + saturated ** KNEE, 1.0 / KNEE)
-    return logistic(vov / slope) * (isub(params, width, vds) + strong)
+    parts = _parts(params, width, vgs, vds)
+    return parts.gate * (parts.sub + parts.strong)
 
 
 def current_slope(params, width, vgs, vds):
@@ -100,43 +112,19 @@ def current_slope(params, width, vgs, vds):
     The parameters may be arrays that broadcast with the biases, which is how the solver runs
     both devices of both edges in one call.
     """
-    vgs = np.asarray(vgs, dtype=float)
-    vds = np.asarray(vds, dtype=float)
-    slope = params.n * params.ut
-    vov = vgs - threshold(params, vds)
-
-    # softplus overdrive and its logistic slope from one exponential
-    width_smoothing = SMOOTHING * slope
-    scaled = vov / width_smoothing
-    tail = np.exp(-np.abs(scaled))
-    drive = width_smoothing * (np.maximum(scaled, 0.0) + np.log1p(tail))
-    drive_slope = np.where(scaled >= 0.0, 1.0, tail) / (1.0 + tail) * params.eta
-
-    # (2b) and (2c), and their smooth minimum
-    half = np.exp(0.5 * params.alpha * np.log(drive))
-    half_slope = 0.5 * params.alpha * half / drive * drive_slope
+    parts = _parts(params, width, vgs, vds)
+    vds = parts.vds
+    drive_slope = logistic(parts.vov / parts.width_smoothing) * params.eta
     lam_factor = 1.0 + params.lam * vds
-    linear = params.klin * width * half * vds
-    linear_slope = params.klin * width * (half_slope * vds + half)
-    saturated = params.ksat * width * half * half * lam_factor
-    saturated_slope = params.ksat * width * half * (2.0 * half_slope * lam_factor + half * params.lam)
-    if KNEE == 2.0:
-        norm = np.sqrt(linear * linear + saturated * saturated)
-        norm_slope = (linear * linear_slope + saturated * saturated_slope) / norm
-    else:
-        magnitude = np.abs(linear)
-        norm = np.power(magnitude ** KNEE + saturated ** KNEE, 1.0 / KNEE)
-        norm_slope = (np.power(magnitude, KNEE - 1.0) * np.sign(linear) * linear_slope
-                      + np.power(saturated, KNEE - 1.0) * saturated_slope) * np.power(norm, 1.0 - KNEE)
-    strong = linear * saturated / norm
-    strong_slope = (linear_slope * saturated + linear * saturated_slope - strong * norm_slope) / norm
-
-    # subthreshold term and the logistic join
-    decay = np.exp(-vds / params.ut)
-    sub = params.i0 * width * (1.0 - decay)
-    sub_slope = params.i0 * width * decay / params.ut
-    gate_tail = np.exp(-np.abs(vov / slope))
-    gate = np.where(vov >= 0.0, 1.0, gate_tail) / (1.0 + gate_tail)
-    gate_slope = gate * (1.0 - gate) * params.eta / slope
-    total = sub + strong
-    return gate * total, gate_slope * total + gate * (sub_slope + strong_slope)
+    linear_slope = params.klin * width * (0.5 * params.alpha * parts.half / parts.drive * drive_slope * vds
+                                          + parts.half)
+    saturated_slope = params.ksat * width * (params.alpha * parts.full / parts.drive * drive_slope * lam_factor
+                                             + parts.full * params.lam)
+    norm_slope = (np.power(np.abs(parts.linear), KNEE - 1.0) * np.sign(parts.linear) * linear_slope
+                  + np.power(parts.saturated, KNEE - 1.0) * saturated_slope) * np.power(parts.norm, 1.0 - KNEE)
+    strong_slope = (linear_slope * parts.saturated + parts.linear * saturated_slope
+                    - parts.strong * norm_slope) / parts.norm
+    sub_slope = params.i0 * width * np.exp(-vds / params.ut) / params.ut
+    gate_slope = parts.gate * (1.0 - parts.gate) * params.eta / parts.slope
+    total = parts.sub + parts.strong
+    return parts.gate * total, gate_slope * total + parts.gate * (sub_slope + strong_slope)

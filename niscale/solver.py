@@ -158,7 +158,9 @@ def _solve(points):
         bad = int(np.flatnonzero(missing)[0])
         raise SolverError(f"the output does not reach {1 - LEVELS[-1]:.0%} of its swing within {SETTLE:g} time "
                           f"constants after a {points.ramp[bad]:.4g} s ramp")
-    spacing = np.array([np.interp(crossing, row[1:], np.diff(row)) for crossing, row in zip(last, times)])
+    rows = np.arange(times.shape[0])
+    after = np.clip(np.argmax(times >= last[:, None], axis=1), 1, times.shape[1] - 1)
+    spacing = times[rows, after] - times[rows, after - 1]
     margin = np.maximum(MARGIN * (last - first), 2.0 * spacing)
     begin = np.maximum(first - margin, 0.25 * first)
     end = last + margin

@@ -115,13 +115,12 @@ def test_quadratic_weights_follow_a_parabola():
     assert sum(w * n ** 2 for w, n in zip(weights, nodes)) == pytest.approx(4.0)
 
 
-def test_transition_ratio_needs_the_solver_values():
+def test_ratio_grid_takes_a_shape_of_one_value_per_run():
     result = calibration([0.0] * 8, [0.0] * 8)
-    with pytest.raises(calibrate.CalibrationError, match="no solver rise transition"):
-        calibrate.ratio_grid(result, "rise", "transition", "solver")
-    result.solver = {edge: {"transition": [1e-10] * 7} for edge in calibrate.EDGES}
-    with pytest.raises(calibrate.CalibrationError, match="7 solver values"):
-        calibrate.ratio_grid(result, "rise", "transition", "solver")
+    grid = calibrate.ratio_grid(result, "rise", "transition", [value / 2.0 for value in result.ngspice["rise"]["transition"]])
+    assert grid[0, 0] == pytest.approx(2.0) and grid[2, 2] == pytest.approx(2.0)
+    with pytest.raises(calibrate.CalibrationError, match="7 shape values"):
+        calibrate.ratio_grid(result, "rise", "transition", [1e-10] * 7)
 
 
 def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
@@ -137,13 +136,13 @@ def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
     result = calibration([0.0] * 8, [0.0] * 8)
     slews = [point[0] for point in result.points]
     loads = [point[1] for point in result.points]
-    result.solver = calibrate.solve(inverter, 1.2, slews, loads)
+    solved = calibrate.solve(inverter, 1.2, slews, loads)
 
     # ngspice a constant 1.1 (Tout50) and 0.9 (transition) times the solver: the tables follow the solver
     factors = {"tout50": 1.1, "transition": 0.9}
     for edge in calibrate.EDGES:
         for quantity, factor in factors.items():
-            result.ngspice[edge][quantity] = [factor * value for value in result.solver[edge][quantity]]
+            result.ngspice[edge][quantity] = [factor * value for value in solved[edge][quantity]]
     surrogate = calibrate.Surrogate(inverter, 1.2, result)
     alone = calibrate.solve(inverter, 1.2, [2e-10], [2e-14])
     for edge in calibrate.EDGES:

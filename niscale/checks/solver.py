@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import calibrate, fit, kit, liberty, netlist
+from .. import calibrate, fit, kit, liberty, measure, netlist, solver
 from ..flow import corner_index, library_path
 from . import playback
 from .unseen import UnseenError, generate, read_cases, with_last_interval
@@ -100,8 +100,7 @@ def check(corner_name, library_file=None, cell_names=None, generated=False):
         played = playback.playback_points(cell, corner, points, params)
         slews = np.array([point[0] for point in points])
         loads = np.array([point[1] for point in points])
-        solved = calibrate.solver.timings(calibrate.inverter(cell, params), corner.vdd,
-                                          slews / calibrate.measure.SLEW_SPAN, loads)
+        solved = solver.timings(calibrate.inverter(cell, params), corner.vdd, slews / measure.SLEW_SPAN, loads)
         comparisons += compare(name, points, kinds, played, solved)
     return comparisons
 
@@ -140,7 +139,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         comparisons = check(args.corner, args.lib, args.cell, args.generated)
-    except (SolverCheckError, playback.PlaybackError, calibrate.solver.SolverError) as error:
+    except (SolverCheckError, playback.PlaybackError, solver.SolverError) as error:
         print(f"solver check: {error}", file=sys.stderr)
         return 2
     text = report(args.corner, comparisons)
