@@ -1,14 +1,19 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CORNERS ?= typ_1p20V_25C
+# the corners that CI builds and checks: inv_1 at typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C, less
+# typ_0p60V_m40C and typ_0p40V_m40C, where inv_1 misses (signoff/pending gives the figures)
+CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_0p60V_25C typ_0p60V_125C \
+           typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
+SAMPLES ?= typ_1p20V_25C typ_0p20V_25C
+JOBS ?= $(shell nproc)
 CELLS ?= sg13g2_inv_1
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 WORKERS ?=
 WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all lib fits check fullgrid test signoff pending sample bench clean
+.PHONY: all lib fits check fullgrid test signoff pending sample bench clean $(addprefix check-,$(CORNERS))
 
 all: lib
 
@@ -19,20 +24,20 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 lib: $(VENV)/.installed
-	$(PY) -m niscale lib $(CORNER_ARGS) $(CELL_ARGS)
+	$(PY) -m niscale lib $(CORNER_ARGS) $(CELL_ARGS) --workers $(JOBS)
 
 fits: $(VENV)/.installed
 	$(PY) -m niscale fits
 
-check: $(VENV)/.installed
-	$(PY) -m niscale.checks.pending signoff/pending
-	for corner in $(CORNERS); do \
-	  $(PY) -m niscale.checks.unseen --corner $$corner || exit 1; \
-	  $(PY) -m niscale.checks.paths --corner $$corner --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
-	  $(PY) -m niscale.checks.mapping --lib build/lib/$$corner/niscale_sg13g2_$$corner.lib || exit 1; \
-	  $(PY) -m niscale.checks.playback --corner $$corner || exit 1; \
-	  $(PY) -m niscale.checks.solver --corner $$corner || exit 1; \
-	done
+# One target per corner, so that `make -j` checks corners side by side; a corner stops at its first miss.
+check: pending $(addprefix check-,$(CORNERS))
+
+$(addprefix check-,$(CORNERS)): check-%: $(VENV)/.installed
+	$(PY) -m niscale.checks.unseen --corner $*
+	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib
+	$(PY) -m niscale.checks.mapping --lib build/lib/$*/niscale_sg13g2_$*.lib
+	$(PY) -m niscale.checks.playback --corner $*
+	$(PY) -m niscale.checks.solver --corner $*
 
 # Every corner runs even after a miss; the target fails at the end if any corner did.
 fullgrid: $(VENV)/.installed
@@ -53,7 +58,7 @@ pending: $(VENV)/.installed
 
 sample: lib
 	mkdir -p samples
-	cp build/lib/typ_1p20V_25C/niscale_sg13g2_typ_1p20V_25C.lib samples/
+	for corner in $(SAMPLES); do cp build/lib/$$corner/niscale_sg13g2_$$corner.lib samples/ || exit 1; done
 
 bench: $(VENV)/.installed
 	$(PY) bench/model_table.py

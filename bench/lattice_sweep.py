@@ -9,7 +9,7 @@ from niscale.checks import fullgrid
 from niscale.flow import BOUND_PCT, BOUND_S, corner_index, library_path
 
 CELL = "sg13g2_inv_1"
-SLEW_MIDDLES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)
+SLEW_MIDDLES = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6)
 LOAD_MIDDLES = (0.4, 0.5, 0.6)
 NEAR_ZERO = 0.05          # delay figures with |delay| below this share of Tout50 are left out (case C1)
 

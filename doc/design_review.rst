@@ -99,7 +99,7 @@ The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25
      - Committed unseen points at 0.4 V and below would move off their axes once the low-supply end of the slew axis exists.
      - serious
      - Points stored as positions on the normalised log axes and resolved at run time, drawn at low supply only once the axis end exists.
-     - The step that builds inv_1 at twelve corners.
+     - ``tests/cases/unseen_CORNER_sg13g2_inv_1.json`` at the twelve corners hold 16 random and 16 stratified positions, and ``tests/test_unseen.py`` resolves them against a moved axis end, a refined index, and positions of 0, 1 and outside [0, 1]. The 16 random points of typ_1p20V_25C resolve to their earlier values within 1e-12.
    * - S4
      - The CI budget still counted 16 unseen points per cell and corner.
      - minor
@@ -114,7 +114,7 @@ The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25
      - The very slow limit of equation (17) crosses 50 % at an input 13.6 % past the DC threshold (1.2 V, fall, 1 fF, Tin 1 ms), hidden by a 20 % test tolerance.
      - minor
      - Kept as the paper has it, tested at 1 %, and listed with its figure.
-     - The 1 % test comes with the twelve-corner step. With the joined current the 20 % test already misses at 0.2 V on a rising output (22.7 %), listed as ``niscale:miss:very_slow_dc_threshold``.
+     - ``tests/test_model.py`` holds the very slow Tout50 to the time at which the ramp reaches the DC threshold at 1 %, on both edges at 1.2, 0.8, 0.6, 0.4 and 0.2 V. All ten cases miss, from +2.1 % (1.2 V, rise) to -22.7 % (0.2 V, rise), and stay in as expected failures with their offsets, listed as ``niscale:miss:very_slow_dc_threshold``. On these synthetic parameters the 1.2 V fall offset is +9.0 %; the 13.6 % of the finding was read on a fitted inverter.
 
 Cases from the second reading
 -----------------------------

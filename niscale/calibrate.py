@@ -7,7 +7,7 @@ import numpy as np
 from . import fit, kit, measure, model, netlist, solver
 
 RAW_BOUND = 0.20          # raw model against ngspice, Tout50, at every lattice point
-SLEW_POSITIONS = (0.0, 0.3, 1.0)   # lattice slews on the normalised log slew axis
+SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
 MAX_RUNS = 8
@@ -39,9 +39,9 @@ def lattice(slew_range, load_range):
     (slew_min, slew_max), (load_min, load_max) = slew_range, load_range
     if not (0 < slew_min < slew_max and 0 < load_min < load_max):
         raise CalibrationError(f"bad table range: slews {slew_range}, loads {load_range}")
-    # The middle slew sits low because the ngspice/solver ratio bends most at fast slews, where the
-    # output switches after the ramp has ended. A sweep of the full written grid at five corners
-    # placed it (doc/solver.rst).
+    # The middle slew sits below the geometric middle because the ngspice/solver ratio bends most at fast
+    # slews, where the output switches after the ramp has ended. A sweep of the full written grid at the
+    # twelve corners of 1.2, 0.6, 0.4 and 0.2 V placed it (bench/lattice_sweep.py, doc/solver.rst).
     slews = slew_min * (slew_max / slew_min) ** np.array(SLEW_POSITIONS)
     loads = load_min * (load_max / load_min) ** np.array(LOAD_POSITIONS)
     slews[-1], loads[-1] = slew_max, load_max

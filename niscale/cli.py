@@ -1,30 +1,59 @@
 import argparse
 import sys
 
-from . import fits, flow, kit
+from . import fits, flow, kit, runner
 from .calibrate import CalibrationError
 from .fit import FitError
+from .flow import CornerError
 from .kit import KitError
 from .liberty import LibertyError
 from .measure import MeasureError
 from .model import ModelError
 from .netlist import NetlistError
+from .solver import SolverError
 from .spice import SpiceError
 
 ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError, MeasureError,
-          fits.FitsError)
+          CornerError, SolverError, fits.FitsError)
+
+
+def build_one(job):
+    name, cells = job
+    return flow.build_corner(name, cells)
 
 
 def lib(args):
     cells = args.cell or kit.library_cells()
-    for name in args.corner:
-        build = flow.build_corner(name, cells)
+    if args.workers is not None and args.workers < 1:
+        raise CornerError(f"--workers {args.workers}: at least one worker is needed")
+    workers = min(args.workers or 1, len(args.corner))
+    if workers > 1:
+        # one corner per worker; each corner runs its lattice beside its fit, so a worker may use two cores
+        outcomes = runner.run_all(build_one, [(name, cells) for name in args.corner], workers)
+    else:
+        outcomes = []
+        for name in args.corner:
+            try:
+                outcomes.append((flow.build_corner(name, cells), None))
+            except ERRORS as error:
+                outcomes.append((None, error))
+    failed = []
+    for name, (build, error) in zip(args.corner, outcomes):
+        if error is not None and not isinstance(error, ERRORS):
+            raise error
+        if error is not None:
+            print(f"niscale: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+            continue
         if build.cells:
             print(f"{name}: wrote {', '.join(build.cells)} to {build.library}")
         else:
             print(f"{name}: no cell passed; wrote a library without cells to {build.library}")
         for cell, reason in build.left_out.items():
             print(f"{name}: left out {cell}: {reason}")
+    if failed:
+        print(f"niscale: no library written at {', '.join(failed)}", file=sys.stderr)
+        return 2
     return 0
 
 
@@ -50,6 +79,7 @@ def main(argv=None):
     build.add_argument("--corner", action="append", required=True)
     build.add_argument("--cell", action="append")
     build.add_argument("--kit", default=kit.KIT)
+    build.add_argument("--workers", type=int, help="corners built at once (default 1)")
     fitting = commands.add_parser("fits", help="fit every device geometry of the cells at every corner")
     fitting.add_argument("--corner", action="append")
     fitting.add_argument("--cell", action="append")

@@ -17,8 +17,19 @@ FO4_CELL = "sg13g2_inv_1"
 FO4_FANOUT = 4
 FO4_START = 1e-12         # s, a step-like first slew
 FO4_ROUNDS = 8
+LOW_SUPPLY = 0.4          # V; at this supply and below the slew axis ends early (case C1)
+END_RATIO = 0.1           # least delay over Tout50, either edge, at the smallest load, on the written slew axis
+END_POINTS = 41           # solver points along the normalised log slew axis to find the end
 FUNCTIONS = {1: "!{pin}", 2: "{pin}"}
 SENSES = {1: "negative_unate", 2: "positive_unate"}
+
+
+class CornerError(Exception):
+    pass
+
+
+class CellLimitError(Exception):
+    """A cell's own output transition at the slowest input already reaches max_transition at the smallest load."""
 
 
 @dataclass
@@ -42,9 +53,10 @@ class CornerIndex:
     loads: np.ndarray         # F
     scale: float              # time scale of the corner over the header corner's
     fo4: dict = field(default_factory=dict)     # corner -> FO4 delay, s; empty at a shipped corner
+    end: dict = field(default_factory=dict)     # the low-supply end of the slew axis; empty where none is set
 
     def report(self):
-        return {"header_corner": self.header, "scale": self.scale, "fo4_s": self.fo4,
+        return {"header_corner": self.header, "scale": self.scale, "fo4_s": self.fo4, "end": self.end,
                 "index_1_s": self.slews.tolist(), "index_2_f": self.loads.tolist()}
 
 
@@ -83,10 +95,50 @@ def fo4_delay(corner):
     return delay
 
 
+def axis_end(slews, ratio, limit=END_RATIO, count=END_POINTS):
+    """The slew at which ratio(slews), an array function, first falls to `limit` along the axis.
+
+    ratio is read at `count` points evenly spaced in log slew from the first to the last value of
+    `slews`, and the end is interpolated linearly in log slew between the last point at or above the
+    limit and the first below it. None when no point falls below the limit; an error when the first does.
+    """
+    slews = np.asarray(slews, dtype=float)
+    points = slews[0] * (slews[-1] / slews[0]) ** np.linspace(0.0, 1.0, count)
+    values = np.asarray(ratio(points), dtype=float)
+    if values.shape != points.shape or not np.all(np.isfinite(values)):
+        raise CornerError(f"the delay ratio along the slew axis is not {count} finite numbers: {values!r}")
+    below = np.flatnonzero(values < limit)
+    if below.size == 0:
+        return None
+    first = below[0]
+    if first == 0:
+        raise CornerError(f"the delay at the smallest load is {values[0]:.3g} of Tout50 already at the fastest slew "
+                          f"{slews[0]:.4g} s, below the end ratio {limit:g}")
+    x = np.log(points[first - 1:first + 1])
+    y = values[first - 1:first + 1]
+    return float(np.exp(x[0] + (limit - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def delay_ratio(corner, load):
+    """Least delay over Tout50 of both edges of FO4_CELL at `load`, from the own solver, as a function of slew."""
+    cell = netlist.read_cell(FO4_CELL)
+    inverter = calibrate.inverter(cell, fit.cell_params(cell, corner))
+
+    def ratio(slews):
+        slews = np.asarray(slews, dtype=float)
+        ramps = slews / measure.SLEW_SPAN
+        timings = solver.timings(inverter, corner.vdd, ramps, np.full_like(slews, load))
+        return np.min([(np.asarray(timing.tout50) - ramps / 2) / np.asarray(timing.tout50)
+                       for timing in timings.values()], axis=0)
+    return ratio
+
+
 def corner_index(corner_name):
     """The header corner's kit index, its slews scaled by the FO4 delay of the corner over that of the header corner.
 
-    At a shipped corner the kit's index is used as it is. The loads are never scaled.
+    At a shipped corner the kit's index is used as it is. The loads are never scaled. At LOW_SUPPLY and
+    below, the slew axis ends where the delay of FO4_CELL at the smallest load falls to END_RATIO of its
+    Tout50 on either edge (case C1): the kit values past that slew are dropped and the end is added.
     """
     corner = kit.corner(corner_name)
     nominal = kit.corner(header_name(corner))
@@ -95,7 +147,15 @@ def corner_index(corner_name):
         return CornerIndex(corner.name, nominal.name, slews, loads, 1.0)
     fo4 = {corner.name: fo4_delay(corner), nominal.name: fo4_delay(nominal)}
     scale = fo4[corner.name] / fo4[nominal.name]
-    return CornerIndex(corner.name, nominal.name, slews * scale, loads, scale, fo4)
+    slews = slews * scale
+    end = {}
+    if corner.vdd <= LOW_SUPPLY + 1e-9:
+        found = axis_end(slews, delay_ratio(corner, loads[0]))
+        if found is not None:
+            end = {"slew_s": found, "scaled_kit_end_s": float(slews[-1]), "ratio": END_RATIO, "load_f": float(loads[0]),
+                   "cell": FO4_CELL}
+            slews = np.append(slews[slews < found], found)
+    return CornerIndex(corner.name, nominal.name, slews, loads, scale, fo4, end)
 
 
 def library_path(corner):
@@ -114,6 +174,19 @@ def index_lines(index):
         f"over that at {index.header}, {index.fo4[index.header]:.4g} s;",
         "  FO4: mean rise and fall delay into four times its input capacitance, at a slew equal to its own mean",
         "  output transition.",
+        *end_lines(index),
+    ]
+
+
+def end_lines(index):
+    if not index.end:
+        return []
+    end = index.end
+    return [
+        f"Slew axis end {end['slew_s']:.6g} s (scaled kit end {end['scaled_kit_end_s']:.6g} s): the own solver's delay of",
+        f"  {end['cell']} at {end['load_f'] * 1e15:g} fF falls to {end['ratio']:g} of its Tout50 there on one edge; the",
+        "  delay nears its sign change beyond (case C1). max_transition is this end; max_capacitance is the least",
+        "  load at which the cell's own output transition at this input transition reaches it.",
     ]
 
 
@@ -158,6 +231,33 @@ def index_for(surrogate, slews, loads):
     return np.array(sorted(added_1)), np.array(sorted(added_2)), notes
 
 
+def max_capacitance(transitions, max_transition):
+    """Least load at which one of the output transition tables, read as OpenSTA reads it at the input
+    transition max_transition, reaches max_transition; the last load of its index where none does.
+
+    Along one input transition OpenSTA's reading is linear in load between index values, so the load is
+    found on that line. CellLimitError when a table reaches max_transition at its first load.
+    """
+    least = None
+    for name, table in transitions.items():
+        loads = table.index_2
+        values = tables.lookup(table.index_1, loads, table.values, [max_transition], loads)[0]
+        reached = np.flatnonzero(values >= max_transition)
+        if reached.size == 0:
+            found = float(loads[-1])
+        elif reached[0] == 0:
+            raise CellLimitError(f"{name} at input transition {max_transition:.4g} s is {values[0]:.4g} s at the "
+                                 f"smallest load {loads[0]:.4g} F, past max_transition {max_transition:.4g} s")
+        else:
+            j = reached[0]
+            found = float(loads[j - 1] + (max_transition - values[j - 1]) * (loads[j] - loads[j - 1])
+                          / (values[j] - values[j - 1]))
+        least = found if least is None else min(least, found)
+    if least is None:
+        raise CellLimitError("no output transition table to read")
+    return least
+
+
 def cell_model_for(cell, corner, calibration, cell_model, slews, loads):
     surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration)
     index_1, index_2, notes = index_for(surrogate, slews, loads)
@@ -171,11 +271,13 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads):
         rise_transition=table(surrogate.transition("rise", index_1, index_2)),
         fall_transition=table(surrogate.transition("fall", index_1, index_2)),
     )
+    limit = max_capacitance({"rise_transition": arc.rise_transition, "fall_transition": arc.fall_transition},
+                            float(slews[-1]))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
         input_capacitance=calibration.capacitance, output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
-        max_capacitance=float(loads[-1]), max_transition=float(slews[-1]), arcs=[arc]), notes
+        max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
 
 def build_corner(corner_name, cell_names):
@@ -209,6 +311,9 @@ def build_corner(corner_name, cell_names):
             model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads)
         except solver.SolverError as error:
             build.left_out[name] = f"own solver failed: {error}"
+            continue
+        except CellLimitError as error:
+            build.left_out[name] = f"no load within max_transition: {error}"
             continue
         build.notes[name] = notes
         build.indexes[name] = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]

@@ -422,7 +422,7 @@ def _templates(header, cells):
     return shapes
 
 
-def _header_lines(library_name, header, corner, comment_lines):
+def _header_lines(library_name, header, corner, comment_lines, max_transition=None):
     yield "/*"
     for line in comment_lines:
         line = str(line)
@@ -441,6 +441,8 @@ def _header_lines(library_name, header, corner, comment_lines):
     for name in THRESHOLDS:
         yield f"  {name} : {number(header.thresholds[name])};"
     yield f"  slew_derate_from_library : {number(header.slew_derate)};"
+    if max_transition is not None:
+        yield f"  default_max_transition : {number(max_transition / header.time_scale)};"
     yield f"  nom_process : {number(header.nom_process)};"
     yield f"  nom_temperature : {number(corner.temp)};"
     yield f"  nom_voltage : {number(corner.vdd / header.voltage_scale)};"
@@ -523,7 +525,9 @@ def write_library(path, library_name, header, corner, cells, comment_lines):
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
         with os.fdopen(handle, "w") as stream:
-            for line in _header_lines(library_name, header, corner, comment_lines):
+            # the least of the cells' own, so a pin without one is held to the shortest slew axis
+            least = min((cell.max_transition for cell in cells), default=None)
+            for line in _header_lines(library_name, header, corner, comment_lines, least):
                 stream.write(line + "\n")
             for line in _template_lines(header, shapes):
                 stream.write(line + "\n")

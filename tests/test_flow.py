@@ -41,9 +41,109 @@ def test_scale_grows_as_the_supply_falls():
     for index in indexes[1:]:
         assert index.header == "typ_1p20V_25C"
         assert index.scale == pytest.approx(index.fo4[index.corner] / index.fo4[index.header], rel=1e-12)
-        assert index.slews == pytest.approx(KIT_SLEWS * index.scale, rel=1e-12)
+        kept = len(index.slews) - 1 if index.end else len(index.slews)
+        assert index.slews[:kept] == pytest.approx(KIT_SLEWS[:kept] * index.scale, rel=1e-12)
         assert np.array_equal(index.loads, indexes[0].loads)
     assert indexes[0].loads == pytest.approx(KIT_LOADS, rel=1e-12)
+
+
+# LOW-SUPPLY END OF THE SLEW AXIS (case C1)
+
+def linear_ratio(at_end):
+    """A delay ratio falling linearly in log slew from 0.5 at 1 ns to `at_end` at 100 ns."""
+    return lambda slews: 0.5 + (at_end - 0.5) * np.log(np.asarray(slews) / 1e-9) / np.log(100.0)
+
+
+def test_axis_end_where_the_ratio_falls_to_its_limit():
+    # 0.5 at 1 ns, -0.3 at 100 ns: the ratio reaches 0.1 half way in log, at 10 ns
+    end = flow.axis_end([1e-9, 1e-8, 1e-7], linear_ratio(-0.3))
+    assert end == pytest.approx(1e-8, rel=1e-9)
+
+
+def test_axis_end_just_past_and_just_short_of_the_limit():
+    assert flow.axis_end([1e-9, 1e-7], linear_ratio(flow.END_RATIO * 1.001)) is None
+    end = flow.axis_end([1e-9, 1e-7], linear_ratio(flow.END_RATIO * 0.999))
+    assert end is not None and 0.99e-7 < end < 1e-7
+
+
+def test_axis_end_refuses_a_ratio_below_the_limit_at_the_first_slew_and_one_not_finite():
+    with pytest.raises(flow.CornerError, match="already at the fastest slew"):
+        flow.axis_end([1e-9, 1e-7], lambda slews: np.full(np.shape(slews), 0.05))
+    with pytest.raises(flow.CornerError, match="finite"):
+        flow.axis_end([1e-9, 1e-7], lambda slews: np.full(np.shape(slews), np.nan))
+
+
+def test_axis_end_cuts_only_at_low_supply(monkeypatch):
+    monkeypatch.setattr(flow, "fo4_delay", lambda corner: {"typ_1p20V_25C": 1e-11}.get(corner.name, 1e-9))
+    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load: linear_ratio(-0.3))
+    # the scaled kit slews run from 1.86 ns to 251 ns, so the end is at 10 ns
+    low = flow.corner_index("typ_0p40V_25C")
+    assert low.slews[-1] == pytest.approx(1e-8, rel=1e-9)
+    assert low.slews[:-1] == pytest.approx(KIT_SLEWS[KIT_SLEWS * 100 < 1e-8] * 100, rel=1e-12)
+    assert low.end["slew_s"] == low.slews[-1] and low.end["ratio"] == flow.END_RATIO
+    assert low.end["scaled_kit_end_s"] == pytest.approx(KIT_SLEWS[-1] * 100, rel=1e-12)
+    middle = flow.corner_index("typ_0p60V_25C")
+    assert middle.end == {} and middle.slews == pytest.approx(KIT_SLEWS * 100, rel=1e-12)
+
+
+@pytest.mark.spice
+def test_axis_end_at_the_twelve_corners_lies_where_the_solver_gives_its_ratio():
+    """At every corner of 0.4 V and below with an end, the solver's ratio there is the limit, on both sides
+    of which it lies; the end is stated in the library's comment."""
+    for name in ("typ_0p40V_125C", "typ_0p20V_m40C", "typ_0p20V_25C", "typ_0p20V_125C"):
+        index = flow.corner_index(name)
+        assert index.end, name
+        ratio = flow.delay_ratio(kit.corner(name), index.loads[0])
+        below, at, above = ratio([index.slews[-1] * 0.9, index.slews[-1], index.slews[-1] * 1.1])
+        assert below > flow.END_RATIO > above, name
+        assert at == pytest.approx(flow.END_RATIO, abs=0.005), name
+        assert any("Slew axis end" in line for line in flow.end_lines(index))
+    for name in ("typ_0p40V_m40C", "typ_0p40V_25C"):
+        assert flow.corner_index(name).end == {}, name
+
+
+# MAX_CAPACITANCE
+
+def transition_table(last_row):
+    """A 2 x 3 table over 1, 2 and 4 ns and 1, 10 and 100 fF whose corners all differ."""
+    return tables.Table(np.array([1e-9, 4e-9]), np.array([1e-15, 1e-14, 1e-13]),
+                        np.array([[0.5e-9, 0.9e-9, 3.0e-9], last_row]))
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_max_capacitance_takes_the_first_table_to_reach_max_transition(order):
+    early = transition_table([2e-9, 3e-9, 5e-9])      # reaches 4 ns at 10 + 90 * 1 / 2 = 55 fF
+    late = transition_table([2e-9, 3.5e-9, 4.2e-9])   # and at 10 + 90 * 0.5 / 0.7 = 74.3 fF
+    tables_in_order = dict(zip((f"{order[0]}_transition", f"{order[1]}_transition"), (early, late)))
+    found = flow.max_capacitance(tables_in_order, 4e-9)
+    assert found == pytest.approx(55e-15, rel=1e-12)
+    tables_in_order = dict(zip((f"{order[0]}_transition", f"{order[1]}_transition"), (late, early)))
+    assert flow.max_capacitance(tables_in_order, 4e-9) == pytest.approx(55e-15, rel=1e-12)
+    assert flow.max_capacitance({"rise_transition": late}, 4e-9) == pytest.approx(
+        1e-14 + 9e-14 * 0.5 / 0.7, rel=1e-12)
+
+
+def test_max_capacitance_just_past_and_just_short_of_the_last_load():
+    short = transition_table([2e-9, 3e-9, 4e-9 * 0.9999])
+    assert flow.max_capacitance({"rise_transition": short}, 4e-9) == 1e-13
+    past = transition_table([2e-9, 3e-9, 4e-9 * 1.0001])
+    found = flow.max_capacitance({"rise_transition": past}, 4e-9)
+    assert 0.999e-13 < found < 1e-13
+
+
+def test_max_capacitance_refuses_a_transition_past_the_limit_at_the_first_load():
+    with pytest.raises(flow.CellLimitError, match="smallest load"):
+        flow.max_capacitance({"fall_transition": transition_table([4.1e-9, 5e-9, 6e-9])}, 4e-9)
+    with pytest.raises(flow.CellLimitError, match="no output transition"):
+        flow.max_capacitance({}, 4e-9)
+
+
+def test_max_capacitance_reads_the_table_as_opensta_between_slews():
+    # at 2.5 ns, half way between the rows in linear slew: 1.25, 1.95 and 4.0 ns; 2.5 ns is reached at
+    # 10 + 90 * (2.5 - 1.95) / (4.0 - 1.95) fF
+    table = transition_table([2e-9, 3e-9, 5e-9])
+    assert flow.max_capacitance({"rise_transition": table}, 2.5e-9) == pytest.approx(
+        1e-14 + 9e-14 * 0.55 / 2.05, rel=1e-12)
 
 
 def test_scale_is_the_ratio_of_the_fo4_delays(monkeypatch):

@@ -144,19 +144,40 @@ def test_slow_input_superthreshold_by_hand(inverter, edge):
     assert float(model.evaluate(inverter, vdd, tin, load, edge).tout50) == pytest.approx(expected, rel=1e-9)
 
 
-SLOW_DC_MISS = pytest.mark.xfail(strict=True, reason="niscale:miss:very_slow_dc_threshold the very slow limit "
-                                                     "crosses 22.7 % before the DC threshold at 0.2 V, rise")
+# Finding M2 of the design review: the very slow limit of equation (17) crosses Vdd/2 off the DC
+# threshold. Measured offsets of Tout50 from the time at which the ramp reaches the threshold, on the
+# parameters of tests/cases/model_params.json; every case misses 1 %, so each is an expected failure.
+SLOW_DC_OFFSETS = {(1.2, "rise"): "+2.10", (1.2, "fall"): "+9.01", (0.8, "rise"): "+11.88", (0.8, "fall"): "+13.57",
+                   (0.6, "rise"): "+13.17", (0.6, "fall"): "+10.89", (0.4, "rise"): "+6.56", (0.4, "fall"): "+3.68",
+                   (0.2, "rise"): "-22.69", (0.2, "fall"): "-17.51"}
 
 
-@pytest.mark.parametrize("edge, vdd", [("rise", 1.2), ("fall", 1.2), ("rise", 0.4), ("fall", 0.4),
-                                       pytest.param("rise", 0.2, marks=SLOW_DC_MISS), ("fall", 0.2)])
+def slow_dc_case(vdd, edge):
+    reason = (f"niscale:miss:very_slow_dc_threshold the very slow limit crosses Vdd/2 "
+              f"{SLOW_DC_OFFSETS[(vdd, edge)]} % off the DC threshold at {vdd:g} V, {edge}")
+    return pytest.param(edge, vdd, marks=pytest.mark.xfail(strict=True, reason=reason), id=f"{edge}-{vdd:g}")
+
+
+@pytest.mark.parametrize("edge, vdd", [slow_dc_case(vdd, edge) for vdd, edge in SLOW_DC_OFFSETS])
 def test_very_slow_input_follows_dc_threshold(inverter, vdd, edge):
     tinref = float(model.terms(inverter, vdd, 1.0, 1e-15, edge).tinref)
     tin = 1000 * tinref
     vtinv = model.vtinv(inverter, vdd)
     crossing = vtinv if edge == "fall" else vdd - vtinv
     tout50 = float(model.evaluate(inverter, vdd, tin, 1e-15, edge).tout50)
-    assert tout50 == pytest.approx(crossing / vdd * tin, rel=0.2)
+    assert tout50 == pytest.approx(crossing / vdd * tin, rel=0.01)
+
+
+@pytest.mark.parametrize("vdd, edge", list(SLOW_DC_OFFSETS))
+def test_very_slow_offsets_as_listed(inverter, vdd, edge):
+    """The offsets written in the expected failures above are the measured ones, to 0.01 %."""
+    tinref = float(model.terms(inverter, vdd, 1.0, 1e-15, edge).tinref)
+    tin = 1000 * tinref
+    vtinv = model.vtinv(inverter, vdd)
+    crossing = vtinv if edge == "fall" else vdd - vtinv
+    tout50 = float(model.evaluate(inverter, vdd, tin, 1e-15, edge).tout50)
+    offset = tout50 / (crossing / vdd * tin) - 1.0
+    assert offset * 100 == pytest.approx(float(SLOW_DC_OFFSETS[(vdd, edge)]), abs=0.006)
 
 
 # INVERTER THRESHOLD

@@ -205,7 +205,9 @@ def test_path_deck_ramps_are_breakpoints_under_the_cap():
 
 @pytest.fixture(scope="module")
 def synthetic_report(tmp_path_factory):
-    return paths.check(SYNTHETIC, CORNER, pending_list(tmp_path_factory.mktemp("pending"), LOCKED_ROWS))
+    folder = tmp_path_factory.mktemp("folder")
+    return paths.check(SYNTHETIC, CORNER, pending_list(folder, LOCKED_ROWS),
+                       cases_folder(folder, "paths_inv1_chain", "paths_mixed"))
 
 
 def single_stage_sum(case, corner, transition):
@@ -263,3 +265,39 @@ def test_path_simulation_against_single_stages(synthetic_report):
     # the edges differ by more than the tolerance, so a swap would show
     assert simulated["rise"] != pytest.approx(stages["fall"], rel=0.05)
     assert simulated["fall"] != pytest.approx(stages["rise"], rel=0.05)
+
+
+# THE LIBRARY'S LIMITS
+
+def limited_library(max_capacitance=None, max_transition=None):
+    library = paths.read_library(SYNTHETIC)
+    cell = library.cells["sg13g2_inv_1"]
+    if max_capacitance is not None:
+        cell.max_capacitance = max_capacitance
+    if max_transition is not None:
+        cell.max_transition = max_transition
+    return library
+
+
+def test_limits_take_wire_load_and_fanout_pins_and_the_input_transition():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    library = limited_library()
+    pin = library.cells["sg13g2_inv_1"].input_capacitance
+    heaviest = max(case.loads.values()) + pin           # n1: 50 fF and the next stage's pin
+    assert paths.past_limits(case, limited_library(max_capacitance=heaviest * 1.0001)) == []
+    past = paths.past_limits(case, limited_library(max_capacitance=heaviest * 0.9999))
+    assert len(past) == 1 and "stage1 drives" in past[0] and "on n1" in past[0]
+    transition = case.transition_scale * library.transitions("sg13g2_inv_1")[0]
+    assert paths.past_limits(case, limited_library(max_transition=transition * 1.0001)) == []
+    past = paths.past_limits(case, limited_library(max_transition=transition * 0.9999))
+    assert len(past) == 1 and past[0].startswith("input transition")
+
+
+def test_a_path_past_the_limits_is_reported_not_timed_and_another_must_be_timed(tmp_path, monkeypatch):
+    library = limited_library(max_capacitance=20e-15)
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
+    (chain,) = report.paths
+    assert not chain.timed and chain.passed and chain.past
+    assert "past the library's limits" in report.text()
+    assert not report.passed and "no path" in report.problems[0]

@@ -40,9 +40,9 @@ def test_deck_steps_by_its_own_currents_and_output(inv1, typical):
               + playback.coupling(pmos, 1.2) * width_p)
     stronger = max(float(device.current(nmos, width_n, 1.2, 1.2)), float(device.current(pmos, width_p, 1.2, 1.2)))
     tran = next(line for line in text.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[4]) == pytest.approx((output + 1e-15) * 1.2 / stronger / measure.GATE_STEPS, rel=1e-3)
+    assert float(tran.split()[4]) == pytest.approx((output + 1e-15) * 1.2 / stronger / playback.PLAYBACK_STEPS, rel=1e-3)
     rising = next(line for line in text.splitlines() if line.startswith("alter @vin[pwl]"))
-    assert len(rising.split(" = [ ")[1].split()) == 2 * (measure.GATE_STEPS + 2) + 1
+    assert len(rising.split(" = [ ")[1].split()) == 2 * (playback.PLAYBACK_STEPS + 2) + 1
 
 
 def test_missing_geometry_raises(inv1, typical):
@@ -98,3 +98,19 @@ def test_deck_current_equals_device_current(kind):
     for index, (vgs, vds) in enumerate(biases):
         expected = float(device.current(params, params.finger_width, vgs, vds))
         assert values[f"current_{index}"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name, point", [("typ_1p20V_m40C", (0.3e-9, 20e-15)),
+                                                ("typ_0p20V_25C", (3e-6, 5e-15))])
+def test_playback_steps_against_four_times_as_many(inv1, corner_name, point, monkeypatch):
+    corner = kit.corner(corner_name)
+    params = fit.cell_params(inv1, corner)
+    coarse = playback.playback_points(inv1, corner, [point], params)[0]
+    fine_control = playback.control
+    monkeypatch.setattr(playback, "control", lambda c, p, d: fine_control(c, p, d, 4 * playback.PLAYBACK_STEPS))
+    fine = playback.playback_points(inv1, corner, [point], params)[0]
+    for edge in ("rise", "fall"):
+        for figure in ("tout50", "transition"):
+            ratio = getattr(getattr(coarse, edge), figure) / getattr(getattr(fine, edge), figure)
+            assert ratio == pytest.approx(1.0, abs=1e-3), (edge, figure)

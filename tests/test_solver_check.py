@@ -81,17 +81,16 @@ def test_main_exits_two_on_a_missing_library(tmp_path, capsys):
     assert "cannot read the library" in capsys.readouterr().err
 
 
-def test_a_corner_without_stored_points_fails_unless_drawn(monkeypatch, tmp_path):
-    from niscale import kit
+def test_points_are_the_lattice_and_the_stored_unseen_points_and_missing_ones_fail(monkeypatch, tmp_path):
+    from niscale import kit, liberty
     from niscale.checks import unseen
-    from niscale.flow import corner_index
 
-    monkeypatch.setattr(unseen, "CASES", tmp_path)
     corner = kit.corner("typ_1p20V_25C")
-    index = corner_index(corner.name)
-    table = type("Table", (), {"index_1": index.slews, "index_2": index.loads})()
+    table = liberty.read_library(kit.ROOT / "samples" / "niscale_sg13g2_typ_1p20V_25C.lib")["sg13g2_inv_1"].arcs[0].cell_rise
+    lattice, points, kinds = check.cell_points(corner, "sg13g2_inv_1", table)
+    assert len(lattice) == 8 and kinds.count("random") == 16 and kinds.count("stratified") == 16
+    assert (points, kinds) == unseen.gate_points(corner.name, "sg13g2_inv_1", table)
+    monkeypatch.setattr(unseen, "CASES", tmp_path)
     with pytest.raises(unseen.UnseenError, match="is missing"):
-        check.cell_points(corner, "sg13g2_inv_1", index, table)
-    points, kinds = check.cell_points(corner, "sg13g2_inv_1", index, table, generated=True)
-    assert kinds.count("lattice") == 8 and kinds.count("drawn") >= unseen.COUNT
-    assert points[8:8 + unseen.COUNT] == unseen.generate(corner, index.slews, index.loads)
+        check.cell_points(corner, "sg13g2_inv_1", table)
+

@@ -374,6 +374,7 @@ class PathResult:
     missing: list = field(default_factory=list)     # pending rows that name the missing cells
     unlisted: list = field(default_factory=list)    # of those, the rows the list lacks
     problem: str = ""
+    past: list = field(default_factory=list)        # the library's limits that the path would cross
 
     @property
     def passed(self):
@@ -414,9 +415,35 @@ class Report:
                 for row in path.missing:
                     state = "not on the list" if row in path.unlisted else "listed"
                     lines.append(f"  {path.name:24} not timed, {row} ({state})")
+                for reason in path.past:
+                    lines.append(f"  {path.name:24} not timed, past the library's limits: {reason}")
         lines += [f"  FAIL {problem}" for problem in self.problems]
         lines.append("PASS" if self.passed else "FAIL")
         return "\n".join(lines)
+
+
+def past_limits(case, library):
+    """Where the case leaves the library's limits: its input transition past the first cell's max_transition
+    (or below its smallest index transition), or a net's load, its wire load plus the input capacitance of the
+    cells it drives, past the driving cell's max_capacitance. Each is a line of text; none when within."""
+    found = []
+    first = case.instances[0].cell
+    transitions = library.transitions(first)
+    transition = case.transition_scale * transitions[0]
+    limit = library.cells[first].max_transition
+    if not transitions[0] <= transition <= min(transitions[-1], limit):
+        found.append(f"input transition {transition:.4g} s outside {first}'s {transitions[0]:.4g} to "
+                     f"{min(transitions[-1], limit):.4g} s")
+    for instance in case.instances:
+        cell = library.cells[instance.cell]
+        net = instance.pins[cell.output_pin]
+        load = case.loads.get(net, 0.0) + sum(library.cells[other.cell].input_capacitance
+                                              for other in case.instances
+                                              if other.pins.get(library.cells[other.cell].input_pin) == net)
+        if load > cell.max_capacitance:
+            found.append(f"{instance.name} drives {load * 1e15:.4g} fF on {net}, past {instance.cell}'s "
+                         f"max_capacitance {cell.max_capacitance * 1e15:.4g} fF")
+    return found
 
 
 def _corner(corner):
@@ -469,6 +496,10 @@ def check(library_path, corner, pending_path=PENDING, folder=CASES):
             unlisted = [row for row in rows if not any(pending.matches(key, row) for key in listed)]
             report.paths.append(PathResult(case.name, case.cells, False, missing=rows, unlisted=unlisted))
             continue
+        past = past_limits(case, library)
+        if past:
+            report.paths.append(PathResult(case.name, case.cells, False, past=past))
+            continue
         report.paths.append(time_path(case, corner, library))
 
     if not any(path.timed for path in report.paths):
@@ -488,7 +519,18 @@ def main(argv=None):
     except (PathsError, spice.SpiceError, kit.KitError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"timed paths at {arguments.corner}: FAIL\n{error}")
         return 1
-    print(report.text())
+    text = report.text()
+    out = kit.ROOT / "build" / "checks"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"paths_{report.corner}.txt").write_text(text + "\n")
+    summary = {"corner": report.corner, "library": str(report.library), "bound": BOUND, "passed": report.passed,
+               "paths": [{"name": path.name, "timed": path.timed, "transition_s": path.transition,
+                          "missing": path.missing, "past": path.past, "problem": path.problem,
+                          "edges": [{"edge": edge.edge, "sta_s": edge.sta, "ngspice_s": edge.ngspice,
+                                     "error": edge.error, "passed": edge.passed} for edge in path.edges]}
+                         for path in report.paths]}
+    (out / f"paths_{report.corner}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(text)
     return 0 if report.passed else 1
 
 

@@ -53,8 +53,14 @@ def stage_params(cell, params):
     return found
 
 
-def control(corner, points, drive, steps=measure.GATE_STEPS):
-    """Pulse at each point, rising input first, measured and stepped as measure.pulse_points does the cell."""
+# The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
+# at most 0.010 % and the transition by 0.028 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
+# its B sources made the finer deck take 72 to 81 s against 17 to 22 s. The solver is held to 5 % and 1 %.
+PLAYBACK_STEPS = measure.STEPS
+
+
+def control(corner, points, drive, steps=PLAYBACK_STEPS):
+    """Pulse at each point, rising input first, measured as measure.pulse_points does the cell."""
     return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps)
 
 
@@ -155,8 +161,8 @@ def main(argv=None):
     import argparse
 
     from .. import kit, liberty, netlist
-    from ..flow import corner_index, library_path
-    from .unseen import read_cases
+    from ..flow import library_path
+    from .unseen import gate_points
 
     parser = argparse.ArgumentParser(prog="python -m niscale.checks.playback")
     parser.add_argument("--corner", required=True)
@@ -176,15 +182,18 @@ def main(argv=None):
         where = f"points of {args.points}" if args.points else "the calibration lattice and sixteen drawn points"
     else:
         path = args.lib or library_path(corner)
-        names = args.cell or sorted(liberty.read_library(path))
-        index = corner_index(corner.name)
+        library = liberty.read_library(path)
+        names = args.cell or sorted(library)
         where = "the unseen points"
     lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, at {where} "
              "(the device fit's error, a reported figure)"]
     summary = {}
     for name in names:
         cell = netlist.read_cell(name)
-        cell_points = points if (args.points or args.reference) else read_cases(corner.name, name, index)
+        if args.points or args.reference:
+            cell_points = points
+        else:
+            cell_points = gate_points(corner.name, name, library[name].arcs[0].cell_rise)[0]
         results = playback(cell, corner, cell_points)
         summary[name] = figures(results)
         lines += ["", name, report(results)]

@@ -6,9 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import calibrate, fit, kit, liberty, measure, netlist, solver
-from ..flow import corner_index, library_path
+from ..flow import library_path
 from . import playback
-from .unseen import UnseenError, generate, read_cases, with_last_interval
+from .unseen import UnseenError, gate_points, table_lattice
 
 DELAY_BOUND = 0.05        # solver against the playback, delay and Tout50
 TRANSITION_BOUND = 0.01   # and transition, which the transition tables inherit point by point
@@ -65,17 +65,15 @@ def worst(comparisons, figure):
     return max(chosen, key=lambda item: abs(item.error) if np.isfinite(item.error) else np.inf)
 
 
-def cell_points(corner, cell_name, index, table, generated=False):
-    """The lattice and the unseen points; with `generated`, the points that the unseen generator draws
-    at the corner instead of the stored ones, for a corner that has none stored."""
-    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
-    unseen = generate(corner, index.slews, index.loads) if generated else read_cases(corner.name, cell_name, index)
-    unseen = with_last_interval(unseen, table, grid)
-    kind = "drawn" if generated else "unseen"
-    return grid.points + unseen, ["lattice"] * len(grid.points) + [kind] * len(unseen)
+def cell_points(corner, cell_name, table):
+    """The lattice points and the unseen points of the cell on its written table, kept apart so that the
+    unseen points' playback deck is the one the playback check runs."""
+    lattice = table_lattice(table).points
+    unseen, kinds = gate_points(corner.name, cell_name, table)
+    return lattice, unseen, kinds
 
 
-def check(corner_name, library_file=None, cell_names=None, generated=False):
+def check(corner_name, library_file=None, cell_names=None):
     corner = kit.corner(corner_name)
     path = library_file or library_path(corner)
     try:
@@ -88,20 +86,21 @@ def check(corner_name, library_file=None, cell_names=None, generated=False):
         raise SolverCheckError(f"{path} lacks {', '.join(missing)}")
     if not names:
         raise SolverCheckError(f"{path} holds no cell to check")
-    index = corner_index(corner.name)
     comparisons = []
     for name in names:
         cell = netlist.read_cell(name)
         params = fit.cell_params(cell, corner)
         try:
-            points, kinds = cell_points(corner, name, index, library[name].arcs[0].cell_rise, generated)
+            lattice, unseen, kinds = cell_points(corner, name, library[name].arcs[0].cell_rise)
         except UnseenError as error:
             raise SolverCheckError(str(error)) from None
-        played = playback.playback_points(cell, corner, points, params)
+        points = lattice + unseen
+        played = (playback.playback_points(cell, corner, lattice, params)
+                  + playback.playback_points(cell, corner, unseen, params))
         slews = np.array([point[0] for point in points])
         loads = np.array([point[1] for point in points])
         solved = solver.timings(calibrate.inverter(cell, params), corner.vdd, slews / measure.SLEW_SPAN, loads)
-        comparisons += compare(name, points, kinds, played, solved)
+        comparisons += compare(name, points, ["lattice"] * len(lattice) + kinds, played, solved)
     return comparisons
 
 
@@ -134,11 +133,9 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cell", action="append")
     parser.add_argument("--lib")
-    parser.add_argument("--generated", action="store_true",
-                        help="the unseen generator's points at this corner instead of the stored ones")
     args = parser.parse_args(argv)
     try:
-        comparisons = check(args.corner, args.lib, args.cell, args.generated)
+        comparisons = check(args.corner, args.lib, args.cell)
     except (SolverCheckError, playback.PlaybackError, solver.SolverError) as error:
         print(f"solver check: {error}", file=sys.stderr)
         return 2

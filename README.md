@@ -9,6 +9,7 @@ The flow for one cell at one corner is:
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load.
 - `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point). One table of both edges takes about 0.4 s.
 - `flow.corner_index` takes the kit's index of the header corner. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
+- At 0.4 V and below the slew axis ends where the own solver's delay of sg13g2_inv_1 into the smallest load falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). That end is the library's `default_max_transition` and each input pin's `max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
 - `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load over that index. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The tables are the solver's Tout50 and transition times the ngspice/solver ratio, read quadratically in log slew and log load through the 3 x 3 lattice.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
@@ -20,14 +21,17 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the libraries of `CORNERS` for `CELLS` into `build/lib/` |
+| `make` | builds the libraries of `CORNERS` (the twelve typical corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C unless given) for `CELLS` into `build/lib/`, `JOBS` corners at once |
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
-| `make check` | prints `signoff/pending` and runs the own gates: unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback |
+| `make check` | prints `signoff/pending` and runs the own gates at each of `CORNERS`: unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback; `make -j` checks corners side by side |
 | `make fullgrid` | judges every written entry of the four delay and transition tables of `CELLS` at `CORNERS`, less the calibration lattice points, against ngspice of the kit netlist at 5 % or 2 ps, and writes `build/checks/fullgrid_CORNER.txt` and `.json`; `WORKERS` caps the pool |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 
-`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at `typ_1p20V_25C`.
+| `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
+| `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check` and `make fullgrid` |
+
+`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the two generators, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at the twelve corners of `CORNERS`; `doc/corners.rst` gives each corner's full-grid, unseen-point and timed-path figures.
 
 ## Tools
 
