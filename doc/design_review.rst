@@ -135,8 +135,19 @@ Found in step 3
 ---------------
 
 * **The model's Tout50 could not shape the delay tables.** With the transitions shaped by the solver and the delays still by the model, the full grid at typ_1p20V_25C kept one miss, cell_rise +5.35 % at 1.263 ns into 1 fF. There the delay is 92 ps of a 1.14 ns Tout50, so a 0.43 % error in Tout50 misses 5 % of the delay. Along that load the ngspice/model ratio peaks between the lattice slews and falls by 5 % to the slowest, a shape that no quadratic through three slews follows, while the ngspice/solver ratio rises smoothly from 0.94 to 0.99. At typ_0p20V_125C the model shape missed 75 entries (cell_fall up to +8.49 %, Tout50 2.4 % off) and the solver shape missed 5, all of them cell_rise at the sign change of case C1. Both tables are now shaped by the solver (figures in ``solver.rst``). The model keeps the raw 20 % bound and the FO4 slew scale.
-* **The lattice was placed by a sweep.** With the solver shape, typ_0p60V_m40C missed fall_transition by +5.54 % at 636 ps into 1 fF. At the fast slews there the output switches after the ramp has ended, and the ngspice/solver ratio of the fall transition rises from 0.90 to 1.02 and falls back to 0.97 along the 1 fF column, which is the device fit's error at -40 °C. We moved the middle lattice slew and load over 0.2 to 0.6 of the normalised log axes and judged each placement on the written grids of the five corners of ``solver.rst`` (kit netlist, the gates' step rule), leaving out the delay figures whose |delay| is below 5 % of Tout50 (31 to 34 at typ_0p20V_125C, the region of case C1). Placements with the middle slew at 0.3 or 0.35 missed nothing, and 0.3 with the middle load at 0.6 had the smallest worst error (-7.88 %, a rise transition at typ_1p20V_25C inside the 2 ps floor, then +3.62 % at typ_0p60V_m40C). The geometric middle, 0.5, missed one entry and 0.2 missed up to 28 per corner. The sweep (``python bench/lattice_sweep.py`` with the five corners) first ran on the grids built with the middle at 0.5, as a scratch copy of that script, and ran again on the grids built with the new placement (commit 7ae4e60) with the same ranking. It does not use the unseen points.
+* **The lattice was placed by a sweep.** With the solver shape, typ_0p60V_m40C missed fall_transition by +5.54 % at 636 ps into 1 fF. At the fast slews there the output switches after the ramp has ended, and the ngspice/solver ratio of the fall transition rises from 0.90 to 1.02 and falls back to 0.97 along the 1 fF column, which is the device fit's error at -40 °C. The middle lattice slew and load were moved over 0.2 to 0.6 of the normalised log axes and each placement was judged on the written grids of the five corners of ``solver.rst`` (kit netlist, the gates' step rule), leaving out the delay figures whose |delay| is below 5 % of Tout50 (31 to 34 at typ_0p20V_125C, the region of case C1). Placements with the middle slew at 0.3 or 0.35 missed nothing, and 0.3 with the middle load at 0.6 had the smallest worst error (-7.88 %, a rise transition at typ_1p20V_25C inside the 2 ps floor, then +3.62 % at typ_0p60V_m40C). The geometric middle, 0.5, missed one entry and 0.2 missed up to 28 per corner. The sweep (``python bench/lattice_sweep.py`` with the five corners) first ran on the grids built with the middle at 0.5, as a scratch copy of that script, and ran again on the grids built with the new placement (commit 7ae4e60) with the same ranking. It does not use the unseen points.
 * **Newton cycled with the NMOS and PMOS fits exchanged.** The planted fault ``fit_swapped`` made the solver's Newton correction cycle between two values near the rail, and the calibration crashed instead of leaving the cell out. The correction now keeps the bounds that each residual gives on the root and bisects when a step leaves them, and the solver runs only for a cell that holds the raw bound.
 * **The written lattice is not the lattice.** The library writes eight digits, so a scaled lattice slew such as 0.27928874 ns lies 1.5e-9 off the calibration point, and the full grid judged the lattice points as entries at the scaled corners. It now matches them as the writer rounds them.
 * **Equation (9) fails in case (4) at 0.8 V.** At typ_0p80V_25C the paper's Vtinv lands 68 mV from the DC balance on the rising output, and the delay of very slow inputs moves by up to 150 points (``table_one.rst``). The model keeps the exact balance, and equation (9) is a reported column.
 * **The closed forms, not the fit, carry most of the model's error.** On the paper's input classes at 18 typical corners, the model against the solver averages 6.97 % in delay and the solver against the kit netlist 2.59 % (``table_one.rst``).
+
+
+Found in the twelve-corner step
+-------------------------------
+
+* **The slew axis ends before the low-supply sign change (case C1).** Without an end, the full grid at typ_0p20V_m40C (code of d11a6b4) missed seven cell_rise entries along the sign change, from +5.45 % at 352 us into 1 fF, where the delay is 2.6 % of Tout50, to -1162 % at 981 us into 4.8 fF. Their Tout50 was off by 0.04 to 0.14 %, so 5 % of the delay holds only while the delay is at least about 3 % of Tout50. At 0.4 V and below the axis now ends where the own solver's delay of inv_1 into the smallest load falls to 10 % of its Tout50 on either edge (``flow.END_RATIO``). The factor of about three over the measured need covers the solver's own error in placing the end: at typ_0p20V_m40C its ratio reaches 0.1 at 0.221 ms, where ngspice's delay at 0.23 ms is 8.5 % of Tout50. The end falls inside the scaled kit axis at typ_0p40V_125C (46 ns of 100 ns), typ_0p20V_m40C (0.22 of 0.98 ms), typ_0p20V_25C (6.6 of 56 us) and typ_0p20V_125C (139 ns of 2.4 us); at typ_0p40V_m40C and typ_0p40V_25C the ratio stays above 0.17 to the kit's end. The full grids of all four corners with an end have no miss (``corners.rst``).
+* **max_capacitance follows from the end.** Each output pin's max_capacitance is the least load at which the cell's own rise or fall transition at the slowest input reaches max_transition, read as OpenSTA reads the table. For inv_1 that is 18.2 fF at typ_0p20V_125C, 44.3 fF at typ_0p20V_25C, 91.8 fF at typ_0p20V_m40C and 243 fF at typ_0p40V_125C; elsewhere it is the last load, 300 fF. The library also writes ``default_max_transition``.
+* **The chain of inv_1 left the library's limits.** With 50 fF on its first net and a first transition of nine times the smallest, ``paths_inv1_chain`` crossed max_capacitance at typ_0p20V_25C and typ_0p20V_125C, and its input lay past max_transition at typ_0p20V_125C. The paths check now reports a chain past the library's limits, with the limit it crosses, without timing it, and still fails a corner where no chain is timed. ``paths_inv1_light`` (at most 12 fF per net, three times the smallest transition) lies within the limits at every corner.
+* **Chains read fast at low supply, because the tables are driven by a ramp.** The chains of inv_1 read 2 to 11 % fast in OpenSTA against ngspice at 0.6 V and 0.4 V, although every full-grid entry there is within 5 %, and ``paths_inv1_light`` misses the 10 % bound at typ_0p40V_m40C (-11.3 %). Driven by another inv_1's output of the same 20 to 80 % time, inv_1 into 6 fF is 8 to 33 % slower than with a straight ramp (``tests/test_driver_waveform.py`` at typ_1p20V_25C, and a scratch run of the same two stages at typ_0p60V_25C, typ_0p40V_m40C and typ_0p20V_25C). Both corners that miss stay out of CI and on the list (typ_0p40V_m40C for this chain, typ_0p60V_m40C for one full-grid entry), and the driver waveform stands as ``niscale:miss:ramp_driver_waveform``.
+* **The stratified entries found what the random points did not.** With the lattice middle at 0.3, the 16 random points at typ_0p60V_125C passed, and one stratified entry (cell_rise at 11.4 ns into 1.48 fF, +5.22 %) missed, as the full grid did there.
+

@@ -1,7 +1,7 @@
 Step 1 report: sg13g2_inv_1 at typ_1p20V_25C
 ============================================
 
-We built sg13g2_inv_1 at typ_1p20V_25C (mos_tt, 1.2 V, 25 °C) through the whole method. Every figure below comes from the run named with it. The runs were made on 2026-12-19 from the commit that adds this file. Step 2 changed the current function, the device fit and the deck time step, so ``.ci/run`` no longer repeats these figures exactly, and ``fit.rst`` and ``model.rst`` give the step 2 figures. Step 3 shaped the tables by the own solver and moved the lattice's middle slew and load, and ``solver.rst`` gives its figures.
+This report covers sg13g2_inv_1 built at typ_1p20V_25C (mos_tt, 1.2 V, 25 °C) through the whole method. Every figure below comes from the run named with it. The runs were made on 2026-12-19 from the commit that adds this file. Step 2 changed the current function, the device fit and the deck time step, so ``.ci/run`` no longer repeats these figures exactly, and ``fit.rst`` and ``model.rst`` give the step 2 figures. Step 3 shaped the tables by the own solver and moved the lattice's middle slew and load, and ``solver.rst`` gives its figures. The twelve-corner step moved the lattice's middle slew to 0.45 and added stratified unseen points, and ``corners.rst`` gives the figures of every corner, this one too.
 
 Calibration
 -----------

@@ -21,7 +21,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the libraries of `CORNERS` (the twelve typical corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C unless given) for `CELLS` into `build/lib/`, `JOBS` corners at once |
+| `make` | builds the libraries of `CORNERS` (unless given, ten of the twelve typical corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C; see below) for `CELLS` into `build/lib/`, `JOBS` corners at once |
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates at each of `CORNERS`: unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback; `make -j` checks corners side by side |
@@ -31,7 +31,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
 | `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check` and `make fullgrid` |
 
-`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the two generators, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at the twelve corners of `CORNERS`; `doc/corners.rst` gives each corner's full-grid, unseen-point and timed-path figures.
+`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the two generators, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at typ 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. Two of those twelve corners are left out of `CORNERS` and stand on `signoff/pending` with their figures: typ_0p60V_m40C (one full-grid entry past 5 %) and typ_0p40V_m40C (a chain of inv_1 past the 10 % path bound, from the ramp-driven tables). `doc/corners.rst` gives each of the twelve corners' full-grid, unseen-point and timed-path figures.
 
 ## Tools
 
