@@ -537,6 +537,10 @@ def write_library(path, library_name, header, corner, cells, comment_lines):
             stream.write("}\n")
             stream.flush()
             os.fsync(stream.fileno())
+        # mkstemp makes the file private; a library is read by others, as a plain open would let them
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)

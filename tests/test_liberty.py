@@ -345,3 +345,21 @@ def test_library_without_cells_reads_back_empty(tmp_path):
                                  ["Left out: sg13g2_inv_1: raw model misses Tout50"])
     assert liberty.read_library(path) == {}
     assert "Left out: sg13g2_inv_1" in path.read_text()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_max_transition_is_the_least_of_the_cells(tmp_path, header, order):
+    models = cells()
+    models[1].max_transition = 1.7 * NS
+    chosen = [models[number] for number in order]
+    text = liberty.write_library(tmp_path / "limits.lib", "limits", header, kit.corner(CORNER), chosen, []).read_text()
+    assert "  default_max_transition : 1.7;" in text
+    empty = liberty.write_library(tmp_path / "empty.lib", "empty", header, kit.corner(CORNER), [], []).read_text()
+    assert "default_max_transition" not in empty
+
+
+def test_library_file_is_readable_as_a_plain_file_is(tmp_path, header):
+    path = write(tmp_path / "mode.lib", header)
+    plain = tmp_path / "plain.txt"
+    plain.write_text("x")
+    assert path.stat().st_mode & 0o777 == plain.stat().st_mode & 0o777

@@ -158,26 +158,26 @@ def slow_dc_case(vdd, edge):
     return pytest.param(edge, vdd, marks=pytest.mark.xfail(strict=True, reason=reason), id=f"{edge}-{vdd:g}")
 
 
-@pytest.mark.parametrize("edge, vdd", [slow_dc_case(vdd, edge) for vdd, edge in SLOW_DC_OFFSETS])
-def test_very_slow_input_follows_dc_threshold(inverter, vdd, edge):
+def slow_dc_times(inverter, vdd, edge):
+    """Tout50 at an input of 1000 Tinref into 1 fF, and the time at which that ramp reaches the DC threshold."""
     tinref = float(model.terms(inverter, vdd, 1.0, 1e-15, edge).tinref)
     tin = 1000 * tinref
     vtinv = model.vtinv(inverter, vdd)
     crossing = vtinv if edge == "fall" else vdd - vtinv
-    tout50 = float(model.evaluate(inverter, vdd, tin, 1e-15, edge).tout50)
-    assert tout50 == pytest.approx(crossing / vdd * tin, rel=0.01)
+    return float(model.evaluate(inverter, vdd, tin, 1e-15, edge).tout50), crossing / vdd * tin
+
+
+@pytest.mark.parametrize("edge, vdd", [slow_dc_case(vdd, edge) for vdd, edge in SLOW_DC_OFFSETS])
+def test_very_slow_input_follows_dc_threshold(inverter, vdd, edge):
+    tout50, threshold_time = slow_dc_times(inverter, vdd, edge)
+    assert tout50 == pytest.approx(threshold_time, rel=0.01)
 
 
 @pytest.mark.parametrize("vdd, edge", list(SLOW_DC_OFFSETS))
 def test_very_slow_offsets_as_listed(inverter, vdd, edge):
     """The offsets written in the expected failures above are the measured ones, to 0.01 %."""
-    tinref = float(model.terms(inverter, vdd, 1.0, 1e-15, edge).tinref)
-    tin = 1000 * tinref
-    vtinv = model.vtinv(inverter, vdd)
-    crossing = vtinv if edge == "fall" else vdd - vtinv
-    tout50 = float(model.evaluate(inverter, vdd, tin, 1e-15, edge).tout50)
-    offset = tout50 / (crossing / vdd * tin) - 1.0
-    assert offset * 100 == pytest.approx(float(SLOW_DC_OFFSETS[(vdd, edge)]), abs=0.006)
+    tout50, threshold_time = slow_dc_times(inverter, vdd, edge)
+    assert (tout50 / threshold_time - 1.0) * 100 == pytest.approx(float(SLOW_DC_OFFSETS[(vdd, edge)]), abs=0.006)
 
 
 # INVERTER THRESHOLD
