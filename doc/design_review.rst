@@ -114,7 +114,7 @@ The first full-grid run held every written entry of sg13g2_inv_1 at typ_1p20V_25
      - The very slow limit of equation (17) crosses 50 % at an input 13.6 % past the DC threshold (1.2 V, fall, 1 fF, Tin 1 ms), hidden by a 20 % test tolerance.
      - minor
      - Kept as the paper has it, tested at 1 %, and listed with its figure.
-     - ``tests/test_model.py`` holds the very slow Tout50 to the time at which the ramp reaches the DC threshold at 1 %, on both edges at 1.2, 0.8, 0.6, 0.4 and 0.2 V. All ten cases miss, from +2.1 % (1.2 V, rise) to -22.7 % (0.2 V, rise), and stay in as expected failures with their offsets, listed as ``niscale:miss:very_slow_dc_threshold``. On these synthetic parameters the 1.2 V fall offset is +9.0 %; the 13.6 % of the finding was read on a fitted inverter.
+     - ``tests/test_model.py`` holds the very slow Tout50 to the time at which the ramp reaches the DC threshold at 1 %, on both edges at 1.2, 0.8, 0.6, 0.4 and 0.2 V. All ten cases miss, from +2.1 % (1.2 V, rise) to -22.7 % (0.2 V, rise), and stay in as expected failures with their offsets, listed as ``niscale:miss:very_slow_dc_threshold``. On these synthetic parameters the 1.2 V fall offset is +9.0 %; the finding's 13.6 % was read at Tin 1 ms on parameters whose DC threshold is 0.551 V, against 0.542 V here.
 
 Cases from the second reading
 -----------------------------
@@ -145,9 +145,9 @@ Found in step 3
 Found in the twelve-corner step
 -------------------------------
 
-* **The slew axis ends before the low-supply sign change (case C1).** Without an end, the full grid at typ_0p20V_m40C (code of d11a6b4) missed seven cell_rise entries along the sign change, from +5.45 % at 352 us into 1 fF, where the delay is 2.6 % of Tout50, to -1162 % at 981 us into 4.8 fF. Their Tout50 was off by 0.04 to 0.14 %, so 5 % of the delay holds only while the delay is at least about 3 % of Tout50. At 0.4 V and below the axis now ends where the own solver's delay of inv_1 into the smallest load falls to 10 % of its Tout50 on either edge (``flow.END_RATIO``). The factor of about three over the measured need covers the solver's own error in placing the end: at typ_0p20V_m40C its ratio reaches 0.1 at 0.221 ms, where ngspice's delay at 0.23 ms is 8.5 % of Tout50. The end falls inside the scaled kit axis at typ_0p40V_125C (46 ns of 100 ns), typ_0p20V_m40C (0.22 of 0.98 ms), typ_0p20V_25C (6.6 of 56 us) and typ_0p20V_125C (139 ns of 2.4 us); at typ_0p40V_m40C and typ_0p40V_25C the ratio stays above 0.17 to the kit's end. The full grids of all four corners with an end have no miss (``corners.rst``).
-* **max_capacitance follows from the end.** Each output pin's max_capacitance is the least load at which the cell's own rise or fall transition at the slowest input reaches max_transition, read as OpenSTA reads the table. For inv_1 that is 18.2 fF at typ_0p20V_125C, 44.3 fF at typ_0p20V_25C, 91.8 fF at typ_0p20V_m40C and 243 fF at typ_0p40V_125C; elsewhere it is the last load, 300 fF. The library also writes ``default_max_transition``.
+* **The slew axis ends before the low-supply sign change (case C1).** Without an end, the full grid at typ_0p20V_m40C (code of d11a6b4) missed seven cell_rise entries along the sign change, from +5.45 % at 352 us into 1 fF, where the delay is 2.6 % of Tout50, to -1162 % at 981 us into 4.8 fF. Their Tout50 was off by 0.04 to 0.14 %, so 5 % of the delay holds only while the delay is at least about 3 % of Tout50. At 0.4 V and below the axis now ends where the own solver's delay of inv_1 into the smallest load falls to 10 % of its Tout50 on either edge (``flow.END_RATIO``). The factor of about three over the measured need covers the solver's own error in placing the end: at the four ends below, ngspice puts the rise delay at 9.05 to 9.75 % of Tout50 (``tests/test_low_supply.py`` holds typ_0p20V_m40C to within a third of 10 %). The end falls inside the scaled kit axis at typ_0p40V_125C (46 ns of 100 ns), typ_0p20V_m40C (0.22 of 0.98 ms), typ_0p20V_25C (6.6 of 56 us) and typ_0p20V_125C (139 ns of 2.4 us); at typ_0p40V_m40C and typ_0p40V_25C the ratio stays above 0.17 to the kit's end. The full grids of all four corners with an end have no miss (``corners.rst``).
+* **max_capacitance follows from the end.** Each output pin's max_capacitance is the least load at which the cell's own rise or fall transition at the slowest input reaches max_transition, read as OpenSTA reads the table. For inv_1 that is 18.2 fF at typ_0p20V_125C, 44.3 fF at typ_0p20V_25C, 91.8 fF at typ_0p20V_m40C and 243 fF at typ_0p40V_125C; elsewhere it is the last load, 300 fF. At the committed typ_0p20V_25C sample's max_transition (6.558 us) and max_capacitance, ngspice gives a fall transition of 6.549 us, 0.15 % short, and a rise transition of 3.11 us (``tests/test_low_supply.py``). The library also writes ``default_max_transition``.
 * **The chain of inv_1 left the library's limits.** With 50 fF on its first net and a first transition of nine times the smallest, ``paths_inv1_chain`` crossed max_capacitance at typ_0p20V_25C and typ_0p20V_125C, and its input lay past max_transition at typ_0p20V_125C. The paths check now reports a chain past the library's limits, with the limit it crosses, without timing it, and still fails a corner where no chain is timed. ``paths_inv1_light`` (at most 12 fF per net, three times the smallest transition) lies within the limits at every corner.
-* **Chains read fast at low supply, because the tables are driven by a ramp.** The chains of inv_1 read 2 to 11 % fast in OpenSTA against ngspice at 0.6 V and 0.4 V, although every full-grid entry there is within 5 %, and ``paths_inv1_light`` misses the 10 % bound at typ_0p40V_m40C (-11.3 %). Driven by another inv_1's output of the same 20 to 80 % time, inv_1 into 6 fF is 8 to 33 % slower than with a straight ramp (``tests/test_driver_waveform.py`` at typ_1p20V_25C, and a scratch run of the same two stages at typ_0p60V_25C, typ_0p40V_m40C and typ_0p20V_25C). Both corners that miss stay out of CI and on the list (typ_0p40V_m40C for this chain, typ_0p60V_m40C for one full-grid entry), and the driver waveform stands as ``niscale:miss:ramp_driver_waveform``.
+* **Chains read fast at low supply, because the tables are driven by a ramp.** The chains of inv_1 read 2 to 11 % fast in OpenSTA against ngspice at 0.6 V and 0.4 V, although the full grids there miss one entry in all (at typ_0p60V_m40C), and ``paths_inv1_light`` misses the 10 % bound at typ_0p40V_m40C (-11.3 %). Driven by another inv_1's output of the same 20 to 80 % time, inv_1 into 6 fF is 8 to 33 % slower than with a straight ramp (``tests/test_driver_waveform.py`` at typ_1p20V_25C, and a scratch run of the same two stages at typ_0p60V_25C, typ_0p40V_m40C and typ_0p20V_25C). Both corners that miss stay out of CI and on the list (typ_0p40V_m40C for this chain, typ_0p60V_m40C for one full-grid entry), and the driver waveform stands as ``niscale:miss:ramp_driver_waveform``.
 * **The stratified entries found what the random points did not.** With the lattice middle at 0.3, the 16 random points at typ_0p60V_125C passed, and one stratified entry (cell_rise at 11.4 ns into 1.48 fF, +5.22 %) missed, as the full grid did there.
 

@@ -23,3 +23,30 @@ def test_the_crossing_lies_past_the_written_slew_axis():
 
     index = flow.corner_index("typ_0p20V_m40C")
     assert index.end and 0.1e-3 < index.slews[-1] < 0.46e-3
+
+
+@pytest.mark.spice
+def test_ngspice_puts_the_delay_near_a_tenth_of_tout50_at_the_axis_end(inv1):
+    """Second simulation of the end: the solver's ratio there is END_RATIO; ngspice's is within a third of it."""
+    from niscale import flow
+
+    index = flow.corner_index("typ_0p20V_m40C")
+    (point,) = measure.pulse_points(inv1, kit.corner("typ_0p20V_m40C"), [(index.slews[-1], index.loads[0])],
+                                    netlist="kit", steps=measure.GATE_STEPS)
+    ratio = min(edge.delay / edge.tout50 for edge in (point.rise, point.fall))
+    assert ratio == pytest.approx(flow.END_RATIO, rel=1 / 3)
+
+
+@pytest.mark.spice
+def test_written_max_capacitance_against_ngspice(inv1):
+    """At the committed typ_0p20V_25C sample's max_transition and max_capacitance, ngspice gives one output
+    transition within 5 % of max_transition and the other below it."""
+    from niscale import liberty
+
+    cell = liberty.read_library(kit.ROOT / "samples" / "niscale_sg13g2_typ_0p20V_25C.lib")["sg13g2_inv_1"]
+    assert cell.max_capacitance < 0.3e-12
+    (point,) = measure.pulse_points(inv1, kit.corner("typ_0p20V_25C"), [(cell.max_transition, cell.max_capacitance)],
+                                    netlist="kit", steps=measure.GATE_STEPS)
+    transitions = sorted([point.rise.transition, point.fall.transition])
+    assert transitions[1] == pytest.approx(cell.max_transition, rel=0.05)
+    assert transitions[0] < 0.95 * cell.max_transition
