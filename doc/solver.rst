@@ -84,7 +84,7 @@ Against the playback
      - +0.156 %
      - +0.029 %
 
-Every figure holds the 5 % and 1 % bounds. The remaining error is the solver's own step count, since the playback runs at 160 steps per ramp and per output transition.
+Every figure holds the 5 % and 1 % bounds. The remaining error is the solver's own step count, since the playback ran at 160 steps per ramp and per output transition for these figures (40 since the twelve-corner step, below).
 
 Tables
 ------
