@@ -77,14 +77,19 @@ def header_corner(corner):
     return kit.kit_liberty(header_name(corner))
 
 
+def reference_inverter(corner):
+    """The fitted inverter of FO4_CELL at the corner, which sets the slew scale and the low-supply axis end."""
+    cell = netlist.read_cell(FO4_CELL)
+    return calibrate.inverter(cell, fit.cell_params(cell, corner))
+
+
 def fo4_delay(corner):
     """Mean rise and fall delay of the model of sg13g2_inv_1 into four times its own input capacitance.
 
     The input slew is the mean FO4 output transition itself, reached in FO4_ROUNDS rounds from a
     step-like slew; the change in the last round is below 1e-5 from 1.2 V down to 0.2 V.
     """
-    cell = netlist.read_cell(FO4_CELL)
-    inverter = calibrate.inverter(cell, fit.cell_params(cell, corner))
+    inverter = reference_inverter(corner)
     load = FO4_FANOUT * model.input_capacitance(inverter, corner.vdd)
     slew = FO4_START
     for _ in range(FO4_ROUNDS):
@@ -121,15 +126,13 @@ def axis_end(slews, ratio, limit=END_RATIO, count=END_POINTS):
 
 def delay_ratio(corner, load):
     """Least delay over Tout50 of both edges of FO4_CELL at `load`, from the own solver, as a function of slew."""
-    cell = netlist.read_cell(FO4_CELL)
-    inverter = calibrate.inverter(cell, fit.cell_params(cell, corner))
+    inverter = reference_inverter(corner)
 
     def ratio(slews):
         slews = np.asarray(slews, dtype=float)
-        ramps = slews / measure.SLEW_SPAN
-        timings = solver.timings(inverter, corner.vdd, ramps, np.full_like(slews, load))
-        return np.min([(np.asarray(timing.tout50) - ramps / 2) / np.asarray(timing.tout50)
-                       for timing in timings.values()], axis=0)
+        found = calibrate.solve(inverter, corner.vdd, slews, np.full_like(slews, load))
+        tout50 = np.array([found[edge]["tout50"] for edge in calibrate.EDGES])
+        return np.min((tout50 - slews / measure.SLEW_SPAN / 2) / tout50, axis=0)
     return ratio
 
 

@@ -1,10 +1,21 @@
+import importlib.util
 import os
+from pathlib import Path
 
 import pytest
 
 SYNTHETIC = os.path.join(os.path.dirname(__file__), "cases", "paths_synthetic.lib")
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+def load_bench(name):
+    """A script of bench/ as a module, for the tests of its own code."""
+    path = Path(__file__).resolve().parent.parent / "bench" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture

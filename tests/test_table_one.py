@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 from pathlib import Path
@@ -8,15 +7,9 @@ import pytest
 from niscale import measure, model
 from niscale.device import DeviceParams
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import load_bench
+
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 table_one = load_bench("table_one")

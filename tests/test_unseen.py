@@ -214,7 +214,7 @@ def test_missing_and_garbled_cases(tmp_path, monkeypatch):
         unseen.read_cases(CORNER, "sg13g2_inv_1")
     for outside in (-0.01, 1.01):
         write({**good, "random": [{"slew": 0.5, "load": outside}] + good["random"][1:]})
-        with pytest.raises(unseen.UnseenError, match="random point 0 has load position .* outside"):
+        with pytest.raises(unseen.UnseenError, match="random point 0, load position .* outside"):
             unseen.read_cases(CORNER, "sg13g2_inv_1")
     write({**good, "corner": "typ_0p40V_25C"})
     with pytest.raises(unseen.UnseenError, match="holds the points of sg13g2_inv_1 at typ_0p40V_25C"):

@@ -422,6 +422,11 @@ class Report:
         return "\n".join(lines)
 
 
+def input_transition(case, library):
+    """The case's input transition: its multiple of the first cell's smallest index transition."""
+    return case.transition_scale * library.transitions(case.instances[0].cell)[0]
+
+
 def past_limits(case, library):
     """Where the case leaves the library's limits: its input transition past the first cell's max_transition
     (or below its smallest index transition), or a net's load, its wire load plus the input capacitance of the
@@ -429,7 +434,7 @@ def past_limits(case, library):
     found = []
     first = case.instances[0].cell
     transitions = library.transitions(first)
-    transition = case.transition_scale * transitions[0]
+    transition = input_transition(case, library)
     limit = library.cells[first].max_transition
     if not transitions[0] <= transition <= min(transitions[-1], limit):
         found.append(f"input transition {transition:.4g} s outside {first}'s {transitions[0]:.4g} to "
@@ -451,14 +456,10 @@ def _corner(corner):
 
 
 def time_path(case, corner, library):
+    """A case that lies within the library's limits (past_limits), timed by OpenSTA and by ngspice."""
     # The smallest index transition follows the corner's time scale, and added grid points never
     # fall below it, so the same multiple gives a like input at every corner and grid.
-    first = case.instances[0].cell
-    transitions = library.transitions(first)
-    transition = case.transition_scale * transitions[0]
-    if not transitions[0] <= transition <= transitions[-1]:
-        raise PathsError(f"{case.name}: input transition {transition:.4g} s lies outside {first}'s index "
-                         f"{transitions[0]:.4g} to {transitions[-1]:.4g} s")
+    transition = input_transition(case, library)
     timed = time_with_sta(library, case, transition)
 
     longest = max(path.delay for path in timed.values())

@@ -7,14 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from .. import calibrate, kit, liberty, measure, netlist, tables
-from ..flow import BOUND_PCT, BOUND_S, corner_index, library_path
+from ..flow import BOUND_PCT, BOUND_S, LOW_SUPPLY, corner_index, library_path
 
 CASES = kit.ROOT / "tests" / "cases"
 SEED = 1
 COUNT = 16                # random points, and as many stratified entries
 PARTS = 4                 # the written index is cut into PARTS x PARTS cells, one entry picked in each
 NEAR = 0.01               # no unseen point within 1 % of a lattice point in both axes
-LOW_SUPPLY = 0.4
 KINDS = ("random", "stratified")
 QUANTITIES = (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
               ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition"))
@@ -51,19 +50,23 @@ def positions(values, axis):
     return np.log(np.asarray(values, dtype=float) / axis[0]) / np.log(axis[-1] / axis[0])
 
 
-def at_position(position, axis, name="position"):
-    """The value at a position on an axis; a position outside [0, 1] is refused."""
+def checked(position, name="position"):
+    """A position as a number in [0, 1]; anything else, NaN too, is refused."""
     position = float(position)
     if not 0.0 <= position <= 1.0:
         raise UnseenError(f"{name} {position!r} lies outside [0, 1] of the written index")
+    return position
+
+
+def at_position(position, axis, name="position"):
+    """The value at a position on an axis."""
     axis = np.asarray(axis, dtype=float)
-    return float(axis[0] * (axis[-1] / axis[0]) ** position)
+    return float(axis[0] * (axis[-1] / axis[0]) ** checked(position, name))
 
 
 def nearest_entry(position, axis, name="position"):
-    """The index value whose position is nearest; a position outside [0, 1] is refused."""
-    at_position(position, axis, name)
-    return float(axis[int(np.argmin(np.abs(positions(axis, axis) - float(position))))])
+    """The index value whose position is nearest."""
+    return float(axis[int(np.argmin(np.abs(positions(axis, axis) - checked(position, name))))])
 
 
 # GENERATION
@@ -178,8 +181,7 @@ def read_cases(corner_name, cell_name):
             raise UnseenError(f"{path}: {len(items)} {kind} points, expected {COUNT}")
         for number, (u, v) in enumerate(items):
             for value, axis in ((u, "slew"), (v, "load")):
-                if not (np.isfinite(value) and 0.0 <= value <= 1.0):
-                    raise UnseenError(f"{path}: {kind} point {number} has {axis} position {value!r}, outside [0, 1]")
+                checked(value, f"{path}: {kind} point {number}, {axis} position")
     return found
 
 
