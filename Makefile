@@ -1,10 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# the corners that CI builds and checks: inv_1 at typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C, less
-# typ_0p60V_m40C and typ_0p40V_m40C, where inv_1 misses (signoff/pending gives the figures)
-CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_0p60V_25C typ_0p60V_125C \
-           typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
+# the corners that CI builds and checks: inv_1 at typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
+CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
+           typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
 SAMPLES ?= typ_1p20V_25C typ_0p20V_25C
 JOBS ?= $(shell nproc)
 CELLS ?= sg13g2_inv_1

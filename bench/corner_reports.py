@@ -157,7 +157,12 @@ def corner_section(found):
     for name, cell in found["library"].items():
         size = build["indexes"].get(name, ["?", "?"])
         lines.append(f"{name}: {size[0]} slews by {size[1]} loads; max_transition {ps(cell.max_transition)}, "
-                     f"max_capacitance {cell.max_capacitance * 1e15:.4g} fF.")
+                     f"max_capacitance {cell.max_capacitance * 1e15:.4g} fF, input capacitance "
+                     f"{cell.input_capacitance * 1e15:.4g} fF.")
+        worst = build["calibrations"][name]["worst"]
+        lines.append(f"Raw checks at the lattice, worst: fit Tout50 {worst['fit_tout50']:+.1%}, approximation "
+                     f"Tout50 {worst['approximation_tout50']:+.1%}, approximation delay "
+                     f"{worst['approximation_delay']:+.1%}.")
     lines.append("")
 
     lines.append(f"Full grid: ``{grid['command']}``, ngspice of the kit netlist at {grid['steps']} steps per ramp "
@@ -196,7 +201,7 @@ def corner_section(found):
             edges.append(f"{path['name']} {edge['edge']} input: OpenSTA {ps(edge['sta_s'])}, ngspice "
                          f"{ps(edge['ngspice_s'])}, {edge['error']:+.1%}")
         if not path["timed"]:
-            edges.append(f"{path['name']} not timed: {', '.join(path['missing'])}")
+            edges.append(f"{path['name']} not timed: {', '.join(path['missing'] + path['past'])}")
     lines.append(f"Timed paths (``python -m niscale.checks.paths``, bound {found['paths']['bound']:.0%}): "
                  + "; ".join(edges) + ".")
     lines.append("")

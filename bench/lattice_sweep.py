@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from niscale import calibrate, fit, kit, liberty, measure, netlist, solver
+from niscale import calibrate, edge, fit, kit, liberty, measure, netlist, solver
 from niscale.checks import fullgrid
 from niscale.flow import BOUND_PCT, BOUND_S, corner_index, library_path
 
@@ -41,7 +41,7 @@ def study(name):
     slews, loads = fullgrid.shared_index(CELL, arc)
     found = fullgrid.entries(slews, loads, fullgrid.as_written(built, header.time_scale, header.capacitance_scale))
     points = [(slew, load) for _, _, slew, load in found]
-    results = fullgrid.simulate(name, {CELL: points}, 1)[CELL]
+    results = fullgrid.simulate(name, {CELL: points}, edge.DRIVER, 1)[CELL]
 
     cell = netlist.read_cell(CELL)
     inverter = calibrate.inverter(cell, fit.cell_params(cell, corner))

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from niscale import calibrate, fit, kit, measure, model, netlist, runner, solver
+from niscale.edge import RAMP
 
 CELL = "sg13g2_inv_1"
 SUPPLIES = ("1p20", "1p00", "0p80", "0p60", "0p40", "0p20")
@@ -135,8 +136,9 @@ def corner_figures(name):
     tins = slews / measure.SLEW_SPAN
 
     solved = solver.timings(inverter, vdd, tins, loads)
+    # Table I is the paper's, on straight ramps, whatever the library's own input edge
     measured = measure.pulse_points(cell, corner, [(slew, load) for slew, load, _ in found], netlist="kit",
-                                    steps=measure.GATE_STEPS)
+                                    steps=measure.GATE_STEPS, waveform=RAMP)
 
     figures = []
     for edge in EDGES:

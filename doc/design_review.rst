@@ -151,3 +151,59 @@ Found in the twelve-corner step
 * **Chains read fast at low supply, because the tables are driven by a ramp.** The chains of inv_1 read 2 to 11 % fast in OpenSTA against ngspice at 0.6 V and 0.4 V, although the full grids there miss one entry in all (at typ_0p60V_m40C), and ``paths_inv1_light`` misses the 10 % bound at typ_0p40V_m40C (-11.3 %). Driven by another inv_1's output of the same 20 to 80 % time, inv_1 into 6 fF is 8 to 33 % slower than with a straight ramp (``tests/test_driver_waveform.py`` at typ_1p20V_25C, and a scratch run of the same two stages at typ_0p60V_25C, typ_0p40V_m40C and typ_0p20V_25C). Both corners that miss stay out of CI and on the list (typ_0p40V_m40C for this chain, typ_0p60V_m40C for one full-grid entry), and the driver waveform stands as ``niscale:miss:ramp_driver_waveform``.
 * **The stratified entries found what the random points did not.** With the lattice middle at 0.3, the 16 random points at typ_0p60V_125C passed, and one stratified entry (cell_rise at 11.4 ns into 1.48 fF, +5.22 %) missed, as the full grid did there.
 
+
+
+Review of the input edge, the CI sample and the buffers
+-------------------------------------------------------
+
+inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11 % fast at 0.6 V and 0.4 V, and that the library of six cells at 23 corners cannot be judged whole in CI. The plan was changed to characterise with one normalised driver edge, to run a fixed sample in CI with ``make signoff-all`` at review, and to solve a buffer's two nodes together. One review worked cases through the change, six of them in ngspice. T7 was checked against a run and rejected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The plan said that no table is written from a fit that misses its bound, yet 14 of 23 corners miss the 10 % current bound (worst 26.4 % at fast_1p65V_m40C), inv_1 is written at 1.2 V, and the sample's two kit-median corners are among them.
+     - serious
+     - A fit miss stands on the list by corner, and tables from it are written only where the fit check and every accuracy gate pass. The fit at high supply is a standing goal.
+     - ``make fits`` against the list in CI (``tests/test_fits.py``), and the fit check below, which holds the edge-driven solver to the eight ngspice runs at every corner built.
+   * - T2
+     - The inversion reference, four times the input capacitance, falls at 0.38 to 0.58 of the normalised log load axis, between lattice loads, so the surrogate is interpolated there and 30 mV cannot be promised.
+     - serious
+     - The reference is a lattice point driven by the library's edge, at the same transition and load at both temperatures of a supply.
+     - Step 7, not built. The inversion rows stay on the list.
+   * - T3
+     - One raw bound mixed the edge's effect with the model's error. At typ_0p40V_m40C a fixed edge gives +8.2 % against -11.2 % for the ramp, so the ramp-driven model against edge-driven ngspice carries about 22 % before any approximation.
+     - serious
+     - The solver takes a ramp or the edge. The fit check holds the edge-driven solver against the eight runs, and the approximation check holds the model against the ramp-driven solver. Each bound is one figure per input class with a measured reason, no wider than 20 %.
+     - ``calibrate.raw_checks`` with its bounds in ``input_edge.rst``, ``tests/test_calibrate.py`` (each bound just inside and just past, the worst in both orders), and ``bench/raw_corners.py`` at the twelve corners.
+   * - T4
+     - A bound on Tout50 cannot catch qcm_dropped. For inv_1 at typ_1p20V_25C into 1 fF, 20 % of Tout50 at the 2.51 ns lattice point is 0.45 ns, 3.2 times the delay of 0.139 ns, and the raw worst with Qcm dropped was 12.1 %.
+     - serious
+     - The approximation check also judges the delay of fast inputs at the smallest lattice load, where Qcm weighs most.
+     - The ``[[fault]]`` entry qcm_dropped in ``signoff/sg13g2.toml``, ``tests/test_faults.py``, and the figures of both checks with and without the fault in ``input_edge.rst``.
+   * - T5
+     - inv_1's axis end leaves the sign change inside larger inverters' tables. At typ_0p20V_125C into 1 fF, cell_rise crosses zero near 220 ns for inv_1, 124 ns for inv_4 and 112 ns for inv_8, so inv_4 reads -2.3 ns at inv_1's end of about 137 ns.
+     - serious
+     - The axis end is found per cell from its own solver delay, and the least is the library's ``default_max_transition``.
+     - Step 5 with inv_4, not built.
+   * - T6
+     - Uncaught faults were keyed ``sg13g2:faults:NAME``, but every ``[[fault]]`` entry moves to ``sample.toml``, so such a row would stand where nothing fails.
+     - minor
+     - Uncaught faults are keyed ``sample:faults:NAME``.
+     - The locked list, ``signoff lock`` and the list printer. The entries move with the sample in step 5.
+   * - T7
+     - fit_swapped at typ_0p40V_25C and typ_0p40V_125C was said to be uncatchable by the solver check, because both sides would read the same exchanged parameters.
+     - rejected
+     - None. The patch exchanges them where the solver reads them, and the playback reads each device's own. The clean-clone CI of the twelve-corner step caught both entries.
+     - The fit check now catches fit_swapped at every built corner (``input_edge.rst``), so the two solver-check entries were dropped.
+   * - T8
+     - ``make signoff-all`` was budgeted on eight cores only. On two cores the whole library would take about 200 min at the gate budget and 280 min at today's 110 s per cell and corner.
+     - minor
+     - It runs at review on an eight-core machine, and a developer runs it on the cells and corners that a change touches.
+     - Step 5, not built.

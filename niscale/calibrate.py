@@ -5,8 +5,15 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 from . import fit, kit, measure, model, netlist, solver
+from .edge import DRIVER, RAMP
 
-RAW_BOUND = 0.20          # raw model against ngspice, Tout50, at every lattice point
+# Raw checks at the lattice before correction, bounds on |relative error| by input class: the worst of inv_1
+# over the twelve typ corners of 1.2 to 0.2 V times 1.5, rounded up to a whole percent, and never past 20 %
+# (bench/raw_corners.py, input_edge.rst)
+CLASSES = ("very_slow", "slow", "fast")   # model.Terms.region 0, 1 and 2 at the output's 50 % crossing
+FIT_BOUNDS = {"very_slow": 0.02, "slow": 0.06, "fast": 0.12}            # edge-driven solver against ngspice, Tout50
+APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.20, "fast": 0.08}  # model against ramp-driven solver, Tout50
+QCM_BOUND = 0.13          # model against ramp-driven solver, delay of fast inputs at the smallest lattice load
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
@@ -58,20 +65,58 @@ def inverter(cell, params):
 
 
 def evaluate(cell_model, vdd, slews, loads, edge):
-    """Model Tout50 and output transition on slews x loads (Liberty slews, s)."""
+    """Model Tout50, output transition and delay on slews x loads (Liberty slews, s), driven by a straight ramp."""
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     timing = model.evaluate(cell_model, vdd, slews / measure.SLEW_SPAN, loads, edge)
-    return np.asarray(timing.tout50, dtype=float), np.asarray(timing.transition, dtype=float)
+    return (np.asarray(timing.tout50, dtype=float), np.asarray(timing.transition, dtype=float),
+            np.asarray(timing.delay, dtype=float))
 
 
-def solve(cell_model, vdd, slews, loads):
-    """Own solver's Tout50 and output transition of both edges at the (slew, load) points (Liberty slews, s)."""
-    timings = solver.timings(cell_model, vdd, np.asarray(slews, dtype=float) / measure.SLEW_SPAN,
-                             np.asarray(loads, dtype=float))
+def input_classes(cell_model, vdd, slews, loads, edge):
+    """The model's input class at each point, by the region of its 50 % crossing under a straight ramp."""
+    terms = model.terms(cell_model, vdd, np.asarray(slews, dtype=float) / measure.SLEW_SPAN,
+                        np.asarray(loads, dtype=float), edge)
+    return [CLASSES[int(region)] for region in np.ravel(terms.region)]
+
+
+def solve(cell_model, vdd, slews, loads, waveform=DRIVER):
+    """Own solver's Tout50, output transition and delay of both edges at the (slew, load) points (Liberty
+    slews, s), driven by `waveform`, an edge of niscale.edge."""
+    slews = np.asarray(slews, dtype=float)
+    timings = solver.timings(cell_model, vdd, slews * waveform.duration, np.asarray(loads, dtype=float),
+                             shape=solver.input_shape(waveform))
     return {edge: {"tout50": np.asarray(timing.tout50, dtype=float).tolist(),
-                   "transition": np.asarray(timing.transition, dtype=float).tolist()}
+                   "transition": np.asarray(timing.transition, dtype=float).tolist(),
+                   "delay": np.asarray(timing.delay, dtype=float).tolist()}
             for edge, timing in timings.items()}
+
+
+@dataclass
+class Check:
+    """One raw check at the lattice: relative errors by output edge, each with its input class and bound."""
+    name: str
+    quantity: str
+    errors: dict              # edge -> [relative error or None where the check does not judge the point]
+    classes: dict             # edge -> [input class]
+    bounds: dict              # input class -> bound
+
+    def misses(self, points):
+        rows = []
+        for edge in EDGES:
+            for (slew, load), error, kind in zip(points, self.errors[edge], self.classes[edge]):
+                if error is not None and abs(error) > self.bounds[kind]:
+                    rows.append(f"{self.name} {edge} {kind} slew {slew * 1e12:.1f} ps load {load * 1e15:.1f} fF "
+                                f"{self.quantity} {error:+.1%} (bound {self.bounds[kind]:.0%})")
+        return rows
+
+    @property
+    def worst(self):
+        """The judged error of greatest size, with its sign."""
+        judged = [error for edge in EDGES for error in self.errors[edge] if error is not None]
+        if not judged:
+            raise CalibrationError(f"the {self.name} check judged no point")
+        return max(judged, key=abs)
 
 
 @dataclass
@@ -81,27 +126,27 @@ class Calibration:
     slews: list
     loads: list
     points: list              # (slew, load) of the runs
-    ngspice: dict             # edge -> {"tout50": [...], "transition": [...]}
-    raw: dict                 # edge -> {"tout50": [...], "transition": [...]}, the model before correction
-    capacitance: float        # F, median input charge over swing of the runs
+    ngspice: dict             # edge -> {"tout50": [...], "transition": [...]}, driven by the library's edge
+    raw: dict                 # edge -> {"tout50": [...], "transition": [...], "delay": [...]}, the model on a ramp
+    solved: dict              # "edge" and "ramp" -> edge -> {"tout50", "transition", "delay"}, the own solver
+    capacitance: float        # F, median input charge over swing of the runs, until the output settles
+    in_flight: float          # F, the same while the input edge is in flight
     runs: int
-    errors: dict = field(default_factory=dict)   # edge -> raw Tout50 relative errors
+    waveform: str = DRIVER.name
+    checks: list = field(default_factory=list)
 
-    @property
-    def worst(self):
-        return max(abs(value) for edge in EDGES for value in self.errors[edge])
+    def _checks(self):
+        return [Check(**item) if isinstance(item, dict) else item for item in self.checks]
 
     @property
     def passed(self):
-        return self.worst <= RAW_BOUND
+        return not self.misses()
 
     def misses(self):
-        rows = []
-        for edge in EDGES:
-            for (slew, load), error in zip(self.points, self.errors[edge]):
-                if abs(error) > RAW_BOUND:
-                    rows.append(f"{edge} slew {slew * 1e12:.1f} ps load {load * 1e15:.1f} fF raw Tout50 {error:+.1%}")
-        return rows
+        return [row for check in self._checks() for row in check.misses(self.points)]
+
+    def worsts(self):
+        return {f"{check.name}_{check.quantity}": check.worst for check in self._checks()}
 
     def save(self):
         path = CALIB / self.corner / f"{self.cell}.json"
@@ -112,8 +157,8 @@ class Calibration:
         return path
 
 
-def raw_errors(ngspice, raw):
-    return [float(m / s - 1.0) for m, s in zip(raw, ngspice)]
+def raw_errors(reference, raw):
+    return [float(m / s - 1.0) for m, s in zip(raw, reference)]
 
 
 def lattice_points(cell, slew_range, load_range):
@@ -123,14 +168,35 @@ def lattice_points(cell, slew_range, load_range):
     return grid
 
 
-def run_lattice(cell, corner, slew_range, load_range, netlist_source="written"):
+def run_lattice(cell, corner, slew_range, load_range, netlist_source="written", waveform=DRIVER):
     """The pulse runs of the lattice, all in one ngspice process."""
     return measure.pulse_points(cell, corner, lattice_points(cell, slew_range, load_range).points,
-                                netlist=netlist_source)
+                                netlist=netlist_source, waveform=waveform)
 
 
-def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None):
-    """At most eight pulse runs of the cell at the corner, on the fixed lattice, against the raw model.
+def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
+    """The fit check (edge-driven solver against ngspice, Tout50) and the approximation checks (model against
+    the ramp-driven solver: Tout50 everywhere, and delay of fast inputs at the smallest lattice load, where
+    Qcm weighs most)."""
+    slews = np.array([point[0] for point in points])
+    point_loads = np.array([point[1] for point in points])
+    classes = {edge: input_classes(cell_model, vdd, slews, point_loads, edge) for edge in EDGES}
+    smallest = point_loads == np.min(loads)
+    fit_errors = {edge: raw_errors(ngspice[edge]["tout50"], solved["edge"][edge]["tout50"]) for edge in EDGES}
+    tout50_errors = {edge: raw_errors(solved["ramp"][edge]["tout50"], raw[edge]["tout50"]) for edge in EDGES}
+    delay_errors = {}
+    for edge in EDGES:
+        errors = raw_errors(solved["ramp"][edge]["delay"], raw[edge]["delay"])
+        delay_errors[edge] = [error if small and kind == "fast" else None
+                              for error, small, kind in zip(errors, smallest, classes[edge])]
+    return [Check("fit", "tout50", fit_errors, classes, FIT_BOUNDS),
+            Check("approximation", "tout50", tout50_errors, classes, APPROXIMATION_BOUNDS),
+            Check("approximation", "delay", delay_errors, classes, {kind: QCM_BOUND for kind in CLASSES})]
+
+
+def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None,
+              waveform=DRIVER):
+    """At most eight pulse runs of the cell at the corner, on the fixed lattice, and the raw checks.
 
     The runs may be passed in as `results` when they were made apart from the fit.
     """
@@ -140,21 +206,24 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
         params = fit.cell_params(cell, corner)
     cell_model = inverter(cell, params)
     if results is None:
-        results = run_lattice(cell, corner, slew_range, load_range, netlist_source)
+        results = run_lattice(cell, corner, slew_range, load_range, netlist_source, waveform)
     if [(result.slew, result.load) for result in results] != points:
         raise CalibrationError(f"{cell.name} {corner.name}: the runs passed in are not those of the lattice")
-    ngspice, raw, errors = {}, {}, {}
     slews = np.array([point[0] for point in points])
     loads = np.array([point[1] for point in points])
+    ngspice, raw = {}, {}
     for edge in EDGES:
-        tout50, transition = evaluate(cell_model, corner.vdd, slews, loads, edge)
+        tout50, transition, delay = evaluate(cell_model, corner.vdd, slews, loads, edge)
         ngspice[edge] = {"tout50": [getattr(result, edge).tout50 for result in results],
                          "transition": [getattr(result, edge).transition for result in results]}
-        raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist()}
-        errors[edge] = raw_errors(ngspice[edge]["tout50"], raw[edge]["tout50"])
+        raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist(), "delay": delay.tolist()}
+    solved = {"edge": solve(cell_model, corner.vdd, slews, loads, waveform),
+              "ramp": solve(cell_model, corner.vdd, slews, loads, RAMP)}
+    checks = raw_checks(cell_model, corner.vdd, points, ngspice, raw, solved, grid.loads)
     capacitance = float(np.median([result.capacitance for result in results]))
-    return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points,
-                       ngspice, raw, capacitance, len(points), errors)
+    in_flight = float(np.median([result.in_flight for result in results]))
+    return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points, ngspice, raw,
+                       solved, capacitance, in_flight, len(points), waveform.name, checks)
 
 
 def ratio_grid(calibration, edge, quantity, shape=None):
@@ -213,9 +282,10 @@ class Surrogate:
     results are kept per point, because refinement asks for the same points many times.
     """
 
-    def __init__(self, cell_model, vdd, calibration):
+    def __init__(self, cell_model, vdd, calibration, waveform=DRIVER):
         self.cell_model = cell_model
         self.vdd = vdd
+        self.waveform = waveform
         self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
@@ -232,7 +302,8 @@ class Surrogate:
         keys = [(float(slew), float(load)) for slew, load in points]
         missing = sorted(set(keys) - set(self.solved))
         if missing:
-            found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing])
+            found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing],
+                          self.waveform)
             for number, key in enumerate(missing):
                 self.solved[key] = {(name, item): found[name][item][number] for name in EDGES for item in QUANTITIES}
         return np.array([self.solved[key][(edge, quantity)] for key in keys])
@@ -251,7 +322,7 @@ class Surrogate:
 
     def delay(self, edge, slews, loads):
         slew, _ = self._mesh(slews, loads)
-        return self.tout50(edge, slews, loads) - slew / measure.SLEW_SPAN / 2
+        return self.tout50(edge, slews, loads) - slew * self.waveform.middle
 
     def transition(self, edge, slews, loads):
         return self._corrected(edge, "transition", slews, loads)

@@ -10,9 +10,11 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from . import kit
+from .edge import DRIVER, LOWER, UPPER, EdgeError, TEMPLATE, normalised
 from .tables import Table, TableError
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("negative_unate", "positive_unate")
 THRESHOLDS = (
@@ -464,6 +466,59 @@ def _template_lines(header, shapes):
         yield "  }"
 
 
+def _waveform_lines(header, shapes, waveform):
+    slews = np.unique(np.concatenate([table.index_1 for _, table in shapes.values()]))
+    index_1, index_2, rows = waveform.liberty(slews, header.time_scale)
+    yield f"  lu_table_template ({TEMPLATE}) {{"
+    yield f"    variable_1 : {WAVEFORM_VARIABLES[0]};"
+    yield f"    variable_2 : {WAVEFORM_VARIABLES[1]};"
+    yield f'    index_1 ("{index_1}");'
+    yield f'    index_2 ("{index_2}");'
+    yield "  }"
+    yield f"  normalized_driver_waveform ({TEMPLATE}) {{"
+    yield f'    index_1 ("{index_1}");'
+    yield f'    index_2 ("{index_2}");'
+    yield "    values ( \\"
+    for count, row in enumerate(rows):
+        end = ", \\" if count < len(rows) - 1 else " \\"
+        yield f'      "{row}"{end}'
+    yield "    );"
+    yield "  }"
+
+
+def read_edge(path):
+    """The library's input edge from its normalized_driver_waveform group, as a niscale.edge.Edge.
+
+    Every input transition must give the same normalised edge, within the six digits written.
+    """
+    library = parse(path)
+    header = _header(library, str(path))
+    groups = library.get_groups("normalized_driver_waveform")
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: {len(groups)} normalized_driver_waveform groups, expected one")
+    group = groups[0]
+    where = f"{path}: normalized_driver_waveform"
+    for key in ("index_1", "index_2", "values"):
+        if key not in group:
+            raise LibertyError(f"{where} has no {key}")
+    slews = _axis(group, "index_1", where)
+    levels = _axis(group, "index_2", where)
+    values = _axis(group, "values", where)
+    if values.size != slews.size * levels.size:
+        raise LibertyError(f"{where} has {values.size} values for a {slews.size} x {levels.size} index")
+    units = values.reshape(slews.size, levels.size) / slews[:, None]
+    if np.max(np.abs(units - units[0])) > 1e-5 * max(1.0, float(np.max(np.abs(units)))):
+        raise LibertyError(f"{where}: the edge is not the same at every input transition")
+    try:
+        waveform = normalised(f"{Path(path).name} driver waveform", units[0], levels)
+    except EdgeError as error:
+        raise LibertyError(f"{where}: {error}") from None
+    span = np.interp(UPPER, levels, units[0]) - np.interp(LOWER, levels, units[0])
+    if abs(span - 1.0) > 1e-5:
+        raise LibertyError(f"{where}: the {LOWER:.0%} to {UPPER:.0%} time is {span:.6g} of the input transition, not 1")
+    return waveform
+
+
 def _table_lines(kind, table, template, header, indent):
     yield f"{indent}{kind} ({template}) {{"
     yield f"{indent}  index_1 {_index(table.index_1 / header.time_scale)};"
@@ -508,7 +563,7 @@ def _cell_lines(cell, header, shapes):
     yield "  }"
 
 
-def write_library(path, library_name, header, corner, cells, comment_lines):
+def write_library(path, library_name, header, corner, cells, comment_lines, waveform=DRIVER):
     path = Path(path)
     if isinstance(comment_lines, str):
         raise LibertyError("comment_lines must be a list of lines, not one string")
@@ -530,6 +585,8 @@ def write_library(path, library_name, header, corner, cells, comment_lines):
             for line in _header_lines(library_name, header, corner, comment_lines, least):
                 stream.write(line + "\n")
             for line in _template_lines(header, shapes):
+                stream.write(line + "\n")
+            for line in _waveform_lines(header, shapes, waveform):
                 stream.write(line + "\n")
             for cell in cells:
                 for line in _cell_lines(cell, header, shapes):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import netlist, spice
+from .edge import DRIVER
 
 SLEW_SPAN = 0.6           # 20 % to 80 % of a straight ramp
 SETTLE = 30.0             # expected output transitions allowed after the ramp
@@ -29,7 +30,8 @@ class Point:
     load: float           # F
     rise: Edge            # output rising
     fall: Edge            # output falling
-    capacitance: float    # F, input charge over swing, mean of both edges
+    capacitance: float    # F, input charge over swing until the output settles, mean of both edges
+    in_flight: float = 0.0    # F, the same charge while the input edge is in flight only
 
 
 def subckt(cell, source):
@@ -53,7 +55,7 @@ def inverting(cell):
 
 @dataclass(frozen=True)
 class EdgeTime:
-    ramp: float           # s, input 0 % to 100 %
+    ramp: float           # s, the whole input edge
     transition: float     # s, expected output transition
     steps: int
 
@@ -89,10 +91,10 @@ def expected_transition(capacitance, load, vdd, current):
     return (capacitance + load) * vdd / current
 
 
-def edge_times(slew, load, vdd, drive, steps=STEPS):
-    """Ramp, expected transition and largest step of both output edges at one point, by output edge."""
+def edge_times(slew, load, vdd, drive, steps=STEPS, waveform=DRIVER):
+    """Input edge length, expected transition and largest step of both output edges at one point, by output edge."""
     steps = step_count(steps)
-    ramp = positive("input slew", slew) / SLEW_SPAN
+    ramp = positive("input slew", slew) * waveform.duration
     currents = drive.currents or {}
     missing = [edge for edge in EDGES if edge not in currents]
     if missing:
@@ -104,8 +106,8 @@ def edge_times(slew, load, vdd, drive, steps=STEPS):
 def step_cap(transitions, steps=STEPS):
     """tmax of a run that carries several output edges: the shortest expected transition over the step count.
 
-    A ramp shorter than that gets its own finer steps from the breakpoints of ramp_wave, so a fast input
-    does not force its step over a slow output.
+    An input edge shorter than that gets its own finer steps from the breakpoints of its PWL wave, so a
+    fast input does not force its step over a slow output.
     """
     steps = step_count(steps)
     if not transitions:
@@ -113,14 +115,8 @@ def step_cap(transitions, steps=STEPS):
     return min(positive("expected transition", item) for item in transitions) / steps
 
 
-def ramp_wave(start, ramp, low, high, steps):
-    """Evenly spaced points of one straight ramp, each a breakpoint that ngspice lands on."""
-    steps = step_count(steps)
-    return [(start + ramp * k / steps, low + (high - low) * k / steps) for k in range(steps + 1)]
-
-
 def pwl(points):
-    """Times to 13 digits: ramp points a fraction of a picosecond apart sit microseconds into a run."""
+    """Times to 13 digits: edge points a fraction of a picosecond apart sit microseconds into a run."""
     return " ".join(f"{time:.12e} {level:.9g}" for time, level in points)
 
 
@@ -170,35 +166,35 @@ def cell_drive(cell, corner, source="written"):
 
 # PULSE DECK
 
-def pulse_control(points, vdd, drive, edges, steps=STEPS):
+def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
     """One tran per point; `edges` names the output edges of the rising and the falling input.
 
-    The rising ramp is VIN's and the falling one VFALL's, in series, because ngspice takes at most
-    ALTER_VALUES numbers in one alter and a pulse of both ramps would need twice as many.
+    The rising edge is VIN's and the falling one VFALL's, in series, because ngspice takes at most
+    ALTER_VALUES numbers in one alter and a pulse of both edges would need twice as many.
     """
     steps = step_count(steps)
-    if 2 * (steps + 2) > ALTER_VALUES:
-        raise MeasureError(f"{steps} steps per ramp need {2 * (steps + 2)} numbers in one alter, "
-                           f"ngspice takes at most {ALTER_VALUES}")
     lines = []
     for index, (slew, load) in enumerate(points):
-        times = edge_times(slew, load, vdd, drive, steps)
+        times = edge_times(slew, load, vdd, drive, steps, waveform)
         first, second = times[edges[0]], times[edges[1]]
         start = first.ramp
         back = start + first.settle
         stop = back + second.settle
-        rising = [(0.0, 0.0)] + ramp_wave(start, first.ramp, 0.0, vdd, steps)
-        falling = [(0.0, 0.0)] + ramp_wave(back, second.ramp, 0.0, -vdd, steps)
+        rising = [(0.0, 0.0)] + waveform.wave(start, slew, 0.0, vdd, steps)
+        falling = [(0.0, 0.0)] + waveform.wave(back, slew, 0.0, -vdd, steps)
+        if 2 * len(rising) > ALTER_VALUES:
+            raise MeasureError(f"{steps} steps over the {waveform.name} edge need {2 * len(rising)} numbers in one "
+                               f"alter, ngspice takes at most {ALTER_VALUES}")
         cap = step_cap([first.transition, second.transition], steps)
         lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
                   f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
-        lines += edge_lines(edges[0], start, "rise", index, vdd, first.settle)
-        lines += edge_lines(edges[1], back, "fall", index, vdd, second.settle)
+        lines += edge_lines(edges[0], start, "rise", index, vdd, first.settle, first.ramp)
+        lines += edge_lines(edges[1], back, "fall", index, vdd, second.settle, second.ramp)
     return "\n".join(lines)
 
 
-def edge_lines(edge, begin, sense, index, vdd, settle):
-    """Measures of one output edge that starts with the input ramp at `begin`; `sense` is the input's."""
+def edge_lines(edge, begin, sense, index, vdd, settle, flight):
+    """Measures of one output edge that starts with the input edge at `begin`; `sense` is the input's."""
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     early, late = (high, low) if edge == "fall" else (low, high)
     return [
@@ -209,6 +205,7 @@ def edge_lines(edge, begin, sense, index, vdd, settle):
         f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
         f"print tout50_{edge}_{index} slew_{edge}_{index}",
         f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + settle:.12e}",
+        f"meas tran qf_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + flight:.12e}",
     ]
 
 
@@ -220,33 +217,34 @@ def check_points(points):
             raise MeasureError(f"bad point (slew {slew}, load {load})")
 
 
-def read_points(values, points, vdd):
+def read_points(values, points, vdd, waveform=DRIVER):
     results = []
     for index, (slew, load) in enumerate(points):
-        ramp = slew / SLEW_SPAN
+        middle = slew * waveform.middle
         edges = {}
         for edge in EDGES:
             tout50 = values[f"tout50_{edge}_{index}"]
-            edges[edge] = Edge(tout50, tout50 - ramp / 2, values[f"slew_{edge}_{index}"])
+            edges[edge] = Edge(tout50, tout50 - middle, values[f"slew_{edge}_{index}"])
         charge = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"]))
-        results.append(Point(slew, load, edges["rise"], edges["fall"], charge / vdd))
+        flight = 0.5 * (abs(values[f"qf_rise_{index}"]) + abs(values[f"qf_fall_{index}"]))
+        results.append(Point(slew, load, edges["rise"], edges["fall"], charge / vdd, flight / vdd))
     return results
 
 
 def expected_values(count):
     return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES
-            for name in ("tout50", "slew", "q")]
+            for name in ("tout50", "slew", "q", "qf")]
 
 
-def pulse_points(cell, corner, points, netlist="written", steps=STEPS):
-    """Both edges at each (slew, load) point, all points in one ngspice process, `steps` per ramp and transition."""
+def pulse_points(cell, corner, points, netlist="written", steps=STEPS, waveform=DRIVER):
+    """Both edges at each (slew, load) point, all points in one ngspice process, `steps` per edge and transition."""
     check_points(points)
     steps = step_count(steps)
     found = cell_drive(cell, corner, netlist)
     edges = ("fall", "rise") if inverting(cell) else ("rise", "fall")
-    control = pulse_control(points, corner.vdd, found, edges, steps)
+    control = pulse_control(points, corner.vdd, found, edges, steps, waveform)
     deck = spice.fill("pulse.sp", title=f"pulse {cell.name} {corner.name} {len(points)} points",
                       models=spice.models(corner.section), temp=corner.temp, subckt=subckt(cell, netlist),
                       vdd=corner.vdd, pins=pins(cell), control=control)
     values = spice.run(deck, expect=expected_values(len(points))).values
-    return read_points(values, points, corner.vdd)
+    return read_points(values, points, corner.vdd, waveform)

@@ -17,6 +17,7 @@ RESIDUAL = 1e-6           # charge error that ends them, in C Vdd
 LEVELS = (0.8, 0.5, 0.2)  # driver's Vds at the output 20 %, 50 % and 80 % crossings
 DC_STEPS = 80
 FIELDS = ("n", "vth0", "eta", "alpha", "ksat", "klin", "lam", "i0")
+STRAIGHT = ((0.0, 1.0), (0.0, 1.0))
 
 
 class SolverError(ModelError):
@@ -29,10 +30,11 @@ class _Points:
     driver: SimpleNamespace   # device parameters as arrays, one entry per point, with the width
     other: SimpleNamespace
     vdd: float
-    ramp: np.ndarray          # s, input 0 % to 100 %
+    ramp: np.ndarray          # s, the whole input edge
     capacitance: np.ndarray   # F, everything at the output, coupling included
     coupling: float           # F, input to output
     start: np.ndarray         # V, driver's Vds before the ramp
+    shape: tuple = STRAIGHT   # input level against time as a share of the edge
 
     def current(self, vin, vout):
         """Current into the output node, opposing device minus driver, and its slope in vout."""
@@ -75,7 +77,7 @@ def _integrate(points, times):
     The coupling charge Cm (Vin1 - Vin0) enters each step exactly, so the ramp's end needs no node of its own.
     """
     vdd, capacitance = points.vdd, points.capacitance
-    vin = vdd * np.clip(times / points.ramp[:, None], 0.0, 1.0)
+    vin = vdd * np.interp(times / points.ramp[:, None], *points.shape)
     vout = np.empty_like(times)
     vout[:, 0] = points.start
     present, _ = points.current(vin[:, 0], vout[:, 0])
@@ -85,24 +87,31 @@ def _integrate(points, times):
 
         # Newton on g(v) = C v - h/2 I(v) - known. With DIBL and channel-length modulation not negative,
         # I falls as v rises, so g' >= C, and each residual bounds the root to within g/C of its guess.
-        # A step that leaves those bounds is replaced by bisection, because plain Newton can cycle
-        # where I bends, as it did with the NMOS and PMOS fits exchanged.
+        # A step that leaves those bounds, or moves more than half as far as the step before last, is replaced
+        # by bisection, because plain Newton can cycle where I bends, as it did with the NMOS and PMOS fits
+        # exchanged and on a measured input edge. A point that has converged is held while others go on.
         guess = vout[:, k - 1]
         if k > 1:
             carried = (vout[:, k - 1] - vout[:, k - 2]) * step / (times[:, k - 1] - times[:, k - 2])
             guess = np.clip(guess + carried, -0.5 * vdd, 1.5 * vdd)
         low = np.full_like(guess, -0.5 * vdd)
         high = np.full_like(guess, 1.5 * vdd)
+        last = np.full_like(guess, np.inf)
+        before = np.full_like(guess, np.inf)
         for _ in range(NEWTON):
             current, slope = points.current(vin[:, k], guess)
             residual = capacitance * guess - 0.5 * step * current - known
-            if np.max(np.abs(residual) / (capacitance * vdd)) <= RESIDUAL:
+            done = np.abs(residual) / (capacitance * vdd) <= RESIDUAL
+            if np.all(done):
                 break
             above = residual > 0.0
             high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
             low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
             newton = guess - residual / (capacitance - 0.5 * step * slope)
-            guess = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+            accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
+            following = np.where(accepted, newton, 0.5 * (low + high))
+            before, last = last, np.abs(following - guess)
+            guess = np.where(done, guess, following)
         else:
             worst = np.max(np.abs(residual) / (capacitance * vdd))
             raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd in step {k} after {NEWTON} rounds")
@@ -179,17 +188,30 @@ def _solve(points):
     return middle, late - early
 
 
-def timings(inverter, vdd, tin, cload, edges=EDGES):
+def input_shape(waveform):
+    """The solver's input from an edge of niscale.edge: level against time as a share of the whole edge."""
+    shares, levels = waveform.shape()
+    return tuple(shares.tolist()), tuple(levels.tolist())
+
+
+def timings(inverter, vdd, tin, cload, edges=EDGES, shape=STRAIGHT):
     """Tout50, delay and output transition of each edge, by transient integration of the output node.
 
-    tin is the full input ramp (s) and cload the external load (F), broadcast together as in
-    model.evaluate. The edges are integrated together, because the cost of a step is mostly its
+    tin is the whole input edge (s) and cload the external load (F), broadcast together as in
+    model.evaluate. `shape` is the input's level against time as a share of tin, a straight ramp
+    unless given. The edges are integrated together, because the cost of a step is mostly its
     overhead and not its length.
     """
+    shares, levels = (np.asarray(part, dtype=float) for part in shape)
+    if (shares.ndim != 1 or shares.shape != levels.shape or shares.size < 2 or shares[0] != 0.0
+            or shares[-1] != 1.0 or levels[0] != 0.0 or levels[-1] != 1.0
+            or np.any(np.diff(shares) <= 0.0) or np.any(np.diff(levels) <= 0.0)):
+        raise SolverError("the input shape must rise strictly from (0, 0) to (1, 1)")
+    middle = float(np.interp(0.5, levels, shares))
     prepared = [model._prepare(inverter, vdd, tin, cload, edge) for edge in edges]
     vdd = prepared[0][0]
-    shape = prepared[0][2].shape
-    size = int(np.prod(shape))
+    grid = prepared[0][2].shape
+    size = int(np.prod(grid))
     coupling = prepared[0][4]
     stages = [item[1] for item in prepared]
     drivers = [(stage.driver, stage.wd) for stage in stages]
@@ -200,7 +222,8 @@ def timings(inverter, vdd, tin, cload, edges=EDGES):
         ramp=np.concatenate([item[2].ravel() for item in prepared]),
         capacitance=np.concatenate([(item[3] + coupling).ravel() for item in prepared]),
         coupling=coupling,
-        start=np.repeat([_start(stage, vdd) for stage in stages], counts))
+        start=np.repeat([_start(stage, vdd) for stage in stages], counts),
+        shape=(shares, levels))
     bad = points.start <= LEVELS[0] * vdd
     if np.any(bad):
         raise SolverError(f"the output starts at {points.start[bad][0] / vdd:.1%} of the supply, "
@@ -209,13 +232,13 @@ def timings(inverter, vdd, tin, cload, edges=EDGES):
     found = {}
     for number, (edge, item) in enumerate(zip(edges, prepared)):
         part = slice(number * size, (number + 1) * size)
-        edge_tout50 = tout50[part].reshape(shape)
-        found[edge] = Timing(edge_tout50, edge_tout50 - 0.5 * item[2], transition[part].reshape(shape))
+        edge_tout50 = tout50[part].reshape(grid)
+        found[edge] = Timing(edge_tout50, edge_tout50 - middle * item[2], transition[part].reshape(grid))
     return found
 
 
-def evaluate(inverter, vdd, tin, cload, edge):
+def evaluate(inverter, vdd, tin, cload, edge, shape=STRAIGHT):
     """One edge of `timings`, in the form of model.evaluate."""
     if edge not in EDGES:
         raise ModelError(f"edge must be 'rise' or 'fall' (output sense), got {edge!r}")
-    return timings(inverter, vdd, tin, cload, (edge,))[edge]
+    return timings(inverter, vdd, tin, cload, (edge,), shape)[edge]

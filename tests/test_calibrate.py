@@ -47,32 +47,92 @@ def test_transient_runs_per_cell_and_corner(monkeypatch, inv1, typical):
     assert runs == 8 <= calibrate.MAX_RUNS
 
 
-def calibration(errors_rise, errors_fall):
+def calibration(errors_rise, errors_fall, kind="fast"):
+    """A calibration whose fit check has these errors, every point of input class `kind`."""
     grid = calibrate.lattice(SLEWS, LOADS)
     points = grid.points
     spice_values = [1e-10 * (index + 1) for index in range(8)]
-    raw = {"rise": [value * (1 + error) for value, error in zip(spice_values, errors_rise)],
-           "fall": [value * (1 + error) for value, error in zip(spice_values, errors_fall)]}
-    result = calibrate.Calibration(
-        "sg13g2_inv_1", "typ_1p20V_25C", grid.slews.tolist(), grid.loads.tolist(), points,
-        {edge: {"tout50": spice_values, "transition": spice_values} for edge in calibrate.EDGES},
-        {edge: {"tout50": raw[edge], "transition": spice_values} for edge in calibrate.EDGES},
-        3e-15, 8)
-    result.errors = {edge: calibrate.raw_errors(spice_values, raw[edge]) for edge in calibrate.EDGES}
-    return result
+    def table():
+        return {edge: {"tout50": list(spice_values), "transition": list(spice_values), "delay": list(spice_values)}
+                for edge in calibrate.EDGES}
+    errors = {"rise": list(errors_rise), "fall": list(errors_fall)}
+    classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
+    checks = [calibrate.Check("fit", "tout50", errors, classes, calibrate.FIT_BOUNDS)]
+    return calibrate.Calibration("sg13g2_inv_1", "typ_1p20V_25C", grid.slews.tolist(), grid.loads.tolist(), points,
+                                 table(), table(), {"edge": table(), "ramp": table()}, 3e-15, 2.9e-15, 8, "test",
+                                 checks)
 
 
-def test_raw_bound_just_inside_and_just_past():
-    inside = calibration([0.199] + [0.0] * 7, [-0.1] * 8)
-    past = calibration([0.0] * 8, [0.0] * 7 + [-0.201])
-    assert inside.passed
-    assert not past.passed and "fall" in past.misses()[0] and "-20.1%" in past.misses()[0]
+BOUNDS = [(name, quantity, kind, bound) for name, quantity, bounds in
+          (("fit", "tout50", calibrate.FIT_BOUNDS), ("approximation", "tout50", calibrate.APPROXIMATION_BOUNDS),
+           ("approximation", "delay", {"fast": calibrate.QCM_BOUND}))
+          for kind, bound in bounds.items()]
+
+
+@pytest.mark.parametrize("name, quantity, kind, bound", BOUNDS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_raw_bound_just_inside_and_just_past(name, quantity, kind, bound, sign):
+    classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
+    bounds = {"fit": calibrate.FIT_BOUNDS, "approximation": calibrate.APPROXIMATION_BOUNDS}[name]
+    if quantity == "delay":
+        bounds = {other: calibrate.QCM_BOUND for other in calibrate.CLASSES}
+    points = calibrate.lattice(SLEWS, LOADS).points
+    inside = calibrate.Check(name, quantity, {"rise": [sign * 0.999 * bound] + [0.0] * 7, "fall": [0.0] * 8},
+                             classes, bounds)
+    past = calibrate.Check(name, quantity, {"rise": [0.0] * 8, "fall": [0.0] * 7 + [sign * 1.001 * bound]},
+                           classes, bounds)
+    assert not inside.misses(points)
+    (row,) = past.misses(points)
+    assert row.startswith(f"{name} fall {kind}") and quantity in row and f"{sign * 1.001 * bound:+.1%}" in row
+
+
+def test_raw_bound_follows_the_input_class():
+    points = calibrate.lattice(SLEWS, LOADS).points
+    tight = min(calibrate.FIT_BOUNDS, key=calibrate.FIT_BOUNDS.get)
+    loose = max(calibrate.FIT_BOUNDS, key=calibrate.FIT_BOUNDS.get)
+    error = 0.5 * (calibrate.FIT_BOUNDS[tight] + calibrate.FIT_BOUNDS[loose])
+    for kind, misses in ((tight, 1), (loose, 0)):
+        check = calibrate.Check("fit", "tout50", {"rise": [error] + [0.0] * 7, "fall": [0.0] * 8},
+                                {edge: [kind] * 8 for edge in calibrate.EDGES}, calibrate.FIT_BOUNDS)
+        assert len(check.misses(points)) == misses
+
+
+def test_a_point_the_check_does_not_judge_is_skipped_and_a_check_judging_none_fails():
+    points = calibrate.lattice(SLEWS, LOADS).points
+    classes = {edge: ["slow"] * 8 for edge in calibrate.EDGES}
+    check = calibrate.Check("approximation", "delay", {"rise": [None] * 7 + [0.5], "fall": [None] * 8}, classes,
+                            {kind: calibrate.QCM_BOUND for kind in calibrate.CLASSES})
+    assert len(check.misses(points)) == 1 and check.worst == 0.5
+    empty = calibrate.Check("approximation", "delay", {"rise": [None] * 8, "fall": [None] * 8}, classes, {})
+    assert not empty.misses(points)
+    with pytest.raises(calibrate.CalibrationError, match="judged no point"):
+        empty.worst
+
+
+def test_calibration_passes_only_within_every_check():
+    assert calibration([0.0] * 8, [0.0] * 8).passed
+    assert not calibration([0.0] * 8, [1.001 * calibrate.FIT_BOUNDS["fast"]] + [0.0] * 7).passed
 
 
 @pytest.mark.parametrize("first, second", [(0.05, -0.15), (-0.15, 0.05)])
 def test_worst_picks_the_largest_in_either_order(first, second):
     result = calibration([first] + [0.0] * 7, [second] + [0.0] * 7)
-    assert result.worst == pytest.approx(0.15)
+    assert result.worsts() == {"fit_tout50": pytest.approx(-0.15)}
+
+
+def test_raw_checks_judge_delay_only_for_fast_inputs_at_the_smallest_load(monkeypatch):
+    grid = calibrate.lattice(SLEWS, LOADS)
+    points = grid.points
+    kinds = ["fast", "slow", "fast", "fast", "slow", "slow", "very_slow", "slow"]
+    monkeypatch.setattr(calibrate, "input_classes", lambda *arguments: kinds)
+    ones = {edge: {"tout50": [1.0] * 8, "transition": [1.0] * 8, "delay": [1.0] * 8} for edge in calibrate.EDGES}
+    model = {edge: {"tout50": [1.0] * 8, "transition": [1.0] * 8, "delay": [1.5] * 8} for edge in calibrate.EDGES}
+    checks = calibrate.raw_checks(None, 1.2, points, ones, model, {"edge": ones, "ramp": ones}, grid.loads)
+    delay = checks[2]
+    judged = [index for index, error in enumerate(delay.errors["rise"]) if error is not None]
+    assert judged == [index for index, ((slew, load), kind) in enumerate(zip(points, kinds))
+                      if load == grid.loads[0] and kind == "fast"]
+    assert judged and delay.worst == pytest.approx(0.5)
 
 
 def test_ratio_grid_fills_the_dropped_node_and_rejects_bad_values():
@@ -153,4 +213,4 @@ def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
             between = read(edge, [2e-10], [2e-14])[0, 0]
             assert between == pytest.approx(factor * alone[edge][quantity][0], rel=1e-9)
         delay = surrogate.delay(edge, [2e-10], [2e-14])[0, 0]
-        assert delay == pytest.approx(1.1 * alone[edge]["tout50"][0] - 2e-10 / measure.SLEW_SPAN / 2, rel=1e-9)
+        assert delay == pytest.approx(1.1 * alone[edge]["tout50"][0] - 2e-10 * calibrate.DRIVER.middle, rel=1e-9)

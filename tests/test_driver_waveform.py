@@ -25,24 +25,56 @@ def two_stages(corner, slew):
     return {"rise": (v["n2r"] - v["n1f"], v["n1b"] - v["n1a"]), "fall": (v["n2f"] - v["n1r"], v["n1d"] - v["n1c"])}
 
 
-@pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="niscale:miss:ramp_driver_waveform driven by another inv_1, inv_1 is 8.0 % (rise) "
-                                       "and 11.5 % (fall) slower than with a ramp of the same 20 to 80 % time at typ_1p20V_25C")
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_a_stage_driven_by_a_stage_keeps_the_ramp_delay(edge):
-    corner = kit.corner("typ_1p20V_25C")
-    delay, slew = two_stages(corner, 55.8e-12)[edge]
+CORNERS = [f"typ_{supply}_{temp}" for supply in ("1p20V", "0p60V", "0p40V", "0p20V") for temp in ("m40C", "25C", "125C")]
+
+# Stage 2 against the library's edge, past 5 % (scratch run of this test's figures, listed)
+MISSES = {("typ_1p20V_m40C", "fall"): 0.055, ("typ_0p60V_m40C", "fall"): 0.053, ("typ_0p60V_25C", "fall"): 0.062,
+          ("typ_0p60V_125C", "rise"): 0.053, ("typ_0p60V_125C", "fall"): 0.060, ("typ_0p40V_m40C", "rise"): 0.090,
+          ("typ_0p40V_25C", "rise"): 0.094, ("typ_0p40V_125C", "rise"): 0.077, ("typ_0p20V_m40C", "rise"): 0.055,
+          ("typ_0p20V_125C", "fall"): -0.051}
+
+
+def cases():
+    for name in CORNERS:
+        for sense in ("rise", "fall"):
+            miss = MISSES.get((name, sense))
+            marks = [pytest.mark.xfail(strict=True, reason=f"niscale:miss:driver_edge_stage {miss:+.1%} at {name}, "
+                                                           f"output {sense}")] if miss is not None else []
+            yield pytest.param(name, sense, marks=marks)
+
+
+def stage_error(name, sense):
+    """Stage 2's delay, driven by stage 1's output, over the cell's own delay on the library's edge of the same
+    20 % to 80 % time, less one. Stage 1 takes three times the corner's smallest index transition."""
+    from niscale import edge, flow
+    corner = kit.corner(name)
+    delay, slew = two_stages(corner, 3 * flow.corner_index(name).slews[0])[sense]
     (point,) = measure.pulse_points(netlist.read_cell("sg13g2_inv_1"), corner, [(slew, LOAD)], netlist="kit",
-                                    steps=measure.GATE_STEPS)
-    assert delay == pytest.approx(getattr(point, edge).delay, rel=0.05)
+                                    steps=measure.GATE_STEPS, waveform=edge.DRIVER)
+    return delay / getattr(point, sense).delay - 1.0
 
 
 @pytest.mark.spice
-def test_the_two_stage_figures_are_those_listed():
-    """The offsets in the expected failures above and in the list row, to 0.2 %."""
+@pytest.mark.slow
+@pytest.mark.parametrize("name, sense", list(cases()))
+def test_a_stage_driven_by_a_stage_keeps_the_delay_of_the_library_edge(name, sense):
+    assert abs(stage_error(name, sense)) <= 0.05
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name, sense", [("typ_0p40V_25C", "rise"), ("typ_0p20V_125C", "fall")])
+def test_the_listed_stage_figures_hold(name, sense):
+    """Two of the offsets in the expected failures above and in the list row, to 0.2 %."""
+    assert stage_error(name, sense) == pytest.approx(MISSES[(name, sense)], abs=0.002)
+
+
+@pytest.mark.spice
+def test_the_ramp_keeps_its_listed_offset_at_typ_1p20V_25C():
+    """The straight ramp, as the tables of the twelve-corner step had it: 8.0 % (rise) and 11.5 % (fall) slower."""
+    from niscale import edge
     corner = kit.corner("typ_1p20V_25C")
-    for edge, listed in (("rise", 0.080), ("fall", 0.115)):
-        delay, slew = two_stages(corner, 55.8e-12)[edge]
+    for sense, listed in (("rise", 0.080), ("fall", 0.115)):
+        delay, slew = two_stages(corner, 55.8e-12)[sense]
         (point,) = measure.pulse_points(netlist.read_cell("sg13g2_inv_1"), corner, [(slew, LOAD)], netlist="kit",
-                                        steps=measure.GATE_STEPS)
-        assert delay / getattr(point, edge).delay - 1.0 == pytest.approx(listed, abs=0.002)
+                                        steps=measure.GATE_STEPS, waveform=edge.RAMP)
+        assert delay / getattr(point, sense).delay - 1.0 == pytest.approx(listed, abs=0.002)

@@ -13,7 +13,7 @@ from niscale import calibrate, fit, kit, netlist
 cell = netlist.read_cell("sg13g2_inv_1")
 corner = kit.corner("typ_1p20V_25C")
 found = calibrate.calibrate(cell, corner, (18.6e-12, 2.5074e-9), (1e-15, 300e-15))
-print(json.dumps({"worst": found.worst, "passed": found.passed}))
+print(json.dumps({"worsts": found.worsts(), "misses": found.misses()}))
 """
 
 
@@ -30,14 +30,14 @@ def planted(tmp_path, name):
 
 
 @pytest.mark.spice
-def test_raw_bound_catches_swapped_fit(tmp_path):
+def test_fit_check_catches_swapped_fit(tmp_path):
     result = planted(tmp_path, "fit_swapped")
-    assert not result["passed"] and result["worst"] > calibrate.RAW_BOUND
+    assert result["misses"] and all(row.startswith("fit ") for row in result["misses"])
+    assert abs(result["worsts"]["fit_tout50"]) > calibrate.FIT_BOUNDS["fast"]
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="niscale:miss:qcm_raw_bound the raw Tout50 bound does not catch a dropped "
-                                       "Qcm at typ_1p20V_25C (worst raw error 12.1 %, bound 20 %)")
-def test_raw_bound_catches_dropped_qcm(tmp_path):
+def test_approximation_check_catches_dropped_qcm_on_the_delay(tmp_path):
     result = planted(tmp_path, "qcm_dropped")
-    assert not result["passed"], f"worst raw Tout50 error {result['worst']:.1%}"
+    assert any(row.startswith("approximation") and "delay" in row for row in result["misses"])
+    assert abs(result["worsts"]["approximation_delay"]) > calibrate.QCM_BOUND

@@ -75,7 +75,7 @@ def test_axis_end_refuses_a_ratio_below_the_limit_at_the_first_slew_and_one_not_
 
 def test_axis_end_cuts_only_at_low_supply(monkeypatch):
     monkeypatch.setattr(flow, "fo4_delay", lambda corner: {"typ_1p20V_25C": 1e-11}.get(corner.name, 1e-9))
-    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load: linear_ratio(-0.3))
+    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load, waveform: linear_ratio(-0.3))
     # the scaled kit slews run from 1.86 ns to 251 ns, so the end is at 10 ns
     low = flow.corner_index("typ_0p40V_25C")
     assert low.slews[-1] == pytest.approx(1e-8, rel=1e-9)

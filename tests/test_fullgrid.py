@@ -167,7 +167,7 @@ def test_report_from_stand_in_runs(tmp_path, monkeypatch, library_without, capsy
 
     def stand_in(function, jobs, max_workers=None):
         outcomes = []
-        for _, _, points in jobs:
+        for _, _, points, _ in jobs:
             found = []
             for slew, load in points:
                 i, j = positions[0][slew], positions[1][load]

@@ -1,14 +1,14 @@
 import pytest
 
-from niscale import measure, netlist, spice
+from niscale import edge, measure, netlist, spice
 
-SECOND = """* second simulation of inv_1, 40 ps slew, 20 fF
+SECOND = """* second simulation of inv_1, 40 ps slew, 20 fF, on {name}
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 {subckt}
 VDD vdd 0 1.2
 VSS vss 0 0
-VIN a 0 pulse(0 1.2 1n {ramp} {ramp} 3n 8n)
+VIN a 0 pwl({wave})
 X1 y a vdd vss sg13g2_inv_1
 C1 y 0 20f
 .control
@@ -23,16 +23,17 @@ meas tran fslew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
 
 
 @pytest.mark.spice
-def test_pulse_points_against_a_second_deck(inv1, typical):
-    (point,) = measure.pulse_points(inv1, typical, [(40e-12, 20e-15)], netlist="kit")
-    ramp = 40e-12 / 0.6
-    second = spice.run(SECOND.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), ramp=f"{ramp:.6e}"),
-                       expect=["fall", "rise", "fslew"]).values
+@pytest.mark.parametrize("waveform", [edge.RAMP, edge.DRIVER])
+def test_pulse_points_against_a_second_deck(inv1, typical, waveform):
+    (point,) = measure.pulse_points(inv1, typical, [(40e-12, 20e-15)], netlist="kit", waveform=waveform)
+    wave = waveform.wave(1e-9, 40e-12, 0.0, 1.2) + waveform.wave(4e-9, 40e-12, 1.2, 0.0)
+    second = spice.run(SECOND.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), name=waveform.name,
+                                     wave=measure.pwl(wave)), expect=["fall", "rise", "fslew"]).values
     assert point.fall.delay == pytest.approx(second["fall"], rel=0.01, abs=0.2e-12)
     assert point.rise.delay == pytest.approx(second["rise"], rel=0.01, abs=0.2e-12)
     assert point.fall.transition == pytest.approx(second["fslew"], rel=0.01)
-    assert point.fall.tout50 == pytest.approx(point.fall.delay + ramp / 2)
-    assert 2e-15 < point.capacitance < 6e-15
+    assert point.fall.tout50 == pytest.approx(point.fall.delay + 40e-12 * waveform.middle)
+    assert 2e-15 < point.in_flight <= point.capacitance < 6e-15
 
 
 @pytest.mark.spice

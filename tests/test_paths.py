@@ -144,7 +144,7 @@ def one_stage():
 
 
 def test_sta_report_reads_both_edges():
-    timed = paths.parse_sta(sta_log(), one_stage())
+    timed = paths.parse_sta(sta_log(), one_stage(), {"stage1": "Y"})
     assert timed["rise"].delay == pytest.approx(1e-10) and timed["rise"].output_edge == "rise"
     assert timed["fall"].delay == pytest.approx(2e-10) and timed["fall"].output_edge == "fall"
 
@@ -158,7 +158,7 @@ def test_sta_report_reads_both_edges():
 ])
 def test_sta_report_faults_fail(log, message):
     with pytest.raises(paths.PathsError, match=message):
-        paths.parse_sta(log, one_stage())
+        paths.parse_sta(log, one_stage(), {"stage1": "Y"})
 
 
 def test_sta_delay_against_hand_calculation(tmp_path):
@@ -301,3 +301,11 @@ def test_a_path_past_the_limits_is_reported_not_timed_and_another_must_be_timed(
     assert not chain.timed and chain.passed and chain.past
     assert "past the library's limits" in report.text()
     assert not report.passed and "no path" in report.problems[0]
+
+
+def test_side_loads_of_the_fanout_chain_are_off_the_path():
+    case = paths.read_case(CASES / "paths_inv1_fo4.v")
+    outputs = {instance.name: "Y" for instance in case.instances}
+    assert case.on_path(outputs) == [f"stage{k}" for k in range(1, 6)]
+    assert len(case.instances) == 20
+    assert sum(1 for instance in case.instances if instance.pins["A"] == "n2") == 4

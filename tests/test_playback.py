@@ -1,6 +1,6 @@
 import pytest
 
-from niscale import device, fit, kit, measure, netlist
+from niscale import device, edge, fit, kit, measure, netlist
 from niscale.checks import playback
 
 
@@ -42,7 +42,8 @@ def test_deck_steps_by_its_own_currents_and_output(inv1, typical):
     tran = next(line for line in text.splitlines() if line.startswith("tran "))
     assert float(tran.split()[4]) == pytest.approx((output + 1e-15) * 1.2 / stronger / playback.PLAYBACK_STEPS, rel=1e-3)
     rising = next(line for line in text.splitlines() if line.startswith("alter @vin[pwl]"))
-    assert len(rising.split(" = [ ")[1].split()) == 2 * (playback.PLAYBACK_STEPS + 2) + 1
+    wave = edge.DRIVER.wave(0.0, 20e-12, 0.0, 1.2, playback.PLAYBACK_STEPS)
+    assert len(rising.split(" = [ ")[1].split()) == 2 * (len(wave) + 1) + 1
 
 
 def test_missing_geometry_raises(inv1, typical):
@@ -108,7 +109,8 @@ def test_playback_steps_against_four_times_as_many(inv1, corner_name, point, mon
     params = fit.cell_params(inv1, corner)
     coarse = playback.playback_points(inv1, corner, [point], params)[0]
     fine_control = playback.control
-    monkeypatch.setattr(playback, "control", lambda c, p, d: fine_control(c, p, d, 4 * playback.PLAYBACK_STEPS))
+    monkeypatch.setattr(playback, "control", lambda c, p, d, waveform: fine_control(c, p, d, 4 * playback.PLAYBACK_STEPS,
+                                                                                   waveform))
     fine = playback.playback_points(inv1, corner, [point], params)[0]
     for edge in ("rise", "fall"):
         for figure in ("tout50", "transition"):

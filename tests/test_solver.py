@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from niscale import calibrate, device, fit, kit, measure, model, solver
+from niscale import calibrate, device, edge, fit, kit, measure, model, solver
 from niscale.checks import playback
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model_params.json")
@@ -129,18 +129,64 @@ def test_a_steeper_ramp_and_a_smaller_load_are_faster(inverter):
 
 # AGAINST THE PLAYBACK
 
-@pytest.mark.parametrize("name", ["typ_1p20V_25C", "typ_0p60V_m40C", "typ_0p40V_m40C", "typ_0p40V_25C",
-                                  "typ_0p20V_125C"])
-def test_solver_against_the_playback_at_one_point(name, inv1):
+CORNERS = [f"typ_{supply}_{temp}" for supply in ("1p20V", "0p60V", "0p40V", "0p20V") for temp in ("m40C", "25C", "125C")]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", CORNERS)
+def test_solver_against_the_playback_on_the_library_edge_at_one_point(name, inv1):
     corner = kit.corner(name)
     params = fit.cell_params(inv1, corner)
     from niscale.flow import corner_index
     index = corner_index(name)
     grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
     slew, load = float(grid.slews[1]), float(grid.loads[1])
-    played = playback.playback_points(inv1, corner, [(slew, load)], params)[0]
-    solved = solver.timings(calibrate.inverter(inv1, params), corner.vdd, slew / measure.SLEW_SPAN, load)
-    for edge in model.EDGES:
-        reference = getattr(played, edge)
-        assert float(solved[edge].delay) == pytest.approx(reference.delay, rel=0.05), edge
-        assert float(solved[edge].transition) == pytest.approx(reference.transition, rel=0.01), edge
+    played = playback.playback_points(inv1, corner, [(slew, load)], params, edge.DRIVER)[0]
+    solved = solver.timings(calibrate.inverter(inv1, params), corner.vdd, slew * edge.DRIVER.duration, load,
+                            shape=solver.input_shape(edge.DRIVER))
+    for sense in model.EDGES:
+        reference = getattr(played, sense)
+        assert float(solved[sense].delay) == pytest.approx(reference.delay, rel=0.05), sense
+        assert float(solved[sense].transition) == pytest.approx(reference.transition, rel=0.01), sense
+
+
+def test_the_ramp_edge_is_the_straight_ramp(inverter):
+    straight = solver.timings(inverter, 1.2, 50e-12 / measure.SLEW_SPAN, 10e-15)
+    ramp = solver.timings(inverter, 1.2, 50e-12 * edge.RAMP.duration, 10e-15, shape=solver.input_shape(edge.RAMP))
+    for sense in model.EDGES:
+        assert float(ramp[sense].tout50) == pytest.approx(float(straight[sense].tout50), rel=1e-12)
+        assert float(ramp[sense].delay) == pytest.approx(float(straight[sense].delay), rel=1e-12)
+
+
+def test_a_slow_tail_delays_the_output_of_a_fast_input(inverter):
+    """An edge that reaches 80 % as a ramp does but creeps to the rail keeps the driver short of full drive."""
+    tail = edge.Edge("tail", (0.0, 1 / 3, 4 / 3, 4.0), (0.0, 0.2, 0.8, 1.0))
+    on_ramp = solver.timings(inverter, 1.2, 10e-12 * edge.RAMP.duration, 50e-15, shape=solver.input_shape(edge.RAMP))
+    on_tail = solver.timings(inverter, 1.2, 10e-12 * tail.duration, 50e-15, shape=solver.input_shape(tail))
+    for sense in model.EDGES:
+        assert float(on_tail[sense].delay) > float(on_ramp[sense].delay)
+
+
+@pytest.mark.parametrize("shape", [((0.0, 0.5, 1.0), (0.0, 0.6, 0.5)), ((0.0, 1.0), (0.0, 0.9)),
+                                   ((0.0, 0.5), (0.0, 1.0)), ((0.0, 1.0), (0.0, 1.0, 1.0))])
+def test_a_bad_input_shape_fails(inverter, shape):
+    with pytest.raises(solver.SolverError, match="input shape"):
+        solver.timings(inverter, 1.2, 1e-10, 1e-15, shape=shape)
+
+
+@pytest.mark.spice
+def test_newton_holds_converged_points_and_stops_a_cycle(inv1):
+    """The falling output of inv_1 at typ_1p20V_m40C with 20 fF, a candidate of bench/input_edge.py, at 2.112 ns
+    into 1 fF at typ_1p20V_25C: Newton cycled between two guesses near its bounds and left 0.64 C Vdd."""
+    candidate = edge.normalised(
+        "typ_1p20V_m40C_fall_20fF",
+        (0.0, 0.083721, 0.202692, 0.346747, 0.462057, 0.562876, 0.741582, 0.905162, 1.062838, 1.219698, 1.381567,
+         1.562876, 1.671789, 1.810502, 2.033094, 2.350753, 3.204221),
+        (0.0, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 1.0))
+    corner = kit.corner("typ_1p20V_25C")
+    cell_model = calibrate.inverter(inv1, fit.cell_params(inv1, corner))
+    together = calibrate.solve(cell_model, corner.vdd, [2.1123630095937823e-09, 2.112e-9], [1e-15, 1e-15], candidate)
+    alone = calibrate.solve(cell_model, corner.vdd, [2.112e-9], [1e-15], candidate)
+    for sense in model.EDGES:
+        assert together[sense]["tout50"][1] == pytest.approx(alone[sense]["tout50"][0], rel=1e-6)
+        assert together[sense]["tout50"][0] == pytest.approx(alone[sense]["tout50"][0], rel=1e-3)

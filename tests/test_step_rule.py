@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from niscale import kit, measure, spice
+from niscale import edge, kit, measure, spice
 
 CORNERS = ("typ_1p20V_25C", "typ_0p60V_m40C", "typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p20V_125C")
 SMALLEST_LOAD = 1e-15
@@ -30,7 +30,7 @@ def test_expected_transition_is_charge_over_on_current():
 
 def test_step_follows_the_ramp_where_the_ramp_is_shorter():
     # ramp 10 ps, fall transition (2 + 98) fF x 1.2 V / 0.2 mA = 600 ps
-    fall = measure.edge_times(6e-12, 98e-15, 1.2, drive_of(), 40)["fall"]
+    fall = measure.edge_times(6e-12, 98e-15, 1.2, drive_of(), 40, edge.RAMP)["fall"]
     assert fall.ramp == pytest.approx(10e-12)
     assert fall.transition == pytest.approx(600e-12)
     assert fall.step == pytest.approx(10e-12 / 40)
@@ -39,14 +39,14 @@ def test_step_follows_the_ramp_where_the_ramp_is_shorter():
 
 def test_step_follows_the_transition_where_the_transition_is_shorter():
     # ramp 1 ns, fall transition (2 + 1) fF x 1.2 V / 0.2 mA = 18 ps
-    fall = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(), 40)["fall"]
+    fall = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(), 40, edge.RAMP)["fall"]
     assert fall.step == pytest.approx(18e-12 / 40)
     assert measure.step_cap([fall.transition], 40) == pytest.approx(fall.step)
 
 
 @pytest.mark.parametrize("scale, follows", [(0.999, "ramp"), (1.001, "transition")])
 def test_step_just_either_side_of_equal_ramp_and_transition(scale, follows):
-    fall = measure.edge_times(0.6 * 600e-12 * scale, 98e-15, 1.2, drive_of(), 40)["fall"]
+    fall = measure.edge_times(0.6 * 600e-12 * scale, 98e-15, 1.2, drive_of(), 40, edge.RAMP)["fall"]
     assert fall.step == pytest.approx(getattr(fall, follows) / 40)
 
 
@@ -64,7 +64,7 @@ def test_pulse_takes_the_smaller_edge_cap_in_either_order(fall, rise):
 
 def test_each_edge_settles_by_its_own_transition():
     # ramp 100 ps; fall 60 ps and rise 120 ps into (2 + 8) fF
-    control = measure.pulse_control([(60e-12, 8e-15)], 1.2, drive_of(), ("fall", "rise"), 40)
+    control = measure.pulse_control([(60e-12, 8e-15)], 1.2, drive_of(), ("fall", "rise"), 40, edge.RAMP)
     back = 100e-12 + 100e-12 + measure.SETTLE * 60e-12
     stop = back + 100e-12 + measure.SETTLE * 120e-12
     falling = numbers(control_line(control, "alter @vfall[pwl]"))
@@ -74,17 +74,19 @@ def test_each_edge_settles_by_its_own_transition():
 
 
 def test_ramp_is_evenly_spaced_breakpoints():
-    wave = measure.ramp_wave(1e-9, 40e-12, 0.0, 1.2, 40)
+    wave = edge.RAMP.wave(1e-9, 40e-12 * measure.SLEW_SPAN, 0.0, 1.2, 40)
     times, levels = np.array(wave).T
     assert len(wave) == 41
     assert np.allclose(np.diff(times), 1e-12, rtol=1e-9)
     assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.2)
 
 
-def test_ramp_points_keep_their_order_deep_into_a_run():
-    wave = measure.ramp_wave(3e-6, 10e-12, 0.0, 0.4, 40)
+@pytest.mark.parametrize("waveform", [edge.RAMP, edge.DRIVER])
+def test_edge_points_keep_their_order_deep_into_a_run(waveform):
+    wave = waveform.wave(3e-6, 10e-12 * measure.SLEW_SPAN, 0.0, 0.4, 40)
     written = np.array(measure.pwl(wave).split(), dtype=float)[::2]
-    assert np.all(np.diff(written) > 0.2e-12)
+    assert np.all(np.diff(written) > 0.09 * 10e-12 / 40)
+    assert np.diff(written) == pytest.approx(np.diff([time for time, _ in wave]), abs=1e-17)
 
 
 @pytest.mark.parametrize("capacitance, current, message", [
@@ -111,9 +113,21 @@ def test_bad_step_count_is_refused(steps):
 
 
 def test_step_count_at_the_alter_limit():
-    measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 497)
+    measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 497, edge.RAMP)
     with pytest.raises(measure.MeasureError, match="at most 998"):
-        measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 498)
+        measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 498, edge.RAMP)
+
+
+def test_the_library_edge_takes_the_gates_steps_within_the_alter_limit():
+    measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), measure.GATE_STEPS)
+    with pytest.raises(measure.MeasureError, match="at most 998"):
+        measure.pulse_control([(100e-12, 1e-15)], 1.2, drive_of(), ("fall", "rise"), 2 * measure.GATE_STEPS)
+
+
+def test_the_library_edge_lasts_its_whole_length_and_settles_after_it():
+    fall = measure.edge_times(60e-12, 8e-15, 1.2, drive_of(), 40)["fall"]
+    assert fall.ramp == pytest.approx(60e-12 * edge.DRIVER.duration)
+    assert fall.settle == pytest.approx(fall.ramp + measure.SETTLE * 60e-12)
 
 
 # NGSPICE
@@ -143,9 +157,9 @@ def test_fast_ramp_gets_its_steps_without_forcing_them_on_a_slow_output(inv1, ty
     assert values["rising"] >= measure.STEPS and values["falling"] >= measure.STEPS
     assert values["points"] < 0.1 * stop / (ramp / measure.STEPS)
 
-    # with its corners alone the ramp falls short of its steps
-    monkeypatch.setattr(measure, "ramp_wave", lambda start, ramp, low, high, steps:
-                        [(start, low), (start + ramp, high)])
+    # with its ends alone the edge falls short of its steps
+    monkeypatch.setattr(edge.Edge, "wave", lambda self, start, slew, low, high, steps=40:
+                        [(start, low), (start + slew * self.duration, high)])
     values, _, _ = count_deck(inv1, typical, 18.6e-12, 300e-15, drive)
     assert values["rising"] < measure.STEPS and values["falling"] < measure.STEPS
 
@@ -168,9 +182,16 @@ def test_simulation_ten_times_finer_step_agrees(inv1, corner_name):
     corner = kit.corner(corner_name)
     point = corner_point(inv1, corner)
     (calibrated,) = measure.pulse_points(inv1, corner, [point])
-    (finer,) = measure.pulse_points(inv1, corner, [point], steps=FINER * measure.STEPS)
-    for edge in measure.EDGES:
+
+    # Only the cap is made finer: the edge's own points stay at the calibration's count, which ngspice's
+    # alter can take, and with a slew of three transitions the finer cap sets every step.
+    wave = edge.Edge.wave
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(edge.Edge, "wave", lambda self, start, slew, low, high, steps=measure.STEPS:
+                      wave(self, start, slew, low, high, measure.STEPS))
+        (finer,) = measure.pulse_points(inv1, corner, [point], steps=FINER * measure.STEPS)
+    for sense in measure.EDGES:
         for figure in ("delay", "transition"):
-            value = getattr(getattr(calibrated, edge), figure)
-            reference = getattr(getattr(finer, edge), figure)
-            assert value == pytest.approx(reference, rel=AGREEMENT), f"{corner_name} {edge} {figure}"
+            value = getattr(getattr(calibrated, sense), figure)
+            reference = getattr(getattr(finer, sense), figure)
+            assert value == pytest.approx(reference, rel=AGREEMENT), f"{corner_name} {sense} {figure}"

@@ -100,9 +100,9 @@ def split(points, size=CHUNK):
 
 
 def run_chunk(job):
-    corner_name, cell_name, points = job
+    corner_name, cell_name, points, waveform = job
     return measure.pulse_points(netlist.read_cell(cell_name), kit.corner(corner_name), points, netlist="kit",
-                                steps=measure.GATE_STEPS)
+                                steps=measure.GATE_STEPS, waveform=waveform)
 
 
 def gather(points, chunks, outcomes):
@@ -130,13 +130,13 @@ def gather(points, chunks, outcomes):
     return placed
 
 
-def simulate(corner_name, work, workers=None):
+def simulate(corner_name, work, waveform, workers=None):
     """Pulse results per cell for `work`, a dict of cell name to its points, all cells on one pool."""
     jobs, spans = [], {}
     for cell_name, points in work.items():
         chunks = split(points)
         spans[cell_name] = (len(jobs), chunks)
-        jobs += [(corner_name, cell_name, [points[position] for position in chunk]) for chunk in chunks]
+        jobs += [(corner_name, cell_name, [points[position] for position in chunk], waveform) for chunk in chunks]
     outcomes = runner.run_all(run_chunk, jobs, workers)
     results = {}
     for cell_name, (start, chunks) in spans.items():
@@ -186,7 +186,8 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
         raise FullgridError(f"{path} lacks {', '.join(missing)}")
 
     header = liberty.read_header(path)
-    index = corner_index(corner.name)
+    waveform = liberty.read_edge(path)
+    index = corner_index(corner.name, waveform)
     grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
     grid = as_written(grid, header.time_scale, header.capacitance_scale)
     arcs, found, dropped = {}, {}, {}
@@ -196,7 +197,8 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
         found[name] = entries(slews, loads, grid)
         dropped[name] = len(slews) * len(loads) - len(found[name])
 
-    results = simulate(corner.name, {name: [(s, c) for _, _, s, c in found[name]] for name in names}, workers)
+    results = simulate(corner.name, {name: [(s, c) for _, _, s, c in found[name]] for name in names}, waveform,
+                       workers)
     judged = []
     for name in names:
         judged += judge(name, arcs[name], found[name], results[name])

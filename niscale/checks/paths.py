@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import kit, liberty, measure, netlist, spice
+from .. import edge, kit, liberty, measure, netlist, spice
 from . import pending
 
 BOUND = 0.10
@@ -39,6 +39,7 @@ class Library:
     voltage: float
     temperature: float
     thresholds: dict      # delay and slew thresholds, share of the supply
+    waveform: edge.Edge   # the library's input edge
 
     def transitions(self, cell):
         """Input transition index of the cell's first delay table, s."""
@@ -52,12 +53,18 @@ def read_library(path):
     try:
         header = liberty.read_header(path)
         cells = liberty.read_library(path)
+        waveform = liberty.read_edge(path)
     except liberty.LibertyError as error:
         raise PathsError(f"cannot read the library: {error}") from None
     if header.slew_derate != 1.0:
         raise PathsError(f"{path}: slew_derate_from_library {header.slew_derate:g} is not supported, only 1")
+    thresholds = {name: value / 100.0 for name, value in header.thresholds.items()}
+    for sense in EDGES:
+        if (thresholds[f"slew_lower_threshold_pct_{sense}"], thresholds[f"slew_upper_threshold_pct_{sense}"]) \
+                != (edge.LOWER, edge.UPPER):
+            raise PathsError(f"{path}: slew thresholds of the {sense} edge are not {edge.LOWER:.0%} and {edge.UPPER:.0%}")
     return Library(Path(path), cells, header.time_scale, header.capacitance_scale, header.nom_voltage,
-                   header.nom_temperature, {name: value / 100.0 for name, value in header.thresholds.items()})
+                   header.nom_temperature, thresholds, waveform)
 
 
 # PATH NETLISTS
@@ -83,6 +90,13 @@ class PathCase:
     @property
     def cells(self):
         return sorted({instance.cell for instance in self.instances})
+
+    def on_path(self, outputs):
+        """Names of the instances on the path: all but side loads, whose output (given by instance name in
+        `outputs`) no instance reads and which is not the case's output."""
+        read = {net for instance in self.instances for pin, net in instance.pins.items() if outputs[instance.name] != pin}
+        return sorted(instance.name for instance in self.instances
+                      if instance.pins[outputs[instance.name]] in read or instance.pins[outputs[instance.name]] == self.output)
 
 
 STATEMENT_COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
@@ -184,8 +198,9 @@ def _tcl_word(value):
     return "{" + text + "}"
 
 
-def parse_sta(log, case):
-    """Net loads and the two paths from the 'niscale' lines of an OpenSTA log."""
+def parse_sta(log, case, outputs):
+    """Net loads and the two paths from the 'niscale' lines of an OpenSTA log; `outputs` names each instance's
+    output pin."""
     problems = [line.strip() for line in log.splitlines()
                 if re.match(r"\s*(Error|Warning)\b", line) or line.startswith("niscale error")]
     if problems:
@@ -224,7 +239,7 @@ def parse_sta(log, case):
         if start_mark != MARK[edge] or pins[0] != case.input or pins[-1] != case.output:
             raise PathsError(f"OpenSTA timed {start_mark} {pins[0]} to {pins[-1]} for the {edge} path of {case.name}")
         on_path = [pin.split("/")[0] for pin in pins[1:-1]]
-        if sorted(set(on_path)) != sorted(instance.name for instance in case.instances):
+        if sorted(set(on_path)) != case.on_path(outputs):
             raise PathsError(f"OpenSTA's {edge} path of {case.name} passes {', '.join(pins)}")
         paths[edge] = StaPath(edge, "rise" if end_mark == "^" else "fall", delay, pins)
     return paths
@@ -253,7 +268,8 @@ def time_with_sta(library, case, transition):
     if process.returncode != 0:
         tail = "\n".join(log.splitlines()[-15:])
         raise PathsError(f"OpenSTA exited with {process.returncode} on {case.name}\n{tail}")
-    return parse_sta(log, case)
+    outputs = {instance.name: library.cells[instance.cell].output_pin for instance in case.instances}
+    return parse_sta(log, case, outputs)
 
 
 # NGSPICE
@@ -268,17 +284,17 @@ def kit_ports(cell):
 
 
 def path_deck(case, corner, library, transition, span, cap, steps=STEPS):
-    """Both input edges in one run, as straight ramps whose 20 % to 80 % time is the transition."""
+    """Both input edges in one run, each the library's input edge with the transition as its 20 % to 80 % time."""
     thresholds = library.thresholds
-    ramp = {edge: transition / (thresholds[f"slew_upper_threshold_pct_{edge}"]
-                                - thresholds[f"slew_lower_threshold_pct_{edge}"]) for edge in EDGES}
+    waveform = library.waveform
+    length = waveform.duration * transition
     vdd = corner.vdd
-    rise_start = ramp["rise"]
-    fall_start = rise_start + ramp["rise"] + span
-    stop = fall_start + ramp["fall"] + span
-    wave = ([(0.0, 0.0)] + measure.ramp_wave(rise_start, ramp["rise"], 0.0, vdd, steps)
-            + measure.ramp_wave(fall_start, ramp["fall"], vdd, 0.0, steps) + [(stop, 0.0)])
-    first = min(min(ramp.values()) / steps, cap)
+    rise_start = length
+    fall_start = rise_start + length + span
+    stop = fall_start + length + span
+    wave = ([(0.0, 0.0)] + waveform.wave(rise_start, transition, 0.0, vdd, steps)
+            + waveform.wave(fall_start, transition, vdd, 0.0, steps) + [(stop, 0.0)])
+    first = min(transition / steps, cap)
 
     lines = [f"* paths {case.name} {corner.name}", spice.models(corner.section), f".include {kit.cell_spice()}",
              f".temp {corner.temp:g}", ".options reltol=1e-4", "",
@@ -323,8 +339,13 @@ def path_cap(case, corner, steps=STEPS):
     for instance in case.instances:
         net = instance.pins[cells[instance.cell].inputs[0]]
         loads[net] = loads.get(net, 0.0) + drives[instance.cell].input
+    # Side loads switch into their own junction alone, so they would set a far finer cap than the path needs.
+    outputs = {instance.name: cells[instance.cell].outputs[0] for instance in case.instances}
+    chain = set(case.on_path(outputs))
     transitions = []
     for instance in case.instances:
+        if instance.name not in chain:
+            continue
         drive = drives[instance.cell]
         net = instance.pins[cells[instance.cell].outputs[0]]
         transitions += [measure.expected_transition(drive.output, loads.get(net, 0.0), corner.vdd, drive.currents[edge])

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import device, fit, measure, spice
+from ..edge import DRIVER
 
 
 class PlaybackError(Exception):
@@ -59,12 +60,12 @@ def stage_params(cell, params):
 PLAYBACK_STEPS = measure.STEPS
 
 
-def control(corner, points, drive, steps=PLAYBACK_STEPS):
+def control(corner, points, drive, steps=PLAYBACK_STEPS, waveform=DRIVER):
     """Pulse at each point, rising input first, measured as measure.pulse_points does the cell."""
-    return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps)
+    return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
 
 
-def deck(cell, corner, points, params):
+def deck(cell, corner, points, params, waveform=DRIVER):
     (nmos, width_n), (pmos, width_p) = stage_params(cell, params)
     vdd = corner.vdd
     junction = nmos.cj * width_n + pmos.cj * width_p
@@ -85,25 +86,25 @@ def deck(cell, corner, points, params):
         gate=f"{gate:.6e}",
         coupling=f"{cm:.6e}",
         junction=f"{junction:.6e}",
-        control=control(corner, points, measure.Drive(currents, junction + cm, gate)),
+        control=control(corner, points, measure.Drive(currents, junction + cm, gate), waveform=waveform),
     )
 
 
-def playback_points(cell, corner, points, params):
+def playback_points(cell, corner, points, params, waveform=DRIVER):
     """Both edges at each (slew, load) point, played back on the fitted equations in one ngspice process."""
     if not points:
         raise PlaybackError("no points to play back")
-    text = deck(cell, corner, points, params)
+    text = deck(cell, corner, points, params, waveform)
     values = spice.run(text, expect=measure.expected_values(len(points))).values
-    return measure.read_points(values, points, corner.vdd)
+    return measure.read_points(values, points, corner.vdd, waveform)
 
 
-def playback(cell, corner, points, params=None):
+def playback(cell, corner, points, params=None, waveform=DRIVER):
     """Playback delay against the kit netlist's delay at the same points."""
     if params is None:
         params = fit.cell_params(cell, corner)
-    played = playback_points(cell, corner, points, params)
-    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS)
+    played = playback_points(cell, corner, points, params, waveform)
+    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS, waveform=waveform)
     return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
 
 
@@ -175,6 +176,7 @@ def main(argv=None):
     corner = kit.corner(args.corner)
     out = kit.ROOT / "build" / "checks"
     out.mkdir(parents=True, exist_ok=True)
+    waveform = DRIVER
     if args.points or args.reference:
         names = args.cell or ["sg13g2_inv_1"]
         points = read_points(args.points) if args.points else reference_points(corner)
@@ -183,6 +185,7 @@ def main(argv=None):
     else:
         path = args.lib or library_path(corner)
         library = liberty.read_library(path)
+        waveform = liberty.read_edge(path)
         names = args.cell or sorted(library)
         where = "the unseen points"
     lines = [f"Playback of the fitted device equations against the kit netlist at {corner.name}, at {where} "
@@ -194,7 +197,7 @@ def main(argv=None):
             cell_points = points
         else:
             cell_points = gate_points(corner.name, name, library[name].arcs[0].cell_rise)[0]
-        results = playback(cell, corner, cell_points)
+        results = playback(cell, corner, cell_points, waveform=waveform)
         summary[name] = figures(results)
         lines += ["", name, report(results)]
     text = "\n".join(lines)

@@ -78,6 +78,7 @@ def check(corner_name, library_file=None, cell_names=None):
     path = library_file or library_path(corner)
     try:
         library = liberty.read_library(path)
+        waveform = liberty.read_edge(path)
     except (OSError, liberty.LibertyError) as error:
         raise SolverCheckError(f"cannot read the library {path}: {error}") from None
     names = cell_names or sorted(library)
@@ -95,11 +96,12 @@ def check(corner_name, library_file=None, cell_names=None):
         except UnseenError as error:
             raise SolverCheckError(str(error)) from None
         points = lattice + unseen
-        played = (playback.playback_points(cell, corner, lattice, params)
-                  + playback.playback_points(cell, corner, unseen, params))
+        played = (playback.playback_points(cell, corner, lattice, params, waveform)
+                  + playback.playback_points(cell, corner, unseen, params, waveform))
         slews = np.array([point[0] for point in points])
         loads = np.array([point[1] for point in points])
-        solved = solver.timings(calibrate.inverter(cell, params), corner.vdd, slews / measure.SLEW_SPAN, loads)
+        solved = solver.timings(calibrate.inverter(cell, params), corner.vdd, slews * waveform.duration, loads,
+                                shape=solver.input_shape(waveform))
         comparisons += compare(name, points, ["lattice"] * len(lattice) + kinds, played, solved)
     return comparisons
 

@@ -303,7 +303,11 @@ def check(corner_name, library_file=None, cell_names=None):
     path = Path(library_file) if library_file else library_path(corner)
     if not path.is_file():
         raise UnseenError(f"no library at {path}")
-    library = liberty.read_library(path)
+    try:
+        library = liberty.read_library(path)
+        waveform = liberty.read_edge(path)
+    except liberty.LibertyError as error:
+        raise UnseenError(f"cannot read the library: {error}") from None
     names = cell_names or sorted(library)
     missing = [name for name in names if name not in library]
     if missing:
@@ -314,7 +318,7 @@ def check(corner_name, library_file=None, cell_names=None):
     for name in names:
         points[name], kinds[name] = gate_points(corner.name, name, library[name].arcs[0].cell_rise)
         results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit",
-                                             steps=measure.GATE_STEPS)
+                                             steps=measure.GATE_STEPS, waveform=waveform)
     return judge(names, library, points, results, kinds)
 
 

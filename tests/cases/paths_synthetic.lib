@@ -1,5 +1,6 @@
 /* Synthetic test library for niscale's own checks. Every figure below is made up from linear
-   formulas (delay = d0 + a * transition + r * load) and describes no silicon and no kit table. */
+   formulas (delay = d0 + a * transition + r * load) and describes no silicon and no kit table. Its
+   input edge is a straight ramp. */
 library (paths_synthetic) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -31,6 +32,20 @@ library (paths_synthetic) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.16, 0.64, 2.56");
     index_2 ("0.001, 0.004, 0.016, 0.064, 0.256");
+  }
+  lu_table_template (niscale_driver_waveform) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.01, 2.56");
+    index_2 ("0, 1");
+  }
+  normalized_driver_waveform (niscale_driver_waveform) {
+    index_1 ("0.01, 2.56");
+    index_2 ("0, 1");
+    values ( \
+      "0, 0.0166667", \
+      "0, 4.26667" \
+    );
   }
   cell (sg13g2_inv_1) {
     area : 5.0;

@@ -1,0 +1,240 @@
+Input edge
+==========
+
+Every table is characterised with one input edge, and the library states it. A cell in a timed path is driven by the previous cell's output, which starts gently, approaches the rail slowly and carries the next stage's Miller charge. Up to the twelve-corner step the tables were characterised with a straight ramp of s / 0.6 for a Liberty slew s, and chains of inv_1 read 2 to 14 % fast in OpenSTA at 0.6 V and 0.4 V. We now drive every deck with one measured inverter output edge, and the libraries carry it as their ``normalized_driver_waveform``.
+
+The edge
+--------
+
+The edge is the falling output of the third sg13g2_inv_1 in a chain with 20 fF on every stage at typ_0p60V_m40C, turned into a rising edge (``niscale.edge.DRIVER``). It is a table of normalised voltage against time, in units of its own 20 % to 80 % time. The 0.5 % crossing of the measured output is its level 0 and the 99.5 % crossing its level 1, and the levels in between are sampled at 2, 5, 10, 15, 20 to 80 in steps of 10, 85, 90, 95 and 98 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - 0
+     - 0.2
+     - 0.5
+     - 0.8
+     - 0.9
+     - 0.98
+     - 1
+   * - time (20 % to 80 % times)
+     - 0
+     - 0.402
+     - 0.867
+     - 1.402
+     - 1.638
+     - 2.051
+     - 2.813
+
+A falling input is the same edge mirrored. The same table drives the calibration pulses, the unseen points, the full grid, the playback deck, the chains' primary input and the own solver, and ``signoff/sg13g2.toml`` gives it as ``[models] waveform``. The gates read the edge back from the library they judge, and a library without the group, or with a group whose 20 % to 80 % time differs from its input transition, fails to read. OpenSTA 3.1.0 and Yosys read the group without a warning.
+
+The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, as the median of the eight calibration runs.
+
+The study
+---------
+
+``bench/input_edge.py`` chose the edge and the capacitance rule in two passes, all on the twelve typ corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C.
+
+Candidates and prescreen
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each corner a chain of seven inv_1, with 2, 6 or 20 fF on every stage, gave stage 3's rising and falling output as candidates, 72 in all. The prescreen drove stage 4 (with stages 5 to 7 after it) with each candidate and with the ramp, at the 20 % to 80 % time that stage 3 gave it in the chain, and took the delay error against the real chain. Run: ``python bench/input_edge.py --workers 7 --libraries 4`` on this step's code, 715 s on six workers uncached.
+
+.. list-table:: Worst stage error over 12 corners, 3 loads and 2 edges, and the signed worst per supply
+   :header-rows: 1
+
+   * - edge
+     - worst
+     - 1.2 V
+     - 0.6 V
+     - 0.4 V
+     - 0.2 V
+   * - typ_0p60V_m40C_rise_20fF
+     - 9.91 %
+     - -7.39 %
+     - -5.91 %
+     - -9.91 %
+     - +8.91 %
+   * - typ_0p60V_25C_fall_20fF
+     - 10.05 %
+     - -7.17 %
+     - -5.59 %
+     - +10.05 %
+     - +9.65 %
+   * - typ_0p60V_m40C_fall_20fF
+     - 10.07 %
+     - -7.10 %
+     - -5.85 %
+     - -10.07 %
+     - +8.98 %
+   * - typ_1p20V_m40C_fall_20fF
+     - 10.96 %
+     - -8.52 %
+     - -6.26 %
+     - +10.96 %
+     - +9.73 %
+   * - ramp (57th of 73)
+     - 26.00 %
+     - -13.96 %
+     - -17.43 %
+     - -26.00 %
+     - -16.30 %
+
+No single edge holds one stage within 10 %. The rising and falling outputs of an inverter differ in shape at low supply, and one edge must serve both input senses, because ``signoff`` takes one waveform per configuration. A candidate replayed at its own corner and load is within 2.8 % on the output edge that its own sense drives, and up to 19.5 % off on the other.
+
+Whole libraries
+~~~~~~~~~~~~~~~
+
+The four best candidates and the ramp were then carried through the whole flow: inv_1's library built on each edge at every corner, and the three chains of ``tests/cases`` timed by OpenSTA on it and simulated in ngspice with the same edge at their input. Each library was timed twice, once with the pin capacitance of the twelve-corner step (the charge until the output settles, median of the runs) and once with the charge while the input edge is in flight. Run: the same command, 805 s on seven workers.
+
+.. list-table:: Worst signed path error per corner, over the timed chains and both input edges
+   :header-rows: 1
+
+   * - corner
+     - ramp, settled
+     - ramp, in flight
+     - chosen edge, settled
+     - chosen edge, in flight
+   * - typ_1p20V_m40C
+     - -3.98 %
+     - -15.14 %
+     - +4.03 %
+     - +3.92 %
+   * - typ_1p20V_25C
+     - -3.41 %
+     - -14.37 %
+     - +4.33 %
+     - +4.20 %
+   * - typ_1p20V_125C
+     - -3.02 %
+     - -13.42 %
+     - +4.70 %
+     - +4.57 %
+   * - typ_0p60V_m40C
+     - -8.68 %
+     - -24.40 %
+     - +4.93 %
+     - +4.43 %
+   * - typ_0p60V_25C
+     - -7.55 %
+     - -22.53 %
+     - +4.82 %
+     - +4.51 %
+   * - typ_0p60V_125C
+     - -6.64 %
+     - -19.89 %
+     - +4.25 %
+     - +4.21 %
+   * - typ_0p40V_m40C
+     - -14.28 %
+     - -30.31 %
+     - +7.73 %
+     - +7.37 %
+   * - typ_0p40V_25C
+     - -12.17 %
+     - -27.64 %
+     - +5.98 %
+     - +5.68 %
+   * - typ_0p40V_125C
+     - -8.40 %
+     - -25.61 %
+     - +4.89 %
+     - +4.30 %
+   * - typ_0p20V_m40C
+     - +9.25 %
+     - -23.73 %
+     - +21.85 %
+     - +5.73 %
+   * - typ_0p20V_25C
+     - -4.88 %
+     - -22.60 %
+     - +7.37 %
+     - +3.82 %
+   * - typ_0p20V_125C
+     - -4.71 %
+     - -21.78 %
+     - +6.45 %
+     - -6.22 %
+   * - worst
+     - 14.28 %
+     - 30.31 %
+     - 21.85 %
+     - 7.37 %
+
+The other three candidates with the in-flight capacitance gave worsts of 7.73 % (typ_0p60V_m40C_rise_20fF), 8.76 % (typ_0p60V_25C_fall_20fF) and 10.10 % (typ_1p20V_m40C_fall_20fF, whose own solver also failed to converge at typ_1p20V_25C, so inv_1 was left out there). We chose typ_0p60V_m40C_fall_20fF with the in-flight capacitance, the least worst path error of the ten pairs.
+
+The reasons, with the figures above:
+
+* The ramp reads every chain fast from 0.6 V down to 0.4 V, by up to 14.28 % in the fanout-of-4 chain at typ_0p40V_m40C, because a real driver reaches the rail later than a ramp of the same 20 % to 80 % time.
+* With the measured edge the settled capacitance fails at typ_0p20V_m40C (+21.85 %, the fanout-of-4 chain). There the settled window lasts thirty output transitions of milliseconds, and the charge into the pin grows with it (3.80 fF against 2.94 fF in flight). A driver in a chain sees the charge that flows while its own edge is in flight.
+* With the ramp, the in-flight charge is far too small (2.35 to 3.23 fF), because the ramp ends before the output has moved and the Miller charge flows after it. The measured edge's slow tail covers the output's move, so the two rules differ by less than 1 % at 1.2 V.
+
+Raw checks
+----------
+
+Two checks run at the eight lattice points before correction, and a cell that misses either is left out at that corner with its figures. The fit check holds the own solver, driven by the library's edge, against the eight ngspice runs. The approximation check holds the model against the own solver, both on a straight ramp of s / 0.6, in Tout50 and in the delay of fast inputs at the smallest lattice load, where Qcm weighs most. The input class of a point is the model's region at its 50 % crossing (fast, slow or very slow, Section II.F and G of the paper).
+
+Each bound is the worst of inv_1 over the twelve corners times 1.5, rounded up to a whole percent, and never past the 20 % of the single raw bound before. Run: ``python bench/raw_corners.py`` on the chosen edge, and the same in copies with each fault patch applied.
+
+.. list-table:: |error| over the twelve corners: clean worst, bound, and least to worst of a corner with a fault planted
+   :header-rows: 1
+
+   * - check
+     - class
+     - clean
+     - bound
+     - fit_swapped
+     - qcm_dropped
+   * - fit, Tout50
+     - fast
+     - 7.7 %
+     - 12 %
+     - 11.1 to 92.2 %
+     - 0.3 to 7.7 %
+   * - fit, Tout50
+     - slow
+     - 3.5 %
+     - 6 %
+     - 2.3 to 12.8 %
+     - 0.5 to 6.8 %
+   * - fit, Tout50
+     - very slow
+     - 1.0 %
+     - 2 %
+     - 1.1 to 38.4 %
+     - 0.3 to 1.2 %
+   * - approximation, Tout50
+     - fast
+     - 4.7 %
+     - 8 %
+     - 0.9 to 7.2 %
+     - 11.3 to 16.7 %
+   * - approximation, Tout50
+     - slow
+     - 13.9 %
+     - 20 %
+     - 1.0 to 14.2 %
+     - 4.5 to 13.9 %
+   * - approximation, Tout50
+     - very slow
+     - 16.0 %
+     - 20 %
+     - 3.3 to 17.4 %
+     - 3.5 to 17.0 %
+   * - approximation, delay
+     - fast, smallest load
+     - 8.2 %
+     - 13 %
+     - 0.7 to 11.2 %
+     - 18.6 to 26.6 %
+
+A fault is caught at a corner when any class there lies past its bound. The classes follow the model, so a planted fault can move a point from one class to another (qcm_dropped puts fast points into the slow class, where the fit check reads up to 6.8 %). fit_swapped misses the fit bound at every corner: in the fast class everywhere but typ_0p40V_125C (11.1 %), where the very slow class reads 12.8 %. qcm_dropped misses the delay bound at every corner (18.6 to 26.6 %) and the fast Tout50 bound as well (11.3 to 16.7 %). Both ``[[fault]]`` entries are built with ``make lib``, so inv_1 is left out of every library and ``signoff``'s liberty check fails.
+
+What the edge leaves
+--------------------
+
+A stage driven by a real inv_1 still differs from the library's edge. ``tests/test_driver_waveform.py`` drives inv_1 into 6 fF with a second inv_1 at every corner and compares its delay with the delay on the library's edge of the same 20 % to 80 % time. Ten of the 24 figures miss 5 %, up to +9.4 % (rise at typ_0p40V_25C), and they stand as expected failures under ``niscale:miss:driver_edge_stage``. Along a chain these offsets partly cancel, and every timed chain lies within 10 % (``corners.rst``).
+
+An edge per supply would fit each corner better. At its own corner and load a candidate holds the stage within 2.8 %, but no configuration of ``signoff`` could then judge every corner's arcs with its own edge, so we did not build it.

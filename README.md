@@ -2,20 +2,22 @@
 
 niscale writes NLDM Liberty for IHP SG13G2 inverters and buffers at supplies from 1.2 V down to 0.2 V and at any temperature. It fits the charge-based inverter delay model of "CMOS Inverter Analytical Delay Model Considering All Operating Regions" (Marranghello, Reis and Ribas, ISCAS 2014) to ngspice sweeps of the kit's low-voltage devices, calibrates the model per cell and corner with at most eight ngspice transients, and predicts the delay and transition tables from the calibrated model. OpenSTA and Yosys read the result.
 
+Every table is characterised with one input edge, a measured inverter output edge (`niscale/edge.py`), and not a straight ramp. Each library holds it as its `normalized_driver_waveform`, and `signoff/sg13g2.toml` gives `signoff` the same edge. `doc/input_edge.rst` gives the study that chose it.
+
 The flow for one cell at one corner is:
 
 - `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load.
-- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point). One table of both edges takes about 0.4 s.
+- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s.
 - `flow.corner_index` takes the kit's index of the header corner. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
-- At 0.4 V and below the slew axis ends where the own solver's delay of sg13g2_inv_1 into the smallest load falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). That end is the library's `default_max_transition` and each input pin's `max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
-- `calibrate.py` runs eight pulse transients of the cell on a fixed lattice in log slew and log load over that index. The raw model must hold Tout50 within 20 % at every lattice point, or the cell is left out at that corner. The tables are the solver's Tout50 and transition times the ngspice/solver ratio, read quadratically in log slew and log load through the 3 x 3 lattice.
+- At 0.4 V and below the slew axis ends where the own solver's delay of sg13g2_inv_1 into the smallest load, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). That end is the library's `default_max_transition` and each input pin's `max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
+- `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio, read quadratically in log slew and log load through the 3 x 3 lattice. The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
-`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side), and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
+`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
 
-The delay tables were first shaped by the model's Tout50. On the full written grid that shape missed 5 % of the delay at typ_1p20V_25C (slowest slews into 1 fF, where the delay is a small part of Tout50) and at typ_0p20V_125C, while the solver's shape met it there except at the low-supply sign change (`doc/solver.rst`). The model therefore holds the raw 20 % bound and scales the slew index, and its own figures are reported in `doc/table_one.rst`.
+The delay tables were first shaped by the model's Tout50. On the full written grid that shape missed 5 % of the delay at typ_1p20V_25C (slowest slews into 1 fF, where the delay is a small part of Tout50) and at typ_0p20V_125C, while the solver's shape met it there except at the low-supply sign change (`doc/solver.rst`). The model therefore guards the closed forms through the approximation check and scales the slew index, and its own figures are reported in `doc/table_one.rst`.
 
 ## Commands
 
@@ -30,8 +32,10 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
 | `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check` and `make fullgrid` |
+| `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
+| `python bench/raw_corners.py` | the worst error of each raw check by input class at the twelve corners |
 
-`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the two generators, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at typ 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. Two of those twelve corners are left out of `CORNERS` and stand on `signoff/pending` with their figures: typ_0p60V_m40C (one full-grid entry past 5 %) and typ_0p40V_m40C (a chain of inv_1 past the 10 % path bound, from the ramp-driven tables). `doc/corners.rst` gives each of the twelve corners' full-grid, unseen-point and timed-path figures.
+`.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the bench scripts, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at the twelve typ corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C, all in `CORNERS` and in CI. `doc/corners.rst` gives each corner's full-grid, unseen-point and timed-path figures.
 
 ## Tools
 
