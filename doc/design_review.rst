@@ -29,7 +29,7 @@ Findings
      - The calibration could absorb a model fault (Qcm dropped, NMOS and PMOS swapped).
      - serious
      - The raw model must hold Tout50 within 20 % at every lattice point before correction, or the cell is left out.
-     - ``calibrate.RAW_BOUND`` with ``tests/test_calibrate.py``, and the faults fit_swapped and qcm_dropped in ``signoff/sg13g2.toml``. Since the joined fit of step 2 no check catches qcm_dropped (raw worst 12.1 %, corrected tables within 4.2 %), and it stands on the list as ``sg13g2:faults:qcm_dropped``.
+     - The single bound was split in the input-edge step (T3 and T4 below) into the fit check and the approximation check, with bounds per input class (``input_edge.rst``), ``tests/test_calibrate.py``, and the faults fit_swapped and qcm_dropped in ``signoff/sg13g2.toml``, which ``tests/test_faults.py`` plants at all twelve corners. The approximation check on the delay of fast inputs at the smallest load catches qcm_dropped, which the single bound did not (raw worst 12.1 %).
    * - R4
      - Two constant factors per stage cannot remove the model's shape error at low supply.
      - serious
@@ -134,7 +134,7 @@ With the joined fit and before the new step rule, the refinement of the index at
 Found in step 3
 ---------------
 
-* **The model's Tout50 could not shape the delay tables.** With the transitions shaped by the solver and the delays still by the model, the full grid at typ_1p20V_25C kept one miss, cell_rise +5.35 % at 1.263 ns into 1 fF. There the delay is 92 ps of a 1.14 ns Tout50, so a 0.43 % error in Tout50 misses 5 % of the delay. Along that load the ngspice/model ratio peaks between the lattice slews and falls by 5 % to the slowest, a shape that no quadratic through three slews follows, while the ngspice/solver ratio rises smoothly from 0.94 to 0.99. At typ_0p20V_125C the model shape missed 75 entries (cell_fall up to +8.49 %, Tout50 2.4 % off) and the solver shape missed 5, all of them cell_rise at the sign change of case C1. Both tables are now shaped by the solver (figures in ``solver.rst``). The model keeps the raw 20 % bound and the FO4 slew scale.
+* **The model's Tout50 could not shape the delay tables.** With the transitions shaped by the solver and the delays still by the model, the full grid at typ_1p20V_25C kept one miss, cell_rise +5.35 % at 1.263 ns into 1 fF. There the delay is 92 ps of a 1.14 ns Tout50, so a 0.43 % error in Tout50 misses 5 % of the delay. Along that load the ngspice/model ratio peaks between the lattice slews and falls by 5 % to the slowest, a shape that no quadratic through three slews follows, while the ngspice/solver ratio rises smoothly from 0.94 to 0.99. At typ_0p20V_125C the model shape missed 75 entries (cell_fall up to +8.49 %, Tout50 2.4 % off) and the solver shape missed 5, all of them cell_rise at the sign change of case C1. Both tables are now shaped by the solver (figures in ``solver.rst``). The model keeps the raw 20 % bound (split into two checks in the input-edge step) and the FO4 slew scale.
 * **The lattice was placed by a sweep.** With the solver shape, typ_0p60V_m40C missed fall_transition by +5.54 % at 636 ps into 1 fF. At the fast slews there the output switches after the ramp has ended, and the ngspice/solver ratio of the fall transition rises from 0.90 to 1.02 and falls back to 0.97 along the 1 fF column, which is the device fit's error at -40 °C. The middle lattice slew and load were moved over 0.2 to 0.6 of the normalised log axes and each placement was judged on the written grids of the five corners of ``solver.rst`` (kit netlist, the gates' step rule), leaving out the delay figures whose |delay| is below 5 % of Tout50 (31 to 34 at typ_0p20V_125C, the region of case C1). Placements with the middle slew at 0.3 or 0.35 missed nothing, and 0.3 with the middle load at 0.6 had the smallest worst error (-7.88 %, a rise transition at typ_1p20V_25C inside the 2 ps floor, then +3.62 % at typ_0p60V_m40C). The geometric middle, 0.5, missed one entry and 0.2 missed up to 28 per corner. The sweep (``python bench/lattice_sweep.py`` with the five corners) first ran on the grids built with the middle at 0.5, as a scratch copy of that script, and ran again on the grids built with the new placement (commit 7ae4e60) with the same ranking. It does not use the unseen points.
 * **Newton cycled with the NMOS and PMOS fits exchanged.** The planted fault ``fit_swapped`` made the solver's Newton correction cycle between two values near the rail, and the calibration crashed instead of leaving the cell out. The correction now keeps the bounds that each residual gives on the root and bisects when a step leaves them, and the solver runs only for a cell that holds the raw bound.
 * **The written lattice is not the lattice.** The library writes eight digits, so a scaled lattice slew such as 0.27928874 ns lies 1.5e-9 off the calibration point, and the full grid judged the lattice points as entries at the scaled corners. It now matches them as the writer rounds them.
@@ -207,3 +207,12 @@ inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11
      - minor
      - It runs at review on an eight-core machine, and a developer runs it on the cells and corners that a change touches.
      - Step 5, not built.
+
+
+Found in the input-edge step
+----------------------------
+
+* **One edge cannot hold one stage within 10 %.** Of 72 measured inv_1 output edges, none drove a single inv_1 stage within 9.9 % of the real chain at all twelve corners, and the ramp read 26 % off (``input_edge.rst``). The rising and falling outputs differ in shape at low supply, and one edge serves both input senses. Along a chain the errors of the stages partly cancel, so the choice was made on whole timed paths, where the chosen edge keeps every chain within 7.4 %. The stage figures stand as expected failures in ``tests/test_driver_waveform.py`` under ``niscale:miss:driver_edge_stage``.
+* **The pin capacitance depends on its window.** With the measured edge, the charge until the output settles read 3.80 fF at typ_0p20V_m40C, where the window lasts thirty output transitions of milliseconds, and the fanout-of-4 chain read +21.9 % in OpenSTA. The charge while the input edge is in flight (2.94 fF) brought it to +0.2 %, and the two differ by less than 1 % at 1.2 V. With the ramp the in-flight charge is far too small, because the Miller charge flows after a ramp has ended.
+* **Newton cycled on a measured edge.** One candidate edge at typ_1p20V_25C, 2.11 ns into 1 fF, left a charge error of 0.64 C·Vdd after 20 rounds: one point cycled between two guesses near its bounds while a converged point beside it was bisected away again. Newton now holds a converged point and bisects a step that moves more than half as far as the step before last (``tests/test_solver.py`` keeps the case).
+* **A fanout of four reads the input capacitance directly.** ``paths_inv1_fo4`` drives each net with the next stage and three side inverters whose outputs float. With the ramp tables it read -14.3 % at typ_0p40V_m40C, the worst of the three chains, and with the chosen edge and the settled capacitance +21.9 % at typ_0p20V_m40C, where the other chains read at most +11.4 %.

@@ -40,7 +40,7 @@ The study
 Candidates and prescreen
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At each corner a chain of seven inv_1, with 2, 6 or 20 fF on every stage, gave stage 3's rising and falling output as candidates, 72 in all. The prescreen drove stage 4 (with stages 5 to 7 after it) with each candidate and with the ramp, at the 20 % to 80 % time that stage 3 gave it in the chain, and took the delay error against the real chain. Run: ``python bench/input_edge.py --workers 7 --libraries 4`` on this step's code, 715 s on six workers uncached.
+At each corner a chain of seven inv_1, with 2, 6 or 20 fF on every stage, gave stage 3's rising and falling output as candidates, 72 in all. The prescreen drove stage 4 (with stages 5 to 7 after it) with each candidate and with the ramp, at the 20 % to 80 % time that stage 3 gave it in the chain, and took the delay error against the real chain. Run: ``python bench/input_edge.py --workers 6``, 715 s on six workers with no cached deck.
 
 .. list-table:: Worst stage error over 12 corners, 3 loads and 2 edges, and the signed worst per supply
    :header-rows: 1
@@ -87,7 +87,7 @@ No single edge holds one stage within 10 %. The rising and falling outputs of an
 Whole libraries
 ~~~~~~~~~~~~~~~
 
-The four best candidates and the ramp were then carried through the whole flow: inv_1's library built on each edge at every corner, and the three chains of ``tests/cases`` timed by OpenSTA on it and simulated in ngspice with the same edge at their input. Each library was timed twice, once with the pin capacitance of the twelve-corner step (the charge until the output settles, median of the runs) and once with the charge while the input edge is in flight. Run: the same command, 805 s on seven workers.
+The four best candidates and the ramp were then carried through the whole flow: inv_1's library built on each edge at every corner, and the three chains of ``tests/cases`` timed by OpenSTA on it and simulated in ngspice with the same edge at their input. Each library was timed twice, once with the pin capacitance of the twelve-corner step (the charge until the output settles, median of the runs) and once with the charge while the input edge is in flight. Run: ``python bench/input_edge.py --workers 7 --libraries 4``, 805 s on seven workers with the prescreen's decks cached. That run preceded two changes of this step, the Newton safeguard of the solver and the spacing of the edge's PWL points, which move the tables by about 1e-4. The libraries on the chosen edge were then built again with the final code and judged by every gate (``corners.rst``).
 
 .. list-table:: Worst signed path error per corner, over the timed chains and both input edges
    :header-rows: 1

@@ -431,7 +431,7 @@ Tout50 holds the 20 % bound at every corner. The transition estimate misses by u
 Use in the flow
 ---------------
 
-The model holds the raw 20 % Tout50 bound at the calibration lattice, which leaves out a cell whose fit or netlist went wrong, and its FO4 delay scales the slew index off the shipped corners. The tables themselves are shaped by the own solver, which integrates the same fitted equations without the closed forms (``solver.rst``). On the paper's classes of input at 18 typical corners, the closed forms against the solver average 7.0 % in delay (``table_one.rst``), more than the device fit's 2.6 %.
+The model holds the raw 20 % Tout50 bound at the calibration lattice, which leaves out a cell whose fit or netlist went wrong, and its FO4 delay scales the slew index off the shipped corners. Since the input-edge step the bound is two checks, the fit check (the own solver on the library's edge against ngspice) and the approximation check (the model against the own solver, both on a straight ramp), with bounds per input class (``input_edge.rst``). The tables themselves are shaped by the own solver, which integrates the same fitted equations without the closed forms (``solver.rst``). On the paper's classes of input at 18 typical corners, the closed forms against the solver average 7.0 % in delay (``table_one.rst``), more than the device fit's 2.6 %.
 
 Limits
 ------

@@ -6,7 +6,7 @@ Own solver
 Circuit
 -------
 
-Each edge is solved in the frame of its driving device, as in the model. The input rises as a straight ramp from 0 to Vdd over Tin, and v is the driver's Vds, which starts where the two devices carry the same current with the input off. The node equation is
+Each edge is solved in the frame of its driving device, as in the model. The input rises from 0 to Vdd over Tin, either as a straight ramp or as the library's input edge (``input_edge.rst``) stretched over its whole length, and v is the driver's Vds, which starts where the two devices carry the same current with the input off. The node equation is
 
 .. math::
 
@@ -32,7 +32,7 @@ Every point of a table and both edges are integrated together as numpy arrays, b
      - 60 up to the window (half of them to the ramp's end when it comes first), then 80 evenly over the window
      - the window runs from the 20 % crossing to the 80 % crossing of the first pass, widened by half that time or by two first-pass steps
 
-Each step is trapezoidal. The coupling charge :math:`C_m (v_{in,1} - v_{in,0})` enters exactly, so the ramp's end needs no node of its own. The implicit half is solved by Newton from the last value carried on. With DIBL and channel-length modulation not negative, the node current falls as v rises, so the residual :math:`g(v) = C v - \tfrac{h}{2} I(v) - q` has :math:`g' \ge C`, and each residual bounds the root to within :math:`g/C` of its guess. A Newton step that leaves those bounds is replaced by bisection, because plain Newton cycled where the current bends (it did with the NMOS and PMOS fits exchanged). A step ends when the charge error is below 1e-6 C·Vdd, and the solver fails after 20 rounds. It also fails when the output does not reach its 80 % level within the locate horizon, when it starts past its 20 % level, or when a window crossing falls outside the window.
+Each step is trapezoidal. The coupling charge :math:`C_m (v_{in,1} - v_{in,0})` enters exactly, so the ramp's end needs no node of its own. The implicit half is solved by Newton from the last value carried on. With DIBL and channel-length modulation not negative, the node current falls as v rises, so the residual :math:`g(v) = C v - \tfrac{h}{2} I(v) - q` has :math:`g' \ge C`, and each residual bounds the root to within :math:`g/C` of its guess. A Newton step that leaves those bounds, or moves more than half as far as the step before last, is replaced by bisection, because plain Newton cycled where the current bends (it did with the NMOS and PMOS fits exchanged, and on one candidate input edge at typ_1p20V_25C, where a point cycled between two guesses near its bounds). A point whose charge error is below 1e-6 C·Vdd is held while the others go on, and the solver fails after 20 rounds. It also fails when the output does not reach its 80 % level within the locate horizon, when it starts past its 20 % level, or when a window crossing falls outside the window.
 
 Crossings are read linearly between nodes, as the first crossing of each level. A lower level can therefore never be crossed before a higher one, which is the property that the model's balances lack (finding M1). ``tests/test_solver.py`` holds it on a case whose crossings lie within 11 % of the ramp.
 
@@ -89,7 +89,7 @@ Every figure holds the 5 % and 1 % bounds. The remaining error is the solver's o
 Tables
 ------
 
-The delay and transition tables are the solver's Tout50 and transition times the ratio of ngspice to the solver at the eight lattice points, read quadratically in log slew and log load, and the delay is Tout50 less half the ramp. The tables are exact at the lattice, and between the points they inherit the solver's shape. The model's own Tout50 and transition are kept as reported figures, and the model's Tout50 holds the raw 20 % bound at the lattice. The solver's results are kept per point during the index refinement, which asks for the same points many times.
+The delay and transition tables are the solver's Tout50 and transition times the ratio of ngspice to the solver at the eight lattice points, read quadratically in log slew and log load, and the delay is Tout50 less the time of the input's 50 % crossing. Both sides are driven by the library's input edge. The tables are exact at the lattice, and between the points they inherit the solver's shape. The model's own Tout50 and transition are kept as reported figures, and the model is held to the ramp-driven solver by the approximation check at the lattice (``input_edge.rst``). The solver's results are kept per point during the index refinement, which asks for the same points many times.
 
 The lattice spans the table range with its middle slew at 0.45 and its middle load at 0.6 of the normalised log axes, less the middle slew at the largest load. A sweep of the middle over 0.2 to 0.6 on the full grids of the five corners below first placed the middle slew at 0.3. The same sweep on the twelve corners of 1.2, 0.6, 0.4 and 0.2 V moved it to 0.45 (section Twelve corners below).
 
