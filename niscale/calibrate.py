@@ -102,6 +102,9 @@ class Check:
     bounds: dict              # input class -> bound
 
     def misses(self, points):
+        """A row per point past its bound; a check that judges no point is a miss of its own."""
+        if all(error is None for edge in EDGES for error in self.errors[edge]):
+            return [f"{self.name} {self.quantity}: no point to judge"]
         rows = []
         for edge in EDGES:
             for (slew, load), error, kind in zip(points, self.errors[edge], self.classes[edge]):
@@ -112,11 +115,9 @@ class Check:
 
     @property
     def worst(self):
-        """The judged error of greatest size, with its sign."""
+        """The judged error of greatest size, with its sign; None where no point was judged."""
         judged = [error for edge in EDGES for error in self.errors[edge] if error is not None]
-        if not judged:
-            raise CalibrationError(f"the {self.name} check judged no point")
-        return max(judged, key=abs)
+        return max(judged, key=abs) if judged else None
 
 
 @dataclass

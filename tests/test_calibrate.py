@@ -97,16 +97,15 @@ def test_raw_bound_follows_the_input_class():
         assert len(check.misses(points)) == misses
 
 
-def test_a_point_the_check_does_not_judge_is_skipped_and_a_check_judging_none_fails():
+def test_a_point_the_check_does_not_judge_is_passed_over_and_a_check_judging_none_misses():
     points = calibrate.lattice(SLEWS, LOADS).points
     classes = {edge: ["slow"] * 8 for edge in calibrate.EDGES}
     check = calibrate.Check("approximation", "delay", {"rise": [None] * 7 + [0.5], "fall": [None] * 8}, classes,
                             {kind: calibrate.QCM_BOUND for kind in calibrate.CLASSES})
     assert len(check.misses(points)) == 1 and check.worst == 0.5
     empty = calibrate.Check("approximation", "delay", {"rise": [None] * 8, "fall": [None] * 8}, classes, {})
-    assert not empty.misses(points)
-    with pytest.raises(calibrate.CalibrationError, match="judged no point"):
-        empty.worst
+    assert empty.misses(points) == ["approximation delay: no point to judge"]
+    assert empty.worst is None
 
 
 def test_calibration_passes_only_within_every_check():
