@@ -19,7 +19,7 @@ def corner_figures(job):
     found = calibrate.calibrate(cell, corner, (index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]),
                                 params, waveform=waveform)
     figures = {}
-    for check in found._checks():
+    for check in found.checks:
         for kind in calibrate.CLASSES:
             judged = [error for sense in calibrate.EDGES
                       for error, other in zip(check.errors[sense], check.classes[sense])

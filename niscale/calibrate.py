@@ -136,18 +136,15 @@ class Calibration:
     waveform: str = DRIVER.name
     checks: list = field(default_factory=list)
 
-    def _checks(self):
-        return [Check(**item) if isinstance(item, dict) else item for item in self.checks]
-
     @property
     def passed(self):
         return not self.misses()
 
     def misses(self):
-        return [row for check in self._checks() for row in check.misses(self.points)]
+        return [row for check in self.checks for row in check.misses(self.points)]
 
     def worsts(self):
-        return {f"{check.name}_{check.quantity}": check.worst for check in self._checks()}
+        return {f"{check.name}_{check.quantity}": check.worst for check in self.checks}
 
     def save(self):
         path = CALIB / self.corner / f"{self.cell}.json"

@@ -489,10 +489,9 @@ def _waveform_lines(header, shapes, waveform):
 def read_edge(path):
     """The library's input edge from its normalized_driver_waveform group, as a niscale.edge.Edge.
 
-    Every input transition must give the same normalised edge, within the six digits written.
+    Every input transition must give the same normalised edge, within the digits written.
     """
     library = parse(path)
-    header = _header(library, str(path))
     groups = library.get_groups("normalized_driver_waveform")
     if len(groups) != 1:
         raise LibertyError(f"{path}: {len(groups)} normalized_driver_waveform groups, expected one")
