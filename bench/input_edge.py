@@ -29,7 +29,7 @@ STUDY = kit.ROOT / "build" / "study"
 OUT = STUDY / "prescreen.json"
 LIBRARIES = STUDY / "libraries.json"
 CELL = "sg13g2_inv_1"
-RULES = ("settled", "in_flight")   # input pin capacitance as flow.pin_capacitance takes it
+RULES = ("settled", "in_flight")   # input pin capacitance: until the output settles, or while the edge is in flight
 PIN_CAPACITANCE = re.compile(r"^(\s+)capacitance : [^;]+;", re.MULTILINE)
 
 
@@ -358,14 +358,14 @@ def study(corners=CORNERS, loads=LOADS, workers=WORKERS):
 
 # WHOLE LIBRARIES
 
-def in_flight_copy(path, capacitance, header):
-    """A copy of a one-cell library beside it whose input pin capacitance is `capacitance` (F)."""
+def capacitance_copy(path, capacitance, rule, header):
+    """A copy of a one-cell library beside it whose input pin capacitance is `capacitance` (F), named by `rule`."""
     text = Path(path).read_text()
     value = liberty.number(capacitance / header.capacitance_scale)
     changed, count = PIN_CAPACITANCE.subn(lambda match: f"{match.group(1)}capacitance : {value};", text)
     if count != 1:
         raise StudyError(f"{path}: {count} input pin capacitances, expected one")
-    copy = Path(path).with_name(Path(path).stem + "_in_flight.lib")
+    copy = Path(path).with_name(f"{Path(path).stem}_{rule}.lib")
     copy.write_text(changed)
     return copy
 
@@ -384,7 +384,8 @@ def path_errors(report):
 
 
 def library_job(job):
-    """One edge at one corner: inv_1's library built on it, and the timed paths with either pin capacitance."""
+    """One edge at one corner: inv_1's library built on it, and the timed paths on copies with either pin
+    capacitance."""
     name, times, levels, corner_name = job
     waveform = edge.Edge(name, times, levels)
     build = flow.build_corner(corner_name, [CELL], waveform=waveform, folder=STUDY / "lib" / name)
@@ -393,9 +394,9 @@ def library_job(job):
     path = Path(build.library)
     header = liberty.read_header(path)
     capacitances = build.calibrations[CELL]["capacitance_f"]
-    variants = {"settled": path, "in_flight": in_flight_copy(path, capacitances["in_flight"], header)}
     found = {"worst": build.calibrations[CELL]["worst"], "capacitance_f": capacitances, "paths": {}}
-    for rule, library in variants.items():
+    for rule in RULES:
+        library = capacitance_copy(path, capacitances[rule], rule, header)
         timed, untimed = path_errors(paths.check(library, corner_name))
         found["paths"][rule] = timed
         found["untimed"] = untimed

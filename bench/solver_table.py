@@ -19,7 +19,7 @@ for name in ("typ_1p20V_25C", "typ_0p20V_125C"):
     times = []
     for _ in range(5):
         start = time.perf_counter()
-        solver.timings(inverter, corner.vdd, tin, load, shape=solver.input_shape(edge.DRIVER))
+        solver.timings(inverter, corner.vdd, tin, load, waveform=edge.DRIVER)
         times.append(time.perf_counter() - start)
     print(f"solver, {name}, {len(slews)} x {len(loads)} table ({source}), both edges: "
           f"median {np.median(times):.2f} s, worst {max(times):.2f} s over 5 runs")

@@ -85,7 +85,7 @@ def solve(cell_model, vdd, slews, loads, waveform=DRIVER):
     slews, s), driven by `waveform`, an edge of niscale.edge."""
     slews = np.asarray(slews, dtype=float)
     timings = solver.timings(cell_model, vdd, slews * waveform.duration, np.asarray(loads, dtype=float),
-                             shape=solver.input_shape(waveform))
+                             waveform=waveform)
     return {edge: {"tout50": np.asarray(timing.tout50, dtype=float).tolist(),
                    "transition": np.asarray(timing.transition, dtype=float).tolist(),
                    "delay": np.asarray(timing.delay, dtype=float).tolist()}
@@ -277,18 +277,25 @@ class Surrogate:
     Both Tout50 and the output transition are shaped by the own solver. The model's Tout50 missed
     5 % of the delay between the lattice points at slow slews into small loads, where the delay is a
     small part of Tout50, and its transition can come before its own 20 % crossing. The solver's
-    results are kept per point, because refinement asks for the same points many times.
+    results are kept per point, because refinement asks for the same points many times, and the
+    calibration's own solver runs at the lattice are taken over.
     """
 
     def __init__(self, cell_model, vdd, calibration, waveform=DRIVER):
+        if waveform.name != calibration.waveform:
+            raise CalibrationError(f"{calibration.cell} {calibration.corner}: calibrated on the {calibration.waveform} "
+                                   f"edge, not on {waveform.name}")
         self.cell_model = cell_model
         self.vdd = vdd
         self.waveform = waveform
         self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
-        self.solved = {}
-        runs = [tuple(point) for point in calibration.points]
+        runs = [(float(slew), float(load)) for slew, load in calibration.points]
+        lattice = calibration.solved["edge"]
+        self.solved = {run: {(edge, quantity): lattice[edge][quantity][number]
+                             for edge in EDGES for quantity in QUANTITIES}
+                       for number, run in enumerate(runs)}
         self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
                        for edge in EDGES for quantity in QUANTITIES}
 

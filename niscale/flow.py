@@ -22,7 +22,6 @@ FO4_ROUNDS = 8
 LOW_SUPPLY = 0.4          # V; at this supply and below the slew axis ends early (case C1)
 END_RATIO = 0.1           # least delay over Tout50, either edge, at the smallest load, on the written slew axis
 END_POINTS = 41           # solver points along the normalised log slew axis to find the end
-CAPACITANCE = "in_flight" # input pin capacitance: charge over swing while the input edge is in flight, or "settled"
 FUNCTIONS = {1: "!{pin}", 2: "{pin}"}
 SENSES = {1: "negative_unate", 2: "positive_unate"}
 
@@ -198,7 +197,7 @@ def end_lines(index):
     ]
 
 
-def comment_lines(corner, build, index, waveform=DRIVER, capacitance=CAPACITANCE):
+def comment_lines(corner, build, index, waveform=DRIVER):
     fit_bounds = ", ".join(f"{kind} {bound:.0%}" for kind, bound in calibrate.FIT_BOUNDS.items())
     approximation_bounds = ", ".join(f"{kind} {bound:.0%}" for kind, bound in calibrate.APPROXIMATION_BOUNDS.items())
     lines = [
@@ -215,9 +214,7 @@ def comment_lines(corner, build, index, waveform=DRIVER, capacitance=CAPACITANCE
         "Approximation check: the analytical model of Section II against the own solver, both on a straight ramp,",
         f"  must hold Tout50 ({approximation_bounds}) and the delay of fast inputs at the smallest load",
         f"  ({calibrate.QCM_BOUND:.0%}). A cell that misses either check is left out.",
-        ("capacitance: ngspice input charge over swing until the output settles, median of the 8 runs."
-         if capacitance == "settled" else
-         "capacitance: ngspice input charge over swing while the input edge is in flight, median of the 8 runs."),
+        "capacitance: ngspice input charge over swing while the input edge is in flight, median of the 8 runs.",
         *index_lines(index),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
         f"{corner.temp:g} C and {corner.vdd:g} V.",
@@ -276,7 +273,7 @@ def max_capacitance(transitions, max_transition):
     return least
 
 
-def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform=DRIVER, capacitance=CAPACITANCE):
+def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform=DRIVER):
     surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration, waveform)
     index_1, index_2, notes = index_for(surrogate, slews, loads)
     def table(values):
@@ -293,20 +290,12 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
                             float(slews[-1]))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
-        input_capacitance=pin_capacitance(calibration, capacitance), output_pin=cell.outputs[0],
+        input_capacitance=calibration.in_flight, output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
         max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
 
-def pin_capacitance(calibration, rule):
-    if rule == "settled":
-        return calibration.capacitance
-    if rule == "in_flight":
-        return calibration.in_flight
-    raise CornerError(f"input capacitance rule must be 'settled' or 'in_flight', not {rule!r}")
-
-
-def build_corner(corner_name, cell_names, waveform=DRIVER, capacitance=CAPACITANCE, folder=LIB):
+def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB):
     corner = kit.corner(corner_name)
     header = liberty.read_header(header_corner(corner))
     index = corner_index(corner.name, waveform)
@@ -341,7 +330,7 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, capacitance=CAPACITAN
             continue
         cell_model = calibrate.inverter(cell, params)
         try:
-            model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform, capacitance)
+            model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform)
         except solver.SolverError as error:
             build.left_out[name] = f"own solver failed: {error}"
             continue
@@ -355,7 +344,7 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, capacitance=CAPACITAN
     # A corner where every cell is left out still gets its library, so the left-out cells show as missing.
     path = library_path(corner, folder)
     liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, cells,
-                          comment_lines(corner, build, index, waveform, capacitance), waveform)
+                          comment_lines(corner, build, index, waveform), waveform)
     report = path.parent / "build.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     temporary = report.with_suffix(f".tmp{os.getpid()}")

@@ -31,7 +31,7 @@ class Point:
     rise: Edge            # output rising
     fall: Edge            # output falling
     capacitance: float    # F, input charge over swing until the output settles, mean of both edges
-    in_flight: float = 0.0    # F, the same charge while the input edge is in flight only
+    in_flight: float      # F, the same charge while the input edge is in flight only
 
 
 def subckt(cell, source):

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import device, model
+from .edge import RAMP
 from .model import EDGES, ModelError, Timing
 
 LOCATE_RAMP = 60          # first pass: steps over the ramp
@@ -17,7 +18,6 @@ RESIDUAL = 1e-6           # charge error that ends them, in C Vdd
 LEVELS = (0.8, 0.5, 0.2)  # driver's Vds at the output 20 %, 50 % and 80 % crossings
 DC_STEPS = 80
 FIELDS = ("n", "vth0", "eta", "alpha", "ksat", "klin", "lam", "i0")
-STRAIGHT = ((0.0, 1.0), (0.0, 1.0))
 
 
 class SolverError(ModelError):
@@ -34,7 +34,7 @@ class _Points:
     capacitance: np.ndarray   # F, everything at the output, coupling included
     coupling: float           # F, input to output
     start: np.ndarray         # V, driver's Vds before the ramp
-    shape: tuple = STRAIGHT   # input level against time as a share of the edge
+    shape: tuple              # input level against time as a share of the edge
 
     def current(self, vin, vout):
         """Current into the output node, opposing device minus driver, and its slope in vout."""
@@ -188,26 +188,14 @@ def _solve(points):
     return middle, late - early
 
 
-def input_shape(waveform):
-    """The solver's input from an edge of niscale.edge: level against time as a share of the whole edge."""
-    shares, levels = waveform.shape()
-    return tuple(shares.tolist()), tuple(levels.tolist())
-
-
-def timings(inverter, vdd, tin, cload, edges=EDGES, shape=STRAIGHT):
+def timings(inverter, vdd, tin, cload, edges=EDGES, waveform=RAMP):
     """Tout50, delay and output transition of each edge, by transient integration of the output node.
 
     tin is the whole input edge (s) and cload the external load (F), broadcast together as in
-    model.evaluate. `shape` is the input's level against time as a share of tin, a straight ramp
-    unless given. The edges are integrated together, because the cost of a step is mostly its
-    overhead and not its length.
+    model.evaluate. The input follows `waveform`, an edge of niscale.edge, stretched over tin. The edges
+    are integrated together, because the cost of a step is mostly its overhead and not its length.
     """
-    shares, levels = (np.asarray(part, dtype=float) for part in shape)
-    if (shares.ndim != 1 or shares.shape != levels.shape or shares.size < 2 or shares[0] != 0.0
-            or shares[-1] != 1.0 or levels[0] != 0.0 or levels[-1] != 1.0
-            or np.any(np.diff(shares) <= 0.0) or np.any(np.diff(levels) <= 0.0)):
-        raise SolverError("the input shape must rise strictly from (0, 0) to (1, 1)")
-    middle = float(np.interp(0.5, levels, shares))
+    middle = waveform.middle / waveform.duration
     prepared = [model._prepare(inverter, vdd, tin, cload, edge) for edge in edges]
     vdd = prepared[0][0]
     grid = prepared[0][2].shape
@@ -223,7 +211,7 @@ def timings(inverter, vdd, tin, cload, edges=EDGES, shape=STRAIGHT):
         capacitance=np.concatenate([(item[3] + coupling).ravel() for item in prepared]),
         coupling=coupling,
         start=np.repeat([_start(stage, vdd) for stage in stages], counts),
-        shape=(shares, levels))
+        shape=waveform.shape())
     bad = points.start <= LEVELS[0] * vdd
     if np.any(bad):
         raise SolverError(f"the output starts at {points.start[bad][0] / vdd:.1%} of the supply, "
@@ -237,8 +225,8 @@ def timings(inverter, vdd, tin, cload, edges=EDGES, shape=STRAIGHT):
     return found
 
 
-def evaluate(inverter, vdd, tin, cload, edge, shape=STRAIGHT):
+def evaluate(inverter, vdd, tin, cload, edge, waveform=RAMP):
     """One edge of `timings`, in the form of model.evaluate."""
     if edge not in EDGES:
         raise ModelError(f"edge must be 'rise' or 'fall' (output sense), got {edge!r}")
-    return timings(inverter, vdd, tin, cload, (edge,), shape)[edge]
+    return timings(inverter, vdd, tin, cload, (edge,), waveform)[edge]

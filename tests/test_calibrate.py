@@ -174,6 +174,12 @@ def test_quadratic_weights_follow_a_parabola():
     assert sum(w * n ** 2 for w, n in zip(weights, nodes)) == pytest.approx(4.0)
 
 
+def test_surrogate_refuses_a_calibration_on_another_edge():
+    result = calibration([0.0] * 8, [0.0] * 8)
+    with pytest.raises(calibrate.CalibrationError, match="calibrated on the test edge"):
+        calibrate.Surrogate(None, 1.2, result)
+
+
 def test_ratio_grid_takes_a_shape_of_one_value_per_run():
     result = calibration([0.0] * 8, [0.0] * 8)
     grid = calibrate.ratio_grid(result, "rise", "transition", [value / 2.0 for value in result.ngspice["rise"]["transition"]])
@@ -196,6 +202,8 @@ def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
     slews = [point[0] for point in result.points]
     loads = [point[1] for point in result.points]
     solved = calibrate.solve(inverter, 1.2, slews, loads)
+    result.waveform = calibrate.DRIVER.name
+    result.solved["edge"] = solved
 
     # ngspice a constant 1.1 (Tout50) and 0.9 (transition) times the solver: the tables follow the solver
     factors = {"tout50": 1.1, "transition": 0.9}

@@ -13,7 +13,7 @@ LOADS = np.array([1e-15, 3e-15, 9e-15])
 
 def point(slew, load, delay=50e-12, transition=40e-12):
     edge = measure.Edge(delay + slew / measure.SLEW_SPAN / 2, delay, transition)
-    return measure.Point(slew, load, edge, edge, 1e-15)
+    return measure.Point(slew, load, edge, edge, 1e-15, 1e-15)
 
 
 def arc_of(values):
@@ -173,7 +173,7 @@ def test_report_from_stand_in_runs(tmp_path, monkeypatch, library_without, capsy
                 i, j = positions[0][slew], positions[1][load]
                 scale = 1.08 if (i, j) == (1, 1) else 1.03
                 edge = {name: arc_edge(arc, name, i, j, scale) for name in ("rise", "fall")}
-                found.append(measure.Point(slew, load, edge["rise"], edge["fall"], 1e-15))
+                found.append(measure.Point(slew, load, edge["rise"], edge["fall"], 1e-15, 1e-15))
             outcomes.append((found, None))
         return outcomes
 

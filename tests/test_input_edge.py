@@ -67,21 +67,22 @@ def test_edge_from_a_falling_output_with_a_miller_kick():
 
 # CAPACITANCE COPY
 
-def test_in_flight_copy_changes_only_the_input_pin(tmp_path):
+def test_capacitance_copy_changes_only_the_input_pin(tmp_path):
     path = tmp_path / "one.lib"
     source = (kit.ROOT / "tests" / "cases" / "paths_synthetic.lib").read_text()
     start = source.index("  cell (sg13g2_inv_2)")
     path.write_text(source[:start] + "}\n")
     header = liberty.read_header(path)
-    copy = study.in_flight_copy(path, 2.5e-15, header)
+    copy = study.capacitance_copy(path, 2.5e-15, "in_flight", header)
+    assert copy.name == "one_in_flight.lib"
     before, after = liberty.read_library(path)["sg13g2_inv_1"], liberty.read_library(copy)["sg13g2_inv_1"]
     assert after.input_capacitance == pytest.approx(2.5e-15)
     assert after.max_capacitance == before.max_capacitance
     assert path.read_text().replace("\n", "") != copy.read_text().replace("\n", "")
 
 
-def test_in_flight_copy_of_two_cells_fails(tmp_path):
+def test_capacitance_copy_of_two_cells_fails(tmp_path):
     path = tmp_path / "two.lib"
     path.write_text((kit.ROOT / "tests" / "cases" / "paths_synthetic.lib").read_text())
     with pytest.raises(study.StudyError, match="expected one"):
-        study.in_flight_copy(path, 2.5e-15, liberty.read_header(path))
+        study.capacitance_copy(path, 2.5e-15, "settled", liberty.read_header(path))

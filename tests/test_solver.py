@@ -49,19 +49,20 @@ def test_crossings_come_in_order_when_close(inverter):
     # a slow ramp into no load switches the output within a small part of the ramp
     strong = dataclasses.replace(inverter, wn=inverter.wn * 20, wp=inverter.wp * 20)
     ramp = 2e-9
-    edges = {edge: solver.evaluate(strong, VDD, ramp, 0.0, edge) for edge in model.EDGES}
-    for edge, timing in edges.items():
+    edges = {sense: solver.evaluate(strong, VDD, ramp, 0.0, sense) for sense in model.EDGES}
+    for sense, timing in edges.items():
         transition = float(timing.transition)
-        assert 0.0 < transition < 0.15 * ramp, edge
-        stage = model._stage(strong, edge)
+        assert 0.0 < transition < 0.15 * ramp, sense
+        stage = model._stage(strong, sense)
         points = solver._Points(solver._stack([(stage.driver, stage.wd)], [1]),
                                 solver._stack([(stage.other, stage.wo)], [1]), VDD, np.array([ramp]),
                                 np.array([model.coupling(strong, VDD) + model._junction(strong)]),
-                                model.coupling(strong, VDD), np.array([solver._start(stage, VDD)]))
+                                model.coupling(strong, VDD), np.array([solver._start(stage, VDD)]),
+                                edge.RAMP.shape())
         times = solver._window_times(points.ramp, np.array([0.3 * ramp]), np.array([0.7 * ramp]))
         vout = solver._integrate(points, times)
         crossings = [float(solver._crossings(times, vout, level * VDD)[0]) for level in solver.LEVELS]
-        assert crossings[0] < crossings[1] < crossings[2], edge
+        assert crossings[0] < crossings[1] < crossings[2], sense
 
 
 def test_crossing_found_between_nodes_and_missing_gives_nan():
@@ -143,35 +144,27 @@ def test_solver_against_the_playback_on_the_library_edge_at_one_point(name, inv1
     slew, load = float(grid.slews[1]), float(grid.loads[1])
     played = playback.playback_points(inv1, corner, [(slew, load)], params, edge.DRIVER)[0]
     solved = solver.timings(calibrate.inverter(inv1, params), corner.vdd, slew * edge.DRIVER.duration, load,
-                            shape=solver.input_shape(edge.DRIVER))
+                            waveform=edge.DRIVER)
     for sense in model.EDGES:
         reference = getattr(played, sense)
         assert float(solved[sense].delay) == pytest.approx(reference.delay, rel=0.05), sense
         assert float(solved[sense].transition) == pytest.approx(reference.transition, rel=0.01), sense
 
 
-def test_the_ramp_edge_is_the_straight_ramp(inverter):
-    straight = solver.timings(inverter, 1.2, 50e-12 / measure.SLEW_SPAN, 10e-15)
-    ramp = solver.timings(inverter, 1.2, 50e-12 * edge.RAMP.duration, 10e-15, shape=solver.input_shape(edge.RAMP))
+def test_on_the_ramp_the_delay_is_tout50_less_half_the_ramp(inverter):
+    tin = 50e-12 / measure.SLEW_SPAN
+    found = solver.timings(inverter, 1.2, tin, 10e-15)
     for sense in model.EDGES:
-        assert float(ramp[sense].tout50) == pytest.approx(float(straight[sense].tout50), rel=1e-12)
-        assert float(ramp[sense].delay) == pytest.approx(float(straight[sense].delay), rel=1e-12)
+        assert float(found[sense].delay) == pytest.approx(float(found[sense].tout50) - tin / 2, rel=1e-12)
 
 
 def test_a_slow_tail_delays_the_output_of_a_fast_input(inverter):
     """An edge that reaches 80 % as a ramp does but creeps to the rail keeps the driver short of full drive."""
     tail = edge.Edge("tail", (0.0, 1 / 3, 4 / 3, 4.0), (0.0, 0.2, 0.8, 1.0))
-    on_ramp = solver.timings(inverter, 1.2, 10e-12 * edge.RAMP.duration, 50e-15, shape=solver.input_shape(edge.RAMP))
-    on_tail = solver.timings(inverter, 1.2, 10e-12 * tail.duration, 50e-15, shape=solver.input_shape(tail))
+    on_ramp = solver.timings(inverter, 1.2, 10e-12 * edge.RAMP.duration, 50e-15, waveform=edge.RAMP)
+    on_tail = solver.timings(inverter, 1.2, 10e-12 * tail.duration, 50e-15, waveform=tail)
     for sense in model.EDGES:
         assert float(on_tail[sense].delay) > float(on_ramp[sense].delay)
-
-
-@pytest.mark.parametrize("shape", [((0.0, 0.5, 1.0), (0.0, 0.6, 0.5)), ((0.0, 1.0), (0.0, 0.9)),
-                                   ((0.0, 0.5), (0.0, 1.0)), ((0.0, 1.0), (0.0, 1.0, 1.0))])
-def test_a_bad_input_shape_fails(inverter, shape):
-    with pytest.raises(solver.SolverError, match="input shape"):
-        solver.timings(inverter, 1.2, 1e-10, 1e-15, shape=shape)
 
 
 @pytest.mark.spice

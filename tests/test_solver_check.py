@@ -13,7 +13,7 @@ def played(values):
     results = []
     for (slew, load), value in zip(POINTS, values):
         edge = measure.Edge(value, value, value)
-        results.append(measure.Point(slew, load, edge, edge, 1e-15))
+        results.append(measure.Point(slew, load, edge, edge, 1e-15, 1e-15))
     return results
 
 

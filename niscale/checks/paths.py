@@ -62,7 +62,8 @@ def read_library(path):
     for sense in EDGES:
         if (thresholds[f"slew_lower_threshold_pct_{sense}"], thresholds[f"slew_upper_threshold_pct_{sense}"]) \
                 != (edge.LOWER, edge.UPPER):
-            raise PathsError(f"{path}: slew thresholds of the {sense} edge are not {edge.LOWER:.0%} and {edge.UPPER:.0%}")
+            raise PathsError(f"{path}: slew thresholds of the {sense} edge are not {edge.LOWER:.0%} and "
+                             f"{edge.UPPER:.0%}")
     return Library(Path(path), cells, header.time_scale, header.capacitance_scale, header.nom_voltage,
                    header.nom_temperature, thresholds, waveform)
 
@@ -94,9 +95,10 @@ class PathCase:
     def on_path(self, outputs):
         """Names of the instances on the path: all but side loads, whose output (given by instance name in
         `outputs`) no instance reads and which is not the case's output."""
-        read = {net for instance in self.instances for pin, net in instance.pins.items() if outputs[instance.name] != pin}
-        return sorted(instance.name for instance in self.instances
-                      if instance.pins[outputs[instance.name]] in read or instance.pins[outputs[instance.name]] == self.output)
+        driven = {instance.name: instance.pins[outputs[instance.name]] for instance in self.instances}
+        read = {net for instance in self.instances for pin, net in instance.pins.items()
+                if pin != outputs[instance.name]}
+        return sorted(name for name, net in driven.items() if net in read or net == self.output)
 
 
 STATEMENT_COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)

@@ -101,7 +101,7 @@ def check(corner_name, library_file=None, cell_names=None):
         slews = np.array([point[0] for point in points])
         loads = np.array([point[1] for point in points])
         solved = solver.timings(calibrate.inverter(cell, params), corner.vdd, slews * waveform.duration, loads,
-                                shape=solver.input_shape(waveform))
+                                waveform=waveform)
         comparisons += compare(name, points, ["lattice"] * len(lattice) + kinds, played, solved)
     return comparisons
 
