@@ -92,6 +92,26 @@ def solve(cell_model, vdd, slews, loads, waveform=DRIVER):
             for edge, timing in timings.items()}
 
 
+def solve_points(cell_model, vdd, points, waveform=DRIVER, known=None):
+    """The own solver's Tout50 and transition of both edges at (slew, load) points, in one batch:
+    {(slew, load): {(edge, quantity): value}}. Points already in `known` are not solved again."""
+    known = {} if known is None else known
+    missing = list(dict.fromkeys((float(slew), float(load)) for slew, load in points
+                                 if (float(slew), float(load)) not in known))
+    if missing:
+        found = solve(cell_model, vdd, [key[0] for key in missing], [key[1] for key in missing], waveform)
+        for number, key in enumerate(missing):
+            known[key] = {(edge, quantity): found[edge][quantity][number] for edge in EDGES for quantity in QUANTITIES}
+    return known
+
+
+def lattice_solution(points, solved):
+    """solve()'s form at the lattice points, from a solve_points dictionary."""
+    keys = [(float(slew), float(load)) for slew, load in points]
+    return {edge: {quantity: [solved[key][(edge, quantity)] for key in keys] for quantity in QUANTITIES}
+            for edge in EDGES}
+
+
 @dataclass
 class Check:
     """One raw check at the lattice: relative errors by output edge, each with its input class and bound."""
@@ -193,10 +213,12 @@ def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
 
 
 def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None,
-              waveform=DRIVER):
+              waveform=DRIVER, solved=None, ramp=None):
     """At most eight pulse runs of the cell at the corner, on the fixed lattice, and the raw checks.
 
-    The runs may be passed in as `results` when they were made apart from the fit.
+    The runs may be passed in as `results` when they were made apart from the fit, the own solver's
+    values on the edge as a solve_points dictionary `solved`, and those on the ramp as solve()'s `ramp`,
+    when they were worked out while the runs went on.
     """
     grid = lattice_points(cell, slew_range, load_range)
     points = grid.points
@@ -215,8 +237,9 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
         ngspice[edge] = {"tout50": [getattr(result, edge).tout50 for result in results],
                          "transition": [getattr(result, edge).transition for result in results]}
         raw[edge] = {"tout50": tout50.tolist(), "transition": transition.tolist(), "delay": delay.tolist()}
-    solved = {"edge": solve(cell_model, corner.vdd, slews, loads, waveform),
-              "ramp": solve(cell_model, corner.vdd, slews, loads, RAMP)}
+    on_edge = solve_points(cell_model, corner.vdd, points, waveform, solved)
+    solved = {"edge": lattice_solution(points, on_edge),
+              "ramp": ramp if ramp is not None else solve(cell_model, corner.vdd, slews, loads, RAMP)}
     checks = raw_checks(cell_model, corner.vdd, points, ngspice, raw, solved, grid.loads)
     capacitance = float(np.median([result.capacitance for result in results]))
     in_flight = float(np.median([result.in_flight for result in results]))
@@ -271,46 +294,25 @@ def biquadratic_log(grid, slews, loads, slew, load):
     return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))
 
 
-class Surrogate:
-    """Tables corrected by the ngspice ratio at the lattice, exact at the lattice points.
+class Shape:
+    """The own solver's tables on the library's edge, each point solved once for both edges and kept."""
 
-    Both Tout50 and the output transition are shaped by the own solver. The model's Tout50 missed
-    5 % of the delay between the lattice points at slow slews into small loads, where the delay is a
-    small part of Tout50, and its transition can come before its own 20 % crossing. The solver's
-    results are kept per point, because refinement asks for the same points many times, and the
-    calibration's own solver runs at the lattice are taken over.
-    """
-
-    def __init__(self, cell_model, vdd, calibration, waveform=DRIVER):
-        if waveform.name != calibration.waveform:
-            raise CalibrationError(f"{calibration.cell} {calibration.corner}: calibrated on the {calibration.waveform} "
-                                   f"edge, not on {waveform.name}")
+    def __init__(self, cell_model, vdd, waveform=DRIVER, solved=None):
         self.cell_model = cell_model
         self.vdd = vdd
         self.waveform = waveform
-        self.calibration = calibration
-        self.slews = np.array(calibration.slews)
-        self.loads = np.array(calibration.loads)
-        runs = [(float(slew), float(load)) for slew, load in calibration.points]
-        lattice = calibration.solved["edge"]
-        self.solved = {run: {(edge, quantity): lattice[edge][quantity][number]
-                             for edge in EDGES for quantity in QUANTITIES}
-                       for number, run in enumerate(runs)}
-        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
-                       for edge in EDGES for quantity in QUANTITIES}
+        self.solved = {} if solved is None else solved
 
     def _mesh(self, slews, loads):
         return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
 
+    def prefetch(self, slews, loads):
+        """Solve every point not yet solved, in one batch."""
+        solve_points(self.cell_model, self.vdd, zip(np.ravel(slews), np.ravel(loads)), self.waveform, self.solved)
+
     def at_points(self, edge, quantity, points):
-        """The solver's values at (slew, load) points, each point solved once for both edges."""
         keys = [(float(slew), float(load)) for slew, load in points]
-        missing = sorted(set(keys) - set(self.solved))
-        if missing:
-            found = solve(self.cell_model, self.vdd, [key[0] for key in missing], [key[1] for key in missing],
-                          self.waveform)
-            for number, key in enumerate(missing):
-                self.solved[key] = {(name, item): found[name][item][number] for name in EDGES for item in QUANTITIES}
+        solve_points(self.cell_model, self.vdd, keys, self.waveform, self.solved)
         return np.array([self.solved[key][(edge, quantity)] for key in keys])
 
     def solved_values(self, edge, quantity, slews, loads):
@@ -318,9 +320,7 @@ class Surrogate:
         return self.at_points(edge, quantity, zip(slew.ravel(), load.ravel())).reshape(slew.shape)
 
     def _corrected(self, edge, quantity, slews, loads):
-        slew, load = self._mesh(slews, loads)
-        shape = self.solved_values(edge, quantity, slews, loads)
-        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load)
+        return self.solved_values(edge, quantity, slews, loads)
 
     def tout50(self, edge, slews, loads):
         return self._corrected(edge, "tout50", slews, loads)
@@ -331,3 +331,35 @@ class Surrogate:
 
     def transition(self, edge, slews, loads):
         return self._corrected(edge, "transition", slews, loads)
+
+
+class Surrogate(Shape):
+    """Tables corrected by the ngspice ratio at the lattice, exact at the lattice points.
+
+    Both Tout50 and the output transition are shaped by the own solver. The model's Tout50 missed
+    5 % of the delay between the lattice points at slow slews into small loads, where the delay is a
+    small part of Tout50, and its transition can come before its own 20 % crossing. The calibration's
+    own solver runs at the lattice are taken over, and so are the points of `solved` (a solve_points
+    dictionary).
+    """
+
+    def __init__(self, cell_model, vdd, calibration, waveform=DRIVER, solved=None):
+        if waveform.name != calibration.waveform:
+            raise CalibrationError(f"{calibration.cell} {calibration.corner}: calibrated on the {calibration.waveform} "
+                                   f"edge, not on {waveform.name}")
+        super().__init__(cell_model, vdd, waveform, dict(solved or {}))
+        self.calibration = calibration
+        self.slews = np.array(calibration.slews)
+        self.loads = np.array(calibration.loads)
+        runs = [(float(slew), float(load)) for slew, load in calibration.points]
+        lattice = calibration.solved["edge"]
+        self.solved.update({run: {(edge, quantity): lattice[edge][quantity][number]
+                                  for edge in EDGES for quantity in QUANTITIES}
+                            for number, run in enumerate(runs)})
+        self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
+                       for edge in EDGES for quantity in QUANTITIES}
+
+    def _corrected(self, edge, quantity, slews, loads):
+        slew, load = self._mesh(slews, loads)
+        shape = self.solved_values(edge, quantity, slews, loads)
+        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load)

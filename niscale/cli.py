@@ -49,6 +49,9 @@ def lib(args):
             print(f"{name}: wrote {', '.join(build.cells)} to {build.library}")
         else:
             print(f"{name}: no cell passed; wrote a library without cells to {build.library}")
+        kept = [cell for cell in [*build.cells, *build.left_out] if cell not in build.built]
+        if kept:
+            print(f"{name}: kept {', '.join(kept)} from an earlier build of this corner")
         for cell, reason in build.left_out.items():
             print(f"{name}: left out {cell}: {reason}")
     if failed:

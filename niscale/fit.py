@@ -380,6 +380,10 @@ def _sweeps(kind, finger_width, length, process, temp, vmax, label):
     return decks, keys, results, gate_curves, gates
 
 
+TABLES = {"id_vds": ["id_vds.txt"], "cgate": ["cgate_tran.txt", "cgate_dc.txt"],
+          "cdrain": ["cdrain_tran.txt", "cdrain_dc.txt"]}
+
+
 def fitted(kind, finger_width, length, process, temp, vmax):
     """Fit one device and attach its residual figures, without judging them or storing the result."""
     _check(kind, process, vmax)
@@ -390,9 +394,8 @@ def fitted(kind, finger_width, length, process, temp, vmax):
     label = device_label(params)
     decks, keys, results, gate_curves, gates = _sweeps(kind, finger_width, length, process, temp, vmax, label)
 
-    results["id_vds"] = spice.run(decks["id_vds"], expect=["sweeps_done"], tables=["id_vds.txt"])
-    results["cgate"] = spice.run(decks["cgate"], expect=["sweeps_done"], tables=["cgate_tran.txt", "cgate_dc.txt"])
-    results["cdrain"] = spice.run(decks["cdrain"], expect=["sweeps_done"], tables=["cdrain_tran.txt", "cdrain_dc.txt"])
+    for name, tables in TABLES.items():
+        results[name] = spice.run(decks[name], expect=["sweeps_done"], tables=tables)
     drain_curves = _iv(table(results["id_vds"], "id_vds.txt", 4, GATE_CURVES, label), sign, label, "id_vds.txt")
     return _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax)
 
@@ -436,6 +439,20 @@ def _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax):
         "capacitance_checks": extra,
     }
     return params
+
+
+def stored(kind, finger_width, length, process, temp, vmax):
+    """Whether the fit store holds this device; device_params still checks that it is current."""
+    return (FIT_DIR / f"{_name(kind, finger_width, length, process, temp, vmax)}.json").is_file()
+
+
+def sweeps(kind, finger_width, length, process, temp, vmax):
+    """Run the four sweeps of one device into the deck cache, where device_params finds them."""
+    _check(kind, process, vmax)
+    label = f"{kind}mos w={finger_width * 1e6:.3g}u l={length * 1e6:.3g}u {process} {temp:g} C"
+    decks, _, _, _, _ = _sweeps(kind, finger_width, length, process, temp, vmax, label)
+    for name, tables in TABLES.items():
+        spice.run(decks[name], expect=["sweeps_done"], tables=tables)
 
 
 def device_params(kind, finger_width, length, process, temp, vmax):

@@ -1,7 +1,7 @@
 import json
 import os
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +44,24 @@ class CornerBuild:
     indexes: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
     fit_misses: dict = field(default_factory=dict)
-    axes: dict = field(default_factory=dict)
+    axes: dict = field(default_factory=dict)        # the corner's scaled kit index
+    ends: dict = field(default_factory=dict)        # cell -> its low-supply slew axis end, where one is set
+    built: list = field(default_factory=list)       # cells characterised by this run; the others were kept
+
+
+@dataclass
+class CellRecord:
+    """One cell characterised at one corner: its Liberty model, or the reason it was left out."""
+    cell: str
+    corner: str
+    waveform: str
+    model: dict = None        # liberty.CellModel as plain numbers; None where left out
+    left_out: str = ""
+    calibration: dict = field(default_factory=dict)
+    fit_misses: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    index: list = field(default_factory=list)       # written slews and loads counts
+    end: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -126,10 +143,10 @@ def axis_end(slews, ratio, limit=END_RATIO, count=END_POINTS):
     return float(np.exp(x[0] + (limit - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
-def delay_ratio(corner, load, waveform=DRIVER):
-    """Least delay over Tout50 of both edges of FO4_CELL at `load`, from the own solver driven by `waveform`,
-    as a function of slew."""
-    inverter = reference_inverter(corner)
+def delay_ratio(corner, load, waveform=DRIVER, inverter=None):
+    """Least delay over Tout50 of both edges of `inverter` (FO4_CELL's by default) at `load`, from the own
+    solver driven by `waveform`, as a function of slew."""
+    inverter = inverter or reference_inverter(corner)
 
     def ratio(slews):
         slews = np.asarray(slews, dtype=float)
@@ -140,13 +157,9 @@ def delay_ratio(corner, load, waveform=DRIVER):
     return ratio
 
 
-def corner_index(corner_name, waveform=DRIVER):
-    """The header corner's kit index, its slews scaled by the FO4 delay of the corner over that of the header corner.
-
-    At a shipped corner the kit's index is used as it is. The loads are never scaled. At LOW_SUPPLY and
-    below, the slew axis ends where the delay of FO4_CELL at the smallest load falls to END_RATIO of its
-    Tout50 on either edge (case C1): the kit values past that slew are dropped and the end is added.
-    """
+def scaled_index(corner_name):
+    """The header corner's kit index, its slews scaled by the FO4 delay of the corner over that of the header
+    corner. At a shipped corner the kit's index is used as it is. The loads are never scaled."""
     corner = kit.corner(corner_name)
     nominal = kit.corner(header_name(corner))
     slews, loads = tables.kit_index(kit.kit_liberty(nominal.name), DELAY_TEMPLATE)
@@ -154,15 +167,33 @@ def corner_index(corner_name, waveform=DRIVER):
         return CornerIndex(corner.name, nominal.name, slews, loads, 1.0)
     fo4 = {corner.name: fo4_delay(corner), nominal.name: fo4_delay(nominal)}
     scale = fo4[corner.name] / fo4[nominal.name]
-    slews = slews * scale
-    end = {}
-    if corner.vdd <= LOW_SUPPLY + 1e-9:
-        found = axis_end(slews, delay_ratio(corner, loads[0], waveform))
-        if found is not None:
-            end = {"slew_s": found, "scaled_kit_end_s": float(slews[-1]), "ratio": END_RATIO, "load_f": float(loads[0]),
-                   "cell": FO4_CELL}
-            slews = np.append(slews[slews < found], found)
-    return CornerIndex(corner.name, nominal.name, slews, loads, scale, fo4, end)
+    return CornerIndex(corner.name, nominal.name, slews * scale, loads, scale, fo4)
+
+
+def with_end(index, cell_name, inverter, waveform=DRIVER):
+    """The index of one cell: at LOW_SUPPLY and below, the slew axis ends where the cell's own solver delay
+    at the smallest load falls to END_RATIO of its Tout50 on either edge (case C1). The kit values past
+    that slew are dropped and the end is added."""
+    corner = kit.corner(index.corner)
+    if corner.vdd > LOW_SUPPLY + 1e-9:
+        return index
+    found = axis_end(index.slews, delay_ratio(corner, index.loads[0], waveform, inverter))
+    if found is None:
+        return index
+    end = {"slew_s": found, "scaled_kit_end_s": float(index.slews[-1]), "ratio": END_RATIO,
+           "load_f": float(index.loads[0]), "cell": cell_name}
+    slews = np.append(index.slews[index.slews < found], found)
+    return CornerIndex(index.corner, index.header, slews, index.loads, index.scale, index.fo4, end)
+
+
+def corner_index(corner_name, waveform=DRIVER, cell_name=FO4_CELL):
+    """The scaled kit index of the corner with the slew axis end of `cell_name` (scaled_index, with_end)."""
+    index = scaled_index(corner_name)
+    if kit.corner(corner_name).vdd > LOW_SUPPLY + 1e-9:
+        return index
+    cell = netlist.read_cell(cell_name)
+    inverter = calibrate.inverter(cell, fit.cell_params(cell, kit.corner(corner_name)))
+    return with_end(index, cell_name, inverter, waveform)
 
 
 def library_path(corner, folder=LIB):
@@ -181,20 +212,21 @@ def index_lines(index):
         f"over that at {index.header}, {index.fo4[index.header]:.4g} s;",
         "  FO4: mean rise and fall delay into four times its input capacitance, at a slew equal to its own mean",
         "  output transition.",
-        *end_lines(index),
     ]
 
 
-def end_lines(index):
-    if not index.end:
+def end_lines(ends):
+    """Each cell's own slew axis end, by cell."""
+    if not ends:
         return []
-    end = index.end
-    return [
-        f"Slew axis end {end['slew_s']:.6g} s (scaled kit end {end['scaled_kit_end_s']:.6g} s): the own solver's delay of",
-        f"  {end['cell']} at {end['load_f'] * 1e15:g} fF falls to {end['ratio']:g} of its Tout50 there on one edge; the",
-        "  delay nears its sign change beyond (case C1). max_transition is this end; max_capacitance is the least",
-        "  load at which the cell's own output transition at this input transition reaches it.",
-    ]
+    lines = [f"Slew axis end per cell, where the own solver's delay into {min(end['load_f'] for end in ends.values()) * 1e15:g} fF "
+             f"falls to {END_RATIO:g} of its Tout50 on one edge; the",
+             "  delay nears its sign change beyond (case C1). Each input pin's max_transition is its cell's end, the",
+             "  library's default_max_transition the least, and max_capacitance the least load at which the cell's",
+             "  own output transition at that input transition reaches it."]
+    for cell, end in sorted(ends.items()):
+        lines.append(f"  {cell}: {end['slew_s']:.6g} s (scaled kit end {end['scaled_kit_end_s']:.6g} s)")
+    return lines
 
 
 def comment_lines(corner, build, index, waveform=DRIVER):
@@ -216,6 +248,7 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         f"  ({calibrate.QCM_BOUND:.0%}). A cell that misses either check is left out.",
         "capacitance: ngspice input charge over swing while the input edge is in flight, median of the 8 runs.",
         *index_lines(index),
+        *end_lines(build.ends),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
         f"{corner.temp:g} C and {corner.vdd:g} V.",
     ]
@@ -227,23 +260,19 @@ def comment_lines(corner, build, index, waveform=DRIVER):
 
 
 def index_for(surrogate, slews, loads):
-    """Kit index refined on every table of the arc; the union of the added points."""
-    index_1, index_2 = np.array(slews), np.array(loads)
+    """Kit index refined on the four tables of the arc together, each round's solver points in one batch."""
     functions = []
     for edge in calibrate.EDGES:
         functions.append(lambda s, c, edge=edge: surrogate.delay(edge, s, c))
         functions.append(lambda s, c, edge=edge: surrogate.transition(edge, s, c))
-    added_1, added_2 = set(index_1.tolist()), set(index_2.tolist())
     notes = []
-    for function in functions:
-        try:
-            refined_1, refined_2 = tables.refine(slews, loads, function, BOUND_S, BOUND_PCT, MAX_ADDED)
-        except tables.RefineLimit as limit:
-            refined_1, refined_2 = limit.index_1, limit.index_2
-            notes.append(f"refinement stopped at {MAX_ADDED} added points per axis, worst {limit.worst}")
-        added_1.update(np.asarray(refined_1).tolist())
-        added_2.update(np.asarray(refined_2).tolist())
-    return np.array(sorted(added_1)), np.array(sorted(added_2)), notes
+    try:
+        index_1, index_2 = tables.refine(slews, loads, functions, BOUND_S, BOUND_PCT, MAX_ADDED,
+                                         prefetch=surrogate.prefetch)
+    except tables.RefineLimit as limit:
+        index_1, index_2 = limit.index_1, limit.index_2
+        notes.append(f"refinement stopped at {MAX_ADDED} added points per axis, worst {limit.worst}")
+    return np.asarray(index_1), np.asarray(index_2), notes
 
 
 def max_capacitance(transitions, max_transition):
@@ -273,8 +302,8 @@ def max_capacitance(transitions, max_transition):
     return least
 
 
-def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform=DRIVER):
-    surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration, waveform)
+def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform=DRIVER, solved=None):
+    surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration, waveform, solved)
     index_1, index_2, notes = index_for(surrogate, slews, loads)
     def table(values):
         return tables.Table(index_1, index_2, np.asarray(values, dtype=float))
@@ -295,59 +324,162 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
         max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
 
-def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB):
-    corner = kit.corner(corner_name)
-    header = liberty.read_header(header_corner(corner))
-    index = corner_index(corner.name, waveform)
-    slews, loads = index.slews, index.loads
-    build = CornerBuild(corner.name, str(library_path(corner, folder)), axes=index.report())
-    cells = []
-    slew_range, load_range = (slews[0], slews[-1]), (loads[0], loads[-1])
-    for name in cell_names:
-        cell = netlist.read_cell(name)
+# CELL RECORDS
 
-        # The lattice runs need only the netlist, so they go to a second core while the devices are fitted.
-        with ProcessPoolExecutor(max_workers=1) as pool:
-            runs = pool.submit(calibrate.run_lattice, cell, corner, slew_range, load_range, "written", waveform)
-            params = fit.cell_params(cell, corner)
-            results = runs.result()
-        for item in params.values():
-            if item.source.get("miss"):
-                build.fit_misses[fit.device_label(item)] = item.source["miss"]
+def record_path(corner_name, cell_name, folder=LIB):
+    return Path(folder) / corner_name / "cells" / f"{cell_name}.json"
+
+
+def write_json(path, payload):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".tmp{os.getpid()}")
+    temporary.write_text(json.dumps(payload, indent=1))
+    os.replace(temporary, path)
+
+
+def save_record(record, folder=LIB):
+    write_json(record_path(record.corner, record.cell, folder), asdict(record))
+
+
+def load_records(corner_name, waveform=DRIVER, folder=LIB):
+    """Every cell record of the corner, by cell; a garbled record, or one made on another edge, is refused."""
+    found = {}
+    for path in sorted((Path(folder) / corner_name / "cells").glob("*.json")):
         try:
-            calibration = calibrate.calibrate(cell, corner, slew_range, load_range, params, results=results,
-                                              waveform=waveform)
-        except solver.SolverError as error:
-            build.left_out[name] = f"own solver failed at the lattice: {error}"
-            continue
-        if folder == LIB:
-            calibration.save()
-        build.calibrations[name] = {"worst": calibration.worsts(), "runs": calibration.runs,
-                                    "capacitance_f": {"settled": calibration.capacitance,
-                                                      "in_flight": calibration.in_flight}}
-        if not calibration.passed:
-            build.left_out[name] = "raw checks missed: " + "; ".join(calibration.misses())
-            continue
-        cell_model = calibrate.inverter(cell, params)
+            record = CellRecord(**json.loads(path.read_text()))
+            model = liberty.model_from_record(record.model) if record.model is not None else None
+        except (ValueError, TypeError, KeyError, liberty.LibertyError) as error:
+            raise CornerError(f"{path}: cannot read the cell record ({error}); rebuild the cell") from None
+        if (record.cell, record.corner) != (path.stem, corner_name):
+            raise CornerError(f"{path}: holds {record.cell} at {record.corner}")
+        if record.waveform != waveform.name:
+            raise CornerError(f"{path}: {record.cell} was characterised on the {record.waveform} edge, "
+                              f"not on {waveform.name}; rebuild it")
+        if (model is None) == (not record.left_out):
+            raise CornerError(f"{path}: a record must hold either a model or the reason the cell was left out")
+        found[record.cell] = (record, model)
+    return found
+
+
+# BUILD
+
+def prefit(corner, cells, workers=2):
+    """Device fits of the cells at the corner, and of FO4_CELL at the header corner where the slews are
+    scaled; each lands in the fit store, where the cell build reads it.
+
+    The sweeps run on `workers` threads that wait on ngspice, while this process imports lmfit, which
+    takes longer than a device's fit, and then fits each device as its sweeps come in.
+    """
+    jobs = {(kind, width, length, corner.process, corner.temp, corner.vdd)
+            for kind, width, length in netlist.geometries(cells)}
+    nominal = kit.corner(header_name(corner))
+    if nominal.name != corner.name:
+        for owner in (corner, nominal):
+            jobs |= {(kind, width, length, owner.process, owner.temp, owner.vdd)
+                     for kind, width, length in netlist.geometries([netlist.read_cell(FO4_CELL)])}
+    jobs = sorted(job for job in jobs if not fit.stored(*job))
+    if not jobs:
+        return
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        sweeps = [pool.submit(fit.sweeps, *job) for job in jobs]
+        import lmfit  # noqa: F401
+        for job, done in zip(jobs, sweeps):
+            done.result()
+            fit.device_params(*job)
+
+
+def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
+    """Characterise one cell at the corner on the corner's scaled index; a CellRecord either way."""
+    record = CellRecord(cell.name, corner.name, waveform.name)
+    params = fit.cell_params(cell, corner)
+    for item in params.values():
+        if item.source.get("miss"):
+            record.fit_misses[fit.device_label(item)] = item.source["miss"]
+    cell_model = calibrate.inverter(cell, params)
+    try:
+        index = with_end(index, cell.name, cell_model, waveform)
+    except (solver.SolverError, CornerError) as error:
+        record.left_out = f"no slew axis end: {error}"
+        return record
+    record.end = index.end
+    slews, loads = index.slews, index.loads
+    slew_range, load_range = (slews[0], slews[-1]), (loads[0], loads[-1])
+
+    # The lattice runs in ngspice while this process solves the lattice and refines the index on the
+    # solver's own tables. That grid is dropped, but the points it solved are mostly those that the
+    # corrected tables ask for after the runs.
+    grid = calibrate.lattice_points(cell, slew_range, load_range)
+    solved = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        runs = pool.submit(calibrate.run_lattice, cell, corner, slew_range, load_range, "written", waveform)
         try:
-            model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform)
+            calibrate.solve_points(cell_model, corner.vdd, grid.points, waveform, solved)
+            ramp = calibrate.solve(cell_model, corner.vdd, [point[0] for point in grid.points],
+                                   [point[1] for point in grid.points], calibrate.RAMP)
+            index_for(calibrate.Shape(cell_model, corner.vdd, waveform, solved), slews, loads)
         except solver.SolverError as error:
-            build.left_out[name] = f"own solver failed: {error}"
+            runs.result()
+            record.left_out = f"own solver failed at the lattice: {error}"
+            return record
+        results = runs.result()
+    calibration = calibrate.calibrate(cell, corner, slew_range, load_range, params, results=results,
+                                      waveform=waveform, solved=solved, ramp=ramp)
+    if save_calibration:
+        calibration.save()
+    record.calibration = {"worst": calibration.worsts(), "runs": calibration.runs,
+                          "capacitance_f": {"settled": calibration.capacitance, "in_flight": calibration.in_flight}}
+    if not calibration.passed:
+        record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
+        return record
+    try:
+        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform, solved)
+    except solver.SolverError as error:
+        record.left_out = f"own solver failed: {error}"
+        return record
+    except CellLimitError as error:
+        record.left_out = f"no load within max_transition: {error}"
+        return record
+    record.notes = notes
+    record.index = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]
+    record.model = liberty.model_record(model)
+    return record
+
+
+def assemble(corner, index, waveform=DRIVER, folder=LIB, built=()):
+    """The corner's library from every cell record in its folder, and its build.json."""
+    header = liberty.read_header(header_corner(corner))
+    build = CornerBuild(corner.name, str(library_path(corner, folder)), axes=index.report(), built=list(built))
+    models = []
+    for name, (record, model) in load_records(corner.name, waveform, folder).items():
+        build.fit_misses.update(record.fit_misses)
+        if record.calibration:
+            build.calibrations[name] = record.calibration
+        if record.end:
+            build.ends[name] = record.end
+        if model is None:
+            build.left_out[name] = record.left_out
             continue
-        except CellLimitError as error:
-            build.left_out[name] = f"no load within max_transition: {error}"
-            continue
-        build.notes[name] = notes
-        build.indexes[name] = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]
-        cells.append(model)
+        build.notes[name] = record.notes
+        build.indexes[name] = record.index
         build.cells.append(name)
+        models.append(model)
+
     # A corner where every cell is left out still gets its library, so the left-out cells show as missing.
     path = library_path(corner, folder)
-    liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, cells,
+    liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, models,
                           comment_lines(corner, build, index, waveform), waveform)
-    report = path.parent / "build.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    temporary = report.with_suffix(f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(build.__dict__, indent=1))
-    os.replace(temporary, report)
+    write_json(path.parent / "build.json", build.__dict__)
     return build
+
+
+def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2):
+    """Characterise the cells at the corner and write its library, which also keeps every cell built there
+    before (their records in the corner's cells folder)."""
+    corner = kit.corner(corner_name)
+    cells = [netlist.read_cell(name) for name in cell_names]
+    prefit(corner, cells, workers)
+    index = scaled_index(corner.name)
+    for cell in cells:
+        record = build_cell(corner, cell, index, waveform, save_calibration=folder == LIB)
+        save_record(record, folder)
+    return assemble(corner, index, waveform, folder, [cell.name for cell in cells])

@@ -113,6 +113,33 @@ class CellModel:
     arcs: list                # of Arc
 
 
+def model_record(cell):
+    """A CellModel as plain numbers (SI units), for a cell record."""
+    def table(item):
+        return {"index_1": item.index_1.tolist(), "index_2": item.index_2.tolist(), "values": item.values.tolist()}
+    arcs = [{"related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
+             **{name: table(getattr(arc, name)) for name in TABLE_NAMES}} for arc in cell.arcs]
+    return {"name": cell.name, "area": cell.area, "input_pin": cell.input_pin,
+            "input_capacitance": cell.input_capacitance, "output_pin": cell.output_pin, "function": cell.function,
+            "max_capacitance": cell.max_capacitance, "max_transition": cell.max_transition, "arcs": arcs}
+
+
+def model_from_record(record):
+    """The CellModel of model_record; a missing or garbled field raises LibertyError."""
+    try:
+        arcs = [Arc(arc["related_pin"], arc["timing_sense"],
+                    **{name: Table(arc[name]["index_1"], arc[name]["index_2"], arc[name]["values"])
+                       for name in TABLE_NAMES})
+                for arc in record["arcs"]]
+        cell = CellModel(record["name"], float(record["area"]), record["input_pin"],
+                         float(record["input_capacitance"]), record["output_pin"], record["function"],
+                         float(record["max_capacitance"]), float(record["max_transition"]), arcs)
+    except (KeyError, TypeError, ValueError, TableError) as error:
+        raise LibertyError(f"cell record cannot be read ({error!r})") from None
+    _check_cell(cell)
+    return cell
+
+
 def unit_scale(text, base):
     match = UNIT_TEXT.match(text)
     if not match or match.group(3).lower() != base:

@@ -5,6 +5,7 @@ import re
 import shutil
 import string
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -97,7 +98,11 @@ def check_log(text, expect, log_path):
 
 
 def _worker_folder():
-    folder = BUILD / "run" / f"worker-{os.getpid()}"
+    # a thread that waits on ngspice beside the main one is a worker of its own
+    name = f"worker-{os.getpid()}"
+    if threading.current_thread() is not threading.main_thread():
+        name += f"-{threading.get_ident()}"
+    folder = BUILD / "run" / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

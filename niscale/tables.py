@@ -104,8 +104,26 @@ def _evaluate(surrogate, slews, loads):
     return values
 
 
-def _departures(index_1, index_2, surrogate, bound_s, bound_pct):
-    """Excess of |table reading - surrogate| over a third of the bound, per interval of each axis.
+def _meshes(index_1, index_2):
+    """The (slews, loads) meshes at which one round of refinement reads the surrogate."""
+    meshes = [(index_1, index_2)]
+    for centres_1, centres_2 in zip(_midpoints(index_1), _midpoints(index_2)):
+        meshes += [(centres_1, index_2), (index_1, centres_2), (centres_1, centres_2)]
+    return meshes
+
+
+def mesh_points(index_1, index_2):
+    """Every (slew, load) point that the first round of `refine` reads on this index, once each."""
+    points = []
+    for slews, loads in _meshes(check_axis(index_1, "index_1"), check_axis(index_2, "index_2")):
+        slew, load = np.meshgrid(slews, loads, indexing="ij")
+        points += zip(slew.ravel().tolist(), load.ravel().tolist())
+    return list(dict.fromkeys(points))
+
+
+def _departures(index_1, index_2, surrogates, bound_s, bound_pct):
+    """Excess of |table reading - surrogate| over a third of the bound, per interval of each axis, worst of
+    the surrogates.
 
     Each interval is checked at its log and its linear midpoint against every point of the other
     axis, and at the cell centres built from those midpoints. A centre that misses is charged to
@@ -113,57 +131,64 @@ def _departures(index_1, index_2, surrogate, bound_s, bound_pct):
     and to the other axis too when that one misses on its own, so a bend in one axis adds no
     points to the other.
     """
-    grid = _evaluate(surrogate, index_1, index_2)
     excess_1 = np.zeros(len(index_1) - 1)
     excess_2 = np.zeros(len(index_2) - 1)
     worst = {"ratio": -1.0}
+    if excess_1.size == 0 or excess_2.size == 0:
+        raise TableError("refine needs at least two points in each axis")
 
-    def ratio_of(reading, model, slews, loads):
+    def ratio_of(reading, model, slews, loads, number):
         bound = np.maximum(bound_pct / 100.0 * np.abs(model), bound_s)
         ratio = np.abs(reading - model) / (bound / 3.0)
         row, column = np.unravel_index(np.argmax(ratio), ratio.shape)
         if ratio[row, column] > worst["ratio"]:
             worst.update(slew=float(slews[row]), load=float(loads[column]), table=float(reading[row, column]),
-                         surrogate=float(model[row, column]), ratio=float(ratio[row, column]))
+                         surrogate=float(model[row, column]), ratio=float(ratio[row, column]), surrogate_number=number)
         return ratio
 
-    if excess_1.size == 0 or excess_2.size == 0:
-        raise TableError("refine needs at least two points in each axis")
+    for number, surrogate in enumerate(surrogates):
+        grid = _evaluate(surrogate, index_1, index_2)
+        for centres_1, centres_2 in zip(_midpoints(index_1), _midpoints(index_2)):
+            fraction_1 = ((centres_1 - index_1[:-1]) / np.diff(index_1))[:, None]
+            fraction_2 = ((centres_2 - index_2[:-1]) / np.diff(index_2))[None, :]
 
-    for centres_1, centres_2 in zip(_midpoints(index_1), _midpoints(index_2)):
-        fraction_1 = ((centres_1 - index_1[:-1]) / np.diff(index_1))[:, None]
-        fraction_2 = ((centres_2 - index_2[:-1]) / np.diff(index_2))[None, :]
+            # midpoints of each axis against every point of the other
+            across_1 = _evaluate(surrogate, centres_1, index_2)
+            reading = lookup(index_1, index_2, grid, centres_1, index_2)
+            excess_1 = np.maximum(excess_1, ratio_of(reading, across_1, centres_1, index_2, number).max(axis=1))
+            across_2 = _evaluate(surrogate, index_1, centres_2)
+            reading = lookup(index_1, index_2, grid, index_1, centres_2)
+            excess_2 = np.maximum(excess_2, ratio_of(reading, across_2, index_1, centres_2, number).max(axis=0))
 
-        # midpoints of each axis against every point of the other
-        across_1 = _evaluate(surrogate, centres_1, index_2)
-        reading = lookup(index_1, index_2, grid, centres_1, index_2)
-        excess_1 = np.maximum(excess_1, ratio_of(reading, across_1, centres_1, index_2).max(axis=1))
-        across_2 = _evaluate(surrogate, index_1, centres_2)
-        reading = lookup(index_1, index_2, grid, index_1, centres_2)
-        excess_2 = np.maximum(excess_2, ratio_of(reading, across_2, index_1, centres_2).max(axis=0))
-
-        # cell centres
-        centre = _evaluate(surrogate, centres_1, centres_2)
-        reading = lookup(index_1, index_2, grid, centres_1, centres_2)
-        ratio = ratio_of(reading, centre, centres_1, centres_2)
-        bound = np.maximum(bound_pct / 100.0 * np.abs(centre), bound_s) / 3.0
-        along_1 = np.abs((1 - fraction_1) * across_2[:-1, :] + fraction_1 * across_2[1:, :] - centre) / bound
-        along_2 = np.abs((1 - fraction_2) * across_1[:, :-1] + fraction_2 * across_1[:, 1:] - centre) / bound
-        missing = ratio > 1.0
-        charge_1 = missing & ((along_1 >= along_2) | (along_1 > 1.0))
-        charge_2 = missing & ((along_2 >= along_1) | (along_2 > 1.0))
-        excess_1 = np.maximum(excess_1, np.where(charge_1, ratio, 0.0).max(axis=1))
-        excess_2 = np.maximum(excess_2, np.where(charge_2, ratio, 0.0).max(axis=0))
+            # cell centres
+            centre = _evaluate(surrogate, centres_1, centres_2)
+            reading = lookup(index_1, index_2, grid, centres_1, centres_2)
+            ratio = ratio_of(reading, centre, centres_1, centres_2, number)
+            bound = np.maximum(bound_pct / 100.0 * np.abs(centre), bound_s) / 3.0
+            along_1 = np.abs((1 - fraction_1) * across_2[:-1, :] + fraction_1 * across_2[1:, :] - centre) / bound
+            along_2 = np.abs((1 - fraction_2) * across_1[:, :-1] + fraction_2 * across_1[:, 1:] - centre) / bound
+            missing = ratio > 1.0
+            charge_1 = missing & ((along_1 >= along_2) | (along_1 > 1.0))
+            charge_2 = missing & ((along_2 >= along_1) | (along_2 > 1.0))
+            excess_1 = np.maximum(excess_1, np.where(charge_1, ratio, 0.0).max(axis=1))
+            excess_2 = np.maximum(excess_2, np.where(charge_2, ratio, 0.0).max(axis=0))
     return excess_1, excess_2, worst
 
 
-def refine(index_1, index_2, surrogate, bound_s, bound_pct, max_points):
-    """Grid on which the table, read as OpenSTA reads it, follows the surrogate within a third of the bound.
+def refine(index_1, index_2, surrogate, bound_s, bound_pct, max_points, prefetch=None):
+    """Grid on which each table, read as OpenSTA reads it, follows its surrogate within a third of the bound.
 
-    The given index values always stay in. Each interval that misses is split at its log midpoint,
-    the worst first, and at most max_points are added per axis. When a miss remains and its axis
-    has no points left to add, RefineLimit is raised with the grid reached and the worst point.
+    `surrogate` is one function of (slews, loads) or a list of them, refined together on one grid. The
+    given index values always stay in. Each interval that misses is split at its log midpoint, the
+    worst first, and at most max_points are added per axis. When a miss remains and its axis has no
+    points left to add, RefineLimit is raised with the grid reached and the worst point.
+
+    `prefetch`, when given, is called once a round with the slews and loads of every point that the
+    round reads, so that a costly surrogate can work them out in one batch.
     """
+    surrogates = list(surrogate) if isinstance(surrogate, (list, tuple)) else [surrogate]
+    if not surrogates:
+        raise TableError("refine needs a surrogate")
     index_1 = check_axis(index_1, "index_1")
     index_2 = check_axis(index_2, "index_2")
     if index_1[0] <= 0 or index_2[0] <= 0:
@@ -177,7 +202,11 @@ def refine(index_1, index_2, surrogate, bound_s, bound_pct, max_points):
 
     # one round splits every missing interval that the count still allows
     while True:
-        excess_1, excess_2, worst = _departures(axes[0], axes[1], surrogate, bound_s, bound_pct)
+        if prefetch is not None:
+            meshes = [np.meshgrid(slews, loads, indexing="ij") for slews, loads in _meshes(axes[0], axes[1])]
+            prefetch(np.concatenate([slew.ravel() for slew, _ in meshes]),
+                     np.concatenate([load.ravel() for _, load in meshes]))
+        excess_1, excess_2, worst = _departures(axes[0], axes[1], surrogates, bound_s, bound_pct)
         grew = False
         blocked = False
         for number, excess in enumerate((excess_1, excess_2)):

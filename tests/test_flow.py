@@ -75,14 +75,15 @@ def test_axis_end_refuses_a_ratio_below_the_limit_at_the_first_slew_and_one_not_
 
 def test_axis_end_cuts_only_at_low_supply(monkeypatch):
     monkeypatch.setattr(flow, "fo4_delay", lambda corner: {"typ_1p20V_25C": 1e-11}.get(corner.name, 1e-9))
-    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load, waveform: linear_ratio(-0.3))
+    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load, waveform, inverter: linear_ratio(-0.3))
     # the scaled kit slews run from 1.86 ns to 251 ns, so the end is at 10 ns
-    low = flow.corner_index("typ_0p40V_25C")
+    low = flow.with_end(flow.scaled_index("typ_0p40V_25C"), "sg13g2_inv_1", None)
     assert low.slews[-1] == pytest.approx(1e-8, rel=1e-9)
     assert low.slews[:-1] == pytest.approx(KIT_SLEWS[KIT_SLEWS * 100 < 1e-8] * 100, rel=1e-12)
     assert low.end["slew_s"] == low.slews[-1] and low.end["ratio"] == flow.END_RATIO
     assert low.end["scaled_kit_end_s"] == pytest.approx(KIT_SLEWS[-1] * 100, rel=1e-12)
-    middle = flow.corner_index("typ_0p60V_25C")
+    assert low.end["cell"] == "sg13g2_inv_1"
+    middle = flow.with_end(flow.scaled_index("typ_0p60V_25C"), "sg13g2_inv_1", None)
     assert middle.end == {} and middle.slews == pytest.approx(KIT_SLEWS * 100, rel=1e-12)
 
 
@@ -97,7 +98,7 @@ def test_axis_end_at_the_twelve_corners_lies_where_the_solver_gives_its_ratio():
         below, at, above = ratio([index.slews[-1] * 0.9, index.slews[-1], index.slews[-1] * 1.1])
         assert below > flow.END_RATIO > above, name
         assert at == pytest.approx(flow.END_RATIO, abs=0.005), name
-        assert any("Slew axis end" in line for line in flow.end_lines(index))
+        assert any("Slew axis end" in line for line in flow.end_lines({index.end["cell"]: index.end}))
     for name in ("typ_0p40V_m40C", "typ_0p40V_25C"):
         assert flow.corner_index(name).end == {}, name
 

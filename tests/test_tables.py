@@ -7,6 +7,7 @@ import pytest
 
 from niscale import kit, liberty
 from niscale.tables import RefineLimit, Table, TableError, interpolate, kit_index, refine
+from niscale.tables import mesh_points as tables_mesh_points
 
 PS = 1e-12
 FF = 1e-15
@@ -267,3 +268,55 @@ def test_kit_index_refuses_other_templates():
         kit_index(kit.kit_liberty("typ_1p20V_25C"), "CONSTRAINT_4x4")
     with pytest.raises(liberty.LibertyError, match="no lu_table_template"):
         kit_index(kit.kit_liberty("typ_1p20V_25C"), "TIMING_DELAY_9x9")
+
+
+# REFINING SEVERAL TABLES TOGETHER
+
+def test_refine_joins_the_bends_of_two_tables_on_one_grid():
+    knee = 0.5 * NS
+    in_slew = bend_in_slew(knee, 2 * PS)
+    in_load = lambda s, c: 10 * PS + 1e3 * s[:, None] * 0 + 2e4 * np.abs(c[None, :] - 0.05 * PF)
+    alone_1, _ = refine(KIT_SLEWS, KIT_LOADS, in_slew, 2 * PS, 5, 20)
+    _, alone_2 = refine(KIT_SLEWS, KIT_LOADS, in_load, 2 * PS, 5, 20)
+    for order in ((in_slew, in_load), (in_load, in_slew)):
+        slews, loads = refine(KIT_SLEWS, KIT_LOADS, list(order), 2 * PS, 5, 20)
+        assert set(alone_1) <= set(slews) and set(alone_2) <= set(loads)
+        assert slews.size > KIT_SLEWS.size and loads.size > KIT_LOADS.size
+
+
+def test_refine_prefetches_every_point_it_reads_once_a_round():
+    knee = 0.5 * NS
+    shape = bend_in_slew(knee, 2 * PS)
+    fetched, rounds = set(), []
+
+    def prefetch(slews, loads):
+        assert slews.shape == loads.shape
+        rounds.append(slews.size)
+        fetched.update(zip(slews.tolist(), loads.tolist()))
+
+    def surrogate(slews, loads):
+        for slew in slews:
+            for load in loads:
+                assert (float(slew), float(load)) in fetched, (slew, load)
+        return shape(slews, loads)
+
+    slews, _ = refine(KIT_SLEWS, KIT_LOADS, [surrogate, surrogate], 2 * PS, 5, 20, prefetch=prefetch)
+    assert len(rounds) >= 2 and slews.size > KIT_SLEWS.size
+
+
+def test_mesh_points_are_the_first_round_once_each():
+    read = []
+
+    def recording(slews, loads):
+        read.extend((float(s), float(c)) for s in slews for c in loads)
+        return np.ones((len(slews), len(loads))) * PS
+
+    refine(KIT_SLEWS, KIT_LOADS, recording, 2 * PS, 5, 20)
+    points = tables_mesh_points(KIT_SLEWS, KIT_LOADS)
+    assert len(points) == len(set(points))
+    assert set(points) == set(read)
+
+
+def test_refine_needs_a_surrogate():
+    with pytest.raises(TableError, match="needs a surrogate"):
+        refine(KIT_SLEWS, KIT_LOADS, [], 2 * PS, 5, 20)

@@ -187,11 +187,11 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
 
     header = liberty.read_header(path)
     waveform = liberty.read_edge(path)
-    index = corner_index(corner.name, waveform)
-    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
-    grid = as_written(grid, header.time_scale, header.capacitance_scale)
     arcs, found, dropped = {}, {}, {}
     for name in names:
+        index = corner_index(corner.name, waveform, name)
+        grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
+        grid = as_written(grid, header.time_scale, header.capacitance_scale)
         arcs[name] = only_arc(name, library[name])
         slews, loads = shared_index(name, arcs[name])
         found[name] = entries(slews, loads, grid)

@@ -137,13 +137,13 @@ def report(results):
     return "\n".join(lines)
 
 
-def reference_points(corner):
-    """The eight calibration lattice points and sixteen drawn by the unseen generator, on the corner's index."""
+def reference_points(corner, cell_name):
+    """The eight calibration lattice points and sixteen drawn by the unseen generator, on the cell's index."""
     from .. import calibrate
     from ..flow import corner_index
     from .unseen import generate
 
-    index = corner_index(corner.name)
+    index = corner_index(corner.name, cell_name=cell_name)
     grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
     return grid.points + generate(corner, index.slews, index.loads)
 
@@ -179,8 +179,9 @@ def main(argv=None):
     waveform = DRIVER
     if args.points or args.reference:
         names = args.cell or ["sg13g2_inv_1"]
-        points = read_points(args.points) if args.points else reference_points(corner)
-        (out / f"playback_points_{corner.name}.json").write_text(json.dumps({"points": points}) + "\n")
+        points = read_points(args.points) if args.points else None
+        if points is not None:
+            (out / f"playback_points_{corner.name}.json").write_text(json.dumps({"points": points}) + "\n")
         where = f"points of {args.points}" if args.points else "the calibration lattice and sixteen drawn points"
     else:
         path = args.lib or library_path(corner)
@@ -194,7 +195,7 @@ def main(argv=None):
     for name in names:
         cell = netlist.read_cell(name)
         if args.points or args.reference:
-            cell_points = points
+            cell_points = points if points is not None else reference_points(corner, name)
         else:
             cell_points = gate_points(corner.name, name, library[name].arcs[0].cell_rise)[0]
         results = playback(cell, corner, cell_points, waveform=waveform)

@@ -130,7 +130,7 @@ def stratified(index_1, index_2, grid):
 def write_cases(corner_name, cell_name, library_file=None):
     """The random points of the corner's index and the stratified entries of the written table, as positions."""
     corner = kit.corner(corner_name)
-    index = corner_index(corner.name)
+    index = corner_index(corner.name, cell_name=cell_name)
     path = Path(library_file) if library_file else library_path(corner)
     table = written_table(path, cell_name)
     for axis, ends, name in ((table.index_1, index.slews, "slew"), (table.index_2, index.loads, "load")):
