@@ -11,6 +11,8 @@ CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 WORKERS ?=
 WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
+# two cores for the cold build and the full characterisation of bench/build_cost.py; unset, the first two allowed
+BENCH_CORES ?=
 
 .PHONY: all lib fits check fullgrid test signoff pending sample bench clean $(addprefix check-,$(CORNERS))
 
@@ -63,6 +65,7 @@ bench: $(VENV)/.installed
 	$(PY) bench/model_table.py
 	$(PY) bench/solver_table.py
 	$(PY) bench/timing.py
+	$(PY) bench/build_cost.py $(if $(BENCH_CORES),--cores $(BENCH_CORES))
 
 clean:
 	rm -rf build

@@ -1,0 +1,157 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import load_bench
+
+cost = load_bench("build_cost")
+
+SAMPLE = Path(__file__).resolve().parent.parent / "samples" / "niscale_sg13g2_typ_1p20V_25C.lib"
+CORNER = "typ_1p20V_25C"
+CELL = "sg13g2_inv_1"
+
+
+# CHUNKS
+
+def test_chunks_cover_a_small_index_once_with_unequal_sizes():
+    points = [(slew, load) for slew in (1e-11, 3e-11, 9e-11) for load in (1e-15, 4e-15, 1.6e-14)]
+    chunks = cost.split(len(points), 2)
+    assert [len(chunk) for chunk in chunks] == [5, 4]
+    covered = [points[number] for chunk in chunks for number in chunk]
+    assert sorted(covered) == sorted(points)
+    assert len(set(covered)) == len(points)
+
+
+def test_chunks_are_strided_over_the_slews():
+    assert cost.split(7, 3) == [[0, 3, 6], [1, 4], [2, 5]]
+
+
+def test_more_workers_than_entries_give_one_entry_each():
+    assert cost.split(2, 3) == [[0], [1]]
+
+
+@pytest.mark.parametrize("count, workers", [(0, 2), (5, 0)])
+def test_no_entry_or_no_worker_fails(count, workers):
+    with pytest.raises(cost.BenchError):
+        cost.split(count, workers)
+
+
+def test_cores_are_read_as_taskset_reads_them():
+    assert cost.core_list("2,3") == [2, 3]
+    assert cost.core_list("2-3") == [2, 3]
+    with pytest.raises(cost.BenchError, match="not a list of core numbers"):
+        cost.core_list("two")
+
+
+# RATIO
+
+def test_ratio_against_hand_value():
+    # 44 CPU s of full grid over a 16.4 s cold build
+    assert cost.ratio(44.0, 16.4) == pytest.approx(2.682927, rel=1e-6)
+    assert cost.ratio(16.4, 44.0) == pytest.approx(0.372727, rel=1e-6)
+
+
+def test_ratio_over_no_build_fails():
+    with pytest.raises(cost.BenchError, match="undefined"):
+        cost.ratio(44.0, 0.0)
+
+
+# WRITTEN INDEX
+
+def test_written_entries_of_the_sample():
+    points, waveform = cost.written_entries(SAMPLE, CELL)
+    assert len(points) == 14 * 12
+    assert len(set(points)) == len(points)
+    assert points[0] == pytest.approx((1.86e-11, 1e-15), rel=1e-6)
+    assert points[1] == pytest.approx((1.86e-11, 2.1993987e-15), rel=1e-6)
+    assert waveform.duration > 1.0
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(cost.BenchError, match="no library at"):
+        cost.written_entries(tmp_path / "none.lib", CELL)
+
+
+def test_cell_missing_from_the_library_fails(library_without):
+    with pytest.raises(cost.BenchError, match=f"lacks {CELL}"):
+        cost.written_entries(library_without(CELL), CELL)
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n")
+    with pytest.raises(cost.BenchError, match="cannot read"):
+        cost.written_entries(path, CELL)
+
+
+# MEASURED RUNS
+
+BURN = """
+import subprocess, sys, time
+def burn(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+if len(sys.argv) > 1:
+    subprocess.run([sys.executable, "-c", sys.argv[1]], check=True)
+burn(0.4)
+"""
+
+
+def test_cpu_counts_the_process_and_its_children(tmp_path):
+    run = cost.measured([sys.executable, "-c", BURN, BURN], tmp_path, cost.default_cores(), "burn")
+    assert 0.8 <= run.cpu < 1.2
+    assert run.wall >= 0.4
+
+
+def test_failed_run_fails_with_its_message(tmp_path):
+    command = [sys.executable, "-c", "import sys; print('ngspice stopped', file=sys.stderr); sys.exit(3)"]
+    with pytest.raises(cost.BenchError, match="(?s)burn failed with exit 3.*ngspice stopped"):
+        cost.measured(command, tmp_path, cost.default_cores(), "burn")
+
+
+# PROFILE
+
+def record(pid, phase, wall, cpu, ran=0):
+    return {"pid": pid, "phase": phase, "wall": wall, "cpu": cpu, "ran": ran}
+
+
+def test_phase_table_against_hand_values():
+    records = [record(10, "imports", 1.0, 0.9), record(10, "device fits, ngspice", 2.0, 1.9, 1),
+               record(10, "device fits, ngspice", 1.0, 1.0, 1), record(10, "device fits", 2.5, 2.4),
+               record(11, "drive and lattice, ngspice", 4.0, 3.8, 1), record(11, "drive and lattice", 0.1, 0.1),
+               record(10, "refinement and tables", 3.0, 3.0)]
+    rows = cost.phase_table(records, cost.Run(wall=10.0, cpu=14.0, output=""))
+    assert rows["device fits, ngspice"]["cpu"] == pytest.approx(2.9)
+    assert rows["device fits, ngspice"]["runs"] == 2
+    assert rows["drive and lattice, ngspice"]["beside"]
+    assert not rows["device fits"]["beside"]
+    # wall: 10 - 1 - 3 - 2.5 - 3; CPU: 14 - 0.9 - 2.9 - 2.4 - 3.8 - 0.1 - 3
+    assert rows[cost.REST]["wall"] == pytest.approx(0.5)
+    assert rows[cost.REST]["cpu"] == pytest.approx(0.9)
+
+
+def test_phase_table_without_the_lattice_fails():
+    records = [record(10, "imports", 1.0, 0.9), record(10, "device fits", 2.5, 2.4)]
+    with pytest.raises(cost.BenchError, match="no record of the drive and lattice"):
+        cost.phase_table(records, cost.Run(wall=10.0, cpu=14.0, output=""))
+
+
+# FULL CHARACTERISATION
+
+@pytest.mark.spice
+def test_chunked_runs_match_one_run_of_all_points():
+    from niscale import kit, measure, netlist
+
+    points, waveform = cost.written_entries(SAMPLE, CELL)
+    chosen = [points[0], points[13], points[40]]
+    chunks, results = cost.characterise(chosen, waveform, CORNER, CELL, 2)
+    assert chunks == [[0, 2], [1]]
+    whole = measure.pulse_points(netlist.read_cell(CELL), kit.corner(CORNER), chosen, netlist="kit",
+                                 steps=measure.STEPS, waveform=waveform)
+    for apart, together in zip(results, whole):
+        assert (apart.slew, apart.load) == (together.slew, together.load)
+        for edge in ("rise", "fall"):
+            assert getattr(apart, edge).delay == pytest.approx(getattr(together, edge).delay, rel=1e-3)
+            assert getattr(apart, edge).transition == pytest.approx(getattr(together, edge).transition, rel=1e-3)

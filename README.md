@@ -34,6 +34,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check` and `make fullgrid` |
 | `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
 | `python bench/raw_corners.py` | the worst error of each raw check by input class at the twelve corners |
+| `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, profiled by phase, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
 
 `.ci/run` does all of these but `make fullgrid`, which runs too long for CI, and the bench scripts, on a fresh virtual environment. The step now built covers `sg13g2_inv_1` at the twelve typ corners of 1.2, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C, all in `CORNERS` and in CI. `doc/corners.rst` gives each corner's full-grid, unseen-point and timed-path figures.
 
