@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import functools
 import json
 import os
@@ -21,23 +20,9 @@ CORNERS = ("typ_1p20V_25C", "typ_0p40V_25C", "typ_0p20V_25C")
 CELL = "sg13g2_inv_1"
 WORKERS = 2
 GOAL = 25.0               # full characterisation over cold build, CPU s
-START = "NISCALE_BENCH_START"
 TAIL_LINES = 30
 
-# the build's own calls, timed where they stand; spice.run is timed inside whichever of them calls it
-PHASES = (
-    ("flow", "corner_index", "corner index (FO4 delay, slew axis end)"),
-    ("fit", "cell_params", "device fits"),
-    ("calibrate", "run_lattice", "drive and lattice"),
-    ("calibrate", "calibrate", "calibration solver and raw checks"),
-    ("flow", "cell_model_for", "refinement and tables"),
-    ("liberty", "write_library", "writing"),
-)
-IMPORTS = "imports"
-NGSPICE = "ngspice"
-BESIDE = "drive and lattice"   # runs in the pool worker while the main process fits the devices
-WAIT = "waiting for the lattice runs"
-REST = "rest (parser, pool start and end, exit)"
+REST = "rest (imports, the command line, exit)"
 
 
 class BenchError(Exception):
@@ -122,7 +107,6 @@ def measured(command, folder, cores, what):
     environment = dict(os.environ, PYTHONPATH=str(folder))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    environment[START] = repr(start)
     process = subprocess.run(["taskset", "-c", cores, *command], cwd=folder, env=environment,
                              capture_output=True, text=True)
     wall = time.monotonic() - start
@@ -148,116 +132,29 @@ def own_copy():
         raise BenchError(f"niscale was imported from {kit.ROOT}, not from the copy {Path.cwd()}")
 
 
-# PROFILE OF THE BUILD
+# STEPS OF THE BUILD
 
-def usage():
-    self, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return self.ru_utime + self.ru_stime + children.ru_utime + children.ru_stime
+def build_steps(library, cell_name, total):
+    """Wall time of the build's steps as its build.json and cell record give them, and the rest of the total.
 
-
-class Profile:
-    """Exclusive wall and CPU of each timed call, one JSON line per call in a file per process.
-
-    A forked pool worker starts with an empty stack, and its pool is reaped outside every timed call, so
-    no CPU second is counted twice.
+    The corner's steps come first; the cell's steps lie inside the corner's step named after the cell.
     """
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.pid = None
-        self.stack = []
-
-    def frames(self):
-        if self.pid != os.getpid():
-            self.pid, self.stack = os.getpid(), []
-        return self.stack
-
-    def record(self, phase, wall, cpu, ran=0):
-        entry = {"pid": os.getpid(), "phase": phase, "wall": wall, "cpu": cpu, "ran": ran}
-        with open(self.folder / f"{os.getpid()}.jsonl", "a") as handle:
-            handle.write(json.dumps(entry) + "\n")
-
-    def wrap(self, module, name, phase=None):
-        original = getattr(module, name)
-
-        @functools.wraps(original)
-        def timed(*args, **kwargs):
-            stack = self.frames()
-            label = phase or (stack[-1]["phase"] + ", " + NGSPICE if stack else NGSPICE)
-            frame = {"phase": label, "wall": 0.0, "cpu": 0.0}
-            stack.append(frame)
-            wall, cpu = time.monotonic(), usage()
-            result = None
-            try:
-                result = original(*args, **kwargs)
-                return result
-            finally:
-                stack.pop()
-                wall, cpu = time.monotonic() - wall, usage() - cpu
-                if stack:
-                    stack[-1]["wall"] += wall
-                    stack[-1]["cpu"] += cpu
-                ran = int(phase is None and result is not None and not result.cached)
-                self.record(label, wall - frame["wall"], cpu - frame["cpu"], ran)
-
-        setattr(module, name, timed)
-
-
-def profiled_build(folder, argv):
-    """`python -m niscale` with each phase timed; the parent's start time comes in the environment."""
-    from niscale import calibrate, cli, fit, spice
-
-    profile = Profile(folder)
-    profile.record(IMPORTS, time.monotonic() - float(os.environ[START]), usage())
-    own_copy()
-    modules = {"flow": flow, "fit": fit, "calibrate": calibrate, "liberty": liberty}
-    for module, name, phase in PHASES:
-        profile.wrap(modules[module], name, phase)
-    profile.wrap(spice, "run")
-
-    # The build's one future is its lattice runs; past the fits the main process only waits on it.
-    profile.wrap(concurrent.futures.Future, "result", WAIT)
-    return cli.main(argv)
-
-
-def read_profile(folder):
-    records = []
-    for path in sorted(Path(folder).glob("*.jsonl")):
-        records += [json.loads(line) for line in path.read_text().splitlines()]
-    return records
-
-
-def phase_table(records, total):
-    """Wall and CPU per phase, and the rest of the total that no timed call holds.
-
-    Phases of the pool worker run beside the fits, so they stand out of the main process's wall.
-    """
-    main = [record for record in records if record["phase"] == IMPORTS]
-    if len(main) != 1:
-        raise BenchError(f"{len(main)} records of the imports, expected one")
-    main_pid = main[0]["pid"]
-    if not any(record["phase"].startswith(BESIDE) for record in records):
-        raise BenchError("no record of the drive and lattice runs; the pool worker was not forked from the build")
+    folder = Path(library).parent
+    try:
+        corner_steps = json.loads((folder / "build.json").read_text())["seconds"]
+        cell_steps = json.loads((folder / "cells" / f"{cell_name}.json").read_text())["seconds"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{folder}: cannot read the build's step times ({error!r})") from None
+    if cell_name not in corner_steps or not cell_steps:
+        raise BenchError(f"{folder}: the build's step times do not name {cell_name}")
     rows = {}
-    for record in records:
-        row = rows.setdefault(record["phase"], {"wall": 0.0, "cpu": 0.0, "runs": 0, "beside": False})
-        row["wall"] += record["wall"]
-        row["cpu"] += record["cpu"]
-        row["runs"] += record["ran"]
-        row["beside"] |= record["pid"] != main_pid
-    wall = sum(row["wall"] for row in rows.values() if not row["beside"])
-    cpu = sum(row["cpu"] for row in rows.values())
-    rows[REST] = {"wall": total.wall - wall, "cpu": total.cpu - cpu, "runs": 0, "beside": False}
+    for step, seconds in corner_steps.items():
+        if step == cell_name:
+            rows.update({f"{cell_name}: {name}": value for name, value in cell_steps.items()})
+        else:
+            rows[step] = seconds
+    rows[REST] = total.wall - sum(corner_steps.values())
     return rows
-
-
-def phase_order():
-    labels = [IMPORTS]
-    for _, _, phase in PHASES:
-        labels += [f"{phase}, {NGSPICE}", phase]
-        if phase == BESIDE:
-            labels.append(WAIT)
-    return labels + [REST]
 
 
 # FULL CHARACTERISATION
@@ -281,16 +178,14 @@ def corner_cost(corner_name, cell_name, cores, workers):
     figures = {}
     script = str(Path(__file__).resolve())
     built = cold_tree()
-    profile = built / "profile"
-    profile.mkdir()
-    build = measured([sys.executable, script, "build", str(profile), "lib", "--corner", corner_name,
-                      "--cell", cell_name], built, cores, f"cold build of {cell_name} at {corner_name}")
+    build = measured([sys.executable, "-m", "niscale", "lib", "--corner", corner_name, "--cell", cell_name], built,
+                     cores, f"cold build of {cell_name} at {corner_name}")
     library = flow.library_path(kit.corner(corner_name), built / "build" / "lib")
     try:
         points, _ = written_entries(library, cell_name)
     except BenchError as error:
         raise BenchError(f"{error}\nbuild output:\n{build.output}") from None
-    figures["phases"] = phase_table(read_profile(profile), build)
+    figures["steps"] = build_steps(library, cell_name, build)
 
     full = cold_tree()
     result = measured([sys.executable, script, "characterise", str(library), corner_name, cell_name, str(workers)],
@@ -328,41 +223,21 @@ def report(found, cell_name, cores, workers):
     ]
     lines += [line(label, [text(found[corner]) for corner in corners]) for label, text in rows]
 
-    lines += ["", "Cold build by phase, wall s / CPU s", "", line("", corners)]
-    held = {phase for corner in corners for phase in found[corner]["phases"]}
-    order = phase_order()
-    for phase in order + sorted(held - set(order)):
-        if phase not in held:
-            continue
-        cells = []
-        for corner in corners:
-            row = found[corner]["phases"].get(phase)
-            cells.append(f"{row['wall']:.2f} / {row['cpu']:.2f}" if row else "-")
-        label = f"{phase}, Python" if f"{phase}, {NGSPICE}" in held else phase
-        if any(found[corner]["phases"].get(phase, {}).get("beside") for corner in corners):
-            label += " *"
-        lines.append(line(label, cells))
-    lines.append(line("total", [f"{found[corner]['build'].wall:.2f} / {found[corner]['build'].cpu:.2f}"
-                                for corner in corners]))
-    runs = []
-    for corner in corners:
-        phases = found[corner]["phases"]
-        runs.append(" / ".join(str(phases.get(f"{phase}, {NGSPICE}", {}).get("runs", 0))
-                               for phase in ("device fits", BESIDE)))
-    lines.append(line("ngspice runs, fits / drive and lattice", runs))
-    lines.append("* in the pool worker beside the fits, so out of the wall sum")
+    lines += ["", "Cold build by step, wall s (build.json and the cell record)", "", line("", corners)]
+    steps = list(dict.fromkeys(step for corner in corners for step in found[corner]["steps"]))
+    for step in steps:
+        lines.append(line(step, [f"{found[corner]['steps'][step]:.2f}" if step in found[corner]["steps"] else "-"
+                                 for corner in corners]))
+    lines.append(line("total", [f"{found[corner]['build'].wall:.2f}" for corner in corners]))
     return "\n".join(lines)
 
 
 # ENTRY POINTS
 
 def child(argv):
-    """The commands that the bench runs in a copy: a profiled build, or a full characterisation."""
-    command, rest = argv[0], argv[1:]
-    if command == "build":
-        return profiled_build(rest[0], rest[1:])
+    """The full characterisation, which the bench runs in a copy."""
     own_copy()
-    library, corner_name, cell_name, workers = rest
+    library, corner_name, cell_name, workers = argv[1:]
     points, waveform = written_entries(library, cell_name)
     chunks, _ = characterise(points, waveform, corner_name, cell_name, int(workers))
     print(json.dumps({"chunks": [len(chunk) for chunk in chunks]}))
@@ -371,7 +246,7 @@ def child(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv and argv[0] in ("build", "characterise"):
+    if argv and argv[0] == "characterise":
         try:
             return child(argv)
         except BenchError as error:

@@ -2,7 +2,7 @@ niscale device sweep drain charge ${model} w=${width} l=${length} at ${temp} C
 ${models}
 .temp ${temp}
 
-xdevice drain gate 0 0 ${model} w=${width} l=${length} ng=1 ad=${ad} as=${ad} pd=${pd} ps=${pd} m=1
+xdevice drain gate 0 0 ${model} w=${width} l=${length} ng=${ng} ad=${ad} as=${source_area} pd=${pd} ps=${source_perimeter} m=1
 vdrain drain 0 dc 0 pwl(0 0 ${ramp} ${stop})
 vgate gate 0 dc 0
 

@@ -60,7 +60,7 @@ def inverter(cell, params):
         raise CalibrationError(f"{cell.name}: {len(cell.stages)} stages; chained stages come with the buffers")
     stage = cell.stages[0]
     def device(item):
-        return params[(item.kind, round(item.finger_width, 12), round(item.l, 12))]
+        return fit.instance(item, params[(item.kind, round(item.finger_width, 12), round(item.l, 12))])
     return model.Inverter(device(stage.nmos), device(stage.pmos), stage.nmos.w, stage.pmos.w)
 
 

@@ -1,6 +1,6 @@
 import json
 import os
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +83,7 @@ def _id_vds_deck(fields, sign, vmax, gates):
 
 def _charge_fields(fields, sign, vmax):
     step, _ = _grid(vmax, GATE_STEP)
+    fields = dict({"ng": "1", "source_area": fields["ad"], "source_perimeter": fields["pd"]}, **fields)
     return dict(fields, stop=_number(sign * vmax), dcstep=_number(sign * step), ramp=_number(RAMP),
                 tstep=_number(RAMP / RAMP_STEPS), tstop=_number(RAMP * 1.05))
 
@@ -338,6 +339,30 @@ def _capacitances(params, gate_result, drain_result, sign, vmax):
         "cm_drain_ramp": gate_coupling / vmax / width,
     }
     return values, extra
+
+
+# CAPACITANCES OF ONE TRANSISTOR OF A CELL
+
+def instance(transistor, params):
+    """The fitted parameters of a cell's transistor with its capacitances simulated on the transistor as the
+    cell's netlist draws it (total width, fingers, drain and source area and perimeter), per metre of width.
+
+    The fit's capacitances are per width of one finger with its own diffusions, but fingers share their
+    drains and gate edges: sg13g2_inv_4 read as four single fingers had 1.8 times the drain junction and
+    1.2 times the input capacitance that ngspice gives it. A transistor drawn as the fit's finger gets
+    the fit's own decks, and so the fit's values.
+    """
+    vmax = params.source["vmax"]
+    _check(transistor.kind, params.process, vmax)
+    sign = SIGNS[transistor.kind]
+    fields = dict(_fields(transistor.kind, transistor.w, transistor.l, params.process, params.temp),
+                  ng=str(transistor.ng), ad=_number(transistor.ad), pd=_number(transistor.pd),
+                  source_area=_number(transistor.as_), source_perimeter=_number(transistor.ps))
+    gate = spice.run(_cgate_deck(fields, sign, vmax), expect=["sweeps_done"], tables=TABLES["cgate"])
+    drain = spice.run(_cdrain_deck(fields, sign, vmax), expect=["sweeps_done"], tables=TABLES["cdrain"])
+    whole = replace(params, finger_width=transistor.w)
+    values, _ = _capacitances(whole, gate, drain, sign, vmax)
+    return replace(params, **{name: float(value) for name, value in values.items()})
 
 
 # ENTRY POINTS

@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -47,6 +48,7 @@ class CornerBuild:
     axes: dict = field(default_factory=dict)        # the corner's scaled kit index
     ends: dict = field(default_factory=dict)        # cell -> its low-supply slew axis end, where one is set
     built: list = field(default_factory=list)       # cells characterised by this run; the others were kept
+    seconds: dict = field(default_factory=dict)     # wall time of this run's steps, by step
 
 
 @dataclass
@@ -62,6 +64,7 @@ class CellRecord:
     notes: list = field(default_factory=list)
     index: list = field(default_factory=list)       # written slews and loads counts
     end: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)     # wall time of each step of the build
 
 
 @dataclass
@@ -363,6 +366,19 @@ def load_records(corner_name, waveform=DRIVER, folder=LIB):
 
 # BUILD
 
+class Clock:
+    """Wall time since the last call, added to `seconds` under the step's name."""
+
+    def __init__(self, seconds):
+        self.seconds = seconds
+        self.last = time.monotonic()
+
+    def __call__(self, step):
+        now = time.monotonic()
+        self.seconds[step] = self.seconds.get(step, 0.0) + now - self.last
+        self.last = now
+
+
 def prefit(corner, cells, workers=2):
     """Device fits of the cells at the corner, and of FO4_CELL at the header corner where the slews are
     scaled; each lands in the fit store, where the cell build reads it.
@@ -391,6 +407,7 @@ def prefit(corner, cells, workers=2):
 def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     """Characterise one cell at the corner on the corner's scaled index; a CellRecord either way."""
     record = CellRecord(cell.name, corner.name, waveform.name)
+    clock = Clock(record.seconds)
     params = fit.cell_params(cell, corner)
     for item in params.values():
         if item.source.get("miss"):
@@ -401,6 +418,7 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     except (solver.SolverError, CornerError) as error:
         record.left_out = f"no slew axis end: {error}"
         return record
+    clock("fits read and slew axis end")
     record.end = index.end
     slews, loads = index.slews, index.loads
     slew_range, load_range = (slews[0], slews[-1]), (loads[0], loads[-1])
@@ -421,11 +439,14 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
             runs.result()
             record.left_out = f"own solver failed at the lattice: {error}"
             return record
+        clock("solver beside the lattice runs")
         results = runs.result()
+    clock("waiting for the lattice runs")
     calibration = calibrate.calibrate(cell, corner, slew_range, load_range, params, results=results,
                                       waveform=waveform, solved=solved, ramp=ramp)
     if save_calibration:
         calibration.save()
+    clock("calibration and raw checks")
     record.calibration = {"worst": calibration.worsts(), "runs": calibration.runs,
                           "capacitance_f": {"settled": calibration.capacitance, "in_flight": calibration.in_flight}}
     if not calibration.passed:
@@ -439,16 +460,19 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     except CellLimitError as error:
         record.left_out = f"no load within max_transition: {error}"
         return record
+    clock("refinement and tables")
     record.notes = notes
     record.index = [len(model.arcs[0].cell_rise.index_1), len(model.arcs[0].cell_rise.index_2)]
     record.model = liberty.model_record(model)
     return record
 
 
-def assemble(corner, index, waveform=DRIVER, folder=LIB, built=()):
+def assemble(corner, index, waveform=DRIVER, folder=LIB, built=(), seconds=None):
     """The corner's library from every cell record in its folder, and its build.json."""
+    clock = Clock({} if seconds is None else seconds)
     header = liberty.read_header(header_corner(corner))
-    build = CornerBuild(corner.name, str(library_path(corner, folder)), axes=index.report(), built=list(built))
+    build = CornerBuild(corner.name, str(library_path(corner, folder)), axes=index.report(), built=list(built),
+                        seconds=clock.seconds)
     models = []
     for name, (record, model) in load_records(corner.name, waveform, folder).items():
         build.fit_misses.update(record.fit_misses)
@@ -468,6 +492,7 @@ def assemble(corner, index, waveform=DRIVER, folder=LIB, built=()):
     path = library_path(corner, folder)
     liberty.write_library(path, f"niscale_sg13g2_{corner.name}", header, corner, models,
                           comment_lines(corner, build, index, waveform), waveform)
+    clock("library written")
     write_json(path.parent / "build.json", build.__dict__)
     return build
 
@@ -476,10 +501,16 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     """Characterise the cells at the corner and write its library, which also keeps every cell built there
     before (their records in the corner's cells folder)."""
     corner = kit.corner(corner_name)
+    seconds = {}
+    clock = Clock(seconds)
     cells = [netlist.read_cell(name) for name in cell_names]
     prefit(corner, cells, workers)
+    clock("device sweeps and fits")
     index = scaled_index(corner.name)
+    clock("slew scale")
     for cell in cells:
         record = build_cell(corner, cell, index, waveform, save_calibration=folder == LIB)
         save_record(record, folder)
-    return assemble(corner, index, waveform, folder, [cell.name for cell in cells])
+        clock(f"{cell.name}")
+    build = assemble(corner, index, waveform, folder, [cell.name for cell in cells], seconds)
+    return build

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -111,31 +112,34 @@ def test_failed_run_fails_with_its_message(tmp_path):
         cost.measured(command, tmp_path, cost.default_cores(), "burn")
 
 
-# PROFILE
+# STEPS OF THE BUILD
 
-def record(pid, phase, wall, cpu, ran=0):
-    return {"pid": pid, "phase": phase, "wall": wall, "cpu": cpu, "ran": ran}
-
-
-def test_phase_table_against_hand_values():
-    records = [record(10, "imports", 1.0, 0.9), record(10, "device fits, ngspice", 2.0, 1.9, 1),
-               record(10, "device fits, ngspice", 1.0, 1.0, 1), record(10, "device fits", 2.5, 2.4),
-               record(11, "drive and lattice, ngspice", 4.0, 3.8, 1), record(11, "drive and lattice", 0.1, 0.1),
-               record(10, "refinement and tables", 3.0, 3.0)]
-    rows = cost.phase_table(records, cost.Run(wall=10.0, cpu=14.0, output=""))
-    assert rows["device fits, ngspice"]["cpu"] == pytest.approx(2.9)
-    assert rows["device fits, ngspice"]["runs"] == 2
-    assert rows["drive and lattice, ngspice"]["beside"]
-    assert not rows["device fits"]["beside"]
-    # wall: 10 - 1 - 3 - 2.5 - 3; CPU: 14 - 0.9 - 2.9 - 2.4 - 3.8 - 0.1 - 3
-    assert rows[cost.REST]["wall"] == pytest.approx(0.5)
-    assert rows[cost.REST]["cpu"] == pytest.approx(0.9)
+def steps_folder(tmp_path, corner_steps, cell_steps):
+    folder = tmp_path / "typ_1p20V_25C"
+    (folder / "cells").mkdir(parents=True)
+    (folder / "build.json").write_text(json.dumps({"seconds": corner_steps}))
+    (folder / "cells" / "sg13g2_inv_1.json").write_text(json.dumps({"seconds": cell_steps}))
+    return folder / "niscale_sg13g2_typ_1p20V_25C.lib"
 
 
-def test_phase_table_without_the_lattice_fails():
-    records = [record(10, "imports", 1.0, 0.9), record(10, "device fits", 2.5, 2.4)]
-    with pytest.raises(cost.BenchError, match="no record of the drive and lattice"):
-        cost.phase_table(records, cost.Run(wall=10.0, cpu=14.0, output=""))
+def test_build_steps_against_hand_values(tmp_path):
+    library = steps_folder(tmp_path, {"device sweeps and fits": 2.5, "slew scale": 0.25, "sg13g2_inv_1": 4.0,
+                                      "library written": 0.125},
+                           {"fits read and slew axis end": 0.5, "waiting for the lattice runs": 3.5})
+    rows = cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
+    assert list(rows) == ["device sweeps and fits", "slew scale", "sg13g2_inv_1: fits read and slew axis end",
+                          "sg13g2_inv_1: waiting for the lattice runs", "library written", cost.REST]
+    # 8 - 2.5 - 0.25 - 4 - 0.125
+    assert rows[cost.REST] == pytest.approx(1.125)
+
+
+def test_build_steps_missing_or_of_another_cell_fail(tmp_path):
+    library = steps_folder(tmp_path, {"sg13g2_inv_4": 4.0}, {"refinement and tables": 1.0})
+    with pytest.raises(cost.BenchError, match="do not name sg13g2_inv_1"):
+        cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
+    (library.parent / "build.json").unlink()
+    with pytest.raises(cost.BenchError, match="cannot read the build's step times"):
+        cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
 
 
 # FULL CHARACTERISATION

@@ -255,3 +255,41 @@ def test_stored_fit_of_another_form_or_method_is_not_reused(tmp_path, form, meth
     path = tmp_path / "fit.json"
     fit._store(path, params)
     assert fit._cached(path, {"id_vgs": "a"}) is None
+
+
+# CAPACITANCES OF A CELL'S OWN TRANSISTORS
+
+@pytest.mark.spice
+def test_a_single_finger_transistor_keeps_the_fits_capacitances():
+    from niscale import kit, netlist
+    corner = kit.corner("typ_1p20V_25C")
+    cell = netlist.read_cell("sg13g2_inv_1")
+    params = fit.cell_params(cell, corner)
+    for transistor in cell.devices:
+        fitted = params[(transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))]
+        found = fit.instance(transistor, fitted)
+        for name in ("cg", "cm_off", "cm_lin", "cj"):
+            assert getattr(found, name) == pytest.approx(getattr(fitted, name), rel=1e-12), name
+        assert (found.i0, found.vth0, found.finger_width) == (fitted.i0, fitted.vth0, fitted.finger_width)
+
+
+@pytest.mark.spice
+def test_shared_drains_of_inv4_against_its_diffusion_and_its_input_against_ngspice():
+    from niscale import calibrate, kit, measure, model, netlist
+    corner = kit.corner("typ_1p20V_25C")
+    cell = netlist.read_cell("sg13g2_inv_4")
+    params = fit.cell_params(cell, corner)
+    for transistor in cell.devices:
+        fitted = params[(transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))]
+        ratio = fit.instance(transistor, fitted).cj / fitted.cj
+
+        # the junction per width falls between the drawn drain's area and perimeter over those of single fingers
+        single_area = transistor.finger_width * fit.DIFFUSION_EXTENT * transistor.ng
+        single_perimeter = 2.0 * (transistor.finger_width + fit.DIFFUSION_EXTENT) * transistor.ng
+        bounds = sorted((transistor.ad / single_area, transistor.pd / single_perimeter))
+        assert bounds[0] - 0.01 < ratio < bounds[1] + 0.01, (transistor.name, ratio, bounds)
+
+    # the input capacitance of the model against the cell's small-signal input in ngspice (9.13 fF when written)
+    inverter = calibrate.inverter(cell, params)
+    drive = measure.cell_drive(cell, corner, "kit")
+    assert model.input_capacitance(inverter, corner.vdd) == pytest.approx(drive.input, rel=0.03)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import device, fit, measure, spice
+from .. import calibrate, device, fit, measure, spice
 from ..edge import DRIVER
 
 
@@ -45,13 +45,14 @@ def stage_params(cell, params):
     if len(cell.stages) != 1:
         raise PlaybackError(f"{cell.name}: playback covers one inverter stage, this cell has {len(cell.stages)}")
     stage = cell.stages[0]
-    found = []
     for transistor in (stage.nmos, stage.pmos):
         key = (transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))
         if key not in params:
             raise PlaybackError(f"{cell.name}: no fitted parameters for {key}")
-        found.append((params[key], transistor.w))
-    return found
+
+    # the solver's own devices, capacitances as the cell draws them
+    inverter = calibrate.inverter(cell, params)
+    return [(inverter.nmos, inverter.wn), (inverter.pmos, inverter.wp)]
 
 
 # The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
