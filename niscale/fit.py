@@ -343,6 +343,14 @@ def _capacitances(params, gate_result, drain_result, sign, vmax):
 
 # CAPACITANCES OF ONE TRANSISTOR OF A CELL
 
+def drawn_as_fit(transistor):
+    """Whether the transistor is one finger with the diffusions of the fit's own decks."""
+    width = transistor.finger_width
+    area, perimeter = width * DIFFUSION_EXTENT, 2.0 * (width + DIFFUSION_EXTENT)
+    return transistor.ng == 1 and all(np.isclose(value, target, rtol=1e-9, atol=0.0) for value, target in (
+        (transistor.ad, area), (transistor.as_, area), (transistor.pd, perimeter), (transistor.ps, perimeter)))
+
+
 def instance(transistor, params):
     """The fitted parameters of a cell's transistor with its capacitances simulated on the transistor as the
     cell's netlist draws it (total width, fingers, drain and source area and perimeter), per metre of width.
@@ -352,7 +360,11 @@ def instance(transistor, params):
     1.2 times the input capacitance that ngspice gives it. A transistor drawn as the fit's finger gets
     the fit's own decks, and so the fit's values.
     """
-    vmax = params.source["vmax"]
+    if drawn_as_fit(transistor):
+        return params
+    vmax = params.source.get("vmax")
+    if vmax is None:
+        raise FitError(f"{transistor.name}: its fitted parameters carry no supply to simulate its capacitances at")
     _check(transistor.kind, params.process, vmax)
     sign = SIGNS[transistor.kind]
     fields = dict(_fields(transistor.kind, transistor.w, transistor.l, params.process, params.temp),

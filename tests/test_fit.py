@@ -1,3 +1,4 @@
+import dataclasses
 import json
 
 import numpy as np
@@ -266,11 +267,17 @@ def test_a_single_finger_transistor_keeps_the_fits_capacitances():
     cell = netlist.read_cell("sg13g2_inv_1")
     params = fit.cell_params(cell, corner)
     for transistor in cell.devices:
+        assert fit.drawn_as_fit(transistor), transistor.name
         fitted = params[(transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))]
-        found = fit.instance(transistor, fitted)
-        for name in ("cg", "cm_off", "cm_lin", "cj"):
-            assert getattr(found, name) == pytest.approx(getattr(fitted, name), rel=1e-12), name
-        assert (found.i0, found.vth0, found.finger_width) == (fitted.i0, fitted.vth0, fitted.finger_width)
+        assert fit.instance(transistor, fitted) is fitted
+        assert not fit.drawn_as_fit(dataclasses.replace(transistor, pd=transistor.pd * 1.001))
+
+        # the decks of the transistor as drawn are the fit's own, so they would give the same values
+        fields = fit._fields(transistor.kind, transistor.finger_width, transistor.l, corner.process, corner.temp)
+        drawn = dict(fields, ng="1", source_area=fields["ad"], source_perimeter=fields["pd"])
+        sign = fit.SIGNS[transistor.kind]
+        assert fit._cdrain_deck(drawn, sign, corner.vdd) == fit._cdrain_deck(fields, sign, corner.vdd)
+        assert fit._cgate_deck(drawn, sign, corner.vdd) == fit._cgate_deck(fields, sign, corner.vdd)
 
 
 @pytest.mark.spice
