@@ -1,12 +1,15 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# the corners that CI builds and checks: inv_1 at typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
+# every corner and cell built so far: typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
 CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
            typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
-SAMPLES ?= typ_1p20V_25C typ_0p20V_25C
+CELLS ?= sg13g2_inv_1 sg13g2_inv_4
+# the CI sample; its corners and cells come from the configuration and the list
+SAMPLE ?= signoff/sample.toml
+# committed Liberty samples
+SAMPLES ?= typ_1p20V_25C typ_0p20V_125C
 JOBS ?= $(shell nproc)
-CELLS ?= sg13g2_inv_1
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 WORKERS ?=
@@ -14,7 +17,8 @@ WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 # two cores for the cold build and the full characterisation of bench/build_cost.py; unset, the first two allowed
 BENCH_CORES ?=
 
-.PHONY: all lib fits check fullgrid test signoff pending sample bench clean $(addprefix check-,$(CORNERS))
+.PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check \
+        bench clean $(addprefix check-,$(CORNERS))
 
 all: lib
 
@@ -54,10 +58,25 @@ test: $(VENV)/.installed
 signoff:
 	signoff run signoff/sg13g2.toml
 
+# every cell at every corner: build, own gates and signoff run signoff/sg13g2.toml, with build/signoff-all.txt
+signoff-all: $(VENV)/.installed
+	bash bench/signoff_all.sh "$(CORNERS)" "$(CELLS)" $(JOBS)
+
+# The sample's variables come from niscale.sample, which stops make with its message on a missing or garbled
+# configuration or a cell or corner outside the locked limits.
+sample-vars: $(VENV)/.installed
+	@$(PY) -m niscale.sample $(SAMPLE)
+
+sample-lib: $(VENV)/.installed
+	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $(MAKE) lib $$vars
+
+sample-check: $(VENV)/.installed
+	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $(MAKE) -k -j$(JOBS) check $$vars
+
 pending: $(VENV)/.installed
 	$(PY) -m niscale.checks.pending signoff/pending
 
-sample: lib
+samples: lib
 	mkdir -p samples
 	for corner in $(SAMPLES); do cp build/lib/$$corner/niscale_sg13g2_$$corner.lib samples/ || exit 1; done
 

@@ -133,9 +133,10 @@ def test_a_library_whose_edge_differs_by_transition_fails(tmp_path):
         liberty.read_edge(path)
 
 
-def test_signoff_takes_the_library_edge():
+@pytest.mark.parametrize("configuration", ["sg13g2.toml", "sample.toml"])
+def test_signoff_takes_the_library_edge(configuration):
     import tomllib
-    with open(kit.ROOT / "signoff" / "sg13g2.toml", "rb") as handle:
+    with open(kit.ROOT / "signoff" / configuration, "rb") as handle:
         points = tomllib.load(handle)["models"]["waveform"]
     times, levels = zip(*points)
     assert levels == pytest.approx(edge.DRIVER.levels, abs=1e-12)

@@ -28,11 +28,14 @@ def test_locked_forms_pass(tmp_path):
             "niscale:inversion:sg13g2_inv_1/rise     temperature-inversion supply not yet computed",
             "niscale:fault:fit_swapped               fault not yet planted",
             "sg13g2:faults:*                         a planted fault that no check catches",
+            "sample:faults:*                         a planted fault that no check catches",
+            "sample:liberty:sg13g2_buf_4/*/present   cell of the sample not yet characterised",
+            "sample:liberty:slow_1p08V_125C/present  corner of the sample not yet characterised",
             "",
             "# a comment line"]
     report = pending.check(project(tmp_path, rows))
     assert report.passed, report.text()
-    assert len(report.rows) == 6
+    assert len(report.rows) == 9
 
 
 # WHOLE CHECKS
@@ -73,10 +76,10 @@ FAULT_PATCH = '[[fault]]\npatch = "tests/faults/fit_swapped.patch"\nfails = "lib
 FAULT_NAME = '[[fault]]\nname = "dropped_arc"\nbuild = "true"\ncommand = "true"\nsays = "arc"\n'
 
 
-def test_planted_fault_by_patch_fails(tmp_path):
-    found = problems(tmp_path, "niscale:fault:fit_swapped   fault not yet planted",
-                     {"signoff/sg13g2.toml": FAULT_PATCH})
-    assert any("built" in problem for problem in found)
+@pytest.mark.parametrize("configuration", ["signoff/sg13g2.toml", "signoff/sample.toml"])
+def test_planted_fault_by_patch_fails(tmp_path, configuration):
+    found = problems(tmp_path, "niscale:fault:fit_swapped   fault not yet planted", {configuration: FAULT_PATCH})
+    assert any("built" in problem and configuration in problem for problem in found)
 
 
 def test_planted_fault_by_name_fails(tmp_path):
@@ -90,10 +93,10 @@ def test_unplanted_fault_passes(tmp_path):
                     {"signoff/sg13g2.toml": FAULT_PATCH + FAULT_NAME}) == []
 
 
-def test_garbled_configuration_fails(tmp_path):
-    with pytest.raises(pending.PendingError, match="sg13g2.toml"):
-        problems(tmp_path, "niscale:fault:qcm_dropped   fault not yet planted",
-                 {"signoff/sg13g2.toml": "[[fault]\npatch = "})
+@pytest.mark.parametrize("configuration", ["signoff/sg13g2.toml", "signoff/sample.toml"])
+def test_garbled_configuration_fails(tmp_path, configuration):
+    with pytest.raises(pending.PendingError, match=configuration.split("/")[1]):
+        problems(tmp_path, "niscale:fault:qcm_dropped   fault not yet planted", {configuration: "[[fault]\npatch = "})
 
 
 def test_solver_row_fails_once_built(tmp_path):

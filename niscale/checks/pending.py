@@ -6,11 +6,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 KEY = re.compile(r"^[\w.*-]+:[\w.*-]+(?::\S+)?$")
-LOCKED_WILDCARDS = ("sg13g2:faults:*",)
+LOCKED_WILDCARDS = ("sg13g2:faults:*", "sample:faults:*")
+CONFIGURATIONS = ("sample.toml", "sg13g2.toml")   # under signoff/; the faults live in the sample
 GATE_PARTS = {"unseen", "paths", "reference", "arcs", "median"}
 GATE_WORDS = re.compile(r"\bunseen\b|\btimed paths?\b|\bkit median\b|\bmedian error\b|\breference gate\b|"
                         r"\baccuracy gate\b", re.IGNORECASE)
-LEFT_OUT = re.compile(r"^sg13g2:liberty:[^:]+/present$")
+LEFT_OUT = re.compile(r"^(sg13g2|sample):liberty:[^:]+/present$")
 OWN_CHECKS = {"unseen", "paths", "playback", "inversion", "mapping", "pending", "fault", "miss"}
 
 
@@ -67,19 +68,21 @@ def read_rows(path):
 # BUILT ITEMS
 
 def planted_faults(root):
-    path = Path(root) / "signoff" / "sg13g2.toml"
-    if not path.is_file():
-        return set()
-    try:
-        configuration = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PendingError(f"cannot read {path}: {error}") from None
-    names = set()
-    for fault in configuration.get("fault", []):
-        if "name" in fault:
-            names.add(str(fault["name"]))
-        if "patch" in fault:
-            names.add(Path(str(fault["patch"])).stem)
+    """Faults with a [[fault]] entry in either configuration, by name, with the file that holds each."""
+    names = {}
+    for configuration in CONFIGURATIONS:
+        path = Path(root) / "signoff" / configuration
+        if not path.is_file():
+            continue
+        try:
+            found = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"cannot read {path}: {error}") from None
+        for fault in found.get("fault", []):
+            if "name" in fault:
+                names[str(fault["name"])] = f"signoff/{configuration}"
+            if "patch" in fault:
+                names[Path(str(fault["patch"])).stem] = f"signoff/{configuration}"
     return names
 
 
@@ -87,7 +90,7 @@ def built(row, root, faults):
     """Why an own row names something that exists, or an empty string."""
     root = Path(root)
     if row.check == "fault" and row.item in faults:
-        return f"the fault {row.item} has its [[fault]] entry in signoff/sg13g2.toml"
+        return f"the fault {row.item} has its [[fault]] entry in {faults[row.item]}"
     if row.key == "niscale:solver" and (root / "niscale" / "solver.py").is_file():
         return "niscale/solver.py exists"
     if row.check == "inversion" and row.item and (root / "niscale" / "inversion.py").is_file():
@@ -101,7 +104,7 @@ def judge(row, root, faults):
     if row.problems:
         return row.problems
     problems = []
-    tool = row.name == "sg13g2" and row.reason.startswith("tool:")
+    tool = row.name in ("sg13g2", "sample") and row.reason.startswith("tool:")
     own = row.name == "niscale"
     parts = set(re.split(r"[:/_.-]+", row.key.lower()))
 
