@@ -216,3 +216,10 @@ Found in the input-edge step
 * **The pin capacitance depends on its window.** With the measured edge, the charge until the output settles read 3.80 fF at typ_0p20V_m40C, where the window lasts thirty output transitions of milliseconds, and the fanout-of-4 chain read +21.9 % in OpenSTA. The charge while the input edge is in flight (2.94 fF) brought it to +0.2 %, and the two differ by less than 1 % at 1.2 V. With the ramp the in-flight charge is far too small, because the Miller charge flows after a ramp has ended.
 * **Newton cycled on a measured edge.** One candidate edge at typ_1p20V_25C, 2.11 ns into 1 fF, left a charge error of 0.64 C·Vdd after 20 rounds: one point cycled between two guesses near its bounds while a converged point beside it was bisected away again. Newton now holds a converged point and bisects a step that moves more than half as far as the step before last (``tests/test_solver.py`` keeps the case).
 * **A fanout of four reads the input capacitance directly.** ``paths_inv1_fo4`` drives each net with the next stage and three side inverters whose outputs float. With the ramp tables it read -14.3 % at typ_0p40V_m40C, the worst of the three chains, and with the chosen edge and the settled capacitance +21.9 % at typ_0p20V_m40C, where the other chains read at most +11.4 %.
+
+
+Found in the gate-cost step
+---------------------------
+
+* **A slow input drags the output with it.** The step rule took the expected output transition as (Cout + CL) Vdd / Ion, which is the transition behind a step input. A slow input into a small load gives a far longer one, because the output then follows the input through the DC transfer, and the slowest lattice point at typ_1p20V_25C (2.5 ns into 1 fF) took 76,197 time points, and takes 8,457 now. Every deck now takes the longer of that estimate and the quasi-static one, the time the input edge takes between the inputs at which the DC output crosses 20 % and 80 %. The drive deck reads those inputs from a DC sweep of a second, unloaded instance of the cell, and the playback takes them from the DC balance of its own fitted equations (``model.dc_input``), which a DC sweep of the playback deck matches to 0.2 %. On inv_1's eight lattice runs at the twelve typ corners, Tout50 moved by at most 0.002 %, the transition by 0.017 % and the in-flight pin capacitance by 0.007 %, and the lattice took 21 CPU-s in all against 44. The charge until the output settles moved by up to 6.0 % at the slowest point of typ_0p20V_m40C, because its window grew with the expected transition, and its median over the lattice by at most 0.025 %. ``tests/test_step_rule.py`` reruns the slowest lattice point at the smallest load at each of the twelve corners with a ten times finer cap and requires 0.2 % (worst seen 0.017 %). The playback at 40 steps against 160 moved Tout50 by at most 0.006 % and the transition by 0.027 % on the 24 points of typ_1p20V_m40C and typ_0p20V_25C.
+* **The timed paths keep the step-input estimate.** Their inputs are three and nine times the smallest index transition. At all twelve corners the first stage's quasi-static estimate lay below its step-input one (at most 0.37 times it, ``paths_inv1_fo4`` at typ_0p20V_125C), and that in turn lay above the cap, which a later stage sets.

@@ -1,8 +1,10 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import netlist, spice
-from .edge import DRIVER
+from .edge import DRIVER, LOWER, UPPER
 
 SLEW_SPAN = 0.6           # 20 % to 80 % of a straight ramp
 SETTLE = 30.0             # expected output transitions allowed after the ramp
@@ -10,6 +12,7 @@ STEPS = 40                # calibration: steps per input ramp and per output tra
 GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the calibration
 FREQUENCY = 1e9           # Hz, small-signal capacitance read
 ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
+TRANSFER_STEPS = 1000     # DC sweep of the input over the supply
 EDGES = ("rise", "fall")
 
 
@@ -44,6 +47,11 @@ def subckt(cell, source):
 
 def pins(cell):
     names = {cell.inputs[0]: "in", cell.outputs[0]: "out", "VDD": "vdd", "VSS": "vss"}
+    return " ".join(names[port] for port in cell.ports) + " " + cell.name
+
+
+def transfer_pins(cell):
+    names = {cell.inputs[0]: "tin", cell.outputs[0]: "tout", "VDD": "vdd", "VSS": "vss"}
     return " ".join(names[port] for port in cell.ports) + " " + cell.name
 
 
@@ -91,16 +99,54 @@ def expected_transition(capacitance, load, vdd, current):
     return (capacitance + load) * vdd / current
 
 
+def edge_levels(at_lower, at_upper, inverting):
+    """Input levels of each output edge between its 20 % and 80 % crossings, on the rising input edge's scale.
+
+    `at_lower` and `at_upper` are the inputs, as shares of the swing, at which the DC output crosses the
+    lower and the upper slew threshold. A falling input is the rising edge mirrored, so its levels are one
+    minus those of the rising input, in reverse order.
+    """
+    if inverting:
+        return {"fall": (at_upper, at_lower), "rise": (1.0 - at_lower, 1.0 - at_upper)}
+    return {"rise": (at_lower, at_upper), "fall": (1.0 - at_upper, 1.0 - at_lower)}
+
+
+def checked_levels(drive, edge):
+    levels = (drive.levels or {}).get(edge)
+    try:
+        start, end = (float(level) for level in levels)
+    except (TypeError, ValueError):
+        raise MeasureError(f"no input levels for the {edge} output edge, got {levels!r}") from None
+    if not 0.0 < start < end < 1.0:
+        raise MeasureError(f"input levels of the {edge} output edge must rise within the swing, got {levels!r}")
+    return start, end
+
+
+def quasi_static_transition(slew, levels, waveform=DRIVER):
+    """Time the input edge takes between the two input levels of an output edge."""
+    start, end = levels
+    return (waveform.time(end) - waveform.time(start)) * slew
+
+
 def edge_times(slew, load, vdd, drive, steps=STEPS, waveform=DRIVER):
-    """Input edge length, expected transition and largest step of both output edges at one point, by output edge."""
+    """Input edge length, expected transition and largest step of both output edges at one point, by output edge.
+
+    The expected transition is the longer of the step-input one and the quasi-static one. A slow input
+    into a small load drags the output along with it, far slower than a step would.
+    """
     steps = step_count(steps)
-    ramp = positive("input slew", slew) * waveform.duration
+    slew = positive("input slew", slew)
+    ramp = slew * waveform.duration
     currents = drive.currents or {}
     missing = [edge for edge in EDGES if edge not in currents]
     if missing:
         raise MeasureError(f"no on current for the {' and '.join(missing)} output edge")
-    return {edge: EdgeTime(ramp, expected_transition(drive.output, load, vdd, currents[edge]), steps)
-            for edge in EDGES}
+    found = {}
+    for edge in EDGES:
+        step_input = expected_transition(drive.output, load, vdd, currents[edge])
+        quasi_static = quasi_static_transition(slew, checked_levels(drive, edge), waveform)
+        found[edge] = EdgeTime(ramp, max(step_input, quasi_static), steps)
+    return found
 
 
 def step_cap(transitions, steps=STEPS):
@@ -127,10 +173,26 @@ class Drive:
     currents: dict        # A, output stage on current by output edge: pull-down for fall, pull-up for rise
     output: float         # F, output capacitance, mean of the high and the low output
     input: float          # F, input capacitance with the output held, mean of both levels
+    levels: dict          # input shares at the DC output's 20 % and 80 % crossings by output edge, see edge_levels
+
+
+def crossing(inputs, outputs, level, name="DC sweep"):
+    """First input of a sweep at which the output crosses `level`, interpolated linearly."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or not np.all(np.isfinite(outputs)):
+        raise MeasureError(f"{name}: expected one finite output per input")
+    changes = np.flatnonzero(np.diff(np.sign(outputs - level)) != 0)
+    if changes.size == 0:
+        raise MeasureError(f"{name}: the output never crosses {level:.4g} V")
+    index = changes[0]
+    share = (level - outputs[index]) / (outputs[index + 1] - outputs[index])
+    return float(inputs[index] + share * (inputs[index + 1] - inputs[index]))
 
 
 def cell_drive(cell, corner, source="written"):
-    """On currents at operating points, and small-signal capacitances at each output level."""
+    """On currents at operating points, small-signal capacitances at each output level, and the DC transfer
+    of a second instance of the cell."""
     vdd = corner.vdd
     pull_input = f"{vdd}" if inverting(cell) else "0"
     push_input = "0" if inverting(cell) else f"{vdd}"
@@ -151,16 +213,32 @@ def cell_drive(cell, corner, source="written"):
         f"let cin_low = abs(imag(i(vin))) / {omega:.12g}", "print cin_low",
         f"alter vout dc = {vdd}", f"alter vin dc = {push_input}", sweep,
         f"let cin_high = abs(imag(i(vin))) / {omega:.12g}", "print cin_high",
+
+        # transfer of the unloaded second instance
+        f"dc vtin 0 {vdd} {vdd / TRANSFER_STEPS:.6g}", "wrdata transfer.txt v(tout)",
     ])
     deck = spice.fill("drive.sp", title=f"drive {cell.name} {corner.name}", models=spice.models(corner.section),
-                      temp=corner.temp, subckt=subckt(cell, source), vdd=vdd, pins=pins(cell), control=control)
-    values = spice.run(deck, expect=["ipull", "ipush", "cout_high", "cout_low", "cin_high", "cin_low"]).values
+                      temp=corner.temp, subckt=subckt(cell, source), vdd=vdd, pins=pins(cell),
+                      transfer=transfer_pins(cell), control=control)
+    result = spice.run(deck, expect=["ipull", "ipush", "cout_high", "cout_low", "cin_high", "cin_low"],
+                       tables=["transfer.txt"])
+    values = result.values
+    transfer = result.tables["transfer.txt"]
+    if transfer.ndim != 2 or transfer.shape[1] != 2:
+        raise MeasureError(f"{cell.name} {corner.name}: the DC transfer table has shape {transfer.shape}, "
+                           "expected input and output columns")
+    name = f"{cell.name} {corner.name} DC transfer"
+    at_lower, at_upper = (crossing(transfer[:, 0], transfer[:, 1], level * vdd, name) / vdd
+                          for level in (LOWER, UPPER))
     found = Drive({"fall": values["ipull"], "rise": values["ipush"]},
-                  0.5 * (values["cout_high"] + values["cout_low"]), 0.5 * (values["cin_high"] + values["cin_low"]))
+                  0.5 * (values["cout_high"] + values["cout_low"]), 0.5 * (values["cin_high"] + values["cin_low"]),
+                  edge_levels(at_lower, at_upper, inverting(cell)))
     for edge, current in found.currents.items():
         positive(f"{cell.name} {corner.name} {edge} on current", current)
     positive(f"{cell.name} {corner.name} output capacitance", found.output)
     positive(f"{cell.name} {corner.name} input capacitance", found.input)
+    for edge in EDGES:
+        checked_levels(found, edge)
     return found
 
 

@@ -207,6 +207,15 @@ def _dc_root(stage, vdd, vout):
     return float(np.clip(low - below * (high - low) / (above - below), low, high))
 
 
+def dc_input(inverter, vdd, edge, swing):
+    """Input at which the DC output has made `swing` of the edge, in the frame of the edge's driver."""
+    vdd = _supply(vdd)
+    _check_inverter(inverter)
+    if not 0.0 < swing < 1.0:
+        raise ModelError(f"output swing fraction must lie between 0 and 1, got {swing}")
+    return _dc_root(_stage(inverter, edge), vdd, vdd * (1.0 - swing))
+
+
 def _paper_vtinv(stage, vdd):
     return _threshold(stage, vdd).paper
 

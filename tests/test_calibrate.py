@@ -36,7 +36,8 @@ def test_transient_runs_per_cell_and_corner(monkeypatch, inv1, typical):
 
     def fake_run(deck, expect=(), tables=(), cache=True):
         decks.append(deck)
-        return spice.Result({name: 1e-10 for name in expect})
+        transfer = np.column_stack([np.linspace(0.0, 1.2, 13), np.linspace(1.2, 0.0, 13)])
+        return spice.Result({name: 1e-10 for name in expect}, {name: transfer for name in tables})
 
     monkeypatch.setattr(spice, "run", fake_run)
     grid = calibrate.lattice(SLEWS, LOADS)

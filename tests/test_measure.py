@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from niscale import edge, measure, netlist, spice
@@ -44,9 +45,17 @@ def test_written_and_kit_netlists_agree(inv1, typical):
     assert written.fall.delay == pytest.approx(kit_point.fall.delay, rel=1e-6)
 
 
-def fake_drive_run(values):
+def inverter_transfer(high=1.2):
+    """A DC sweep of the input over 1.2 V: the output falls linearly from `high` to 0 between 0.5 and 0.7 V."""
+    inputs = np.linspace(0.0, 1.2, 13)
+    return np.column_stack([inputs, high * np.clip((0.7 - inputs) / 0.2, 0.0, 1.0)])
+
+
+def fake_drive_run(values, transfer=None):
     def run(deck, expect=(), tables=(), cache=True):
-        return spice.Result({name: values.get(name, 1e-15) for name in expect})
+        table = inverter_transfer() if transfer is None else transfer
+        return spice.Result({name: values.get(name, 1e-15) for name in expect},
+                            {name: table for name in tables})
     return run
 
 
@@ -56,6 +65,38 @@ def test_drive_keeps_both_currents(monkeypatch, inv1, typical):
     found = measure.cell_drive(inv1, typical)
     assert found.currents == {"fall": 3e-4, "rise": 2e-4}
     assert found.output == pytest.approx(1.5e-15)
+
+
+def buffer_transfer():
+    table = inverter_transfer()
+    return np.column_stack([table[:, 0], 1.2 - table[:, 1]])
+
+
+def test_drive_reads_the_levels_of_both_edges_from_the_transfer(monkeypatch, inv1, typical):
+    # output at 80 % (0.96 V) with the input at 0.54 V, at 20 % with it at 0.66 V
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}))
+    found = measure.cell_drive(inv1, typical)
+    assert found.levels["fall"] == pytest.approx((0.54 / 1.2, 0.66 / 1.2))
+    assert found.levels["rise"] == pytest.approx((1 - 0.66 / 1.2, 1 - 0.54 / 1.2))
+
+
+def test_drive_of_a_buffer_reads_the_rising_transfer(monkeypatch, typical):
+    # output at 20 % with the input at 0.54 V, at 80 % with it at 0.66 V
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}, buffer_transfer()))
+    found = measure.cell_drive(netlist.read_cell("sg13g2_buf_1"), typical)
+    assert found.levels["rise"] == pytest.approx((0.54 / 1.2, 0.66 / 1.2))
+    assert found.levels["fall"] == pytest.approx((1 - 0.66 / 1.2, 1 - 0.54 / 1.2))
+
+
+@pytest.mark.parametrize("transfer, message", [
+    (inverter_transfer(high=0.9), "never crosses 0.96"),
+    (buffer_transfer(), "must rise"),
+    (np.array([[0.0, 1.2, 0.0], [1.2, 0.0, 0.0]]), "shape"),
+])
+def test_drive_with_a_transfer_that_does_not_switch_fails(monkeypatch, inv1, typical, transfer, message):
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}, transfer))
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.cell_drive(inv1, typical)
 
 
 @pytest.mark.parametrize("values, message", [
@@ -84,8 +125,8 @@ def levels_at(lines, head):
 
 def test_drive_deck_reads_each_output_level(monkeypatch, inv1, typical):
     decks = []
-    monkeypatch.setattr(spice, "run", lambda deck, expect=(), **_: decks.append(deck) or
-                        spice.Result({name: 1e-4 for name in expect}))
+    monkeypatch.setattr(spice, "run", lambda deck, expect=(), tables=(), **_: decks.append(deck) or
+                        spice.Result({name: 1e-4 for name in expect}, {name: inverter_transfer() for name in tables}))
     measure.cell_drive(inv1, typical)
     lines = decks[0].splitlines()
     assert levels_at(lines, "let ipull") == {"vout": 1.2, "vin": 1.2}
@@ -132,3 +173,30 @@ def test_input_capacitance_against_a_second_deck(inv1, typical):
     second = spice.run(CHARGE.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), end=f"{end:.6e}"),
                        expect=["qin"]).values
     assert point.capacitance == pytest.approx(abs(second["qin"]) / 1.2, rel=0.03)
+
+
+TRANSFER = """* DC transfer of inv_1 on {name}
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+{subckt}
+VDD vdd 0 1.2
+VSS vss 0 0
+VIN a 0 0
+X1 y a vdd vss sg13g2_inv_1
+.control
+set num_threads=1
+dc vin 0 1.2 0.6m
+meas dc upper when v(y)=0.96 fall=1
+meas dc lower when v(y)=0.24 fall=1
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_drive_levels_against_a_second_deck(inv1, typical):
+    found = measure.cell_drive(inv1, typical, "kit")
+    second = spice.run(TRANSFER.format(name="kit", subckt=netlist.kit_subckt("sg13g2_inv_1")),
+                       expect=["upper", "lower"]).values
+    assert found.levels["fall"] == pytest.approx((second["upper"] / 1.2, second["lower"] / 1.2), rel=2e-3)
+    assert found.levels["rise"] == pytest.approx((1 - second["lower"] / 1.2, 1 - second["upper"] / 1.2), rel=2e-3)

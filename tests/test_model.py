@@ -195,6 +195,28 @@ def test_vtinv_balances_the_currents(inverter, vdd):
     assert vdd - model.vtinv(swapped(inverter), vdd) == pytest.approx(low, abs=1e-6)
 
 
+@pytest.mark.parametrize("edge, swing", [("fall", 0.2), ("fall", 0.8), ("rise", 0.2), ("rise", 0.8)])
+def test_dc_input_balances_the_currents_at_its_output_level(inverter, edge, swing):
+    # in the rising output's frame the PMOS drives, its Vsg is the input and its Vsd the output
+    vdd = 0.6
+    vout = vdd * (1 - swing) if edge == "fall" else vdd * swing
+    def excess(vin):
+        return float(device.current(inverter.nmos, inverter.wn, vin, vout)
+                     - device.current(inverter.pmos, inverter.wp, vdd - vin, vdd - vout))
+    low, high = 0.0, vdd
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+    expected = low if edge == "fall" else vdd - low
+    assert model.dc_input(inverter, vdd, edge, swing) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1.0, -0.2])
+def test_dc_input_outside_the_swing_is_refused(inverter, swing):
+    with pytest.raises(model.ModelError, match="swing"):
+        model.dc_input(inverter, 0.6, "fall", swing)
+
+
 def test_threshold_cases(inverter):
     high = model.inverter_threshold(inverter, 1.2)
     assert high.case == 1 and high.vov > 0 and high.pnref1 < high.pn < high.pnref2

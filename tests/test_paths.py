@@ -186,7 +186,7 @@ def test_sta_delay_against_hand_calculation(tmp_path):
 
 def test_path_cap_takes_the_shortest_stage_with_its_fanout(monkeypatch):
     case = paths.read_case(CASES / "paths_inv1_chain.v")
-    drive = measure.Drive({"fall": 2e-4, "rise": 1e-4}, 2e-15, 3e-15)
+    drive = measure.Drive({"fall": 2e-4, "rise": 1e-4}, 2e-15, 3e-15, {"fall": (0.45, 0.55), "rise": (0.45, 0.55)})
     monkeypatch.setattr(measure, "cell_drive", lambda cell, corner, source: drive)
     # n4 has no wire, only the next input's 3 fF: (2 + 3) fF x 1.2 V / 0.2 mA = 30 ps
     assert paths.path_cap(case, kit.corner(CORNER), 160) == pytest.approx(30e-12 / 160)

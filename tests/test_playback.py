@@ -116,3 +116,18 @@ def test_playback_steps_against_four_times_as_many(inv1, corner_name, point, mon
         for figure in ("tout50", "transition"):
             ratio = getattr(getattr(coarse, edge), figure) / getattr(getattr(fine, edge), figure)
             assert ratio == pytest.approx(1.0, abs=1e-3), (edge, figure)
+
+
+@pytest.mark.spice
+def test_levels_against_a_dc_sweep_of_the_deck(inv1, typical):
+    from niscale import model, spice
+    params = fit.cell_params(inv1, typical)
+    (nmos, width_n), (pmos, width_p) = playback.stage_params(inv1, params)
+    levels = playback.transfer_levels(model.Inverter(nmos, pmos, width_n, width_p), 1.2)
+    text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
+    control = ["set num_threads=1", "dc vin 0 1.2 0.6m", "meas dc upper when v(out)=0.96 fall=1",
+               "meas dc lower when v(out)=0.24 fall=1"]
+    text = text[:text.index(".control")] + "\n".join([".control"] + control + [".endc", ".end"])
+    second = spice.run(text, expect=["upper", "lower"]).values
+    assert levels["fall"] == pytest.approx((second["upper"] / 1.2, second["lower"] / 1.2), rel=2e-3)
+    assert levels["rise"] == pytest.approx((1 - second["lower"] / 1.2, 1 - second["upper"] / 1.2), rel=2e-3)

@@ -1,17 +1,19 @@
 import numpy as np
 import pytest
 
-from niscale import edge, kit, measure, spice
+from niscale import calibrate, edge, flow, kit, measure, spice
 
 CORNERS = ("typ_1p20V_25C", "typ_0p60V_m40C", "typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p20V_125C")
+TYPICAL = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "0p60V", "0p40V", "0p20V") for temp in ("m40C", "25C", "125C"))
 SMALLEST_LOAD = 1e-15
 SLEW_OVER_TRANSITION = 3.0
 FINER = 10
 AGREEMENT = 0.002
+NARROW = {"fall": (0.499, 0.501), "rise": (0.499, 0.501)}   # a near step in the DC transfer
 
 
-def drive_of(fall=2e-4, rise=1e-4, output=2e-15):
-    return measure.Drive({"fall": fall, "rise": rise}, output, 3e-15)
+def drive_of(fall=2e-4, rise=1e-4, output=2e-15, levels=NARROW):
+    return measure.Drive({"fall": fall, "rise": rise}, output, 3e-15, levels)
 
 
 def numbers(line):
@@ -101,9 +103,92 @@ def test_missing_or_non_positive_drive_is_refused(capacitance, current, message)
 
 def test_missing_edge_current_is_refused():
     with pytest.raises(measure.MeasureError, match="no on current for the rise output edge"):
-        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive({"fall": 1e-4}, 2e-15, 3e-15))
+        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive({"fall": 1e-4}, 2e-15, 3e-15, NARROW))
     with pytest.raises(measure.MeasureError, match="no on current"):
-        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive(None, 2e-15, 3e-15))
+        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive(None, 2e-15, 3e-15, NARROW))
+
+
+# QUASI-STATIC TRANSITION
+
+def test_quasi_static_transition_on_the_ramp():
+    # 0.45 to 0.55 of a straight ramp whose 20 % to 80 % time is 600 ps: 0.1 / 0.6 x 600 ps
+    assert measure.quasi_static_transition(600e-12, (0.45, 0.55), edge.RAMP) == pytest.approx(100e-12)
+    fall = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(levels={"fall": (0.45, 0.55), "rise": (0.45, 0.55)}),
+                              40, edge.RAMP)["fall"]
+    assert fall.transition == pytest.approx(100e-12)
+    assert fall.step == pytest.approx(100e-12 / 40)
+
+
+# The library's edge between 0.8 and 0.9 takes 1.637784 - 1.401694 units, and between 0.1 and 0.2
+# (the falling edge's 0.9 to 0.8, mirrored) 0.401694 - 0.232735 units.
+UPPER_PART = 1.637784 - 1.401694
+LOWER_PART = 0.401694 - 0.232735
+
+
+@pytest.mark.parametrize("inverting, rise, fall", [(True, LOWER_PART, UPPER_PART), (False, UPPER_PART, LOWER_PART)])
+def test_quasi_static_transition_on_the_library_edge_by_sense(inverting, rise, fall):
+    # DC output at 20 % with the input at 0.9 of the swing and at 80 % with it at 0.8 for the inverter,
+    # the other way round for the buffer
+    at_lower, at_upper = (0.9, 0.8) if inverting else (0.8, 0.9)
+    levels = measure.edge_levels(at_lower, at_upper, inverting)
+    times = measure.edge_times(1e-9, 1e-15, 1.2, drive_of(fall=1.0, rise=1.0, levels=levels), 40)
+    assert times["rise"].transition == pytest.approx(rise * 1e-9, rel=1e-6)
+    assert times["fall"].transition == pytest.approx(fall * 1e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("slew, follows", [(60e-12, "step input"), (600e-12, "quasi-static"),
+                                           (108e-12 * 0.999, "step input"), (108e-12 * 1.001, "quasi-static")])
+def test_expected_transition_is_the_longer_estimate_in_either_order(slew, follows):
+    # step input (2 + 1) fF x 1.2 V / 0.2 mA = 18 ps; quasi-static slew / 6
+    levels = {"fall": (0.45, 0.55), "rise": (0.45, 0.55)}
+    fall = measure.edge_times(slew, 1e-15, 1.2, drive_of(levels=levels), 40, edge.RAMP)["fall"]
+    expected = 18e-12 if follows == "step input" else slew / 6
+    assert fall.transition == pytest.approx(expected)
+
+
+def test_each_edge_takes_its_own_levels():
+    levels = {"fall": (0.45, 0.55), "rise": (0.4, 0.6)}
+    times = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(levels=levels), 40, edge.RAMP)
+    assert times["fall"].transition == pytest.approx(100e-12)
+    assert times["rise"].transition == pytest.approx(200e-12)
+
+
+@pytest.mark.parametrize("levels, message", [
+    (None, "no input levels for the rise"), ({"fall": (0.4, 0.6)}, "no input levels for the rise"),
+    ({"fall": (0.4, 0.6), "rise": None}, "no input levels for the rise"),
+    ({"fall": (0.4, 0.6), "rise": 0.5}, "no input levels for the rise"),
+    ({"fall": (0.4, 0.6), "rise": (0.4, 0.5, 0.6)}, "no input levels for the rise"),
+    ({"fall": (0.4, 0.6), "rise": ("low", 0.6)}, "no input levels for the rise"),
+    ({"fall": (0.4, 0.6), "rise": (0.6, 0.4)}, "must rise"), ({"fall": (0.4, 0.6), "rise": (0.5, 0.5)}, "must rise"),
+    ({"fall": (0.4, 0.6), "rise": (0.0, 0.6)}, "must rise"), ({"fall": (0.4, 0.6), "rise": (0.4, 1.0)}, "must rise"),
+    ({"fall": (0.4, 0.6), "rise": (float("nan"), 0.6)}, "must rise"),
+])
+def test_missing_or_garbled_levels_are_refused(levels, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.edge_times(100e-12, 1e-15, 1.2, measure.Drive({"fall": 1e-4, "rise": 1e-4}, 2e-15, 3e-15, levels))
+
+
+def test_drive_needs_its_levels():
+    with pytest.raises(TypeError):
+        measure.Drive({"fall": 1e-4, "rise": 1e-4}, 2e-15, 3e-15)
+
+
+@pytest.mark.parametrize("outputs, level, expected", [
+    ([1.2, 1.0, 0.2, 0.0], 0.6, 1.5), ([1.2, 1.0, 0.2, 0.0], 0.24, 1.95), ([0.0, 0.2, 1.0, 1.2], 1.1, 2.5),
+    ([1.2, 0.6, 0.0, 0.0], 0.6, 1.0),
+])
+def test_crossing_is_read_between_the_sweep_points(outputs, level, expected):
+    assert measure.crossing([0.0, 1.0, 2.0, 3.0], outputs, level) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("inputs, outputs, message", [
+    ([0.0, 1.0, 2.0], [1.2, 1.1, 1.0], "never crosses"), ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], "never crosses"),
+    ([0.0, 1.0], [1.2, 0.6, 0.0], "one finite output per input"),
+    ([0.0, 1.0, 2.0], [1.2, float("nan"), 0.0], "one finite output per input"),
+])
+def test_a_sweep_without_a_crossing_is_refused(inputs, outputs, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.crossing(inputs, outputs, 0.6)
 
 
 @pytest.mark.parametrize("steps", [0, -40, 2.5, True, None])
@@ -176,22 +261,51 @@ def corner_point(cell, corner):
     return SLEW_OVER_TRANSITION * transition, SMALLEST_LOAD
 
 
-@pytest.mark.spice
-@pytest.mark.parametrize("corner_name", CORNERS)
-def test_simulation_ten_times_finer_step_agrees(inv1, corner_name):
-    corner = kit.corner(corner_name)
-    point = corner_point(inv1, corner)
-    (calibrated,) = measure.pulse_points(inv1, corner, [point])
+def finer_step_misses(cell, corner, point):
+    """Delay and transition of both edges at the calibration's steps against a ten times finer cap, as
+    (figure, relative difference) where they part by more than AGREEMENT.
 
-    # Only the cap is made finer: the edge's own points stay at the calibration's count, which ngspice's
-    # alter can take, and with a slew of three transitions the finer cap sets every step.
+    Only the cap is made finer: the edge's own points stay at the calibration's count, which ngspice's
+    alter can take.
+    """
+    (calibrated,) = measure.pulse_points(cell, corner, [point])
     wave = edge.Edge.wave
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(edge.Edge, "wave", lambda self, start, slew, low, high, steps=measure.STEPS:
                       wave(self, start, slew, low, high, measure.STEPS))
-        (finer,) = measure.pulse_points(inv1, corner, [point], steps=FINER * measure.STEPS)
+        (finer,) = measure.pulse_points(cell, corner, [point], steps=FINER * measure.STEPS)
+    misses = []
     for sense in measure.EDGES:
         for figure in ("delay", "transition"):
             value = getattr(getattr(calibrated, sense), figure)
             reference = getattr(getattr(finer, sense), figure)
-            assert value == pytest.approx(reference, rel=AGREEMENT), f"{corner_name} {sense} {figure}"
+            if value != pytest.approx(reference, rel=AGREEMENT, abs=0):
+                misses.append((f"{sense} {figure}", value / reference - 1.0))
+    return misses
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_simulation_ten_times_finer_step_agrees(inv1, corner_name):
+    # with a slew of three transitions the finer cap sets every step
+    corner = kit.corner(corner_name)
+    assert finer_step_misses(inv1, corner, corner_point(inv1, corner)) == []
+
+
+def slowest_lattice_point(corner):
+    index = flow.corner_index(corner.name)
+    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
+    return float(grid.slews[-1]), float(grid.loads[0])
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", TYPICAL)
+def test_slowest_lattice_point_with_a_ten_times_finer_step_agrees(inv1, corner_name):
+    corner = kit.corner(corner_name)
+    slew, load = slowest_lattice_point(corner)
+    drive = measure.cell_drive(inv1, corner, "written")
+    times = measure.edge_times(slew, load, corner.vdd, drive)
+    for sense in measure.EDGES:
+        step_input = measure.expected_transition(drive.output, load, corner.vdd, drive.currents[sense])
+        assert times[sense].transition > step_input, f"{sense}: the step-input estimate sets the step here"
+    assert finer_step_misses(inv1, corner, (slew, load)) == []

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import device, fit, measure, spice
+from .. import device, fit, measure, model, spice
 from ..edge import DRIVER
 
 
@@ -55,14 +55,25 @@ def stage_params(cell, params):
 
 
 # The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
-# at most 0.010 % and the transition by 0.028 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
-# its B sources made the finer deck take 72 to 81 s against 17 to 22 s. The solver is held to 5 % and 1 %.
+# at most 0.006 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
+# its B sources made the finer deck take 88 to 90 CPU-s against 24. The solver is held to 5 % and 1 %.
 PLAYBACK_STEPS = measure.STEPS
 
 
 def control(corner, points, drive, steps=PLAYBACK_STEPS, waveform=DRIVER):
     """Pulse at each point, rising input first, measured as measure.pulse_points does the cell."""
     return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
+
+
+def transfer_levels(inverter, vdd):
+    """Input levels of each output edge at its 20 % and 80 % DC crossings, on the rising input edge's scale.
+
+    They come from the DC balance of the same equations that the deck's B sources carry, so the playback
+    needs no DC run of its own. The model works in each edge's driver frame, in which a falling input is
+    already the rising edge mirrored.
+    """
+    return {edge: tuple(model.dc_input(inverter, vdd, edge, swing) / vdd for swing in model.TRANSITION_SWINGS)
+            for edge in measure.EDGES}
 
 
 def deck(cell, corner, points, params, waveform=DRIVER):
@@ -73,6 +84,7 @@ def deck(cell, corner, points, params, waveform=DRIVER):
     gate = nmos.cg * width_n + pmos.cg * width_p
     currents = {"fall": float(device.current(nmos, width_n, vdd, vdd)),
                 "rise": float(device.current(pmos, width_p, vdd, vdd))}
+    levels = transfer_levels(model.Inverter(nmos, pmos, width_n, width_p), vdd)
     return spice.fill(
         "playback.sp",
         title=f"playback {cell.name} {corner.name} {len(points)} points",
@@ -86,7 +98,7 @@ def deck(cell, corner, points, params, waveform=DRIVER):
         gate=f"{gate:.6e}",
         coupling=f"{cm:.6e}",
         junction=f"{junction:.6e}",
-        control=control(corner, points, measure.Drive(currents, junction + cm, gate), waveform=waveform),
+        control=control(corner, points, measure.Drive(currents, junction + cm, gate, levels), waveform=waveform),
     )
 
 
