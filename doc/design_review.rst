@@ -191,12 +191,12 @@ inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11
      - inv_1's axis end leaves the sign change inside larger inverters' tables. At typ_0p20V_125C into 1 fF, cell_rise crosses zero near 220 ns for inv_1, 124 ns for inv_4 and 112 ns for inv_8, so inv_4 reads -2.3 ns at inv_1's end of about 137 ns.
      - serious
      - The axis end is found per cell from its own solver delay, and the least is the library's ``default_max_transition``.
-     - Step 5 with inv_4, not built.
+     - ``flow.with_end``, ``tests/test_records.py`` (unequal ends in both orders), and ``make fullgrid`` of inv_4 at the twelve corners. inv_4 ends at 82.4 ns at typ_0p20V_125C against 142 ns for inv_1.
    * - T6
      - Uncaught faults were keyed ``sg13g2:faults:NAME``, but every ``[[fault]]`` entry moves to ``sample.toml``, so such a row would stand where nothing fails.
      - minor
      - Uncaught faults are keyed ``sample:faults:NAME``.
-     - The locked list, ``signoff lock`` and the list printer. The entries move with the sample in step 5.
+     - The locked list, ``signoff lock`` and the list printer, which now reads the faults of ``signoff/sample.toml``, where every ``[[fault]]`` entry stands.
    * - T7
      - fit_swapped at typ_0p40V_25C and typ_0p40V_125C was said to be uncatchable by the solver check, because both sides would read the same exchanged parameters.
      - rejected
@@ -206,7 +206,7 @@ inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11
      - ``make signoff-all`` was budgeted on eight cores only. On two cores the whole library would take about 200 min at the gate budget and 280 min at today's 110 s per cell and corner.
      - minor
      - It runs at review on an eight-core machine, and a developer runs it on the cells and corners that a change touches.
-     - Step 5, not built.
+     - ``make signoff-all`` and its report ``build/signoff-all.txt``, which names the commit and the cores. Its time for inv_1 and inv_4 at the twelve corners is in the closing note of the step.
 
 
 Found in the input-edge step
@@ -223,3 +223,12 @@ Found in the gate-cost step
 
 * **A slow input drags the output with it.** The step rule took the expected output transition as (Cout + CL) Vdd / Ion, which is the transition behind a step input. A slow input into a small load gives a far longer one, because the output then follows the input through the DC transfer, and the slowest lattice point at typ_1p20V_25C (2.5 ns into 1 fF) took 76,197 time points, and takes 8,457 now. Every deck now takes the longer of that estimate and the quasi-static one, the time the input edge takes between the inputs at which the DC output crosses 20 % and 80 %. The drive deck reads those inputs from a DC sweep of a second, unloaded instance of the cell, and the playback takes them from the DC balance of its own fitted equations (``model.dc_input``), which a DC sweep of the playback deck matches to 0.2 %. On inv_1's eight lattice runs at the twelve typ corners, Tout50 moved by at most 0.002 %, the transition by 0.017 % and the in-flight pin capacitance by 0.007 %, and the lattice took 21 CPU-s in all against 44. The charge until the output settles moved by up to 6.0 % at the slowest point of typ_0p20V_m40C, because its window grew with the expected transition, and its median over the lattice by at most 0.025 %. ``tests/test_step_rule.py`` reruns the slowest lattice point at the smallest load at each of the twelve corners with a ten times finer cap and requires 0.2 % (worst seen 0.017 %). The playback at 40 steps against 160 moved Tout50 by at most 0.006 % and the transition by 0.027 % on the 24 points of typ_1p20V_m40C and typ_0p20V_25C.
 * **The timed paths keep the step-input estimate.** Their inputs are three and nine times the smallest index transition. At all twelve corners the first stage's quasi-static estimate lay below its step-input one (at most 0.37 times it, ``paths_inv1_fo4`` at typ_0p20V_125C), and that in turn lay above the cap, which a later stage sets.
+
+
+Found in the inv_4 step
+-----------------------
+
+* **Fingers share their diffusions.** The fit's capacitances are per width of one finger with its own drain and source, which is how sg13g2_inv_1 draws its transistors. sg13g2_inv_4 draws each as four fingers with shared drains (NMOS drain area 0.562 um² against 1.006 um² for four single fingers), so read as four fingers it carried 1.8 times its drain junction (2.47 fF against 1.36 fF at typ_1p20V_25C) and 1.2 times its input capacitance (10.7 fF against 9.13 fF in ngspice). The fit check left it out at all twelve corners, up to +17.9 % at fast inputs into 1 fF. The gate and drain charge decks now run once more on each transistor as the cell draws it (``fit.instance``), and a transistor drawn as the fit's finger keeps the fit's values, so inv_1 is unchanged. inv_4's input then reads 9.19 fF.
+* **inv_4 at 0.6 V, 25 and 125 °C.** The fit check still leaves inv_4 out there, by the very slow input at the smallest load: +2.035 % and +2.217 % against the 2 % bound, which was set at 1.5 times inv_1's worst. Both stand on the list.
+* **The doubled length is caught by two checks.** With inv4_length_doubled planted, the raw checks leave inv_4 out at typ_1p20V_25C (fit check, +15.1 %) and typ_0p20V_125C (the approximation delay check judges no point), and at typ_0p40V_m40C they pass and the tables follow the misread cell, whose pull-down at twice its length is faster there by up to 86 % in cell_fall. The ``[[fault]]`` entry builds typ_0p40V_m40C, so signoff's arcs check catches it, as the fault table says.
+

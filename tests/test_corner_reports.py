@@ -1,44 +1,201 @@
+import json
+from types import SimpleNamespace
+
 import pytest
 
 from conftest import load_bench
 
 reports = load_bench("corner_reports")
 
+INV1, INV4 = "sg13g2_inv_1", "sg13g2_inv_4"
+LABELS = ("< -5 %", "-5 to 0 %", "0 to 5 %", ">= 5 %")
+REASON = "raw checks missed: fit rise very_slow slew 1748.2 ps load 1.0 fF tout50 +2.0% (bound 2%)"
+LISTED = "sg13g2:liberty:sg13g2_inv_4/typ_0p60V_25C/present"
+MODEL = SimpleNamespace(input_capacitance=3.749e-15, max_capacitance=3e-13, max_transition=2.479e-9)
+END = {"slew_s": 6.6305e-6, "scaled_kit_end_s": 5.6366e-5, "ratio": 0.1, "load_f": 1e-15, "cell": INV1}
 
-def grid_row(table, errors):
+
+def grid_row(cell, table, errors):
     items = [{"slew_s": 1e-10 * (number + 1), "load_f": 1e-15, "ngspice_s": 1e-10, "table_s": 1e-10 * (1 + error),
               "error": error} for number, error in enumerate(errors)]
-    worst = max(items, key=lambda item: abs(item["error"]))
-    return {"cell": "sg13g2_inv_1", "table": table, "entries": len(items),
-            "misses": [item for item in items if abs(item["error"]) > 0.05], "worst": worst,
-            "histogram": [["< -10 %", 0], ["-10 to -5 %", 1], [">= 10 %", 0]]}
+    bins = [sum(error < -0.05 for error in errors), sum(-0.05 <= error < 0 for error in errors),
+            sum(0 <= error < 0.05 for error in errors), sum(error >= 0.05 for error in errors)]
+    return {"cell": cell, "table": table, "entries": len(items),
+            "misses": [item for item in items if abs(item["error"]) > 0.05],
+            "worst": max(items, key=lambda item: abs(item["error"])),
+            "histogram": [[label, count] for label, count in zip(LABELS, bins)]}
 
 
-def test_missing_output_stops_the_report(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(reports, "CHECKS", tmp_path)
-    assert reports.main(["--run", "test", "--corner", "typ_1p20V_25C", "--out", str(tmp_path / "out.rst")]) == 2
+def unseen_items(cell, errors):
+    return [{"cell": cell, "table": table, "slew": 1e-10, "load": 1e-15, "spice": 1e-10, "model": 1e-10 * (1 + error),
+             "kind": kind, "error": error, "passed": abs(error) <= 0.05}
+            for kind, error in zip(("random", "stratified"), errors) for table in reports.TABLES]
+
+
+def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=None):
+    """The outputs of make lib, make check and make fullgrid at one corner, under root."""
+    grid = grid if grid is not None else {cell: [0.02, -0.07] for cell in written}
+    unseen = unseen if unseen is not None else {cell: [0.01, -0.03] for cell in written}
+    folder = root / "lib" / corner
+    folder.mkdir(parents=True)
+    raw = {"fit_tout50": 0.061, "approximation_tout50": -0.116, "approximation_delay": 0.037}
+    build = {"corner": corner, "library": str(folder / f"niscale_sg13g2_{corner}.lib"), "cells": list(written),
+             "left_out": {cell: REASON for cell in left_out},
+             "calibrations": {cell: {"worst": raw, "runs": 8} for cell in [*written, *left_out]},
+             "indexes": {cell: [12, 14] for cell in written}, "ends": {INV1: END},
+             "axes": {"header_corner": "typ_1p20V_25C", "scale": 1.0}}
+    (folder / "build.json").write_text(json.dumps(build))
+
+    checks = root / "checks"
+    checks.mkdir(exist_ok=True)
+    found = {
+        "fullgrid": {"command": f"python -m niscale.checks.fullgrid --corner {corner}", "steps": 160, "workers": 6,
+                     "wall_s": 47.5, "bound": {"percent": 5.0, "seconds": 2e-12},
+                     "tables": [grid_row(cell, table, errors) for cell, errors in grid.items()
+                                for table in reports.TABLES]},
+        "unseen": {"corner": corner, "items": [item for cell, errors in unseen.items()
+                                               for item in unseen_items(cell, errors)]},
+        "paths": {"corner": corner, "bound": 0.1, "paths": [
+            {"name": "paths_inv1_fo4", "timed": True, "missing": [], "past": [], "problem": "",
+             "edges": [{"edge": "rise", "sta_s": 1.004e-10, "ngspice_s": 1e-10, "error": 0.004},
+                       {"edge": "fall", "sta_s": 0.988e-10, "ngspice_s": 1e-10, "error": -0.012}]},
+            {"name": "paths_mixed", "timed": False, "missing": [f"sg13g2:liberty:sg13g2_inv_2/{corner}/present"],
+             "past": [], "problem": "", "edges": []}]},
+        "solver": {"tout50": {"worst": 0.001, "bound": 0.05}, "transition": {"worst": -0.0003, "bound": 0.01}},
+        "playback": {cell: {"delay": {"median": 0.004, "worst": 0.019}} for cell in written},
+    }
+    for name, payload in found.items():
+        (checks / f"{name}_{corner}.json").write_text(json.dumps(payload))
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    monkeypatch.setattr(reports, "LIB", tmp_path / "lib")
+    monkeypatch.setattr(reports, "CHECKS", tmp_path / "checks")
+    listed = tmp_path / "pending"
+    listed.write_text(f"{LISTED}   left out by the fit check\n")
+    monkeypatch.setattr(reports, "PENDING", listed)
+
+    def library(corner):
+        build = json.loads((tmp_path / "lib" / corner.name / "build.json").read_text())
+        return {cell: MODEL for cell in build["cells"]}
+    monkeypatch.setattr(reports, "read_library", library)
+    return tmp_path
+
+
+def report(root, *corners):
+    out = root / "corners.rst"
+    arguments = ["--run", "make lib on the test's outputs", "--out", str(out)]
+    for corner in corners:
+        arguments += ["--corner", corner]
+    return reports.main(arguments), out
+
+
+def gathered(*corners):
+    rows = reports.pending.read_rows(reports.PENDING)
+    return {corner: reports.gather(corner, reports.CELLS, rows) for corner in corners}
+
+
+def test_two_cells_and_a_left_out_cell_get_a_row_each(root):
+    outputs(root, "typ_1p20V_25C", grid={INV1: [0.02, -0.07], INV4: [0.01, 0.03]},
+            unseen={INV1: [0.01, -0.03], INV4: [0.06, 0.02]})
+    outputs(root, "typ_0p60V_25C", written=(INV1,), left_out=(INV4,))
+    one, four, kept, left = reports.summary_rows(gathered("typ_1p20V_25C", "typ_0p60V_25C"))
+
+    assert one[:3] == ["typ_1p20V_25C", INV1, "2"] and one[3:7] == ["1, -7.00%"] * 4
+    assert four[:3] == ["typ_1p20V_25C", INV4, "2"] and four[3:7] == ["0, +3.00%"] * 4
+    # a point past the bound counts once per table
+    assert one[7] == "0, -3.00%" and four[7] == "4, +6.00%"
+    assert kept[:2] == ["typ_0p60V_25C", INV1] and len(kept) == 11
+    assert left[:2] == ["typ_0p60V_25C", INV4] and len(left) == 3
+    assert REASON in left[2] and f"``{LISTED}``" in left[2]
+
+
+def test_axis_end_pin_capacitance_and_raw_checks_by_hand(root):
+    outputs(root, "typ_1p20V_25C")
+    one, four = reports.summary_rows(gathered("typ_1p20V_25C"))
+    # 6.6305e-6 s is 6.631 us, 3.749e-15 F is 3.749 fF; the raw checks in the order fit, approximation, delay
+    assert one[8:] == ["6.631 us", "3.749 fF", "+6.1%, -11.6%, +3.7%"]
+    assert four[8] == "none"
+
+
+@pytest.mark.parametrize("errors", [[0.02, -0.06], [-0.06, 0.02]])
+def test_unseen_worst_of_either_order(root, errors):
+    outputs(root, "typ_1p20V_25C", unseen={INV1: errors, INV4: errors[::-1]})
+    one, four = reports.summary_rows(gathered("typ_1p20V_25C"))
+    assert one[7] == four[7] == "4, -6.00%"
+
+
+def test_histograms_sum_every_written_cell_at_the_supply(root):
+    outputs(root, "typ_1p20V_25C", grid={INV1: [0.02, -0.07], INV4: [0.01, 0.03, 0.06]})
+    outputs(root, "typ_1p20V_m40C", grid={INV1: [-0.01], INV4: [-0.02]})
+    outputs(root, "typ_0p60V_25C", written=(INV1,), left_out=(INV4,), grid={INV1: [0.04]})
+    lines = reports.supply_histograms(gathered("typ_1p20V_25C", "typ_1p20V_m40C", "typ_0p60V_25C"))
+    rows = [line for line in lines if line.startswith("   | ")]
+    # 1.2 V: -0.07 below -5 %, -0.01 and -0.02 in -5 to 0 %, 0.02, 0.01 and 0.03 in 0 to 5 %, 0.06 at 5 % and up
+    assert [row.split("|")[2].strip() for row in rows[1:5]] == ["1", "2", "3", "1"]
+    assert [row.split("|")[2].strip() for row in rows[6:10]] == ["0", "0", "1", "0"]
+    assert "at typ_1p20V_25C and typ_1p20V_m40C" in lines[0]
+
+
+def test_document_begins_with_the_design_then_the_runs(root):
+    outputs(root, "typ_1p20V_25C")
+    outputs(root, "typ_0p60V_25C", written=(INV1,), left_out=(INV4,))
+    status, out = report(root, "typ_1p20V_25C", "typ_0p60V_25C")
+    assert status == 0
+    paragraphs = out.read_text().split("\n\n")
+    assert paragraphs[0].startswith(".. Generated by python bench/corner_reports.py")
+    assert paragraphs[2].startswith(f"The libraries hold NLDM delay and output transition tables of {INV1} and {INV4}")
+    assert paragraphs[3].startswith("Runs: make lib on the test's outputs.")
+    assert "| sg13g2_inv_4 | Left out, see the summary." in out.read_text()
+
+
+def test_left_out_cell_without_a_list_row_says_so(root):
+    outputs(root, "typ_0p60V_m40C", written=(INV1,), left_out=(INV4,))
+    _, left = reports.summary_rows(gathered("typ_0p60V_m40C"))
+    assert REASON in left[2] and "No row of ``signoff/pending`` lists it." in left[2]
+
+
+def test_cell_neither_written_nor_left_out_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C", written=(INV1,))
+    status, out = report(root, "typ_1p20V_25C")
+    assert status == 2 and not out.exists()
+    assert f"{INV4} is neither written nor left out" in capsys.readouterr().err
+
+
+def test_written_cell_without_full_grid_figures_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C", grid={INV1: [0.01]})
+    status, out = report(root, "typ_1p20V_25C")
+    assert status == 2 and not out.exists()
+    assert f"the full grid lacks {INV4}" in capsys.readouterr().err
+
+
+def test_missing_output_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C")
+    (root / "checks" / "unseen_typ_1p20V_25C.json").unlink()
+    status, out = report(root, "typ_1p20V_25C")
+    assert status == 2 and not out.exists()
     assert "cannot read" in capsys.readouterr().err
-    assert not (tmp_path / "out.rst").exists()
 
 
-def test_garbled_output_stops_the_report(tmp_path):
-    path = tmp_path / "fullgrid_x.json"
-    path.write_text("{")
-    with pytest.raises(reports.ReportError, match="cannot read"):
-        reports.load(path)
+def test_garbled_output_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C")
+    (root / "checks" / "solver_typ_1p20V_25C.json").write_text("{")
+    assert report(root, "typ_1p20V_25C")[0] == 2
+    path = root / "checks" / "paths_typ_1p20V_25C.json"
+    path.write_text(json.dumps({"bound": 0.1, "paths": [{"name": "paths_inv1_fo4"}]}))
+    with pytest.raises(reports.ReportError, match="cannot read .*paths_typ_1p20V_25C.json"):
+        reports.read(path, reports.path_figures)
 
 
-@pytest.mark.parametrize("errors", [[0.02, -0.07], [-0.07, 0.02]])
-def test_summary_takes_the_worst_of_either_order_and_counts_misses(errors):
-    class Corner:
-        name, vdd, temp = "typ_1p20V_25C", 1.2, 25.0
-    unseen = [{"error": 0.01, "passed": True, "table": "cell_rise"}, {"error": -0.03, "passed": True, "table": "cell_fall"}]
-    found = {"corner": Corner(), "listed": "", "fullgrid": {"tables": [grid_row(table, errors) for table in reports.TABLES]},
-             "unseen": {"items": unseen},
-             "paths": {"corner": "typ_1p20V_25C", "paths": [{"edges": [{"error": 0.004}, {"error": -0.012}]}]}}
-    (row,) = reports.summary_rows({"typ_1p20V_25C": found})
-    assert row[2:6] == ["1, -7.00%"] * 4
-    assert row[6] == "0, -3.00%" and row[7] == "+0.4%, -1.2%"
+def test_spanning_row_keeps_the_grid_square():
+    lines = reports.table_rst(["corner", "cell", "entries", "worst"],
+                              [["typ_1p20V_25C", INV1, "2", "-7.00%"], ["typ_0p60V_25C", INV4, REASON]])
+    table = [line for line in lines if line]
+    assert len({len(line) for line in table}) == 1
+    spanning = table[table.index(next(line for line in table if "typ_0p60V_25C" in line)):-1]
+    assert len(spanning) > 1 and all(line.count("|") == 4 for line in spanning)
+    assert " ".join(line.split("|")[3].strip() for line in spanning) == REASON
 
 
 def test_time_text_picks_its_unit():

@@ -142,8 +142,26 @@ def test_missing_library_fails(tmp_path):
 
 
 def test_cell_the_library_lacks_fails(library_without):
-    with pytest.raises(fullgrid.FullgridError, match="lacks sg13g2_inv_1"):
+    with pytest.raises(fullgrid.FullgridError, match="lacks sg13g2_inv_1, which the build did not leave out"):
         fullgrid.check(CORNER, library_without("sg13g2_inv_1"), ["sg13g2_inv_1"])
+
+
+def test_a_cell_the_build_left_out_is_reported_and_not_judged(library_without):
+    import json
+    path = library_without("sg13g2_inv_1")
+    (path.parent / "build.json").write_text(json.dumps({"left_out": {"sg13g2_inv_1": "raw checks missed: fit"}}))
+    with pytest.raises(fullgrid.FullgridError, match="holds no cell to judge"):
+        fullgrid.check(CORNER, path, ["sg13g2_inv_1"])
+    (path.parent / "build.json").write_text("{")
+    with pytest.raises(fullgrid.FullgridError, match="cannot read the cells left out"):
+        fullgrid.check(CORNER, path, ["sg13g2_inv_1"])
+
+
+def test_the_report_names_a_left_out_cell():
+    data = fullgrid.summary(CORNER, "x.lib", {}, [], "python -m niscale.checks.fullgrid", 1, 1.0,
+                            {"sg13g2_inv_4": "raw checks missed: fit rise very_slow +2.0%"})
+    assert data["left_out"] == {"sg13g2_inv_4": "raw checks missed: fit rise very_slow +2.0%"}
+    assert "sg13g2_inv_4   left out by the build, not judged: raw checks missed" in fullgrid.report(data)
 
 
 def test_errors_exit_two_and_leave_no_report(tmp_path, monkeypatch, capsys):

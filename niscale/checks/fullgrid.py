@@ -179,11 +179,22 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
         raise FullgridError(f"no library at {path}")
     library = liberty.read_library(path)
     names = list(dict.fromkeys(cell_names)) if cell_names else sorted(library)
-    if not names:
-        raise FullgridError(f"{path} holds no cell")
+    left_out = {}
     missing = [name for name in names if name not in library]
     if missing:
-        raise FullgridError(f"{path} lacks {', '.join(missing)}")
+        # a cell that the build left out stands on the list with its own figures and is not judged here
+        build = Path(path).parent / "build.json"
+        try:
+            reasons = json.loads(build.read_text())["left_out"] if build.is_file() else {}
+        except (ValueError, KeyError, TypeError) as error:
+            raise FullgridError(f"{build}: cannot read the cells left out ({error!r})") from None
+        unknown = [name for name in missing if name not in reasons]
+        if unknown:
+            raise FullgridError(f"{path} lacks {', '.join(unknown)}, which the build did not leave out")
+        left_out = {name: reasons[name] for name in missing}
+        names = [name for name in names if name in library]
+    if not names:
+        raise FullgridError(f"{path} holds no cell to judge")
 
     header = liberty.read_header(path)
     waveform = liberty.read_edge(path)
@@ -202,7 +213,7 @@ def check(corner_name, library_file=None, cell_names=None, workers=None):
     judged = []
     for name in names:
         judged += judge(name, arcs[name], found[name], results[name])
-    return path, dropped, judged
+    return path, dropped, judged, left_out
 
 
 # REPORT
@@ -212,9 +223,10 @@ def figures(item):
             "error": item.error}
 
 
-def summary(corner_name, path, dropped, judged, command, workers, seconds):
+def summary(corner_name, path, dropped, judged, command, workers, seconds, left_out=None):
     return {
         "corner": corner_name, "library": str(path), "cells": list(dropped), "lattice_dropped": dropped,
+        "left_out": dict(left_out or {}),
         "bound": {"percent": BOUND_PCT, "seconds": BOUND_S},
         "netlist": "kit", "steps": measure.GATE_STEPS,
         "command": command, "workers": workers, "wall_s": seconds,
@@ -231,6 +243,8 @@ def report(data):
              f"bound {BOUND_PCT:g} % or {BOUND_S * 1e12:g} ps, {data['command']}",
              f"ngspice of the kit netlist, {data['steps']} steps per ramp and transition, "
              f"{data['workers']} workers, {data['wall_s']:.1f} s", ""]
+    for cell_name, reason in data.get("left_out", {}).items():
+        lines.append(f"{cell_name:14} left out by the build, not judged: {reason}")
     for row in data["tables"]:
         item = row["worst"]
         mark = "  MISS" if item in row["misses"] else ""
@@ -284,7 +298,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        path, dropped, judged = check(args.corner, args.lib, args.cell, workers)
+        path, dropped, judged, left_out = check(args.corner, args.lib, args.cell, workers)
     except (FullgridError, kit.KitError, liberty.LibertyError, tables.TableError, measure.MeasureError,
             spice.SpiceError, netlist.NetlistError) as error:
         print(f"fullgrid: {args.corner}: {error}", file=sys.stderr)
@@ -295,7 +309,8 @@ def main(argv=None):
         return 2
     seconds = time.monotonic() - start
 
-    data = summary(args.corner, path, dropped, judged, " ".join([PROGRAM, shlex.join(argv)]), workers, seconds)
+    data = summary(args.corner, path, dropped, judged, " ".join([PROGRAM, shlex.join(argv)]), workers, seconds,
+                   left_out)
     text = report(data)
     CHECKS.mkdir(parents=True, exist_ok=True)
     text_path.write_text(text + "\n")
