@@ -31,6 +31,10 @@ class CornerError(Exception):
     pass
 
 
+class LatticeDone(Exception):
+    """The lattice runs ended while the solver worked ahead of them."""
+
+
 class CellLimitError(Exception):
     """A cell's own output transition at the slowest input already reaches max_transition at the smallest load."""
 
@@ -262,15 +266,20 @@ def comment_lines(corner, build, index, waveform=DRIVER):
     return lines
 
 
-def index_for(surrogate, slews, loads):
-    """Kit index refined on the four tables of the arc together, each round's solver points in one batch."""
+def shape_tables(surrogate):
+    """The four tables of the arc as functions of (slews, loads)."""
     functions = []
     for edge in calibrate.EDGES:
         functions.append(lambda s, c, edge=edge: surrogate.delay(edge, s, c))
         functions.append(lambda s, c, edge=edge: surrogate.transition(edge, s, c))
+    return functions
+
+
+def index_for(surrogate, slews, loads):
+    """Kit index refined on the four tables of the arc together, each round's solver points in one batch."""
     notes = []
     try:
-        index_1, index_2 = tables.refine(slews, loads, functions, BOUND_S, BOUND_PCT, MAX_ADDED,
+        index_1, index_2 = tables.refine(slews, loads, shape_tables(surrogate), BOUND_S, BOUND_PCT, MAX_ADDED,
                                          prefetch=surrogate.prefetch)
     except tables.RefineLimit as limit:
         index_1, index_2 = limit.index_1, limit.index_2
@@ -399,6 +408,7 @@ def prefit(corner, cells, workers=2):
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         sweeps = [pool.submit(fit.sweeps, *job) for job in jobs]
         import lmfit  # noqa: F401
+        import liberty.parser  # noqa: F401
         for job, done in zip(jobs, sweeps):
             done.result()
             fit.device_params(*job)
@@ -424,8 +434,8 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     slew_range, load_range = (slews[0], slews[-1]), (loads[0], loads[-1])
 
     # The lattice runs in ngspice while this process solves the lattice and refines the index on the
-    # solver's own tables. That grid is dropped, but the points it solved are mostly those that the
-    # corrected tables ask for after the runs.
+    # solver's own tables, until the runs are done. That grid is dropped, but the points it solved are
+    # mostly those that the corrected tables ask for after the runs.
     grid = calibrate.lattice_points(cell, slew_range, load_range)
     solved = {}
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -434,7 +444,17 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
             calibrate.solve_points(cell_model, corner.vdd, grid.points, waveform, solved)
             ramp = calibrate.solve(cell_model, corner.vdd, [point[0] for point in grid.points],
                                    [point[1] for point in grid.points], calibrate.RAMP)
-            index_for(calibrate.Shape(cell_model, corner.vdd, waveform, solved), slews, loads)
+            shape = calibrate.Shape(cell_model, corner.vdd, waveform, solved)
+
+            def ahead(slews, loads):
+                if runs.done():
+                    raise LatticeDone
+                shape.prefetch(slews, loads)
+
+            try:
+                tables.refine(slews, loads, shape_tables(shape), BOUND_S, BOUND_PCT, MAX_ADDED, prefetch=ahead)
+            except (LatticeDone, tables.RefineLimit):
+                pass
         except solver.SolverError as error:
             runs.result()
             record.left_out = f"own solver failed at the lattice: {error}"

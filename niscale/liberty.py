@@ -6,8 +6,6 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
 from . import kit
 from .edge import DRIVER, LOWER, UPPER, EdgeError, TEMPLATE, normalised
@@ -148,6 +146,8 @@ def unit_scale(text, base):
 
 
 def _text(value):
+    from liberty.types import EscapedString
+
     if isinstance(value, EscapedString):
         return value.value
     return str(value)
@@ -177,6 +177,9 @@ def _attribute(group, name, where):
 # READING
 
 def _parse_text(text, where):
+    # liberty-parser imports sympy, about half a second that a build spends while its device sweeps run
+    from liberty.parser import parse_liberty
+
     try:
         library = parse_liberty(text)
     except Exception as error:
