@@ -183,7 +183,7 @@ With the joined form every corner at 0.6 V and below meets the bound on both dev
 Playback
 --------
 
-``decks/playback.sp`` writes the current function as an ngspice subcircuit of behavioural sources, with the overdrive and its softplus on nodes of their own, and one instance pulls down for the NMOS and one pulls up for the PMOS. ``cg·W`` sits at the input, the coupling of equation (11) between input and output, and ``cj·W`` and the load at the output. A test holds the subcircuit's current equal to ``device.current`` within 1e-5 at five biases. ``checks.playback.playback`` drives both edges at each (slew, load) point in one ngspice process and compares with ``measure.pulse_points`` on the kit netlist. Both decks step by the rule of ``measure.pulse_control`` with the gates' count ``measure.GATE_STEPS``, and the playback deck takes its on currents and output capacitance from its own sources and capacitors.
+``decks/playback.sp`` writes the current function as an ngspice subcircuit of behavioural sources, with the overdrive, its softplus and the softplus to the power α/2 on nodes of their own, and one instance pulls down for the NMOS and one pulls up for the PMOS. ``cg·W`` sits at the input, the coupling of equation (11) between input and output, and ``cj·W`` and the load at the output. A test holds the subcircuit's current equal to ``device.current`` within 1e-5 at five biases. ``checks.playback.playback`` drives both edges at each (slew, load) point in one ngspice process and compares with ``measure.pulse_points`` on the kit netlist. Both decks take one run per input edge from rest (``measure.timing_control``), the kit netlist at the gates' count ``measure.GATE_STEPS`` and the playback at the calibration's ``measure.STEPS``, and the playback deck takes its on currents and output capacitance from its own sources and capacitors, and its DC transfer from the same equations (``model.dc_input``).
 
 The figures below are the fit's error as the delay sees it, a reported figure with no bound until the own solver exists. Each corner has 24 points: the eight calibration lattice points and sixteen drawn by the unseen generator (seed 1), both on the corner's scaled slew index, made by ``python -m niscale.checks.playback --corner CORNER --reference`` on this commit, which writes the points to ``build/checks/playback_points_CORNER.json``. The piecewise column is the same command with ``--points`` on those files, on a tree of this commit whose ``device.py``, ``fit.py`` and current function in ``playback.sp`` were those of commit 9729e3f. Each entry gives the median and the worst absolute error over both edges. Tout50 stands beside the delay, because at 0.2 V and at the slowest slew into 1 fF the delay is a small difference of two large times.
 

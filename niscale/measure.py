@@ -8,6 +8,8 @@ from .edge import DRIVER, LOWER, UPPER
 
 SLEW_SPAN = 0.6           # 20 % to 80 % of a straight ramp
 SETTLE = 30.0             # expected output transitions allowed after the ramp
+LEAD = 0.1                # timing runs: expected transitions at rest before the input edge
+WINDOW = 4.0              # timing runs: expected transitions after the input edge
 STEPS = 40                # calibration: steps per input ramp and per output transition
 GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the calibration
 FREQUENCY = 1e9           # Hz, small-signal capacitance read
@@ -33,8 +35,8 @@ class Point:
     load: float           # F
     rise: Edge            # output rising
     fall: Edge            # output falling
-    capacitance: float    # F, input charge over swing until the output settles, mean of both edges
-    in_flight: float      # F, the same charge while the input edge is in flight only
+    capacitance: float    # F, input charge over swing until the output settles, mean of both edges; None from timing runs
+    in_flight: float      # F, the same charge while the input edge is in flight only; None from timing runs
 
 
 def subckt(cell, source):
@@ -244,6 +246,14 @@ def cell_drive(cell, corner, source="written"):
 
 # PULSE DECK
 
+def edge_wave(start, slew, low, high, steps, waveform):
+    wave = [(0.0, low)] + waveform.wave(start, slew, low, high, steps)
+    if 2 * len(wave) > ALTER_VALUES:
+        raise MeasureError(f"{steps} steps over the {waveform.name} edge need {2 * len(wave)} numbers in one "
+                           f"alter, ngspice takes at most {ALTER_VALUES}")
+    return wave
+
+
 def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
     """One tran per point; `edges` names the output edges of the rising and the falling input.
 
@@ -258,21 +268,42 @@ def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
         start = first.ramp
         back = start + first.settle
         stop = back + second.settle
-        rising = [(0.0, 0.0)] + waveform.wave(start, slew, 0.0, vdd, steps)
-        falling = [(0.0, 0.0)] + waveform.wave(back, slew, 0.0, -vdd, steps)
-        if 2 * len(rising) > ALTER_VALUES:
-            raise MeasureError(f"{steps} steps over the {waveform.name} edge need {2 * len(rising)} numbers in one "
-                               f"alter, ngspice takes at most {ALTER_VALUES}")
+        rising = edge_wave(start, slew, 0.0, vdd, steps, waveform)
+        falling = edge_wave(back, slew, 0.0, -vdd, steps, waveform)
         cap = step_cap([first.transition, second.transition], steps)
         lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
                   f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
-        lines += edge_lines(edges[0], start, "rise", index, vdd, first.settle, first.ramp)
-        lines += edge_lines(edges[1], back, "fall", index, vdd, second.settle, second.ramp)
+        lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first)
+        lines += timing_lines(edges[1], back, index, vdd) + charge_lines("fall", back, index, second)
     return "\n".join(lines)
 
 
-def edge_lines(edge, begin, sense, index, vdd, settle, flight):
-    """Measures of one output edge that starts with the input edge at `begin`; `sense` is the input's."""
+def timing_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
+    """One tran per input edge of each point, from the DC operating point with the input at rest and with the
+    cap of its own output edge; `edges` names the output edges of the rising and the falling input.
+
+    The runs measure timing alone, so each ends WINDOW expected transitions after its input edge instead of
+    letting the output settle. On inv_1's lattice at the twelve typ corners the output crossed its last
+    threshold at most 1.1 expected transitions after the input edge had ended.
+    """
+    steps = step_count(steps)
+    lines = []
+    for index, (slew, load) in enumerate(points):
+        times = edge_times(slew, load, vdd, drive, steps, waveform)
+        lines.append(f"alter cl = {load:.6e}")
+        for edge, (low, high) in zip(edges, ((0.0, vdd), (vdd, 0.0))):
+            time = times[edge]
+            begin = LEAD * time.transition
+            stop = begin + time.ramp + WINDOW * time.transition
+            wave = edge_wave(begin, slew, low, high, steps, waveform)
+            lines += [f"alter @vin[pwl] = [ {pwl(wave)} ]",
+                      f"tran {time.step:.4e} {stop:.12e} 0 {step_cap([time.transition], steps):.4e}"]
+            lines += timing_lines(edge, begin, index, vdd)
+    return "\n".join(lines)
+
+
+def timing_lines(edge, begin, index, vdd):
+    """Measures of one output edge that starts with the input edge at `begin`."""
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     early, late = (high, low) if edge == "fall" else (low, high)
     return [
@@ -282,8 +313,14 @@ def edge_lines(edge, begin, sense, index, vdd, settle, flight):
         f"let tout50_{edge}_{index} = o50_{edge}_{index} - {begin:.12e}",
         f"let slew_{edge}_{index} = o2_{edge}_{index} - o1_{edge}_{index}",
         f"print tout50_{edge}_{index} slew_{edge}_{index}",
-        f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + settle:.12e}",
-        f"meas tran qf_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + flight:.12e}",
+    ]
+
+
+def charge_lines(sense, begin, index, time):
+    """Input charge of the input edge of `sense` that starts at `begin`, until the output settles and in flight."""
+    return [
+        f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.settle:.12e}",
+        f"meas tran qf_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.ramp:.12e}",
     ]
 
 
@@ -295,7 +332,7 @@ def check_points(points):
             raise MeasureError(f"bad point (slew {slew}, load {load})")
 
 
-def read_points(values, points, vdd, waveform=DRIVER):
+def read_points(values, points, vdd, waveform=DRIVER, charges=True):
     results = []
     for index, (slew, load) in enumerate(points):
         middle = slew * waveform.middle
@@ -303,26 +340,35 @@ def read_points(values, points, vdd, waveform=DRIVER):
         for edge in EDGES:
             tout50 = values[f"tout50_{edge}_{index}"]
             edges[edge] = Edge(tout50, tout50 - middle, values[f"slew_{edge}_{index}"])
-        charge = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"]))
-        flight = 0.5 * (abs(values[f"qf_rise_{index}"]) + abs(values[f"qf_fall_{index}"]))
-        results.append(Point(slew, load, edges["rise"], edges["fall"], charge / vdd, flight / vdd))
+        capacitance = in_flight = None
+        if charges:
+            capacitance = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"])) / vdd
+            in_flight = 0.5 * (abs(values[f"qf_rise_{index}"]) + abs(values[f"qf_fall_{index}"])) / vdd
+        results.append(Point(slew, load, edges["rise"], edges["fall"], capacitance, in_flight))
     return results
 
 
-def expected_values(count):
-    return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES
-            for name in ("tout50", "slew", "q", "qf")]
+def expected_values(count, charges=True):
+    names = ("tout50", "slew", "q", "qf") if charges else ("tout50", "slew")
+    return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES for name in names]
 
 
-def pulse_points(cell, corner, points, netlist="written", steps=STEPS, waveform=DRIVER):
-    """Both edges at each (slew, load) point, all points in one ngspice process, `steps` per edge and transition."""
+def pulse_points(cell, corner, points, netlist="written", steps=STEPS, waveform=DRIVER, charges=True):
+    """Both edges at each (slew, load) point, all points in one ngspice process, `steps` per edge and transition.
+
+    Without charges the runs measure timing alone (timing_control), as the gates need.
+    """
     check_points(points)
     steps = step_count(steps)
     found = cell_drive(cell, corner, netlist)
     edges = ("fall", "rise") if inverting(cell) else ("rise", "fall")
-    control = pulse_control(points, corner.vdd, found, edges, steps, waveform)
-    deck = spice.fill("pulse.sp", title=f"pulse {cell.name} {corner.name} {len(points)} points",
-                      models=spice.models(corner.section), temp=corner.temp, subckt=subckt(cell, netlist),
-                      vdd=corner.vdd, pins=pins(cell), control=control)
-    values = spice.run(deck, expect=expected_values(len(points))).values
-    return read_points(values, points, corner.vdd, waveform)
+    if charges:
+        control = pulse_control(points, corner.vdd, found, edges, steps, waveform)
+        title = f"pulse {cell.name} {corner.name} {len(points)} points"
+    else:
+        control = timing_control(points, corner.vdd, found, edges, steps, waveform)
+        title = f"timing {cell.name} {corner.name} {len(points)} points"
+    deck = spice.fill("pulse.sp", title=title, models=spice.models(corner.section), temp=corner.temp,
+                      subckt=subckt(cell, netlist), vdd=corner.vdd, pins=pins(cell), control=control)
+    values = spice.run(deck, expect=expected_values(len(points), charges)).values
+    return read_points(values, points, corner.vdd, waveform, charges)

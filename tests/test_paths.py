@@ -4,7 +4,7 @@ import pytest
 
 import numpy as np
 
-from niscale import kit, measure, spice
+from niscale import kit, measure, netlist, spice
 from niscale.checks import paths
 
 CASES = paths.CASES
@@ -184,23 +184,43 @@ def test_sta_delay_against_hand_calculation(tmp_path):
 
 # NGSPICE
 
-def test_path_cap_takes_the_shortest_stage_with_its_fanout(monkeypatch):
+@pytest.mark.parametrize("fall, rise, shorter, longer", [(2e-4, 1e-4, "fall", "rise"), (1e-4, 2e-4, "rise", "fall")])
+def test_path_cap_takes_the_shortest_stage_of_each_run_with_its_fanout(monkeypatch, fall, rise, shorter, longer):
     case = paths.read_case(CASES / "paths_inv1_chain.v")
-    drive = measure.Drive({"fall": 2e-4, "rise": 1e-4}, 2e-15, 3e-15, {"fall": (0.45, 0.55), "rise": (0.45, 0.55)})
+    drive = measure.Drive({"fall": fall, "rise": rise}, 2e-15, 3e-15, {"fall": (0.45, 0.55), "rise": (0.45, 0.55)})
     monkeypatch.setattr(measure, "cell_drive", lambda cell, corner, source: drive)
-    # n4 has no wire, only the next input's 3 fF: (2 + 3) fF x 1.2 V / 0.2 mA = 30 ps
-    assert paths.path_cap(case, kit.corner(CORNER), 160) == pytest.approx(30e-12 / 160)
+    # n4, the fourth stage's output, has no wire, only the next input's 3 fF: (2 + 3) fF x 1.2 V over 0.2 mA
+    # is 30 ps where it makes the edge of the stronger device, and 60 ps where it makes the other
+    caps = paths.path_cap(case, kit.corner(CORNER), 160)
+    assert caps[shorter] == pytest.approx(30e-12 / 160)
+    assert caps[longer] == pytest.approx(60e-12 / 160)
 
 
-def test_path_deck_ramps_are_breakpoints_under_the_cap():
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_stage_edges_flip_at_inverters_and_follow_a_buffer(edge, other):
+    case = paths.read_case(CASES / "paths_mixed.v")
+    cells = {name: netlist.read_cell(name) for name in case.cells}
+    assert paths.stage_edges(case, cells, edge) == {"a": edge, "n1": other, "n2": other, "n3": edge, "y": other}
+
+
+def test_path_deck_runs_each_edge_from_rest_under_its_own_cap():
     case = paths.read_case(CASES / "paths_inv1_chain.v")
-    text = paths.path_deck(case, kit.corner(CORNER), paths.read_library(SYNTHETIC), 60e-12, 1e-9, 0.2e-12, 160)
-    line = next(line for line in text.splitlines() if line.startswith("vinput "))
-    wave = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
-    assert len(wave) == 2 * 161 + 2 and np.all(np.diff(wave[:, 0]) > 0)
-    assert np.allclose(np.diff(wave[1:162, 0]), 100e-12 / 160)
-    tran = next(line for line in text.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[4]) == pytest.approx(0.2e-12)
+    text = paths.path_deck(case, kit.corner(CORNER), paths.read_library(SYNTHETIC), 60e-12, 1e-9,
+                           {"rise": 0.2e-12, "fall": 0.3e-12}, 160)
+    lines = text.splitlines()
+    line = next(line for line in lines if line.startswith("vinput "))
+    rising = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    line = next(line for line in lines if line.startswith("alter @vinput[pwl]"))
+    falling = np.array(line.split(" = [ ")[1].rstrip(" ]").split(), dtype=float).reshape(-1, 2)
+    for wave in (rising, falling):
+        assert len(wave) == 162 and np.all(np.diff(wave[:, 0]) > 0)
+        assert np.allclose(np.diff(wave[1:, 0]), 100e-12 / 160)
+    assert rising[0, 1] == 0.0 and rising[-1, 1] == pytest.approx(1.2)
+    assert falling[0, 1] == pytest.approx(1.2) and falling[-1, 1] == 0.0
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert [float(line.split()[4]) for line in trans] == pytest.approx([0.2e-12, 0.3e-12])
+    assert lines.index(trans[0]) < lines.index(next(line for line in lines if line.startswith("alter "))) \
+        < lines.index(trans[1])
 
 
 @pytest.fixture(scope="module")

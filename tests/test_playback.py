@@ -31,16 +31,20 @@ def test_deck_puts_nmos_on_pull_down(inv1, typical):
     assert "0.111" in pull_down and "0.222" in pull_up
 
 
-def test_deck_steps_by_its_own_currents_and_output(inv1, typical):
-    nmos, pmos = sample("n"), sample("p", finger_width=1.12e-6)
+@pytest.mark.parametrize("pmos_strength", [0.3, 3.0])
+def test_deck_steps_each_edge_by_its_own_device_and_output(inv1, typical, pmos_strength):
+    nmos = sample("n")
+    pmos = sample("p", finger_width=1.12e-6, ksat=500.0 * pmos_strength, klin=1200.0 * pmos_strength)
     params = {("n", 7.4e-07, 1.3e-07): nmos, ("p", 1.12e-06, 1.3e-07): pmos}
     text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
     width_n, width_p = 0.74e-6, 1.12e-6
     output = (nmos.cj * width_n + pmos.cj * width_p + playback.coupling(nmos, 1.2) * width_n
               + playback.coupling(pmos, 1.2) * width_p)
-    stronger = max(float(device.current(nmos, width_n, 1.2, 1.2)), float(device.current(pmos, width_p, 1.2, 1.2)))
-    tran = next(line for line in text.splitlines() if line.startswith("tran "))
-    assert float(tran.split()[4]) == pytest.approx((output + 1e-15) * 1.2 / stronger / playback.PLAYBACK_STEPS, rel=1e-3)
+    # the rising input's run first: the NMOS pulls the output down, then the PMOS pulls it up
+    currents = [float(device.current(nmos, width_n, 1.2, 1.2)), float(device.current(pmos, width_p, 1.2, 1.2))]
+    trans = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert [float(line.split()[4]) for line in trans] == pytest.approx(
+        [(output + 1e-15) * 1.2 / current / playback.PLAYBACK_STEPS for current in currents], rel=1e-3)
     rising = next(line for line in text.splitlines() if line.startswith("alter @vin[pwl]"))
     wave = edge.DRIVER.wave(0.0, 20e-12, 0.0, 1.2, playback.PLAYBACK_STEPS)
     assert len(rising.split(" = [ ")[1].split()) == 2 * (len(wave) + 1) + 1

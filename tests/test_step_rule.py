@@ -9,6 +9,7 @@ SMALLEST_LOAD = 1e-15
 SLEW_OVER_TRANSITION = 3.0
 FINER = 10
 AGREEMENT = 0.002
+TIMING_AGREEMENT = 0.0005   # timing runs against the calibration's runs, worst seen 0.026 %
 NARROW = {"fall": (0.499, 0.501), "rise": (0.499, 0.501)}   # a near step in the DC transfer
 
 
@@ -215,6 +216,39 @@ def test_the_library_edge_lasts_its_whole_length_and_settles_after_it():
     assert fall.settle == pytest.approx(fall.ramp + measure.SETTLE * 60e-12)
 
 
+# TIMING RUNS
+
+@pytest.mark.parametrize("fall, rise", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_timing_runs_take_each_edge_from_rest_under_its_own_cap(fall, rise):
+    # ramp 100 ps into (2 + 8) fF: 60 ps behind 0.2 mA and 120 ps behind 0.1 mA
+    control = measure.timing_control([(60e-12, 8e-15)], 1.2, drive_of(fall, rise), ("fall", "rise"), 40, edge.RAMP)
+    lines = control.splitlines()
+    trans = [line.split() for line in lines if line.startswith("tran ")]
+    waves = [numbers(line) for line in lines if line.startswith("alter @vin[pwl]")]
+    assert len(trans) == 2 and len(waves) == 2 and "integ" not in control and "vfall" not in control
+    for run, current, (low, high) in zip(range(2), (fall, rise), ((0.0, 1.2), (1.2, 0.0))):
+        transition = 10e-15 * 1.2 / current
+        begin = measure.LEAD * transition
+        assert float(trans[run][4]) == pytest.approx(transition / 40, rel=1e-3)
+        assert float(trans[run][2]) == pytest.approx(begin + 100e-12 + measure.WINDOW * transition)
+        assert waves[run][:4] == pytest.approx([0.0, low, begin, low])
+        assert waves[run][-1] == pytest.approx(high)
+    measured = lines[lines.index(" ".join(trans[0])) + 1]
+    assert measured.startswith("meas tran o50_fall_0 ")
+    assert float(measured.split("from=")[1]) == pytest.approx(measure.LEAD * 12e-15 / fall)
+
+
+def test_timing_runs_read_no_charges():
+    assert measure.expected_values(2, charges=False) == [
+        f"{name}_{sense}_{index}" for index in range(2) for sense in ("rise", "fall") for name in ("tout50", "slew")]
+    values = {name: 1e-10 for name in measure.expected_values(1, charges=False)}
+    (point,) = measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP, charges=False)
+    assert point.capacitance is None and point.in_flight is None
+    assert point.rise.delay == pytest.approx(1e-10 - 50e-12)
+    with pytest.raises(KeyError):
+        measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP)
+
+
 # NGSPICE
 
 def count_deck(cell, corner, slew, load, drive):
@@ -309,3 +343,30 @@ def test_slowest_lattice_point_with_a_ten_times_finer_step_agrees(inv1, corner_n
         step_input = measure.expected_transition(drive.output, load, corner.vdd, drive.currents[sense])
         assert times[sense].transition > step_input, f"{sense}: the step-input estimate sets the step here"
     assert finer_step_misses(inv1, corner, (slew, load)) == []
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", TYPICAL)
+def test_timing_runs_agree_with_the_calibration_runs_at_the_lattice(inv1, corner_name):
+    corner = kit.corner(corner_name)
+    index = flow.corner_index(corner.name)
+    points = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1])).points
+    pulses = measure.pulse_points(inv1, corner, points)
+    timed = measure.pulse_points(inv1, corner, points, charges=False)
+    for pulse, timing in zip(pulses, timed):
+        for sense in measure.EDGES:
+            for figure in ("tout50", "delay", "transition"):
+                value = getattr(getattr(timing, sense), figure)
+                reference = getattr(getattr(pulse, sense), figure)
+                assert value == pytest.approx(reference, rel=TIMING_AGREEMENT, abs=0), \
+                    f"{corner_name} {pulse.slew:.4g} s {pulse.load:.4g} F {sense} {figure}"
+
+
+@pytest.mark.spice
+def test_a_timing_run_that_ends_before_the_output_crosses_fails(inv1, typical, monkeypatch):
+    # a fast input into 300 fF: the output crosses its last threshold about one transition after the edge
+    monkeypatch.setattr(measure, "WINDOW", 0.5)
+    with pytest.raises(spice.SpiceError, match="o2_"):
+        measure.pulse_points(inv1, typical, [(20e-12, 300e-15)], charges=False)
+    monkeypatch.setattr(measure, "WINDOW", 1.5)
+    measure.pulse_points(inv1, typical, [(20e-12, 300e-15)], charges=False)

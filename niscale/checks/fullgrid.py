@@ -102,7 +102,7 @@ def split(points, size=CHUNK):
 def run_chunk(job):
     corner_name, cell_name, points, waveform = job
     return measure.pulse_points(netlist.read_cell(cell_name), kit.corner(corner_name), points, netlist="kit",
-                                steps=measure.GATE_STEPS, waveform=waveform)
+                                steps=measure.GATE_STEPS, waveform=waveform, charges=False)
 
 
 def gather(points, chunks, outcomes):

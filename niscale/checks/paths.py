@@ -18,6 +18,7 @@ PENDING = kit.ROOT / "signoff" / "pending"
 TCL = kit.ROOT / "sta" / "paths.tcl"
 STA = "sta"
 SETTLE = 4.0              # window after each edge, in OpenSTA path delays
+LEAD = 0.1                # rest before each input edge, in input transitions
 STEPS = measure.GATE_STEPS
 RAIL = 0.1                # settled output within this share of the supply
 EDGES = ("rise", "fall")
@@ -285,23 +286,22 @@ def kit_ports(cell):
     raise PathsError(f"cell {cell} is not in the kit's SPICE netlist")
 
 
-def path_deck(case, corner, library, transition, span, cap, steps=STEPS):
-    """Both input edges in one run, each the library's input edge with the transition as its 20 % to 80 % time."""
+def path_deck(case, corner, library, transition, span, caps, steps=STEPS):
+    """One run per input edge, each the library's input edge with the transition as its 20 % to 80 % time,
+    from the DC operating point with the input at rest and with the cap of its own edge (path_cap)."""
     thresholds = library.thresholds
     waveform = library.waveform
     length = waveform.duration * transition
     vdd = corner.vdd
-    rise_start = length
-    fall_start = rise_start + length + span
-    stop = fall_start + length + span
-    wave = ([(0.0, 0.0)] + waveform.wave(rise_start, transition, 0.0, vdd, steps)
-            + waveform.wave(fall_start, transition, vdd, 0.0, steps) + [(stop, 0.0)])
-    first = min(transition / steps, cap)
+    begin = LEAD * transition
+    end = begin + length + span
+    rising = measure.edge_wave(begin, transition, 0.0, vdd, steps, waveform)
+    falling = measure.edge_wave(begin, transition, vdd, 0.0, steps, waveform)
 
     lines = [f"* paths {case.name} {corner.name}", spice.models(corner.section), f".include {kit.cell_spice()}",
              f".temp {corner.temp:g}", ".options reltol=1e-4", "",
              f"vsupply vdd 0 {vdd:g}", "vground vss 0 0",
-             f"vinput {case.input} 0 pwl({measure.pwl(wave)})"]
+             f"vinput {case.input} 0 pwl({measure.pwl(rising)})"]
     for instance in case.instances:
         nodes = []
         for port in kit_ports(instance.cell):
@@ -318,20 +318,41 @@ def path_deck(case, corner, library, transition, span, cap, steps=STEPS):
     # One threshold serves both directions, so a crossing is found without knowing its sense.
     input_level = thresholds["input_threshold_pct_rise"] * vdd
     output_level = thresholds["output_threshold_pct_rise"] * vdd
-    lines += ["", ".control", "set num_threads=1", f"tran {first:.4e} {stop + 4 * cap:.12e} 0 {cap:.4e}",
-              f"meas tran input_rise when v({case.input})={input_level:.6g} rise=1",
-              f"meas tran input_fall when v({case.input})={input_level:.6g} fall=1",
-              f"meas tran output_rise when v({case.output})={output_level:.6g} td={rise_start:.6e} cross=1",
-              f"meas tran output_fall when v({case.output})={output_level:.6g} td={fall_start:.6e} cross=1",
-              f"meas tran level_start find v({case.output}) at={rise_start:.6e}",
-              f"meas tran level_rise find v({case.output}) at={fall_start:.6e}",
-              f"meas tran level_fall find v({case.output}) at={stop:.6e}",
-              ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1"]
+    for edge in EDGES:
+        cap = caps[edge]
+        if edge == "fall":
+            lines.append(f"alter @vinput[pwl] = [ {measure.pwl(falling)} ]")
+        lines += [f"tran {min(transition / steps, cap):.4e} {end + 4 * cap:.12e} 0 {cap:.4e}",
+                  f"meas tran input_{edge} when v({case.input})={input_level:.6g} {edge}=1",
+                  f"meas tran output_{edge} when v({case.output})={output_level:.6g} td={begin:.6e} cross=1"]
+        if edge == "rise":
+            lines.append(f"meas tran level_start find v({case.output}) at={begin:.6e}")
+        lines.append(f"meas tran level_{edge} find v({case.output}) at={end:.6e}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def stage_edges(case, cells, edge):
+    """The edge on each net that the path's input edge drives."""
+    found = {case.input: edge}
+    pending = list(case.instances)
+    while pending:
+        ready = [instance for instance in pending if instance.pins[cells[instance.cell].inputs[0]] in found]
+        if not ready:
+            break
+        for instance in ready:
+            cell = cells[instance.cell]
+            driven = found[instance.pins[cell.inputs[0]]]
+            flipped = {"rise": "fall", "fall": "rise"}[driven]
+            found[instance.pins[cell.outputs[0]]] = flipped if measure.inverting(cell) else driven
+            pending.remove(instance)
+    return found
+
+
 def path_cap(case, corner, steps=STEPS):
-    """tmax of the path deck: the shortest expected output transition of any instance over the step count.
+    """tmax of each input edge's run: the shortest expected output transition of any instance on the path in that
+    run over the step count, by input edge.
 
     The load of a net is its wire load plus the input capacitance of the cells it drives.
     """
@@ -344,24 +365,30 @@ def path_cap(case, corner, steps=STEPS):
     # Side loads switch into their own junction alone, so they would set a far finer cap than the path needs.
     outputs = {instance.name: cells[instance.cell].outputs[0] for instance in case.instances}
     chain = set(case.on_path(outputs))
-    transitions = []
-    for instance in case.instances:
-        if instance.name not in chain:
-            continue
-        drive = drives[instance.cell]
-        net = instance.pins[cells[instance.cell].outputs[0]]
-        transitions += [measure.expected_transition(drive.output, loads.get(net, 0.0), corner.vdd, drive.currents[edge])
-                        for edge in EDGES]
-    return measure.step_cap(transitions, steps)
+    caps = {}
+    for edge in EDGES:
+        edges = stage_edges(case, cells, edge)
+        transitions = []
+        for instance in case.instances:
+            if instance.name not in chain:
+                continue
+            drive = drives[instance.cell]
+            net = instance.pins[cells[instance.cell].outputs[0]]
+            if net not in edges:
+                raise PathsError(f"{case.name}: {instance.name} is on the path but not driven from {case.input}")
+            transitions.append(measure.expected_transition(drive.output, loads.get(net, 0.0), corner.vdd,
+                                                          drive.currents[edges[net]]))
+        caps[edge] = measure.step_cap(transitions, steps)
+    return caps
 
 
-def simulate(case, corner, library, transition, span, cap):
+def simulate(case, corner, library, transition, span, caps):
     """ngspice delays of both input edges by the library's thresholds, and the output edges they give."""
     thresholds = library.thresholds
     for kind in ("input", "output"):
         if thresholds[f"{kind}_threshold_pct_rise"] != thresholds[f"{kind}_threshold_pct_fall"]:
             raise PathsError(f"{library.path}: {kind} thresholds differ by edge, which the path deck does not support")
-    deck = path_deck(case, corner, library, transition, span, cap)
+    deck = path_deck(case, corner, library, transition, span, caps)
     values = spice.run(deck, expect=["input_rise", "input_fall", "output_rise", "output_fall",
                                      "level_start", "level_rise", "level_fall"]).values
 

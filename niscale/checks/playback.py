@@ -61,8 +61,8 @@ PLAYBACK_STEPS = measure.STEPS
 
 
 def control(corner, points, drive, steps=PLAYBACK_STEPS, waveform=DRIVER):
-    """Pulse at each point, rising input first, measured as measure.pulse_points does the cell."""
-    return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
+    """Both edges at each point, rising input first, measured as the gates' measure.pulse_points does the cell."""
+    return measure.timing_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
 
 
 def transfer_levels(inverter, vdd):
@@ -107,8 +107,8 @@ def playback_points(cell, corner, points, params, waveform=DRIVER):
     if not points:
         raise PlaybackError("no points to play back")
     text = deck(cell, corner, points, params, waveform)
-    values = spice.run(text, expect=measure.expected_values(len(points))).values
-    return measure.read_points(values, points, corner.vdd, waveform)
+    values = spice.run(text, expect=measure.expected_values(len(points), charges=False)).values
+    return measure.read_points(values, points, corner.vdd, waveform, charges=False)
 
 
 def playback(cell, corner, points, params=None, waveform=DRIVER):
@@ -116,7 +116,8 @@ def playback(cell, corner, points, params=None, waveform=DRIVER):
     if params is None:
         params = fit.cell_params(cell, corner)
     played = playback_points(cell, corner, points, params, waveform)
-    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS, waveform=waveform)
+    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS, waveform=waveform,
+                                     charges=False)
     return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
 
 

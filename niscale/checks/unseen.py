@@ -318,7 +318,7 @@ def check(corner_name, library_file=None, cell_names=None):
     for name in names:
         points[name], kinds[name] = gate_points(corner.name, name, library[name].arcs[0].cell_rise)
         results[name] = measure.pulse_points(netlist.read_cell(name), corner, points[name], netlist="kit",
-                                             steps=measure.GATE_STEPS, waveform=waveform)
+                                             steps=measure.GATE_STEPS, waveform=waveform, charges=False)
     return judge(names, library, points, results, kinds)
 
 
