@@ -223,7 +223,7 @@ Found in the gate-cost step
 
 * **A slow input drags the output with it.** The step rule took the expected output transition as (Cout + CL) Vdd / Ion, which is the transition behind a step input. A slow input into a small load gives a far longer one, because the output then follows the input through the DC transfer, and the slowest lattice point at typ_1p20V_25C (2.5 ns into 1 fF) took 76,197 time points, and takes 8,457 now. Every deck now takes the longer of that estimate and the quasi-static one, the time the input edge takes between the inputs at which the DC output crosses 20 % and 80 %. The drive deck reads those inputs from a DC sweep of a second, unloaded instance of the cell, and the playback takes them from the DC balance of its own fitted equations (``model.dc_input``), which a DC sweep of the playback deck matches to 0.2 %. On inv_1's eight lattice runs at the twelve typ corners, Tout50 moved by at most 0.002 %, the transition by 0.017 % and the in-flight pin capacitance by 0.007 %, and the lattice took 21 CPU-s in all against 44. The charge until the output settles moved by up to 6.0 % at the slowest point of typ_0p20V_m40C, because its window grew with the expected transition, and its median over the lattice by at most 0.025 %. ``tests/test_step_rule.py`` reruns the slowest lattice point at the smallest load at each of the twelve corners with a ten times finer cap and requires 0.2 % (worst seen 0.017 %). The playback at 40 steps against 160 moved Tout50 by at most 0.006 % and the transition by 0.027 % on the 24 points of typ_1p20V_m40C and typ_0p20V_25C.
 * **The timed paths keep the step-input estimate.** Their inputs are three and nine times the smallest index transition. At all twelve corners the first stage's quasi-static estimate lay below its step-input one (at most 0.37 times it, ``paths_inv1_fo4`` at typ_0p20V_125C), and that in turn lay above the cap, which a later stage sets.
-* **The gates measure timing alone.** The gates' pulse decks ran both edges of a point in one run, at the cap of the faster edge, from one input edge after time zero, and let the output settle for thirty expected transitions after each edge. The settled window serves the input charge, which only the calibration reads, and the calibration keeps that deck with its eight runs per cell and corner (R6). The unseen points, the full grid and the playback now take one run per input edge (``measure.timing_control``). Each starts from the DC operating point with the input at rest, steps under the cap of its own output edge, and ends four expected transitions after the input edge. On inv_1's lattice and sixteen drawn points at the twelve typ corners the output crossed its last threshold at most 1.1 expected transitions after the input edge, and delay, Tout50 and transition agreed with the settled deck within 0.0073 % at 160 steps and 0.026 % at 40. ``tests/test_step_rule.py`` holds the lattice at 40 steps to 0.05 % at the twelve corners, and shows that a run which ends before the last crossing fails.
+* **The gates measure timing alone.** The gates' pulse decks ran both edges of a point in one run, at the cap of the faster edge, from one input edge after time zero, and let the output settle for thirty expected transitions after each edge. The settled window serves the input charge, which only the calibration reads, and the calibration keeps that deck with its eight runs per cell and corner (R6). The unseen points, the full grid and the playback now take one run per input edge (``measure.timing_control``). Each starts from the DC operating point with the input at rest, steps under the cap of its own output edge, and ends four expected transitions after the input edge. On inv_1's lattice and sixteen drawn points at the twelve typ corners the output crossed its last threshold at most 1.1 expected transitions after the input edge, and delay, Tout50 and transition agreed with the settled deck within 0.0073 % at 160 steps and 0.026 % at 40. ``tests/test_step_rule.py`` holds the lattice at 40 steps to 0.05 % at the twelve corners, and shows that a run which ends before the last crossing fails. The playback at 40 steps against 160 then moved Tout50 by at most 0.008 % and the transition by 0.027 % on the 24 points of typ_1p20V_m40C and typ_0p20V_25C.
 * **The timed paths run each input edge from rest.** Each edge has a run of its own, whose cap is the shortest expected transition of the stages in that run, and the window of four OpenSTA path delays after the input edge is kept. The rest before the edge is a tenth of the input transition instead of a whole input edge. The ngspice delays of the three chains at the twelve corners moved by at most 0.002 %.
 * **The power of the softplus sits on a node in the playback.** It took 15 % off the playback deck at typ_1p20V_25C, and the delays and transitions of the 32 unseen points there agreed to the seven digits that ngspice prints.
 * **The timed paths set the gates' cost.** The table gives the user and system CPU of each command of ``make check-CORNER`` with inv_1 alone and an empty deck cache, in two rounds on this machine, before (commit d7346d3) and after this step. With inv_1 alone no corner meets 40 CPU-s, because the paths' windows of four path delays are stepped at the fastest stage's cap. A cap four times coarser moved the chains' delays at typ_0p40V_25C by at most 0.001 % with 26 to 32 % of the time points, but the cap is the gates' step rule and was kept.

@@ -55,8 +55,8 @@ def stage_params(cell, params):
 
 
 # The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
-# at most 0.006 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
-# its B sources made the finer deck take 88 to 90 CPU-s against 24. The solver is held to 5 % and 1 %.
+# at most 0.008 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
+# its B sources made the finer deck take 18 to 32 CPU-s against 5 to 10. The solver is held to 5 % and 1 %.
 PLAYBACK_STEPS = measure.STEPS
 
 
