@@ -56,14 +56,14 @@ def stage_params(cell, params):
 
 
 # The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
-# at most 0.006 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
-# its B sources made the finer deck take 88 to 90 CPU-s against 24. The solver is held to 5 % and 1 %.
+# at most 0.008 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
+# its B sources made the finer deck take 18 to 32 CPU-s against 5 to 10. The solver is held to 5 % and 1 %.
 PLAYBACK_STEPS = measure.STEPS
 
 
 def control(corner, points, drive, steps=PLAYBACK_STEPS, waveform=DRIVER):
-    """Pulse at each point, rising input first, measured as measure.pulse_points does the cell."""
-    return measure.pulse_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
+    """Both edges at each point, rising input first, measured as the gates' measure.pulse_points does the cell."""
+    return measure.timing_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
 
 
 def transfer_levels(inverter, vdd):
@@ -108,8 +108,8 @@ def playback_points(cell, corner, points, params, waveform=DRIVER):
     if not points:
         raise PlaybackError("no points to play back")
     text = deck(cell, corner, points, params, waveform)
-    values = spice.run(text, expect=measure.expected_values(len(points))).values
-    return measure.read_points(values, points, corner.vdd, waveform)
+    values = spice.run(text, expect=measure.expected_values(len(points), charges=False)).values
+    return measure.read_points(values, points, corner.vdd, waveform, charges=False)
 
 
 def playback(cell, corner, points, params=None, waveform=DRIVER):
@@ -117,7 +117,8 @@ def playback(cell, corner, points, params=None, waveform=DRIVER):
     if params is None:
         params = fit.cell_params(cell, corner)
     played = playback_points(cell, corner, points, params, waveform)
-    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS, waveform=waveform)
+    simulated = measure.pulse_points(cell, corner, points, netlist="kit", steps=measure.GATE_STEPS, waveform=waveform,
+                                     charges=False)
     return [Result(slew, load, first, second) for (slew, load), first, second in zip(points, played, simulated)]
 
 
