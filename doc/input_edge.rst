@@ -28,7 +28,7 @@ The edge is the falling output of the third sg13g2_inv_1 in a chain with 20 fF o
      - 2.051
      - 2.813
 
-A falling input is the same edge mirrored. The same table drives the calibration pulses, the unseen points, the full grid, the playback deck, the chains' primary input and the own solver, and ``signoff/sg13g2.toml`` gives it as ``[models] waveform``. The gates read the edge back from the library they judge, and a library without the group, or with a group whose 20 % to 80 % time differs from its input transition, fails to read. OpenSTA 3.1.0 and Yosys read the group without a warning.
+A falling input is the same edge mirrored. The same table drives the calibration pulses, the unseen points, the full grid, the playback deck, the chains' primary input and the own solver, and ``signoff/sample.toml`` and ``signoff/sg13g2.toml`` give it as ``[models] waveform``. The gates read the edge back from the library they judge, and a library without the group, or with a group whose 20 % to 80 % time differs from its input transition, fails to read. OpenSTA 3.1.0 and Yosys read the group without a warning.
 
 The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, as the median of the eight calibration runs.
 

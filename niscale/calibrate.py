@@ -130,7 +130,7 @@ class Check:
             for (slew, load), error, kind in zip(points, self.errors[edge], self.classes[edge]):
                 if error is not None and abs(error) > self.bounds[kind]:
                     rows.append(f"{self.name} {edge} {kind} slew {slew * 1e12:.1f} ps load {load * 1e15:.1f} fF "
-                                f"{self.quantity} {error:+.1%} (bound {self.bounds[kind]:.0%})")
+                                f"{self.quantity} {error:+.2%} (bound {self.bounds[kind]:.0%})")
         return rows
 
     @property

@@ -84,7 +84,7 @@ def test_each_raw_bound_just_inside_and_just_past(name, quantity, kind, bound, s
                            classes, bounds)
     assert not inside.misses(points)
     (row,) = past.misses(points)
-    assert row.startswith(f"{name} fall {kind}") and quantity in row and f"{sign * 1.001 * bound:+.1%}" in row
+    assert row.startswith(f"{name} fall {kind}") and quantity in row and f"{sign * 1.001 * bound:+.2%}" in row
 
 
 def test_raw_bound_follows_the_input_class():

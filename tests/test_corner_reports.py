@@ -32,7 +32,7 @@ def unseen_items(cell, errors):
             for kind, error in zip(("random", "stratified"), errors) for table in reports.TABLES]
 
 
-def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=None):
+def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=None, grid_left_out=None):
     """The outputs of make lib, make check and make fullgrid at one corner, under root."""
     grid = grid if grid is not None else {cell: [0.02, -0.07] for cell in written}
     unseen = unseen if unseen is not None else {cell: [0.01, -0.03] for cell in written}
@@ -51,6 +51,7 @@ def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=N
     found = {
         "fullgrid": {"command": f"python -m niscale.checks.fullgrid --corner {corner}", "steps": 160, "workers": 6,
                      "wall_s": 47.5, "bound": {"percent": 5.0, "seconds": 2e-12},
+                     "left_out": {cell: REASON for cell in (left_out if grid_left_out is None else grid_left_out)},
                      "tables": [grid_row(cell, table, errors) for cell, errors in grid.items()
                                 for table in reports.TABLES]},
         "unseen": {"corner": corner, "items": [item for cell, errors in unseen.items()
@@ -168,6 +169,12 @@ def test_written_cell_without_full_grid_figures_stops_the_report(root, capsys):
     status, out = report(root, "typ_1p20V_25C")
     assert status == 2 and not out.exists()
     assert f"the full grid lacks {INV4}" in capsys.readouterr().err
+
+
+def test_full_grid_of_another_build_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C", grid={INV1: [0.01]}, grid_left_out=(INV4,))
+    assert report(root, "typ_1p20V_25C")[0] == 2
+    assert f"the full grid takes {INV4} as left out, but the build wrote it" in capsys.readouterr().err
 
 
 def test_missing_output_stops_the_report(root, capsys):
