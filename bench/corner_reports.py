@@ -3,29 +3,36 @@
     python bench/corner_reports.py --run "commit abc1234, make lib check fullgrid on 6 workers"
 
 Every figure is read from build/ (build/lib/CORNER/build.json, the library, and build/checks/*_CORNER.json); a
-missing or unreadable output stops the script. --run names the runs that made the outputs, and is written into
-the document as it is given.
+missing or unreadable output stops the script, and so does a cell that is neither written nor left out at a
+corner. --run names the runs that made the outputs, and is written into the document as it is given.
 """
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 from niscale import kit, liberty
 from niscale.checks import pending
 from niscale.flow import library_path
 
+LIB = kit.ROOT / "build" / "lib"
 CHECKS = kit.ROOT / "build" / "checks"
 PENDING = kit.ROOT / "signoff" / "pending"
 OUT = kit.ROOT / "doc" / "corners.rst"
 CORNERS = ("typ_1p20V_m40C", "typ_1p20V_25C", "typ_1p20V_125C", "typ_0p60V_m40C", "typ_0p60V_25C", "typ_0p60V_125C",
            "typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p40V_125C", "typ_0p20V_m40C", "typ_0p20V_25C", "typ_0p20V_125C")
+CELLS = ("sg13g2_inv_1", "sg13g2_inv_4")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RAW = ("fit_tout50", "approximation_tout50", "approximation_delay")
+KINDS = ("random", "stratified", "added")
 
 
 class ReportError(Exception):
     pass
 
+
+# READING
 
 def load(path):
     try:
@@ -33,6 +40,169 @@ def load(path):
     except (OSError, ValueError) as error:
         raise ReportError(f"cannot read {path}: {error}") from None
 
+
+def read(path, reader):
+    data = load(path)
+    try:
+        return reader(data)
+    except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
+        raise ReportError(f"cannot read {path}: {error!r}") from None
+
+
+def read_library(corner):
+    try:
+        return liberty.read_library(library_path(corner, LIB))
+    except (OSError, liberty.LibertyError) as error:
+        raise ReportError(f"cannot read the library of {corner.name}: {error}") from None
+
+
+def entry(item):
+    return {key: float(item[key]) for key in ("slew_s", "load_f", "ngspice_s", "table_s", "error")}
+
+
+def fullgrid_figures(data):
+    cells = {}
+    for row in data["tables"]:
+        cell, table = str(row["cell"]), row["table"]
+        if table not in TABLES:
+            raise ReportError(f"unknown full-grid table {table}")
+        if table in cells.get(cell, {}):
+            raise ReportError(f"the full grid repeats {cell} {table}")
+        histogram = [(str(label), int(count)) for label, count in row["histogram"]]
+        if sum(count for _, count in histogram) != int(row["entries"]):
+            raise ReportError(f"the histogram of {cell} {table} does not hold its {row['entries']} entries")
+        cells.setdefault(cell, {})[table] = {
+            "entries": int(row["entries"]), "misses": [entry(item) for item in row["misses"]],
+            "worst": entry(row["worst"]), "histogram": histogram}
+    for cell, rows in cells.items():
+        if set(rows) != set(TABLES):
+            raise ReportError(f"the full grid of {cell} has {', '.join(rows)}, not {', '.join(TABLES)}")
+        if len({row["entries"] for row in rows.values()}) != 1:
+            raise ReportError(f"the tables of {cell} differ in their full-grid entries")
+    bound = data["bound"]
+    return {"command": str(data["command"]), "steps": int(data["steps"]), "workers": int(data["workers"]),
+            "wall_s": float(data["wall_s"]), "bound": (float(bound["percent"]), float(bound["seconds"])),
+            "cells": cells, "left_out": [str(cell) for cell in data.get("left_out", {})]}
+
+
+def unseen_figures(data):
+    cells = {}
+    for item in data["items"]:
+        if item["table"] not in TABLES or item["kind"] not in KINDS:
+            raise ReportError(f"unknown unseen figure {item['table']} of kind {item['kind']}")
+        cells.setdefault(str(item["cell"]), []).append({
+            "table": item["table"], "kind": item["kind"], "slew_s": float(item["slew"]),
+            "load_f": float(item["load"]), "error": float(item["error"]), "passed": bool(item["passed"])})
+    for cell, items in cells.items():
+        missing = [table for table in TABLES if not any(item["table"] == table for item in items)]
+        if missing:
+            raise ReportError(f"no unseen figures of {cell} {', '.join(missing)}")
+    return cells
+
+
+def path_figures(data):
+    paths = []
+    for path in data["paths"]:
+        edges = [{"edge": str(edge["edge"]), "sta_s": float(edge["sta_s"]), "ngspice_s": float(edge["ngspice_s"]),
+                  "error": float(edge["error"])} for edge in path["edges"]]
+        paths.append({"name": str(path["name"]), "timed": bool(path["timed"]), "edges": edges,
+                      "missing": [str(key) for key in path["missing"]], "past": [str(text) for text in path["past"]],
+                      "problem": str(path["problem"])})
+    if not any(path["edges"] for path in paths):
+        raise ReportError("no timed path")
+    return {"bound": float(data["bound"]), "paths": paths}
+
+
+def solver_figures(data):
+    return {str(figure): (float(value["worst"]), float(value["bound"])) for figure, value in data.items()}
+
+
+def playback_figures(data):
+    return {str(cell): {str(figure): (float(value["median"]), float(value["worst"]))
+                        for figure, value in figures.items()} for cell, figures in data.items()}
+
+
+def build_figures(data):
+    return {"library": str(data["library"]), "cells": [str(cell) for cell in data["cells"]],
+            "left_out": {str(cell): str(reason) for cell, reason in data["left_out"].items()},
+            "calibrations": {str(cell): {"worst": {name: float(found["worst"][name]) for name in RAW}}
+                             for cell, found in data["calibrations"].items()},
+            "indexes": {str(cell): [int(count) for count in size] for cell, size in data["indexes"].items()},
+            "ends": {str(cell): {"slew_s": float(end["slew_s"]), "scaled_kit_end_s": float(end["scaled_kit_end_s"]),
+                                 "ratio": float(end["ratio"]), "load_f": float(end["load_f"])}
+                     for cell, end in data["ends"].items()},
+            "header": str(data["axes"]["header_corner"]), "scale": float(data["axes"]["scale"])}
+
+
+def list_row(rows, item):
+    """The row of signoff/pending whose key matches the item, or None."""
+    for row in rows:
+        if pending.matches(row.key, item):
+            return row
+    return None
+
+
+def gather(corner_name, cell_names=CELLS, rows=()):
+    corner = kit.corner(corner_name)
+    build = read(library_path(corner, LIB).parent / "build.json", build_figures)
+    found = {
+        "corner": corner,
+        "listed": list_row(rows, f"sg13g2:liberty:{corner_name}/present"),
+        "build": build,
+        "fullgrid": read(CHECKS / f"fullgrid_{corner_name}.json", fullgrid_figures),
+        "unseen": read(CHECKS / f"unseen_{corner_name}.json", unseen_figures),
+        "paths": read(CHECKS / f"paths_{corner_name}.json", path_figures),
+        "solver": read(CHECKS / f"solver_{corner_name}.json", solver_figures),
+        "playback": read(CHECKS / f"playback_{corner_name}.json", playback_figures),
+    }
+    library = read_library(corner)
+
+    # WRITTEN OR LEFT OUT
+    written, left_out = build["cells"], build["left_out"]
+    extra = sorted((set(written) | set(left_out)) - set(cell_names))
+    if extra:
+        raise ReportError(f"{corner_name}: the build also holds {', '.join(extra)}; name every cell with --cell")
+    for cell in cell_names:
+        if cell in written and cell in left_out:
+            raise ReportError(f"{corner_name}: {cell} is both written and left out")
+        if cell not in written and cell not in left_out:
+            raise ReportError(f"{corner_name}: {cell} is neither written nor left out")
+    stale = [cell for cell in found["fullgrid"]["left_out"] if cell not in left_out]
+    if stale:
+        raise ReportError(f"{corner_name}: the full grid takes {', '.join(stale)} as left out, but the build wrote it")
+    for source, cells in (("library", library), ("full grid", found["fullgrid"]["cells"]),
+                          ("unseen points", found["unseen"]), ("playback", found["playback"])):
+        missing = [cell for cell in written if cell not in cells]
+        if missing:
+            raise ReportError(f"{corner_name}: the {source} lacks {', '.join(missing)}, which is written")
+        stray = sorted(set(cells) - set(written))
+        if stray:
+            raise ReportError(f"{corner_name}: the {source} holds {', '.join(stray)}, which is not written")
+
+    found["cells"] = {}
+    for cell in cell_names:
+        if cell in left_out:
+            row = list_row(rows, f"sg13g2:liberty:{cell}/{corner_name}/present")
+            found["cells"][cell] = {"reason": left_out[cell], "listed": row.key if row else ""}
+            continue
+        for part in ("calibrations", "indexes"):
+            if cell not in build[part]:
+                raise ReportError(f"{corner_name}: build.json has no {part} of {cell}")
+        found["cells"][cell] = {"model": library[cell], "index": build["indexes"][cell],
+                                "worst": build["calibrations"][cell]["worst"], "end": build["ends"].get(cell),
+                                "tables": found["fullgrid"]["cells"][cell], "unseen": found["unseen"][cell],
+                                "playback": found["playback"][cell]}
+    return found
+
+
+def one(values, what):
+    values = set(values)
+    if len(values) != 1:
+        raise ReportError(f"{what} differ between the corners")
+    return values.pop()
+
+
+# TEXT
 
 def ps(value):
     """A time in the unit that suits it."""
@@ -42,192 +212,256 @@ def ps(value):
     return f"{value * 1e3:.4g} ms"
 
 
-def table_rst(header, rows, caption=""):
-    lines = [f".. list-table:: {caption}".rstrip(), "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+def ff(value):
+    return f"{value * 1e15:.4g} fF"
 
 
 def worst_text(item):
     return f"{item['error']:+.2%} at {ps(item['slew_s'])}, {item['load_f'] * 1e15:.3g} fF"
 
 
-def listed(corner_name):
-    """The reason of the list row that leaves the corner out, or empty."""
-    for row in pending.read_rows(PENDING):
-        if row.key == f"sg13g2:liberty:{corner_name}/present":
-            return row.reason
-    return ""
+def names_text(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def gather(corner_name):
-    corner = kit.corner(corner_name)
-    found = {
-        "corner": corner,
-        "listed": listed(corner_name),
-        "build": load(library_path(corner).parent / "build.json"),
-        "fullgrid": load(CHECKS / f"fullgrid_{corner_name}.json"),
-        "unseen": load(CHECKS / f"unseen_{corner_name}.json"),
-        "paths": load(CHECKS / f"paths_{corner_name}.json"),
-        "solver": load(CHECKS / f"solver_{corner_name}.json"),
-        "playback": load(CHECKS / f"playback_{corner_name}.json"),
-    }
-    try:
-        found["library"] = liberty.read_library(library_path(corner))
-    except (OSError, liberty.LibertyError) as error:
-        raise ReportError(f"cannot read the library of {corner_name}: {error}") from None
-    for row in found["fullgrid"]["tables"]:
-        if row["table"] not in TABLES:
-            raise ReportError(f"{corner_name}: unknown full-grid table {row['table']}")
-    return found
+def table_rst(header, rows, caption=""):
+    """A grid table; a row shorter than the header spans its last cell over the columns left."""
+    count = len(header)
+    widths = [len(text) for text in header]
+    for row in rows:
+        width_row = row if len(row) == count else row[:-1]
+        for number, text in enumerate(width_row):
+            widths[number] = max(widths[number], len(text))
+    for row in rows:
+        if len(row) < count:
+            span = sum(widths[len(row) - 1:]) + 3 * (count - len(row))
+            longest = max(len(word) for word in row[-1].split())
+            widths[-1] += max(0, longest - span)
+
+    def lines_of(row):
+        spans = widths[:len(row) - 1] + [sum(widths[len(row) - 1:]) + 3 * (count - len(row))]
+        wrapped = [textwrap.wrap(text, width, break_long_words=False) or [""] for text, width in zip(row, spans)]
+        height = max(len(lines) for lines in wrapped)
+        return ["| " + " | ".join((lines[number] if number < len(lines) else "").ljust(width)
+                                  for lines, width in zip(wrapped, spans)) + " |" for number in range(height)]
+
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    lines = [rule] + lines_of(header) + [rule.replace("-", "=")]
+    for row in rows:
+        lines += lines_of(row) + [rule]
+    if caption:
+        return [f".. table:: {caption}", ""] + ["   " + line for line in lines] + [""]
+    return lines + [""]
 
 
-def unseen_worst(items, table):
-    chosen = [item for item in items if item["table"] == table]
-    if not chosen:
-        raise ReportError(f"no unseen figures of {table}")
-    return max(chosen, key=lambda item: abs(item["error"]))
-
-
-def path_errors(paths):
-    edges = [edge for path in paths["paths"] for edge in path["edges"]]
-    if not edges:
-        raise ReportError(f"{paths['corner']}: no timed path")
-    return edges
+def left_out_text(state):
+    listed = (f"Listed as ``{state['listed']}``." if state["listed"]
+              else "No row of ``signoff/pending`` lists it.")
+    return f"Left out: {state['reason']}. {listed}"
 
 
 def summary_rows(data):
     rows = []
     for name, found in data.items():
-        grid = {row["table"]: row for row in found["fullgrid"]["tables"]}
-        cells = [name + (" (listed)" if found["listed"] else ""), str(grid[TABLES[0]]["entries"])]
-        for table in TABLES:
-            row = grid[table]
-            cells.append(f"{len(row['misses'])}, {row['worst']['error']:+.2%}")
-        unseen = max(found["unseen"]["items"], key=lambda item: abs(item["error"]))
-        cells.append(f"{sum(not item['passed'] for item in found['unseen']['items'])}, {unseen['error']:+.2%}")
-        edges = path_errors(found["paths"])
-        cells.append(", ".join(f"{edge['error']:+.1%}" for edge in edges))
-        rows.append(cells)
+        corner = name + (" (listed)" if found["listed"] else "")
+        for cell, state in found["cells"].items():
+            if "reason" in state:
+                rows.append([corner, cell, left_out_text(state)])
+                continue
+            grid = state["tables"]
+            row = [corner, cell, str(grid[TABLES[0]]["entries"])]
+            row += [f"{len(grid[table]['misses'])}, {grid[table]['worst']['error']:+.2%}" for table in TABLES]
+            unseen = max(state["unseen"], key=lambda item: abs(item["error"]))
+            row.append(f"{sum(not item['passed'] for item in state['unseen'])}, {unseen['error']:+.2%}")
+            row.append(ps(state["end"]["slew_s"]) if state["end"] else "none")
+            row.append(ff(state["model"].input_capacitance))
+            row.append(", ".join(f"{state['worst'][figure]:+.1%}" for figure in RAW))
+            rows.append(row)
     return rows
 
 
+def path_rows(data):
+    names = list(dict.fromkeys(path["name"] for found in data.values() for path in found["paths"]["paths"]))
+    rows = []
+    for name, found in data.items():
+        paths = {path["name"]: path for path in found["paths"]["paths"]}
+        row = [name]
+        for path_name in names:
+            path = paths.get(path_name)
+            if path is None:
+                row.append("absent")
+            elif not path["timed"]:
+                row.append("not timed")
+            else:
+                row.append(", ".join(f"{edge['edge']} {edge['error']:+.1%}" for edge in path["edges"]))
+        rows.append(row)
+    return names, rows
+
+
 def supply_histograms(data):
-    """Full-grid histogram counts summed over the corners of each supply, per table."""
+    """Full-grid histogram counts summed over every written cell at the corners of each supply, per table."""
     lines = []
     supplies = sorted({found["corner"].vdd for found in data.values()}, reverse=True)
     for vdd in supplies:
         chosen = [found for found in data.values() if found["corner"].vdd == vdd]
-        labels = [label for label, _ in chosen[0]["fullgrid"]["tables"][0]["histogram"]]
-        counts = {table: [0] * len(labels) for table in TABLES}
+        labels, counts = None, {}
         for found in chosen:
-            for row in found["fullgrid"]["tables"]:
-                for number, (label, count) in enumerate(row["histogram"]):
-                    if label != labels[number]:
-                        raise ReportError(f"histogram bins differ at {found['corner'].name}")
-                    counts[row["table"]][number] += count
-        names = ", ".join(found["corner"].name for found in chosen)
+            for cell, rows in found["fullgrid"]["cells"].items():
+                for table, row in rows.items():
+                    if labels is None:
+                        labels = [label for label, _ in row["histogram"]]
+                        counts = {name: [0] * len(labels) for name in TABLES}
+                    if [label for label, _ in row["histogram"]] != labels:
+                        raise ReportError(f"histogram bins differ at {found['corner'].name} {cell} {table}")
+                    for number, (_, count) in enumerate(row["histogram"]):
+                        counts[table][number] += count
+        if labels is None:
+            continue
+        names = names_text(found["corner"].name for found in chosen)
         rows = [[label] + [str(counts[table][number]) for table in TABLES] for number, label in enumerate(labels)]
-        lines += table_rst(["error"] + list(TABLES), rows, f"Full grid at {vdd:g} V ({names}), entries per bin")
+        lines += table_rst(["error"] + list(TABLES), rows,
+                           f"Full grid at {vdd:g} V, entries per bin of every written cell at {names}")
     return lines
+
+
+def shown(path):
+    try:
+        return str(Path(path).relative_to(kit.ROOT))
+    except ValueError:
+        return str(path)
 
 
 def corner_section(found):
-    corner = found["corner"]
-    build, grid = found["build"], found["fullgrid"]
-    axes = build["axes"]
+    corner, build, grid = found["corner"], found["build"], found["fullgrid"]
+    cells = found["cells"]
+    written = [cell for cell, state in cells.items() if "reason" not in state]
     title = f"{corner.name}: {corner.vdd:g} V, {corner.temp:g} °C"
     lines = [title, "-" * len(title), ""]
     if found["listed"]:
-        lines += [f"Listed as ``sg13g2:liberty:{corner.name}/present``: {found['listed']}.", ""]
-    lines.append(f"Library ``{Path(build['library']).relative_to(kit.ROOT)}``: cells written "
-                 f"{', '.join(build['cells']) or 'none'}.")
-    for cell, reason in build["left_out"].items():
-        lines.append(f"Left out: {cell}: {reason}.")
-    lines.append("")
-    end = axes.get("end") or {}
-    if end:
-        lines.append(f"The slew axis ends at {ps(end['slew_s'])} (the scaled kit index ends at "
-                     f"{ps(end['scaled_kit_end_s'])}), where the own solver's delay of {end['cell']} into "
-                     f"{end['load_f'] * 1e15:g} fF falls to {end['ratio']:g} of Tout50 (case C1).")
-    else:
-        lines.append(f"The slew axis is the kit's, times {axes['scale']:.6g}, and has no low-supply end.")
-    for name, cell in found["library"].items():
-        size = build["indexes"].get(name, ["?", "?"])
-        lines.append(f"{name}: {size[0]} slews by {size[1]} loads; max_transition {ps(cell.max_transition)}, "
-                     f"max_capacitance {cell.max_capacitance * 1e15:.4g} fF, input capacitance "
-                     f"{cell.input_capacitance * 1e15:.4g} fF.")
-        worst = build["calibrations"][name]["worst"]
-        lines.append(f"Raw checks at the lattice, worst: fit Tout50 {worst['fit_tout50']:+.1%}, approximation "
-                     f"Tout50 {worst['approximation_tout50']:+.1%}, approximation delay "
-                     f"{worst['approximation_delay']:+.1%}.")
-    lines.append("")
+        lines += [f"Listed as ``{found['listed'].key}``: {found['listed'].reason}.", ""]
 
-    lines.append(f"Full grid: ``{grid['command']}``, ngspice of the kit netlist at {grid['steps']} steps per ramp "
-                 f"and transition, {grid['workers']} workers, {grid['wall_s']:.0f} s; bound "
-                 f"{grid['bound']['percent']:g} % or {grid['bound']['seconds'] * 1e12:g} ps.")
+    # CELLS
+    axis = ("the kit's own index" if build["header"] == corner.name
+            else f"the kit index of {build['header']} times {build['scale']:.6g}")
+    lines.append(f"The library ``{shown(build['library'])}`` holds {names_text(written) if written else 'no cell'}. "
+                 f"Its slew axis is {axis}, cut short at the low-supply end where one is set.")
     lines.append("")
-    rows = [[row["table"], str(row["entries"]), str(len(row["misses"])), worst_text(row["worst"])]
-            for row in grid["tables"]]
-    lines += table_rst(["table", "entries", "misses", "worst"], rows)
-    labels = [label for label, _ in grid["tables"][0]["histogram"]]
-    rows = [[label] + [str(row["histogram"][number][1]) for row in grid["tables"]]
-            for number, label in enumerate(labels)]
-    lines += table_rst(["error"] + [row["table"] for row in grid["tables"]], rows, "Histogram of the full grid")
-    misses = [(row["table"], item) for row in grid["tables"] for item in row["misses"]]
-    if misses:
-        lines.append("Full-grid misses:")
+    rows = []
+    for cell, state in cells.items():
+        if "reason" in state:
+            rows.append([cell, "Left out, see the summary."])
+            continue
+        model = state["model"]
+        rows.append([cell, f"{state['index'][0]} by {state['index'][1]}", ps(model.max_transition),
+                     ff(model.max_capacitance), ff(model.input_capacitance),
+                     ps(state["end"]["slew_s"]) if state["end"] else "none"])
+    lines += table_rst(["cell", "slews by loads", "max_transition", "max_capacitance", "pin capacitance",
+                        "slew axis end"], rows)
+    for cell, state in cells.items():
+        end = state.get("end")
+        if end:
+            lines.append(f"The slew axis of {cell} ends at {ps(end['slew_s'])}, where the own solver's delay into "
+                         f"{end['load_f'] * 1e15:g} fF falls to {end['ratio']:g} of Tout50 (the scaled kit index ends "
+                         f"at {ps(end['scaled_kit_end_s'])}).")
+    if any(state.get("end") for state in cells.values()):
         lines.append("")
-        for table, item in misses:
-            lines.append(f"- {table} at {ps(item['slew_s'])}, {item['load_f'] * 1e15:.3g} fF: ngspice "
+
+    # FULL GRID AND UNSEEN POINTS
+    lines.append(f"The full grid was run as ``{grid['command']}``, in ngspice of the kit netlist at {grid['steps']} "
+                 f"steps per ramp and transition on {grid['workers']} workers in {grid['wall_s']:.0f} s. The unseen "
+                 f"points were run as ``python -m niscale.checks.unseen --corner {corner.name}``.")
+    lines.append("")
+    counts = {cell: tuple(sum(1 for item in cells[cell]["unseen"] if item["kind"] == kind) // len(TABLES)
+                          for kind in KINDS) for cell in written}
+    for kinds in dict.fromkeys(counts.values()):
+        owners = names_text(cell for cell in written if counts[cell] == kinds)
+        lines.append(f"The unseen points of {owners} are {kinds[0]} random, {kinds[1]} stratified and "
+                     f"{kinds[2]} added.")
+    if written:
+        lines.append("")
+        rows = []
+        for cell in written:
+            for table in TABLES:
+                chosen = [item for item in cells[cell]["unseen"] if item["table"] == table]
+                unseen = max(chosen, key=lambda item: abs(item["error"]))
+                rows.append([cell, table, worst_text(cells[cell]["tables"][table]["worst"]), worst_text(unseen)])
+        lines += table_rst(["cell", "table", "full grid worst", "unseen worst"], rows)
+    misses = [(cell, table, item) for cell in written for table in TABLES
+              for item in cells[cell]["tables"][table]["misses"]]
+    if misses:
+        lines += ["Full-grid misses:", ""]
+        for cell, table, item in misses:
+            lines.append(f"- {cell} {table} at {ps(item['slew_s'])}, {item['load_f'] * 1e15:.3g} fF: ngspice "
                          f"{ps(item['ngspice_s'])}, table {ps(item['table_s'])}, {item['error']:+.2%}")
         lines.append("")
 
-    items = found["unseen"]["items"]
-    failed = sum(not item["passed"] for item in items)
-    kinds = {kind: sum(1 for item in items if item["kind"] == kind) // len(TABLES)
-             for kind in ("random", "stratified", "added")}
-    lines.append(f"Unseen points (``python -m niscale.checks.unseen --corner {corner.name}``): "
-                 f"{kinds['random']} random, {kinds['stratified']} stratified and {kinds['added']} added, "
-                 f"{len(items)} figures, {failed} past the bound. Worst per table: "
-                 + "; ".join(f"{table} {worst_text({'error': item['error'], 'slew_s': item['slew'], 'load_f': item['load']})}"
-                             for table in TABLES for item in [unseen_worst(items, table)]) + ".")
-    lines.append("")
-    edges = []
+    # TIMED PATHS
+    rows = [[path["name"], edge["edge"], ps(edge["sta_s"]), ps(edge["ngspice_s"]), f"{edge['error']:+.1%}"]
+            for path in found["paths"]["paths"] for edge in path["edges"]]
+    lines += table_rst(["timed path", "input", "OpenSTA", "ngspice", "error"], rows)
     for path in found["paths"]["paths"]:
-        for edge in path["edges"]:
-            edges.append(f"{path['name']} {edge['edge']} input: OpenSTA {ps(edge['sta_s'])}, ngspice "
-                         f"{ps(edge['ngspice_s'])}, {edge['error']:+.1%}")
-        if not path["timed"]:
-            edges.append(f"{path['name']} not timed: {', '.join(path['missing'] + path['past'])}")
-    lines.append(f"Timed paths (``python -m niscale.checks.paths``, bound {found['paths']['bound']:.0%}): "
-                 + "; ".join(edges) + ".")
+        if path["timed"]:
+            continue
+        if path["missing"]:
+            lines.append(f"{path['name']} is not timed, as it needs cells that ``signoff/pending`` lists as "
+                         + names_text(f"``{key}``" for key in path["missing"]) + ".")
+        if path["past"]:
+            lines.append(f"{path['name']} is not timed, as it lies past the library's limits: "
+                         f"{', '.join(path['past'])}.")
+        if path["problem"] or not (path["missing"] or path["past"]):
+            lines.append(f"{path['name']} is not timed: {path['problem'] or 'the check gives no reason'}.")
     lines.append("")
-    solver = found["solver"]
-    lines.append("Own solver against the playback (``python -m niscale.checks.solver``): worst "
-                 + ", ".join(f"{figure} {value['worst']:+.3%} (bound {value['bound']:.0%})"
-                             for figure, value in solver.items()) + ".")
-    for cell, figures in found["playback"].items():
-        lines.append(f"Playback of the fitted equations against the kit netlist, {cell}, a reported figure: "
-                     + ", ".join(f"{figure} median {value['median']:.1%}, worst {value['worst']:.1%}"
-                                 for figure, value in figures.items()) + ".")
+
+    # SOLVER AND PLAYBACK
+    lines.append("The own solver against the playback (``python -m niscale.checks.solver``), over every written "
+                 "cell, is worst at " + names_text(f"{figure} {worst:+.3%} (bound {bound:.0%})"
+                                                   for figure, (worst, bound) in found["solver"].items()) + ".")
     lines.append("")
+    if written:
+        figures = list(dict.fromkeys(figure for cell in written for figure in cells[cell]["playback"]))
+        rows = [[cell] + [f"{median:.1%}, {worst:.1%}" for figure in figures
+                          for median, worst in [cells[cell]["playback"][figure]]] for cell in written]
+        lines += table_rst(["cell"] + figures, rows,
+                           "Playback of the fitted equations against the kit netlist, median and worst error")
     return lines
 
 
-def document(data, run):
-    lines = [".. Generated by python bench/corner_reports.py; do not edit.", "",
-             "Corner reports: sg13g2_inv_1 at typ 1.2, 0.6, 0.4 and 0.2 V, -40, 25 and 125 °C", "=" * 79, "",
-             f"Runs: {run}. Every figure below is read from the outputs of those runs in ``build/``: the corner "
-             "builds (``build/lib/CORNER/build.json``), the libraries, ``make check`` (unseen points, timed paths, "
-             "playback, solver) and ``make fullgrid`` (every written entry that is not a calibration point, against "
-             "ngspice of the kit netlist).", "",
-             "Summary: full-grid misses and worst error per table, unseen-point misses and worst, timed-path errors "
-             "(rise and fall input of each chain). A worst error past 5 % with no miss lies within the 2 ps floor. "
-             "A corner marked listed is left out of CI and stands on ``signoff/pending`` with its figure.", ""]
-    lines += table_rst(["corner", "entries per table"] + list(TABLES) + ["unseen", "timed path"], summary_rows(data))
+def document(data, run, cell_names=CELLS):
+    corners = [found["corner"] for found in data.values()]
+    supplies = names_text(f"{vdd:g}" for vdd in sorted({corner.vdd for corner in corners}, reverse=True))
+    temps = names_text(f"{temp:g}" for temp in sorted({corner.temp for corner in corners}))
+    processes = names_text(sorted({corner.name.split("_")[0] for corner in corners}))
+    count = f"{len(corners)} corners" if len(corners) > 1 else "one corner"
+    title = f"Corner reports: {names_text(cell_names)} at {processes} {supplies} V, {temps} °C"
+    percent, seconds = one((found["fullgrid"]["bound"] for found in data.values()), "full-grid bounds")
+    path_bound = one((found["paths"]["bound"] for found in data.values()), "timed-path bounds")
+    lines = [".. Generated by python bench/corner_reports.py; do not edit.", "", title, "=" * len(title), "",
+             f"The libraries hold NLDM delay and output transition tables of {names_text(cell_names)} of the IHP "
+             f"SG13G2 kit at {count}, {processes} {supplies} V over {temps} °C. The tables come from the analytical "
+             "delay model, calibrated for each cell and corner on ngspice runs, and a cell that fails its checks at "
+             "a corner is left out of that library and stands on ``signoff/pending``.", "",
+             f"Runs: {run.rstrip('.')}. Every figure below is read from the outputs of those runs in ``build/``: the "
+             "corner builds (``build/lib/CORNER/build.json``), the libraries, ``make check`` (unseen points, timed "
+             "paths, playback, solver) and ``make fullgrid`` (every written entry that is not a calibration point, "
+             "against ngspice of the kit netlist).", "",
+             "Summary", "-------", "",
+             "Each row is one cell at one corner. It gives the full-grid entries per table, the misses and worst "
+             "error of each table, the misses and worst error of the unseen points, the low-supply end of the slew "
+             "axis where one is set, the input pin capacitance and the worst raw checks at the calibration lattice "
+             f"(fit Tout50, approximation Tout50, approximation delay). The bound is {percent:g} % or "
+             f"{seconds * 1e12:g} ps, so a worst error past {percent:g} % with no miss lies within the time floor. "
+             "A cell left out at a corner has its reason and its list row in place of figures."]
+    if any(found["listed"] for found in data.values()):
+        lines[-1] += " A corner marked listed is left out of CI and stands on ``signoff/pending``."
+    lines.append("")
+    lines += table_rst(["corner", "cell", "entries"] + list(TABLES)
+                       + ["unseen", "slew axis end", "pin capacitance", "raw checks"], summary_rows(data))
+    names, rows = path_rows(data)
+    lines += ["The timed paths are the chains of ``tests/cases/paths_*.v``, timed by OpenSTA on each corner's "
+              "library. The table gives OpenSTA's error against ngspice for the rise and the fall input "
+              f"(bound {path_bound:.0%}).", ""]
+    lines += table_rst(["corner"] + names, rows)
     lines += ["Histograms per supply", "---------------------", ""]
     lines += supply_histograms(data)
     for found in data.values():
@@ -239,13 +473,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python bench/corner_reports.py")
     parser.add_argument("--run", required=True, help="the commit and commands that made the outputs")
     parser.add_argument("--corner", action="append", help="default: the twelve typical corners of 1.2 to 0.2 V")
+    parser.add_argument("--cell", action="append", help=f"default: {' and '.join(CELLS)}")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
+    cell_names = list(dict.fromkeys(args.cell or CELLS))
     try:
-        data = {name: gather(name) for name in (args.corner or CORNERS)}
-        text = document(data, args.run)
-    except (ReportError, kit.KitError, KeyError, pending.PendingError) as error:
-        print(f"corner reports: {error!r}", file=sys.stderr)
+        rows = pending.read_rows(PENDING)
+        data = {name: gather(name, cell_names, rows) for name in (args.corner or CORNERS)}
+        text = document(data, args.run, cell_names)
+    except (ReportError, kit.KitError, pending.PendingError) as error:
+        print(f"corner reports: {error}", file=sys.stderr)
         return 2
     Path(args.out).write_text(text)
     print(args.out)
