@@ -31,7 +31,7 @@ $(printf '%-28s %6d s  FAIL (exit status above)' "$name" $(( SECONDS - start )))
 
 part "library" make lib CORNERS="$corners" CELLS="$cells" JOBS="$jobs"
 part "own gates" make -k -j"$jobs" check CORNERS="$corners"
-part "signoff run" bash -c 'signoff run signoff/sg13g2.toml | tee build/signoff-all.signoff.txt'
+part "signoff run" bash -o pipefail -c 'signoff run signoff/sg13g2.toml | tee build/signoff-all.signoff.txt'
 verdict=$(tail -n 1 build/signoff-all.signoff.txt 2>/dev/null || echo "no signoff output")
 
 {
