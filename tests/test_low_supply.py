@@ -38,15 +38,17 @@ def test_ngspice_puts_the_delay_near_a_tenth_of_tout50_at_the_axis_end(inv1):
 
 
 @pytest.mark.spice
-def test_written_max_capacitance_against_ngspice(inv1):
-    """At the committed typ_0p20V_25C sample's max_transition and max_capacitance, ngspice gives one output
+@pytest.mark.parametrize("cell_name", ["sg13g2_inv_1", "sg13g2_inv_4"])
+def test_written_max_capacitance_against_ngspice(cell_name):
+    """At the committed typ_0p20V_125C sample's max_transition and max_capacitance, ngspice gives one output
     transition within 5 % of max_transition and the other below it."""
-    from niscale import liberty
+    from niscale import liberty, netlist
 
-    cell = liberty.read_library(kit.ROOT / "samples" / "niscale_sg13g2_typ_0p20V_25C.lib")["sg13g2_inv_1"]
+    cell = liberty.read_library(kit.ROOT / "samples" / "niscale_sg13g2_typ_0p20V_125C.lib")[cell_name]
     assert cell.max_capacitance < 0.3e-12
-    (point,) = measure.pulse_points(inv1, kit.corner("typ_0p20V_25C"), [(cell.max_transition, cell.max_capacitance)],
-                                    netlist="kit", steps=measure.GATE_STEPS)
+    (point,) = measure.pulse_points(netlist.read_cell(cell_name), kit.corner("typ_0p20V_125C"),
+                                    [(cell.max_transition, cell.max_capacitance)], netlist="kit",
+                                    steps=measure.GATE_STEPS)
     transitions = sorted([point.rise.transition, point.fall.transition])
     assert transitions[1] == pytest.approx(cell.max_transition, rel=0.05)
     assert transitions[0] < 0.95 * cell.max_transition

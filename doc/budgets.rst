@@ -1,0 +1,94 @@
+Build and gate cost
+===================
+
+A corner is built for one cell from nothing in four steps. The device sweeps of every transistor geometry run on two threads that wait on ngspice, while the process imports lmfit and liberty-parser, and each device is fitted as its sweeps come in. The model's FO4 delay at the corner and at the header corner sets the slew scale, and at 0.4 V and below the cell's own solver sets its axis end. The eight lattice runs then go to ngspice in one process, and meanwhile this process solves the lattice and refines the index on the solver's own tables until the runs are done. The refinement after the runs reads the corrected tables of all four arcs together, one solver batch a round, and mostly finds its points solved already. ``build.json`` and each cell record keep the wall time of these steps.
+
+Cold build against a full characterisation
+------------------------------------------
+
+``python bench/build_cost.py --cores 2,3`` (``make bench``) builds sg13g2_inv_1 at each corner in a fresh copy with an empty build folder, so the fits, the drive and lattice runs and the solver all start from nothing, on two cores. It then runs every written cell_rise entry, both edges, in ngspice of the kit netlist at the calibration's 40-step rule, one ngspice process per worker of a pool of two, as a characteriser would. The run below was made at commit d2bbb55, with the clean-clone CI on two other cores of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - typ_0p40V_25C
+     - typ_0p20V_25C
+   * - cold build, wall s
+     - 6.3
+     - 7.6
+     - 7.6
+   * - cold build, CPU s
+     - 9.4
+     - 12.1
+     - 12.1
+   * - written entries
+     - 168
+     - 182
+     - 126
+   * - full characterisation, CPU s
+     - 37.8
+     - 42.7
+     - 30.3
+   * - ratio of CPU s (goal 25)
+     - 4.0
+     - 3.5
+     - 2.5
+
+The same bench on cores 0 and 1 an hour earlier, with other work on the machine, gave 7.2, 9.7 and 8.6 s of wall time, so the 8 s budget is met on a quiet machine and missed by up to 1.7 s on a busy one. The build's CPU goes as follows:
+
+* Sixteen device sweeps at a scaled corner (two devices at the corner and two at the header corner, four decks each), of which about 0.22 s each is ngspice starting up and loading the models, 3.5 CPU-s in all.
+* The imports of lmfit and liberty-parser (which imports sympy), about 1.7 CPU-s, while the sweeps run.
+* The own solver, about 3 CPU-s: four to six batches of 300 to 450 points, each at least 0.2 s.
+* The eight lattice runs in ngspice, 1.5 to 2 CPU-s.
+
+The goal of 25 is not reached. A full characterisation of one cell costs 30 to 43 CPU-s, so the build would need 1.2 to 1.7 CPU-s, less than its imports and fits alone. The fits and imports are shared by every cell at a corner, and a second cell adds its lattice and its solver, about 4 to 5 s (the step times of inv_4 in ``build.json``), which is a tenth of its full characterisation.
+
+Own gates
+---------
+
+The gates of ``make check-CORNER`` with sg13g2_inv_1 and sg13g2_inv_4 were run one command at a time on one core each, in a copy with an empty deck cache, at commit 7033fea. The table gives user and system CPU in seconds. The budget is 40 s per cell and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unseen
+     - paths
+     - mapping
+     - playback
+     - solver
+     - per cell and corner
+   * - typ_1p20V_25C
+     - 34.7
+     - 17.9
+     - 1.3
+     - 31.4
+     - 7.7
+     - 46.5
+   * - typ_0p40V_m40C
+     - 30.0
+     - 27.6
+     - 1.2
+     - 29.8
+     - 7.4
+     - 48.0
+   * - typ_0p40V_25C
+     - 30.3
+     - 25.3
+     - 1.3
+     - 28.1
+     - 8.3
+     - 46.7
+   * - typ_0p20V_25C
+     - 16.8
+     - 17.3
+     - 1.2
+     - 18.2
+     - 6.4
+     - 29.9
+
+Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 steps), 9 to 16 s of playback (the same points on the fitted equations) and 3 to 4 s of the solver check, about 20 to 37 s in all. The timed chains and the mapping are run once per corner and cost 18 to 29 s. With two cells that share carries the total past 40 s at 1.2 V and 0.4 V. The per-cell part alone is 37 s at typ_1p20V_25C and 34 s at typ_0p40V_m40C, so more cells per corner bring the figure toward it but not far under 40 s; the unseen runs at 160 steps and the playback's behavioural sources are where the rest goes.
+
+``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the two cells at the twelve corners took 201 s on this eight-core machine at commit 7033fea, with the fits stored and an empty deck cache: 28 s of library, 167 s of gates and 5 s of signoff, whose arcs check reported 3.4 s for 198 items.

@@ -16,7 +16,7 @@ The flow for one cell at one corner is:
 - `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio, read quadratically in log slew and log load through the 3 x 3 lattice. The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
-`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
+`doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), `doc/budgets.rst` the cost of a build and of the gates, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
 
 The delay tables were first shaped by the model's Tout50. On the full written grid that shape missed 5 % of the delay at typ_1p20V_25C (slowest slews into 1 fF, where the delay is a small part of Tout50) and at typ_0p20V_125C, while the solver's shape met it there except at the low-supply sign change (`doc/solver.rst`). The model therefore guards the closed forms through the approximation check and scales the slew index, and its own figures are reported in `doc/table_one.rst`.
 
