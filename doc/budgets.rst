@@ -36,7 +36,7 @@ Cold build against a full characterisation
      - 3.5
      - 2.5
 
-The same bench on cores 0 and 1 an hour earlier, with other work on the machine, gave 7.2, 9.7 and 8.6 s of wall time, so the 8 s budget is met on a quiet machine and missed by up to 1.7 s on a busy one. The build's CPU goes as follows:
+The build's time moves with the load on the machine. Two more runs of the same bench gave 7.2, 9.7 and 8.6 s on cores 0 and 1 at commit 017efab, and 8.4, 9.4 and 9.6 s on cores 4 and 5 at commit 632f1da, both with other work on the machine, and the full characterisation's CPU rose by about the same share in the second. The 8 s budget is therefore met in one run of three, and missed by up to 1.7 s in the others. The build's CPU goes as follows:
 
 * Sixteen device sweeps at a scaled corner (two devices at the corner and two at the header corner, four decks each), of which about 0.22 s each is ngspice starting up and loading the models, 3.5 CPU-s in all.
 * The imports of lmfit and liberty-parser (which imports sympy), about 1.7 CPU-s, while the sweeps run.
@@ -92,3 +92,29 @@ The gates of ``make check-CORNER`` with sg13g2_inv_1 and sg13g2_inv_4 were run o
 Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 steps), 9 to 16 s of playback (the same points on the fitted equations) and 3 to 4 s of the solver check, about 20 to 37 s in all. The timed chains and the mapping are run once per corner and cost 18 to 29 s. With two cells that share carries the total past 40 s at 1.2 V and 0.4 V. The per-cell part alone is 37 s at typ_1p20V_25C and 34 s at typ_0p40V_m40C, so more cells per corner bring the figure toward it but not far under 40 s; the unseen runs at 160 steps and the playback's behavioural sources are where the rest goes.
 
 ``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the two cells at the twelve corners took 201 s on this eight-core machine at commit 7033fea, with the fits stored and an empty deck cache: 28 s of library, 167 s of gates and 5 s of signoff, whose arcs check reported 3.4 s for 198 items.
+
+Clean-clone CI
+--------------
+
+``.ci/run`` on a clean clone of commit 632f1da with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 655 s. It builds the sample (sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - seconds
+   * - virtual environment
+     - 47
+   * - device fits (``make fits``, all 23 corners)
+     - 76
+   * - sample library (``make sample-lib``)
+     - 22
+   * - tests (``make test``)
+     - 306
+   * - own gates on the sample (``make sample-check``)
+     - 144
+   * - ``signoff run signoff/sample.toml``, faults 54 s of it
+     - 60
+
+The verdict was SIGNOFF OPEN, with only the listed parts open (sg13g2_buf_4 at the three corners and slow_1p08V_125C). Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, -50.8 %). The kit median at typ_1p20V_25C was 4.83 %.
+

@@ -206,7 +206,7 @@ inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11
      - ``make signoff-all`` was budgeted on eight cores only. On two cores the whole library would take about 200 min at the gate budget and 280 min at today's 110 s per cell and corner.
      - minor
      - It runs at review on an eight-core machine, and a developer runs it on the cells and corners that a change touches.
-     - ``make signoff-all`` and its report ``build/signoff-all.txt``, which names the commit and the cores. Its time for inv_1 and inv_4 at the twelve corners is in the closing note of the step.
+     - ``make signoff-all`` and its report ``build/signoff-all.txt``, which names the commit and the cores. For inv_1 and inv_4 at the twelve corners it took 201 s on eight cores (``budgets.rst``).
 
 
 Found in the input-edge step
