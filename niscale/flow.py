@@ -451,9 +451,10 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
                     raise LatticeDone
                 shape.prefetch(slews, loads)
 
+            # Only the points matter here, so a solver failure waits for the corrected tables to meet it.
             try:
                 tables.refine(slews, loads, shape_tables(shape), BOUND_S, BOUND_PCT, MAX_ADDED, prefetch=ahead)
-            except (LatticeDone, tables.RefineLimit):
+            except (LatticeDone, tables.RefineLimit, solver.SolverError):
                 pass
         except solver.SolverError as error:
             runs.result()

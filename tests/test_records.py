@@ -159,3 +159,32 @@ def test_prefit_fits_the_header_corner_only_where_the_slews_are_scaled(monkeypat
     assert corners == {("tt", -40.0, 0.4), ("tt", 25.0, 1.2)}
     # inv_4's fingers are inv_1's, so its two devices here and inv_1's two at the header corner
     assert len(fitted) == 4
+
+
+class Calibrated(Exception):
+    pass
+
+
+def test_the_solver_working_ahead_of_the_lattice_stops_when_the_runs_are_done(monkeypatch):
+    """Runs that are done before the refinement on the solver's own tables starts leave it one round, in
+    which it solves nothing."""
+    from niscale import calibrate, netlist
+
+    corner = kit.corner("typ_1p20V_25C")
+    cell = netlist.read_cell("sg13g2_inv_1")
+    fetched = []
+    original = calibrate.Shape.prefetch
+
+    def prefetch(self, slews, loads):
+        fetched.append(len(slews))
+        original(self, slews, loads)
+
+    def calibrated(*args, **kwargs):
+        raise Calibrated
+
+    monkeypatch.setattr(calibrate.Shape, "prefetch", prefetch)
+    monkeypatch.setattr(calibrate, "run_lattice", lambda *args, **kwargs: [])
+    monkeypatch.setattr(calibrate, "calibrate", calibrated)
+    with pytest.raises(Calibrated):
+        flow.build_cell(corner, cell, flow.scaled_index(corner.name), save_calibration=False)
+    assert fetched == []
