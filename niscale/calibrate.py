@@ -1,10 +1,9 @@
 import json
-import os
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from . import fit, kit, measure, model, netlist, solver
+from . import fit, kit, measure, model, netlist, solver, spice
 from .edge import DRIVER, RAMP
 
 # Raw checks at the lattice before correction, bounds on |relative error| by input class: the worst of inv_1
@@ -60,7 +59,7 @@ def inverter(cell, params):
         raise CalibrationError(f"{cell.name}: {len(cell.stages)} stages; chained stages come with the buffers")
     stage = cell.stages[0]
     def device(item):
-        return fit.instance(item, params[(item.kind, round(item.finger_width, 12), round(item.l, 12))])
+        return fit.instance(item, params[netlist.geometry(item)])
     return model.Inverter(device(stage.nmos), device(stage.pmos), stage.nmos.w, stage.pmos.w)
 
 
@@ -168,10 +167,7 @@ class Calibration:
 
     def save(self):
         path = CALIB / self.corner / f"{self.cell}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".tmp{os.getpid()}")
-        temporary.write_text(json.dumps(asdict(self), indent=1))
-        os.replace(temporary, path)
+        spice.write_text(path, json.dumps(asdict(self), indent=1))
         return path
 
 
@@ -213,18 +209,19 @@ def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
 
 
 def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None,
-              waveform=DRIVER, solved=None, ramp=None):
+              waveform=DRIVER, solved=None, ramp=None, cell_model=None):
     """At most eight pulse runs of the cell at the corner, on the fixed lattice, and the raw checks.
 
     The runs may be passed in as `results` when they were made apart from the fit, the own solver's
     values on the edge as a solve_points dictionary `solved`, and those on the ramp as solve()'s `ramp`,
-    when they were worked out while the runs went on.
+    when they were worked out while the runs went on, and the cell's inverter when it was built already.
     """
     grid = lattice_points(cell, slew_range, load_range)
     points = grid.points
     if params is None:
         params = fit.cell_params(cell, corner)
-    cell_model = inverter(cell, params)
+    if cell_model is None:
+        cell_model = inverter(cell, params)
     if results is None:
         results = run_lattice(cell, corner, slew_range, load_range, netlist_source, waveform)
     if [(result.slew, result.load) for result in results] != points:

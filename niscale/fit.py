@@ -1,5 +1,4 @@
 import json
-import os
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -379,10 +378,7 @@ def instance(transistor, params):
 
 # ENTRY POINTS
 def _store(path, params):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".tmp{os.getpid()}")
-    temporary.write_text(params.to_json())
-    os.replace(temporary, path)
+    spice.write_text(path, params.to_json())
 
 
 def _cached(path, keys):
@@ -431,8 +427,7 @@ def fitted(kind, finger_width, length, process, temp, vmax):
     label = device_label(params)
     decks, keys, results, gate_curves, gates = _sweeps(kind, finger_width, length, process, temp, vmax, label)
 
-    for name, tables in TABLES.items():
-        results[name] = spice.run(decks[name], expect=["sweeps_done"], tables=tables)
+    results.update(_run_after(decks))
     drain_curves = _iv(table(results["id_vds"], "id_vds.txt", 4, GATE_CURVES, label), sign, label, "id_vds.txt")
     return _fit_curves(params, keys, gate_curves, drain_curves, gates, results, vmax)
 
@@ -488,8 +483,12 @@ def sweeps(kind, finger_width, length, process, temp, vmax):
     _check(kind, process, vmax)
     label = f"{kind}mos w={finger_width * 1e6:.3g}u l={length * 1e6:.3g}u {process} {temp:g} C"
     decks, _, _, _, _ = _sweeps(kind, finger_width, length, process, temp, vmax, label)
-    for name, tables in TABLES.items():
-        spice.run(decks[name], expect=["sweeps_done"], tables=tables)
+    _run_after(decks)
+
+
+def _run_after(decks):
+    """The sweeps that follow Id(Vgs), by name."""
+    return {name: spice.run(decks[name], expect=["sweeps_done"], tables=tables) for name, tables in TABLES.items()}
 
 
 def device_params(kind, finger_width, length, process, temp, vmax):

@@ -1,5 +1,4 @@
 import json
-import os
 from pathlib import Path
 
 from . import fit, kit, netlist, runner, spice
@@ -110,10 +109,7 @@ def write_report(results, corners):
 
 
 def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".tmp{os.getpid()}")
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    spice.write_text(path, text)
 
 
 # DOCUMENT TABLES

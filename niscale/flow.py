@@ -1,5 +1,4 @@
 import json
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, fit, kit, liberty, measure, model, netlist, solver, tables
+from . import calibrate, fit, kit, liberty, measure, model, netlist, solver, spice, tables
 from .edge import DRIVER
 
 BOUND_PCT = 5.0           # arcs: 5 % or 2 ps
@@ -343,10 +342,7 @@ def record_path(corner_name, cell_name, folder=LIB):
 
 
 def write_json(path, payload):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(payload, indent=1))
-    os.replace(temporary, path)
+    spice.write_text(path, json.dumps(payload, indent=1))
 
 
 def save_record(record, folder=LIB):
@@ -464,7 +460,7 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         results = runs.result()
     clock("waiting for the lattice runs")
     calibration = calibrate.calibrate(cell, corner, slew_range, load_range, params, results=results,
-                                      waveform=waveform, solved=solved, ramp=ramp)
+                                      waveform=waveform, solved=solved, ramp=ramp, cell_model=cell_model)
     if save_calibration:
         calibration.save()
     clock("calibration and raw checks")

@@ -228,13 +228,14 @@ def write_subckt(cell, name=None):
     return "\n".join(lines) + "\n"
 
 
+def geometry(device):
+    """(kind, finger width, length), the key of a device's sweeps and fitted parameters."""
+    return device.kind, round(device.finger_width, 12), round(device.l, 12)
+
+
 def geometries(cells):
-    """Distinct (kind, finger width, length) that the cells use, for the device sweeps."""
-    seen = set()
-    for cell in cells:
-        for device in cell.devices:
-            seen.add((device.kind, round(device.finger_width, 12), round(device.l, 12)))
-    return sorted(seen)
+    """Distinct geometries that the cells use, for the device sweeps."""
+    return sorted({geometry(device) for cell in cells for device in cell.devices})
 
 
 def with_device(cell, name, **changes):

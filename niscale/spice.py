@@ -110,11 +110,20 @@ def _worker_folder():
     return folder
 
 
-def _store(path, payload):
+def write_text(path, text):
+    """Write through a temporary file and a rename, so a crash leaves no half file and no reader sees one.
+
+    The temporary name carries the thread too, because ngspice runs wait on threads beside the main one.
+    """
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".tmp{os.getpid()}")
-    temporary.write_text(json.dumps(payload))
+    temporary = path.with_suffix(f".tmp{os.getpid()}-{threading.get_ident()}")
+    temporary.write_text(text)
     os.replace(temporary, path)
+
+
+def _store(path, payload):
+    write_text(path, json.dumps(payload))
 
 
 def load_table(path, log_path):

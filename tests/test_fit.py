@@ -268,7 +268,7 @@ def test_a_single_finger_transistor_keeps_the_fits_capacitances():
     params = fit.cell_params(cell, corner)
     for transistor in cell.devices:
         assert fit.drawn_as_fit(transistor), transistor.name
-        fitted = params[(transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))]
+        fitted = params[netlist.geometry(transistor)]
         assert fit.instance(transistor, fitted) is fitted
         assert not fit.drawn_as_fit(dataclasses.replace(transistor, pd=transistor.pd * 1.001))
 
@@ -287,7 +287,7 @@ def test_shared_drains_of_inv4_against_its_diffusion_and_its_input_against_ngspi
     cell = netlist.read_cell("sg13g2_inv_4")
     params = fit.cell_params(cell, corner)
     for transistor in cell.devices:
-        fitted = params[(transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))]
+        fitted = params[netlist.geometry(transistor)]
         ratio = fit.instance(transistor, fitted).cj / fitted.cj
 
         # the junction per width falls between the drawn drain's area and perimeter over those of single fingers

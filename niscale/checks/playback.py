@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import calibrate, device, fit, measure, model, spice
+from .. import calibrate, device, fit, measure, model, netlist, spice
 from ..edge import DRIVER
 
 
@@ -46,7 +46,7 @@ def stage_params(cell, params):
         raise PlaybackError(f"{cell.name}: playback covers one inverter stage, this cell has {len(cell.stages)}")
     stage = cell.stages[0]
     for transistor in (stage.nmos, stage.pmos):
-        key = (transistor.kind, round(transistor.finger_width, 12), round(transistor.l, 12))
+        key = netlist.geometry(transistor)
         if key not in params:
             raise PlaybackError(f"{cell.name}: no fitted parameters for {key}")
 
