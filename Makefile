@@ -1,10 +1,11 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# every corner and cell built so far: typ 1.2, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
-CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
+# every corner and cell built so far: typ 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
+CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p00V_m40C typ_1p00V_25C typ_1p00V_125C \
+           typ_0p80V_m40C typ_0p80V_25C typ_0p80V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
            typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
-CELLS ?= sg13g2_inv_1 sg13g2_inv_4
+CELLS ?= sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8
 # the CI sample; its corners and cells come from the configuration and the list
 SAMPLE ?= signoff/sample.toml
 # committed Liberty samples
@@ -35,19 +36,23 @@ fits: $(VENV)/.installed
 	$(PY) -m niscale fits
 
 # One target per corner, so that `make -j` checks corners side by side; a corner stops at its first miss.
-check: pending $(addprefix check-,$(CORNERS))
+# A corner whose build left every cell out has no gates to run, and `niscale written` needs its list row.
+check: pending
+	corners="$$($(PY) -m niscale written $(CORNER_ARGS))" && \
+	$(MAKE) $$(for corner in $$corners; do printf 'check-%s ' $$corner; done)
 
 $(addprefix check-,$(CORNERS)): check-%: $(VENV)/.installed
 	$(PY) -m niscale.checks.unseen --corner $*
-	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib
+	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib $(CELL_ARGS)
 	$(PY) -m niscale.checks.mapping --lib build/lib/$*/niscale_sg13g2_$*.lib
 	$(PY) -m niscale.checks.playback --corner $*
 	$(PY) -m niscale.checks.solver --corner $*
 
 # Every corner runs even after a miss; the target fails at the end if any corner did.
 fullgrid: $(VENV)/.installed
+	corners="$$($(PY) -m niscale written $(CORNER_ARGS))" || exit 1; \
 	status=0; \
-	for corner in $(CORNERS); do \
+	for corner in $$corners; do \
 	  $(PY) -m niscale.checks.fullgrid --corner $$corner $(CELL_ARGS) $(WORKER_ARGS) || status=1; \
 	done; \
 	exit $$status

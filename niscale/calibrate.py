@@ -15,6 +15,7 @@ APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.20, "fast": 0.08}  # model 
 QCM_BOUND = 0.13          # model against ramp-driven solver, delay of fast inputs at the smallest lattice load
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
+LOAD_OFFSET = 1.0         # ratio read in log(load + this times the measured pin capacitance)
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
 MAX_RUNS = 8
 EDGES = ("rise", "fall")
@@ -277,15 +278,17 @@ def quadratic_weights(nodes, x):
             (x - a) * (x - b) / ((c - a) * (c - b)))
 
 
-def biquadratic_log(grid, slews, loads, slew, load):
-    """Lagrange interpolation through the 3 x 3 lattice, quadratic in log slew and in log load.
+def biquadratic_log(grid, slews, loads, slew, load, offset=0.0):
+    """Lagrange interpolation through the 3 x 3 lattice, quadratic in log slew and in log(load + offset).
 
     The ratio of ngspice to the model peaks between the lattice slews at small loads, where the delay is
-    a small part of Tout50, so a bilinear reading missed 5 % of the delay there. Outside the lattice the
-    value is held at its edge.
+    a small part of Tout50, so a bilinear reading missed 5 % of the delay there. Below the cell's own
+    capacitance the ratio flattens, and a quadratic in log load alone bends up there for the larger
+    cells, so the load axis is shifted by `offset`. Outside the lattice the value is held at its edge.
     """
+    loads = np.asarray(loads, dtype=float) + offset
     x = np.clip(np.log(np.asarray(slew, dtype=float)), np.log(slews[0]), np.log(slews[-1]))
-    y = np.clip(np.log(np.asarray(load, dtype=float)), np.log(loads[0]), np.log(loads[-1]))
+    y = np.clip(np.log(np.asarray(load, dtype=float) + offset), np.log(loads[0]), np.log(loads[-1]))
     u = quadratic_weights(np.log(slews), x)
     v = quadratic_weights(np.log(loads), y)
     return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))
@@ -359,4 +362,5 @@ class Surrogate(Shape):
     def _corrected(self, edge, quantity, slews, loads):
         slew, load = self._mesh(slews, loads)
         shape = self.solved_values(edge, quantity, slews, loads)
-        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load)
+        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load,
+                                       LOAD_OFFSET * self.calibration.in_flight)

@@ -1,8 +1,10 @@
 import argparse
+import json
 import sys
 
 from . import fits, flow, kit, runner
 from .calibrate import CalibrationError
+from .checks.pending import PendingError
 from .fit import FitError
 from .flow import CornerError
 from .kit import KitError
@@ -14,7 +16,7 @@ from .solver import SolverError
 from .spice import SpiceError
 
 ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationError, LibertyError, MeasureError,
-          CornerError, SolverError, fits.FitsError)
+          CornerError, SolverError, fits.FitsError, PendingError)
 
 
 def build_one(job):
@@ -75,6 +77,41 @@ def fit_corners(args):
     return 1 if problems else 0
 
 
+def written(args):
+    """The corners whose library holds a cell, on one line for make. A corner whose build left every cell out
+    is not printed, and must stand on the list as a corner left out."""
+    from .checks import pending
+
+    rows = [row.key for row in pending.read_rows(args.pending)]
+    found, problems = [], []
+    for name in args.corner:
+        corner = kit.corner(name)
+        build = flow.library_path(corner, flow.LIB).parent / "build.json"
+        try:
+            data = json.loads(build.read_text())
+            cells, left_out = list(data["cells"]), dict(data["left_out"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            problems.append(f"{name}: cannot read {build} ({error}); build the corner first")
+            continue
+        if cells:
+            found.append(name)
+            continue
+        row = f"sg13g2:liberty:{name}/present"
+        if not left_out:
+            problems.append(f"{name}: the build wrote no cell and left none out")
+        elif not any(pending.matches(key, row) for key in rows):
+            problems.append(f"{name}: every cell was left out, and {row} is not on {args.pending}")
+        else:
+            print(f"niscale: {name}: every cell left out and listed as {row}, so its gates do not run",
+                  file=sys.stderr)
+    if not found and not problems:
+        problems.append(f"no library of {', '.join(args.corner)} holds a cell")
+    for problem in problems:
+        print(f"niscale: {problem}", file=sys.stderr)
+    print(" ".join(found))
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="niscale")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,10 +125,15 @@ def main(argv=None):
     fitting.add_argument("--cell", action="append")
     fitting.add_argument("--rst", help="also write the document tables to this file")
     fitting.add_argument("--kit", default=kit.KIT)
+    listing = commands.add_parser("written", help="print the built corners whose library holds a cell")
+    listing.add_argument("--corner", action="append", required=True)
+    listing.add_argument("--pending", default=str(kit.ROOT / "signoff" / "pending"))
+    listing.add_argument("--kit", default=kit.KIT)
     args = parser.parse_args(argv)
+    commands = {"fits": fit_corners, "lib": lib, "written": written}
     try:
         kit.check_kit(args.kit)
-        return fit_corners(args) if args.command == "fits" else lib(args)
+        return commands[args.command](args)
     except ERRORS as error:
         print(f"niscale: {error}", file=sys.stderr)
         return 2

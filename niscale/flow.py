@@ -48,7 +48,8 @@ class CornerBuild:
     indexes: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
     fit_misses: dict = field(default_factory=dict)
-    axes: dict = field(default_factory=dict)        # the corner's scaled kit index
+    axes: dict = field(default_factory=dict)        # the slew scale, and FO4_CELL's scaled kit index
+    kit_indexes: dict = field(default_factory=dict)  # cell -> its scaled kit index
     ends: dict = field(default_factory=dict)        # cell -> its low-supply slew axis end, where one is set
     built: list = field(default_factory=list)       # cells characterised by this run; the others were kept
     seconds: dict = field(default_factory=dict)     # wall time of this run's steps, by step
@@ -68,6 +69,7 @@ class CellRecord:
     index: list = field(default_factory=list)       # written slews and loads counts
     end: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time of each step of the build
+    kit_index: dict = field(default_factory=dict)   # the cell's scaled kit index, before its slew axis end
 
 
 @dataclass
@@ -163,12 +165,16 @@ def delay_ratio(corner, load, waveform=DRIVER, inverter=None):
     return ratio
 
 
-def scaled_index(corner_name):
-    """The header corner's kit index, its slews scaled by the FO4 delay of the corner over that of the header
-    corner. At a shipped corner the kit's index is used as it is. The loads are never scaled."""
+def scaled_index(corner_name, cell_name=FO4_CELL):
+    """The kit's own index of the cell at the header corner, its slews scaled by the FO4 delay of the corner over
+    that of the header corner. At a shipped corner the kit's index is used as it is. The loads are never scaled.
+    A cell that the header corner's Liberty lacks, or whose tables there differ in index, is refused."""
     corner = kit.corner(corner_name)
     nominal = kit.corner(header_name(corner))
-    slews, loads = tables.kit_index(kit.kit_liberty(nominal.name), DELAY_TEMPLATE)
+    try:
+        slews, loads = liberty.cell_index(kit.kit_liberty(nominal.name), cell_name)
+    except liberty.LibertyError as error:
+        raise CornerError(f"no kit index for {cell_name} at the header corner {nominal.name}: {error}") from None
     if nominal.name == corner.name:
         return CornerIndex(corner.name, nominal.name, slews, loads, 1.0)
     fo4 = {corner.name: fo4_delay(corner), nominal.name: fo4_delay(nominal)}
@@ -193,8 +199,8 @@ def with_end(index, cell_name, inverter, waveform=DRIVER):
 
 
 def corner_index(corner_name, waveform=DRIVER, cell_name=FO4_CELL):
-    """The scaled kit index of the corner with the slew axis end of `cell_name` (scaled_index, with_end)."""
-    index = scaled_index(corner_name)
+    """The cell's scaled kit index at the corner with its own slew axis end (scaled_index, with_end)."""
+    index = scaled_index(corner_name, cell_name)
     if kit.corner(corner_name).vdd > LOW_SUPPLY + 1e-9:
         return index
     cell = netlist.read_cell(cell_name)
@@ -208,12 +214,13 @@ def library_path(corner, folder=LIB):
 
 def index_lines(index):
     if index.header == index.corner:
-        return ["Index: the kit's seven values plus points where bilinear reading departed from the surrogate by more",
-                f"  than a third of 5 % or 2 ps, at most {MAX_ADDED} added per axis."]
+        return ["Index: each cell's own seven slews and seven loads in the kit's Liberty here, plus points where",
+                "  bilinear reading departed from the surrogate by more than a third of 5 % or 2 ps, at most "
+                f"{MAX_ADDED} added per axis."]
     return [
-        f"Index: the kit's seven values of {index.header}, the slews times {index.scale:.6g}, plus points where",
-        "  bilinear reading departed from the surrogate by more than a third of 5 % or 2 ps, at most "
-        f"{MAX_ADDED} added per axis.",
+        f"Index: each cell's own seven slews and seven loads in the kit's Liberty of {index.header}, the slews times",
+        f"  {index.scale:.6g}, plus points where bilinear reading departed from the surrogate by more than a",
+        f"  third of 5 % or 2 ps, at most {MAX_ADDED} added per axis.",
         f"Slew scale {index.scale:.6g}: FO4 delay of the model of {FO4_CELL} here, {index.fo4[index.corner]:.4g} s, "
         f"over that at {index.header}, {index.fo4[index.header]:.4g} s;",
         "  FO4: mean rise and fall delay into four times its input capacitance, at a slew equal to its own mean",
@@ -413,6 +420,7 @@ def prefit(corner, cells, workers=2):
 def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     """Characterise one cell at the corner on the corner's scaled index; a CellRecord either way."""
     record = CellRecord(cell.name, corner.name, waveform.name)
+    record.kit_index = {"index_1_s": index.slews.tolist(), "index_2_f": index.loads.tolist()}
     clock = Clock(record.seconds)
     params = fit.cell_params(cell, corner)
     for item in params.values():
@@ -497,6 +505,8 @@ def assemble(corner, index, waveform=DRIVER, folder=LIB, built=(), seconds=None)
             build.calibrations[name] = record.calibration
         if record.end:
             build.ends[name] = record.end
+        if record.kit_index:
+            build.kit_indexes[name] = record.kit_index
         if model is None:
             build.left_out[name] = record.left_out
             continue
@@ -523,10 +533,11 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     cells = [netlist.read_cell(name) for name in cell_names]
     prefit(corner, cells, workers)
     clock("device sweeps and fits")
+    indexes = {cell.name: scaled_index(corner.name, cell.name) for cell in cells}
     index = scaled_index(corner.name)
     clock("slew scale")
     for cell in cells:
-        record = build_cell(corner, cell, index, waveform, save_calibration=folder == LIB)
+        record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)
         save_record(record, folder)
         clock(f"{cell.name}")
     build = assemble(corner, index, waveform, folder, [cell.name for cell in cells], seconds)

@@ -333,7 +333,10 @@ def _table(timing, name, header, templates, where):
 
 def read_library(path):
     library = parse(path)
-    header = _header(library, str(path))
+    return _cells(library, _header(library, str(path)), path)
+
+
+def _cells(library, header, path):
     cells = {}
     for cell in library.get_groups("cell"):
         name = _text(cell.args[0])
@@ -368,6 +371,65 @@ def read_library(path):
             arcs=arcs,
         )
     return cells
+
+
+# ONE CELL OF A LARGE LIBRARY
+
+CELL_NAME = re.compile(r'cell\s*\(\s*"?([^"()\s]+)"?\s*\)')
+
+
+@lru_cache(maxsize=8)
+def _cell_spans(path, size, modified):
+    """The text of a Liberty file, and the span of each cell group at the library's level, by cell name."""
+    text = Path(path).read_text()
+    spans, depth, start, name = {}, 0, None, None
+    for match in TOKEN.finditer(text):
+        token = match.group()
+        if token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth == 1 and start is not None:
+                spans[name] = (start, match.end())
+                start = None
+        elif token.startswith("cell") and depth == 1:
+            found = CELL_NAME.match(text, match.start())
+            if found is None:
+                raise LibertyError(f"{path}: cannot read the cell name at line {_line(text, match.start())}")
+            name, start = found.group(1), match.start()
+    return text, spans
+
+
+def read_cell(path, cell_name):
+    """One cell of a Liberty file, read with the file's header only, so that a kit's library of hundreds of
+    cells is not parsed whole; a CellModel."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file at {path}")
+    status = path.stat()
+    text, spans = _cell_spans(str(path), status.st_size, status.st_mtime_ns)
+    if cell_name not in spans:
+        raise LibertyError(f"{path} has no cell {cell_name}")
+    start, end = spans[cell_name]
+    head = header_text(text, path)
+    library = _parse_text(head[:head.rstrip().rindex("}")] + text[start:end] + "\n}\n", path)
+    return _cells(library, _header(library, str(path)), path)[cell_name]
+
+
+def cell_index(path, cell_name):
+    """The index of a cell's delay and transition tables in a Liberty file: input transitions in s and loads
+    in F. Every table of every arc of the cell must have the same index."""
+    cell = read_cell(path, cell_name)
+    if not cell.arcs:
+        raise LibertyError(f"{path}: {cell_name} has no timing arc, so no index of its own")
+    first = cell.arcs[0].cell_rise
+    for arc in cell.arcs:
+        for name in TABLE_NAMES:
+            table = getattr(arc, name)
+            if not (np.array_equal(table.index_1, first.index_1) and np.array_equal(table.index_2, first.index_2)):
+                raise LibertyError(f"{path}: {cell_name} {name} from {arc.related_pin} has another index than "
+                                   f"its cell_rise from {cell.arcs[0].related_pin}")
+    return first.index_1.copy(), first.index_2.copy()
 
 
 # LEF AREA

@@ -24,6 +24,101 @@ def test_shipped_corner_keeps_the_kit_index(name, monkeypatch):
     assert index.slews == pytest.approx(KIT_SLEWS, rel=1e-12)
 
 
+# EACH CELL'S OWN KIT INDEX
+
+@pytest.mark.parametrize("cell, last_load", [("sg13g2_inv_2", 0.6), ("sg13g2_inv_4", 1.2), ("sg13g2_inv_8", 2.4)])
+def test_each_cell_takes_its_own_kit_loads_and_the_shared_slews(cell, last_load):
+    index = flow.corner_index("typ_1p20V_25C", cell_name=cell)
+    assert index.slews == pytest.approx(KIT_SLEWS, rel=1e-12)
+    assert index.loads[0] == pytest.approx(0.001 * PF) and index.loads[-1] == pytest.approx(last_load * PF)
+    assert len(index.loads) == 7
+
+
+def test_scaled_cell_index_scales_only_its_slews(monkeypatch):
+    monkeypatch.setattr(flow, "fo4_delay", lambda corner: {"typ_0p60V_25C": 3.0, "typ_1p20V_25C": 1.0}[corner.name])
+    index = flow.scaled_index("typ_0p60V_25C", "sg13g2_inv_8")
+    assert index.scale == 3.0 and index.header == "typ_1p20V_25C"
+    assert index.slews == pytest.approx(3.0 * KIT_SLEWS, rel=1e-12)
+    assert index.loads[-1] == pytest.approx(2.4 * PF)
+
+
+KIT_HEADER = """library (nokit_stdcell) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  lu_table_template (TIMING_DELAY_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+"""
+KIT_CELL = """  cell (sg13g2_inv_2) {
+    area : 5.4432;
+    pin (A) { direction : input; capacitance : 0.006; max_transition : 2.5; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (TIMING_DELAY_2x2) { index_2 ("0.001, 0.6"); values ("1, 2", "3, 4"); }
+        cell_fall (TIMING_DELAY_2x2) { index_2 ("0.001, 0.6"); values ("1, 2", "3, 4"); }
+        rise_transition (TIMING_DELAY_2x2) { index_2 ("0.001, LAST"); values ("1, 2", "3, 4"); }
+        fall_transition (TIMING_DELAY_2x2) { index_2 ("0.001, 0.6"); values ("1, 2", "3, 4"); }
+      }
+    }
+  }
+"""
+
+
+def kit_file(tmp_path, monkeypatch, cells):
+    path = tmp_path / "nokit.lib"
+    path.write_text(KIT_HEADER + cells + "}\n")
+    monkeypatch.setattr(kit, "kit_liberty", lambda name: path)
+    return path
+
+
+def test_cell_index_reads_the_cell_alone(tmp_path, monkeypatch):
+    kit_file(tmp_path, monkeypatch, KIT_CELL.replace("LAST", "0.6"))
+    index = flow.scaled_index("typ_1p20V_25C", "sg13g2_inv_2")
+    assert index.slews == pytest.approx([0.01 * NS, 0.1 * NS]) and index.loads == pytest.approx([0.001 * PF, 0.6 * PF])
+
+
+def test_cell_missing_from_the_header_corner_fails(tmp_path, monkeypatch):
+    path = kit_file(tmp_path, monkeypatch, KIT_CELL.replace("LAST", "0.6"))
+    with pytest.raises(flow.CornerError, match=f"no kit index for sg13g2_inv_8 at the header corner typ_1p20V_25C: "
+                                               f"{path} has no cell sg13g2_inv_8"):
+        flow.scaled_index("typ_1p20V_25C", "sg13g2_inv_8")
+
+
+def test_cell_without_an_arc_at_the_header_corner_fails(tmp_path, monkeypatch):
+    cell = KIT_CELL[:KIT_CELL.index("      timing ()")] + "    }\n  }\n"
+    kit_file(tmp_path, monkeypatch, cell)
+    with pytest.raises(flow.CornerError, match="sg13g2_inv_2 has no timing arc"):
+        flow.scaled_index("typ_1p20V_25C", "sg13g2_inv_2")
+
+
+def test_cell_whose_tables_differ_in_index_fails(tmp_path, monkeypatch):
+    kit_file(tmp_path, monkeypatch, KIT_CELL.replace("LAST", "0.5"))
+    with pytest.raises(flow.CornerError, match="rise_transition from A has another index"):
+        flow.scaled_index("typ_1p20V_25C", "sg13g2_inv_2")
+
+
 def test_header_corner_of_a_typical_corner_off_the_kit():
     assert flow.header_name(kit.corner("typ_0p40V_m40C")) == "typ_1p20V_25C"
     assert flow.header_name(kit.corner("fast_1p32V_m40C")) == "fast_1p32V_m40C"

@@ -329,3 +329,70 @@ def test_side_loads_of_the_fanout_chain_are_off_the_path():
     assert case.on_path(outputs) == [f"stage{k}" for k in range(1, 6)]
     assert len(case.instances) == 20
     assert sum(1 for instance in case.instances if instance.pins["A"] == "n2") == 4
+
+
+# MIXED INVERTER PATHS AGAINST THE WRITTEN LIMITS
+
+SAMPLES = kit.ROOT / "samples"
+
+
+def net_load(case, library, net):
+    return case.loads.get(net, 0.0) + sum(library.cells[other.cell].input_capacitance for other in case.instances
+                                          if other.pins.get("A") == net)
+
+
+def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_timed(tmp_path, monkeypatch):
+    # at 0.2 V and 125 C inv_1 may drive about 16 fF, less than inv_8's input and the wire
+    library = paths.read_library(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib")
+    case = paths.read_case(CASES / "paths_inverters.v")
+    limit = library.cells["sg13g2_inv_1"].max_capacitance
+    load = net_load(case, library, "n1")
+    assert load > limit
+    [past] = paths.past_limits(case, library)
+    assert past == (f"stage1 drives {load * 1e15:.4g} fF on n1, past sg13g2_inv_1's max_capacitance "
+                    f"{limit * 1e15:.4g} fF")
+
+    timed = []
+
+    def time_path(case, corner, library):
+        timed.append(case.name)
+        return paths.PathResult(case.name, case.cells, True, edges=[
+            paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
+    monkeypatch.setattr(paths, "time_path", time_path)
+    report = paths.check(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib", "typ_0p20V_125C", pending_list(tmp_path, []),
+                         cases_folder(tmp_path, "paths_inverters", "paths_inverters_graded"))
+    assert timed == ["paths_inverters_graded"]
+    mixed = next(path for path in report.paths if path.name == "paths_inverters")
+    assert not mixed.timed and mixed.past == [past] and report.passed
+    assert f"not timed, past the library's limits: {past}" in report.text()
+
+
+@pytest.mark.parametrize("factor, crossed", [(0.9999, True), (1.0001, False)])
+def test_mixed_path_limit_of_a_middle_cell(factor, crossed):
+    library = paths.read_library(SAMPLES / "niscale_sg13g2_typ_1p20V_25C.lib")
+    case = paths.read_case(CASES / "paths_inverters.v")
+    assert paths.past_limits(case, library) == []
+    load = net_load(case, library, "n3")
+    library.cells["sg13g2_inv_2"].max_capacitance = load * factor
+    past = paths.past_limits(case, library)
+    assert bool(past) is crossed
+    if crossed:
+        assert past[0].startswith(f"stage3 drives {load * 1e15:.4g} fF on n3, past sg13g2_inv_2's max_capacitance")
+
+
+def test_cell_outside_the_run_is_not_timed_and_needs_no_row(tmp_path):
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, []), cases_folder(tmp_path, "paths_mixed"),
+                         cells=["sg13g2_inv_1", "sg13g2_inv_2"])
+    [path] = report.paths
+    assert not path.timed and path.passed and path.missing == []
+    assert path.outside == ["sg13g2_buf_4", "sg13g2_inv_8"]
+    assert "not timed, sg13g2_buf_4 is not among the cells checked here" in report.text()
+
+
+def test_absent_cell_of_the_run_still_needs_its_row(tmp_path):
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, []), cases_folder(tmp_path, "paths_mixed"),
+                         cells=["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_4"])
+    [path] = report.paths
+    assert path.outside == [] and not path.passed
+    assert path.unlisted == ["sg13g2:liberty:sg13g2_buf_4/typ_1p20V_25C/present",
+                             "sg13g2:liberty:sg13g2_inv_8/typ_1p20V_25C/present"]

@@ -425,6 +425,7 @@ class PathResult:
     unlisted: list = field(default_factory=list)    # of those, the rows the list lacks
     problem: str = ""
     past: list = field(default_factory=list)        # the library's limits that the path would cross
+    outside: list = field(default_factory=list)     # cells not among those this run was asked to check
 
     @property
     def passed(self):
@@ -467,6 +468,8 @@ class Report:
                     lines.append(f"  {path.name:24} not timed, {row} ({state})")
                 for reason in path.past:
                     lines.append(f"  {path.name:24} not timed, past the library's limits: {reason}")
+                for cell in path.outside:
+                    lines.append(f"  {path.name:24} not timed, {cell} is not among the cells checked here")
         lines += [f"  FAIL {problem}" for problem in self.problems]
         lines.append("PASS" if self.passed else "FAIL")
         return "\n".join(lines)
@@ -527,8 +530,11 @@ def time_path(case, corner, library):
     return result
 
 
-def check(library_path, corner, pending_path=PENDING, folder=CASES):
-    """Time every path of the folder whose cells the library holds, against ngspice."""
+def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None):
+    """Time every path of the folder whose cells the library holds, against ngspice.
+
+    A path with a cell that the library lacks needs that cell's list row, unless `cells` (the cells that
+    this run builds and checks, as for the CI sample) leaves the cell out."""
     corner = _corner(corner)
     library = read_library(library_path)
     if abs(library.voltage - corner.vdd) > 1e-6 or abs(library.temperature - corner.temp) > 1e-6:
@@ -542,6 +548,10 @@ def check(library_path, corner, pending_path=PENDING, folder=CASES):
     report = Report(Path(library_path), corner.name, [])
     for case in cases(folder):
         absent = [cell for cell in case.cells if cell not in library.cells]
+        outside = [cell for cell in absent if cells is not None and cell not in cells]
+        if outside:
+            report.paths.append(PathResult(case.name, case.cells, False, outside=outside))
+            continue
         if absent:
             rows = [missing_row(cell, corner.name) for cell in absent]
             unlisted = [row for row in rows if not any(pending.matches(key, row) for key in listed)]
@@ -564,9 +574,11 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--cases", default=str(CASES))
+    parser.add_argument("--cell", action="append", help="a cell this run checks; a path with another, absent "
+                        "from the library, is not timed (default: every cell, so an absent one needs its row)")
     arguments = parser.parse_args(argv)
     try:
-        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases)
+        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases, arguments.cell)
     except (PathsError, spice.SpiceError, kit.KitError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"timed paths at {arguments.corner}: FAIL\n{error}")
         return 1
@@ -576,7 +588,8 @@ def main(argv=None):
     (out / f"paths_{report.corner}.txt").write_text(text + "\n")
     summary = {"corner": report.corner, "library": str(report.library), "bound": BOUND, "passed": report.passed,
                "paths": [{"name": path.name, "timed": path.timed, "transition_s": path.transition,
-                          "missing": path.missing, "past": path.past, "problem": path.problem,
+                          "missing": path.missing, "past": path.past, "outside": path.outside,
+                          "problem": path.problem,
                           "edges": [{"edge": edge.edge, "sta_s": edge.sta, "ngspice_s": edge.ngspice,
                                      "error": edge.error, "passed": edge.passed} for edge in path.edges]}
                          for path in report.paths]}
