@@ -18,14 +18,14 @@ WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 BENCH_CORES ?=
 
 .PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check \
-        bench clean $(addprefix check-,$(CORNERS))
+        histograms bench clean $(addprefix check-,$(CORNERS))
 
 all: lib
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e ".[test]"
+	$(VENV)/bin/pip install --quiet -e ".[test,bench]"
 	touch $@
 
 lib: $(VENV)/.installed
@@ -51,6 +51,10 @@ fullgrid: $(VENV)/.installed
 	  $(PY) -m niscale.checks.fullgrid --corner $$corner $(CELL_ARGS) $(WORKER_ARGS) || status=1; \
 	done; \
 	exit $$status
+
+# one PNG per supply in doc/figures from the full-grid outputs of every corner
+histograms: $(VENV)/.installed
+	$(PY) bench/histograms.py $(CORNER_ARGS)
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

@@ -1,15 +1,21 @@
-"""Writes doc/corners.rst, the corner reports, from the outputs of `make lib`, `make check` and `make fullgrid`.
+"""Writes doc/corners.rst, the corner reports, from the outputs of `make lib`, `make check`, `make fullgrid`,
+`make histograms` and `make signoff-all`.
 
     python bench/corner_reports.py --run "commit abc1234, make lib check fullgrid on 6 workers"
 
-Every figure is read from build/ (build/lib/CORNER/build.json, the library, and build/checks/*_CORNER.json); a
-missing or unreadable output stops the script, and so does a cell that is neither written nor left out at a
-corner. --run names the runs that made the outputs, and is written into the document as it is given.
+Every figure is read from build/ (build/lib/CORNER/build.json, the library, build/checks/*_CORNER.json and signoff's
+reference csv and report.json under build/signoff/sg13g2) or doc/figures; a missing or unreadable output stops the
+script, and so does a cell that is neither written nor left out at a corner. --run names the runs that made the
+outputs, and is written into the document as it is given.
 """
 import argparse
+import csv
 import json
+import math
+import statistics
 import sys
 import textwrap
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from niscale import kit, liberty
@@ -20,9 +26,13 @@ LIB = kit.ROOT / "build" / "lib"
 CHECKS = kit.ROOT / "build" / "checks"
 PENDING = kit.ROOT / "signoff" / "pending"
 OUT = kit.ROOT / "doc" / "corners.rst"
-CORNERS = ("typ_1p20V_m40C", "typ_1p20V_25C", "typ_1p20V_125C", "typ_0p60V_m40C", "typ_0p60V_25C", "typ_0p60V_125C",
-           "typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p40V_125C", "typ_0p20V_m40C", "typ_0p20V_25C", "typ_0p20V_125C")
-CELLS = ("sg13g2_inv_1", "sg13g2_inv_4")
+FIGURES = kit.ROOT / "doc" / "figures"
+SIGNOFF = kit.ROOT / "build" / "signoff" / "sg13g2"
+CORNERS = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V", "0p60V", "0p40V", "0p20V")
+                for temp in ("m40C", "25C", "125C"))
+CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8")
+REFERENCE = "typ_1p20V_25C"               # the one corner at which signoff compares with the kit's tables
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RAW = ("fit_tout50", "approximation_tout50", "approximation_delay")
 KINDS = ("random", "stratified", "added")
@@ -132,6 +142,80 @@ def build_figures(data):
                                  "ratio": float(end["ratio"]), "load_f": float(end["load_f"])}
                      for cell, end in data["ends"].items()},
             "header": str(data["axes"]["header_corner"]), "scale": float(data["axes"]["scale"])}
+
+
+def figure_name(corner_name):
+    process, supply = corner_name.split("_")[:2]
+    return f"fullgrid_{process}_{supply}.png"
+
+
+# KIT MEDIAN
+
+def half_digit(text):
+    """Half a unit in the last digit that the text writes."""
+    return 0.5 * 10.0 ** Decimal(text.strip()).as_tuple().exponent
+
+
+def error_span(own, kit_value, own_half, kit_half):
+    """Least and greatest |own - kit| / kit with each time moved by up to its half digit."""
+    ratios = [(own + a) / (kit_value + b) for a in (-own_half, own_half) for b in (-kit_half, kit_half)]
+    low, high = min(ratios) - 1, max(ratios) - 1
+    return (0.0 if low <= 0 <= high else min(abs(low), abs(high))), max(abs(low), abs(high))
+
+
+def reference_rows(path, cell_names):
+    """Per cell, (error, least, greatest) of every row of signoff's reference csv."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+            if missing:
+                raise ReportError(f"{path} has no column {', '.join(missing)}")
+            rows = list(reader)
+    except (OSError, csv.Error) as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+
+    found = {cell: [] for cell in cell_names}
+    for number, row in enumerate(rows, start=1):
+        cell, table = row["cell"], row["table"]
+        if cell not in found:
+            raise ReportError(f"{path} row {number}: {cell} is not among {names_text(cell_names)}")
+        if table not in TABLES:
+            raise ReportError(f"{path} row {number}: unknown table {table}")
+        values = []
+        for name in ("own_ps", "kit_ps"):
+            text = row[name]
+            try:
+                value, half = float(text), half_digit(text)
+            except (TypeError, ValueError, InvalidOperation, OverflowError):
+                raise ReportError(f"{path} row {number}: cannot read {name} {text!r}") from None
+            if not math.isfinite(value):
+                raise ReportError(f"{path} row {number}: {name} is {text!r}")
+            values += [value, half]
+        own, own_half, kit_value, kit_half = values
+        if kit_value - kit_half <= 0:
+            raise ReportError(f"{path} row {number}: kit_ps {row['kit_ps']!r} is no positive time")
+        found[cell].append((abs(own - kit_value) / kit_value, *error_span(own, kit_value, own_half, kit_half)))
+    empty = [cell for cell, errors in found.items() if not errors]
+    if empty:
+        raise ReportError(f"{path} has no rows of {names_text(empty)}")
+    return found
+
+
+def kit_figures(cell_names):
+    """Medians of |own - kit| / kit per cell and over every row, the span the csv's rounding allows, and signoff's."""
+    if not cell_names:
+        raise ReportError(f"no cell is written at {REFERENCE}, so there is no kit median")
+    table = SIGNOFF / "models" / f"reference.{REFERENCE}.csv"
+    report = SIGNOFF / "report.json"
+    key = f"kit_median_error_{REFERENCE}_plain_pct"
+    found = reference_rows(table, cell_names)
+    every = [row for rows in found.values() for row in rows]
+    signoff_pct = read(report, lambda data: float(data["figures"][key]))
+    return {"csv": table, "report": report, "key": key, "signoff_pct": signoff_pct,
+            "cells": {cell: (len(rows), statistics.median(row[0] for row in rows)) for cell, rows in found.items()},
+            "count": len(every), "median": statistics.median(row[0] for row in every),
+            "span": tuple(statistics.median(row[side] for row in every) for side in (1, 2))}
 
 
 def list_row(rows, item):
@@ -322,7 +406,47 @@ def supply_histograms(data):
         rows = [[label] + [str(counts[table][number]) for table in TABLES] for number, label in enumerate(labels)]
         lines += table_rst(["error"] + list(TABLES), rows,
                            f"Full grid at {vdd:g} V, entries per bin of every written cell at {names}")
+
+        figures = {figure_name(found["corner"].name) for found in chosen}
+        if len(figures) != 1:
+            raise ReportError(f"the corners at {vdd:g} V would take {names_text(sorted(figures))}, not one figure")
+        figure = figures.pop()
+        if not (FIGURES / figure).is_file():
+            raise ReportError(f"no figure {FIGURES / figure}; draw it with python bench/histograms.py")
+        lines += [f".. figure:: figures/{figure}", "",
+                  f"   The full-grid error of every written entry at {vdd:g} V, drawn by "
+                  "``python bench/histograms.py`` from the same outputs.", ""]
     return lines
+
+
+def kit_section(found):
+    title = f"Kit median at {REFERENCE}"
+    lines = [title, "-" * len(title), "",
+             f"Signoff's reference check compares our delay and slew tables at {REFERENCE} with the tables that the "
+             f"kit ships, and gates on the median of ``|own - kit| / kit``. The rows behind it, one per entry of our "
+             f"tables with the kit's figure beside it, are in ``{shown(found['csv'])}``, and its figure is "
+             f"``{found['key']}`` in ``{shown(found['report'])}``. We take the median of the same error per cell "
+             "from the csv.", ""]
+    rows = [[cell, str(count), f"{median:.2%}"] for cell, (count, median) in found["cells"].items()]
+    rows.append(["all cells", str(found["count"]), f"{found['median']:.2%}"])
+    lines += table_rst(["cell", "entries", "median error"], rows)
+
+    whole, figure = found["median"] * 100, found["signoff_pct"]
+    low, high = (side * 100 for side in found["span"])
+    text = (f"The median over all {found['count']} rows of the csv is {whole:.5f} % and signoff gives "
+            f"{figure:.5f} %")
+    if abs(whole - figure) <= 1e-9 * abs(figure):
+        text += ", the same figure."
+    elif low <= figure <= high:
+        text += (f", {abs(whole - figure):.2g} percentage points apart. The csv's times are rounded, and with each "
+                 f"moved by half its last written digit the median can lie anywhere from {low:.5f} to {high:.5f} %, "
+                 "which takes in signoff's figure. The csv agrees with signoff to within its rounding, but it does "
+                 "not give signoff's figure exactly.")
+    else:
+        text += (f", {abs(whole - figure):.2g} percentage points apart. That lies outside {low:.5f} to {high:.5f} %, "
+                 "the span that the rounding of the csv's times allows, so the csv does not reproduce signoff's "
+                 "figure.")
+    return lines + [text, ""]
 
 
 def shown(path):
@@ -427,7 +551,7 @@ def corner_section(found):
     return lines
 
 
-def document(data, run, cell_names=CELLS):
+def document(data, run, cell_names, reference):
     corners = [found["corner"] for found in data.values()]
     supplies = names_text(f"{vdd:g}" for vdd in sorted({corner.vdd for corner in corners}, reverse=True))
     temps = names_text(f"{temp:g}" for temp in sorted({corner.temp for corner in corners}))
@@ -443,8 +567,10 @@ def document(data, run, cell_names=CELLS):
              "a corner is left out of that library and stands on ``signoff/pending``.", "",
              f"Runs: {run.rstrip('.')}. Every figure below is read from the outputs of those runs in ``build/``: the "
              "corner builds (``build/lib/CORNER/build.json``), the libraries, ``make check`` (unseen points, timed "
-             "paths, playback, solver) and ``make fullgrid`` (every written entry that is not a calibration point, "
-             "against ngspice of the kit netlist).", "",
+             "paths, playback, solver), ``make fullgrid`` (every written entry that is not a calibration point, "
+             "against ngspice of the kit netlist) and signoff's comparison with the kit's tables "
+             f"(``{shown(SIGNOFF)}``). The histogram figures are drawn by ``python bench/histograms.py`` from the "
+             "full-grid outputs.", "",
              "Summary", "-------", "",
              "Each row is one cell at one corner. It gives the full-grid entries per table, the misses and worst "
              "error of each table, the misses and worst error of the unseen points, the low-supply end of the slew "
@@ -464,23 +590,32 @@ def document(data, run, cell_names=CELLS):
     lines += table_rst(["corner"] + names, rows)
     lines += ["Histograms per supply", "---------------------", ""]
     lines += supply_histograms(data)
+    lines += kit_section(reference)
     for found in data.values():
         lines += corner_section(found)
     return "\n".join(lines).rstrip() + "\n"
 
 
+def reference_cells(data, cell_names):
+    """The cells that signoff compares with the kit: those written at the reference corner, where it is reported."""
+    if REFERENCE not in data:
+        return list(cell_names)
+    return [cell for cell, state in data[REFERENCE]["cells"].items() if "reason" not in state]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python bench/corner_reports.py")
     parser.add_argument("--run", required=True, help="the commit and commands that made the outputs")
-    parser.add_argument("--corner", action="append", help="default: the twelve typical corners of 1.2 to 0.2 V")
-    parser.add_argument("--cell", action="append", help=f"default: {' and '.join(CELLS)}")
+    parser.add_argument("--corner", action="append", help="default: the eighteen typical corners of 1.2 to 0.2 V")
+    parser.add_argument("--cell", action="append", help=f"default: {names_text(CELLS)}")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     cell_names = list(dict.fromkeys(args.cell or CELLS))
     try:
         rows = pending.read_rows(PENDING)
         data = {name: gather(name, cell_names, rows) for name in (args.corner or CORNERS)}
-        text = document(data, args.run, cell_names)
+        reference = kit_figures(reference_cells(data, cell_names))
+        text = document(data, args.run, cell_names, reference)
     except (ReportError, kit.KitError, pending.PendingError) as error:
         print(f"corner reports: {error}", file=sys.stderr)
         return 2

@@ -8,11 +8,18 @@ from conftest import load_bench
 reports = load_bench("corner_reports")
 
 INV1, INV4 = "sg13g2_inv_1", "sg13g2_inv_4"
+CELLS = (INV1, INV4)
 LABELS = ("< -5 %", "-5 to 0 %", "0 to 5 %", ">= 5 %")
 REASON = "raw checks missed: fit rise very_slow slew 1748.2 ps load 1.0 fF tout50 +2.0% (bound 2%)"
 LISTED = "sg13g2:liberty:sg13g2_inv_4/typ_0p60V_25C/present"
 MODEL = SimpleNamespace(input_capacitance=3.749e-15, max_capacitance=3e-13, max_transition=2.479e-9)
 END = {"slew_s": 6.6305e-6, "scaled_kit_end_s": 5.6366e-5, "ratio": 0.1, "load_f": 1e-15, "cell": INV1}
+# own and kit times, ps: |own - kit| / kit is 0.10, 0.05, 0.25 for inv_1 and 0.2, 0, 0.1, 0.3 for inv_4
+REFERENCE = [(INV1, "cell_rise", "110", "100"), (INV1, "cell_fall", "95", "100"),
+             (INV1, "rise_transition", "100", "80"), (INV4, "cell_rise", "120", "100"),
+             (INV4, "cell_fall", "100", "100"), (INV4, "rise_transition", "90", "100"),
+             (INV4, "fall_transition", "130", "100")]
+KEY = "kit_median_error_typ_1p20V_25C_plain_pct"
 
 
 def grid_row(cell, table, errors):
@@ -69,10 +76,25 @@ def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=N
         (checks / f"{name}_{corner}.json").write_text(json.dumps(payload))
 
 
+def signoff_outputs(folder, rows=REFERENCE, figure=10.0, header="cell,arc,timing_type,table,index,own_ps,kit_ps"):
+    """Signoff's reference csv and report.json under folder."""
+    (folder / "models").mkdir(parents=True, exist_ok=True)
+    lines = [header] + [f"{cell},A-Y,combinational,{table},0 {number},{own},{kit}"
+                        for number, (cell, table, own, kit) in enumerate(rows)]
+    (folder / "models" / "reference.typ_1p20V_25C.csv").write_text("\n".join(lines) + "\n")
+    (folder / "report.json").write_text(json.dumps({"figures": {KEY: figure}}))
+
+
 @pytest.fixture
 def root(tmp_path, monkeypatch):
     monkeypatch.setattr(reports, "LIB", tmp_path / "lib")
     monkeypatch.setattr(reports, "CHECKS", tmp_path / "checks")
+    monkeypatch.setattr(reports, "FIGURES", tmp_path / "figures")
+    monkeypatch.setattr(reports, "SIGNOFF", tmp_path / "signoff")
+    (tmp_path / "figures").mkdir()
+    for corner in reports.CORNERS:
+        (tmp_path / "figures" / reports.figure_name(corner)).write_bytes(b"\x89PNG")
+    signoff_outputs(tmp_path / "signoff")
     listed = tmp_path / "pending"
     listed.write_text(f"{LISTED}   left out by the fit check\n")
     monkeypatch.setattr(reports, "PENDING", listed)
@@ -86,7 +108,7 @@ def root(tmp_path, monkeypatch):
 
 def report(root, *corners):
     out = root / "corners.rst"
-    arguments = ["--run", "make lib on the test's outputs", "--out", str(out)]
+    arguments = ["--run", "make lib on the test's outputs", "--out", str(out), "--cell", INV1, "--cell", INV4]
     for corner in corners:
         arguments += ["--corner", corner]
     return reports.main(arguments), out
@@ -94,7 +116,7 @@ def report(root, *corners):
 
 def gathered(*corners):
     rows = reports.pending.read_rows(reports.PENDING)
-    return {corner: reports.gather(corner, reports.CELLS, rows) for corner in corners}
+    return {corner: reports.gather(corner, CELLS, rows) for corner in corners}
 
 
 def test_two_cells_and_a_left_out_cell_get_a_row_each(root):
@@ -149,6 +171,83 @@ def test_document_begins_with_the_design_then_the_runs(root):
     assert paragraphs[2].startswith(f"The libraries hold NLDM delay and output transition tables of {INV1} and {INV4}")
     assert paragraphs[3].startswith("Runs: make lib on the test's outputs.")
     assert "| sg13g2_inv_4 | Left out, see the summary." in out.read_text()
+    assert ".. figure:: figures/fullgrid_typ_1p20V.png\n\n   The full-grid error of every written entry at 1.2 V, " \
+           "drawn by ``python bench/histograms.py``" in out.read_text()
+    assert "figures/fullgrid_typ_0p60V.png" in out.read_text()
+    assert "Kit median at typ_1p20V_25C\n---------------------------" in out.read_text()
+
+
+def test_defaults_are_the_eighteen_typical_corners_and_four_inverters():
+    typical = [corner.name for corner in reports.kit.corners()
+               if corner.process == "tt" and corner.vdd in (1.2, 1.0, 0.8, 0.6, 0.4, 0.2)
+               and corner.temp in (-40, 25, 125)]
+    assert sorted(reports.CORNERS) == sorted(typical) and len(reports.CORNERS) == 18
+    assert reports.CELLS == ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8")
+    assert reports.figure_name("typ_0p80V_m40C") == "fullgrid_typ_0p80V.png"
+
+
+def test_missing_figure_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C")
+    (root / "figures" / "fullgrid_typ_1p20V.png").unlink()
+    status, out = report(root, "typ_1p20V_25C")
+    assert status == 2 and not out.exists()
+    assert "no figure" in capsys.readouterr().err
+
+
+# KIT MEDIAN
+
+@pytest.mark.parametrize("rows", [REFERENCE, REFERENCE[::-1]])
+def test_kit_medians_per_cell_by_hand(root, rows):
+    signoff_outputs(root / "signoff", rows)
+    found = reports.kit_figures(CELLS)
+    # inv_1: 0.05, 0.10, 0.25, odd, the middle one; inv_4: 0, 0.1, 0.2, 0.3, even, the mean of 0.1 and 0.2
+    assert found["cells"][INV1] == (3, pytest.approx(0.10))
+    assert found["cells"][INV4] == (4, pytest.approx(0.15))
+    # all seven: 0, 0.05, 0.1, 0.1, 0.2, 0.25, 0.3
+    assert found["count"] == 7 and found["median"] == pytest.approx(0.10)
+    # whole picoseconds, so each time moves by 0.5 ps: the least errors have 90 against 100 ps in the middle, the
+    # greatest 110 against 100 ps
+    assert found["span"] == (pytest.approx(1 - 90.5 / 99.5), pytest.approx(110.5 / 99.5 - 1))
+
+
+@pytest.mark.parametrize("figure, said", [
+    (10.0, "is 10.00000 % and signoff gives 10.00000 %, the same figure."),
+    (10.5, "which takes in signoff's figure. The csv agrees with signoff to within its rounding, but it does not"),
+    (12.0, "so the csv does not reproduce signoff's figure.")])
+def test_kit_median_says_how_it_meets_signoff(root, figure, said):
+    signoff_outputs(root / "signoff", figure=figure)
+    text = " ".join(reports.kit_section(reports.kit_figures(CELLS)))
+    assert said in text
+    assert "| sg13g2_inv_1 | 3       | 10.00%       |" in text and "| all cells    | 7       | 10.00%       |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ("absent", "cannot read .*reference.typ_1p20V_25C.csv"),
+    ("column", "has no column kit_ps"),
+    ("number", "row 2: cannot read own_ps '9.5x'"),
+    ("cell", "has no rows of sg13g2_inv_4"),
+    ("figure", "cannot read .*report.json: KeyError"),
+])
+def test_garbled_signoff_outputs_fail(root, change, message):
+    folder = root / "signoff"
+    if change == "absent":
+        (folder / "models" / "reference.typ_1p20V_25C.csv").unlink()
+    elif change == "column":
+        signoff_outputs(folder, header="cell,arc,timing_type,table,index,own_ps,kit")
+    elif change == "number":
+        signoff_outputs(folder, [REFERENCE[0], (INV1, "cell_fall", "9.5x", "100")] + REFERENCE[2:])
+    elif change == "cell":
+        signoff_outputs(folder, REFERENCE[:3])
+    else:
+        (folder / "report.json").write_text(json.dumps({"figures": {}}))
+    with pytest.raises(reports.ReportError, match=message):
+        reports.kit_figures(CELLS)
+
+
+def test_reference_cells_are_those_written_there(root):
+    outputs(root, "typ_1p20V_25C", written=(INV1,), left_out=(INV4,))
+    assert reports.reference_cells(gathered("typ_1p20V_25C"), CELLS) == [INV1]
+    assert reports.reference_cells({}, CELLS) == list(CELLS)
 
 
 def test_left_out_cell_without_a_list_row_says_so(root):

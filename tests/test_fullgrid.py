@@ -206,6 +206,10 @@ def test_report_from_stand_in_runs(tmp_path, monkeypatch, library_without, capsy
         assert len(row["misses"]) == 1
         assert row["worst"]["error"] == pytest.approx(1 / 1.08 - 1)
         assert sum(count for _, count in row["histogram"]) == row["entries"]
+        # every judged entry in row order, the one at (1, 1) sixth
+        expected = [1 / 1.03 - 1] * 25
+        expected[6] = 1 / 1.08 - 1
+        assert row["errors"] == pytest.approx(expected)
     text = (tmp_path / f"fullgrid_{CORNER}.txt").read_text()
     assert text.startswith(f"Full grid at {CORNER}: {path}, cells sg13g2_inv_1, bound 5 % or 2 ps, "
                            f"python -m niscale.checks.fullgrid --corner {CORNER}")

@@ -233,7 +233,8 @@ def summary(corner_name, path, dropped, judged, command, workers, seconds, left_
         "passed": all(not result.misses for result in judged),
         "tables": [{"cell": result.cell, "table": result.table, "entries": len(result.items),
                     "misses": [figures(item) for item in result.misses], "worst": figures(result.worst),
-                    "histogram": [[label, count] for label, count in result.histogram]}
+                    "histogram": [[label, count] for label, count in result.histogram],
+                    "errors": [item.error for item in result.items]}
                    for result in judged],
     }
 

@@ -29,12 +29,13 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates at each of `CORNERS`: unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback; `make -j` checks corners side by side |
 | `make fullgrid` | judges every written entry of the four delay and transition tables of `CELLS` at `CORNERS`, less the calibration lattice points, against ngspice of the kit netlist at 5 % or 2 ps, and writes `build/checks/fullgrid_CORNER.txt` and `.json`; `WORKERS` caps the pool |
+| `make histograms` | draws the full-grid error of every written entry at `CORNERS` as one PNG per supply, `doc/figures/fullgrid_typ_1p20V.png` and so on (`python bench/histograms.py`, which needs the `bench` extra, matplotlib) |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 | `make sample-lib`, `make sample-check` | build and gate the CI sample: the corners of `signoff/sample.toml` that have a library, and the cells of its locked limits that `signoff/pending` does not list as not yet built (`python -m niscale.sample` prints them and refuses anything outside the lock) |
 | `make signoff-all` | builds `CELLS` at `CORNERS`, runs the own gates and `signoff run signoff/sg13g2.toml`, and writes `build/signoff-all.txt` with the commit, the cores and the time of each part |
 
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
-| `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check` and `make fullgrid` |
+| `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check`, `make fullgrid`, `make histograms` and signoff's comparison with the kit's tables at typ_1p20V_25C |
 | `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
 | `python bench/raw_corners.py` | the worst error of each raw check by input class at the twelve corners |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
