@@ -294,6 +294,32 @@ def biquadratic_log(grid, slews, loads, slew, load, offset=0.0):
     return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))
 
 
+def share_reading(grid, nodes, shares, loads, load, offset):
+    """The ratio read through the 3 x 3 lattice: along each lattice load quadratic in the delay share
+    (delay over Tout50 of the own solver), then quadratic in log(load + offset) across the lattice loads.
+
+    nodes[i][j] is the delay share at lattice slew i and load j, and shares[j] that of the point's slew
+    at lattice load j. Tout50's error at slow inputs is mostly the switching threshold's, which grows
+    with the slew, so the ratio runs nearly straight in the delay share where a quadratic in log slew
+    missed 5 % of the small delays of the larger cells into light loads at 0.8 and 1.0 V, 125 C.
+    Outside the lattice the value is held at its edge.
+    """
+    nodes = np.asarray(nodes, dtype=float)
+    for j in range(nodes.shape[1]):
+        if not np.all(np.diff(nodes[:, j]) < 0):
+            raise CalibrationError(f"the own solver's delay share does not fall with the slew at lattice load "
+                                   f"{loads[j]:.4g} F: {nodes[:, j].tolist()}")
+    loads = np.asarray(loads, dtype=float) + offset
+    rows = []
+    for j in range(nodes.shape[1]):
+        x = np.clip(np.asarray(shares[j], dtype=float), nodes[-1, j], nodes[0, j])
+        u = quadratic_weights(nodes[:, j], x)
+        rows.append(sum(u[i] * grid[i, j] for i in range(3)))
+    y = np.clip(np.log(np.asarray(load, dtype=float) + offset), np.log(loads[0]), np.log(loads[-1]))
+    v = quadratic_weights(np.log(loads), y)
+    return sum(v[j] * rows[j] for j in range(3))
+
+
 class Shape:
     """The own solver's tables on the library's edge, each point solved once for both edges and kept."""
 
@@ -358,9 +384,30 @@ class Surrogate(Shape):
                             for number, run in enumerate(runs)})
         self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
                        for edge in EDGES for quantity in QUANTITIES}
+        self.offset = LOAD_OFFSET * calibration.in_flight
+        self.nodes = {edge: self.shares(edge, self.slews, self.loads) for edge in EDGES}
+
+    def shares(self, edge, slews, loads):
+        """The own solver's delay over Tout50 on slews x loads, slews held inside the lattice."""
+        slews = np.clip(np.asarray(slews, dtype=float), self.slews[0], self.slews[-1])
+        tout50 = self.solved_values(edge, "tout50", slews, loads)
+        return (tout50 - slews[:, None] * self.waveform.middle) / tout50
+
+    def prefetch(self, slews, loads):
+        super().prefetch(slews, loads)
+        slews = np.clip(np.unique(np.ravel(slews)), self.slews[0], self.slews[-1])
+        super().prefetch(*self._mesh(slews, self.loads))
+
+    def ratio(self, edge, quantity, slew, load):
+        """The ngspice over solver ratio at (slew, load) arrays of one shape, by share_reading."""
+        slew, load = np.asarray(slew, dtype=float), np.asarray(load, dtype=float)
+        flat = np.unique(np.clip(slew.ravel(), self.slews[0], self.slews[-1]))
+        table = self.shares(edge, flat, self.loads)
+        positions = np.searchsorted(flat, np.clip(slew, self.slews[0], self.slews[-1]))
+        shares = [table[positions, j] for j in range(len(self.loads))]
+        return share_reading(self.ratios[(edge, quantity)], self.nodes[edge], shares, self.loads, load, self.offset)
 
     def _corrected(self, edge, quantity, slews, loads):
         slew, load = self._mesh(slews, loads)
         shape = self.solved_values(edge, quantity, slews, loads)
-        return shape * biquadratic_log(self.ratios[(edge, quantity)], self.slews, self.loads, slew, load,
-                                       LOAD_OFFSET * self.calibration.in_flight)
+        return shape * self.ratio(edge, quantity, slew, load)

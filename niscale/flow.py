@@ -252,8 +252,9 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         "cell_rise, cell_fall: ngspice Tout50 at the calibration lattice (8 pulse runs per cell, both edges",
         "  each), shaped between the runs by the own solver (trapezoidal integration of the output node on",
         "  equations (2) to (4) of CMOS Inverter Analytical Delay Model Considering All Operating Regions,",
-        "  fitted, and the fitted capacitances), the ratio quadratic in log slew and log load, less the time of",
-        "  the input's 50 % crossing.",
+        "  fitted, and the fitted capacitances), less the time of the input's 50 % crossing. The ratio is read",
+        "  quadratic in the solver's delay over Tout50 along each lattice load, then quadratic in log(load plus",
+        f"  {calibrate.LOAD_OFFSET:g} times the pin capacitance) across them.",
         "rise_transition, fall_transition: ngspice output transitions at the same 8 runs, shaped the same way.",
         f"Fit check: the own solver on the input edge must hold Tout50 at every run ({fit_bounds} by input class).",
         "Approximation check: the analytical model of Section II against the own solver, both on a straight ramp,",
@@ -481,6 +482,9 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform, solved)
     except solver.SolverError as error:
         record.left_out = f"own solver failed: {error}"
+        return record
+    except calibrate.CalibrationError as error:
+        record.left_out = f"no correction between the lattice runs: {error}"
         return record
     except CellLimitError as error:
         record.left_out = f"no load within max_transition: {error}"

@@ -168,6 +168,60 @@ def test_biquadratic_log_off_grid_and_in_the_last_interval():
     assert calibrate.biquadratic_log(grid, slews, loads, 1000.0, 64.0) == pytest.approx(13.0)
 
 
+def test_biquadratic_log_shifts_the_load_axis_by_the_offset():
+    slews = np.array([1.0, 10.0, 100.0])
+    loads = np.array([1.0, 7.0, 31.0])            # plus 1: 2, 8, 32, so log4 positions 0.5, 1.5, 2.5
+    grid = np.array([[1.0, 2.0, 3.5], [4.0, 5.5, 7.0], [8.0, 11.0, 13.0]])
+    for j, load in enumerate(loads):
+        assert calibrate.biquadratic_log(grid, slews, loads, 1.0, load, 1.0) == pytest.approx(grid[0, j])
+    # load 3: log4(3 + 1) = 1, halfway between the first two nodes in log(load + 1)
+    weights = np.array([(1 - 1.5) * (1 - 2.5) / ((0.5 - 1.5) * (0.5 - 2.5)), (1 - 0.5) * (1 - 2.5) / ((1.5 - 0.5) * (1.5 - 2.5)),
+                        (1 - 0.5) * (1 - 1.5) / ((2.5 - 0.5) * (2.5 - 1.5))])
+    assert calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0, 1.0) == pytest.approx(weights @ grid[0])
+    assert calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0, 1.0) != pytest.approx(
+        calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0))
+
+
+SHARE_NODES = np.array([[0.9, 0.95, 0.99], [0.5, 0.7, 0.9], [0.1, 0.3, 0.6]])   # slew i, load j
+SHARE_LOADS = np.array([1.0, 10.0, 100.0])
+
+
+def plane(share, load):
+    """A ratio quadratic in the delay share and in log10(load): the reading must return it anywhere."""
+    y = np.log10(load)
+    return 1.0 + 0.2 * share - 0.1 * share ** 2 + 0.03 * y + 0.01 * y ** 2 + 0.05 * share * y
+
+
+def test_share_reading_is_exact_at_the_nodes_and_on_a_quadratic_between():
+    grid = plane(SHARE_NODES, SHARE_LOADS[None, :])
+    assert len(set(np.round(grid.ravel(), 12))) == 9
+    for i in range(3):
+        for j in range(3):
+            shares = [np.array(SHARE_NODES[i, k]) for k in range(3)]
+            assert calibrate.share_reading(grid, SHARE_NODES, shares, SHARE_LOADS, SHARE_LOADS[j], 0.0) == \
+                pytest.approx(grid[i, j])
+
+    # off the grid in both axes, and in the last interval of both, the point's share at each lattice load
+    # taken at one part of the way along each load's nodes
+    for part, load in ((0.3, 3.0), (0.8, 60.0)):
+        shares = [SHARE_NODES[0, k] + part * (SHARE_NODES[2, k] - SHARE_NODES[0, k]) for k in range(3)]
+        expected = sum(weight * plane(shares[k], SHARE_LOADS[k]) for k, weight in
+                       enumerate(calibrate.quadratic_weights(np.log(SHARE_LOADS), np.log(load))))
+        found = calibrate.share_reading(grid, SHARE_NODES, [np.array(x) for x in shares], SHARE_LOADS, load, 0.0)
+        assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_share_reading_holds_its_edges_and_refuses_a_share_that_does_not_fall():
+    grid = plane(SHARE_NODES, SHARE_LOADS[None, :])
+    outside = [np.array(-1.0)] * 3
+    assert calibrate.share_reading(grid, SHARE_NODES, outside, SHARE_LOADS, 1000.0, 0.0) == pytest.approx(grid[2, 2])
+    for rows in ((0, 1), (1, 0)):
+        nodes = SHARE_NODES.copy()
+        nodes[rows[0], 1], nodes[rows[1], 1] = 0.7, 0.7
+        with pytest.raises(calibrate.CalibrationError, match="does not fall with the slew at lattice load 10"):
+            calibrate.share_reading(grid, nodes, [np.array(0.5)] * 3, SHARE_LOADS, 5.0, 0.0)
+
+
 def test_quadratic_weights_follow_a_parabola():
     nodes = np.array([0.0, 1.0, 3.0])
     weights = calibrate.quadratic_weights(nodes, 2.0)
