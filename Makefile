@@ -59,7 +59,8 @@ fullgrid: $(VENV)/.installed
 
 # one PNG per supply in doc/figures from the full-grid outputs of every corner
 histograms: $(VENV)/.installed
-	$(PY) bench/histograms.py $(CORNER_ARGS)
+	corners="$$($(PY) -m niscale written $(CORNER_ARGS))" && \
+	$(PY) bench/histograms.py $$(for corner in $$corners; do printf -- '--corner %s ' $$corner; done)
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q
