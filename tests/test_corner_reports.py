@@ -306,3 +306,32 @@ def test_spanning_row_keeps_the_grid_square():
 
 def test_time_text_picks_its_unit():
     assert reports.ps(12.5e-12) == "12.5 ps" and reports.ps(3.2e-9) == "3.2 ns" and reports.ps(0.2e-3) == "200 us"
+
+
+# A CORNER WHOSE EVERY CELL IS LEFT OUT
+
+def whole_corner(root, corner):
+    outputs(root, corner, written=(), left_out=CELLS)
+    for name in ("fullgrid", "unseen", "paths", "solver", "playback"):
+        (root / "checks" / f"{name}_{corner}.json").unlink()
+
+
+def test_corner_left_out_whole_needs_no_gate_outputs_but_its_row(root):
+    outputs(root, "typ_1p20V_25C")
+    whole_corner(root, "typ_1p00V_m40C")
+    reports.PENDING.write_text(f"{LISTED}   left out\nsg13g2:liberty:typ_1p00V_m40C/present   every cell left out\n")
+    status, out = report(root, "typ_1p20V_25C", "typ_1p00V_m40C")
+    assert status == 0
+    text = out.read_text()
+    assert "Every cell is left out here, so the library holds none and no gate runs" in text
+    assert "| typ_1p00V_m40C | corner left out" in text
+    data = gathered("typ_1p20V_25C", "typ_1p00V_m40C")
+    assert [row[:2] for row in reports.summary_rows(data)][2:] == [["typ_1p00V_m40C (listed)", INV1],
+                                                                  ["typ_1p00V_m40C (listed)", INV4]]
+
+
+def test_corner_left_out_whole_off_the_list_stops_the_report(root, capsys):
+    outputs(root, "typ_1p20V_25C")
+    whole_corner(root, "typ_1p00V_m40C")
+    assert report(root, "typ_1p20V_25C", "typ_1p00V_m40C")[0] == 2
+    assert "sg13g2:liberty:typ_1p00V_m40C/present is not on the list" in capsys.readouterr().err
