@@ -86,9 +86,16 @@ sample-check: $(VENV)/.installed
 pending: $(VENV)/.installed
 	$(PY) -m niscale.checks.pending signoff/pending
 
-samples: lib
-	mkdir -p samples
-	for corner in $(SAMPLES); do cp build/lib/$$corner/niscale_sg13g2_$$corner.lib samples/ || exit 1; done
+# The samples hold the CI sample's cells, as the sample build makes them, so they are built in a folder of their own:
+# a corner's library keeps every cell ever built into its folder.
+samples: $(VENV)/.installed
+	rm -rf build/samples && mkdir -p samples
+	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $$vars && \
+	for corner in $(SAMPLES); do \
+	  $(PY) -m niscale lib --corner $$corner $$(for cell in $$CELLS; do printf -- '--cell %s ' $$cell; done) \
+	    --out build/samples && \
+	  cp build/samples/$$corner/niscale_sg13g2_$$corner.lib samples/ || exit 1; \
+	done
 
 bench: $(VENV)/.installed
 	$(PY) bench/model_table.py

@@ -91,7 +91,9 @@ The gates of ``make check-CORNER`` with sg13g2_inv_1 and sg13g2_inv_4 were run o
 
 Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 steps), 9 to 16 s of playback (the same points on the fitted equations) and 3 to 4 s of the solver check, about 20 to 37 s in all. The timed chains and the mapping are run once per corner and cost 18 to 29 s. With two cells that share carries the total past 40 s at 1.2 V and 0.4 V. The per-cell part alone is 37 s at typ_1p20V_25C and 34 s at typ_0p40V_m40C, so more cells per corner bring the figure toward it but not far under 40 s; the unseen runs at 160 steps and the playback's behavioural sources are where the rest goes.
 
-``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the two cells at the twelve corners took 201 s on this eight-core machine at commit 7033fea, with the fits stored and an empty deck cache: 28 s of library, 167 s of gates and 5 s of signoff, whose arcs check reported 3.4 s for 198 items.
+``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the four inverters at the eighteen typ corners took 478 s on this eight-core machine at commit f03d495, with the fits stored and an empty deck cache: 101 s of library, 369 s of gates at the sixteen corners that hold a cell, and 8 s of signoff, whose arcs check reported 7 s for 540 items. The gates per cell and corner were not timed again one command at a time for this step. With the two cells of commit 7033fea the same command took 201 s.
+
+``make fullgrid WORKERS=8`` judged the 60 written cells at the sixteen corners (41,640 entries) in 654 s on the same machine, on the libraries of commit c680b19.
 
 Clean-clone CI
 --------------

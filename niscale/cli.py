@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 
 from . import fits, flow, kit, runner
 from .calibrate import CalibrationError
@@ -20,8 +21,8 @@ ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationE
 
 
 def build_one(job):
-    name, cells = job
-    return flow.build_corner(name, cells)
+    name, cells, folder = job
+    return flow.build_corner(name, cells, folder=folder)
 
 
 def lib(args):
@@ -29,14 +30,15 @@ def lib(args):
     if args.workers is not None and args.workers < 1:
         raise CornerError(f"--workers {args.workers}: at least one worker is needed")
     workers = min(args.workers or 1, len(args.corner))
+    folder = Path(args.out) if args.out else flow.LIB
     if workers > 1:
         # one corner per worker; each corner runs its lattice beside its fit, so a worker may use two cores
-        outcomes = runner.run_all(build_one, [(name, cells) for name in args.corner], workers)
+        outcomes = runner.run_all(build_one, [(name, cells, folder) for name in args.corner], workers)
     else:
         outcomes = []
         for name in args.corner:
             try:
-                outcomes.append((flow.build_corner(name, cells), None))
+                outcomes.append((flow.build_corner(name, cells, folder=folder), None))
             except ERRORS as error:
                 outcomes.append((None, error))
     failed = []
@@ -120,6 +122,8 @@ def main(argv=None):
     build.add_argument("--cell", action="append")
     build.add_argument("--kit", default=kit.KIT)
     build.add_argument("--workers", type=int, help="corners built at once (default 1)")
+    build.add_argument("--out", help="library folder (default build/lib); a corner's library there holds every "
+                       "cell built into it")
     fitting = commands.add_parser("fits", help="fit every device geometry of the cells at every corner")
     fitting.add_argument("--corner", action="append")
     fitting.add_argument("--cell", action="append")

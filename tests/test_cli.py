@@ -32,7 +32,7 @@ def test_missing_pdk_root_says_so(capsys, monkeypatch):
 def test_a_corner_that_fails_leaves_the_others_built(capsys, monkeypatch):
     built = []
 
-    def build_corner(name, cells):
+    def build_corner(name, cells, folder=None):
         kit.corner(name)
         built.append(name)
         return flow.CornerBuild(name, f"build/lib/{name}.lib", cells=list(cells))

@@ -334,6 +334,23 @@ def test_side_loads_of_the_fanout_chain_are_off_the_path():
 # MIXED INVERTER PATHS AGAINST THE WRITTEN LIMITS
 
 SAMPLES = kit.ROOT / "samples"
+# pin capacitance and max_capacitance, F, of inv_2 and inv_8 in the library of make lib at commit f03d495; the
+# committed samples hold the CI sample's cells only
+WRITTEN = {"typ_0p20V_125C": {"sg13g2_inv_2": (4.8414275e-15, 21.958413e-15),
+                              "sg13g2_inv_8": (18.01155e-15, 66.23342e-15)},
+           "typ_1p20V_25C": {"sg13g2_inv_2": (6.7115667e-15, 0.6e-12), "sg13g2_inv_8": (24.530667e-15, 2.4e-12)}}
+
+
+def four_inverters(corner):
+    """The committed sample of the corner, with inv_2 and inv_8 as copies of its inv_4 at their own pin
+    capacitance and max_capacitance."""
+    from dataclasses import replace
+
+    library = paths.read_library(SAMPLES / f"niscale_sg13g2_{corner}.lib")
+    for name, (pin, limit) in WRITTEN[corner].items():
+        library.cells[name] = replace(library.cells["sg13g2_inv_4"], name=name, input_capacitance=pin,
+                                      max_capacitance=limit)
+    return library
 
 
 def net_load(case, library, net):
@@ -343,11 +360,11 @@ def net_load(case, library, net):
 
 def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_timed(tmp_path, monkeypatch):
     # at 0.2 V and 125 C inv_1 may drive about 16 fF, less than inv_8's input and the wire
-    library = paths.read_library(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib")
+    library = four_inverters("typ_0p20V_125C")
     case = paths.read_case(CASES / "paths_inverters.v")
     limit = library.cells["sg13g2_inv_1"].max_capacitance
     load = net_load(case, library, "n1")
-    assert load > limit
+    assert load == pytest.approx(2e-15 + 18.01155e-15) and load > limit
     [past] = paths.past_limits(case, library)
     assert past == (f"stage1 drives {load * 1e15:.4g} fF on n1, past sg13g2_inv_1's max_capacitance "
                     f"{limit * 1e15:.4g} fF")
@@ -359,6 +376,7 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
         return paths.PathResult(case.name, case.cells, True, edges=[
             paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
     monkeypatch.setattr(paths, "time_path", time_path)
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
     report = paths.check(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib", "typ_0p20V_125C", pending_list(tmp_path, []),
                          cases_folder(tmp_path, "paths_inverters", "paths_inverters_graded"))
     assert timed == ["paths_inverters_graded"]
@@ -369,7 +387,7 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
 
 @pytest.mark.parametrize("factor, crossed", [(0.9999, True), (1.0001, False)])
 def test_mixed_path_limit_of_a_middle_cell(factor, crossed):
-    library = paths.read_library(SAMPLES / "niscale_sg13g2_typ_1p20V_25C.lib")
+    library = four_inverters("typ_1p20V_25C")
     case = paths.read_case(CASES / "paths_inverters.v")
     assert paths.past_limits(case, library) == []
     load = net_load(case, library, "n3")
