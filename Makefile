@@ -57,7 +57,7 @@ fullgrid: $(VENV)/.installed
 	done; \
 	exit $$status
 
-# one PNG per supply in doc/figures from the full-grid outputs of every corner
+# one PNG per supply in doc/figures from the full-grid outputs of every corner with a written cell
 histograms: $(VENV)/.installed
 	corners="$$($(PY) -m niscale written $(CORNER_ARGS))" && \
 	$(PY) bench/histograms.py $$(for corner in $$corners; do printf -- '--corner %s ' $$corner; done)

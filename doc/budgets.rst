@@ -98,7 +98,7 @@ Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 ste
 Clean-clone CI
 --------------
 
-``.ci/run`` on a clean clone of commit 632f1da with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 655 s. It builds the sample (sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults.
+``.ci/run`` on a clean clone of commit 7b35bfe with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 659 s (10 min 59 s of wall time under ``time``), against the budget of 40 minutes. It builds the sample (sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults. A ``make signoff-all`` ran on cores 2 to 7 beside it for part of the time.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +106,16 @@ Clean-clone CI
    * - part
      - seconds
    * - virtual environment
-     - 47
+     - 59
    * - device fits (``make fits``, all 23 corners)
-     - 76
+     - 77
    * - sample library (``make sample-lib``)
-     - 22
-   * - tests (``make test``)
-     - 306
+     - 26
+   * - tests (``make test``, 766 passed and 27 expected failures)
+     - 274
    * - own gates on the sample (``make sample-check``)
-     - 144
+     - 164
    * - ``signoff run signoff/sample.toml``, faults 54 s of it
-     - 60
+     - 59
 
-The verdict was SIGNOFF OPEN, with only the listed parts open (sg13g2_buf_4 at the three corners and slow_1p08V_125C). Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, -50.8 %). The kit median at typ_1p20V_25C was 4.83 %.
-
+The verdict was SIGNOFF OPEN, with only the listed parts open (sg13g2_buf_4 at the three corners and slow_1p08V_125C). Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's two cells at typ_1p20V_25C was 4.08 %.

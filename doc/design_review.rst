@@ -275,7 +275,7 @@ Found in the step of inv_2, inv_8 and the 1.0 and 0.8 V corners
 * **inv_4 had been built on inv_1's loads.** The index came from the kit's delay template, whose loads end at 0.3 pF, while the kit writes each cell's own loads (0.6, 1.2 and 2.4 pF for inv_2, inv_4 and inv_8). Each cell's index is now read from its own tables in the kit's Liberty of the header corner (``liberty.cell_index``), and a cell missing there, without an arc, or with tables of unequal index is refused (``tests/test_flow.py``).
 * **On their own loads, the larger cells missed between the lattice runs.** With the ratio read quadratically in log slew and log load, the unseen points of the new build missed at seven of the sixteen corners with a library, from 1 of 512 figures at typ_1p20V_25C to 33 of 524 at typ_0p80V_125C (worst +23.2 %, inv_8's cell_rise at 3.25 ns into 1.9 fF at typ_1p00V_125C), nearly all of them delays of inv_2, inv_4 and inv_8 that were too long at slow inputs into loads of a few femtofarads. Two causes were measured on inv_8 at typ_1p00V_125C and typ_0p80V_25C with ngspice runs between the lattice points (scratch scripts, not committed):
 
-  - Below the cell's own capacitance the ratio flattens, and through lattice loads of 1 fF, 107 fF and 2.4 pF a quadratic in log load bends up there (worst delay error 10.0 % at typ_0p80V_25C). Read in log(load + pin capacitance), the same runs gave 4.6 %, and the unseen misses fell to 6 at typ_0p80V_125C and 7 at typ_1p00V_125C.
+  - Below the cell's own capacitance the ratio flattens, and through lattice loads of 1 fF, 107 fF and 2.4 pF a quadratic in log load bends up there (worst delay error 10.0 % at typ_0p80V_25C). Read in log(load + the model's input capacitance), the same runs gave 4.6 % (the build adds the measured pin capacitance), and the unseen misses fell to 6 at typ_0p80V_125C and 7 at typ_1p00V_125C.
   - At slow inputs the delay of these cells into 1 fF is 1.5 to 4 % of Tout50 at 125 °C (39 ps of about 2.7 ns for inv_8 at 3.2 ns and 1.0 V), so a 0.2 % error of the ratio misses 5 % of the delay. Tout50's remaining error there is mostly the solver's switching threshold, which grows with the slew, so the ratio runs nearly straight in the solver's delay over Tout50. Read quadratically in that share along each lattice load, inv_8 at typ_1p00V_125C went from 11.2 % to 2.26 % worst over 120 delays, and no unseen point or full-grid entry misses at any corner.
 
 * **The fit check leaves every cell out at -40 °C and 1.0 or 0.8 V.** The own solver's Tout50 of the falling output at the fastest input into the largest load is +12.4 % and +12.3 % off ngspice there, against the bound of 12 %, for all four inverters alike. It is the device fit's error at -40 °C (``niscale:fit:typ_1p00V_m40C`` and ``typ_0p80V_m40C``, 22.9 % and 18.6 % in current), so both corners stand on the list whole and have no library in ``signoff/sg13g2.toml``. The gates skip a corner only when ``python -m niscale written`` finds its row.

@@ -32,6 +32,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `make histograms` | draws the full-grid error of every written entry at `CORNERS` as one PNG per supply, `doc/figures/fullgrid_typ_1p20V.png` and so on (`python bench/histograms.py`, which needs the `bench` extra, matplotlib) |
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 | `make sample-lib`, `make sample-check` | build and gate the CI sample: the corners of `signoff/sample.toml` that have a library, and the cells of its locked limits that `signoff/pending` does not list as not yet built (`python -m niscale.sample` prints them and refuses anything outside the lock) |
+| `make samples` | builds the CI sample's cells at `SAMPLES` (typ_1p20V_25C and typ_0p20V_125C) in `build/samples/`, a folder of their own, and copies the libraries to `samples/`, which `signoff/sample.toml` holds to the CI build |
 | `make signoff-all` | builds `CELLS` at `CORNERS`, runs the own gates and `signoff run signoff/sg13g2.toml`, and writes `build/signoff-all.txt` with the commit, the cores and the time of each part |
 
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
