@@ -280,5 +280,5 @@ Found in the step of inv_2, inv_8 and the 1.0 and 0.8 V corners
 
 * **The fit check leaves every cell out at -40 °C and 1.0 or 0.8 V.** The own solver's Tout50 of the falling output at the fastest input into the largest load is +12.4 % and +12.3 % off ngspice there, against the bound of 12 %, for all four inverters alike. It is the device fit's error at -40 °C (``niscale:fit:typ_1p00V_m40C`` and ``typ_0p80V_m40C``, 22.9 % and 18.6 % in current), so both corners stand on the list whole and have no library in ``signoff/sg13g2.toml``. The gates skip a corner only when ``python -m niscale written`` finds its row.
 * **inv_8 at 0.6 V, 25 and 125 °C.** Like inv_4, it misses the very slow input into 1 fF in the fit check, by +2.23 % and +2.45 %.
-* **Stored stratified entries follow the written index.** A stored position picks the written entry nearest to it, so a rebuild whose refinement adds other points can move it onto a calibration point, where the gate refuses to run. The positions of this step were drawn on the final build. Those of inv_1 and inv_4 were kept, and all of them still resolve.
+* **Stored stratified entries follow the written index.** A stored position picks the written entry nearest to it, so a rebuild whose refinement adds other points can move it onto a calibration point, where the gate refuses to run. The positions of this step were first drawn on an intermediate build, and after the final rebuild one stratified entry of typ_0p20V_125C fell on a lattice point. On those first positions the unseen gate of the final tables passed at every other corner, so the new cells' positions were drawn again on the final build. Those of inv_1 and inv_4 were kept, and all of them still resolve.
 * **The issue's example path crosses a limit.** inv_1 driving inv_8 (``paths_inverters``) puts 20.0 fF on inv_1's output at typ_0p20V_125C, past its max_capacitance of 16.1 fF, so the path is reported with that limit and not timed there. ``paths_inverters_graded`` (inv_1, inv_2, inv_8, inv_4) lies within every cell's limits at every corner with a library, and ``paths_inv1_inv4`` is the mixed path of the CI sample's two cells.
