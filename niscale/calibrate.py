@@ -278,17 +278,16 @@ def quadratic_weights(nodes, x):
             (x - a) * (x - b) / ((c - a) * (c - b)))
 
 
-def biquadratic_log(grid, slews, loads, slew, load, offset=0.0):
-    """Lagrange interpolation through the 3 x 3 lattice, quadratic in log slew and in log(load + offset).
+def biquadratic_log(grid, slews, loads, slew, load):
+    """Lagrange interpolation through the 3 x 3 lattice, quadratic in log slew and in log load.
 
     The ratio of ngspice to the model peaks between the lattice slews at small loads, where the delay is
-    a small part of Tout50, so a bilinear reading missed 5 % of the delay there. Below the cell's own
-    capacitance the ratio flattens, and a quadratic in log load alone bends up there for the larger
-    cells, so the load axis is shifted by `offset`. Outside the lattice the value is held at its edge.
+    a small part of Tout50, so a bilinear reading missed 5 % of the delay there. Outside the lattice the
+    value is held at its edge. The build reads the ratio by share_reading; bench/lattice_sweep.py keeps
+    this reading, on which it placed the lattice.
     """
-    loads = np.asarray(loads, dtype=float) + offset
     x = np.clip(np.log(np.asarray(slew, dtype=float)), np.log(slews[0]), np.log(slews[-1]))
-    y = np.clip(np.log(np.asarray(load, dtype=float) + offset), np.log(loads[0]), np.log(loads[-1]))
+    y = np.clip(np.log(np.asarray(load, dtype=float)), np.log(loads[0]), np.log(loads[-1]))
     u = quadratic_weights(np.log(slews), x)
     v = quadratic_weights(np.log(loads), y)
     return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))

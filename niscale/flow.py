@@ -167,19 +167,24 @@ def delay_ratio(corner, load, waveform=DRIVER, inverter=None):
 
 def scaled_index(corner_name, cell_name=FO4_CELL):
     """The kit's own index of the cell at the header corner, its slews scaled by the FO4 delay of the corner over
-    that of the header corner. At a shipped corner the kit's index is used as it is. The loads are never scaled.
-    A cell that the header corner's Liberty lacks, or whose tables there differ in index, is refused."""
+    that of the header corner. At a shipped corner the kit's index is used as it is. The loads are never scaled."""
     corner = kit.corner(corner_name)
     nominal = kit.corner(header_name(corner))
-    try:
-        slews, loads = liberty.cell_index(kit.kit_liberty(nominal.name), cell_name)
-    except liberty.LibertyError as error:
-        raise CornerError(f"no kit index for {cell_name} at the header corner {nominal.name}: {error}") from None
     if nominal.name == corner.name:
-        return CornerIndex(corner.name, nominal.name, slews, loads, 1.0)
+        return own_index(CornerIndex(corner.name, nominal.name, None, None, 1.0), cell_name)
     fo4 = {corner.name: fo4_delay(corner), nominal.name: fo4_delay(nominal)}
-    scale = fo4[corner.name] / fo4[nominal.name]
-    return CornerIndex(corner.name, nominal.name, slews * scale, loads, scale, fo4)
+    return own_index(CornerIndex(corner.name, nominal.name, None, None, fo4[corner.name] / fo4[nominal.name], fo4),
+                     cell_name)
+
+
+def own_index(index, cell_name):
+    """The cell's own kit index at the header corner of `index`, on its slew scale. A cell that the header
+    corner's Liberty lacks, or whose tables there differ in index, is refused."""
+    try:
+        slews, loads = liberty.cell_index(kit.kit_liberty(index.header), cell_name)
+    except liberty.LibertyError as error:
+        raise CornerError(f"no kit index for {cell_name} at the header corner {index.header}: {error}") from None
+    return CornerIndex(index.corner, index.header, slews * index.scale, loads, index.scale, index.fo4)
 
 
 def with_end(index, cell_name, inverter, waveform=DRIVER):
@@ -537,8 +542,8 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     cells = [netlist.read_cell(name) for name in cell_names]
     prefit(corner, cells, workers)
     clock("device sweeps and fits")
-    indexes = {cell.name: scaled_index(corner.name, cell.name) for cell in cells}
     index = scaled_index(corner.name)
+    indexes = {cell.name: own_index(index, cell.name) for cell in cells}
     clock("slew scale")
     for cell in cells:
         record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)

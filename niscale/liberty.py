@@ -200,9 +200,10 @@ def _line(text, position):
     return text.count("\n", 0, position) + 1
 
 
-def header_text(text, where):
-    """The library group up to its first cell group, closed with a brace; the whole text if it has no cell group."""
-    depth = 0
+def cell_groups(text, where, first_only=False):
+    """Start and end of each cell group at the library's level, in order, once the braces balance. With
+    first_only the walk stops at the first cell group, whose end is then None."""
+    found, depth, start = [], 0, None
     for match in TOKEN.finditer(text):
         token = match.group()
         if token == "{":
@@ -213,16 +214,27 @@ def header_text(text, where):
                 if COMMENT.sub("", text[match.end():]).strip():
                     raise LibertyError(f"{where}: braces do not balance; the library group closes at line "
                                        f"{_line(text, match.start())}, before the end of the file")
-                return text
+                return found
             if depth < 0:
                 raise LibertyError(f"{where}: braces do not balance; a group closes at line "
                                    f"{_line(text, match.start())} before any opens")
+            if depth == 1 and start is not None:
+                found.append((start, match.end()))
+                start = None
         elif token.startswith("cell") and depth == 1:
-            return text[:match.start()] + "}\n"
+            if first_only:
+                return [(match.start(), None)]
+            start = match.start()
     if depth:
         raise LibertyError(f"{where}: braces do not balance; {depth} group{'s' * (depth != 1)} still open "
                            f"at the end of the file")
-    return text
+    return found
+
+
+def header_text(text, where):
+    """The library group up to its first cell group, closed with a brace; the whole text if it has no cell group."""
+    groups = cell_groups(text, where, first_only=True)
+    return text[:groups[0][0]] + "}\n" if groups else text
 
 
 @lru_cache(maxsize=8)
@@ -380,24 +392,15 @@ CELL_NAME = re.compile(r'cell\s*\(\s*"?([^"()\s]+)"?\s*\)')
 
 @lru_cache(maxsize=8)
 def _cell_spans(path, size, modified):
-    """The text of a Liberty file, and the span of each cell group at the library's level, by cell name."""
+    """The text of a Liberty file, where its first cell group starts, and the span of each cell group by name."""
     text = Path(path).read_text()
-    spans, depth, start, name = {}, 0, None, None
-    for match in TOKEN.finditer(text):
-        token = match.group()
-        if token == "{":
-            depth += 1
-        elif token == "}":
-            depth -= 1
-            if depth == 1 and start is not None:
-                spans[name] = (start, match.end())
-                start = None
-        elif token.startswith("cell") and depth == 1:
-            found = CELL_NAME.match(text, match.start())
-            if found is None:
-                raise LibertyError(f"{path}: cannot read the cell name at line {_line(text, match.start())}")
-            name, start = found.group(1), match.start()
-    return text, spans
+    spans = {}
+    for start, end in cell_groups(text, path):
+        found = CELL_NAME.match(text, start)
+        if found is None:
+            raise LibertyError(f"{path}: cannot read the cell name at line {_line(text, start)}")
+        spans[found.group(1)] = (start, end)
+    return text, min((start for start, _ in spans.values()), default=len(text)), spans
 
 
 def read_cell(path, cell_name):
@@ -407,12 +410,11 @@ def read_cell(path, cell_name):
     if not path.is_file():
         raise LibertyError(f"no Liberty file at {path}")
     status = path.stat()
-    text, spans = _cell_spans(str(path), status.st_size, status.st_mtime_ns)
+    text, first, spans = _cell_spans(str(path), status.st_size, status.st_mtime_ns)
     if cell_name not in spans:
         raise LibertyError(f"{path} has no cell {cell_name}")
     start, end = spans[cell_name]
-    head = header_text(text, path)
-    library = _parse_text(head[:head.rstrip().rindex("}")] + text[start:end] + "\n}\n", path)
+    library = _parse_text(text[:first] + text[start:end] + "\n}\n", path)
     return _cells(library, _header(library, str(path)), path)[cell_name]
 
 

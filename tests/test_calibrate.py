@@ -168,20 +168,6 @@ def test_biquadratic_log_off_grid_and_in_the_last_interval():
     assert calibrate.biquadratic_log(grid, slews, loads, 1000.0, 64.0) == pytest.approx(13.0)
 
 
-def test_biquadratic_log_shifts_the_load_axis_by_the_offset():
-    slews = np.array([1.0, 10.0, 100.0])
-    loads = np.array([1.0, 7.0, 31.0])            # plus 1: 2, 8, 32, so log4 positions 0.5, 1.5, 2.5
-    grid = np.array([[1.0, 2.0, 3.5], [4.0, 5.5, 7.0], [8.0, 11.0, 13.0]])
-    for j, load in enumerate(loads):
-        assert calibrate.biquadratic_log(grid, slews, loads, 1.0, load, 1.0) == pytest.approx(grid[0, j])
-    # load 3: log4(3 + 1) = 1, halfway between the first two nodes in log(load + 1)
-    weights = np.array([(1 - 1.5) * (1 - 2.5) / ((0.5 - 1.5) * (0.5 - 2.5)), (1 - 0.5) * (1 - 2.5) / ((1.5 - 0.5) * (1.5 - 2.5)),
-                        (1 - 0.5) * (1 - 1.5) / ((2.5 - 0.5) * (2.5 - 1.5))])
-    assert calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0, 1.0) == pytest.approx(weights @ grid[0])
-    assert calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0, 1.0) != pytest.approx(
-        calibrate.biquadratic_log(grid, slews, loads, 1.0, 3.0))
-
-
 SHARE_NODES = np.array([[0.9, 0.95, 0.99], [0.5, 0.7, 0.9], [0.1, 0.3, 0.6]])   # slew i, load j
 SHARE_LOADS = np.array([1.0, 10.0, 100.0])
 
