@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 from concurrent.futures import ProcessPoolExecutor
 
 from niscale import calibrate, edge, fit, flow, kit, netlist
@@ -11,10 +12,10 @@ TEMPERATURES = ("m40C", "25C", "125C")
 
 def corner_figures(job):
     """Worst error of each raw check by input class at one corner, from the lattice runs on `waveform`."""
-    name, waveform = job
+    name, waveform, cell_name = job
     corner = kit.corner(name)
-    cell = netlist.read_cell(CELL)
-    index = flow.corner_index(name, waveform)
+    cell = netlist.read_cell(cell_name)
+    index = flow.corner_index(name, waveform, cell_name)
     params = fit.cell_params(cell, corner)
     found = calibrate.calibrate(cell, corner, (index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]),
                                 params, waveform=waveform)
@@ -26,28 +27,41 @@ def corner_figures(job):
                       if error is not None and other == kind]
             if judged:
                 figures[f"{check.name} {check.quantity} {kind}"] = max(judged, key=abs)
-    return name, figures
+    return (name, cell_name), figures
+
+
+def bound(worst):
+    """The rule of every raw bound: the clean worst times 1.5, rounded up to a whole percent, at most 20 %."""
+    return min(math.ceil(round(abs(worst) * 150.0, 6)), 20) / 100.0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench/raw_corners.py")
     parser.add_argument("corner", nargs="*")
     parser.add_argument("--ramp", action="store_true", help="drive the lattice with a straight ramp")
+    parser.add_argument("--cell", action="append", help=f"cells judged together (default {CELL})")
     parser.add_argument("--json", help="write the figures to this file")
     args = parser.parse_args(argv)
     names = args.corner or [f"typ_{supply}_{temp}" for supply in SUPPLIES for temp in TEMPERATURES]
+    cells = args.cell or [CELL]
     waveform = edge.RAMP if args.ramp else edge.DRIVER
     with ProcessPoolExecutor() as pool:
-        found = dict(pool.map(corner_figures, [(name, waveform) for name in names]))
+        found = dict(pool.map(corner_figures, [(name, waveform, cell) for name in names for cell in cells]))
     labels = sorted({label for figures in found.values() for label in figures})
-    print(f"raw checks of {CELL} on the {waveform.name} edge, worst relative error by check and input class")
-    print(f"{'corner':16} " + " ".join(f"{label:>28}" for label in labels))
-    for name in names:
-        print(f"{name:16} " + " ".join(f"{found[name][label]:+28.1%}" if label in found[name] else f"{'-':>28}"
+    print(f"raw checks of {', '.join(cells)} on the {waveform.name} edge, worst relative error by check and input class")
+    print(f"{'corner':16} {'cell':14} " + " ".join(f"{label:>28}" for label in labels))
+    for key in found:
+        print(f"{key[0]:16} {key[1]:14} " + " ".join(f"{found[key][label]:+28.1%}" if label in found[key]
+                                                     else f"{'-':>28}" for label in labels))
+    print(f"{'worst':31} " + " ".join(f"{max((abs(figures[label]) for figures in found.values() if label in figures)):28.1%}"
+                                       for label in labels))
+    print(f"{'bound':31} " + " ".join(f"{bound(max(abs(figures[label]) for figures in found.values() if label in figures)):28.0%}"
                                        for label in labels))
     if args.json:
         with open(args.json, "w") as handle:
-            json.dump({"edge": waveform.name, "figures": found}, handle, indent=1)
+            json.dump({"edge": waveform.name, "cells": cells,
+                       "figures": {f"{name} {cell}": figures for (name, cell), figures in found.items()}},
+                      handle, indent=1)
 
 
 if __name__ == "__main__":

@@ -25,11 +25,7 @@ Bids top bottom i = logistic(v(overdrive)/(sn*ut))
 VDD vdd 0 ${vdd}
 VIN in fall pwl(0 0 1 0)
 VFALL fall 0 pwl(0 0 1 0)
-XN out 0 in 0 joined ${nmos}
-XP vdd out vdd in joined ${pmos}
-CG in 0 ${gate}
-CM in out ${coupling}
-CJ out 0 ${junction}
+${network}
 CL out 0 1f
 
 .control

@@ -55,13 +55,20 @@ def lattice(slew_range, load_range):
     return Lattice(slews, loads)
 
 
-def inverter(cell, params):
-    if len(cell.stages) != 1:
-        raise CalibrationError(f"{cell.name}: {len(cell.stages)} stages; chained stages come with the buffers")
-    stage = cell.stages[0]
+def stage_inverter(stage, params):
     def device(item):
         return fit.instance(item, params[netlist.geometry(item)])
     return model.Inverter(device(stage.nmos), device(stage.pmos), stage.nmos.w, stage.pmos.w)
+
+
+def inverter(cell, params):
+    """The cell's model: an inverter, or a buffer of two inverter stages."""
+    found = [stage_inverter(stage, params) for stage in cell.stages]
+    if len(found) == 1:
+        return found[0]
+    if len(found) == 2:
+        return model.Buffer(*found)
+    raise CalibrationError(f"{cell.name}: {len(found)} stages; inverters and buffers have one or two")
 
 
 def evaluate(cell_model, vdd, slews, loads, edge):

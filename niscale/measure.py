@@ -68,6 +68,7 @@ class EdgeTime:
     ramp: float           # s, the whole input edge
     transition: float     # s, expected output transition
     steps: int
+    lag: float = 0.0      # s, expected transition of a buffer's net1, which comes first
 
     @property
     def step(self):
@@ -76,7 +77,12 @@ class EdgeTime:
 
     @property
     def settle(self):
-        return self.ramp + SETTLE * self.transition
+        return self.ramp + SETTLE * (self.transition + self.lag)
+
+    @property
+    def transitions(self):
+        """The expected edges that cap the step: the output's, and net1's in a buffer."""
+        return [self.transition, self.lag] if self.lag > 0.0 else [self.transition]
 
 
 def positive(name, value):
@@ -147,7 +153,8 @@ def edge_times(slew, load, vdd, drive, steps=STEPS, waveform=DRIVER):
     for edge in EDGES:
         step_input = expected_transition(drive.output, load, vdd, currents[edge])
         quasi_static = quasi_static_transition(slew, checked_levels(drive, edge), waveform)
-        found[edge] = EdgeTime(ramp, max(step_input, quasi_static), steps)
+        lag = (drive.lag or {}).get(edge, 0.0)
+        found[edge] = EdgeTime(ramp, max(step_input, quasi_static), steps, lag)
     return found
 
 
@@ -176,6 +183,7 @@ class Drive:
     output: float         # F, output capacitance, mean of the high and the low output
     input: float          # F, input capacitance with the output held, mean of both levels
     levels: dict          # input shares at the DC output's 20 % and 80 % crossings by output edge, see edge_levels
+    lag: dict = None      # s, a buffer's expected net1 transition by output edge; None for an inverter
 
 
 def crossing(inputs, outputs, level, name="DC sweep"):
@@ -241,7 +249,28 @@ def cell_drive(cell, corner, source="written"):
     positive(f"{cell.name} {corner.name} input capacitance", found.input)
     for edge in EDGES:
         checked_levels(found, edge)
+    if len(cell.stages) == 2:
+        found.lag = stage_lag(cell, corner)
     return found
+
+
+def stage_cell(cell, number):
+    """One stage of a cell as an inverter cell of its own, written from the devices read."""
+    stage = cell.stages[number]
+    directions = {stage.input: "input", stage.output: "output", "VDD": "inout", "VSS": "inout"}
+    found = netlist.Cell(f"{cell.name}_stage{number + 1}", [stage.output, stage.input, "VDD", "VSS"], directions,
+                         [stage.nmos, stage.pmos])
+    found.stages = [stage]
+    return found
+
+
+def stage_lag(cell, corner):
+    """Expected transition of a buffer's net1 by output edge: the first stage's output capacitance and the
+    second stage's input capacitance over the first stage's on current. net1 falls as the output rises."""
+    first = cell_drive(stage_cell(cell, 0), corner, "written")
+    second = cell_drive(stage_cell(cell, 1), corner, "written")
+    return {edge: expected_transition(first.output, second.input, corner.vdd, first.currents[other])
+            for edge, other in zip(EDGES, EDGES[::-1])}
 
 
 # PULSE DECK
@@ -270,7 +299,7 @@ def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
         stop = back + second.settle
         rising = edge_wave(start, slew, 0.0, vdd, steps, waveform)
         falling = edge_wave(back, slew, 0.0, -vdd, steps, waveform)
-        cap = step_cap([first.transition, second.transition], steps)
+        cap = step_cap(first.transitions + second.transitions, steps)
         lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
                   f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
         lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first)
@@ -294,10 +323,10 @@ def timing_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
         for edge, (low, high) in zip(edges, ((0.0, vdd), (vdd, 0.0))):
             time = times[edge]
             begin = LEAD * time.transition
-            stop = begin + time.ramp + WINDOW * time.transition
+            stop = begin + time.ramp + WINDOW * (time.transition + time.lag)
             wave = edge_wave(begin, slew, low, high, steps, waveform)
             lines += [f"alter @vin[pwl] = [ {pwl(wave)} ]",
-                      f"tran {time.step:.4e} {stop:.12e} 0 {step_cap([time.transition], steps):.4e}"]
+                      f"tran {time.step:.4e} {stop:.12e} 0 {step_cap(time.transitions, steps):.4e}"]
             lines += timing_lines(edge, begin, index, vdd)
     return "\n".join(lines)
 

@@ -32,6 +32,13 @@ class Inverter:
 
 
 @dataclass
+class Buffer:
+    """Two inverter stages in series; the first drives the internal node net1 and the second's gates."""
+    first: Inverter
+    second: Inverter
+
+
+@dataclass
 class Timing:
     tout50: np.ndarray      # s, from the start of the input ramp to the output crossing Vdd/2
     delay: np.ndarray       # s, tout50 - tin/2, equation (1)
@@ -112,6 +119,8 @@ def _check_device(params, name):
 
 
 def _check_inverter(inverter):
+    if isinstance(inverter, Buffer):
+        raise ModelError("a buffer has two stages; take one of them, or use the functions that chain them")
     if not isinstance(inverter, Inverter):
         raise ModelError(f"expected an Inverter, got {type(inverter).__name__}")
     _check_device(inverter.nmos, "nmos")
@@ -233,6 +242,8 @@ def vtinv(inverter, vdd):
 
 def input_capacitance(inverter, vdd):
     _supply(vdd)
+    if isinstance(inverter, Buffer):
+        inverter = inverter.first
     _check_inverter(inverter)
     return inverter.nmos.cg * inverter.wn + inverter.pmos.cg * inverter.wp
 
@@ -364,7 +375,10 @@ def _prepare(inverter, vdd, tin, cload, edge):
 
 
 def terms(inverter, vdd, tin, cload, edge, swing=DELAY_SWING):
-    """The charge balance at one output swing fraction (0.5 gives Tout50)."""
+    """The charge balance at one output swing fraction (0.5 gives Tout50). Of a buffer, that of its first
+    stage at net1 for the output `edge`, which sets the class of the input."""
+    if isinstance(inverter, Buffer):
+        return terms(inverter.first, vdd, tin, first_load(inverter, vdd), opposite(edge), swing)
     if not 0.0 < swing < 1.0:
         raise ModelError(f"output swing fraction must lie between 0 and 1, got {swing}")
     vdd, stage, tin, lumped, cmeff = _prepare(inverter, vdd, tin, cload, edge)
@@ -379,10 +393,37 @@ def evaluate(inverter, vdd, tin, cload, edge, rule="dc"):
     """
     if rule not in VTINV_RULES:
         raise ModelError(f"Vtinv rule must be one of {', '.join(VTINV_RULES)}, got {rule!r}")
+    if isinstance(inverter, Buffer):
+        return chain(inverter, vdd, tin, cload, edge, rule)
     vdd, stage, tin, lumped, cmeff = _prepare(inverter, vdd, tin, cload, edge)
     tout50 = _balance(stage, vdd, tin, lumped, cmeff, DELAY_SWING, rule).time
     early, late = (_balance(stage, vdd, tin, lumped, cmeff, swing).time for swing in TRANSITION_SWINGS)
     return Timing(tout50, tout50 - 0.5 * tin, late - early)
+
+
+# TWO STAGES IN SERIES
+
+def opposite(edge):
+    if edge not in EDGES:
+        raise ModelError(f"edge must be 'rise' or 'fall' (output sense), got {edge!r}")
+    return EDGES[1 - EDGES.index(edge)]
+
+
+def first_load(buffer, vdd):
+    """Load of a buffer's first stage: the second stage's gates. Its own junctions are the stage's."""
+    return input_capacitance(buffer.second, vdd)
+
+
+def chain(buffer, vdd, tin, cload, edge, rule="dc"):
+    """A buffer's output `edge` as its two stages in series. The second stage is driven by a straight ramp
+    of the first stage's modelled transition, centred on net1's 50 % crossing, which is all that Section
+    II gives for a chain."""
+    span = TRANSITION_SWINGS[1] - TRANSITION_SWINGS[0]
+    first = evaluate(buffer.first, vdd, tin, first_load(buffer, vdd), opposite(edge), rule)
+    ramp = first.transition / span
+    second = evaluate(buffer.second, vdd, ramp, cload, edge, rule)
+    tout50 = first.tout50 - 0.5 * ramp + second.tout50
+    return Timing(tout50, tout50 - 0.5 * np.asarray(tin, dtype=float), second.transition)
 
 
 def tinrefslow(inverter, vdd, cload, edge):

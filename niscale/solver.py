@@ -195,6 +195,8 @@ def timings(inverter, vdd, tin, cload, edges=EDGES, waveform=RAMP):
     model.evaluate. The input follows `waveform`, an edge of niscale.edge, stretched over tin. The edges
     are integrated together, because the cost of a step is mostly its overhead and not its length.
     """
+    if isinstance(inverter, model.Buffer):
+        return chain_timings(inverter, vdd, tin, cload, edges, waveform)
     middle = waveform.middle / waveform.duration
     prepared = [model._prepare(inverter, vdd, tin, cload, edge) for edge in edges]
     vdd = prepared[0][0]
@@ -230,3 +232,249 @@ def evaluate(inverter, vdd, tin, cload, edge, waveform=RAMP):
     if edge not in EDGES:
         raise ModelError(f"edge must be 'rise' or 'fall' (output sense), got {edge!r}")
     return timings(inverter, vdd, tin, cload, (edge,), waveform)[edge]
+
+
+# TWO STAGES SOLVED TOGETHER
+
+CHAIN_RAMP = 30           # second pass: steps over the input edge
+CHAIN_SPAN = 60           # second pass: steps from the start to the end of the output's window
+MINIMUM_SHARE = 1e-9      # least step, as a share of the last node time
+
+
+@dataclass
+class _Chain:
+    """A buffer's two nodes in node voltages (net1, then the output), every point of every edge together.
+
+    Each stage's current into its node is the pull-up's minus the pull-down's. net1 holds the first
+    stage's junctions and the second stage's gates to ground, its coupling to the input and the second
+    stage's coupling to the output, so that coupling loads net1 both ways.
+    """
+    first: tuple              # (nmos, pmos) as _stack arrays, with widths
+    second: tuple
+    vdd: float
+    ramp: np.ndarray          # s, the whole input edge
+    rising: np.ndarray        # the input rises at this point
+    ground: tuple             # F, net1 and output capacitance to ground, loads included
+    couplings: tuple          # F, input to net1 and net1 to output
+    start: tuple              # V, net1 and the output before the edge
+    shape: tuple
+
+    def vin(self, times):
+        level = np.interp(times / self.ramp[:, None], *self.shape)
+        return self.vdd * np.where(self.rising[:, None], level, 1.0 - level)
+
+    def current(self, stage, vg, v):
+        """Current into a stage's output node at gate vg, and its slopes in the node and in the gate."""
+        nmos, pmos = stage
+        pull_down, down_slope = device.current_slope(nmos, nmos.width, vg, v)
+        pull_up, up_slope = device.current_slope(pmos, pmos.width, self.vdd - vg, self.vdd - v)
+        return pull_up - pull_down, -up_slope - down_slope
+
+    def gate_slope(self, stage, vg, v):
+        step = GATE_STEP * self.vdd
+        return (self.current(stage, vg + step, v)[0] - self.current(stage, vg - step, v)[0]) / (2.0 * step)
+
+
+GATE_STEP = 1e-6          # central difference in the gate, in Vdd
+
+
+def _chain_stage(inverter):
+    return (_stack([(inverter.nmos, inverter.wn)], [1]), _stack([(inverter.pmos, inverter.wp)], [1]))
+
+
+def _level(stage, vdd, vg):
+    """Node voltage at which a stage's current balances with its gate at vg."""
+    low, high = 0.0, vdd
+    for _ in range(DC_STEPS):
+        middle = 0.5 * (low + high)
+        nmos, pmos = stage
+        into = (device.current(pmos, pmos.width, vdd - vg, vdd - middle)
+                - device.current(nmos, nmos.width, vg, middle))
+        low, high = (middle, high) if into > 0.0 else (low, middle)
+    return 0.5 * (low + high)
+
+
+def _safeguarded(residual_of, guess, capacitance, vdd, name):
+    """Newton with bisection fallback on a residual that rises with the node at least as fast as
+    `capacitance`, as in _integrate; residual_of(guess) gives the residual and its slope."""
+    low = np.full_like(guess, -0.5 * vdd)
+    high = np.full_like(guess, 1.5 * vdd)
+    last = np.full_like(guess, np.inf)
+    before = np.full_like(guess, np.inf)
+    for _ in range(NEWTON):
+        residual, slope = residual_of(guess)
+        done = np.abs(residual) / (capacitance * vdd) <= RESIDUAL
+        if np.all(done):
+            return guess
+        above = residual > 0.0
+        high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
+        low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
+        newton = guess - residual / slope
+        accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
+        following = np.where(accepted, newton, 0.5 * (low + high))
+        before, last = last, np.abs(following - guess)
+        guess = np.where(done, guess, following)
+    worst = np.max(np.abs(residual) / (capacitance * vdd))
+    raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd at {name} after {NEWTON} rounds")
+
+
+def _integrate_chain(chain, times):
+    """Trapezoidal steps of both nodes on the node times; net1 and the output at each, in volts.
+
+    Each step solves the output for a given net1 (its residual rises with the output), and net1 on the
+    output so found. That residual rises with net1 at least as fast as C11 - Cm2^2 / C22 because the
+    second stage inverts, so both solves keep the bracketed Newton of the single stage.
+    """
+    vdd = chain.vdd
+    ground1, ground2 = chain.ground
+    coupling1, coupling2 = chain.couplings
+    c11 = ground1 + coupling1 + coupling2
+    c22 = ground2 + coupling2
+    least = c11 - coupling2 ** 2 / c22
+    vin = chain.vin(times)
+    net1 = np.empty_like(times)
+    out = np.empty_like(times)
+    net1[:, 0], out[:, 0] = chain.start
+    present1, _ = chain.current(chain.first, vin[:, 0], net1[:, 0])
+    present2, _ = chain.current(chain.second, net1[:, 0], out[:, 0])
+    for k in range(1, times.shape[1]):
+        step = times[:, k] - times[:, k - 1]
+        half = 0.5 * step
+        known1 = c11 * net1[:, k - 1] - coupling2 * out[:, k - 1] + coupling1 * (vin[:, k] - vin[:, k - 1]) \
+            + half * present1
+        known2 = c22 * out[:, k - 1] - coupling2 * net1[:, k - 1] + half * present2
+        held = {"out": out[:, k - 1].copy()}
+
+        def output_residual(value, node1):
+            current, slope = chain.current(chain.second, node1, value)
+            return c22 * value - coupling2 * node1 - half * current - known2, c22 - half * slope
+
+        def net1_residual(node1):
+            value = _safeguarded(lambda guess: output_residual(guess, node1), held["out"], c22, vdd, f"step {k}")
+            held["out"] = value
+            current, slope = chain.current(chain.first, vin[:, k], node1)
+            residual = c11 * node1 - coupling2 * value - half * current - known1
+            _, out_slope = chain.current(chain.second, node1, value)
+            follows = (coupling2 + half * chain.gate_slope(chain.second, node1, value)) / (c22 - half * out_slope)
+            return residual, c11 - half * slope - coupling2 * follows
+
+        net1[:, k] = _safeguarded(net1_residual, net1[:, k - 1], least, vdd, f"step {k}")
+        out[:, k] = _safeguarded(lambda guess: output_residual(guess, net1[:, k]), held["out"], c22, vdd,
+                                 f"step {k}")
+        present1, _ = chain.current(chain.first, vin[:, k], net1[:, k])
+        present2, _ = chain.current(chain.second, net1[:, k], out[:, k])
+    return net1, out
+
+
+def _falling(values, rising, vdd):
+    """Node voltages in the frame in which each edge falls: mirrored where the node rises."""
+    return np.where(rising[:, None], vdd - values, values)
+
+
+def _union_times(parts):
+    """Every node time of the parts, sorted, with steps of at least MINIMUM_SHARE of the last."""
+    times = np.sort(np.concatenate(parts, axis=1), axis=1)
+    return times + MINIMUM_SHARE * times[:, -1:] * np.arange(times.shape[1])[None, :]
+
+
+def _chain_solve(chain, output_rising):
+    """Tout50 and the 20 % to 80 % transition of net1 and the output at every point."""
+    vdd = chain.vdd
+    levels = [level * vdd for level in LEVELS]
+    nodes = (~output_rising, output_rising)     # net1 and the output rise where these are true
+    settle = 0.0
+    for stage, (ground, coupling) in zip((chain.first, chain.second),
+                                         ((chain.ground[0], sum(chain.couplings)),
+                                          (chain.ground[1], chain.couplings[1]))):
+        nmos, pmos = stage
+        weaker = np.minimum(device.current(nmos, nmos.width, vdd, vdd), device.current(pmos, pmos.width, vdd, vdd))
+        settle = settle + SETTLE * (ground + coupling) * vdd / weaker
+
+    # first pass finds the window of each node's edge
+    times = _locate_times(chain.ramp, settle)
+    found = _integrate_chain(chain, times)
+    windows = []
+    for name, values, rising in zip(("net1", "output"), found, nodes):
+        falling = _falling(values, rising, vdd)
+        first, last = _crossings(times, falling, levels[0]), _crossings(times, falling, levels[-1])
+        missing = np.isnan(first) | np.isnan(last)
+        if np.any(missing):
+            bad = int(np.flatnonzero(missing)[0])
+            raise SolverError(f"{name} does not reach {1 - LEVELS[-1]:.0%} of its swing within {SETTLE:g} time "
+                              f"constants of both stages after a {chain.ramp[bad]:.4g} s ramp")
+        rows = np.arange(times.shape[0])
+        after = np.clip(np.argmax(times >= last[:, None], axis=1), 1, times.shape[1] - 1)
+        spacing = times[rows, after] - times[rows, after - 1]
+        margin = np.maximum(MARGIN * (last - first), 2.0 * spacing)
+        windows.append((np.maximum(first - margin, 0.25 * first), last + margin))
+
+    # second pass, fine over the input edge and both windows
+    end = windows[1][1]
+    parts = [chain.ramp[:, None] * np.linspace(0.0, 1.0, CHAIN_RAMP + 1)[None, :],
+             end[:, None] * np.linspace(0.0, 1.0, CHAIN_SPAN + 1)[None, 1:]]
+    parts += [begin[:, None] + (finish - begin)[:, None] * np.linspace(0.0, 1.0, WINDOW + 1)[None, :]
+              for begin, finish in windows]
+    times = _union_times(parts)
+    found = _integrate_chain(chain, times)
+    results = []
+    for name, values, rising, (begin, finish) in zip(("net1", "output"), found, nodes, windows):
+        falling = _falling(values, rising, vdd)
+        crossings = [_crossings(times, falling, level) for level in levels]
+        for level, crossing in zip(LEVELS, crossings):
+            outside = np.isnan(crossing) | (crossing < begin)
+            if np.any(outside):
+                bad = int(np.flatnonzero(outside)[0])
+                raise SolverError(f"the {1 - level:.0%} crossing of {name} after a {chain.ramp[bad]:.4g} s ramp "
+                                  f"falls outside the window {begin[bad]:.4g} s to {finish[bad]:.4g} s found by "
+                                  f"the first pass")
+        early, middle, late = crossings
+        results.append((middle, late - early))
+    return results
+
+
+def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="output"):
+    """Tout50, delay and transition of a buffer's output (or of net1, node="net1") by output edge, both
+    nodes integrated together; the arguments are those of `timings`. A buffer's output rises with its input.
+    """
+    if node not in ("net1", "output"):
+        raise SolverError(f"node must be 'net1' or 'output', got {node!r}")
+    if not isinstance(buffer, model.Buffer):
+        raise SolverError(f"expected a Buffer, got {type(buffer).__name__}")
+    for edge in edges:
+        model.opposite(edge)
+    middle = waveform.middle / waveform.duration
+    vdd, _, tin, lumped, coupling1 = model._prepare(buffer.first, vdd, tin, 0.0, "fall")
+    _, _, tin, lumped2, _ = model._prepare(buffer.second, vdd, tin, cload, "fall")
+    coupling2 = model.coupling(buffer.second, vdd)
+    gates = model.input_capacitance(buffer.second, vdd) - coupling2
+    if gates < 0.0:
+        raise SolverError(f"the second stage's gate capacitance {gates + coupling2:.4g} F is less than its "
+                          f"coupling {coupling2:.4g} F")
+    grid = tin.shape
+    size = int(np.prod(grid))
+    first, second = _chain_stage(buffer.first), _chain_stage(buffer.second)
+    rising = np.concatenate([np.full(size, edge == "rise") for edge in edges])
+    low_in = np.where(rising, 0.0, vdd)
+    starts = {}
+    for level in (0.0, vdd):
+        net1 = _level(first, vdd, level)
+        starts[level] = (net1, _level(second, vdd, net1))
+    chain = _Chain(
+        first=first, second=second, vdd=vdd,
+        ramp=np.tile(tin.ravel(), len(edges)), rising=rising,
+        ground=(float(lumped.ravel()[0]) + gates, np.tile(lumped2.ravel(), len(edges))),
+        couplings=(coupling1, coupling2),
+        start=(np.array([starts[level][0] for level in low_in]), np.array([starts[level][1] for level in low_in])),
+        shape=waveform.shape())
+    for name, values, rises in (("net1", chain.start[0], ~rising), ("output", chain.start[1], rising)):
+        share = np.where(rises, values, vdd - values) / vdd
+        if np.any(share >= 1.0 - LEVELS[0]):
+            raise SolverError(f"{name} starts at {np.max(share):.1%} of its swing, past its first crossing")
+    solved = _chain_solve(chain, rising)
+    tout50, transition = solved[0 if node == "net1" else 1]
+    found = {}
+    for number, edge in enumerate(edges):
+        part = slice(number * size, (number + 1) * size)
+        edge_tout50 = tout50[part].reshape(grid)
+        found[edge] = Timing(edge_tout50, edge_tout50 - middle * tin, transition[part].reshape(grid))
+    return found

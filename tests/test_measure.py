@@ -53,7 +53,8 @@ def inverter_transfer(high=1.2):
 
 def fake_drive_run(values, transfer=None):
     def run(deck, expect=(), tables=(), cache=True):
-        table = inverter_transfer() if transfer is None else transfer
+        stage = "_stage" in deck.splitlines()[0]
+        table = inverter_transfer() if transfer is None or stage else transfer
         return spice.Result({name: values.get(name, 1e-15) for name in expect},
                             {name: table for name in tables})
     return run
@@ -86,6 +87,18 @@ def test_drive_of_a_buffer_reads_the_rising_transfer(monkeypatch, typical):
     found = measure.cell_drive(netlist.read_cell("sg13g2_buf_1"), typical)
     assert found.levels["rise"] == pytest.approx((0.54 / 1.2, 0.66 / 1.2))
     assert found.levels["fall"] == pytest.approx((1 - 0.66 / 1.2, 1 - 0.54 / 1.2))
+
+
+def test_drive_of_a_buffer_lags_by_net1(monkeypatch, typical):
+    # each stage reads 1 fF out and 1 fF in; net1 falls on the first stage's pull-down as the output rises
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}, buffer_transfer()))
+    found = measure.cell_drive(netlist.read_cell("sg13g2_buf_1"), typical)
+    assert found.lag == pytest.approx({"rise": 2e-15 * 1.2 / 3e-4, "fall": 2e-15 * 1.2 / 2e-4})
+
+
+def test_drive_of_an_inverter_has_no_lag(monkeypatch, inv1, typical):
+    monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}))
+    assert measure.cell_drive(inv1, typical).lag is None
 
 
 @pytest.mark.parametrize("transfer, message", [

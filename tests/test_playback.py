@@ -113,8 +113,8 @@ def test_playback_steps_against_four_times_as_many(inv1, corner_name, point, mon
     params = fit.cell_params(inv1, corner)
     coarse = playback.playback_points(inv1, corner, [point], params)[0]
     fine_control = playback.control
-    monkeypatch.setattr(playback, "control", lambda c, p, d, waveform: fine_control(c, p, d, 4 * playback.PLAYBACK_STEPS,
-                                                                                   waveform))
+    monkeypatch.setattr(playback, "control", lambda c, p, d, edges, waveform: fine_control(
+        c, p, d, edges, 4 * playback.PLAYBACK_STEPS, waveform))
     fine = playback.playback_points(inv1, corner, [point], params)[0]
     for edge in ("rise", "fall"):
         for figure in ("tout50", "transition"):

@@ -378,6 +378,8 @@ def path_cap(case, corner, steps=STEPS):
                 raise PathsError(f"{case.name}: {instance.name} is on the path but not driven from {case.input}")
             transitions.append(measure.expected_transition(drive.output, loads.get(net, 0.0), corner.vdd,
                                                           drive.currents[edges[net]]))
+            if drive.lag:
+                transitions.append(drive.lag[edges[net]])
         caps[edge] = measure.step_cap(transitions, steps)
     return caps
 

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import calibrate, device, fit, measure, model, netlist, spice
-from ..edge import DRIVER
+from .. import calibrate, device, fit, measure, model, netlist, solver, spice
+from ..edge import DRIVER, LOWER, UPPER
 
 
 class PlaybackError(Exception):
@@ -61,9 +61,10 @@ def stage_params(cell, params):
 PLAYBACK_STEPS = measure.STEPS
 
 
-def control(corner, points, drive, steps=PLAYBACK_STEPS, waveform=DRIVER):
-    """Both edges at each point, rising input first, measured as the gates' measure.pulse_points does the cell."""
-    return measure.timing_control(points, corner.vdd, drive, ("fall", "rise"), steps, waveform)
+def control(corner, points, drive, edges, steps=PLAYBACK_STEPS, waveform=DRIVER):
+    """Both edges at each point, rising input first, measured as the gates' measure.pulse_points does the cell;
+    `edges` names the output edges of the rising and the falling input."""
+    return measure.timing_control(points, corner.vdd, drive, edges, steps, waveform)
 
 
 def transfer_levels(inverter, vdd):
@@ -77,15 +78,74 @@ def transfer_levels(inverter, vdd):
             for edge in measure.EDGES}
 
 
+def stage_models(cell, params):
+    """The solver's inverter of each stage, capacitances as the cell draws them."""
+    for stage in cell.stages:
+        for transistor in (stage.nmos, stage.pmos):
+            key = netlist.geometry(transistor)
+            if key not in params:
+                raise PlaybackError(f"{cell.name}: no fitted parameters for {key}")
+    found = calibrate.inverter(cell, params)
+    return [found.first, found.second] if isinstance(found, model.Buffer) else [found]
+
+
+def network(stages, vdd):
+    """The stages' B-source devices and capacitances, from `in` to `out`, as the own solver holds them.
+
+    A later stage's gates load the node before it less their coupling, which sits between the two nodes.
+    """
+    lines, node = [], "in"
+    for number, stage in enumerate(stages, 1):
+        suffix = "" if len(stages) == 1 else str(number)
+        output = "out" if number == len(stages) else f"net{number}"
+        nmos, pmos = stage.nmos, stage.pmos
+        cm = coupling(nmos, vdd) * stage.wn + coupling(pmos, vdd) * stage.wp
+        gate = nmos.cg * stage.wn + pmos.cg * stage.wp
+        if number > 1:
+            gate -= cm
+            if gate < 0.0:
+                raise PlaybackError(f"stage {number}: gate capacitance less than its coupling")
+        lines += [f"XN{suffix} {output} 0 {node} 0 joined {_arguments(nmos, stage.wn)}",
+                  f"XP{suffix} vdd {output} vdd {node} joined {_arguments(pmos, stage.wp)}",
+                  f"CG{suffix} {node} 0 {gate:.6e}",
+                  f"CM{suffix} {node} {output} {cm:.6e}",
+                  f"CJ{suffix} {output} 0 {nmos.cj * stage.wn + pmos.cj * stage.wp:.6e}"]
+        node = output
+    return "\n".join(lines)
+
+
+def chain_levels(stages, vdd):
+    """Input levels of each output edge at its 20 % and 80 % DC crossings, through every stage in turn."""
+    inputs = np.linspace(0.0, vdd, measure.TRANSFER_STEPS + 1)
+    levels = inputs
+    for stage in stages:
+        pair = (solver._stack([(stage.nmos, stage.wn)], [1]), solver._stack([(stage.pmos, stage.wp)], [1]))
+        levels = np.array([solver._level(pair, vdd, level) for level in levels])
+    at_lower, at_upper = (measure.crossing(inputs, levels, share * vdd, "playback DC transfer") / vdd
+                          for share in (LOWER, UPPER))
+    return measure.edge_levels(at_lower, at_upper, len(stages) % 2 == 1)
+
+
 def deck(cell, corner, points, params, waveform=DRIVER):
-    (nmos, width_n), (pmos, width_p) = stage_params(cell, params)
+    stages = stage_models(cell, params)
     vdd = corner.vdd
+    last = stages[-1]
+    nmos, pmos, width_n, width_p = last.nmos, last.pmos, last.wn, last.wp
     junction = nmos.cj * width_n + pmos.cj * width_p
     cm = coupling(nmos, vdd) * width_n + coupling(pmos, vdd) * width_p
-    gate = nmos.cg * width_n + pmos.cg * width_p
+    first = stages[0]
+    gate = first.nmos.cg * first.wn + first.pmos.cg * first.wp
     currents = {"fall": float(device.current(nmos, width_n, vdd, vdd)),
                 "rise": float(device.current(pmos, width_p, vdd, vdd))}
-    levels = transfer_levels(model.Inverter(nmos, pmos, width_n, width_p), vdd)
+    levels = transfer_levels(last, vdd) if len(stages) == 1 else chain_levels(stages, vdd)
+    drive = measure.Drive(currents, junction + cm, gate, levels)
+    if len(stages) == 2:
+        first, second = stages
+        net1 = (first.nmos.cj * first.wn + first.pmos.cj * first.wp + second.nmos.cg * second.wn
+                + second.pmos.cg * second.wp)
+        pulls = {"rise": float(device.current(first.nmos, first.wn, vdd, vdd)),
+                 "fall": float(device.current(first.pmos, first.wp, vdd, vdd))}
+        drive.lag = {edge: net1 * vdd / pulls[edge] for edge in measure.EDGES}
     return spice.fill(
         "playback.sp",
         title=f"playback {cell.name} {corner.name} {len(points)} points",
@@ -94,12 +154,9 @@ def deck(cell, corner, points, params, waveform=DRIVER):
         smoothing=f"{device.SMOOTHING:g}",
         knee=f"{device.KNEE:g}",
         vdd=vdd,
-        nmos=_arguments(nmos, width_n),
-        pmos=_arguments(pmos, width_p),
-        gate=f"{gate:.6e}",
-        coupling=f"{cm:.6e}",
-        junction=f"{junction:.6e}",
-        control=control(corner, points, measure.Drive(currents, junction + cm, gate, levels), waveform=waveform),
+        network=network(stages, vdd),
+        control=control(corner, points, drive, ("fall", "rise") if len(stages) == 1 else ("rise", "fall"),
+                        waveform=waveform),
     )
 
 
