@@ -276,6 +276,8 @@ class _Chain:
 
 
 GATE_STEP = 1e-6          # central difference in the gate, in Vdd
+INNER = 1e-3 * RESIDUAL   # the output's charge error inside each net1 round, so net1's residual is not noise
+BRACKET = 0.5             # share of C11 - Cm2^2 / C22 taken as net1's least slope
 
 
 def _chain_stage(inverter):
@@ -294,7 +296,7 @@ def _level(stage, vdd, vg):
     return 0.5 * (low + high)
 
 
-def _safeguarded(residual_of, guess, capacitance, vdd, name):
+def _safeguarded(residual_of, guess, capacitance, vdd, name, tolerance=RESIDUAL):
     """Newton with bisection fallback on a residual that rises with the node at least as fast as
     `capacitance`, as in _integrate; residual_of(guess) gives the residual and its slope."""
     low = np.full_like(guess, -0.5 * vdd)
@@ -303,7 +305,7 @@ def _safeguarded(residual_of, guess, capacitance, vdd, name):
     before = np.full_like(guess, np.inf)
     for _ in range(NEWTON):
         residual, slope = residual_of(guess)
-        done = np.abs(residual) / (capacitance * vdd) <= RESIDUAL
+        done = np.abs(residual) / (capacitance * vdd) <= tolerance
         if np.all(done):
             return guess
         above = residual > 0.0
@@ -323,14 +325,18 @@ def _integrate_chain(chain, times):
 
     Each step solves the output for a given net1 (its residual rises with the output), and net1 on the
     output so found. That residual rises with net1 at least as fast as C11 - Cm2^2 / C22 because the
-    second stage inverts, so both solves keep the bracketed Newton of the single stage.
+    second stage inverts, so both solves keep the bracketed Newton of the single stage. Past a rail the
+    device equations no longer hold Vds and Vgs to their own signs, and the gate slope of the second
+    stage can turn (buf_4 at typ_0p60V_25C fell 0.3 % short of that least slope), so half of it bounds
+    net1. The inner solve is held a thousand times tighter, because its error enters net1's residual
+    through Cm2.
     """
     vdd = chain.vdd
     ground1, ground2 = chain.ground
     coupling1, coupling2 = chain.couplings
     c11 = ground1 + coupling1 + coupling2
     c22 = ground2 + coupling2
-    least = c11 - coupling2 ** 2 / c22
+    least = BRACKET * (c11 - coupling2 ** 2 / c22)
     vin = chain.vin(times)
     net1 = np.empty_like(times)
     out = np.empty_like(times)
@@ -350,7 +356,8 @@ def _integrate_chain(chain, times):
             return c22 * value - coupling2 * node1 - half * current - known2, c22 - half * slope
 
         def net1_residual(node1):
-            value = _safeguarded(lambda guess: output_residual(guess, node1), held["out"], c22, vdd, f"step {k}")
+            value = _safeguarded(lambda guess: output_residual(guess, node1), held["out"], c22, vdd, f"step {k}",
+                                 INNER)
             held["out"] = value
             current, slope = chain.current(chain.first, vin[:, k], node1)
             residual = c11 * node1 - coupling2 * value - half * current - known1
