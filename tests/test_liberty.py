@@ -363,3 +363,21 @@ def test_library_file_is_readable_as_a_plain_file_is(tmp_path, header):
     plain = tmp_path / "plain.txt"
     plain.write_text("x")
     assert path.stat().st_mode & 0o777 == plain.stat().st_mode & 0o777
+
+
+# FUNCTION AND SENSE BY STAGE COUNT
+
+@pytest.mark.parametrize("name, function, sense", [("sg13g2_buf_1", "A", "positive_unate"),
+                                                   ("sg13g2_inv_1", "!A", "negative_unate")])
+def test_function_and_sense_follow_the_stage_count(tmp_path, header, name, function, sense):
+    from niscale import flow, netlist
+    cell = netlist.read_cell(name)
+    stages = len(cell.stages)
+    written = CellModel(name, liberty.cell_area(name), cell.inputs[0], 2.31 * FF, cell.outputs[0],
+                        flow.FUNCTIONS[stages].format(pin=cell.inputs[0]), 0.3 * PF, 2.5074 * NS,
+                        [arc(cell.inputs[0], flow.SENSES[stages], KIT_SLEWS, KIT_LOADS, 21)])
+    path = write(tmp_path / "sense.lib", header, [written])
+    read = liberty.read_library(path)[name]
+    assert read.function == function
+    assert [item.timing_sense for item in read.arcs] == [sense]
+    assert f'function : "{function}";' in path.read_text()

@@ -420,3 +420,56 @@ def test_paper_rule_moves_vtinv_of_the_delay_to_equation_9(inverter, monkeypatch
 def test_unknown_vtinv_rule_fails(inverter):
     with pytest.raises(model.ModelError, match="Vtinv rule"):
         model.evaluate(inverter, 1.2, 1e-8, 1e-15, "fall", rule="nokit")
+
+
+# BUFFERS
+
+@pytest.fixture(scope="module")
+def buffer(inverter):
+    return model.Buffer(inverter, dataclasses.replace(inverter, wn=3 * inverter.wn, wp=3 * inverter.wp))
+
+
+def by_hand(buffer, vdd, tin, load, edge, first_edge):
+    first = model.evaluate(buffer.first, vdd, tin, model.input_capacitance(buffer.second, vdd), first_edge)
+    ramp = first.transition / 0.6
+    second = model.evaluate(buffer.second, vdd, ramp, load, edge)
+    tout50 = first.tout50 - ramp / 2 + second.tout50
+    return tout50, tout50 - tin / 2, second.transition
+
+
+@pytest.mark.parametrize("edge", model.EDGES)
+@pytest.mark.parametrize("vdd", [1.2, 0.4])
+def test_buffer_is_its_stages_in_series(buffer, edge, vdd):
+    tins = np.geomspace(10e-12, 5e-9, 4)[:, None]
+    loads = np.geomspace(1e-15, 300e-15, 3)[None, :]
+    timing = model.evaluate(buffer, vdd, tins, loads, edge)
+    tout50, delay, transition = by_hand(buffer, vdd, tins, loads, edge, model.opposite(edge))
+    np.testing.assert_allclose(timing.tout50, tout50, rtol=1e-12)
+    np.testing.assert_allclose(timing.delay, delay, rtol=1e-12)
+    np.testing.assert_allclose(timing.transition, transition, rtol=1e-12)
+
+    # the first stage on the output's own edge would be caught
+    tout50, _, _ = by_hand(buffer, vdd, tins, loads, edge, edge)
+    assert np.max(np.abs(timing.tout50 / tout50 - 1)) > 0.01
+
+
+@pytest.mark.parametrize("edge", model.EDGES)
+def test_buffer_terms_are_those_of_its_first_stage(buffer, edge):
+    tins = np.geomspace(10e-12, 5e-9, 4)
+    found = model.terms(buffer, 1.2, tins, 50e-15, edge)
+    first = model.terms(buffer.first, 1.2, tins, model.input_capacitance(buffer.second, 1.2), model.opposite(edge))
+    for name in ("time", "tinref", "region", "cload", "qout"):
+        np.testing.assert_array_equal(getattr(found, name), getattr(first, name), err_msg=name)
+
+
+def test_buffer_input_capacitance_is_its_first_stage(buffer):
+    first = buffer.first
+    expected = first.nmos.cg * first.wn + first.pmos.cg * first.wp
+    assert model.input_capacitance(buffer, 1.2) == pytest.approx(expected, rel=1e-12, abs=0.0)
+
+
+def test_buffer_has_no_single_coupling(buffer):
+    with pytest.raises(model.ModelError, match="a buffer has two stages"):
+        model.coupling(buffer, 1.2)
+    with pytest.raises(model.ModelError, match="a buffer has two stages"):
+        model.vtinv(buffer, 1.2)

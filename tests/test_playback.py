@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from niscale import device, edge, fit, kit, measure, netlist
@@ -135,3 +137,91 @@ def test_levels_against_a_dc_sweep_of_the_deck(inv1, typical):
     second = spice.run(text, expect=["upper", "lower"]).values
     assert levels["fall"] == pytest.approx((second["upper"] / 1.2, second["lower"] / 1.2), rel=2e-3)
     assert levels["rise"] == pytest.approx((1 - second["lower"] / 1.2, 1 - second["upper"] / 1.2), rel=2e-3)
+
+
+# BUFFERS
+
+def buffer_params():
+    """Unequal devices on each of buf_1's four geometries, so that a stage or a device taken for another shows."""
+    return {("n", 5.5e-07, 1.3e-07): sample("n", finger_width=0.55e-6, cg=1.4e-9, cj=0.30e-9),
+            ("p", 8.4e-07, 1.3e-07): sample("p", finger_width=0.84e-6, ksat=250.0, klin=600.0, cg=1.2e-9),
+            ("n", 7.4e-07, 1.3e-07): sample("n", cg=1.6e-9, cm_off=0.4e-9, cm_lin=1.0e-9, cj=0.40e-9),
+            ("p", 1.12e-06, 1.3e-07): sample("p", finger_width=1.12e-6, vth0=0.40, eta=0.03, cg=1.3e-9,
+                                             cm_off=0.6e-9, cm_lin=0.7e-9)}
+
+
+def element(text, name):
+    return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def coupling_by_hand(params, width, vdd):
+    vth = min(max(params.vth0 - params.eta * vdd, 0.0), vdd)
+    return width * (params.cm_lin * (vdd - vth) + params.cm_off * vth) / vdd
+
+
+def test_buffer_deck_holds_both_stages(typical):
+    cell = netlist.read_cell("sg13g2_buf_1")
+    params = buffer_params()
+    text = playback.deck(cell, typical, [(100e-12, 10e-15)], params)
+    assert element(text, "XN1")[:5] == ["XN1", "net1", "0", "in", "0"]
+    assert element(text, "XP1")[:5] == ["XP1", "vdd", "net1", "vdd", "in"]
+    assert element(text, "XN2")[:5] == ["XN2", "out", "0", "net1", "0"]
+    assert element(text, "XP2")[:5] == ["XP2", "vdd", "out", "vdd", "net1"]
+    assert "w=7.4e-07" in element(text, "XN2") and "w=1.12e-06" in element(text, "XP2")
+
+    # net1 holds the second stage's gates less their coupling, which sits between net1 and the output
+    nmos, pmos = params[("n", 7.4e-07, 1.3e-07)], params[("p", 1.12e-06, 1.3e-07)]
+    coupling = coupling_by_hand(nmos, 0.74e-6, 1.2) + coupling_by_hand(pmos, 1.12e-6, 1.2)
+    gates = nmos.cg * 0.74e-6 + pmos.cg * 1.12e-6 - coupling
+    assert element(text, "CG2")[1:3] == ["net1", "0"]
+    assert float(element(text, "CG2")[3]) == pytest.approx(gates, rel=1e-5, abs=0.0)
+    assert element(text, "CM2")[1:3] == ["net1", "out"]
+    assert float(element(text, "CM2")[3]) == pytest.approx(coupling, rel=1e-5, abs=0.0)
+
+
+def test_buffer_deck_waits_for_net1(typical, monkeypatch):
+    cell = netlist.read_cell("sg13g2_buf_1")
+    params = buffer_params()
+    drives = []
+    timing_control = measure.timing_control
+    monkeypatch.setattr(measure, "timing_control", lambda points, vdd, drive, *rest: drives.append(drive) or
+                        timing_control(points, vdd, drive, *rest))
+    text = playback.deck(cell, typical, [(100e-12, 10e-15)], params)
+    (drive,) = drives
+
+    # net1's own junctions and the second stage's whole gates, behind the first stage's pull-down as the output rises
+    first_n, first_p = params[("n", 5.5e-07, 1.3e-07)], params[("p", 8.4e-07, 1.3e-07)]
+    second_n, second_p = params[("n", 7.4e-07, 1.3e-07)], params[("p", 1.12e-06, 1.3e-07)]
+    net1 = first_n.cj * 0.55e-6 + first_p.cj * 0.84e-6 + second_n.cg * 0.74e-6 + second_p.cg * 1.12e-6
+    pull_down = float(device.current(first_n, 0.55e-6, 1.2, 1.2))
+    pull_up = float(device.current(first_p, 0.84e-6, 1.2, 1.2))
+    assert drive.lag["rise"] == pytest.approx(net1 * 1.2 / pull_down, rel=1e-9, abs=0.0)
+    assert drive.lag["fall"] == pytest.approx(net1 * 1.2 / pull_up, rel=1e-9, abs=0.0)
+
+    # the rising input's run first, as the output rises
+    unlagged = measure.timing_control([(100e-12, 10e-15)], 1.2, dataclasses.replace(drive, lag=None),
+                                      ("rise", "fall"), playback.PLAYBACK_STEPS, edge.DRIVER)
+    stops = [float(line.split()[2]) for line in text.splitlines() if line.startswith("tran ")]
+    bare = [float(line.split()[2]) for line in unlagged.splitlines() if line.startswith("tran ")]
+    assert stops == pytest.approx([stop + measure.WINDOW * drive.lag[sense]
+                                   for stop, sense in zip(bare, ("rise", "fall"))], rel=1e-9, abs=0.0)
+    assert all(lagged > plain for lagged, plain in zip(stops, bare))
+
+
+@pytest.mark.spice
+def test_buffer_playback_against_the_solver_at_one_point(typical):
+    from niscale import calibrate, model, solver
+    cell = netlist.read_cell("sg13g2_buf_1")
+    params = fit.cell_params(cell, typical)
+    slew, load = 100e-12, 10e-15
+    (played,) = playback.playback_points(cell, typical, [(slew, load)], params, edge.DRIVER)
+    solved = solver.timings(calibrate.inverter(cell, params), typical.vdd, slew * edge.DRIVER.duration, load,
+                            waveform=edge.DRIVER)
+    for sense in model.EDGES:
+        reference = getattr(played, sense)
+        assert float(solved[sense].tout50) == pytest.approx(reference.tout50, rel=0.005, abs=0.0), sense
+        assert float(solved[sense].transition) == pytest.approx(reference.transition, rel=0.005, abs=0.0), sense
+
+        # the edges' transitions lie far enough apart to show a swap
+        other = float(solved[model.opposite(sense)].transition)
+        assert other != pytest.approx(reference.transition, rel=0.005, abs=0.0), sense

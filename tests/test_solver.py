@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from niscale import calibrate, device, edge, fit, kit, measure, model, solver
+from niscale import calibrate, device, edge, fit, kit, measure, model, netlist, solver
 from niscale.checks import playback
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model_params.json")
@@ -183,3 +183,114 @@ def test_newton_holds_converged_points_and_stops_a_cycle(inv1):
     for sense in model.EDGES:
         assert together[sense]["tout50"][1] == pytest.approx(alone[sense]["tout50"][0], rel=1e-6)
         assert together[sense]["tout50"][0] == pytest.approx(alone[sense]["tout50"][0], rel=1e-3)
+
+
+# BUFFERS
+
+def stripped(inverter):
+    """The stage with its gates and coupling removed, so that it loads nothing before it."""
+    bare = {"cg": 0.0, "cm_off": 0.0, "cm_lin": 0.0}
+    return dataclasses.replace(inverter, nmos=dataclasses.replace(inverter.nmos, **bare),
+                               pmos=dataclasses.replace(inverter.pmos, **bare))
+
+
+@pytest.fixture
+def buffer(inverter):
+    return model.Buffer(inverter, dataclasses.replace(inverter, wn=3 * inverter.wn, wp=3 * inverter.wp))
+
+
+@pytest.mark.parametrize("waveform", [edge.RAMP, edge.DRIVER])
+def test_net1_with_nothing_after_it_is_the_first_stage_alone(buffer, waveform):
+    # net1 falls as the output rises
+    tin = np.array([2e-11, 2e-10, 2e-9])
+    unloaded = model.Buffer(buffer.first, stripped(buffer.second))
+    net1 = solver.chain_timings(unloaded, VDD, tin, 10e-15, waveform=waveform, node="net1")
+    alone = solver.timings(buffer.first, VDD, tin, 0.0, waveform=waveform)
+    for sense in model.EDGES:
+        other = model.opposite(sense)
+        np.testing.assert_allclose(net1[sense].tout50, alone[other].tout50, rtol=2e-3)
+        np.testing.assert_allclose(net1[sense].transition, alone[other].transition, rtol=2e-3)
+        np.testing.assert_allclose(net1[sense].delay, net1[sense].tout50 - tin * waveform.middle / waveform.duration,
+                                   rtol=1e-12)
+
+
+def rising_stretch(name, times, levels):
+    """A node's normalised level as an edge, from its last 0 crossing to where it first reaches 1, with the
+    time of that 0 crossing and the edge's length in seconds.
+
+    The input's coupling kicks the level below 0 before it rises, and the tail of the library's edge pushes it
+    past 1 after, so both ends are cut and the levels are kept where they rise strictly.
+    """
+    low = int(np.argmin(levels))
+    times, levels = times[low:], levels[low:]
+    rising = np.concatenate([[True], np.diff(np.maximum.accumulate(levels)) > 0.0])
+    times, levels = times[rising], levels[rising]
+    top = min(1.0, float(levels[-1]))
+    inside = (levels > 0.0) & (levels < top)
+    kept_times = np.concatenate([[np.interp(0.0, levels, times)], times[inside], [np.interp(top, levels, times)]])
+    kept_levels = np.concatenate([[0.0], levels[inside], [1.0]])
+    return kept_times[0], kept_times[-1] - kept_times[0], edge.normalised(name, kept_times, kept_levels)
+
+
+def first_stage_edge(buffer, vdd, tin, sense, waveform):
+    """net1 of the output edge `sense` from the first stage alone, loaded by the second stage's input capacitance
+    to ground, as the second stage's input edge."""
+    net1_sense = model.opposite(sense)
+    gates = model.input_capacitance(buffer.second, vdd)
+    _, stage, _, lumped, coupling = model._prepare(buffer.first, vdd, tin, gates, net1_sense)
+    points = solver._Points(solver._stack([(stage.driver, stage.wd)], [1]),
+                            solver._stack([(stage.other, stage.wo)], [1]), vdd, np.array([tin]),
+                            np.array([float(lumped) + coupling]), coupling,
+                            np.array([solver._start(stage, vdd)]), waveform.shape())
+    alone = float(solver.timings(buffer.first, vdd, tin, gates, (net1_sense,), waveform=waveform)[net1_sense].tout50)
+    times = np.linspace(0.0, tin + 4.0 * alone, 8001)
+    levels = 1.0 - solver._integrate(points, times[None, :])[0] / vdd
+    start, length, stretch = rising_stretch(f"net1_{sense}", times, levels)
+    return alone, start + length * stretch.middle / stretch.duration, start, length, stretch
+
+
+# Tout50 of buf_1 at typ_1p20V_25C, 100 ps on the library's edge into 50 fF, together and stage by stage (ps):
+# rise 309.88 against 306.64, fall 295.15 against 290.53. The stages in series miss the second stage's
+# coupling pulling back on net1 while the output moves, so they come out early, and by less than the 3.7 %
+# and 6.7 % that would be missed with the edges swapped. At 10 fF the two edges lie 0.3 % apart, closer
+# than that approximation, so a swapped edge could not be seen there.
+SERIES_TOLERANCE = 0.025
+
+
+@pytest.mark.spice
+def test_buffer_against_its_stages_solved_one_after_the_other(typical):
+    cell = netlist.read_cell("sg13g2_buf_1")
+    buffer = calibrate.inverter(cell, fit.cell_params(cell, typical))
+    vdd, slew, load = typical.vdd, 100e-12, 50e-15
+    tin = slew * edge.DRIVER.duration
+    together = solver.timings(buffer, vdd, tin, load, waveform=edge.DRIVER)
+    for sense in model.EDGES:
+        alone, middle, start, length, stretch = first_stage_edge(buffer, vdd, tin, sense, edge.DRIVER)
+        assert middle == pytest.approx(alone, rel=1e-3, abs=0.0), sense
+        second = solver.timings(buffer.second, vdd, length, load, (sense,), waveform=stretch)[sense]
+        series = start + float(second.tout50)
+        error = float(together[sense].tout50) / series - 1.0
+        swapped = float(together[model.opposite(sense)].tout50) / series - 1.0
+        assert 0.0 < error < SERIES_TOLERANCE, (sense, error)
+        assert abs(swapped) > SERIES_TOLERANCE, (sense, swapped)
+
+
+def test_output_is_the_second_stage_driven_by_the_solved_net1(buffer, monkeypatch):
+    """The second stage alone on net1 as the two-node solver found it gives that solver's output, so the coupling
+    between net1 and the output is carried both ways."""
+    solved = []
+    chain_solve = solver._chain_solve
+    monkeypatch.setattr(solver, "_chain_solve",
+                        lambda chain, rising: solved.append(chain) or chain_solve(chain, rising))
+    tin, load = 100e-12 * edge.DRIVER.duration, 5e-15
+    together = solver.timings(buffer, VDD, tin, load, waveform=edge.DRIVER)
+    horizon = tin + 4.0 * max(float(timing.tout50) for timing in together.values())
+    times = np.linspace(0.0, horizon, 1001)
+    net1, _ = solver._integrate_chain(solved[0], np.tile(times, (len(model.EDGES), 1)))
+    for row, sense in enumerate(model.EDGES):
+        levels = 1.0 - net1[row] / VDD if sense == "rise" else net1[row] / VDD
+        start, length, stretch = rising_stretch(f"net1_{sense}", times, levels)
+        second = solver.timings(buffer.second, VDD, length, load, (sense,), waveform=stretch)[sense]
+        expected = together[sense]
+        assert start + float(second.tout50) == pytest.approx(float(expected.tout50), rel=1e-3, abs=0.0), sense
+        assert float(second.transition) == pytest.approx(float(expected.transition), rel=1e-3, abs=0.0), sense

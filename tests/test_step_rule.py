@@ -370,3 +370,42 @@ def test_a_timing_run_that_ends_before_the_output_crosses_fails(inv1, typical, m
         measure.pulse_points(inv1, typical, [(20e-12, 300e-15)], charges=False)
     monkeypatch.setattr(measure, "WINDOW", 1.5)
     measure.pulse_points(inv1, typical, [(20e-12, 300e-15)], charges=False)
+
+
+# BUFFER LAG
+
+LAG = {"rise": 30e-12, "fall": 90e-12}   # net1 shorter than the rise transition, longer than the fall
+
+
+def test_a_buffer_settles_after_its_net1_and_its_output():
+    # ramp 100 ps; fall 60 ps and rise 120 ps into (2 + 8) fF
+    drive = drive_of()
+    drive.lag = LAG
+    times = measure.edge_times(60e-12, 8e-15, 1.2, drive, 40, edge.RAMP)
+    for sense, transition in (("fall", 60e-12), ("rise", 120e-12)):
+        settle = 100e-12 + measure.SETTLE * (transition + LAG[sense])
+        assert times[sense].lag == LAG[sense]
+        assert times[sense].settle == pytest.approx(settle, rel=1e-9, abs=0.0)
+        assert times[sense].transitions == pytest.approx([transition, LAG[sense]], rel=1e-9, abs=0.0)
+
+
+def test_an_inverter_settles_after_its_output_alone():
+    times = measure.edge_times(60e-12, 8e-15, 1.2, drive_of(), 40, edge.RAMP)
+    for sense, transition in (("fall", 60e-12), ("rise", 120e-12)):
+        assert times[sense].lag == 0.0
+        assert times[sense].settle == pytest.approx(100e-12 + measure.SETTLE * transition, rel=1e-9, abs=0.0)
+        assert times[sense].transitions == pytest.approx([transition], rel=1e-9, abs=0.0)
+
+
+def test_timing_runs_of_a_buffer_wait_for_net1():
+    drive = drive_of()
+    drive.lag = LAG
+    edges = ("rise", "fall")
+    lagged = measure.timing_control([(60e-12, 8e-15)], 1.2, drive, edges, 40, edge.RAMP)
+    bare = measure.timing_control([(60e-12, 8e-15)], 1.2, drive_of(), edges, 40, edge.RAMP)
+    runs = [[line.split() for line in control.splitlines() if line.startswith("tran ")] for control in (lagged, bare)]
+    for run, sense, transition in zip(range(2), edges, (120e-12, 60e-12)):
+        stop = float(runs[1][run][2]) + measure.WINDOW * LAG[sense]
+        assert float(runs[0][run][2]) == pytest.approx(stop, rel=1e-9, abs=0.0)
+        assert float(runs[0][run][4]) == pytest.approx(min(transition, LAG[sense]) / 40, rel=1e-3, abs=0.0)
+        assert float(runs[1][run][4]) == pytest.approx(transition / 40, rel=1e-3, abs=0.0)
