@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p00V_m40C typ_1p00V_25C typ_1p00V_125C \
            typ_0p80V_m40C typ_0p80V_25C typ_0p80V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
            typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
-CELLS ?= sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8
+CELLS ?= sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_buf_1 sg13g2_buf_4
 # the CI sample; its corners and cells come from the configuration and the list
 SAMPLE ?= signoff/sample.toml
 # committed Liberty samples

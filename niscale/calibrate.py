@@ -13,6 +13,15 @@ CLASSES = ("very_slow", "slow", "fast")   # model.Terms.region 0, 1 and 2 at the
 FIT_BOUNDS = {"very_slow": 0.02, "slow": 0.06, "fast": 0.12}            # edge-driven solver against ngspice, Tout50
 APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.20, "fast": 0.08}  # model against ramp-driven solver, Tout50
 QCM_BOUND = 0.13          # model against ramp-driven solver, delay of fast inputs at the smallest lattice load
+
+# Buffers are a class of arcs of their own, by the same rule on buf_1 and buf_4 at the same twelve corners. The
+# approximation check takes the model's two stages in series, the second on a ramp of the first's modelled
+# transition, so its bounds carry that ramp: at net1 alone it moves buf_1's delay by -11.9 % at typ_1p20V_25C
+# into 1 fF. Clean worsts: fit 14.5, 5.4 and 1.9 %, approximation 17.6, 11.9 and 19.2 % by class from fast to
+# very slow, delay 18.7 % (bench/raw_corners.py --cell sg13g2_buf_1 --cell sg13g2_buf_4, input_edge.rst).
+BUFFER_FIT_BOUNDS = {"very_slow": 0.03, "slow": 0.09, "fast": 0.20}
+BUFFER_APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.18, "fast": 0.20}
+BUFFER_QCM_BOUND = 0.20
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
 LOAD_OFFSET = 1.0         # ratio read in log(load + this times the measured pin capacitance)
@@ -196,6 +205,13 @@ def run_lattice(cell, corner, slew_range, load_range, netlist_source="written", 
                                 netlist=netlist_source, waveform=waveform)
 
 
+def bounds(cell_model):
+    """The raw checks' bounds of the cell's class of arcs: fit, approximation by input class, and delay."""
+    if isinstance(cell_model, model.Buffer):
+        return BUFFER_FIT_BOUNDS, BUFFER_APPROXIMATION_BOUNDS, BUFFER_QCM_BOUND
+    return FIT_BOUNDS, APPROXIMATION_BOUNDS, QCM_BOUND
+
+
 def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
     """The fit check (edge-driven solver against ngspice, Tout50) and the approximation checks (model against
     the ramp-driven solver: Tout50 everywhere, and delay of fast inputs at the smallest lattice load, where
@@ -211,9 +227,10 @@ def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
         errors = raw_errors(solved["ramp"][edge]["delay"], raw[edge]["delay"])
         delay_errors[edge] = [error if small and kind == "fast" else None
                               for error, small, kind in zip(errors, smallest, classes[edge])]
-    return [Check("fit", "tout50", fit_errors, classes, FIT_BOUNDS),
-            Check("approximation", "tout50", tout50_errors, classes, APPROXIMATION_BOUNDS),
-            Check("approximation", "delay", delay_errors, classes, {kind: QCM_BOUND for kind in CLASSES})]
+    fit_bounds, approximation_bounds, qcm_bound = bounds(cell_model)
+    return [Check("fit", "tout50", fit_errors, classes, fit_bounds),
+            Check("approximation", "tout50", tout50_errors, classes, approximation_bounds),
+            Check("approximation", "delay", delay_errors, classes, {kind: qcm_bound for kind in CLASSES})]
 
 
 def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None,
