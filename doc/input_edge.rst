@@ -232,6 +232,77 @@ Each bound is the worst of inv_1 over the twelve corners times 1.5, rounded up t
 
 A fault is caught at a corner when any class there lies past its bound. The classes follow the model, so a planted fault can move a point from one class to another (qcm_dropped puts fast points into the slow class, where the fit check reads up to 6.8 %). fit_swapped misses the fit bound at every corner: in the fast class everywhere but typ_0p40V_125C (11.1 %), where the very slow class reads 12.8 %. qcm_dropped misses the delay bound at every corner (18.6 to 26.6 %) and the fast Tout50 bound as well (11.3 to 16.7 %). Both ``[[fault]]`` entries are built with ``make lib``, so inv_1 is left out of every library and ``signoff``'s liberty check fails.
 
+Bounds of buffers
+-----------------
+
+Buffers are a class of arcs of their own in both raw checks. The fit check holds the two-node solver (``solver.rst``) on the library's edge against the eight ngspice runs of the buffer, and the approximation check holds the model's two stages in series, the second on a ramp of the first stage's modelled transition, against the two-node solver on the same input ramp (``model.rst``). That ramp at net1 is not the model's closed forms but the chain's, and it moves buf_1's delay by -11.9 % at typ_1p20V_25C into 1 fF on its own, so the approximation bounds of the inverters cannot hold it. The input class of a point is the first stage's.
+
+The bounds follow the same rule: the worst of clean buf_1 and buf_4 over the same twelve corners times 1.5, rounded up to a whole percent, and never past 20 %. Run: ``python bench/raw_corners.py --cell sg13g2_buf_1 --cell sg13g2_buf_4`` at commit facb6a6, and the same in copies with each fault patch applied. The inverters' bounds are given beside them and did not change.
+
+.. list-table:: |error| of buf_1 and buf_4 over the twelve corners: clean worst, bound, the inverters' bound, and least to worst of a corner with a fault planted
+   :header-rows: 1
+
+   * - check
+     - class
+     - clean
+     - bound
+     - inverters
+     - fit_swapped
+     - qcm_dropped
+   * - fit, Tout50
+     - fast
+     - 14.5 %
+     - 20 %
+     - 12 %
+     - 9.6 to 73.4 %
+     - 0.6 to 14.5 %
+   * - fit, Tout50
+     - slow
+     - 5.4 %
+     - 9 %
+     - 6 %
+     - 1.4 to 18.6 %
+     - 1.4 to 5.4 %
+   * - fit, Tout50
+     - very slow
+     - 1.9 %
+     - 3 %
+     - 2 %
+     - 4.5 to 33.5 %
+     - 0.3 to 1.9 %
+   * - approximation, Tout50
+     - fast
+     - 17.6 %
+     - 20 %
+     - 8 %
+     - 6.0 to 15.1 %
+     - 19.4 to 28.5 %
+   * - approximation, Tout50
+     - slow
+     - 11.9 %
+     - 18 %
+     - 20 %
+     - 2.1 to 12.0 %
+     - 2.1 to 11.6 %
+   * - approximation, Tout50
+     - very slow
+     - 19.2 %
+     - 20 %
+     - 20 %
+     - 2.3 to 20.3 %
+     - 3.0 to 21.2 %
+   * - approximation, delay
+     - fast, smallest load
+     - 18.7 %
+     - 20 %
+     - 13 %
+     - 1.5 to 18.5 %
+     - 23.8 to 34.3 %
+
+Three bounds reach the 20 % ceiling: the fit check's fast class, where the fit at 1.0 V and above reads the two stages' currents short in series (+14.5 %, buf_4 at typ_1p20V_m40C), and the approximation check's fast and very slow classes, where the ramp at net1 and the closed forms add. The approximation check's figures of a buffer are mostly negative, because the ramp at net1 reaches the second stage's threshold earlier than the first stage's real output does.
+
+Both faults are caught on both buffers at every one of the twelve corners. fit_swapped misses the fit bound at each, in the fast class (up to 73.4 % against 20 %) or the very slow class (4.5 to 33.5 % against 3 %). qcm_dropped misses the delay bound at each (23.8 to 34.3 % against 20 %). As a run, each patch was applied to a copy of commit 14a3012 and buf_4 was built at typ_0p40V_m40C, a corner of the CI sample: fit_swapped left it out by the fit check (falling output, very slow, +4.45 % at 134 ns into 1 fF, bound 3 %), and qcm_dropped by the approximation check (delay -30.48 % at 17.8 ns into 1 fF, bound 20 %). No ``[[fault]]`` entry was added for buffers.
+
 What the edge leaves
 --------------------
 

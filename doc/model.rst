@@ -433,6 +433,17 @@ Use in the flow
 
 The model holds the raw 20 % Tout50 bound at the calibration lattice, which leaves out a cell whose fit or netlist went wrong, and its FO4 delay scales the slew index off the shipped corners. Since the input-edge step the bound is two checks, the fit check (the own solver on the library's edge against ngspice) and the approximation check (the model against the own solver, both on a straight ramp), with bounds per input class (``input_edge.rst``). The tables themselves are shaped by the own solver, which integrates the same fitted equations without the closed forms (``solver.rst``). On the paper's classes of input at 18 typical corners, the closed forms against the solver average 7.0 % in delay (``table_one.rst``), more than the device fit's 2.6 %.
 
+Buffers
+-------
+
+Section II describes one inverter, so a buffer is its two stages in series (``model.chain``). The first stage is driven by the input ramp into the second stage's gate charge over swing (``model.first_load``), on its own output edge, which is the opposite of the buffer's. The second stage is driven by a straight ramp whose 20 % to 80 % time is the first stage's modelled transition, centred on net1's 50 % crossing, so
+
+.. math::
+
+   T_{out50} = T_{out50,1} - \frac{T_{in,2}}{2} + T_{out50,2}, \qquad T_{in,2} = \frac{T_{tr,1}}{0.6}
+
+and the buffer's transition is the second stage's. The input class of a buffer's point is the first stage's. The ramp at net1 is the chain's own approximation: it moves buf_1's delay by -11.9 % at typ_1p20V_25C into 1 fF, and the approximation check of a buffer (the chain against the two-node solver on the same input ramp) counts it with the closed forms, so buffers have bounds of their own (``input_edge.rst``).
+
 Limits
 ------
 

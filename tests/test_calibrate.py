@@ -64,19 +64,23 @@ def calibration(errors_rise, errors_fall, kind="fast"):
                                  checks)
 
 
-BOUNDS = [(name, quantity, kind, bound) for name, quantity, bounds in
-          (("fit", "tout50", calibrate.FIT_BOUNDS), ("approximation", "tout50", calibrate.APPROXIMATION_BOUNDS),
-           ("approximation", "delay", {"fast": calibrate.QCM_BOUND}))
+ARC_BOUNDS = {"inverter": (calibrate.FIT_BOUNDS, calibrate.APPROXIMATION_BOUNDS, calibrate.QCM_BOUND),
+              "buffer": (calibrate.BUFFER_FIT_BOUNDS, calibrate.BUFFER_APPROXIMATION_BOUNDS, calibrate.BUFFER_QCM_BOUND)}
+BOUNDS = [(arc, name, quantity, kind, bound) for arc, (fit_bounds, approximation_bounds, qcm_bound) in ARC_BOUNDS.items()
+          for name, quantity, bounds in
+          (("fit", "tout50", fit_bounds), ("approximation", "tout50", approximation_bounds),
+           ("approximation", "delay", {"fast": qcm_bound}))
           for kind, bound in bounds.items()]
 
 
-@pytest.mark.parametrize("name, quantity, kind, bound", BOUNDS)
+@pytest.mark.parametrize("arc, name, quantity, kind, bound", BOUNDS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_each_raw_bound_just_inside_and_just_past(name, quantity, kind, bound, sign):
+def test_each_raw_bound_just_inside_and_just_past(arc, name, quantity, kind, bound, sign):
     classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
-    bounds = {"fit": calibrate.FIT_BOUNDS, "approximation": calibrate.APPROXIMATION_BOUNDS}[name]
+    fit_bounds, approximation_bounds, qcm_bound = ARC_BOUNDS[arc]
+    bounds = {"fit": fit_bounds, "approximation": approximation_bounds}[name]
     if quantity == "delay":
-        bounds = {other: calibrate.QCM_BOUND for other in calibrate.CLASSES}
+        bounds = {other: qcm_bound for other in calibrate.CLASSES}
     points = calibrate.lattice(SLEWS, LOADS).points
     inside = calibrate.Check(name, quantity, {"rise": [sign * 0.999 * bound] + [0.0] * 7, "fall": [0.0] * 8},
                              classes, bounds)
@@ -262,3 +266,25 @@ def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
             assert between == pytest.approx(factor * alone[edge][quantity][0], rel=1e-9)
         delay = surrogate.delay(edge, [2e-10], [2e-14])[0, 0]
         assert delay == pytest.approx(1.1 * alone[edge]["tout50"][0] - 2e-10 * calibrate.DRIVER.middle, rel=1e-9)
+
+
+def test_buffers_take_their_own_bounds_and_inverters_keep_theirs():
+    import json
+    import os
+
+    from niscale import device, model
+
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
+        data = json.load(handle)
+    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                              data["wn"], data["wp"])
+    assert calibrate.bounds(inverter) == ARC_BOUNDS["inverter"]
+    assert calibrate.bounds(model.Buffer(inverter, inverter)) == ARC_BOUNDS["buffer"]
+
+
+@pytest.mark.parametrize("arc, error, misses", [("inverter", 0.121, 1), ("buffer", 0.121, 0), ("buffer", 0.201, 1)])
+def test_a_fast_fit_error_between_the_two_bounds_leaves_out_only_an_inverter(arc, error, misses):
+    points = calibrate.lattice(SLEWS, LOADS).points
+    check = calibrate.Check("fit", "tout50", {"rise": [error] + [0.0] * 7, "fall": [0.0] * 8},
+                            {edge: ["fast"] * 8 for edge in calibrate.EDGES}, ARC_BOUNDS[arc][0])
+    assert len(check.misses(points)) == misses

@@ -76,7 +76,7 @@ def test_capacitance_copy_changes_only_the_input_pin(tmp_path):
     copy = study.capacitance_copy(path, 2.5e-15, "in_flight", header)
     assert copy.name == "one_in_flight.lib"
     before, after = liberty.read_library(path)["sg13g2_inv_1"], liberty.read_library(copy)["sg13g2_inv_1"]
-    assert after.input_capacitance == pytest.approx(2.5e-15)
+    assert after.input_capacitance == pytest.approx(2.5e-15, rel=1e-6, abs=0.0)
     assert after.max_capacitance == before.max_capacitance
     assert path.read_text().replace("\n", "") != copy.read_text().replace("\n", "")
 

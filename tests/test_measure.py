@@ -65,7 +65,7 @@ def test_drive_keeps_both_currents(monkeypatch, inv1, typical):
                                                       "cout_low": 1e-15}))
     found = measure.cell_drive(inv1, typical)
     assert found.currents == {"fall": 3e-4, "rise": 2e-4}
-    assert found.output == pytest.approx(1.5e-15)
+    assert found.output == pytest.approx(1.5e-15, rel=1e-9, abs=0.0)
 
 
 def buffer_transfer():
@@ -93,7 +93,7 @@ def test_drive_of_a_buffer_lags_by_net1(monkeypatch, typical):
     # each stage reads 1 fF out and 1 fF in; net1 falls on the first stage's pull-down as the output rises
     monkeypatch.setattr(spice, "run", fake_drive_run({"ipull": 3e-4, "ipush": 2e-4}, buffer_transfer()))
     found = measure.cell_drive(netlist.read_cell("sg13g2_buf_1"), typical)
-    assert found.lag == pytest.approx({"rise": 2e-15 * 1.2 / 3e-4, "fall": 2e-15 * 1.2 / 2e-4})
+    assert found.lag == pytest.approx({"rise": 2e-15 * 1.2 / 3e-4, "fall": 2e-15 * 1.2 / 2e-4}, rel=1e-9, abs=0.0)
 
 
 def test_drive_of_an_inverter_has_no_lag(monkeypatch, inv1, typical):

@@ -329,8 +329,8 @@ def test_table_broadcast(inverter):
 
 def test_input_capacitance_by_hand(inverter):
     expected = inverter.nmos.cg * inverter.wn + inverter.pmos.cg * inverter.wp
-    assert model.input_capacitance(inverter, 1.2) == pytest.approx(expected)
-    assert model.coupling(inverter, 1.2) == pytest.approx(coupling_by_hand(inverter, 1.2))
+    assert model.input_capacitance(inverter, 1.2) == pytest.approx(expected, rel=1e-9, abs=0.0)
+    assert model.coupling(inverter, 1.2) == pytest.approx(coupling_by_hand(inverter, 1.2), rel=1e-9, abs=0.0)
 
 
 # BAD INPUT

@@ -26,7 +26,7 @@ def test_inverter_stage(inv1):
     (stage,) = inv1.stages
     assert (stage.input, stage.output) == ("A", "Y")
     assert stage.nmos.w == pytest.approx(0.74e-6) and stage.pmos.w == pytest.approx(1.12e-6)
-    assert stage.nmos.l == pytest.approx(0.13e-6) and stage.nmos.ad == pytest.approx(2.516e-13)
+    assert stage.nmos.l == pytest.approx(0.13e-6) and stage.nmos.ad == pytest.approx(2.516e-13, rel=1e-9, abs=0.0)
 
 
 def test_buffer_has_two_stages_in_order():

@@ -28,14 +28,14 @@ def control_line(control, head):
 # RULE
 
 def test_expected_transition_is_charge_over_on_current():
-    assert measure.expected_transition(2e-15, 8e-15, 1.2, 1e-4) == pytest.approx(120e-12)
+    assert measure.expected_transition(2e-15, 8e-15, 1.2, 1e-4) == pytest.approx(120e-12, rel=1e-9, abs=0.0)
 
 
 def test_step_follows_the_ramp_where_the_ramp_is_shorter():
     # ramp 10 ps, fall transition (2 + 98) fF x 1.2 V / 0.2 mA = 600 ps
     fall = measure.edge_times(6e-12, 98e-15, 1.2, drive_of(), 40, edge.RAMP)["fall"]
-    assert fall.ramp == pytest.approx(10e-12)
-    assert fall.transition == pytest.approx(600e-12)
+    assert fall.ramp == pytest.approx(10e-12, rel=1e-9, abs=0.0)
+    assert fall.transition == pytest.approx(600e-12, rel=1e-9, abs=0.0)
     assert fall.step == pytest.approx(10e-12 / 40)
     assert measure.step_cap([fall.transition], 40) == pytest.approx(600e-12 / 40)
 
@@ -113,10 +113,10 @@ def test_missing_edge_current_is_refused():
 
 def test_quasi_static_transition_on_the_ramp():
     # 0.45 to 0.55 of a straight ramp whose 20 % to 80 % time is 600 ps: 0.1 / 0.6 x 600 ps
-    assert measure.quasi_static_transition(600e-12, (0.45, 0.55), edge.RAMP) == pytest.approx(100e-12)
+    assert measure.quasi_static_transition(600e-12, (0.45, 0.55), edge.RAMP) == pytest.approx(100e-12, rel=1e-9, abs=0.0)
     fall = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(levels={"fall": (0.45, 0.55), "rise": (0.45, 0.55)}),
                               40, edge.RAMP)["fall"]
-    assert fall.transition == pytest.approx(100e-12)
+    assert fall.transition == pytest.approx(100e-12, rel=1e-9, abs=0.0)
     assert fall.step == pytest.approx(100e-12 / 40)
 
 
@@ -150,8 +150,8 @@ def test_expected_transition_is_the_longer_estimate_in_either_order(slew, follow
 def test_each_edge_takes_its_own_levels():
     levels = {"fall": (0.45, 0.55), "rise": (0.4, 0.6)}
     times = measure.edge_times(600e-12, 1e-15, 1.2, drive_of(levels=levels), 40, edge.RAMP)
-    assert times["fall"].transition == pytest.approx(100e-12)
-    assert times["rise"].transition == pytest.approx(200e-12)
+    assert times["fall"].transition == pytest.approx(100e-12, rel=1e-9, abs=0.0)
+    assert times["rise"].transition == pytest.approx(200e-12, rel=1e-9, abs=0.0)
 
 
 @pytest.mark.parametrize("levels, message", [

@@ -6,14 +6,14 @@ Every table is characterised with one input edge, a measured inverter output edg
 
 The flow for one cell at one corner is:
 
-- `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages.
+- `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages: one for an inverter, two for a buffer (the first drives the internal node `net1` and the second stage's gates). Any other arrangement is refused with the cell named.
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
-- `model.py` evaluates Section II of the paper for both output edges over input slew and load.
-- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s.
+- `model.py` evaluates Section II of the paper for both output edges over input slew and load. A buffer is its two stages in series, the second driven by a ramp of the first stage's modelled transition.
+- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s. A buffer's two nodes are solved together in one Newton system per step, about five times the cost.
 - `flow.scaled_index` takes the cell's own index in the kit's Liberty of the header corner (seven slews, and seven loads that grow with the cell's drive, to 2.4 pF for sg13g2_inv_8); a cell that Liberty lacks is refused. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
 - At 0.4 V and below each cell's slew axis ends where its own solver delay into the smallest load, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). Larger inverters change sign at shorter transitions, so the end is found per cell (`flow.with_end`). It is the cell's table end and its input pin's `max_transition`, and the least over the cells is the library's `default_max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
-- `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load and quadratically in log(load + pin capacitance) across them. Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
+- `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load and quadratically in log(load + pin capacitance) across them. Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 
 `doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), `doc/budgets.rst` the cost of a build and of the gates, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
@@ -24,7 +24,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 
 | command | what it does |
 | --- | --- |
-| `make` | builds `CELLS` (unless given, sg13g2_inv_1, _2, _4 and _8) at `CORNERS` (unless given, the eighteen typical corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C) into `build/lib/`, `JOBS` corners at once; each cell's record goes to `build/lib/CORNER/cells/`, and a corner's library holds every cell built there |
+| `make` | builds `CELLS` (unless given, sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4) at `CORNERS` (unless given, the eighteen typical corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C) into `build/lib/`, `JOBS` corners at once; each cell's record goes to `build/lib/CORNER/cells/`, and a corner's library holds every cell built there |
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates at each of `CORNERS` whose library holds a cell (`python -m niscale written` prints them, and fails on a corner whose every cell was left out unless the list names that corner): unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback; `make -j` checks corners side by side |
@@ -38,10 +38,10 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
 | `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check`, `make fullgrid`, `make histograms` and signoff's comparison with the kit's tables at typ_1p20V_25C |
 | `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
-| `python bench/raw_corners.py` | the worst error of each raw check by input class at the twelve corners |
+| `python bench/raw_corners.py --cell X` | the worst error of each raw check by input class at the twelve corners, over the cells given (inv_1 unless given), and the bound that the rule gives |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
 
-`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C; sg13g2_buf_4 and slow_1p08V_125C, which the locked sample also names, stand on the list. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. The fit check leaves every cell out at typ_1p00V_m40C and typ_0p80V_m40C, and inv_4 and inv_8 out at typ_0p60V_25C and typ_0p60V_125C; all stand on the list with their figures. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
+`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C; slow_1p08V_125C, which the locked sample also names, stands on the list. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. The fit check leaves every inverter out at typ_1p00V_m40C and typ_0p80V_m40C, where only the buffers are written, and inv_4 and inv_8 out at typ_0p60V_25C and typ_0p60V_125C; all stand on the list with their figures. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
 
 ## Tools
 
