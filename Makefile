@@ -44,7 +44,7 @@ check: pending
 $(addprefix check-,$(CORNERS)): check-%: $(VENV)/.installed
 	$(PY) -m niscale.checks.unseen --corner $*
 	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib $(CELL_ARGS)
-	$(PY) -m niscale.checks.mapping --lib build/lib/$*/niscale_sg13g2_$*.lib
+	$(PY) -m niscale.checks.mapping --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib
 	$(PY) -m niscale.checks.playback --corner $*
 	$(PY) -m niscale.checks.solver --corner $*
 

@@ -2,10 +2,12 @@ set here [file dirname [info script]]
 set library $::env(NISCALE_LIBERTY)
 set mapped $::env(NISCALE_MAPPED)
 set top niscale_design
+set design $here/design.v
+if {[info exists ::env(NISCALE_DESIGN)]} { set design $::env(NISCALE_DESIGN) }
 
 # SYNTHESIS
 yosys read_liberty -lib $library
-yosys read_verilog $here/design.v
+yosys read_verilog $design
 yosys synth -top $top -flatten
 yosys insbuf
 
@@ -26,7 +28,7 @@ yosys write_verilog -noattr -noexpr $mapped
 # EQUIVALENCE
 # The cells are read again with their functions, so the mapped netlist can be proven against the design.
 yosys design -reset
-yosys read_verilog $here/design.v
+yosys read_verilog $design
 yosys proc
 yosys rename $top gold
 yosys read_liberty $library

@@ -9,8 +9,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, liberty
+from . import pending
 
 SCRIPT = kit.ROOT / "yosys" / "map.tcl"
+DESIGN = kit.ROOT / "yosys" / "design.v"
+BUFFERS = kit.ROOT / "yosys" / "buffers.v"     # mapped instead when the inverter is left out and listed
+PENDING = kit.ROOT / "signoff" / "pending"
 TCL = kit.ROOT / "sta" / "mapping.tcl"
 BUILD = kit.ROOT / "build" / "mapping"
 TOP = "niscale_design"
@@ -28,17 +32,25 @@ class MappingError(Exception):
 @dataclass
 class Report:
     library: Path
+    corner: str
     netlist: Path
+    design: Path = DESIGN
     cells: Counter = field(default_factory=Counter)    # cell type to count in the mapped netlist
     outputs: dict = field(default_factory=dict)        # output port to paths OpenSTA finds
     problems: list = field(default_factory=list)
+    missing: str = ""          # pending row that names the absent inverter
+    unlisted: bool = False     # the list lacks that row
 
     @property
     def passed(self):
         return not self.problems and bool(self.cells) and bool(self.outputs)
 
     def text(self):
-        lines = [f"mapping of yosys/design.v onto {self.library}"]
+        design = self.design.relative_to(kit.ROOT) if self.design.is_relative_to(kit.ROOT) else self.design
+        lines = [f"mapping of {design} onto {self.library} at {self.corner}"]
+        if self.missing:
+            state = "not on the list" if self.unlisted else "listed"
+            lines.append(f"  inversions not mapped, {self.missing} ({state})")
         if self.cells:
             lines.append("  cells   " + ", ".join(f"{count} {name}" for name, count in sorted(self.cells.items())))
         if self.outputs:
@@ -49,7 +61,8 @@ class Report:
         return "\n".join(lines)
 
 
-def library_cells(path):
+def read_library(path):
+    """Cell names and the nominal supply and temperature of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise MappingError(f"no library file {path}")
@@ -57,7 +70,45 @@ def library_cells(path):
         library = liberty.parse(path)
     except liberty.LibertyError as error:
         raise MappingError(f"cannot parse the library: {error}") from None
-    return {str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args}
+    nominal = []
+    for name in ("nom_voltage", "nom_temperature"):
+        values = library.get_attributes(name)
+        try:
+            if len(values) != 1:
+                raise ValueError(name)
+            nominal.append(float(str(values[0]).strip('"')))
+        except ValueError:
+            raise MappingError(f"{path}: cannot read {name}") from None
+    cells = {str(group.args[0]).strip('"') for group in library.get_groups("cell") if group.args}
+    return cells, *nominal
+
+
+def read_corner(name, voltage, temperature, path):
+    try:
+        corner = kit.corner(name)
+    except kit.KitError as error:
+        raise MappingError(str(error)) from None
+    if abs(voltage - corner.vdd) > 1e-6 or abs(temperature - corner.temp) > 1e-6:
+        raise MappingError(f"{path} is written for {voltage:g} V and {temperature:g} C, not for {corner.name}")
+    return corner
+
+
+def listed_keys(path):
+    path = Path(path)
+    try:
+        rows = pending.read_rows(path)
+    except pending.PendingError as error:
+        raise MappingError(str(error)) from None
+    except ValueError as error:
+        raise MappingError(f"cannot read the pending list {path}: {error}") from None
+    for row in rows:
+        if row.problems:
+            raise MappingError(f"{path} line {row.line}: {row.problems[0]}")
+    return [row.key for row in rows]
+
+
+def missing_row(cell, corner_name):
+    return f"sg13g2:liberty:{cell}/{corner_name}/present"
 
 
 def _tail(text):
@@ -69,9 +120,10 @@ def _tool(name):
         raise MappingError(f"{name} is not on PATH")
 
 
-def map_design(library, mapped, buffer):
-    """Run yosys/map.tcl; return the problems it reports."""
-    environment = dict(os.environ, NISCALE_LIBERTY=str(library), NISCALE_MAPPED=str(mapped))
+def map_design(library, mapped, buffer, design=DESIGN):
+    """Run yosys/map.tcl on the design; return the problems it reports."""
+    environment = dict(os.environ, NISCALE_LIBERTY=str(library), NISCALE_MAPPED=str(mapped),
+                       NISCALE_DESIGN=str(design))
     environment.pop("NISCALE_BUFFER", None)
     if buffer:
         environment["NISCALE_BUFFER"] = "1"
@@ -121,21 +173,36 @@ def read_back(library, mapped, report):
             report.problems.append(f"OpenSTA finds no path to output {port}")
 
 
-def check(library_path, folder=None):
-    """Map yosys/design.v onto the library's cells and read the result back in OpenSTA."""
+def check(library_path, corner, pending_path=PENDING, folder=None):
+    """Map yosys/design.v onto the library's cells and read the result back in OpenSTA.
+
+    A library without the inverter needs that cell's list row, and then yosys/buffers.v is mapped onto
+    the buffer instead."""
     library = Path(library_path).resolve()
-    cells = library_cells(library)
+    cells, voltage, temperature = read_library(library)
+    corner = read_corner(corner, voltage, temperature, library)
+    listed = listed_keys(pending_path)
     _tool(YOSYS)
     _tool(STA)
     folder = Path(folder) if folder is not None else BUILD / library.stem
     folder.mkdir(parents=True, exist_ok=True)
-    report = Report(library, folder / "mapped.v")
+    report = Report(library, corner.name, folder / "mapped.v")
     report.netlist.unlink(missing_ok=True)
 
+    # LEFT-OUT INVERTER
     if INVERTER not in cells:
-        report.problems.append(f"the library holds no {INVERTER}, the cell that inversions map onto")
-        return report
-    report.problems += map_design(library, report.netlist, BUFFER in cells)
+        report.missing = missing_row(INVERTER, corner.name)
+        report.unlisted = not any(pending.matches(key, report.missing) for key in listed)
+        report.design = BUFFERS
+        if report.unlisted:
+            report.problems.append(f"the library holds no {INVERTER}, the cell that inversions map onto, "
+                                   f"and {pending_path} has no row {report.missing}")
+        if BUFFER not in cells:
+            report.problems.append(f"the library holds neither {INVERTER} nor {BUFFER}, so nothing can be mapped")
+        if report.problems:
+            return report
+
+    report.problems += map_design(library, report.netlist, BUFFER in cells, report.design)
     if report.problems:
         return report
 
@@ -149,12 +216,14 @@ def check(library_path, folder=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m niscale.checks.mapping")
     parser.add_argument("--lib", required=True, help="Liberty file of one corner")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--folder", help="folder for the mapped netlist and its logs (default build/mapping/LIB)")
     arguments = parser.parse_args(argv)
     try:
-        report = check(arguments.lib, arguments.folder)
+        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.folder)
     except MappingError as error:
-        print(f"mapping onto {arguments.lib}: FAIL\n{error}")
+        print(f"mapping onto {arguments.lib} at {arguments.corner}: FAIL\n{error}")
         return 1
     print(report.text())
     return 0 if report.passed else 1

@@ -41,7 +41,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python bench/raw_corners.py` | the worst error of each raw check by input class at the twelve corners |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
 
-`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C; sg13g2_buf_4 and slow_1p08V_125C, which the locked sample also names, stand on the list. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. The fit check leaves every cell out at typ_1p00V_m40C and typ_0p80V_m40C, and inv_4 and inv_8 out at typ_0p60V_25C and typ_0p60V_125C; all stand on the list with their figures. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
+`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C; sg13g2_buf_4 and slow_1p08V_125C, which the locked sample also names, stand on the list. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. The fit check leaves every cell out at typ_1p00V_m40C and typ_0p80V_m40C, and inv_4 and inv_8 out at typ_0p60V_25C and typ_0p60V_125C; all stand on the list with their figures. A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
 
 ## Tools
 
