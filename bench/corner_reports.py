@@ -18,7 +18,7 @@ import textwrap
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from niscale import kit, liberty
+from niscale import flow, kit, liberty
 from niscale.checks import pending
 from niscale.flow import library_path
 
@@ -30,7 +30,7 @@ FIGURES = kit.ROOT / "doc" / "figures"
 SIGNOFF = kit.ROOT / "build" / "signoff" / "sg13g2"
 CORNERS = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V", "0p60V", "0p40V", "0p20V")
                 for temp in ("m40C", "25C", "125C"))
-CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8")
+CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1", "sg13g2_buf_4")
 REFERENCE = "typ_1p20V_25C"               # the one corner at which signoff compares with the kit's tables
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -579,6 +579,33 @@ def corner_section(found):
     return lines
 
 
+def buffer_end_lines(data):
+    """What the low-supply axis-end rule gives for the buffers, whose delay the rule was not made for."""
+    ends, none = [], []
+    for name, found in data.items():
+        for cell, state in found.get("cells", {}).items():
+            if not cell.startswith("sg13g2_buf") or "reason" in state or found["corner"].vdd > flow.LOW_SUPPLY + 1e-9:
+                continue
+            if state["end"]:
+                ends.append(f"{cell} {ps(state['end']['slew_s'])} at {name} (scaled kit end "
+                            f"{ps(state['end']['scaled_kit_end_s'])})")
+            else:
+                none.append(f"{cell} at {name}")
+    if not ends and not none:
+        return []
+    text = ("The slew axis ends where the own solver's delay into the smallest load falls to "
+            f"{flow.END_RATIO:g} of its Tout50 on either edge, a rule made for the sign change of the inverters' "
+            "rise delay. Into the smallest load on the scaled kit index at 0.2 V, the own solver keeps the buffers' "
+            "rise delay above a quarter of Tout50, while their fall delay (input falling) drops below a tenth at -40 "
+            "°C and changes sign at 25 and 125 °C, so the rule ends the buffers' axes there as it does the inverters'. "
+            "At 0.4 V both delays stay above a seventh of Tout50 and the axis keeps the scaled kit end.")
+    if ends:
+        text += " It gives " + names_text(ends) + "."
+    if none:
+        text += " It gives no end for " + names_text(none) + "."
+    return [text, ""]
+
+
 def document(data, run, cell_names, reference):
     corners = [found["corner"] for found in data.values()]
     supplies = names_text(f"{vdd:g}" for vdd in sorted({corner.vdd for corner in corners}, reverse=True))
@@ -611,6 +638,7 @@ def document(data, run, cell_names, reference):
     lines.append("")
     lines += table_rst(["corner", "cell", "entries"] + list(TABLES)
                        + ["unseen", "slew axis end", "pin capacitance", "raw checks"], summary_rows(data))
+    lines += buffer_end_lines(data)
     names, rows = path_rows(data)
     lines += ["The timed paths are the chains of ``tests/cases/paths_*.v``, timed by OpenSTA on each corner's "
               "library. The table gives OpenSTA's error against ngspice for the rise and the fall input "
