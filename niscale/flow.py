@@ -265,10 +265,9 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         f"  by input class; buffers {listed(calibrate.BUFFER_FIT_BOUNDS)}).",
         "Approximation check: the analytical model of Section II against the own solver, both on a straight ramp,",
         f"  must hold Tout50 ({listed(calibrate.APPROXIMATION_BOUNDS)}) and the delay of fast inputs at the smallest",
-        f"  load ({calibrate.QCM_BOUND:.0%}). Buffers: {listed(calibrate.BUFFER_APPROXIMATION_BOUNDS)} and "
-        f"{calibrate.BUFFER_QCM_BOUND:.0%}, the model's two",
-        "  stages in series, the second on a ramp of the first's modelled transition. A cell that misses either",
-        "  check is left out.",
+        f"  load ({calibrate.QCM_BOUND:.0%}); buffers Tout50 {listed(calibrate.BUFFER_APPROXIMATION_BOUNDS)},",
+        f"  delay {calibrate.BUFFER_QCM_BOUND:.0%}, with the model's two stages in series, the second on a ramp of",
+        "  the first's modelled transition. A cell that misses either check is left out.",
         "Buffers: both nodes (net1 and the output) solved together; the input class is the first stage's.",
         "capacitance: ngspice input charge over swing while the input edge is in flight, median of the 8 runs.",
         *index_lines(index),

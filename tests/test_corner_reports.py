@@ -177,12 +177,13 @@ def test_document_begins_with_the_design_then_the_runs(root):
     assert "Kit median at typ_1p20V_25C\n---------------------------" in out.read_text()
 
 
-def test_defaults_are_the_eighteen_typical_corners_and_four_inverters():
+def test_defaults_are_the_eighteen_typical_corners_and_six_cells():
     typical = [corner.name for corner in reports.kit.corners()
                if corner.process == "tt" and corner.vdd in (1.2, 1.0, 0.8, 0.6, 0.4, 0.2)
                and corner.temp in (-40, 25, 125)]
     assert sorted(reports.CORNERS) == sorted(typical) and len(reports.CORNERS) == 18
-    assert reports.CELLS == ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8")
+    assert reports.CELLS == ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1",
+                             "sg13g2_buf_4")
     assert reports.figure_name("typ_0p80V_m40C") == "fullgrid_typ_0p80V.png"
 
 
@@ -335,3 +336,25 @@ def test_corner_left_out_whole_off_the_list_stops_the_report(root, capsys):
     whole_corner(root, "typ_1p00V_m40C")
     assert report(root, "typ_1p20V_25C", "typ_1p00V_m40C")[0] == 2
     assert "sg13g2:liberty:typ_1p00V_m40C/present is not on the list" in capsys.readouterr().err
+
+
+def test_buffer_end_lines_name_each_buffer_end_and_leave_out_inverters_and_high_supplies():
+    def corner(vdd):
+        return SimpleNamespace(vdd=vdd)
+    end = dict(END, slew_s=6.6e-7, scaled_kit_end_s=2.4e-6, cell="sg13g2_buf_1")
+    data = {
+        "typ_0p20V_125C": {"corner": corner(0.2), "cells": {"sg13g2_buf_1": {"end": end}, INV1: {"end": END},
+                                                            "sg13g2_buf_4": {"reason": "left out", "listed": ""}}},
+        "typ_0p40V_25C": {"corner": corner(0.4), "cells": {"sg13g2_buf_4": {"end": None}}},
+        "typ_0p60V_25C": {"corner": corner(0.6), "cells": {"sg13g2_buf_1": {"end": None}}},
+    }
+    text, blank = reports.buffer_end_lines(data)
+    assert blank == ""
+    assert "It gives sg13g2_buf_1 660 ns at typ_0p20V_125C (scaled kit end 2.4 us)." in text
+    assert "It gives no end for sg13g2_buf_4 at typ_0p40V_25C." in text
+    assert INV1 not in text and "typ_0p60V_25C" not in text and "sg13g2_buf_4 at typ_0p20V_125C" not in text
+
+
+def test_buffer_end_lines_are_empty_without_a_buffer_at_low_supply():
+    data = {"typ_0p20V_125C": {"corner": SimpleNamespace(vdd=0.2), "cells": {INV1: {"end": END}}}}
+    assert reports.buffer_end_lines(data) == []
