@@ -282,3 +282,11 @@ Found in the step of inv_2, inv_8 and the 1.0 and 0.8 V corners
 * **inv_8 at 0.6 V, 25 and 125 °C.** Like inv_4, it misses the very slow input into 1 fF in the fit check, by +2.23 % and +2.45 %.
 * **Stored stratified entries follow the written index.** A stored position picks the written entry nearest to it, so a rebuild whose refinement adds other points can move it onto a calibration point, where the gate refuses to run. The positions of this step were first drawn on an intermediate build, and after the final rebuild one stratified entry of typ_0p20V_125C fell on a lattice point. On those first positions the unseen gate of the final tables passed at every other corner, so the new cells' positions were drawn again on the final build. Those of inv_1 and inv_4 were kept, and all of them still resolve.
 * **The issue's example path crosses a limit.** inv_1 driving inv_8 (``paths_inverters``) puts 20.0 fF on inv_1's output at typ_0p20V_125C, past its max_capacitance of 16.1 fF, so the path is reported with that limit and not timed there. ``paths_inverters_graded`` (inv_1, inv_2, inv_8, inv_4) lies within every cell's limits at every corner with a library, and ``paths_inv1_inv4`` is the mixed path of the CI sample's two cells.
+
+Found in the step of the buffers
+--------------------------------
+
+* **The two-node Newton lost its bracket past a rail.** Each step solves the output for a given net1 and net1 on the output so found, and net1's residual rises at least as fast as :math:`C_{11} - C_{m2}^2/C_{22}` while both stages' currents fall with their own node and the second stage's current falls with its gate. In the first pass of buf_4 at typ_0p60V_25C the output overshot a rail through the coupling, where the device equations no longer keep Vgs and Vds to their own signs, and the slope came out 0.3 % short of that least value. The bracket then excluded the root, and Newton stopped with a charge error of 2.4e-5 C Vdd. Half the least slope now bounds net1, and the output's solve inside each net1 round is held a thousand times tighter, because its error enters net1's residual through Cm2 (``solver.rst``).
+* **The gates' timing runs ended before a buffer's output had switched.** A timing run lasts four expected output transitions after its input edge, and the expected transition was the output stage's alone, so at 20 ps into 1 fF on buf_4 at typ_1p20V_25C the run ended before the output crossed 80 %. The step rule now carries a buffer's net1 transition, from ngspice operating points of each stage written out as a cell of its own (``measure.stage_lag``), in the window, the settling time and the step cap. An inverter's decks are unchanged.
+* **A corner can hold buffers and no inverter.** The fit check leaves every inverter out at typ_1p00V_m40C and typ_0p80V_m40C (fast class, +12.4 % and +12.3 % against 12 %), while the buffers pass theirs (+12.4 % and +15.5 % for buf_1 and buf_4 at typ_1p00V_m40C, against 20 %). The Yosys mapping needs sg13g2_inv_1 for the inversions, so where the list names it, it maps a design of buffers alone and reports the inversions as not mapped with that row. ``paths_buf1_buf4`` gives those corners a timed path.
+* **The buffers' fit bound admits more than the inverters'.** By the same rule their fast class gets 20 %, against 12 % for the inverters, because two stages in series add their device fit's error (clean worst +14.5 %, buf_4 at typ_1p20V_m40C). The tables do not take that error, since the lattice ratio corrects it, and the accuracy gates judge them directly: at the two cold corners every unseen point and full-grid entry of both buffers is within 5 % or 2 ps (``corners.rst``).
