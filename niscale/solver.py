@@ -239,6 +239,9 @@ def evaluate(inverter, vdd, tin, cload, edge, waveform=RAMP):
 CHAIN_RAMP = 30           # second pass: steps over the input edge
 CHAIN_SPAN = 60           # second pass: steps from the start to the end of the output's window
 MINIMUM_SHARE = 1e-9      # least step, as a share of the last node time
+GATE_STEP = 1e-6          # central difference in the gate, in Vdd
+INNER = 1e-3 * RESIDUAL   # the output's charge error inside each net1 round, so net1's residual is not noise
+BRACKET = 0.5             # share of C11 - Cm2^2 / C22 taken as net1's least slope
 
 
 @dataclass
@@ -264,7 +267,7 @@ class _Chain:
         return self.vdd * np.where(self.rising[:, None], level, 1.0 - level)
 
     def current(self, stage, vg, v):
-        """Current into a stage's output node at gate vg, and its slopes in the node and in the gate."""
+        """Current into a stage's output node at gate vg, and its slope in the node."""
         nmos, pmos = stage
         pull_down, down_slope = device.current_slope(nmos, nmos.width, vg, v)
         pull_up, up_slope = device.current_slope(pmos, pmos.width, self.vdd - vg, self.vdd - v)
@@ -275,10 +278,6 @@ class _Chain:
         return (self.current(stage, vg + step, v)[0] - self.current(stage, vg - step, v)[0]) / (2.0 * step)
 
 
-GATE_STEP = 1e-6          # central difference in the gate, in Vdd
-INNER = 1e-3 * RESIDUAL   # the output's charge error inside each net1 round, so net1's residual is not noise
-BRACKET = 0.5             # share of C11 - Cm2^2 / C22 taken as net1's least slope
-
 
 def _chain_stage(inverter):
     return (_stack([(inverter.nmos, inverter.wn)], [1]), _stack([(inverter.pmos, inverter.wp)], [1]))
@@ -286,10 +285,10 @@ def _chain_stage(inverter):
 
 def _level(stage, vdd, vg):
     """Node voltage at which a stage's current balances with its gate at vg."""
+    nmos, pmos = stage
     low, high = 0.0, vdd
     for _ in range(DC_STEPS):
         middle = 0.5 * (low + high)
-        nmos, pmos = stage
         into = (device.current(pmos, pmos.width, vdd - vg, vdd - middle)
                 - device.current(nmos, nmos.width, vg, middle))
         low, high = (middle, high) if into > 0.0 else (low, middle)
