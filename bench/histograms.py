@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ CORNERS = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V",
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = np.arange(-12, 13) * 0.5          # percent, 0.5 % bins from -6 to +6 %
 SIZE = (7.0, 4.5)                         # inches
+CAPTION_WIDTH = 150       # characters per caption line at the figure's width
 DPI = 90
 
 
@@ -161,7 +163,7 @@ def draw(figure, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    text = caption(figure)
+    text = [part for line in caption(figure) for part in textwrap.wrap(line, CAPTION_WIDTH)]
     bound = figure["bound"][0]
     width = EDGES[1] - EDGES[0]
     starts = np.concatenate([[EDGES[0] - width], EDGES])
