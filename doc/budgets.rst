@@ -100,7 +100,7 @@ The buffers carry most of that time. At the same run each buffer took 43 to 82 s
 Clean-clone CI
 --------------
 
-``.ci/run`` on a clean clone of commit 7b35bfe with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 659 s (10 min 59 s of wall time under ``time``), against the budget of 40 minutes. It builds the sample (sg13g2_inv_1 and sg13g2_inv_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults. A ``make signoff-all`` ran on cores 2 to 7 beside it for part of the time.
+``.ci/run`` on a clean clone of commit 7abd207 with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 1052 s (17 min 31 s of wall time under ``time``), against the budget of 40 minutes. It builds the sample (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults. The other cores were idle but for a minute of the solver check on the buffers.
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +108,16 @@ Clean-clone CI
    * - part
      - seconds
    * - virtual environment
-     - 59
+     - 36
    * - device fits (``make fits``, all 23 corners)
-     - 77
+     - 50
    * - sample library (``make sample-lib``)
-     - 26
-   * - tests (``make test``, 766 passed and 27 expected failures)
-     - 274
+     - 101
+   * - tests (``make test``, 829 passed and 27 expected failures)
+     - 344
    * - own gates on the sample (``make sample-check``)
-     - 164
-   * - ``signoff run signoff/sample.toml``, faults 54 s of it
-     - 59
+     - 480
+   * - ``signoff run signoff/sample.toml``, faults 36 s of it
+     - 41
 
-The verdict was SIGNOFF OPEN, with only the listed parts open (sg13g2_buf_4 at the three corners and slow_1p08V_125C). Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's two cells at typ_1p20V_25C was 4.08 %.
+buf_4 made the run 393 s longer than at commit 7b35bfe (659 s, two inverters): the sample library grew by 75 s and the gates by 316 s, which is buf_4's solver in the build and its playback and solver check in the gates. The verdict was SIGNOFF OPEN, with only slow_1p08V_125C open. Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's three cells at typ_1p20V_25C was 4.38 %.

@@ -9,7 +9,7 @@ The flow for one cell at one corner is:
 - `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages: one for an inverter, two for a buffer (the first drives the internal node `net1` and the second stage's gates). Any other arrangement is refused with the cell named.
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load. A buffer is its two stages in series, the second driven by a ramp of the first stage's modelled transition.
-- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s. A buffer's two nodes are solved together in one Newton system per step, about five times the cost.
+- `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s. A buffer's two nodes are solved together in one Newton system per step, at about eleven times the cost.
 - `flow.scaled_index` takes the cell's own index in the kit's Liberty of the header corner (seven slews, and seven loads that grow with the cell's drive, to 2.4 pF for sg13g2_inv_8); a cell that Liberty lacks is refused. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
 - At 0.4 V and below each cell's slew axis ends where its own solver delay into the smallest load, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). Larger inverters change sign at shorter transitions, so the end is found per cell (`flow.with_end`). It is the cell's table end and its input pin's `max_transition`, and the least over the cells is the library's `default_max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
