@@ -120,4 +120,4 @@ Clean-clone CI
    * - ``signoff run signoff/sample.toml``, faults 36 s of it
      - 41
 
-buf_4 made the run 393 s longer than at commit 7b35bfe (659 s, two inverters): the sample library grew by 75 s and the gates by 316 s, which is buf_4's solver in the build and its playback and solver check in the gates. The verdict was SIGNOFF OPEN, with only slow_1p08V_125C open. Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's three cells at typ_1p20V_25C was 4.38 %.
+The run is 393 s longer than at commit 7b35bfe (659 s, the two inverters). The sample library grew by 75 s and the gates by 316 s, which is buf_4's solver in the build and its playback and solver check in the gates, and the tests by 70 s. The verdict was SIGNOFF OPEN, with only slow_1p08V_125C open. Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's three cells at typ_1p20V_25C was 4.38 %.
