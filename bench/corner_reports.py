@@ -598,7 +598,7 @@ def buffer_end_lines(data):
             "rise delay. Into the smallest load on the scaled kit index at 0.2 V, the own solver keeps the buffers' "
             "rise delay above a quarter of Tout50, while their fall delay (input falling) drops below a tenth at -40 "
             "°C and changes sign at 25 and 125 °C, so the rule ends the buffers' axes there as it does the inverters'. "
-            "At 0.4 V both delays stay above a seventh of Tout50 and the axis keeps the scaled kit end.")
+            "At 0.4 V both delays stay above 0.14 of Tout50 and the axis keeps the scaled kit end.")
     if ends:
         text += " It gives " + names_text(ends) + "."
     if none:

@@ -299,7 +299,7 @@ The bounds follow the same rule: the worst of clean buf_1 and buf_4 over the sam
      - 1.5 to 18.5 %
      - 23.8 to 34.3 %
 
-Three bounds reach the 20 % ceiling: the fit check's fast class, where the fit at 1.0 V and above reads the two stages' currents short in series (+14.5 %, buf_4 at typ_1p20V_m40C), and the approximation check's fast and very slow classes, where the ramp at net1 and the closed forms add. The approximation check's figures of a buffer are mostly negative, because the ramp at net1 reaches the second stage's threshold earlier than the first stage's real output does.
+Four bounds reach the 20 % ceiling: the fit check's fast class, where the device fit's error of both stages adds in series (+14.5 %, buf_4 at typ_1p20V_m40C), and the approximation check's fast and very slow classes and its delay, where the ramp at net1 and the closed forms add. The approximation check's figures of a buffer are mostly negative, as the review's -11.9 % for the ramp at net1 alone is.
 
 Both faults are caught on both buffers at every one of the twelve corners. fit_swapped misses the fit bound at each, in the fast class (up to 73.4 % against 20 %) or the very slow class (4.5 to 33.5 % against 3 %). qcm_dropped misses the delay bound at each (23.8 to 34.3 % against 20 %). As a run, each patch was applied to a copy of commit 14a3012 and buf_4 was built at typ_0p40V_m40C, a corner of the CI sample: fit_swapped left it out by the fit check (falling output, very slow, +4.45 % at 134 ns into 1 fF, bound 3 %), and qcm_dropped by the approximation check (delay -30.48 % at 17.8 ns into 1 fF, bound 20 %). No ``[[fault]]`` entry was added for buffers.
 

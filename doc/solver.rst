@@ -173,4 +173,4 @@ Each trapezoidal step solves the output for a given net1 by the bracketed Newton
 
 The first pass finds the window of each node's edge, and the second pass puts 30 steps over the input edge, 60 from the start to the end of the output's window, and 80 over each node's window, merged and sorted. Four times as many steps in every part moved Tout50 by at most 0.006 % and the transition by 0.06 % on buf_1 and buf_4 at typ_1p20V_25C (one probe, four points each). The kit's 7 × 7 points of buf_1 or buf_4 at typ_1p20V_25C, both edges, take 2.5 CPU-s against 0.23 CPU-s for inv_1, about eleven times, nearly all of it in the device current (``budgets.rst``).
 
-The playback deck plays both stages with the same capacitances (``playback.network``), and its step rule carries the expected transition of net1 (``measure.Drive.lag``, from the first stage's on current). On a probe of four points at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C the solver held the playback within 0.02 % in Tout50 and delay and 0.14 % in transition on both buffers. Against ngspice of the kit netlist the same probe read Tout50 +6.7 to +11.5 % at 20 ps into 1 fF at typ_1p20V_25C, the device fit's error of both stages in series, and within 0.7 % at typ_0p20V_125C (transition within 1.5 %). ``tests/test_solver.py`` holds the two-node solver with the second stage's gates and coupling removed to the single stage alone, and a buffer against its two stages solved one after the other.
+The playback deck plays both stages with the same capacitances (``playback.network``), and its step rule carries the expected transition of net1 (``measure.Drive.lag``, from the first stage's on current). On a probe of four points at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C the solver held the playback within 0.02 % in Tout50 and delay and 0.14 % in transition on both buffers. A probe of three points per buffer against ngspice of the kit netlist read Tout50 +6.7 to +11.5 % at 20 ps into 1 fF at typ_1p20V_25C, the device fit's error of both stages in series, and within 0.7 % at typ_0p20V_125C (transition within 1.5 %). ``tests/test_solver.py`` holds the two-node solver with the second stage's gates and coupling removed to the single stage alone, and a buffer against its two stages solved one after the other.
