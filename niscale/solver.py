@@ -71,6 +71,36 @@ def _start(stage, vdd):
 
 # INTEGRATION
 
+def _safeguarded(residual_of, guess, capacitance, vdd, name, tolerance=RESIDUAL):
+    """Newton on a residual g that rises with the node at least as fast as `capacitance`; residual_of(guess)
+    gives g and its slope.
+
+    Each residual bounds the root to within g / capacitance of its guess. A step that leaves those bounds,
+    or moves more than half as far as the step before last, is replaced by bisection, because plain Newton
+    can cycle where the current bends, as it did with the NMOS and PMOS fits exchanged and on a measured
+    input edge. A point that has converged is held while others go on.
+    """
+    low = np.full_like(guess, -0.5 * vdd)
+    high = np.full_like(guess, 1.5 * vdd)
+    last = np.full_like(guess, np.inf)
+    before = np.full_like(guess, np.inf)
+    for _ in range(NEWTON):
+        residual, slope = residual_of(guess)
+        done = np.abs(residual) / (capacitance * vdd) <= tolerance
+        if np.all(done):
+            return guess
+        above = residual > 0.0
+        high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
+        low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
+        newton = guess - residual / slope
+        accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
+        following = np.where(accepted, newton, 0.5 * (low + high))
+        before, last = last, np.abs(following - guess)
+        guess = np.where(done, guess, following)
+    worst = np.max(np.abs(residual) / (capacitance * vdd))
+    raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd in {name} after {NEWTON} rounds")
+
+
 def _integrate(points, times):
     """Trapezoidal steps of the output node on the node times, shape (points, nodes); the driver's Vds at each.
 
@@ -86,37 +116,20 @@ def _integrate(points, times):
         known = capacitance * vout[:, k - 1] + points.coupling * (vin[:, k] - vin[:, k - 1]) + 0.5 * step * present
 
         # Newton on g(v) = C v - h/2 I(v) - known. With DIBL and channel-length modulation not negative,
-        # I falls as v rises, so g' >= C, and each residual bounds the root to within g/C of its guess.
-        # A step that leaves those bounds, or moves more than half as far as the step before last, is replaced
-        # by bisection, because plain Newton can cycle where I bends, as it did with the NMOS and PMOS fits
-        # exchanged and on a measured input edge. A point that has converged is held while others go on.
+        # I falls as v rises, so g' >= C.
         guess = vout[:, k - 1]
         if k > 1:
             carried = (vout[:, k - 1] - vout[:, k - 2]) * step / (times[:, k - 1] - times[:, k - 2])
             guess = np.clip(guess + carried, -0.5 * vdd, 1.5 * vdd)
-        low = np.full_like(guess, -0.5 * vdd)
-        high = np.full_like(guess, 1.5 * vdd)
-        last = np.full_like(guess, np.inf)
-        before = np.full_like(guess, np.inf)
-        for _ in range(NEWTON):
-            current, slope = points.current(vin[:, k], guess)
-            residual = capacitance * guess - 0.5 * step * current - known
-            done = np.abs(residual) / (capacitance * vdd) <= RESIDUAL
-            if np.all(done):
-                break
-            above = residual > 0.0
-            high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
-            low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
-            newton = guess - residual / (capacitance - 0.5 * step * slope)
-            accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
-            following = np.where(accepted, newton, 0.5 * (low + high))
-            before, last = last, np.abs(following - guess)
-            guess = np.where(done, guess, following)
-        else:
-            worst = np.max(np.abs(residual) / (capacitance * vdd))
-            raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd in step {k} after {NEWTON} rounds")
-        vout[:, k] = guess
-        present = current
+        held = {}
+
+        def residual_of(value):
+            current, slope = points.current(vin[:, k], value)
+            held["current"] = current
+            return capacitance * value - 0.5 * step * current - known, capacitance - 0.5 * step * slope
+
+        vout[:, k] = _safeguarded(residual_of, guess, capacitance, vdd, f"step {k}")
+        present = held["current"]
     return vout
 
 
@@ -151,6 +164,36 @@ def _window_times(ramp, begin, end):
     return np.concatenate([before, window], axis=1)
 
 
+def _window(times, falling, levels, ramp, name, settle_text="time constants"):
+    """The window of one node's edge from the first pass: its first and last crossings, widened by MARGIN
+    output transitions and two node spacings. falling is the node in the frame in which its edge falls."""
+    first, last = _crossings(times, falling, levels[0]), _crossings(times, falling, levels[-1])
+    missing = np.isnan(first) | np.isnan(last)
+    if np.any(missing):
+        bad = int(np.flatnonzero(missing)[0])
+        raise SolverError(f"{name} does not reach {1 - LEVELS[-1]:.0%} of its swing within {SETTLE:g} {settle_text} "
+                          f"after a {ramp[bad]:.4g} s ramp")
+    rows = np.arange(times.shape[0])
+    after = np.clip(np.argmax(times >= last[:, None], axis=1), 1, times.shape[1] - 1)
+    spacing = times[rows, after] - times[rows, after - 1]
+    margin = np.maximum(MARGIN * (last - first), 2.0 * spacing)
+    return np.maximum(first - margin, 0.25 * first), last + margin
+
+
+def _timing(times, falling, levels, ramp, window, name):
+    """Tout50 and the 20 % to 80 % transition of one node from the second pass, each crossing inside its window."""
+    begin, end = window
+    found = [_crossings(times, falling, level) for level in levels]
+    for level, crossing in zip(LEVELS, found):
+        outside = np.isnan(crossing) | (crossing < begin)
+        if np.any(outside):
+            bad = int(np.flatnonzero(outside)[0])
+            raise SolverError(f"the {1 - level:.0%} crossing of {name} after a {ramp[bad]:.4g} s ramp falls outside "
+                              f"the window {begin[bad]:.4g} s to {end[bad]:.4g} s found by the first pass")
+    early, middle, late = found
+    return middle, late - early
+
+
 def _solve(points):
     """Tout50 and the 20 % to 80 % transition of every point."""
     vdd = points.vdd
@@ -160,32 +203,11 @@ def _solve(points):
 
     # first pass finds the window of the output edge
     times = _locate_times(points.ramp, settle)
-    vout = _integrate(points, times)
-    first, last = _crossings(times, vout, levels[0]), _crossings(times, vout, levels[-1])
-    missing = np.isnan(first) | np.isnan(last)
-    if np.any(missing):
-        bad = int(np.flatnonzero(missing)[0])
-        raise SolverError(f"the output does not reach {1 - LEVELS[-1]:.0%} of its swing within {SETTLE:g} time "
-                          f"constants after a {points.ramp[bad]:.4g} s ramp")
-    rows = np.arange(times.shape[0])
-    after = np.clip(np.argmax(times >= last[:, None], axis=1), 1, times.shape[1] - 1)
-    spacing = times[rows, after] - times[rows, after - 1]
-    margin = np.maximum(MARGIN * (last - first), 2.0 * spacing)
-    begin = np.maximum(first - margin, 0.25 * first)
-    end = last + margin
+    window = _window(times, _integrate(points, times), levels, points.ramp, "the output")
 
     # second pass, fine over the window
-    times = _window_times(points.ramp, begin, end)
-    vout = _integrate(points, times)
-    found = [_crossings(times, vout, level) for level in levels]
-    for level, crossing in zip(LEVELS, found):
-        outside = np.isnan(crossing) | (crossing < begin)
-        if np.any(outside):
-            bad = int(np.flatnonzero(outside)[0])
-            raise SolverError(f"the {1 - level:.0%} crossing after a {points.ramp[bad]:.4g} s ramp falls outside "
-                              f"the window {begin[bad]:.4g} s to {end[bad]:.4g} s found by the first pass")
-    early, middle, late = found
-    return middle, late - early
+    times = _window_times(points.ramp, *window)
+    return _timing(times, _integrate(points, times), levels, points.ramp, window, "the output")
 
 
 def timings(inverter, vdd, tin, cload, edges=EDGES, waveform=RAMP):
@@ -242,6 +264,7 @@ MINIMUM_SHARE = 1e-9      # least step, as a share of the last node time
 GATE_STEP = 1e-6          # central difference in the gate, in Vdd
 INNER = 1e-3 * RESIDUAL   # the output's charge error inside each net1 round, so net1's residual is not noise
 BRACKET = 0.5             # share of C11 - Cm2^2 / C22 taken as net1's least slope
+NODES = ("net1", "the output")
 
 
 @dataclass
@@ -293,30 +316,6 @@ def _level(stage, vdd, vg):
                 - device.current(nmos, nmos.width, vg, middle))
         low, high = (middle, high) if into > 0.0 else (low, middle)
     return 0.5 * (low + high)
-
-
-def _safeguarded(residual_of, guess, capacitance, vdd, name, tolerance=RESIDUAL):
-    """Newton with bisection fallback on a residual that rises with the node at least as fast as
-    `capacitance`, as in _integrate; residual_of(guess) gives the residual and its slope."""
-    low = np.full_like(guess, -0.5 * vdd)
-    high = np.full_like(guess, 1.5 * vdd)
-    last = np.full_like(guess, np.inf)
-    before = np.full_like(guess, np.inf)
-    for _ in range(NEWTON):
-        residual, slope = residual_of(guess)
-        done = np.abs(residual) / (capacitance * vdd) <= tolerance
-        if np.all(done):
-            return guess
-        above = residual > 0.0
-        high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
-        low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
-        newton = guess - residual / slope
-        accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
-        following = np.where(accepted, newton, 0.5 * (low + high))
-        before, last = last, np.abs(following - guess)
-        guess = np.where(done, guess, following)
-    worst = np.max(np.abs(residual) / (capacitance * vdd))
-    raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd at {name} after {NEWTON} rounds")
 
 
 def _integrate_chain(chain, times):
@@ -399,20 +398,9 @@ def _chain_solve(chain, output_rising):
     # first pass finds the window of each node's edge
     times = _locate_times(chain.ramp, settle)
     found = _integrate_chain(chain, times)
-    windows = []
-    for name, values, rising in zip(("net1", "output"), found, nodes):
-        falling = _falling(values, rising, vdd)
-        first, last = _crossings(times, falling, levels[0]), _crossings(times, falling, levels[-1])
-        missing = np.isnan(first) | np.isnan(last)
-        if np.any(missing):
-            bad = int(np.flatnonzero(missing)[0])
-            raise SolverError(f"{name} does not reach {1 - LEVELS[-1]:.0%} of its swing within {SETTLE:g} time "
-                              f"constants of both stages after a {chain.ramp[bad]:.4g} s ramp")
-        rows = np.arange(times.shape[0])
-        after = np.clip(np.argmax(times >= last[:, None], axis=1), 1, times.shape[1] - 1)
-        spacing = times[rows, after] - times[rows, after - 1]
-        margin = np.maximum(MARGIN * (last - first), 2.0 * spacing)
-        windows.append((np.maximum(first - margin, 0.25 * first), last + margin))
+    windows = [_window(times, _falling(values, rising, vdd), levels, chain.ramp, name,
+                       "time constants of both stages")
+               for name, values, rising in zip(NODES, found, nodes)]
 
     # second pass, fine over the input edge and both windows
     end = windows[1][1]
@@ -422,20 +410,8 @@ def _chain_solve(chain, output_rising):
               for begin, finish in windows]
     times = _union_times(parts)
     found = _integrate_chain(chain, times)
-    results = []
-    for name, values, rising, (begin, finish) in zip(("net1", "output"), found, nodes, windows):
-        falling = _falling(values, rising, vdd)
-        crossings = [_crossings(times, falling, level) for level in levels]
-        for level, crossing in zip(LEVELS, crossings):
-            outside = np.isnan(crossing) | (crossing < begin)
-            if np.any(outside):
-                bad = int(np.flatnonzero(outside)[0])
-                raise SolverError(f"the {1 - level:.0%} crossing of {name} after a {chain.ramp[bad]:.4g} s ramp "
-                                  f"falls outside the window {begin[bad]:.4g} s to {finish[bad]:.4g} s found by "
-                                  f"the first pass")
-        early, middle, late = crossings
-        results.append((middle, late - early))
-    return results
+    return [_timing(times, _falling(values, rising, vdd), levels, chain.ramp, window, name)
+            for name, values, rising, window in zip(NODES, found, nodes, windows)]
 
 
 def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="output"):
@@ -472,7 +448,7 @@ def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="out
         couplings=(coupling1, coupling2),
         start=(np.array([starts[level][0] for level in low_in]), np.array([starts[level][1] for level in low_in])),
         shape=waveform.shape())
-    for name, values, rises in (("net1", chain.start[0], ~rising), ("output", chain.start[1], rising)):
+    for name, values, rises in zip(NODES, chain.start, (~rising, rising)):
         share = np.where(rises, values, vdd - values) / vdd
         if np.any(share >= 1.0 - LEVELS[0]):
             raise SolverError(f"{name} starts at {np.max(share):.1%} of its swing, past its first crossing")

@@ -57,9 +57,11 @@ def test_missing_geometry_raises(inv1, typical):
         playback.deck(inv1, typical, [(20e-12, 1e-15)], {})
 
 
-def test_buffer_refused(typical):
-    with pytest.raises(playback.PlaybackError, match="one inverter stage"):
-        playback.stage_params(netlist.read_cell("sg13g2_buf_1"), {})
+def test_buffer_without_its_second_stage_fit_raises(typical):
+    params = {("n", 5.5e-07, 1.3e-07): sample("n", finger_width=0.55e-6),
+              ("p", 8.4e-07, 1.3e-07): sample("p", finger_width=0.84e-6)}
+    with pytest.raises(playback.PlaybackError, match=r"sg13g2_buf_1: no fitted parameters for \('n', 7.4e-07"):
+        playback.deck(netlist.read_cell("sg13g2_buf_1"), typical, [(20e-12, 1e-15)], params)
 
 
 def test_no_points_raises(inv1, typical):
@@ -70,7 +72,8 @@ def test_no_points_raises(inv1, typical):
 @pytest.mark.spice
 def test_step_into_large_load_matches_charge_over_current(inv1, typical):
     params = {geometry: fit.fitted(*geometry, "tt", 25.0, 1.2) for geometry in netlist.geometries([inv1])}
-    (nmos, width_n), (pmos, width_p) = playback.stage_params(inv1, params)
+    (stage,) = playback.stage_models(inv1, params)
+    nmos, width_n, pmos, width_p = stage.nmos, stage.wn, stage.pmos, stage.wp
     load, vdd = 200e-15, typical.vdd
     point = playback.playback_points(inv1, typical, [(1e-12, load)], params)[0]
 
@@ -128,7 +131,8 @@ def test_playback_steps_against_four_times_as_many(inv1, corner_name, point, mon
 def test_levels_against_a_dc_sweep_of_the_deck(inv1, typical):
     from niscale import model, spice
     params = fit.cell_params(inv1, typical)
-    (nmos, width_n), (pmos, width_p) = playback.stage_params(inv1, params)
+    (stage,) = playback.stage_models(inv1, params)
+    nmos, width_n, pmos, width_p = stage.nmos, stage.wn, stage.pmos, stage.wp
     levels = playback.transfer_levels(model.Inverter(nmos, pmos, width_n, width_p), 1.2)
     text = playback.deck(inv1, typical, [(20e-12, 1e-15)], params)
     control = ["set num_threads=1", "dc vin 0 1.2 0.6m", "meas dc upper when v(out)=0.96 fall=1",

@@ -41,20 +41,6 @@ def _arguments(params, width):
     return " ".join(f"{name}={value:.8g}" for name, value in zip(names, values))
 
 
-def stage_params(cell, params):
-    if len(cell.stages) != 1:
-        raise PlaybackError(f"{cell.name}: playback covers one inverter stage, this cell has {len(cell.stages)}")
-    stage = cell.stages[0]
-    for transistor in (stage.nmos, stage.pmos):
-        key = netlist.geometry(transistor)
-        if key not in params:
-            raise PlaybackError(f"{cell.name}: no fitted parameters for {key}")
-
-    # the solver's own devices, capacitances as the cell draws them
-    inverter = calibrate.inverter(cell, params)
-    return [(inverter.nmos, inverter.wn), (inverter.pmos, inverter.wp)]
-
-
 # The playback deck takes the calibration's step rule: against four times as many steps it moved Tout50 by
 # at most 0.008 % and the transition by 0.027 % (24 points at typ_1p20V_m40C and at typ_0p20V_25C), and
 # its B sources made the finer deck take 18 to 32 CPU-s against 5 to 10. The solver is held to 5 % and 1 %.
@@ -119,7 +105,7 @@ def chain_levels(stages, vdd):
     inputs = np.linspace(0.0, vdd, measure.TRANSFER_STEPS + 1)
     levels = inputs
     for stage in stages:
-        pair = (solver._stack([(stage.nmos, stage.wn)], [1]), solver._stack([(stage.pmos, stage.wp)], [1]))
+        pair = solver._chain_stage(stage)
         levels = np.array([solver._level(pair, vdd, level) for level in levels])
     at_lower, at_upper = (measure.crossing(inputs, levels, share * vdd, "playback DC transfer") / vdd
                           for share in (LOWER, UPPER))
