@@ -1,10 +1,12 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# every corner and cell built so far: typ 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C
+# every corner and cell built so far: typ 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V over -40, 25 and 125 C, and the kit's
+# five other corners
 CORNERS ?= typ_1p20V_m40C typ_1p20V_25C typ_1p20V_125C typ_1p00V_m40C typ_1p00V_25C typ_1p00V_125C \
            typ_0p80V_m40C typ_0p80V_25C typ_0p80V_125C typ_0p60V_m40C typ_0p60V_25C typ_0p60V_125C \
-           typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C
+           typ_0p40V_m40C typ_0p40V_25C typ_0p40V_125C typ_0p20V_m40C typ_0p20V_25C typ_0p20V_125C \
+           typ_1p50V_25C fast_1p32V_m40C fast_1p65V_m40C slow_1p08V_125C slow_1p35V_125C
 CELLS ?= sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_buf_1 sg13g2_buf_4
 # the CI sample; its corners and cells come from the configuration and the list
 SAMPLE ?= signoff/sample.toml

@@ -171,6 +171,7 @@ def drain_charge(params, width, vdd, measured=None, junction=False, coupling=Non
     """
     junction_capacitance = params.cj * width
     coupling_capacitance = model._coupling(params, width, vdd)
+    drain_capacitance = params.cm_drain * width
 
     def charge(vg, vd):
         vg, vd = np.asarray(vg, dtype=float), np.asarray(vd, dtype=float)
@@ -190,7 +191,7 @@ def drain_charge(params, width, vdd, measured=None, junction=False, coupling=Non
             pushed, pushed_slope = measured.gate(vd)
             value, slope = value + pushed, slope + pushed_slope
         else:
-            value, slope = value + coupling_capacitance * vd, slope + coupling_capacitance
+            value, slope = value + drain_capacitance * vd, slope + drain_capacitance
         if coupling == "input":
             return value - measured.low(vg)[0], slope
         return value - coupling_capacitance * vg, slope

@@ -332,8 +332,8 @@ def render(results, run):
         "Paper's Table I",
         "---------------",
         "",
-        "The paper's own figures are shown for comparison only. They were measured on a 32 nm predictive "
-        "model with 13200 configurations per supply and temperature, so they are not comparable one to one "
+        "The paper's own figures are shown for comparison only. They were measured on the paper's own "
+        "devices with 13200 configurations per supply and temperature, so they are not comparable one to one "
         "with the figures above.",
         "",
     ]

@@ -7,21 +7,29 @@ from . import fit, kit, measure, model, netlist, solver, spice
 from .edge import DRIVER, RAMP
 
 # Raw checks at the lattice before correction, bounds on |relative error| by input class: the worst of inv_1
-# over the twelve typ corners of 1.2 to 0.2 V times 1.5, rounded up to a whole percent, and never past 20 %
-# (bench/raw_corners.py, input_edge.rst)
-CLASSES = ("very_slow", "slow", "fast")   # model.Terms.region 0, 1 and 2 at the output's 50 % crossing
-FIT_BOUNDS = {"very_slow": 0.02, "slow": 0.06, "fast": 0.12}            # edge-driven solver against ngspice, Tout50
+# over the twelve typ corners of 1.2, 0.6, 0.4 and 0.2 V times 1.5, rounded up to a whole percent, and never
+# past 20 % (bench/raw_corners.py, input_edge.rst). A point's class is the paper's region of the own solver's
+# 50 % crossing: very slow before the input reaches the driver's threshold, slow before the input edge ends,
+# and fast after it. The fit check takes the crossing on the library's edge, the approximation checks that
+# on the ramp.
+CLASSES = ("very_slow", "slow", "fast")
+FIT_BOUNDS = {"very_slow": 0.02, "slow": 0.12, "fast": 0.11}            # edge-driven solver against ngspice, Tout50
 APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.20, "fast": 0.08}  # model against ramp-driven solver, Tout50
 QCM_BOUND = 0.13          # model against ramp-driven solver, delay of fast inputs at the smallest lattice load
+# Where no point of the smallest load is fast on an edge, the delay is judged at its fastest point there, by a
+# bound of its own, by the same rule on every inverter's such points at the 23 corners (clean worst 14.3 %).
+FASTEST = "fastest"
+FASTEST_BOUND = 0.20
 
 # Buffers are a class of arcs of their own, by the same rule on buf_1 and buf_4 at the same twelve corners. The
 # approximation check takes the model's two stages in series, the second on a ramp of the first's modelled
 # transition, so its bounds carry that ramp: at net1 alone it moves buf_1's delay by -11.9 % at typ_1p20V_25C
-# into 1 fF. Clean worsts: fit 14.5, 5.4 and 1.9 %, approximation 17.6, 11.9 and 19.2 % by class from fast to
-# very slow, delay 18.7 % (bench/raw_corners.py --cell sg13g2_buf_1 --cell sg13g2_buf_4, input_edge.rst).
-BUFFER_FIT_BOUNDS = {"very_slow": 0.03, "slow": 0.09, "fast": 0.20}
+# into 1 fF. A buffer's class is that of its first stage, from net1's crossing. No buffer lacks a fast point at
+# the smallest load at any of the 23 corners, so its fastest point keeps the rule's ceiling.
+BUFFER_FIT_BOUNDS = {"very_slow": 0.06, "slow": 0.18, "fast": 0.20}
 BUFFER_APPROXIMATION_BOUNDS = {"very_slow": 0.20, "slow": 0.18, "fast": 0.20}
 BUFFER_QCM_BOUND = 0.20
+BUFFER_FASTEST_BOUND = 0.20
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
 LOAD_OFFSET = 1.0         # ratio read in log(load + this times the measured pin capacitance)
@@ -89,11 +97,32 @@ def evaluate(cell_model, vdd, slews, loads, edge):
             np.asarray(timing.delay, dtype=float))
 
 
-def input_classes(cell_model, vdd, slews, loads, edge):
-    """The model's input class at each point, by the region of its 50 % crossing under a straight ramp."""
-    terms = model.terms(cell_model, vdd, np.asarray(slews, dtype=float) / measure.SLEW_SPAN,
-                        np.asarray(loads, dtype=float), edge)
-    return [CLASSES[int(region)] for region in np.ravel(terms.region)]
+def crossing_classes(cell_model, vdd, slews, loads, edge, crossing, waveform):
+    """The input class at each (slew, load) point from a solved 50 % crossing (s, from the start of the input
+    edge `waveform`), by the paper's regions against the model's driver threshold. Of a buffer, the crossing
+    must be net1's, as the threshold is the first stage's."""
+    slews = np.asarray(slews, dtype=float)
+    ends = slews * waveform.duration
+    terms = model.terms(cell_model, vdd, ends, np.asarray(loads, dtype=float), edge)
+    share = np.clip(np.broadcast_to(terms.vthneff, ends.shape) / vdd, 0.0, 1.0)
+    reached = slews * np.interp(share, waveform.levels, waveform.times)
+    crossing = np.asarray(crossing, dtype=float)
+    if crossing.shape != ends.shape or not np.all(np.isfinite(crossing)):
+        raise CalibrationError(f"{edge}: {crossing.size} solved crossings for {ends.size} points, or not finite")
+    region = np.where(crossing <= reached, 0, np.where(crossing <= ends, 1, 2))
+    return [CLASSES[int(value)] for value in np.ravel(region)]
+
+
+def solved_classes(cell_model, vdd, points, solution, waveform):
+    """Each edge's input classes at the points from the own solver on `waveform`; `solution` is solve()'s form.
+    A buffer's net1 is solved here."""
+    slews = np.array([point[0] for point in points])
+    loads = np.array([point[1] for point in points])
+    crossings = {edge: solution[edge]["tout50"] for edge in EDGES}
+    if isinstance(cell_model, model.Buffer):
+        found = solver.chain_timings(cell_model, vdd, slews * waveform.duration, loads, waveform=waveform, node="net1")
+        crossings = {edge: found[edge].tout50 for edge in EDGES}
+    return {edge: crossing_classes(cell_model, vdd, slews, loads, edge, crossings[edge], waveform) for edge in EDGES}
 
 
 def solve(cell_model, vdd, slews, loads, waveform=DRIVER):
@@ -206,31 +235,47 @@ def run_lattice(cell, corner, slew_range, load_range, netlist_source="written", 
 
 
 def bounds(cell_model):
-    """The raw checks' bounds of the cell's class of arcs: fit, approximation by input class, and delay."""
+    """The raw checks' bounds of the cell's class of arcs: fit and approximation by input class, the delay of
+    fast points, and that of the fastest point where none is fast."""
     if isinstance(cell_model, model.Buffer):
-        return BUFFER_FIT_BOUNDS, BUFFER_APPROXIMATION_BOUNDS, BUFFER_QCM_BOUND
-    return FIT_BOUNDS, APPROXIMATION_BOUNDS, QCM_BOUND
+        return BUFFER_FIT_BOUNDS, BUFFER_APPROXIMATION_BOUNDS, BUFFER_QCM_BOUND, BUFFER_FASTEST_BOUND
+    return FIT_BOUNDS, APPROXIMATION_BOUNDS, QCM_BOUND, FASTEST_BOUND
 
 
-def raw_checks(cell_model, vdd, points, ngspice, raw, solved, loads):
+def delay_labels(points, loads, classes):
+    """Which points the delay check judges, by edge: the fast ones of the smallest lattice load, or where there
+    are none the fastest point of that load, labelled FASTEST; None elsewhere."""
+    smallest = [index for index, (_, load) in enumerate(points) if load == np.min(loads)]
+    labels = {}
+    for edge in EDGES:
+        found = [None] * len(points)
+        fast = [index for index in smallest if classes[edge][index] == "fast"]
+        for index in fast:
+            found[index] = "fast"
+        if not fast and smallest:
+            found[min(smallest, key=lambda index: points[index][0])] = FASTEST
+        labels[edge] = found
+    return labels
+
+
+def raw_checks(cell_model, points, ngspice, raw, solved, loads, classes):
     """The fit check (edge-driven solver against ngspice, Tout50) and the approximation checks (model against
     the ramp-driven solver: Tout50 everywhere, and delay of fast inputs at the smallest lattice load, where
-    Qcm weighs most)."""
-    slews = np.array([point[0] for point in points])
-    point_loads = np.array([point[1] for point in points])
-    classes = {edge: input_classes(cell_model, vdd, slews, point_loads, edge) for edge in EDGES}
-    smallest = point_loads == np.min(loads)
+    Qcm weighs most). `classes` holds each edge's input classes on "edge" and on "ramp"."""
     fit_errors = {edge: raw_errors(ngspice[edge]["tout50"], solved["edge"][edge]["tout50"]) for edge in EDGES}
     tout50_errors = {edge: raw_errors(solved["ramp"][edge]["tout50"], raw[edge]["tout50"]) for edge in EDGES}
+    labels = delay_labels(points, loads, classes["ramp"])
     delay_errors = {}
     for edge in EDGES:
         errors = raw_errors(solved["ramp"][edge]["delay"], raw[edge]["delay"])
-        delay_errors[edge] = [error if small and kind == "fast" else None
-                              for error, small, kind in zip(errors, smallest, classes[edge])]
-    fit_bounds, approximation_bounds, qcm_bound = bounds(cell_model)
-    return [Check("fit", "tout50", fit_errors, classes, fit_bounds),
-            Check("approximation", "tout50", tout50_errors, classes, approximation_bounds),
-            Check("approximation", "delay", delay_errors, classes, {kind: qcm_bound for kind in CLASSES})]
+        delay_errors[edge] = [error if label else None for error, label in zip(errors, labels[edge])]
+    delay_classes = {edge: [label or kind for label, kind in zip(labels[edge], classes["ramp"][edge])]
+                     for edge in EDGES}
+    fit_bounds, approximation_bounds, qcm_bound, fastest_bound = bounds(cell_model)
+    return [Check("fit", "tout50", fit_errors, classes["edge"], fit_bounds),
+            Check("approximation", "tout50", tout50_errors, classes["ramp"], approximation_bounds),
+            Check("approximation", "delay", delay_errors, delay_classes,
+                  dict({kind: qcm_bound for kind in CLASSES}, **{FASTEST: fastest_bound}))]
 
 
 def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source="written", results=None,
@@ -262,7 +307,9 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
     on_edge = solve_points(cell_model, corner.vdd, points, waveform, solved)
     solved = {"edge": lattice_solution(points, on_edge),
               "ramp": ramp if ramp is not None else solve(cell_model, corner.vdd, slews, loads, RAMP)}
-    checks = raw_checks(cell_model, corner.vdd, points, ngspice, raw, solved, grid.loads)
+    classes = {"edge": solved_classes(cell_model, corner.vdd, points, solved["edge"], waveform),
+               "ramp": solved_classes(cell_model, corner.vdd, points, solved["ramp"], RAMP)}
+    checks = raw_checks(cell_model, points, ngspice, raw, solved, grid.loads, classes)
     capacitance = float(np.median([result.capacitance for result in results]))
     in_flight = float(np.median([result.in_flight for result in results]))
     return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points, ngspice, raw,

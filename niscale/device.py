@@ -31,6 +31,7 @@ class DeviceParams:
     cm_off: float = 0.0       # gate-drain coupling, off, F/m
     cm_lin: float = 0.0       # gate-drain coupling, linear, F/m
     cj: float = 0.0           # drain junction charge over swing, F/m
+    cm_drain: float = 0.0     # gate-drain coupling as a drain ramp sees it with the gate off, F/m
     source: dict = field(default_factory=dict)
 
     @property

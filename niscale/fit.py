@@ -182,7 +182,13 @@ BOUNDS = {
 MAX_EVALUATIONS = 4000
 TOLERANCE = 1e-6          # relative change of cost and of parameters that ends a pass
 MINIMAX_POWER = 4         # second pass: residuals to this power, so the sum of squares leans on the worst
-METHOD = f"log parameters in fixed bounds, plain pass then power {MINIMAX_POWER}, tolerance {TOLERANCE:g}"
+# The on current sets the delay of a fast input into a large load, so its region weighs more: inv_1's NMOS at
+# typ_1p00V_m40C was 10.5 to 12.3 % low at Vgs = Vdd from Vds = Vdd down to Vdd / 2 (bench/fit_locate.py).
+ON_GATE = 0.8             # Vgs from this share of vmax
+ON_DRAIN = 0.5            # Vds from this share of vmax
+ON_WEIGHT = 3.0           # on the relative error there
+METHOD = (f"log parameters in fixed bounds, plain pass then power {MINIMAX_POWER}, tolerance {TOLERANCE:g}, "
+          f"weight {ON_WEIGHT:g} from Vgs {ON_GATE:g} and Vds {ON_DRAIN:g} vmax, drain-side coupling")
 
 
 def _parameters(start):
@@ -227,6 +233,7 @@ def _fit(template, sweeps, finger_width, length, vmax, start, label):
     keep = inside & (current >= FIT_FRACTION * on)
     judged = inside & (current >= JUDGED_FRACTION * on)
     below = current[keep] < threshold
+    weights = np.where((vgs[keep] >= ON_GATE * vmax) & (vds[keep] >= ON_DRAIN * vmax) & ~below, ON_WEIGHT, 1.0)
 
     def apply(values):
         for name, value in values.items():
@@ -234,7 +241,7 @@ def _fit(template, sweeps, finger_width, length, vmax, start, label):
 
     def objective(parameters, power):
         apply(_values(parameters))
-        residual = _residual(template, finger_width, vgs[keep], vds[keep], current[keep], below)
+        residual = weights * _residual(template, finger_width, vgs[keep], vds[keep], current[keep], below)
         return np.sign(residual) * np.abs(residual) ** power
 
     # lmfit is imported here because its import takes about two seconds that a stored fit never needs.
@@ -328,6 +335,7 @@ def _capacitances(params, gate_result, drain_result, sign, vmax):
         "cm_off": cm_off,
         "cm_lin": cm_lin,
         "cj": cj,
+        "cm_drain": gate_coupling / vmax / width,
     }
     for name, value in values.items():
         if not (np.isfinite(value) and value > 0):
@@ -335,7 +343,6 @@ def _capacitances(params, gate_result, drain_result, sign, vmax):
     extra = {
         "cg_drain_low": gate_charge[0] / vmax / width,
         "cg_drain_high": gate_charge[1] / vmax / width,
-        "cm_drain_ramp": gate_coupling / vmax / width,
     }
     return values, extra
 

@@ -61,7 +61,7 @@ class Threshold:
 class Terms:
     """Charge balance of one output level, arrays in the broadcast shape of tin and cload."""
     tin: np.ndarray
-    cload: np.ndarray       # F, lumped at the output, without Cmeff
+    cload: np.ndarray       # F, the output's own: load, junctions and the drain side of the coupling
     cmeff: float
     vdseff: np.ndarray
     vthneff: np.ndarray
@@ -109,10 +109,10 @@ def _check_device(params, name):
     if not 1.0 <= params.alpha <= 2.0:
         raise ModelError(f"{name}: alpha {params.alpha} lies outside 1 to 2, where the alpha = 1 and alpha = 2 "
                          f"charges of Section II.E are blended")
-    for field in ("vth0", "eta", "lam", "cg", "cm_off", "cm_lin", "cj", "temp"):
+    for field in ("vth0", "eta", "lam", "cg", "cm_off", "cm_lin", "cj", "cm_drain", "temp"):
         if not np.isfinite(getattr(params, field)):
             raise ModelError(f"{name}: {field} is not finite")
-    if min(params.cm_off, params.cm_lin, params.cj, params.cg) < 0.0:
+    if min(params.cm_off, params.cm_lin, params.cj, params.cm_drain, params.cg) < 0.0:
         raise ModelError(f"{name}: capacitances must not be negative")
     if params.temp <= -273.15:
         raise ModelError(f"{name}: temperature {params.temp} C is below absolute zero")
@@ -267,6 +267,14 @@ def _junction(inverter):
     return inverter.nmos.cj * inverter.wn + inverter.pmos.cj * inverter.wp
 
 
+def drain_coupling(inverter):
+    """The coupling that the output's own swing sees. A drain ramped with its gate off pushes less charge into
+    the gate than a gate ramp pulls from the drain, because the channel's share goes with the gate, so the
+    output node takes this figure and the input's injection keeps Cmeff: at typ_1p20V_25C inv_4's NMOS has
+    1.24 fF against 2.04 fF."""
+    return inverter.nmos.cm_drain * inverter.wn + inverter.pmos.cm_drain * inverter.wp
+
+
 # SECTIONS II.C TO II.G, CHARGE BALANCE
 
 def _cubic_root(linear, square, cube, target, upper):
@@ -292,8 +300,10 @@ def _balance(stage, vdd, tin, cload, cmeff, swing, rule="dc"):
     alpha = driver.alpha
     slope_voltage = driver.n * driver.ut
 
-    # Vdseff, Vthneff, Ihigh and Isubn, equations (10), (2) to (4)
-    vdseff = 0.5 * vdd * (2.0 - swing + cmeff / (cload + cmeff))
+    # Vdseff, Vthneff, Ihigh and Isubn, equations (10), (2) to (4). The divider of (10) is the injected
+    # coupling over the output's own capacitance, which the drain side of the coupling keeps smaller than
+    # Cmeff, so it is held at one: the devices clamp an overshoot of a whole supply.
+    vdseff = 0.5 * vdd * (2.0 - swing + np.minimum(cmeff / cload, 1.0))
     vth = device.threshold(driver, vdseff)
     ihigh = device.current(driver, width, vdd, vdseff)
 
@@ -308,7 +318,7 @@ def _balance(stage, vdd, tin, cload, cmeff, swing, rule="dc"):
     strong = np.where(above, ihigh - isubn, 0.0)
 
     # Qload, equation (12)
-    qout = (cload + cmeff) * vdd * swing
+    qout = cload * vdd * swing
 
     # Drained charge per unit Tin at Tvthn and at Tin, equations (18), (19), (21) to (23)
     ksubn = isubn * slope_voltage * np.exp(-vth / slope_voltage) / vdd
@@ -330,7 +340,7 @@ def _balance(stage, vdd, tin, cload, cmeff, swing, rule="dc"):
         tmax_sub = tin * (slope_voltage * np.log(icm / isubn) + vth) / vdd
     tmax = np.where(above & (icm > isubn), tmax_strong, tmax_sub)
     tmax = np.clip(np.nan_to_num(tmax, nan=0.0, posinf=np.inf, neginf=0.0), 0.0, tin)
-    tov = tmax * (1.0 + vdd * (cload + cmeff) / (ihigh * tinref))
+    tov = tmax * (1.0 + vdd * cload / (ihigh * tinref))
 
     # Qsc, equation (17). At the transition levels Vtinv moves to the DC input of that level and
     # Ivtinv is taken at Vdseff, so that a very slow input crosses each level at its DC input
@@ -368,8 +378,8 @@ def _prepare(inverter, vdd, tin, cload, edge):
     stage = _stage(inverter, edge)
     tin, cload = _operands(tin, cload)
     cmeff = _coupling(inverter.pmos, inverter.wp, vdd) + _coupling(inverter.nmos, inverter.wn, vdd)
-    lumped = cload + _junction(inverter)
-    if not np.all(lumped + cmeff > 0.0):
+    lumped = cload + _junction(inverter) + drain_coupling(inverter)
+    if not np.all(lumped > 0.0):
         raise ModelError("the output has no capacitance (no load, junction or coupling)")
     return vdd, stage, tin, lumped, cmeff
 

@@ -31,8 +31,8 @@ class _Points:
     other: SimpleNamespace
     vdd: float
     ramp: np.ndarray          # s, the whole input edge
-    capacitance: np.ndarray   # F, everything at the output, coupling included
-    coupling: float           # F, input to output
+    capacitance: np.ndarray   # F, the output's own, the drain side of the coupling included
+    coupling: float           # F, injected from the input
     start: np.ndarray         # V, driver's Vds before the ramp
     shape: tuple              # input level against time as a share of the edge
 
@@ -232,7 +232,7 @@ def timings(inverter, vdd, tin, cload, edges=EDGES, waveform=RAMP):
     points = _Points(
         driver=_stack(drivers, counts), other=_stack(others, counts), vdd=vdd,
         ramp=np.concatenate([item[2].ravel() for item in prepared]),
-        capacitance=np.concatenate([(item[3] + coupling).ravel() for item in prepared]),
+        capacitance=np.concatenate([item[3].ravel() for item in prepared]),
         coupling=coupling,
         start=np.repeat([_start(stage, vdd) for stage in stages], counts),
         shape=waveform.shape())
@@ -271,16 +271,17 @@ NODES = ("net1", "the output")
 class _Chain:
     """A buffer's two nodes in node voltages (net1, then the output), every point of every edge together.
 
-    Each stage's current into its node is the pull-up's minus the pull-down's. net1 holds the first
-    stage's junctions and the second stage's gates to ground, its coupling to the input and the second
-    stage's coupling to the output, so that coupling loads net1 both ways.
+    Each stage's current into its node is the pull-up's minus the pull-down's. Each node's own capacitance
+    holds its stage's junctions and the drain side of its coupling, and net1's the second stage's whole gate
+    too. The input injects into net1 through the first stage's coupling, and net1 and the output couple
+    both ways through the second stage's.
     """
     first: tuple              # (nmos, pmos) as _stack arrays, with widths
     second: tuple
     vdd: float
     ramp: np.ndarray          # s, the whole input edge
     rising: np.ndarray        # the input rises at this point
-    ground: tuple             # F, net1 and output capacitance to ground, loads included
+    ground: tuple             # F, net1's and the output's own capacitance, loads included
     couplings: tuple          # F, input to net1 and net1 to output
     start: tuple              # V, net1 and the output before the edge
     shape: tuple
@@ -332,8 +333,7 @@ def _integrate_chain(chain, times):
     vdd = chain.vdd
     ground1, ground2 = chain.ground
     coupling1, coupling2 = chain.couplings
-    c11 = ground1 + coupling1 + coupling2
-    c22 = ground2 + coupling2
+    c11, c22 = ground1, ground2
     least = BRACKET * (c11 - coupling2 ** 2 / c22)
     vin = chain.vin(times)
     net1 = np.empty_like(times)
@@ -388,12 +388,10 @@ def _chain_solve(chain, output_rising):
     levels = [level * vdd for level in LEVELS]
     nodes = (~output_rising, output_rising)     # net1 and the output rise where these are true
     settle = 0.0
-    for stage, (ground, coupling) in zip((chain.first, chain.second),
-                                         ((chain.ground[0], sum(chain.couplings)),
-                                          (chain.ground[1], chain.couplings[1]))):
+    for stage, ground in zip((chain.first, chain.second), chain.ground):
         nmos, pmos = stage
         weaker = np.minimum(device.current(nmos, nmos.width, vdd, vdd), device.current(pmos, pmos.width, vdd, vdd))
-        settle = settle + SETTLE * (ground + coupling) * vdd / weaker
+        settle = settle + SETTLE * ground * vdd / weaker
 
     # first pass finds the window of each node's edge
     times = _locate_times(chain.ramp, settle)
@@ -426,11 +424,10 @@ def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="out
         model.opposite(edge)
     middle = waveform.middle / waveform.duration
     vdd, _, tin, lumped, coupling1 = model._prepare(buffer.first, vdd, tin, 0.0, "fall")
-    _, _, tin, lumped2, _ = model._prepare(buffer.second, vdd, tin, cload, "fall")
-    coupling2 = model.coupling(buffer.second, vdd)
-    gates = model.input_capacitance(buffer.second, vdd) - coupling2
-    if gates < 0.0:
-        raise SolverError(f"the second stage's gate capacitance {gates + coupling2:.4g} F is less than its "
+    _, _, tin, lumped2, coupling2 = model._prepare(buffer.second, vdd, tin, cload, "fall")
+    gates = model.input_capacitance(buffer.second, vdd)
+    if gates < coupling2:
+        raise SolverError(f"the second stage's gate capacitance {gates:.4g} F is less than its "
                           f"coupling {coupling2:.4g} F")
     grid = tin.shape
     size = int(np.prod(grid))

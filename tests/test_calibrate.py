@@ -64,12 +64,15 @@ def calibration(errors_rise, errors_fall, kind="fast"):
                                  checks)
 
 
-ARC_BOUNDS = {"inverter": (calibrate.FIT_BOUNDS, calibrate.APPROXIMATION_BOUNDS, calibrate.QCM_BOUND),
-              "buffer": (calibrate.BUFFER_FIT_BOUNDS, calibrate.BUFFER_APPROXIMATION_BOUNDS, calibrate.BUFFER_QCM_BOUND)}
-BOUNDS = [(arc, name, quantity, kind, bound) for arc, (fit_bounds, approximation_bounds, qcm_bound) in ARC_BOUNDS.items()
+ARC_BOUNDS = {"inverter": (calibrate.FIT_BOUNDS, calibrate.APPROXIMATION_BOUNDS, calibrate.QCM_BOUND,
+                           calibrate.FASTEST_BOUND),
+              "buffer": (calibrate.BUFFER_FIT_BOUNDS, calibrate.BUFFER_APPROXIMATION_BOUNDS, calibrate.BUFFER_QCM_BOUND,
+                         calibrate.BUFFER_FASTEST_BOUND)}
+BOUNDS = [(arc, name, quantity, kind, bound)
+          for arc, (fit_bounds, approximation_bounds, qcm_bound, fastest_bound) in ARC_BOUNDS.items()
           for name, quantity, bounds in
           (("fit", "tout50", fit_bounds), ("approximation", "tout50", approximation_bounds),
-           ("approximation", "delay", {"fast": qcm_bound}))
+           ("approximation", "delay", {"fast": qcm_bound, calibrate.FASTEST: fastest_bound}))
           for kind, bound in bounds.items()]
 
 
@@ -77,10 +80,10 @@ BOUNDS = [(arc, name, quantity, kind, bound) for arc, (fit_bounds, approximation
 @pytest.mark.parametrize("sign", [1, -1])
 def test_each_raw_bound_just_inside_and_just_past(arc, name, quantity, kind, bound, sign):
     classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
-    fit_bounds, approximation_bounds, qcm_bound = ARC_BOUNDS[arc]
+    fit_bounds, approximation_bounds, qcm_bound, fastest_bound = ARC_BOUNDS[arc]
     bounds = {"fit": fit_bounds, "approximation": approximation_bounds}[name]
     if quantity == "delay":
-        bounds = {other: qcm_bound for other in calibrate.CLASSES}
+        bounds = {"fast": qcm_bound, calibrate.FASTEST: fastest_bound}
     points = calibrate.lattice(SLEWS, LOADS).points
     inside = calibrate.Check(name, quantity, {"rise": [sign * 0.999 * bound] + [0.0] * 7, "fall": [0.0] * 8},
                              classes, bounds)
@@ -124,19 +127,95 @@ def test_worst_picks_the_largest_in_either_order(first, second):
     assert result.worsts() == {"fit_tout50": pytest.approx(-0.15)}
 
 
-def test_raw_checks_judge_delay_only_for_fast_inputs_at_the_smallest_load(monkeypatch):
+def raw_delay_check(kinds):
     grid = calibrate.lattice(SLEWS, LOADS)
-    points = grid.points
-    kinds = ["fast", "slow", "fast", "fast", "slow", "slow", "very_slow", "slow"]
-    monkeypatch.setattr(calibrate, "input_classes", lambda *arguments: kinds)
     ones = {edge: {"tout50": [1.0] * 8, "transition": [1.0] * 8, "delay": [1.0] * 8} for edge in calibrate.EDGES}
     model = {edge: {"tout50": [1.0] * 8, "transition": [1.0] * 8, "delay": [1.5] * 8} for edge in calibrate.EDGES}
-    checks = calibrate.raw_checks(None, 1.2, points, ones, model, {"edge": ones, "ramp": ones}, grid.loads)
-    delay = checks[2]
+    classes = {source: {edge: list(kinds) for edge in calibrate.EDGES} for source in ("edge", "ramp")}
+    return grid, calibrate.raw_checks(None, grid.points, ones, model, {"edge": ones, "ramp": ones}, grid.loads,
+                                      classes)[2]
+
+
+def test_raw_checks_judge_delay_only_for_fast_inputs_at_the_smallest_load():
+    kinds = ["fast", "slow", "fast", "fast", "slow", "slow", "very_slow", "slow"]
+    grid, delay = raw_delay_check(kinds)
     judged = [index for index, error in enumerate(delay.errors["rise"]) if error is not None]
-    assert judged == [index for index, ((slew, load), kind) in enumerate(zip(points, kinds))
+    assert judged == [index for index, ((slew, load), kind) in enumerate(zip(grid.points, kinds))
                       if load == grid.loads[0] and kind == "fast"]
     assert judged and delay.worst == pytest.approx(0.5)
+    assert calibrate.FASTEST not in delay.classes["rise"]
+
+
+def test_with_no_fast_point_at_the_smallest_load_the_delay_is_judged_at_the_fastest_there_by_its_own_bound():
+    kinds = ["slow", "slow", "fast", "slow", "fast", "very_slow", "slow", "fast"]
+    grid, delay = raw_delay_check(kinds)
+    judged = [index for index, error in enumerate(delay.errors["fall"]) if error is not None]
+    assert judged == [0] and grid.points[0] == (min(slew for slew, _ in grid.points), grid.loads[0])
+    assert delay.classes["fall"][0] == calibrate.FASTEST
+    assert delay.bounds[calibrate.FASTEST] == calibrate.FASTEST_BOUND
+    (row, _) = delay.misses(grid.points)
+    assert row.startswith(f"approximation rise {calibrate.FASTEST} slew 18.6 ps load 1.0 fF delay +50.00%")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_fastest_point_is_the_least_slew_of_the_smallest_load_in_either_order(order):
+    points = [(2e-11, 1e-15), (5e-11, 2e-15), (3e-12, 1e-15), (4e-10, 1e-15)][::order]
+    labels = calibrate.delay_labels(points, [1e-15, 2e-15], {edge: ["slow"] * 4 for edge in calibrate.EDGES})
+    expected = [None] * 4
+    expected[points.index((3e-12, 1e-15))] = calibrate.FASTEST
+    assert labels == {edge: expected for edge in calibrate.EDGES}
+
+
+def cases_inverter():
+    import json
+    import os
+
+    from niscale import device, model
+
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
+        data = json.load(handle)
+    return model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                          data["wn"], data["wp"])
+
+
+def test_crossing_classes_by_hand_at_the_threshold_and_at_the_end_of_the_edge():
+    from niscale import model
+
+    inverter = cases_inverter()
+    slew, load = 1e-10, 1e-14
+    for edge in calibrate.EDGES:
+        vth = float(model.terms(inverter, 1.2, slew * calibrate.DRIVER.duration, load, edge).vthneff)
+        reached = slew * calibrate.DRIVER.time(vth / 1.2)
+        ends = slew * calibrate.DRIVER.duration
+        crossings = np.array([0.999 * reached, 1.001 * reached, 0.999 * ends, 1.001 * ends])
+        found = calibrate.crossing_classes(inverter, 1.2, [slew] * 4, [load] * 4, edge, crossings, calibrate.DRIVER)
+        assert found == ["very_slow", "slow", "slow", "fast"]
+
+
+@pytest.mark.parametrize("crossings", [[1e-10, float("nan")], [1e-10]])
+def test_crossing_classes_refuse_a_missing_or_garbled_crossing(crossings):
+    with pytest.raises(calibrate.CalibrationError, match="solved crossings"):
+        calibrate.crossing_classes(cases_inverter(), 1.2, [1e-10, 2e-10], [1e-14, 1e-14], "rise", crossings,
+                                   calibrate.DRIVER)
+
+
+def test_equal_errors_on_either_side_of_the_models_tinref_get_one_class_and_one_verdict():
+    from niscale import model
+
+    inverter = cases_inverter()
+    load = 1e-15
+    tinref = float(model.terms(inverter, 1.2, 1e-10, load, "fall").tinref)
+    slews = [0.995 * tinref / calibrate.RAMP.duration, 1.005 * tinref / calibrate.RAMP.duration]
+    regions = model.terms(inverter, 1.2, np.array(slews) * calibrate.RAMP.duration, load, "fall").region
+    assert list(regions) == [2, 1]   # the model's classes differ
+    points = [(slew, load) for slew in slews]
+    solution = calibrate.solve(inverter, 1.2, slews, [load, load], calibrate.RAMP)
+    classes = calibrate.solved_classes(inverter, 1.2, points, solution, calibrate.RAMP)
+    assert classes["fall"] == ["slow", "slow"]   # the solved crossing comes before the ramp ends at both
+    error = 0.5 * (calibrate.APPROXIMATION_BOUNDS["fast"] + calibrate.APPROXIMATION_BOUNDS["slow"])
+    check = calibrate.Check("approximation", "tout50", {"rise": [0.0, 0.0], "fall": [error, error]}, classes,
+                            calibrate.APPROXIMATION_BOUNDS)
+    assert check.misses(points) == []
 
 
 def test_ratio_grid_fills_the_dropped_node_and_rejects_bad_values():

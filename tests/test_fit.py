@@ -179,8 +179,7 @@ def test_capacitances_per_width_are_plausible(inv1_fits):
         assert 0.8e-9 < params.cg < 3e-9
         assert 0.1e-9 < params.cm_off < params.cm_lin < params.cg
         assert 0.1e-9 < params.cj < 1e-9
-        checks = params.source["capacitance_checks"]
-        assert checks["cm_drain_ramp"] == pytest.approx(params.cm_off, rel=0.3)
+        assert params.cm_drain == pytest.approx(params.cm_off, rel=0.3)
 
 
 @pytest.mark.spice

@@ -39,6 +39,12 @@ def coupling_by_hand(inverter, vdd):
     return total
 
 
+def own_by_hand(inverter):
+    """The output's own capacitance less the load: junctions and the drain side of the coupling."""
+    return sum(width * (params.cj + params.cm_drain)
+               for params, width in ((inverter.nmos, inverter.wn), (inverter.pmos, inverter.wp)))
+
+
 def thermal(params):
     return BOLTZMANN * (params.temp + 273.15) / CHARGE
 
@@ -85,14 +91,14 @@ def test_subthreshold_fast_input_closed_form(inverter, edge):
     params, width = driver_of(inverter, edge)
     slope = params.n * thermal(params)
     cmeff = coupling_by_hand(inverter, vdd)
-    lumped = load + inverter.nmos.cj * inverter.wn + inverter.pmos.cj * inverter.wp
-    vdseff = vdd * (1.5 + cmeff / (lumped + cmeff)) / 2
+    lumped = load + own_by_hand(inverter)
+    vdseff = vdd * (1.5 + min(cmeff / lumped, 1.0)) / 2
     vth = params.vth0 - params.eta * vdseff
     assert vdd < vth
     ihigh = float(device.current(params, width, vdd, vdseff))
     isub = ihigh * math.exp((vth - vdd) / slope)
     rising = tin * isub * slope * math.exp(-vth / slope) * (math.exp(vdd / slope) - 1) / vdd
-    expected = tin + ((lumped + cmeff) * vdd / 2 + cmeff * vdd - rising) / ihigh
+    expected = tin + (lumped * vdd / 2 + cmeff * vdd - rising) / ihigh
 
     timing = model.evaluate(inverter, vdd, tin, load, edge)
     assert float(timing.tout50) == pytest.approx(expected, rel=1e-9)
@@ -106,14 +112,14 @@ def test_slow_input_superthreshold_by_hand(inverter, edge):
     ut = thermal(params)
     slope = params.n * ut
     cmeff = coupling_by_hand(inverter, vdd)
-    lumped = load + inverter.nmos.cj * inverter.wn + inverter.pmos.cj * inverter.wp
-    vdseff = vdd * (1.5 + cmeff / (lumped + cmeff)) / 2
+    lumped = load + own_by_hand(inverter)
+    vdseff = vdd * (1.5 + min(cmeff / lumped, 1.0)) / 2
     vth = params.vth0 - params.eta * vdseff
     isub = float(device.current(params, width, vth, vdseff))
     ihigh = float(device.current(params, width, vdd, vdseff))
     strong = ihigh - isub
     alpha = params.alpha
-    qout = (lumped + cmeff) * vdd / 2
+    qout = lumped * vdd / 2
     per_tin = (isub * slope * (1 - math.exp(-vth / slope))
                + (isub + strong * ((2 - alpha) / 2 + (alpha - 1) / 3)) * (vdd - vth)) / vdd
     tinref = (qout + cmeff * vdd) / per_tin
@@ -123,7 +129,7 @@ def test_slow_input_superthreshold_by_hand(inverter, edge):
     icm = cmeff * vdd / tin
     assert icm > isub
     tmax = min(tin * ((vdd - vth) * ((icm - isub) / strong) ** (1 / alpha) + vth) / vdd, tin)
-    tov = tmax * (1 + vdd * (lumped + cmeff) / (ihigh * tinref))
+    tov = tmax * (1 + vdd * lumped / (ihigh * tinref))
     vtinv = model.vtinv(inverter, vdd) if edge == "fall" else vdd - model.vtinv(inverter, vdd)
     ivtinv = device.current(params, width, vtinv, vdd / 2)
     qsc = 0.25 * ivtinv * (tin - tov) * (1 - tinref / tin)
@@ -147,9 +153,9 @@ def test_slow_input_superthreshold_by_hand(inverter, edge):
 # Finding M2 of the design review: the very slow limit of equation (17) crosses Vdd/2 off the DC
 # threshold. Measured offsets of Tout50 from the time at which the ramp reaches the threshold, on the
 # parameters of tests/cases/model_params.json; every case misses 1 %, so each is an expected failure.
-SLOW_DC_OFFSETS = {(1.2, "rise"): "+2.10", (1.2, "fall"): "+9.01", (0.8, "rise"): "+11.88", (0.8, "fall"): "+13.57",
-                   (0.6, "rise"): "+13.17", (0.6, "fall"): "+10.89", (0.4, "rise"): "+6.56", (0.4, "fall"): "+3.68",
-                   (0.2, "rise"): "-22.69", (0.2, "fall"): "-17.51"}
+SLOW_DC_OFFSETS = {(1.2, "rise"): "+1.30", (1.2, "fall"): "+8.21", (0.8, "rise"): "+11.30", (0.8, "fall"): "+13.01",
+                   (0.6, "rise"): "+12.78", (0.6, "fall"): "+10.50", (0.4, "rise"): "+6.36", (0.4, "fall"): "+3.40",
+                   (0.2, "rise"): "-22.79", (0.2, "fall"): "-17.60"}
 
 
 def slow_dc_case(vdd, edge):
@@ -394,7 +400,7 @@ def test_bad_swing(inverter):
 
 
 def test_output_without_capacitance(inverter):
-    bare = {"cj": 0.0, "cm_off": 0.0, "cm_lin": 0.0}
+    bare = {"cj": 0.0, "cm_off": 0.0, "cm_lin": 0.0, "cm_drain": 0.0}
     empty = model.Inverter(dataclasses.replace(inverter.nmos, **bare), dataclasses.replace(inverter.pmos, **bare),
                            inverter.wn, inverter.wp)
     with pytest.raises(model.ModelError, match="no capacitance"):

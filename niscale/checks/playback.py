@@ -79,6 +79,8 @@ def network(stages, vdd):
     """The stages' B-source devices and capacitances, from `in` to `out`, as the own solver holds them.
 
     A later stage's gates load the node before it less their coupling, which sits between the two nodes.
+    The output's own side of the coupling is the drain ramp's figure, so a capacitor of the difference
+    (negative where the gate side is larger) sits from each stage's output to ground.
     """
     lines, node = [], "in"
     for number, stage in enumerate(stages, 1):
@@ -95,6 +97,7 @@ def network(stages, vdd):
                   f"XP{suffix} vdd {output} vdd {node} joined {_arguments(pmos, stage.wp)}",
                   f"CG{suffix} {node} 0 {gate:.6e}",
                   f"CM{suffix} {node} {output} {cm:.6e}",
+                  f"CD{suffix} {output} 0 {nmos.cm_drain * stage.wn + pmos.cm_drain * stage.wp - cm:.6e}",
                   f"CJ{suffix} {output} 0 {nmos.cj * stage.wn + pmos.cj * stage.wp:.6e}"]
         node = output
     return "\n".join(lines)
@@ -117,18 +120,17 @@ def deck(cell, corner, points, params, waveform=DRIVER):
     vdd = corner.vdd
     last = stages[-1]
     nmos, pmos, width_n, width_p = last.nmos, last.pmos, last.wn, last.wp
-    junction = nmos.cj * width_n + pmos.cj * width_p
-    cm = coupling(nmos, vdd) * width_n + coupling(pmos, vdd) * width_p
+    own = nmos.cj * width_n + pmos.cj * width_p + nmos.cm_drain * width_n + pmos.cm_drain * width_p
     first = stages[0]
     gate = first.nmos.cg * first.wn + first.pmos.cg * first.wp
     currents = {"fall": float(device.current(nmos, width_n, vdd, vdd)),
                 "rise": float(device.current(pmos, width_p, vdd, vdd))}
     levels = transfer_levels(last, vdd) if len(stages) == 1 else chain_levels(stages, vdd)
-    drive = measure.Drive(currents, junction + cm, gate, levels)
+    drive = measure.Drive(currents, own, gate, levels)
     if len(stages) == 2:
         first, second = stages
-        net1 = (first.nmos.cj * first.wn + first.pmos.cj * first.wp + second.nmos.cg * second.wn
-                + second.pmos.cg * second.wp)
+        net1 = (first.nmos.cj * first.wn + first.pmos.cj * first.wp + first.nmos.cm_drain * first.wn
+                + first.pmos.cm_drain * first.wp + second.nmos.cg * second.wn + second.pmos.cg * second.wp)
         pulls = {"rise": float(device.current(first.nmos, first.wn, vdd, vdd)),
                  "fall": float(device.current(first.pmos, first.wp, vdd, vdd))}
         drive.lag = {edge: net1 * vdd / pulls[edge] for edge in measure.EDGES}
