@@ -290,3 +290,36 @@ Found in the step of the buffers
 * **The gates' timing runs ended before a buffer's output had switched.** A timing run lasts four expected output transitions after its input edge, and the expected transition was the output stage's alone, so at 20 ps into 1 fF on buf_4 at typ_1p20V_25C the run ended before the output crossed 80 %. The step rule now carries a buffer's net1 transition, from ngspice operating points of each stage written out as a cell of its own (``measure.stage_lag``), in the window, the settling time and the step cap. An inverter's decks are unchanged.
 * **A corner can hold buffers and no inverter.** The fit check leaves every inverter out at typ_1p00V_m40C and typ_0p80V_m40C (fast class, +12.4 % and +12.3 % against 12 %), while the buffers pass theirs (+12.4 % and +15.5 % for buf_1 and buf_4 at typ_1p00V_m40C, against 20 %). The Yosys mapping needs sg13g2_inv_1 for the inversions, so where the list names it, it maps a design of buffers alone and reports the inversions as not mapped with that row. ``paths_buf1_buf4`` gives those corners a timed path.
 * **The buffers' fit bound admits more than the inverters'.** By the same rule their fast class gets 20 %, against 12 % for the inverters, because two stages in series add their device fit's error (clean worst +14.5 %, buf_4 at typ_1p20V_m40C). The tables do not take that error, since the lattice ratio corrects it, and the accuracy gates judge them directly: at the two cold corners every unseen point and full-grid entry of both buffers is within 5 % or 2 ps (``corners.rst``).
+
+Review of the shipped corners and the inversion
+-----------------------------------------------
+
+A review of the revised plan, on a scratch build of commit 9af566f at the kit's five other corners, found that the raw checks' input class came from the model's Tinref and that the delay check had no point to judge above 1.2 V. Findings U3 to U5 concern the inversion and the tables on demand (step 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A fast point off the lattice would leave clean cells out. At Tin = Tinref / 4 into 1 fF the clean model is +8.7 to +20.6 % off the ramp-driven solver at fast_1p65V_m40C, against the 13 % that catches qcm_dropped.
+     - serious
+     - The delay figure stays on lattice points. Where an edge has no fast point at the smallest load, its fastest point there is judged by a bound of its own, measured by the same rule on every such point (``calibrate.FASTEST_BOUND``, 20 %).
+     - ``tests/test_calibrate.py`` (the fastest point judged by its own bound where none is fast, the least slew picked in either order, a check that judges no point is a miss). ``bench/raw_corners.py`` at the 23 corners (``input_edge.rst``). qcm_dropped at fast_1p65V_m40C, caught on all six cells (-24.2 to -47.9 % against 20 %).
+   * - U2
+     - The fit check's class comes from the model's Tinref, which sits on the boundary at the shipped corners. At 18.6 ps into 1 fF inv_2 at fast_1p32V_m40C is +8.06 % and labelled slow by 0.6 % of Tinref (left out), while inv_1 at typ_1p50V_25C is +6.50 % and labelled fast (written), and inv_8 at slow_1p08V_125C passes at +11.09 %.
+     - serious
+     - Each point is classed by the own solver's trajectory, by the paper's regions (``calibrate.crossing_classes``), and the bounds were measured again under this rule (``input_edge.rst``, old and new side by side).
+     - ``tests/test_calibrate.py`` (equal errors on either side of Tinref get one class and one verdict, the classes by hand at the threshold and at the end of the edge, a missing or garbled crossing refused). ``python bench/raw_corners.py --points`` at the five shipped corners prints every point's class.
+
+Found in the step of the shipped corners
+----------------------------------------
+
+* **The output's own coupling was the gate ramp's.** ``bench/fit_locate.py`` reran the fit check at every miss with one part of the solver taken from ngspice (``fit.rst``). At the fastest input into 1 fF, the misses of the shipped corners and the slow corners (+5.0 to +11.1 %) were 82 to 97 % the output's side of the gate-drain coupling. The solver loaded the output with Cmeff, the charge that a gate ramp pulls from the drain, channel share included, while a drain ramp with the gate off pushes only part of that into the gate (57 and 61 % for inv_4's PMOS and NMOS at typ_1p20V_25C, and at most 97 % for any cell at any corner). The model, the solver and the playback deck now load the output with the drain ramp's figure (``cm_drain``) and inject Cmeff from the input. The playback writes the difference as a capacitor from the output to ground, which is negative for every cell at every corner.
+* **The cold misses were the NMOS on current.** At typ_1p00V_m40C and typ_0p80V_m40C the falling output's +12.4 % at the largest load went to +0.1 to +0.2 % with the swept NMOS alone. The minimax fit had spread its error over the Id(Vds) sweep, and the NMOS was 10.5 to 12.3 % low at Vgs = Vdd from Vds = Vdd down to Vdd/2. The fit now weighs that region three times. The worst judged current error rose at 0.6 V from 8.2 to 9.4 % to 11.7 to 12.7 %, so three more ``niscale:fit`` rows stand on the list.
+* **The model's fast-input delay moved with the smaller load.** With the output's own coupling, the approximation check's delay at the smallest load rose to +12.1 % at worst (inv_8 at slow_1p08V_125C) against its 13 %. Equation (10)'s divider became the injected coupling over the output's own capacitance, which passes one for the larger cells into 1 fF, so it is held at one. With the paper's divider kept, the same point read +14.2 % and left inv_4 and inv_8 out there (a scratch run).
+* **No cell is left out at any corner.** The build of commit d057aa7 wrote all six cells at all 23 corners, among them the four inverters at typ_1p00V_m40C and typ_0p80V_m40C and inv_4 and inv_8 at 0.6 V, 25 and 125 °C, which had stood on the list.

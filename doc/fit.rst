@@ -25,13 +25,14 @@ Each sweep is one ngspice process that loads the models once. The device is a si
      - cg, cm_off, cm_lin
    * - ``cdrain.sp``
      - drain ramp 0 to Vmax in 1 ns with the gate at the source, and a DC sweep
-     - cj
+     - cj, cm_drain
 
 Capacitances are charge over swing. We integrate the source currents of the ramp after subtracting the DC current at the same bias, so that leakage does not count as charge.
 
 * ``cg`` is the mean of the gate charge over swing with the drain at 0 and at Vmax. A rising input finds one device of the inverter in each of these states.
 * ``cm_off`` and ``cm_lin`` come from the drain charge of the ramp with the drain at 0. The charge below the fitted Vth0 over Vth0 gives ``cm_off``, and the rest over (Vmax − Vth0) gives ``cm_lin``, so the weighting of equation (11) returns the whole charge. When Vth0 lies above Vmax both are the whole charge over Vmax.
-* ``cj`` is the drain charge of the drain ramp less the charge coupled into the gate, over the swing and per width. The coupled part is kept in ``source`` as ``cm_drain_ramp``, which serves as a cross-check of ``cm_off``.
+* ``cj`` is the drain charge of the drain ramp less the charge coupled into the gate, over the swing and per width.
+* ``cm_drain`` is that coupled charge over the swing and per width, the coupling as the drain's own swing sees it. It is smaller than the gate ramp's coupling (Cmeff), because a gate ramp also draws the channel's share through the drain, so the model and the solver load the output with ``cm_drain`` and inject Cmeff from the input (``model.rst``).
 
 Current function
 ----------------
@@ -41,14 +42,14 @@ The paper's current is piecewise. Its slope drops from Isub/(n·Ut) to zero at V
 Fit and judged region
 ---------------------
 
-The eight parameters are fitted together on both I-V sweeps, on their logarithms, within fixed bounds (i0 1e-3 to 1e4 A/m, n 1 to 3, vth0 0.01 to 1.5 V, eta 1e-4 to 0.3, alpha 1 to 2, ksat and klin 1 to 1e5, lambda 1e-4 to 2). The residual is relative above the constant-current threshold (100 nA × W/L) and on log current below it, for points down to 1e-5 of the on current. A first least-squares pass starts from values read off the curves. A second pass raises each residual to the 4th power, so that the sum of squares leans on the worst point, and runs from the first pass's result and from the start again. The pass with the smaller worst error in the judged region is kept. Every pass must converge within 4000 evaluations, with relative tolerances of 1e-6 on the cost and the parameters. A pass that does not raises ``FitError`` with the device, process, temperature and supply, and ``make fits`` then fails.
+The eight parameters are fitted together on both I-V sweeps, on their logarithms, within fixed bounds (i0 1e-3 to 1e4 A/m, n 1 to 3, vth0 0.01 to 1.5 V, eta 1e-4 to 0.3, alpha 1 to 2, ksat and klin 1 to 1e5, lambda 1e-4 to 2). The residual is relative above the constant-current threshold (100 nA × W/L) and on log current below it, for points down to 1e-5 of the on current. A first least-squares pass starts from values read off the curves. A second pass raises each residual to the 4th power, so that the sum of squares leans on the worst point, and runs from the first pass's result and from the start again. The pass with the smaller worst error in the judged region is kept. Both passes weigh the relative error three times where Vgs is at least 0.8 Vmax and Vds at least Vmax/2 above the threshold current (``ON_GATE``, ``ON_DRAIN``, ``ON_WEIGHT``). There the driver sits while a fast input discharges a large load, and the minimax pass alone had left inv_1's NMOS at typ_1p00V_m40C 10.5 to 12.3 % low over that region, which was all of the fit check's +12.4 % there (below). Three regions, all at Vds from Vmax/2 and above the threshold current (every Vgs, Vgs from Vmax/2 and Vgs from 0.8 Vmax), were tried with weights of 2, 3 and 5 on inv_1 at six corners, in scratch copies of ``fit.py`` that are not committed. Weight 3 from 0.8 Vmax took the fit check's fast class at typ_1p00V_m40C and typ_0p80V_m40C furthest down of those that finished (+12.4 and +12.3 % to +4.6 and +6.9 %), and the two wider regions raised the worst judged current error at typ_0p60V_25C further (13.7 % against 11.7 %). With it, the worst judged error of inv_1's NMOS moves from 22.5 to 22.4 % at typ_1p00V_m40C and from 18.5 to 22.2 % at typ_0p80V_m40C, and at 0.6 V from 8.2 to 9.4 % to 11.7 to 12.7 %, in moderate inversion at Vds = 50 mV, so those three corners now stand on the list as well (table below). Every pass must converge within 4000 evaluations, with relative tolerances of 1e-6 on the cost and the parameters. A pass that does not raises ``FitError`` with the device, process, temperature and supply, and ``make fits`` then fails.
 
 The fit is judged where Id is at least 1e-3 of the on current (Vgs = Vmax) at the same Vds, with 0 < Vds ≤ Vmax. The bound is a worst relative current error of 10 % per sweep (``WORST_ERROR``). A miss is stored with the parameters as ``source["miss"]``, naming the device, the sweep and the bias of the worst point, and every library built from that fit repeats it in its header. A fit that misses is still used, and the calibration's raw Tout50 bound of 20 % decides whether the model describes the cell. ``make fits`` writes the worst figure of every device to ``build/fit/report.txt`` and ``build/fit/summary.json``, and it fails unless ``signoff/pending`` holds a row ``niscale:fit:CORNER`` for exactly the corners that miss.
 
 Results per corner
 ------------------
 
-``bench/fit_corners.py`` fits both devices of sg13g2_inv_1 at every corner and prints the worst judged error of each. The "piecewise" column is the same script run on commit 9729e3f (``PYTHONPATH`` at a checkout of it), which fitted the paper's piecewise current with plain least squares. The "joined" column is this commit.
+``bench/fit_corners.py`` fits both devices of sg13g2_inv_1 at every corner and prints the worst judged error of each. The "piecewise" column is the same script run on commit 9729e3f (``PYTHONPATH`` at a checkout of it), which fitted the paper's piecewise current with plain least squares. The "joined" column is commit dc52d89, and the "weighted" column is commit d057aa7, which weighs the on-current region (above).
 
 .. list-table:: Worst judged current error, sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um, L 0.13 um)
    :header-rows: 1
@@ -58,29 +59,41 @@ Results per corner
      - pmos, piecewise
      - nmos, joined
      - pmos, joined
+     - nmos, weighted
+     - pmos, weighted
    * - typ_1p20V_m40C
      - 64.6 % (miss)
      - 46.8 % (miss)
      - 24.7 % (miss)
      - 11.3 % (miss)
+     - 24.3 % (miss)
+     - 11.9 % (miss)
    * - typ_1p00V_m40C
      - 86.3 % (miss)
      - 47.7 % (miss)
      - 22.5 % (miss)
      - 10.4 % (miss)
+     - 22.4 % (miss)
+     - 10.8 % (miss)
    * - typ_0p80V_m40C
      - 47.5 % (miss)
      - 45.5 % (miss)
      - 18.5 % (miss)
+     - 10.3 % (miss)
+     - 22.2 % (miss)
      - 10.3 % (miss)
    * - typ_0p60V_m40C
      - 46.5 % (miss)
      - 34.9 % (miss)
      - 8.2 %
      - 4.7 %
+     - 11.7 % (miss)
+     - 5.5 %
    * - typ_0p40V_m40C
      - did not converge
      - 10.2 % (miss)
+     - 8.4 %
+     - 4.8 %
      - 8.4 %
      - 4.8 %
    * - typ_0p20V_m40C
@@ -88,29 +101,41 @@ Results per corner
      - 10.8 % (miss)
      - 6.9 %
      - 6.5 %
+     - 6.9 %
+     - 6.6 %
    * - typ_1p20V_25C
      - 61.7 % (miss)
      - 45.9 % (miss)
      - 19.8 % (miss)
      - 9.6 %
+     - 20.2 % (miss)
+     - 9.9 %
    * - typ_1p00V_25C
      - 70.0 % (miss)
      - 48.0 % (miss)
      - 18.9 % (miss)
      - 9.2 %
+     - 19.1 % (miss)
+     - 9.4 %
    * - typ_0p80V_25C
      - 42.3 % (miss)
      - 46.0 % (miss)
      - 15.0 % (miss)
      - 8.9 %
+     - 17.6 % (miss)
+     - 10.3 % (miss)
    * - typ_0p60V_25C
      - 44.6 % (miss)
      - 48.8 % (miss)
      - 8.8 %
      - 6.1 %
+     - 11.7 % (miss)
+     - 7.5 %
    * - typ_0p40V_25C
      - 5.8 %
      - 7.7 %
+     - 3.2 %
+     - 4.3 %
      - 3.2 %
      - 4.3 %
    * - typ_0p20V_25C
@@ -118,34 +143,48 @@ Results per corner
      - 4.3 %
      - 6.4 %
      - 3.0 %
+     - 6.4 %
+     - 3.0 %
    * - typ_1p20V_125C
      - 74.5 % (miss)
      - 44.8 % (miss)
      - 17.1 % (miss)
      - 7.3 %
+     - 16.9 % (miss)
+     - 9.1 %
    * - typ_1p00V_125C
      - 39.5 % (miss)
      - 45.7 % (miss)
      - 15.4 % (miss)
      - 7.3 %
+     - 16.0 % (miss)
+     - 8.7 %
    * - typ_0p80V_125C
      - 40.4 % (miss)
      - 60.8 % (miss)
      - 13.3 % (miss)
      - 9.2 %
+     - 14.3 % (miss)
+     - 11.0 % (miss)
    * - typ_0p60V_125C
      - 40.1 % (miss)
      - 36.0 % (miss)
      - 9.4 %
      - 7.5 %
+     - 12.7 % (miss)
+     - 9.8 %
    * - typ_0p40V_125C
      - 12.2 % (miss)
      - 27.2 % (miss)
      - 2.5 %
      - 3.0 %
+     - 3.1 %
+     - 4.4 %
    * - typ_0p20V_125C
      - 2.5 %
      - 2.6 %
+     - 1.6 %
+     - 2.0 %
      - 1.6 %
      - 2.0 %
    * - typ_1p50V_25C
@@ -153,28 +192,38 @@ Results per corner
      - 48.3 % (miss)
      - 21.9 % (miss)
      - 10.6 % (miss)
+     - 23.1 % (miss)
+     - 11.5 % (miss)
    * - fast_1p32V_m40C
      - 54.3 % (miss)
      - 48.6 % (miss)
      - 23.1 % (miss)
      - 12.1 % (miss)
+     - 24.0 % (miss)
+     - 12.7 % (miss)
    * - fast_1p65V_m40C
      - 52.9 % (miss)
      - 50.8 % (miss)
      - 26.4 % (miss)
      - 13.6 % (miss)
+     - 27.1 % (miss)
+     - 13.8 % (miss)
    * - slow_1p08V_125C
      - 59.4 % (miss)
      - 43.4 % (miss)
      - 16.8 % (miss)
      - 7.1 %
+     - 16.7 % (miss)
+     - 8.1 %
    * - slow_1p35V_125C
      - 65.0 % (miss)
      - 45.8 % (miss)
      - 18.8 % (miss)
      - 8.6 %
+     - 19.6 % (miss)
+     - 10.5 % (miss)
 
-With the joined form every corner at 0.6 V and below meets the bound on both devices, and typ_0p40V_m40C converges. The NMOS still misses at 0.8 V and above (13.3 to 26.4 %), at two biases: Vgs = Vdd with Vds of 10 mV, where the linear-region conductance grows with the gate faster than the (Vgs − Vth)^(alpha/2) of (2b) allows with alpha tied to saturation, and moderate inversion at Vds of 30 to 50 mV. The PMOS misses by 0.3 to 3.6 points at -40 °C from 0.8 V up and at the 1.5 V and fast corners. These corners stand on the list as ``niscale:fit:CORNER`` with their worst device and bias. Softplus widths of 2 to 6 n·Ut and knee orders of 1.5 to 3 moved the NMOS worst by a few points either way at 0.8 V and above in scratch runs, which are not kept, and none met the bound there. At 1.2 V the fitted i0 sits at its lower bound and n near 2.2 to 2.6, because the strong-inversion term below threshold carries the moderate-inversion current. At 0.4 V and below, where the subthreshold current sets the delay, n comes out at 1.4 to 1.8 and i0 well inside its bounds.
+With the joined form every corner at 0.6 V and below met the bound on both devices, and typ_0p40V_m40C converges. The weighted fit gives that up at 0.6 V (11.7 to 12.7 % on the NMOS) and keeps it at 0.4 V and below. The NMOS still misses at 0.8 V and above (13.3 to 26.4 % joined, 14.3 to 27.1 % weighted), at two biases: Vgs = Vdd with Vds of 10 mV, where the linear-region conductance grows with the gate faster than the (Vgs − Vth)^(alpha/2) of (2b) allows with alpha tied to saturation, and moderate inversion at Vds of 30 to 50 mV. The PMOS misses by 0.3 to 3.6 points at -40 °C from 0.8 V up and at the 1.5 V and fast corners. These corners stand on the list as ``niscale:fit:CORNER`` with their worst device and bias. Softplus widths of 2 to 6 n·Ut and knee orders of 1.5 to 3 moved the NMOS worst by a few points either way at 0.8 V and above in scratch runs, which are not kept, and none met the bound there. At 1.2 V the fitted i0 sits at its lower bound and n near 2.2 to 2.6, because the strong-inversion term below threshold carries the moderate-inversion current. At 0.4 V and below, where the subthreshold current sets the delay, n comes out at 1.4 to 1.8 and i0 well inside its bounds.
 
 ``python -m niscale fits --rst doc/fit_corners.rst`` writes the tables below: per process and temperature, the eight parameters, the capacitances and the worst judged error with its bias (Vgs, Vds), at the process's nominal supply (tt 1.2 V, ff 1.32 V, ss 1.08 V) and at 0.2 V. The ff and ss fits at 0.2 V are made for this report only and belong to no corner.
 
@@ -240,7 +289,7 @@ At a step-like input (1 ps slew) into 200 fF, the playback delay equals the char
 Where the fit check misses
 --------------------------
 
-The fit check compares the own solver with ngspice's eight lattice runs of the cell. ``bench/fit_locate.py`` runs that check again at each miss with one part of the solver taken from ngspice, so that the part's share of the miss can be read off. The study keeps its own integrator, a copy of ``solver._integrate`` and ``solver._solve`` in which the node charge Q(Vin, Vout) and the device currents are functions passed in. With the fitted equations and constant capacitances it reproduces ``solver.timings`` to 1e-14 relative at every studied point, and a test holds it to 1e-6. The product solver is unchanged.
+The fit check compares the own solver with ngspice's eight lattice runs of the cell. ``bench/fit_locate.py`` runs that check again at each miss with one part of the solver taken from ngspice, so that the part's share of the miss can be read off. The study keeps its own integrator, a copy of ``solver._integrate`` and ``solver._solve`` in which the node charge Q(Vin, Vout) and the device currents are functions passed in. With the fitted equations and constant capacitances it reproduces ``solver.timings`` to 1e-14 relative at every studied point, and a test holds it to 1e-6. The study ran on the fit and solver before the fix below (commit 9342533), and the product solver was not changed for it.
 
 Each transistor is taken exactly as the cell's netlist draws it (w, l, ng, ad, as, pd, ps), with the corner's model section and temperature.
 
@@ -443,7 +492,9 @@ We read the misses as follows.
 * Fastest slew into the largest lattice load (typ_1p00V_m40C and typ_0p80V_m40C falling, +12.3 to +12.4 %, and the larger loads of the other corners). The miss is the driver's current alone. At the largest load the swept NMOS takes the falling output to +0.1 to +0.2 %, and the swept PMOS the rising one to +0.3 %, at every cell. At the loads between (31 to 107 fF) the driver's current takes most of the miss too, and the coupling the rest. The fitted NMOS of inv_1 at typ_1p00V_m40C is 10.5 to 12.3 % low at Vgs = Vdd from Vds = Vdd down to Vdd/2, where the driver works before Tout50, and not only at the 10 to 50 mV where the fit's worst error lies. Its median error over the Id(Vds) sweep is 9.7 %, because the minimax pass spreads the error over the whole sweep. At typ_1p50V_25C and slow_1p35V_125C the same bias is 7 to 15 % high on inv_1, so the larger loads there come out too fast (−5 to −10 %, inside the bound).
 * 0.6 V, middle slew into 1 fF (+1.95 to +2.45 %). The output's side of the coupling again: replacing it takes every such point to +0.01 to +0.57 %. The currents' share is small and of either sign.
 
-With every part from ngspice the solver lands within −2.6 to +0.3 % of ngspice at every studied point. The rest is largest on the falling output at 1 fF (−0.7 to −2.6 %), and the study does not locate it. For the fit this points at two changes: the output node's coupling capacitance from the drain ramp (``cm_drain_ramp``) apart from the input's injection (Cmeff), and an NMOS fit that holds the saturation current at Vgs = Vdd at the low-voltage, cold corners.
+With every part from ngspice the solver lands within −2.6 to +0.3 % of ngspice at every studied point. The rest is largest on the falling output at 1 fF (−0.7 to −2.6 %), and the study does not locate it. For the fit this points at two changes: the output node's coupling capacitance from the drain ramp apart from the input's injection (Cmeff), and an NMOS fit that holds the saturation current at Vgs = Vdd at the low-voltage, cold corners.
+
+Both were made. The fit weighs the on-current region (above), and ``cm_drain`` loads the output in the model, the solver and the playback deck. On the build of all six cells at the 23 corners that followed (commit d057aa7, ``build/calib``), no cell misses the fit check, whose worst figures are +6.78 % in the fast class (inv_8, typ_0p80V_m40C, largest load), +3.69 % slow (inv_4, typ_1p20V_25C) and +1.27 % very slow (inv_2, typ_0p80V_m40C). The same points read up to +12.41, +11.09 and +2.45 % before. The buffers' worst fit-check figure fell from +15.5 % to +6.7 %. The approximation check moved with the model: its fast-input delay at the smallest load rose from +9.6 % to +12.1 % at worst (inv_8, slow_1p08V_125C), within its 13 %, because a smaller load leaves a shorter delay for the same closed forms.
 
 .. csv-table:: Fit-check Tout50 error with one part from ngspice, every studied point
    :header: corner, cell, edge, slew ps, load fF, baseline, nmos, pmos, currents, junctions, coupling_in, coupling_out, coupling, all

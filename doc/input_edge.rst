@@ -174,63 +174,102 @@ The reasons, with the figures above:
 Raw checks
 ----------
 
-Two checks run at the eight lattice points before correction, and a cell that misses either is left out at that corner with its figures. The fit check holds the own solver, driven by the library's edge, against the eight ngspice runs. The approximation check holds the model against the own solver, both on a straight ramp of s / 0.6, in Tout50 and in the delay of fast inputs at the smallest lattice load, where Qcm weighs most. The input class of a point is the model's region at its 50 % crossing (fast, slow or very slow, Section II.F and G of the paper).
+Two checks run at the eight lattice points before correction, and a cell that misses either is left out at that corner with its figures. The fit check holds the own solver, driven by the library's edge, against the eight ngspice runs. The approximation check holds the model against the own solver, both on a straight ramp of s / 0.6, in Tout50 and in the delay of fast inputs at the smallest lattice load, where Qcm weighs most.
 
-Each bound is the worst of inv_1 over the twelve corners times 1.5, rounded up to a whole percent, and never past the 20 % of the single raw bound before. Run: ``python bench/raw_corners.py`` on the chosen edge, and the same in copies with each fault patch applied.
+The input class of a point follows the paper's regions (Section II.F and G), applied to the own solver's output. A point is fast when the input edge has ended before the solved 50 % crossing, very slow when the crossing comes before the input reaches the driver's threshold (the model's Vthneff), and slow in between (``calibrate.crossing_classes``). The fit check takes the crossing on the library's edge and the approximation check the one on the ramp. A buffer is classed by net1's crossing against its first stage's threshold. The class used to be the model's own region, which turns at Tinref, and at the shipped corners Tinref sat on the lattice's fastest point. At 18.6 ps into 1 fF, inv_2 at fast_1p32V_m40C read +8.06 % and was labelled slow by 0.6 % of Tinref, which left it out, while inv_1 at typ_1p50V_25C read +6.50 % labelled fast and was written. Two points of equal error on either side of Tinref now get one class and one verdict (``tests/test_calibrate.py``). ``python bench/raw_corners.py --points`` prints every judged point with its class and bound.
 
-.. list-table:: |error| over the twelve corners: clean worst, bound, and least to worst of a corner with a fault planted
+Where no lattice point of the smallest load is fast on an edge, which happens at the shipped corners above 1.2 V and for the larger cells at some low-supply corners, the delay check judges that edge at its fastest point of the smallest load instead, by a bound of its own (``calibrate.FASTEST_BOUND``). A check that still judges no point is a miss.
+
+Each bound is the worst of inv_1 over the twelve corners times 1.5, rounded up to a whole percent, and never past 20 %. The bounds were measured again under the solver's classes, before the device fit changed (``fit.rst``), with ``python bench/raw_corners.py`` at the twelve corners on the fit and model of commit dc52d89 and the classes of commit d057aa7 (a working copy). The bound of the fastest point takes every inverter at every one of the 23 corners where such a point occurs, because inv_1 has one at three corners only (clean worst 14.3 %, inv_8 at typ_0p20V_125C). The bounds then stayed as they were through the fit's change, and the figures after it come from the calibrations of the build at commit d057aa7. The fault columns are ``python bench/raw_corners.py`` at the twelve corners in copies of commit d057aa7 with each patch applied.
+
+.. list-table:: |error| of inv_1 over the twelve corners: clean worst and bound by the model's class (commit dc52d89) and by the solver's class (before the fit's change), clean worst after it, and least to worst of a corner with a fault planted
    :header-rows: 1
 
    * - check
      - class
-     - clean
+     - model's class, clean
      - bound
+     - solver's class, clean
+     - bound
+     - after the fit's change
      - fit_swapped
      - qcm_dropped
    * - fit, Tout50
      - fast
      - 7.7 %
      - 12 %
-     - 11.1 to 92.2 %
-     - 0.3 to 7.7 %
+     - 7.1 %
+     - 11 %
+     - 3.8 %
+     - 9.8 to 92.1 %
+     - 0.2 to 3.8 %
    * - fit, Tout50
      - slow
      - 3.5 %
      - 6 %
-     - 2.3 to 12.8 %
-     - 0.5 to 6.8 %
+     - 7.7 %
+     - 12 %
+     - 3.2 %
+     - 7.0 to 25.4 %
+     - 0.8 to 3.1 %
    * - fit, Tout50
      - very slow
      - 1.0 %
      - 2 %
-     - 1.1 to 38.4 %
-     - 0.3 to 1.2 %
+     - 1.2 %
+     - 2 %
+     - 0.9 %
+     - 0.9 to 38.2 %
+     - 0.1 to 0.9 %
    * - approximation, Tout50
      - fast
      - 4.7 %
      - 8 %
-     - 0.9 to 7.2 %
-     - 11.3 to 16.7 %
+     - 4.7 %
+     - 8 %
+     - 5.1 %
+     - 0.9 to 7.9 %
+     - 11.1 to 16.4 %
    * - approximation, Tout50
      - slow
      - 13.9 %
      - 20 %
-     - 1.0 to 14.2 %
-     - 4.5 to 13.9 %
+     - 13.9 %
+     - 20 %
+     - 12.8 %
+     - 2.9 to 13.4 %
+     - 5.5 to 12.8 %
    * - approximation, Tout50
      - very slow
      - 16.0 %
      - 20 %
-     - 3.3 to 17.4 %
-     - 3.5 to 17.0 %
+     - 16.0 %
+     - 20 %
+     - 16.1 %
+     - 2.9 to 17.4 %
+     - 4.0 to 17.1 %
    * - approximation, delay
      - fast, smallest load
      - 8.2 %
      - 13 %
-     - 0.7 to 11.2 %
-     - 18.6 to 26.6 %
+     - 8.2 %
+     - 13 %
+     - 9.1 %
+     - 0.8 to 12.7 %
+     - 18.5 to 28.3 %
+   * - approximation, delay
+     - fastest of the smallest load, where none is fast
+     - none
+     - none
+     - 14.3 % (every inverter, 23 corners)
+     - 20 %
+     - 16.1 % (every inverter, 23 corners)
+     - 6.1 % (one corner)
+     - 29.0 % (one corner)
 
-A fault is caught at a corner when any class there lies past its bound. The classes follow the model, so a planted fault can move a point from one class to another (qcm_dropped puts fast points into the slow class, where the fit check reads up to 6.8 %). fit_swapped misses the fit bound at every corner: in the fast class everywhere but typ_0p40V_125C (11.1 %), where the very slow class reads 12.8 %. qcm_dropped misses the delay bound at every corner (18.6 to 26.6 %) and the fast Tout50 bound as well (11.3 to 16.7 %). Both ``[[fault]]`` entries are built with ``make lib``, so inv_1 is left out of every library and ``signoff``'s liberty check fails.
+Under the solver's classes the fast-input points at 1.2 V whose output crosses 50 % before the input edge ends moved to the slow class, so the slow bound of the fit check went from 6 to 12 % and the fast one from 12 to 11 %. Over all 23 corners and the four inverters the fit check then read at worst +12.41 % fast (typ_1p00V_m40C, largest load), +11.09 % slow (inv_8 at slow_1p08V_125C) and +2.23 % very slow (inv_8 at typ_0p60V_25C), so the cold 1.0 V and 0.8 V corners and the 0.6 V ones still missed, while the shipped corners' misses of the old classes (+6.2 to +9.4 % at 18.6 ps into 1 fF) fell inside 12 %. After the fit's change the worst over all 23 corners and four inverters is +6.78 %, +3.69 % and +1.27 %, and no cell misses the fit check.
+
+A fault is caught at a corner when any class there lies past its bound. fit_swapped misses the fit bound at every corner: in the fast class everywhere but typ_0p40V_125C, where the fast class reads 9.8 % and the very slow class 12.7 %. qcm_dropped misses the delay bound at every corner (18.5 to 28.3 %) and the fast Tout50 bound as well (11.1 to 16.4 %). At fast_1p65V_m40C, where no inverter has a fast point at the smallest load, qcm_dropped reads -27.1 to -47.9 % at the four inverters' fastest points and -24.2 to -27.0 % on the buffers, against 20 %, so it is caught there on all six cells (a copy of commit d057aa7). Both ``[[fault]]`` entries are built with ``make lib``, so inv_1 is left out of every library and ``signoff``'s liberty check fails.
 
 Bounds of buffers
 -----------------

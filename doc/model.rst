@@ -18,7 +18,7 @@ Interface
    * - ``tin``
      - full 0 to 100 % input ramp in s (a Liberty slew s with 20/80 thresholds is a ramp of s/0.6)
    * - ``cload``
-     - external load in F. The junctions ``cj·(wn, wp)`` and the coupling Cmeff are added inside.
+     - external load in F. The junctions ``cj·(wn, wp)`` and the drain side of the coupling ``cm_drain·(wn, wp)`` are added inside.
    * - ``edge``
      - ``"fall"`` (rising input, the NMOS drives) or ``"rise"`` (falling input, the PMOS drives)
    * - ``vtinv(inverter, vdd)``
@@ -129,7 +129,7 @@ Vdseff and Cmeff (Section II.B)
 
 .. math::
 
-   V_{dseff} = \frac{V_{dd}}{2}\left(1.5 + \frac{C_{meff}}{C_{load} + C_{meff}}\right)
+   V_{dseff} = \frac{V_{dd}}{2}\left(1.5 + \min\left(\frac{C_{meff}}{C_{load}}, 1\right)\right)
 
 .. math::
 
@@ -139,9 +139,11 @@ Vdseff and Cmeff (Section II.B)
    \end{cases}
    \qquad C_{meff} = C_{gdp} + C_{dgn}
 
-:math:`|V_{thpmin}|` is the threshold at :math:`|V_{ds}| = V_{dd}` (clipped at zero), and Cdgn follows with the NMOS parameters. Cload is the external load plus ``cj·wn + cj·wp``.
+:math:`|V_{thpmin}|` is the threshold at :math:`|V_{ds}| = V_{dd}` (clipped at zero), and Cdgn follows with the NMOS parameters. Cload is the output's own capacitance: the external load, the junctions ``cj·wn + cj·wp`` and the drain side of the coupling ``cm_drain·wn + cm_drain·wp``.
 
-**Choice.** The sign inside (10) is lost. We take the plus sign, because the average drain voltage between the overshoot peak, :math:`V_{dd}(1 + C_{meff}/(C_{load}+C_{meff}))` for a step, and Vdd/2 is exactly this expression.
+**Choice.** The paper's coupling is one reciprocal capacitor, counted once in the load and once as the injected charge. In the kit's devices the two sides differ. A gate ramp pulls Cmeff from the drain, channel share included, while a drain ramp with the gate off pushes only ``cm_drain`` into the gate (1.24 fF against 2.04 fF for inv_4's NMOS at typ_1p20V_25C). The output node's own swing takes ``cm_drain`` and the input's injection keeps Cmeff. With the whole Cmeff on the output, the own solver read 5 to 11 % slow at the fastest input into 1 fF at the shipped corners, and taking the drain side alone from ngspice removed 82 to 97 % of that (``fit.rst``, where the fit check misses). The divider of (10) is then the injected coupling over the output's own capacitance, which can pass one for a large cell into 1 fF, so it is held at one.
+
+**Choice.** The sign inside (10) is lost. We take the plus sign, because the average drain voltage between the overshoot peak, :math:`V_{dd}(1 + C_{meff}/C_{load})` for a step, and Vdd/2 is exactly this expression.
 
 **Choice.** The numerator of (11a) is garbled. We weight the linear and the off coupling by the share of the input swing for which the device is on and off, which meets (11b) at :math:`|V_{thpmin}| = V_{dd}`. ``checks/playback.py`` uses the same form.
 
@@ -150,7 +152,7 @@ Output and coupling charge (Section II.C)
 
 .. math::
 
-   Q_{load} = (C_{load} + C_{meff}) \frac{V_{dd}}{2}
+   Q_{load} = C_{load} \frac{V_{dd}}{2}
    \qquad
    Q_{cm} = \begin{cases} C_{meff} V_{dd} & T_{in} \le T_{inref} \\ C_{meff} V_{dd}\, T_{inref}/T_{in} & T_{in} > T_{inref} \end{cases}
 

@@ -12,7 +12,7 @@ Each edge is solved in the frame of its driving device, as in the model. The inp
 
    C \frac{dv}{dt} = C_m \frac{dv_{in}}{dt} + I_{other}(V_{dd} - v_{in}, V_{dd} - v) - I_{driver}(v_{in}, v)
 
-with :math:`C = C_L + C_j + C_m`, where Cj is the junction charge over swing of both devices and Cm the coupling of equation (11). The currents are ``device.current``, the one current function of the model and the playback deck, and ``device.current_slope`` gives it with its derivative in Vds. The playback deck (``decks/playback.sp``) is the same circuit in ngspice.
+with :math:`C = C_L + C_j + C_d`, where Cj is the junction charge over swing of both devices, Cd the drain side of their coupling (``cm_drain``, the charge that a drain ramp with the gate off pushes into the gate) and Cm the coupling of equation (11), which the input injects (``model.rst``, Vdseff and Cmeff). The currents are ``device.current``, the one current function of the model and the playback deck, and ``device.current_slope`` gives it with its derivative in Vds. The playback deck (``decks/playback.sp``) is the same circuit in ngspice. It holds Cm between the input and the output and a capacitor of Cd − Cm from the output to ground, which is negative for these cells and which ngspice takes as written.
 
 Integration
 -----------
@@ -167,9 +167,9 @@ A buffer (sg13g2_buf_1, sg13g2_buf_4) is two inverter stages, and the solver int
    \frac{d}{dt}\left[C_{11} V_1 - C_{m2} V_{out} - C_{m1} V_{in}\right] = I_1(V_{in}, V_1), \qquad
    \frac{d}{dt}\left[C_{22} V_{out} - C_{m2} V_1\right] = I_2(V_1, V_{out})
 
-with :math:`C_{11} = C_{j1} + (C_{g2} - C_{m2}) + C_{m1} + C_{m2}` and :math:`C_{22} = C_L + C_{j2} + C_{m2}`. net1 (V1) holds the first stage's junctions, the second stage's gate charge over swing less its coupling, the first stage's coupling to the input, and the second stage's coupling to the output, which therefore loads net1 both ways. The gate charge of ``fit.py`` is taken with the drain held, so its coupling part is counted once, between the two nodes.
+with :math:`C_{11} = C_{j1} + C_{d1} + C_{g2}` and :math:`C_{22} = C_L + C_{j2} + C_{d2}`. net1 (V1) holds the first stage's junctions and the drain side of its coupling, and the second stage's whole gate charge over swing, whose coupling part couples net1 and the output both ways through Cm2. The gate charge of ``fit.py`` is taken with the drain held, so its coupling part is counted once. The output's own swing takes the drain side of the second stage's coupling, as a single stage's does.
 
-Each trapezoidal step solves the output for a given net1 by the bracketed Newton of the single stage, and net1 on the output so found. Because the second stage inverts, net1's residual rises with net1 at least as fast as :math:`C_{11} - C_{m2}^2 / C_{22}`, so its Newton keeps a bracket too. Past a rail the device equations no longer keep Vds and Vgs to their own signs, and buf_4 at typ_0p60V_25C fell 0.3 % short of that slope in the first pass, so half of it bounds net1. The output's solve inside each net1 round is held a thousand times tighter than the step's, because its error enters net1's residual through Cm2.
+Each trapezoidal step solves the output for a given net1 by the bracketed Newton of the single stage, and net1 on the output so found. Because the second stage inverts, net1's residual rises with net1 at least as fast as :math:`C_{11} - C_{m2}^2 / C_{22}`, which is positive for both buffers at every corner, so its Newton keeps a bracket too. Past a rail the device equations no longer keep Vds and Vgs to their own signs, and buf_4 at typ_0p60V_25C fell 0.3 % short of that slope in the first pass, so half of it bounds net1. The output's solve inside each net1 round is held a thousand times tighter than the step's, because its error enters net1's residual through Cm2.
 
 The first pass finds the window of each node's edge, and the second pass puts 30 steps over the input edge, 60 from the start to the end of the output's window, and 80 over each node's window, merged and sorted. Four times as many steps in every part moved Tout50 by at most 0.006 % and the transition by 0.06 % on buf_1 and buf_4 at typ_1p20V_25C (one probe, four points each). The kit's 7 × 7 points of buf_1 or buf_4 at typ_1p20V_25C, both edges, take 2.5 CPU-s against 0.23 CPU-s for inv_1, about eleven times, nearly all of it in the device current (``budgets.rst``).
 

@@ -135,7 +135,7 @@ def test_stored_fit_reused_only_with_same_sweeps(tmp_path):
 # SWEEPS AND FIT
 TEMPERATURES = (-40.0, 25.0, 125.0)
 VTH0_MISS = pytest.mark.xfail(strict=True, reason="niscale:miss:vth0_constant_current the joined current puts "
-                                                  "Vth0 37 to 112 mV above the constant-current threshold")
+                                                  "Vth0 64 to 116 mV above the constant-current threshold")
 
 
 @pytest.fixture(scope="module")
