@@ -3,10 +3,10 @@
 
     python bench/corner_reports.py --run "commit abc1234, make lib check fullgrid on 6 workers"
 
-Every figure is read from build/ (build/lib/CORNER/build.json, the library, build/checks/*_CORNER.json and signoff's
-reference csv and report.json under build/signoff/sg13g2) or doc/figures; a missing or unreadable output stops the
-script, and so does a cell that is neither written nor left out at a corner. --run names the runs that made the
-outputs, and is written into the document as it is given.
+Every figure is read from build/ (build/lib/CORNER/build.json, the library, build/checks/*_CORNER.json and, at each
+corner for which the kit ships a Liberty, signoff's reference csv and report.json under build/signoff/sg13g2) or
+doc/figures; a missing or unreadable output stops the script, and so does a cell that is neither written nor left out
+at a corner. --run names the runs that made the outputs, and is written into the document as it is given.
 """
 import argparse
 import csv
@@ -28,10 +28,7 @@ PENDING = kit.ROOT / "signoff" / "pending"
 OUT = kit.ROOT / "doc" / "corners.rst"
 FIGURES = kit.ROOT / "doc" / "figures"
 SIGNOFF = kit.ROOT / "build" / "signoff" / "sg13g2"
-CORNERS = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V", "0p60V", "0p40V", "0p20V")
-                for temp in ("m40C", "25C", "125C"))
 CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1", "sg13g2_buf_4")
-REFERENCE = "typ_1p20V_25C"               # the one corner at which signoff compares with the kit's tables
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RAW = ("fit_tout50", "approximation_tout50", "approximation_delay")
@@ -40,6 +37,15 @@ KINDS = ("random", "stratified", "added")
 
 class ReportError(Exception):
     pass
+
+
+def corner_order(corners):
+    """By process as the configuration first names it, then supply from high to low, then temperature."""
+    processes = list(dict.fromkeys(corner.process for corner in corners))
+    return sorted(corners, key=lambda corner: (processes.index(corner.process), -corner.vdd, corner.temp))
+
+
+CORNERS = tuple(corner.name for corner in corner_order(kit.corners()))
 
 
 # READING
@@ -202,17 +208,25 @@ def reference_rows(path, cell_names):
     return found
 
 
-def kit_figures(cell_names):
-    """Medians of |own - kit| / kit per cell and over every row, the span the csv's rounding allows, and signoff's."""
+def signoff_figure(data, key):
+    value = data["figures"][key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{key} is {value!r}, not a number")
+    return float(value)
+
+
+def kit_figures(corner_name, cell_names):
+    """At one shipped corner, the medians of |own - kit| / kit per cell and over every row, the span that the csv's
+    rounding allows, and signoff's figure. A corner with no written cell has no tables to compare, and no figures."""
     if not cell_names:
-        raise ReportError(f"no cell is written at {REFERENCE}, so there is no kit median")
-    table = SIGNOFF / "models" / f"reference.{REFERENCE}.csv"
+        return {"corner": corner_name, "cells": {}}
+    table = SIGNOFF / "models" / f"reference.{corner_name}.csv"
     report = SIGNOFF / "report.json"
-    key = f"kit_median_error_{REFERENCE}_plain_pct"
+    key = f"kit_median_error_{corner_name}_plain_pct"
     found = reference_rows(table, cell_names)
     every = [row for rows in found.values() for row in rows]
-    signoff_pct = read(report, lambda data: float(data["figures"][key]))
-    return {"csv": table, "report": report, "key": key, "signoff_pct": signoff_pct,
+    signoff_pct = read(report, lambda data: signoff_figure(data, key))
+    return {"corner": corner_name, "csv": table, "report": report, "key": key, "signoff_pct": signoff_pct,
             "cells": {cell: (len(rows), statistics.median(row[0] for row in rows)) for cell, rows in found.items()},
             "count": len(every), "median": statistics.median(row[0] for row in every),
             "span": tuple(statistics.median(row[side] for row in every) for side in (1, 2))}
@@ -442,34 +456,59 @@ def supply_histograms(data):
     return lines
 
 
-def kit_section(found):
-    title = f"Kit median at {REFERENCE}"
-    lines = [title, "-" * len(title), "",
-             f"Signoff's reference check compares our delay and slew tables at {REFERENCE} with the tables that the "
-             f"kit ships, and gates on the median of ``|own - kit| / kit``. The rows behind it, one per entry of our "
-             f"tables with the kit's figure beside it, are in ``{shown(found['csv'])}``, and its figure is "
-             f"``{found['key']}`` in ``{shown(found['report'])}``. We take the median of the same error per cell "
-             "from the csv.", ""]
-    rows = [[cell, str(count), f"{median:.2%}"] for cell, (count, median) in found["cells"].items()]
-    rows.append(["all cells", str(found["count"]), f"{found['median']:.2%}"])
-    lines += table_rst(["cell", "entries", "median error"], rows)
-
+def agreement(found):
+    """How the csv's median meets signoff's figure: the same, within the csv's rounding, or outside it."""
     whole, figure = found["median"] * 100, found["signoff_pct"]
     low, high = (side * 100 for side in found["span"])
-    text = (f"The median over all {found['count']} rows of the csv is {whole:.5f} % and signoff gives "
-            f"{figure:.5f} %")
     if abs(whole - figure) <= 1e-9 * abs(figure):
-        text += ", the same figure."
-    elif low <= figure <= high:
-        text += (f", {abs(whole - figure):.2g} percentage points apart. The csv's times are rounded, and with each "
-                 f"moved by half its last written digit the median can lie anywhere from {low:.5f} to {high:.5f} %, "
-                 "which takes in signoff's figure. The csv agrees with signoff to within its rounding, but it does "
-                 "not give signoff's figure exactly.")
-    else:
-        text += (f", {abs(whole - figure):.2g} percentage points apart. That lies outside {low:.5f} to {high:.5f} %, "
-                 "the span that the rounding of the csv's times allows, so the csv does not reproduce signoff's "
-                 "figure.")
-    return lines + [text, ""]
+        return "same"
+    return "within" if low <= figure <= high else "outside"
+
+
+def kit_section(reference):
+    title = "Kit median at the shipped corners"
+    lines = [title, "-" * len(title), ""]
+    if not reference:
+        return lines + ["The kit ships no Liberty at any of these corners, so signoff compares none of our tables "
+                        "with the kit's.", ""]
+    names = [found["corner"] for found in reference]
+    lines += [f"The kit ships Liberty tables at {names_text(names)}. Signoff's reference check compares our delay and "
+              "slew tables at each of them with the kit's, and gates on the median of ``|own - kit| / kit``. The "
+              "rows behind it, one per entry of our tables with the kit's figure beside it, are in "
+              f"``{shown(SIGNOFF / 'models')}/reference.CORNER.csv``, and its figure is "
+              f"``kit_median_error_CORNER_plain_pct`` in ``{shown(SIGNOFF / 'report.json')}``. We take the median "
+              "of the same error per cell from the csv.", ""]
+    rows = []
+    for found in reference:
+        if not found["cells"]:
+            rows.append([found["corner"], "No cell is written here, so signoff has no tables to compare with the "
+                                          "kit's."])
+            continue
+        rows += [[found["corner"], cell, str(count), f"{median:.2%}"]
+                 for cell, (count, median) in found["cells"].items()]
+        rows.append([found["corner"], "all cells", str(found["count"]), f"{found['median']:.2%}"])
+    lines += table_rst(["corner", "cell", "entries", "median error"], rows)
+
+    compared = [found for found in reference if found["cells"]]
+    if not compared:
+        return lines
+    said = {"same": "same figure", "within": "within rounding", "outside": "outside rounding"}
+    rows = [[found["corner"], str(found["count"]), f"{found['median'] * 100:.5f} %",
+             f"{found['span'][0] * 100:.5f} to {found['span'][1] * 100:.5f} %", f"{found['signoff_pct']:.5f} %",
+             said[agreement(found)]] for found in compared]
+    lines += ["The csv's times are rounded, so we also give the span in which the median over all rows can lie "
+              "when each time is moved by up to half its last written digit. Signoff's own figure is set beside "
+              "both.", ""]
+    lines += table_rst(["corner", "rows", "csv median", "span by rounding", "signoff", "csv against signoff"], rows)
+    within = [found["corner"] for found in compared if agreement(found) == "within"]
+    outside = [found["corner"] for found in compared if agreement(found) == "outside"]
+    if within:
+        lines += [f"At {names_text(within)} the csv agrees with signoff to within its rounding, but it does not give "
+                  "signoff's figure exactly.", ""]
+    if outside:
+        lines += [f"At {names_text(outside)} signoff's figure lies outside the span that the rounding of the csv's "
+                  "times allows, so the csv does not reproduce signoff's figure.", ""]
+    return lines
 
 
 def shown(path):
@@ -606,18 +645,43 @@ def buffer_end_lines(data):
     return [text, ""]
 
 
+def volts(vdd):
+    text = f"{vdd:g}"
+    return text if "." in text else text + ".0"
+
+
+def corners_text(corners):
+    """The corners of one process that share two or more supplies and temperatures as a grid, any other by name."""
+    grids, named = [], []
+    for process in dict.fromkeys(corner.name.split("_")[0] for corner in corners):
+        chosen = [corner for corner in corners if corner.name.split("_")[0] == process]
+        temps = {}
+        for corner in chosen:
+            temps.setdefault(corner.vdd, set()).add(corner.temp)
+        groups = {}
+        for vdd, found in temps.items():
+            groups.setdefault(frozenset(found), []).append(vdd)
+        for found, supplies in groups.items():
+            if len(found) > 1 and len(supplies) > 1:
+                grids.append(f"{process} {names_text(volts(vdd) for vdd in sorted(supplies, reverse=True))} V at "
+                             f"{names_text(f'{temp:g}' for temp in sorted(found))} °C")
+            else:
+                named += [corner.name for corner in chosen if corner.vdd in supplies and corner.temp in found]
+    text = names_text(grids) if grids else ""
+    if named:
+        text += (" as well as " if grids else "") + names_text(named)
+    return text
+
+
 def document(data, run, cell_names, reference):
     corners = [found["corner"] for found in data.values()]
-    supplies = names_text(f"{vdd:g}" for vdd in sorted({corner.vdd for corner in corners}, reverse=True))
-    temps = names_text(f"{temp:g}" for temp in sorted({corner.temp for corner in corners}))
-    processes = names_text(sorted({corner.name.split("_")[0] for corner in corners}))
     count = f"{len(corners)} corners" if len(corners) > 1 else "one corner"
-    title = f"Corner reports: {names_text(cell_names)} at {processes} {supplies} V, {temps} °C"
+    title = f"Corner reports: {names_text(cell_names)} at {corners_text(corners)}"
     percent, seconds = one((found["fullgrid"]["bound"] for found in gated(data).values()), "full-grid bounds")
     path_bound = one((found["paths"]["bound"] for found in gated(data).values()), "timed-path bounds")
     lines = [".. Generated by python bench/corner_reports.py; do not edit.", "", title, "=" * len(title), "",
              f"The libraries hold NLDM delay and output transition tables of {names_text(cell_names)} of the IHP "
-             f"SG13G2 kit at {count}, {processes} {supplies} V over {temps} °C. The tables come from the analytical "
+             f"SG13G2 kit at {count}, {corners_text(corners)}. The tables come from the analytical "
              "delay model, calibrated for each cell and corner on ngspice runs, and a cell that fails its checks at "
              "a corner is left out of that library and stands on ``signoff/pending``.", "",
              f"Runs: {run.rstrip('.')}. Every figure below is read from the outputs of those runs in ``build/``: the "
@@ -652,17 +716,16 @@ def document(data, run, cell_names, reference):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def reference_cells(data, cell_names):
-    """The cells that signoff compares with the kit: those written at the reference corner, where it is reported."""
-    if REFERENCE not in data:
-        return list(cell_names)
-    return [cell for cell, state in data[REFERENCE]["cells"].items() if "reason" not in state]
+def reference_cells(data):
+    """Per corner for which the kit ships a Liberty, the cells written there, which signoff compares with the kit."""
+    return {name: [cell for cell, state in found["cells"].items() if "reason" not in state]
+            for name, found in data.items() if flow.shipped(found["corner"])}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python bench/corner_reports.py")
     parser.add_argument("--run", required=True, help="the commit and commands that made the outputs")
-    parser.add_argument("--corner", action="append", help="default: the eighteen typical corners of 1.2 to 0.2 V")
+    parser.add_argument("--corner", action="append", help=f"default: {names_text(CORNERS)}")
     parser.add_argument("--cell", action="append", help=f"default: {names_text(CELLS)}")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
@@ -670,7 +733,7 @@ def main(argv=None):
     try:
         rows = pending.read_rows(PENDING)
         data = {name: gather(name, cell_names, rows) for name in (args.corner or CORNERS)}
-        reference = kit_figures(reference_cells(data, cell_names))
+        reference = [kit_figures(name, cells) for name, cells in reference_cells(data).items()]
         text = document(data, args.run, cell_names, reference)
     except (ReportError, kit.KitError, pending.PendingError) as error:
         print(f"corner reports: {error}", file=sys.stderr)

@@ -12,8 +12,7 @@ from niscale import kit
 CHECKS = kit.ROOT / "build" / "checks"
 FIGURES = kit.ROOT / "doc" / "figures"
 PROGRAM = "python bench/histograms.py"
-CORNERS = tuple(f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V", "0p60V", "0p40V", "0p20V")
-                for temp in ("m40C", "25C", "125C"))
+CORNERS = tuple(corner.name for corner in kit.corners())
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = np.arange(-12, 13) * 0.5          # percent, 0.5 % bins from -6 to +6 %
 SIZE = (7.0, 4.5)                         # inches
@@ -201,7 +200,7 @@ def draw(figure, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM)
-    parser.add_argument("--corner", action="append", help="default: the eighteen typical corners of 1.2 to 0.2 V")
+    parser.add_argument("--corner", action="append", help="default: every corner of the configuration")
     parser.add_argument("--cell", action="append", help="default: every cell of the full-grid outputs")
     parser.add_argument("--supply", action="append", type=float, help="volts; default: every supply of the corners")
     args = parser.parse_args(argv)

@@ -1,4 +1,5 @@
 import json
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -19,7 +20,14 @@ REFERENCE = [(INV1, "cell_rise", "110", "100"), (INV1, "cell_fall", "95", "100")
              (INV1, "rise_transition", "100", "80"), (INV4, "cell_rise", "120", "100"),
              (INV4, "cell_fall", "100", "100"), (INV4, "rise_transition", "90", "100"),
              (INV4, "fall_transition", "130", "100")]
-KEY = "kit_median_error_typ_1p20V_25C_plain_pct"
+# at fast_1p32V_m40C: 0 and 0.5 for inv_1, 0.12, 0.3 and 0.5 for inv_4
+FAST = [(INV1, "cell_rise", "100", "100"), (INV1, "cell_fall", "150", "100"), (INV4, "cell_rise", "88", "100"),
+        (INV4, "cell_fall", "130", "100"), (INV4, "rise_transition", "300", "200")]
+TYPICAL, SHIPPED = "typ_1p20V_25C", "fast_1p32V_m40C"
+
+
+def key(corner=TYPICAL):
+    return f"kit_median_error_{corner}_plain_pct"
 
 
 def grid_row(cell, table, errors):
@@ -76,13 +84,17 @@ def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=N
         (checks / f"{name}_{corner}.json").write_text(json.dumps(payload))
 
 
-def signoff_outputs(folder, rows=REFERENCE, figure=10.0, header="cell,arc,timing_type,table,index,own_ps,kit_ps"):
-    """Signoff's reference csv and report.json under folder."""
+def signoff_outputs(folder, rows=REFERENCE, figure=10.0, header="cell,arc,timing_type,table,index,own_ps,kit_ps",
+                    corner=TYPICAL):
+    """Signoff's reference csv of one corner under folder, and its figure added to report.json."""
     (folder / "models").mkdir(parents=True, exist_ok=True)
     lines = [header] + [f"{cell},A-Y,combinational,{table},0 {number},{own},{kit}"
                         for number, (cell, table, own, kit) in enumerate(rows)]
-    (folder / "models" / "reference.typ_1p20V_25C.csv").write_text("\n".join(lines) + "\n")
-    (folder / "report.json").write_text(json.dumps({"figures": {KEY: figure}}))
+    (folder / "models" / f"reference.{corner}.csv").write_text("\n".join(lines) + "\n")
+    report = folder / "report.json"
+    found = json.loads(report.read_text()) if report.exists() else {"figures": {}}
+    found["figures"][key(corner)] = figure
+    report.write_text(json.dumps(found))
 
 
 @pytest.fixture
@@ -161,6 +173,20 @@ def test_histograms_sum_every_written_cell_at_the_supply(root):
     assert "at typ_1p20V_25C and typ_1p20V_m40C" in lines[0]
 
 
+def test_supply_of_one_corner_gets_its_own_histogram_and_figure(root):
+    outputs(root, "typ_1p20V_25C", grid={INV1: [0.02], INV4: [0.01]})
+    outputs(root, "fast_1p32V_m40C", grid={INV1: [-0.06, 0.07], INV4: [0.03]})
+    lines = reports.supply_histograms(gathered("fast_1p32V_m40C", "typ_1p20V_25C"))
+    captions = [line for line in lines if line.startswith(".. ")]
+    assert captions == [".. table:: Full grid at 1.32 V, entries per bin of every written cell at fast_1p32V_m40C",
+                        ".. figure:: figures/fullgrid_fast_1p32V.png",
+                        ".. table:: Full grid at 1.2 V, entries per bin of every written cell at typ_1p20V_25C",
+                        ".. figure:: figures/fullgrid_typ_1p20V.png"]
+    rows = [line for line in lines if line.startswith("   | ")]
+    # 1.32 V: -0.06 below -5 %, 0.03 in 0 to 5 %, 0.07 at 5 % and up
+    assert [row.split("|")[2].strip() for row in rows[1:5]] == ["1", "0", "1", "1"]
+
+
 def test_document_begins_with_the_design_then_the_runs(root):
     outputs(root, "typ_1p20V_25C")
     outputs(root, "typ_0p60V_25C", written=(INV1,), left_out=(INV4,))
@@ -174,17 +200,50 @@ def test_document_begins_with_the_design_then_the_runs(root):
     assert ".. figure:: figures/fullgrid_typ_1p20V.png\n\n   The full-grid error of every written entry at 1.2 V, " \
            "drawn by ``python bench/histograms.py``" in out.read_text()
     assert "figures/fullgrid_typ_0p60V.png" in out.read_text()
-    assert "Kit median at typ_1p20V_25C\n---------------------------" in out.read_text()
+    assert "Kit median at the shipped corners\n---------------------------------" in out.read_text()
 
 
-def test_defaults_are_the_eighteen_typical_corners_and_six_cells():
-    typical = [corner.name for corner in reports.kit.corners()
-               if corner.process == "tt" and corner.vdd in (1.2, 1.0, 0.8, 0.6, 0.4, 0.2)
-               and corner.temp in (-40, 25, 125)]
-    assert sorted(reports.CORNERS) == sorted(typical) and len(reports.CORNERS) == 18
+def test_defaults_are_the_twenty_three_corners_of_the_makefile_and_six_cells():
+    makefile = (reports.kit.ROOT / "Makefile").read_text()
+    listed = re.search(r"^CORNERS \?=((?:.*\\\n)*.*)$", makefile, re.MULTILINE).group(1).replace("\\", " ").split()
+    assert len(listed) == 23 and sorted(reports.CORNERS) == sorted(listed)
+    typical = [f"typ_{supply}_{temp}" for supply in ("1p20V", "1p00V", "0p80V", "0p60V", "0p40V", "0p20V")
+               for temp in ("m40C", "25C", "125C")]
+    others = ["typ_1p50V_25C", "fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C", "slow_1p35V_125C"]
+    assert sorted(listed) == sorted(typical + others)
+    shipped = [name for name in reports.CORNERS if reports.flow.shipped(reports.kit.corner(name))]
+    assert sorted(shipped) == sorted(others + [TYPICAL])
     assert reports.CELLS == ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1",
                              "sg13g2_buf_4")
     assert reports.figure_name("typ_0p80V_m40C") == "fullgrid_typ_0p80V.png"
+
+
+def test_default_corners_make_one_report(root):
+    for name in reports.CORNERS:
+        outputs(root, name)
+        if reports.flow.shipped(reports.kit.corner(name)):
+            signoff_outputs(root / "signoff", corner=name)
+    status, out = report(root)
+    assert status == 0
+    text = out.read_text()
+    assert text.split("\n")[2] == (
+        "Corner reports: sg13g2_inv_1 and sg13g2_inv_4 at typ 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C "
+        "as well as typ_1p50V_25C, fast_1p65V_m40C, fast_1p32V_m40C, slow_1p35V_125C and slow_1p08V_125C")
+    assert "of the IHP SG13G2 kit at 23 corners, typ 1.2, 1.0, 0.8" in text.replace("\n", " ")
+    for title in ("typ_1p50V_25C: 1.5 V, 25 °C", "fast_1p65V_m40C: 1.65 V, -40 °C", "fast_1p32V_m40C: 1.32 V, -40 °C",
+                  "slow_1p35V_125C: 1.35 V, 125 °C", "slow_1p08V_125C: 1.08 V, 125 °C"):
+        assert f"\n{title}\n{'-' * len(title)}\n" in text
+    for figure in ("typ_1p50V", "fast_1p65V", "fast_1p32V", "slow_1p35V", "slow_1p08V"):
+        assert text.count(f".. figure:: figures/fullgrid_{figure}.png") == 1
+    summary = text[text.index("\nSummary\n"):text.index("\nHistograms per supply\n")]
+    for name in reports.CORNERS:
+        assert len(re.findall(rf"^\| {name} +\| sg13g2_inv_\d +\| 2 ", summary, re.MULTILINE)) == 2
+    section = text[text.index("Kit median at the shipped corners"):]
+    for name in ("typ_1p20V_25C", "typ_1p50V_25C", "fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C",
+                 "slow_1p35V_125C"):
+        assert re.search(rf"^\| {name} +\| all cells +\| 7 ", section, re.MULTILINE)
+        assert re.search(rf"^\| {name} +\| 7 +\| 10.00000 % \|.*\| same figure", section, re.MULTILINE)
+    assert "typ_0p60V_25C" not in section[:section.index("\n\n", section.index("+---"))]
 
 
 def test_missing_figure_stops_the_report(root, capsys):
@@ -197,10 +256,19 @@ def test_missing_figure_stops_the_report(root, capsys):
 
 # KIT MEDIAN
 
+def test_corners_text_names_the_typical_grid_and_the_others():
+    corners = [reports.kit.corner(name) for name in reports.CORNERS]
+    assert reports.corners_text(corners) == (
+        "typ 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C as well as typ_1p50V_25C, fast_1p65V_m40C, "
+        "fast_1p32V_m40C, slow_1p35V_125C and slow_1p08V_125C")
+    pair = [reports.kit.corner(name) for name in (TYPICAL, "typ_0p60V_25C")]
+    assert reports.corners_text(pair) == "typ_1p20V_25C and typ_0p60V_25C"
+
+
 @pytest.mark.parametrize("rows", [REFERENCE, REFERENCE[::-1]])
 def test_kit_medians_per_cell_by_hand(root, rows):
     signoff_outputs(root / "signoff", rows)
-    found = reports.kit_figures(CELLS)
+    found = reports.kit_figures(TYPICAL, CELLS)
     # inv_1: 0.05, 0.10, 0.25, odd, the middle one; inv_4: 0, 0.1, 0.2, 0.3, even, the mean of 0.1 and 0.2
     assert found["cells"][INV1] == (3, pytest.approx(0.10))
     assert found["cells"][INV4] == (4, pytest.approx(0.15))
@@ -211,15 +279,22 @@ def test_kit_medians_per_cell_by_hand(root, rows):
     assert found["span"] == (pytest.approx(1 - 90.5 / 99.5), pytest.approx(110.5 / 99.5 - 1))
 
 
-@pytest.mark.parametrize("figure, said", [
-    (10.0, "is 10.00000 % and signoff gives 10.00000 %, the same figure."),
-    (10.5, "which takes in signoff's figure. The csv agrees with signoff to within its rounding, but it does not"),
-    (12.0, "so the csv does not reproduce signoff's figure.")])
-def test_kit_median_says_how_it_meets_signoff(root, figure, said):
+@pytest.mark.parametrize("figure, row, said", [
+    (10.0, "| 10.00000 % | same figure         |", ""),
+    (10.5, "| 10.50000 % | within rounding     |",
+     "At typ_1p20V_25C the csv agrees with signoff to within its rounding, but it does not give"),
+    (12.0, "| 12.00000 % | outside rounding    |",
+     "At typ_1p20V_25C signoff's figure lies outside the span that the rounding of the csv's times allows")])
+def test_kit_median_says_how_it_meets_signoff(root, figure, row, said):
     signoff_outputs(root / "signoff", figure=figure)
-    text = " ".join(reports.kit_section(reports.kit_figures(CELLS)))
-    assert said in text
-    assert "| sg13g2_inv_1 | 3       | 10.00%       |" in text and "| all cells    | 7       | 10.00%       |" in text
+    lines = reports.kit_section([reports.kit_figures(TYPICAL, CELLS)])
+    text = " ".join(lines)
+    # the least errors have 90 against 100 ps in the middle, the greatest 110 against 100 ps
+    assert f"| typ_1p20V_25C | 7    | 10.00000 % | 9.04523 to 11.05528 % {row}" in text
+    assert said in text and ("rounding, but" in text) == (figure == 10.5) and ("outside the span" in text) == (
+        figure == 12.0)
+    assert "| typ_1p20V_25C | sg13g2_inv_1 | 3       | 10.00%       |" in text
+    assert "| typ_1p20V_25C | all cells    | 7       | 10.00%       |" in text
 
 
 @pytest.mark.parametrize("change, message", [
@@ -242,13 +317,104 @@ def test_garbled_signoff_outputs_fail(root, change, message):
     else:
         (folder / "report.json").write_text(json.dumps({"figures": {}}))
     with pytest.raises(reports.ReportError, match=message):
-        reports.kit_figures(CELLS)
+        reports.kit_figures(TYPICAL, CELLS)
 
 
-def test_reference_cells_are_those_written_there(root):
-    outputs(root, "typ_1p20V_25C", written=(INV1,), left_out=(INV4,))
-    assert reports.reference_cells(gathered("typ_1p20V_25C"), CELLS) == [INV1]
-    assert reports.reference_cells({}, CELLS) == list(CELLS)
+@pytest.mark.parametrize("figure", ["10.0", None, True, float("nan"), float("inf")])
+def test_garbled_signoff_figure_fails(root, figure):
+    signoff_outputs(root / "signoff", figure=figure)
+    with pytest.raises(reports.ReportError, match=f"cannot read .*report.json: .*{key()} is"):
+        reports.kit_figures(TYPICAL, CELLS)
+
+
+def test_reference_cells_are_those_written_at_each_shipped_corner(root):
+    outputs(root, TYPICAL, written=(INV1,), left_out=(INV4,))
+    outputs(root, SHIPPED)
+    outputs(root, "typ_0p60V_25C")
+    assert reports.reference_cells(gathered(TYPICAL, "typ_0p60V_25C", SHIPPED)) == {TYPICAL: [INV1],
+                                                                                  SHIPPED: [INV1, INV4]}
+    assert reports.reference_cells(gathered("typ_0p60V_25C")) == {}
+
+
+# KIT MEDIAN AT TWO SHIPPED CORNERS
+
+def two_shipped(root, typical_rows=REFERENCE, fast_rows=FAST):
+    outputs(root, TYPICAL)
+    outputs(root, SHIPPED)
+    signoff_outputs(root / "signoff", typical_rows)
+    signoff_outputs(root / "signoff", fast_rows, figure=29.0, corner=SHIPPED)
+
+
+@pytest.mark.parametrize("order", [(TYPICAL, SHIPPED), (SHIPPED, TYPICAL)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_kit_medians_by_hand_at_two_shipped_corners(root, order, reverse):
+    two_shipped(root, REFERENCE[::-1] if reverse else REFERENCE, FAST[::-1] if reverse else FAST)
+    found = {item["corner"]: item for item in (reports.kit_figures(name, CELLS) for name in order)}
+
+    # typ_1p20V_25C as in the case of one corner
+    assert found[TYPICAL]["cells"] == {INV1: (3, pytest.approx(0.10)), INV4: (4, pytest.approx(0.15))}
+    assert found[TYPICAL]["signoff_pct"] == 10.0 and reports.agreement(found[TYPICAL]) == "same"
+    # fast_1p32V_m40C: inv_1 0 and 0.5, even, 0.25; inv_4 0.12, 0.3, 0.5, odd, 0.3; all five 0, 0.12, 0.3, 0.5, 0.5
+    assert found[SHIPPED]["cells"] == {INV1: (2, pytest.approx(0.25)), INV4: (3, pytest.approx(0.30))}
+    assert found[SHIPPED]["count"] == 5 and found[SHIPPED]["median"] == pytest.approx(0.30)
+    # the middle row with each time moved by 0.5 ps is 130 against 100 ps on either side
+    assert found[SHIPPED]["span"] == (pytest.approx(129.5 / 100.5 - 1), pytest.approx(130.5 / 99.5 - 1))
+    assert found[SHIPPED]["signoff_pct"] == 29.0 and reports.agreement(found[SHIPPED]) == "within"
+    assert found[SHIPPED]["csv"].name == "reference.fast_1p32V_m40C.csv"
+    assert found[SHIPPED]["key"] == "kit_median_error_fast_1p32V_m40C_plain_pct"
+
+    status, out = report(root, *order)
+    assert status == 0
+    text = out.read_text()
+    section = text[text.index("Kit median at the shipped corners"):]
+    assert f"The kit ships Liberty tables at {order[0]} and {order[1]}." in section
+    for line in ("| fast_1p32V_m40C | sg13g2_inv_1 | 2       | 25.00%       |",
+                 "| fast_1p32V_m40C | sg13g2_inv_4 | 3       | 30.00%       |",
+                 "| fast_1p32V_m40C | all cells    | 5       | 30.00%       |",
+                 "| typ_1p20V_25C   | sg13g2_inv_4 | 4       | 15.00%       |",
+                 "| typ_1p20V_25C   | all cells    | 7       | 10.00%       |",
+                 "| fast_1p32V_m40C | 5    | 30.00000 % | 28.85572 to 31.15578 % | 29.00000 % | within rounding     |",
+                 "| typ_1p20V_25C   | 7    | 10.00000 % | 9.04523 to 11.05528 %  | 10.00000 % | same figure         |"):
+        assert line in section
+    assert "At fast_1p32V_m40C the csv agrees with signoff to within its rounding" in section
+    assert section.index(f"| {order[0]} ") < section.index(f"| {order[1]} ")
+
+
+def test_missing_reference_csv_at_one_shipped_corner_stops_the_report(root, capsys):
+    two_shipped(root)
+    (root / "signoff" / "models" / "reference.fast_1p32V_m40C.csv").unlink()
+    status, out = report(root, TYPICAL, SHIPPED)
+    assert status == 2 and not out.exists()
+    assert re.search(r"cannot read .*reference\.fast_1p32V_m40C\.csv", capsys.readouterr().err)
+
+
+def test_missing_figure_at_one_shipped_corner_stops_the_report(root, capsys):
+    two_shipped(root)
+    report_json = root / "signoff" / "report.json"
+    report_json.write_text(json.dumps({"figures": {key(): 10.0}}))
+    assert report(root, TYPICAL, SHIPPED)[0] == 2
+    assert f"KeyError('{key(SHIPPED)}')" in capsys.readouterr().err
+
+
+def test_shipped_corner_without_a_written_cell_says_so(root):
+    outputs(root, TYPICAL)
+    whole_corner(root, SHIPPED)
+    reports.PENDING.write_text(f"sg13g2:liberty:{SHIPPED}/present   every cell left out\n")
+    status, out = report(root, TYPICAL, SHIPPED)
+    assert status == 0
+    section = out.read_text()[out.read_text().index("Kit median at the shipped corners"):]
+    spanning = [line for line in section.split("\n") if line.startswith("| fast_1p32V_m40C ")
+                or line.startswith("|                 | ")]
+    said = " ".join(line.split("|")[2].strip() for line in spanning)
+    assert said == "No cell is written here, so signoff has no tables to compare with the kit's."
+    assert "reference.fast_1p32V_m40C.csv" not in section and "| typ_1p20V_25C   | all cells" in section
+
+
+def test_report_without_a_shipped_corner_says_so(root):
+    outputs(root, "typ_0p60V_25C")
+    status, out = report(root, "typ_0p60V_25C")
+    assert status == 0
+    assert "The kit ships no Liberty at any of these corners" in out.read_text()
 
 
 def test_left_out_cell_without_a_list_row_says_so(root):

@@ -36,7 +36,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `make signoff-all` | builds `CELLS` at `CORNERS`, runs the own gates and `signoff run signoff/sg13g2.toml`, and writes `build/signoff-all.txt` with the commit, the cores and the time of each part |
 
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
-| `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check`, `make fullgrid`, `make histograms` and signoff's comparison with the kit's tables at typ_1p20V_25C |
+| `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check`, `make fullgrid`, `make histograms` and signoff's comparison with the kit's tables at every corner for which the kit ships a Liberty |
 | `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
 | `python bench/raw_corners.py --cell X` | the worst error of each raw check by input class at the twelve corners, over the cells given (inv_1 unless given), and the bound that the rule gives |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
