@@ -24,7 +24,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 
 | command | what it does |
 | --- | --- |
-| `make` | builds `CELLS` (unless given, sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4) at `CORNERS` (unless given, the eighteen typical corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C) into `build/lib/`, `JOBS` corners at once; each cell's record goes to `build/lib/CORNER/cells/`, and a corner's library holds every cell built there |
+| `make` | builds `CELLS` (unless given, sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4) at `CORNERS` (unless given, the eighteen typical corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and the kit's five other corners, typ_1p50V_25C, fast_1p32V_m40C, fast_1p65V_m40C, slow_1p08V_125C and slow_1p35V_125C) into `build/lib/`, `JOBS` corners at once; each cell's record goes to `build/lib/CORNER/cells/`, and a corner's library holds every cell built there |
 | `make fits` | fits every device geometry of the six cells at all 23 corners on a process pool and writes `build/fit/report.txt` |
 | `make test` | runs the unit tests (pytest) |
 | `make check` | prints `signoff/pending` and runs the own gates at each of `CORNERS` whose library holds a cell (`python -m niscale written` prints them, and fails on a corner whose every cell was left out unless the list names that corner): unseen points, timed paths, Yosys mapping, the playback report and the solver against the playback; `make -j` checks corners side by side |
@@ -38,10 +38,11 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
 | `python bench/corner_reports.py --run TEXT` | writes `doc/corners.rst` from the outputs of `make lib`, `make check`, `make fullgrid`, `make histograms` and signoff's comparison with the kit's tables at every corner for which the kit ships a Liberty |
 | `python bench/input_edge.py --libraries 4` | measures 72 candidate edges from inv_1 chains at the twelve typ corners, prescreens them on one stage, builds inv_1's library on the best four and the ramp at every corner and times the chains on each (`doc/input_edge.rst`) |
-| `python bench/raw_corners.py --cell X` | the worst error of each raw check by input class at the twelve corners, over the cells given (inv_1 unless given), and the bound that the rule gives |
+| `python bench/raw_corners.py --cell X` | the worst error of each raw check by input class at the twelve corners (or the corners given), over the cells given (inv_1 unless given), and the bound that the rule gives; `--points` prints every judged point with its class and bound |
+| `python bench/fit_locate.py` | reruns the fit check at each miss of the stored calibrations with one part of the solver from ngspice (swept currents of the drawn transistors, measured junction and coupling charges) and gives each part's share (`doc/fit.rst`) |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
 
-`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C; slow_1p08V_125C, which the locked sample also names, stands on the list. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C. The fit check leaves every inverter out at typ_1p00V_m40C and typ_0p80V_m40C, where only the buffers are written, and inv_4 and inv_8 out at typ_0p60V_25C and typ_0p60V_125C; all stand on the list with their figures. A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
+`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C, typ_0p20V_125C and slow_1p08V_125C. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and at the kit's five other corners, and every cell is written at every corner. A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
 
 ## Tools
 
