@@ -32,7 +32,7 @@ BUFFER_QCM_BOUND = 0.20
 BUFFER_FASTEST_BOUND = 0.20
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
-LOAD_OFFSET = 1.0         # ratio read in log(load + this times the measured pin capacitance)
+LOAD_OFFSET = 1.0         # ratio read in log(load + this times the output's own capacitance)
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
 MAX_RUNS = 8
 EDGES = ("rise", "fall")
@@ -215,6 +215,15 @@ class Calibration:
         path = CALIB / self.corner / f"{self.cell}.json"
         spice.write_text(path, json.dumps(asdict(self), indent=1))
         return path
+
+
+def output_capacitance(cell_model):
+    """The output's own capacitance in the model (junctions and the drain side of the coupling), of a buffer its
+    second stage's. Below it the ngspice/solver ratio flattens, and the load axis of the ratio is read against it.
+    The input pin capacitance served before the output's coupling took the drain side, and then read inv_2, inv_4
+    and inv_8 at typ_0p80V_m40C 5 to 6 % long in transition between 1 fF and the next lattice load."""
+    stage = cell_model.second if isinstance(cell_model, model.Buffer) else cell_model
+    return model._junction(stage) + model.drain_coupling(stage)
 
 
 def raw_errors(reference, raw):
@@ -454,7 +463,7 @@ class Surrogate(Shape):
                             for number, run in enumerate(runs)})
         self.ratios = {(edge, quantity): ratio_grid(calibration, edge, quantity, self.at_points(edge, quantity, runs))
                        for edge in EDGES for quantity in QUANTITIES}
-        self.offset = LOAD_OFFSET * calibration.in_flight
+        self.offset = LOAD_OFFSET * output_capacitance(cell_model)
         self.nodes = {edge: self.shares(edge, self.slews, self.loads) for edge in EDGES}
 
     def shares(self, edge, slews, loads):

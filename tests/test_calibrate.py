@@ -367,3 +367,16 @@ def test_a_fast_fit_error_between_the_two_bounds_leaves_out_only_an_inverter(arc
     check = calibrate.Check("fit", "tout50", {"rise": [error] + [0.0] * 7, "fall": [0.0] * 8},
                             {edge: ["fast"] * 8 for edge in calibrate.EDGES}, ARC_BOUNDS[arc][0])
     assert len(check.misses(points)) == misses
+
+
+def test_output_capacitance_by_hand_of_an_inverter_and_of_a_buffers_second_stage():
+    from niscale import model
+
+    inverter = cases_inverter()
+    by_hand = sum(width * (params.cj + params.cm_drain)
+                  for params, width in ((inverter.nmos, inverter.wn), (inverter.pmos, inverter.wp)))
+    assert calibrate.output_capacitance(inverter) == pytest.approx(by_hand, rel=1e-12, abs=0.0)
+    wide = model.Inverter(inverter.nmos, inverter.pmos, 3.0 * inverter.wn, 3.0 * inverter.wp)
+    assert calibrate.output_capacitance(model.Buffer(inverter, wide)) == pytest.approx(3.0 * by_hand, rel=1e-12,
+                                                                                       abs=0.0)
+    assert calibrate.output_capacitance(model.Buffer(wide, inverter)) == pytest.approx(by_hand, rel=1e-12, abs=0.0)
