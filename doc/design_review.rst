@@ -323,3 +323,4 @@ Found in the step of the shipped corners
 * **The cold misses were the NMOS on current.** At typ_1p00V_m40C and typ_0p80V_m40C the falling output's +12.4 % at the largest load went to +0.1 to +0.2 % with the swept NMOS alone. The minimax fit had spread its error over the Id(Vds) sweep, and the NMOS was 10.5 to 12.3 % low at Vgs = Vdd from Vds = Vdd down to Vdd/2. The fit now weighs that region three times. The worst judged current error rose at 0.6 V from 8.2 to 9.4 % to 11.7 to 12.7 %, so three more ``niscale:fit`` rows stand on the list.
 * **The model's fast-input delay moved with the smaller load.** With the output's own coupling, the approximation check's delay at the smallest load rose to +12.1 % at worst (inv_8 at slow_1p08V_125C) against its 13 %. Equation (10)'s divider became the injected coupling over the output's own capacitance, which passes one for the larger cells into 1 fF, so it is held at one. With the paper's divider kept, the same point read +14.2 % and left inv_4 and inv_8 out there (a scratch run).
 * **No cell is left out at any corner.** The build of commit d057aa7 wrote all six cells at all 23 corners, among them the four inverters at typ_1p00V_m40C and typ_0p80V_m40C and inv_4 and inv_8 at 0.6 V, 25 and 125 °C, which had stood on the list.
+* **The ratio's load axis now takes the output's own capacitance.** Read in log(load + the input pin capacitance), the first build with the drain side of the coupling missed the unseen points of inv_2, inv_4 and inv_8 at typ_0p80V_m40C in transition, +5.06 to +5.86 % at 123 to 173 ps into 2.6 to 23 fF, and of inv_8 at typ_0p80V_25C (+5.11 %) and typ_0p60V_25C (+5.05 %). With the smaller own capacitance the solver's transition into 1 fF is shorter, and the ngspice/solver ratio of inv_4 at 64 ps fell from 1.089 at 1 fF to 1.024 at 6.4 fF and 0.976 at 70 fF, a drop that the pin capacitance of 11.9 fF spread too wide. Read against the output's own capacitance in the model (``calibrate.output_capacitance``, junctions and the drain side of the coupling, of a buffer its second stage's), the same four corners passed every unseen point in a scratch build of inv_1 to inv_8 and buf_4 (worst +4.48 % at typ_0p80V_m40C), and the full grid below judges every corner.

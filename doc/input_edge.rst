@@ -274,73 +274,98 @@ A fault is caught at a corner when any class there lies past its bound. fit_swap
 Bounds of buffers
 -----------------
 
-Buffers are a class of arcs of their own in both raw checks. The fit check holds the two-node solver (``solver.rst``) on the library's edge against the eight ngspice runs of the buffer, and the approximation check holds the model's two stages in series, the second on a ramp of the first stage's modelled transition, against the two-node solver on the same input ramp (``model.rst``). That ramp at net1 is not the model's closed forms but the chain's, and it moves buf_1's delay by -11.9 % at typ_1p20V_25C into 1 fF on its own, so the approximation bounds of the inverters cannot hold it. The input class of a point is the first stage's.
+Buffers are a class of arcs of their own in both raw checks. The fit check holds the two-node solver (``solver.rst``) on the library's edge against the eight ngspice runs of the buffer, and the approximation check holds the model's two stages in series, the second on a ramp of the first stage's modelled transition, against the two-node solver on the same input ramp (``model.rst``). That ramp at net1 is not the model's closed forms but the chain's, and it moves buf_1's delay by -11.9 % at typ_1p20V_25C into 1 fF on its own, so the approximation bounds of the inverters cannot hold it. The input class of a point is the first stage's, from net1's solved crossing.
 
-The bounds follow the same rule: the worst of clean buf_1 and buf_4 over the same twelve corners times 1.5, rounded up to a whole percent, and never past 20 %. Run: ``python bench/raw_corners.py --cell sg13g2_buf_1 --cell sg13g2_buf_4`` at commit facb6a6, and the same in copies with each fault patch applied. The inverters' bounds are given beside them and did not change.
+The bounds follow the same rule: the worst of clean buf_1 and buf_4 over the same twelve corners times 1.5, rounded up to a whole percent, and never past 20 %. They were measured again under the solver's classes, before the fit's change, with ``python bench/raw_corners.py --cell sg13g2_buf_1 --cell sg13g2_buf_4`` as for the inverters. The model's classes and their bounds are the run at commit facb6a6. No buffer lacked a fast point at the smallest load at any of the 23 corners before the fit's change, so the fastest point's bound is the rule's ceiling, measured on no point. After it, buf_1 at fast_1p65V_m40C has such a point on its rising output (+3.5 %). The fault columns are copies of commit d057aa7 with each patch applied, at the twelve corners.
 
-.. list-table:: |error| of buf_1 and buf_4 over the twelve corners: clean worst, bound, the inverters' bound, and least to worst of a corner with a fault planted
+.. list-table:: |error| of buf_1 and buf_4 over the twelve corners: clean worst and bound by the model's class (commit facb6a6) and by the solver's class (before the fit's change), clean worst after it, and least to worst of a corner with a fault planted
    :header-rows: 1
 
    * - check
      - class
-     - clean
+     - model's class, clean
      - bound
-     - inverters
+     - solver's class, clean
+     - bound
+     - after the fit's change
      - fit_swapped
      - qcm_dropped
    * - fit, Tout50
      - fast
      - 14.5 %
      - 20 %
-     - 12 %
-     - 9.6 to 73.4 %
-     - 0.6 to 14.5 %
+     - 14.5 %
+     - 20 %
+     - 4.9 %
+     - 8.3 to 59.5 %
+     - 0.3 to 4.8 %
    * - fit, Tout50
      - slow
      - 5.4 %
      - 9 %
-     - 6 %
-     - 1.4 to 18.6 %
-     - 1.4 to 5.4 %
+     - 11.9 %
+     - 18 %
+     - 4.2 %
+     - 18.9 to 76.3 %
+     - 2.0 to 4.2 %
    * - fit, Tout50
      - very slow
      - 1.9 %
      - 3 %
-     - 2 %
-     - 4.5 to 33.5 %
-     - 0.3 to 1.9 %
+     - 3.8 %
+     - 6 %
+     - 3.8 %
+     - 4.7 to 70.8 %
+     - 0.2 to 3.7 %
    * - approximation, Tout50
      - fast
      - 17.6 %
      - 20 %
-     - 8 %
-     - 6.0 to 15.1 %
-     - 19.4 to 28.5 %
+     - 17.6 %
+     - 20 %
+     - 17.4 %
+     - 6.3 to 14.9 %
+     - 19.9 to 28.3 %
    * - approximation, Tout50
      - slow
      - 11.9 %
      - 18 %
-     - 20 %
-     - 2.1 to 12.0 %
-     - 2.1 to 11.6 %
+     - 11.9 %
+     - 18 %
+     - 11.3 %
+     - 2.6 to 11.7 %
+     - 1.7 to 11.0 %
    * - approximation, Tout50
      - very slow
      - 19.2 %
      - 20 %
+     - 19.2 %
      - 20 %
-     - 2.3 to 20.3 %
-     - 3.0 to 21.2 %
+     - 19.2 %
+     - 2.4 to 20.3 %
+     - 3.0 to 19.6 %
    * - approximation, delay
      - fast, smallest load
      - 18.7 %
      - 20 %
-     - 13 %
-     - 1.5 to 18.5 %
-     - 23.8 to 34.3 %
+     - 18.7 %
+     - 20 %
+     - 18.7 %
+     - 1.0 to 18.3 %
+     - 24.2 to 34.3 %
+   * - approximation, delay
+     - fastest of the smallest load, where none is fast
+     - none
+     - none
+     - none
+     - 20 %
+     - 3.5 % (one corner of the 23)
+     - none
+     - none
 
-Four bounds reach the 20 % ceiling: the fit check's fast class, where the device fit's error of both stages adds in series (+14.5 %, buf_4 at typ_1p20V_m40C), and the approximation check's fast and very slow classes and its delay, where the ramp at net1 and the closed forms add. The approximation check's figures of a buffer are mostly negative, as the review's -11.9 % for the ramp at net1 alone is.
+Under the solver's classes the slow and very slow bounds of the fit check doubled (9 to 18 % and 3 to 6 %), because points that the model put in the fast and slow classes now fall in the slow and very slow ones, where the two stages' device error adds up as it did in the fast class. After the fit's change the fit check reads at most +6.7 % on either buffer at any of the 23 corners. The approximation check's figures of a buffer are mostly negative, as the review's -11.9 % for the ramp at net1 alone is, and did not move with the fit.
 
-Both faults are caught on both buffers at every one of the twelve corners. fit_swapped misses the fit bound at each, in the fast class (up to 73.4 % against 20 %) or the very slow class (4.5 to 33.5 % against 3 %). qcm_dropped misses the delay bound at each (23.8 to 34.3 % against 20 %). As a run, each patch was applied to a copy of commit 14a3012 and buf_4 was built at typ_0p40V_m40C, a corner of the CI sample: fit_swapped left it out by the fit check (falling output, very slow, +4.45 % at 134 ns into 1 fF, bound 3 %), and qcm_dropped by the approximation check (delay -30.48 % at 17.8 ns into 1 fF, bound 20 %). No ``[[fault]]`` entry was added for buffers.
+Both faults are caught on both buffers at every one of the twelve corners. fit_swapped misses the fit bound at each (up to 76.3 %), and qcm_dropped misses the delay bound at each (24.2 to 34.3 % against 20 %). As a run, each patch was applied to a copy of commit 14a3012 and buf_4 was built at typ_0p40V_m40C, a corner of the CI sample: fit_swapped left it out by the fit check (falling output, very slow, +4.45 % at 134 ns into 1 fF, bound 3 % then), and qcm_dropped by the approximation check (delay -30.48 % at 17.8 ns into 1 fF, bound 20 %). No ``[[fault]]`` entry was added for buffers.
 
 What the edge leaves
 --------------------
