@@ -32,7 +32,7 @@ BUFFER_QCM_BOUND = 0.20
 BUFFER_FASTEST_BOUND = 0.20
 SLEW_POSITIONS = (0.0, 0.45, 1.0)  # lattice slews on the normalised log slew axis
 LOAD_POSITIONS = (0.0, 0.6, 1.0)   # and loads on the log load axis
-LOAD_OFFSET = 1.0         # ratio read in log(load + this times the output's own capacitance)
+LOAD_OFFSET = 1.0         # transition ratio read in log(load + this times the output's own capacitance)
 DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one gives 8 runs
 MAX_RUNS = 8
 EDGES = ("rise", "fall")
@@ -373,9 +373,10 @@ def biquadratic_log(grid, slews, loads, slew, load):
     return sum(u[i] * v[j] * grid[i, j] for i in range(3) for j in range(3))
 
 
-def share_reading(grid, nodes, shares, loads, load, offset):
+def share_reading(grid, nodes, shares, loads, load, offset, point_share=None):
     """The ratio read through the 3 x 3 lattice: along each lattice load quadratic in the delay share
-    (delay over Tout50 of the own solver), then quadratic in log(load + offset) across the lattice loads.
+    (delay over Tout50 of the own solver), then across the lattice loads quadratic in log(load + offset),
+    or, where `point_share` (the delay share at the point itself) is given, quadratic in the delay share.
 
     nodes[i][j] is the delay share at lattice slew i and load j, and shares[j] that of the point's slew
     at lattice load j. Tout50's error at slow inputs is mostly the switching threshold's, which grows
@@ -388,14 +389,21 @@ def share_reading(grid, nodes, shares, loads, load, offset):
         if not np.all(np.diff(nodes[:, j]) < 0):
             raise CalibrationError(f"the own solver's delay share does not fall with the slew at lattice load "
                                    f"{loads[j]:.4g} F: {nodes[:, j].tolist()}")
-    loads = np.asarray(loads, dtype=float) + offset
     rows = []
     for j in range(nodes.shape[1]):
         x = np.clip(np.asarray(shares[j], dtype=float), nodes[-1, j], nodes[0, j])
         u = quadratic_weights(nodes[:, j], x)
         rows.append(sum(u[i] * grid[i, j] for i in range(3)))
-    y = np.clip(np.log(np.asarray(load, dtype=float) + offset), np.log(loads[0]), np.log(loads[-1]))
-    v = quadratic_weights(np.log(loads), y)
+    if point_share is None:
+        positions = np.log(np.asarray(loads, dtype=float) + offset)
+        y = np.clip(np.log(np.asarray(load, dtype=float) + offset), positions[0], positions[-1])
+    else:
+        positions = [np.asarray(share, dtype=float) for share in shares]
+        if not (np.all(positions[1] > positions[0]) and np.all(positions[2] > positions[1])):
+            raise CalibrationError("the own solver's delay share does not grow with the load at a slew of the "
+                                   "table")
+        y = np.clip(np.asarray(point_share, dtype=float), positions[0], positions[-1])
+    v = quadratic_weights(positions, y)
     return sum(v[j] * rows[j] for j in range(3))
 
 
@@ -446,6 +454,12 @@ class Surrogate(Shape):
     small part of Tout50, and its transition can come before its own 20 % crossing. The calibration's
     own solver runs at the lattice are taken over, and so are the points of `solved` (a solve_points
     dictionary).
+
+    Across the lattice loads Tout50's ratio is read in the point's own delay share and the transition's in
+    log(load + the output's own capacitance). In log load alone, Tout50's ratio at slow inputs into light
+    loads moved toward the middle load's too soon, and the delay, a small part of Tout50 there, came out
+    5 to 8 % short at 1.5 and 1.65 V. The share does not serve the transition: its ratio at 0.8 V, -40 C
+    falls from 1.13 at 1 fF to 1.02 at 6.4 fF, where the share has barely moved.
     """
 
     def __init__(self, cell_model, vdd, calibration, waveform=DRIVER, solved=None):
@@ -484,7 +498,13 @@ class Surrogate(Shape):
         table = self.shares(edge, flat, self.loads)
         positions = np.searchsorted(flat, np.clip(slew, self.slews[0], self.slews[-1]))
         shares = [table[positions, j] for j in range(len(self.loads))]
-        return share_reading(self.ratios[(edge, quantity)], self.nodes[edge], shares, self.loads, load, self.offset)
+        point_share = None
+        if quantity == "tout50":
+            held = np.clip(slew, self.slews[0], self.slews[-1]), np.clip(load, self.loads[0], self.loads[-1])
+            tout50 = self.at_points(edge, "tout50", zip(held[0].ravel(), held[1].ravel())).reshape(slew.shape)
+            point_share = (tout50 - held[0] * self.waveform.middle) / tout50
+        return share_reading(self.ratios[(edge, quantity)], self.nodes[edge], shares, self.loads, load, self.offset,
+                             point_share)
 
     def _corrected(self, edge, quantity, slews, loads):
         slew, load = self._mesh(slews, loads)

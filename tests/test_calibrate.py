@@ -291,6 +291,68 @@ def test_share_reading_holds_its_edges_and_refuses_a_share_that_does_not_fall():
             calibrate.share_reading(grid, nodes, [np.array(0.5)] * 3, SHARE_LOADS, 5.0, 0.0)
 
 
+ACROSS_NODES = np.array([[0.9, 0.95, 0.99], [0.5, 0.7, 0.85], [0.1, 0.3, 0.6]])   # nine shares
+
+
+def across(share):
+    """A ratio quadratic in the delay share alone, as Tout50's ratio is read along both axes."""
+    return 1.0 + 0.3 * share + 0.1 * share ** 2
+
+
+def test_share_reading_across_the_loads_in_the_points_own_share():
+    grid = across(ACROSS_NODES)
+    assert len(set(np.round(grid.ravel(), 12))) == 9
+
+    # off the grid in both axes, in the first and in the last interval of each: the point's shares at the
+    # lattice loads at one part of the way along each load's nodes, and its own share between two of them
+    for part, between in ((0.3, 0.4), (0.8, 0.9)):
+        shares = [np.array(ACROSS_NODES[2, k] + part * (ACROSS_NODES[0, k] - ACROSS_NODES[2, k])) for k in range(3)]
+        low, high = (shares[1], shares[2]) if part > 0.5 else (shares[0], shares[1])
+        point = low + between * (high - low)
+        found = calibrate.share_reading(grid, ACROSS_NODES, shares, SHARE_LOADS, 5.0, 0.0, point)
+        assert found == pytest.approx(across(point), rel=1e-12)
+
+    # a share past the largest lattice load's is held there
+    shares = [np.array(ACROSS_NODES[1, k]) for k in range(3)]
+    assert calibrate.share_reading(grid, ACROSS_NODES, shares, SHARE_LOADS, 5.0, 0.0, np.array(1.5)) == \
+        pytest.approx(grid[1, 2])
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.5, 0.9), (0.5, 0.9, 0.9), (0.9, 0.5, 0.95), (0.5, 0.95, 0.9)])
+def test_share_reading_refuses_shares_that_do_not_grow_with_the_load(order):
+    grid = across(ACROSS_NODES)
+    shares = [np.array(value) for value in order]
+    with pytest.raises(calibrate.CalibrationError, match="does not grow with the load"):
+        calibrate.share_reading(grid, ACROSS_NODES, shares, SHARE_LOADS, 5.0, 0.0, np.array(0.7))
+
+
+def test_surrogate_tout50_is_exact_at_the_lattice_with_a_ratio_that_moves_with_the_share():
+    import json
+    import os
+
+    from niscale import device, model
+
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
+        data = json.load(handle)
+    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                              data["wn"], data["wp"])
+    result = calibration([0.0] * 8, [0.0] * 8)
+    slews = [point[0] for point in result.points]
+    loads = [point[1] for point in result.points]
+    solved = calibrate.solve(inverter, 1.2, slews, loads)
+    result.waveform = calibrate.DRIVER.name
+    result.solved["edge"] = solved
+    for edge in calibrate.EDGES:
+        tout50 = np.array(solved[edge]["tout50"])
+        share = (tout50 - np.array(slews) * calibrate.DRIVER.middle) / tout50
+        result.ngspice[edge]["tout50"] = list(tout50 * (1.0 + 0.5 * share))
+        result.ngspice[edge]["transition"] = list(solved[edge]["transition"])
+    surrogate = calibrate.Surrogate(inverter, 1.2, result)
+    for edge in calibrate.EDGES:
+        at_lattice = [surrogate.tout50(edge, [slew], [load])[0, 0] for slew, load in result.points]
+        assert at_lattice == pytest.approx(result.ngspice[edge]["tout50"], rel=1e-9)
+
+
 def test_quadratic_weights_follow_a_parabola():
     nodes = np.array([0.0, 1.0, 3.0])
     weights = calibrate.quadratic_weights(nodes, 2.0)
