@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from . import calibrate, fit, kit, liberty, measure, model, netlist, solver, spice, tables
+from .checks import pending
 from .edge import DRIVER
 
 BOUND_PCT = 5.0           # arcs: 5 % or 2 ps
 BOUND_S = 2e-12
 MAX_ADDED = 12            # added index points per axis
 LIB = kit.ROOT / "build" / "lib"
+PENDING = kit.ROOT / "signoff" / "pending"
+LIBRARY = "sg13g2"         # the configuration's name in the list's rows
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 NOMINAL = "typ_1p20V_25C"
 FO4_CELL = "sg13g2_inv_1"
@@ -541,6 +544,20 @@ def assemble(corner, index, waveform=DRIVER, folder=LIB, built=(), seconds=None)
     return build
 
 
+def listed_out(corner_name, cell_names, path=None):
+    """Cells that the list leaves out at this corner by name (LIBRARY:liberty:CELL/CORNER/present), each with
+    the row's reason. A gate's miss that the raw checks cannot see, such as a timed path, leaves its cell out
+    this way until it passes; rows with a wildcard name work not yet done and are not taken."""
+    path = PENDING if path is None else path
+    rows = pending.read_rows(path)
+    for row in rows:
+        if row.problems:
+            raise pending.PendingError(f"{path} line {row.line}: {'; '.join(row.problems)}")
+    keys = {row.key: row.reason for row in rows}
+    return {name: keys[key] for name in cell_names
+            if (key := f"{LIBRARY}:liberty:{name}/{corner_name}/present") in keys}
+
+
 def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2):
     """Characterise the cells at the corner and write its library, which also keeps every cell built there
     before (their records in the corner's cells folder)."""
@@ -553,8 +570,12 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     index = scaled_index(corner.name)
     indexes = {cell.name: own_index(index, cell.name) for cell in cells}
     clock("slew scale")
+    listed = listed_out(corner.name, cell_names)
     for cell in cells:
-        record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)
+        if cell.name in listed:
+            record = CellRecord(cell.name, corner.name, waveform.name, left_out=f"listed: {listed[cell.name]}")
+        else:
+            record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)
         save_record(record, folder)
         clock(f"{cell.name}")
     build = assemble(corner, index, waveform, folder, [cell.name for cell in cells], seconds)

@@ -281,3 +281,49 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="not found under PDK_ROOT"):
         flow.corner_index("typ_0p40V_25C")
+
+
+# CELLS THE LIST LEAVES OUT
+
+LISTED = """\
+sg13g2:liberty:sg13g2_inv_8/slow_1p08V_125C/present   left out with its figure
+sg13g2:liberty:sg13g2_inv_2/*/present                 not yet characterised at these corners
+sg13g2:liberty:sg13g2_inv_4/typ_1p20V_25C/present     left out at another corner
+sample:liberty:sg13g2_inv_1/slow_1p08V_125C/present   a row of the sample
+"""
+
+
+def test_listed_out_takes_exact_rows_of_the_corner_alone(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(LISTED)
+    cells = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"]
+    assert flow.listed_out("slow_1p08V_125C", cells, path) == {"sg13g2_inv_8": "left out with its figure"}
+    assert flow.listed_out("typ_1p20V_25C", cells, path) == {"sg13g2_inv_4": "left out at another corner"}
+    assert flow.listed_out("typ_0p40V_25C", cells, path) == {}
+
+
+def test_listed_out_refuses_a_missing_or_garbled_list(tmp_path):
+    with pytest.raises(flow.pending.PendingError, match="no pending list"):
+        flow.listed_out("slow_1p08V_125C", ["sg13g2_inv_8"], tmp_path / "pending")
+    path = tmp_path / "pending"
+    path.write_text("sg13g2:liberty:sg13g2_inv_8/slow_1p08V_125C/present\n")
+    with pytest.raises(flow.pending.PendingError, match="line 1: has no reason"):
+        flow.listed_out("slow_1p08V_125C", ["sg13g2_inv_8"], path)
+
+
+def test_build_corner_leaves_a_listed_cell_out_and_builds_the_rest(tmp_path, monkeypatch):
+    path = tmp_path / "pending"
+    path.write_text(LISTED)
+    built, saved = [], []
+    monkeypatch.setattr(flow, "PENDING", path)
+    monkeypatch.setattr(flow, "prefit", lambda corner, cells, workers: None)
+    monkeypatch.setattr(flow, "scaled_index", lambda name: None)
+    monkeypatch.setattr(flow, "own_index", lambda index, name: None)
+    monkeypatch.setattr(flow, "build_cell", lambda corner, cell, index, waveform, save_calibration:
+                        built.append(cell.name) or flow.CellRecord(cell.name, corner.name, waveform.name))
+    monkeypatch.setattr(flow, "save_record", lambda record, folder: saved.append(record))
+    monkeypatch.setattr(flow, "assemble", lambda *args: "assembled")
+    assert flow.build_corner("slow_1p08V_125C", ["sg13g2_inv_1", "sg13g2_inv_8"], folder=tmp_path) == "assembled"
+    assert built == ["sg13g2_inv_1"]
+    assert [(record.cell, record.left_out) for record in saved] == \
+        [("sg13g2_inv_1", ""), ("sg13g2_inv_8", "listed: left out with its figure")]

@@ -15,6 +15,7 @@ The flow for one cell at one corner is:
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
 - `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, the class being the paper's region of the own solver's 50 % crossing, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load. Across the lattice loads Tout50's ratio is read quadratically in the point's own delay over Tout50, and the transition's in log(load + the output's own capacitance in the model, its junctions and the drain side of its coupling). Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
+- A cell that `signoff/pending` names at a corner (`sg13g2:liberty:CELL/CORNER/present`) is not built there, and `build.json` gives the row's reason. A gate's miss that the raw checks cannot see, such as a timed path, leaves its cell out this way until it passes.
 
 `doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), `doc/budgets.rst` the cost of a build and of the gates, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
 
