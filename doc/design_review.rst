@@ -322,5 +322,7 @@ Found in the step of the shipped corners
 * **The output's own coupling was the gate ramp's.** ``bench/fit_locate.py`` reran the fit check at every miss with one part of the solver taken from ngspice (``fit.rst``). At the fastest input into 1 fF, the misses of the shipped corners and the slow corners (+5.0 to +11.1 %) were 82 to 97 % the output's side of the gate-drain coupling. The solver loaded the output with Cmeff, the charge that a gate ramp pulls from the drain, channel share included, while a drain ramp with the gate off pushes only part of that into the gate (57 and 61 % for inv_4's PMOS and NMOS at typ_1p20V_25C, and at most 97 % for any cell at any corner). The model, the solver and the playback deck now load the output with the drain ramp's figure (``cm_drain``) and inject Cmeff from the input. The playback writes the difference as a capacitor from the output to ground, which is negative for every cell at every corner.
 * **The cold misses were the NMOS on current.** At typ_1p00V_m40C and typ_0p80V_m40C the falling output's +12.4 % at the largest load went to +0.1 to +0.2 % with the swept NMOS alone. The minimax fit had spread its error over the Id(Vds) sweep, and the NMOS was 10.5 to 12.3 % low at Vgs = Vdd from Vds = Vdd down to Vdd/2. The fit now weighs that region three times. The worst judged current error rose at 0.6 V from 8.2 to 9.4 % to 11.7 to 12.7 %, so three more ``niscale:fit`` rows stand on the list.
 * **The model's fast-input delay moved with the smaller load.** With the output's own coupling, the approximation check's delay at the smallest load rose to +12.1 % at worst (inv_8 at slow_1p08V_125C) against its 13 %. Equation (10)'s divider became the injected coupling over the output's own capacitance, which passes one for the larger cells into 1 fF, so it is held at one. With the paper's divider kept, the same point read +14.2 % and left inv_4 and inv_8 out there (a scratch run).
-* **No cell is left out at any corner.** The build of commit d057aa7 wrote all six cells at all 23 corners, among them the four inverters at typ_1p00V_m40C and typ_0p80V_m40C and inv_4 and inv_8 at 0.6 V, 25 and 125 °C, which had stood on the list.
-* **The ratio's load axis now takes the output's own capacitance.** Read in log(load + the input pin capacitance), the first build with the drain side of the coupling missed the unseen points of inv_2, inv_4 and inv_8 at typ_0p80V_m40C in transition, +5.06 to +5.86 % at 123 to 173 ps into 2.6 to 23 fF, and of inv_8 at typ_0p80V_25C (+5.11 %) and typ_0p60V_25C (+5.05 %). With the smaller own capacitance the solver's transition into 1 fF is shorter, and the ngspice/solver ratio of inv_4 at 64 ps fell from 1.089 at 1 fF to 1.024 at 6.4 fF and 0.976 at 70 fF, a drop that the pin capacitance of 11.9 fF spread too wide. Read against the output's own capacitance in the model (``calibrate.output_capacitance``, junctions and the drain side of the coupling, of a buffer its second stage's), the same four corners passed every unseen point in a scratch build of inv_1 to inv_8 and buf_4 (worst +4.48 % at typ_0p80V_m40C), and the full grid below judges every corner.
+* **The raw checks leave no cell out at any corner.** The build of commit d057aa7 wrote all six cells at all 23 corners, among them the four inverters at typ_1p00V_m40C and typ_0p80V_m40C and inv_4 and inv_8 at 0.6 V, 25 and 125 °C, which had stood on the list.
+* **The ratio's load axis now takes the output's own capacitance.** Read in log(load + the input pin capacitance), the first build with the drain side of the coupling missed the unseen points of inv_2, inv_4 and inv_8 at typ_0p80V_m40C in transition, +5.06 to +5.86 % at 123 to 173 ps into 2.6 to 23 fF, and of inv_8 at typ_0p80V_25C (+5.11 %) and typ_0p60V_25C (+5.05 %). With the smaller own capacitance the solver's transition into 1 fF is shorter, and the ngspice/solver ratio of inv_4 at 64 ps fell from 1.089 at 1 fF to 1.024 at 6.4 fF and 0.976 at 70 fF, a drop that the pin capacitance of 11.9 fF spread too wide. Read against the output's own capacitance in the model (``calibrate.output_capacitance``, junctions and the drain side of the coupling, of a buffer its second stage's), the same four corners passed every unseen point in a scratch build of inv_1 to inv_8 and buf_4 (worst +4.48 % at typ_0p80V_m40C), and the full grid below judges every corner. That reading now serves the transition alone (next item).
+* **Tout50's ratio across the loads now takes the delay share.** ``make signoff-all`` at commit ba5b649, with the ratio of both quantities read in log(load + the output's own capacitance), missed unseen points at the two highest supplies: 3 of 768 at typ_1p50V_25C and 7 of 768 at fast_1p65V_m40C, all of them cell_fall of the inverters at 640 to 1077 ps into 6 to 24 fF, worst -7.82 % (inv_4, 737 ps into 7.3 fF at fast_1p65V_m40C). The delay there is a few percent of Tout50, and at typ_1p50V_25C inv_4's point needed a Tout50 ratio of 0.9937 where the reading gave 0.9901. The ratio at that slew falls from 0.997 at 1 fF to 0.982 at 70 fF, and in log load it moved toward the middle load's value too soon. Read across the lattice loads in the point's own delay share, as along the slews, the libraries of commit b65d534 passed every unseen point at all 23 corners (worst +4.87 %, buf_4's rise_transition at fast_1p65V_m40C). The share did not serve the transition: read that way too, inv_2, inv_4 and inv_8 at typ_0p80V_m40C missed in fall_transition at 173 ps into 5 to 6 fF (up to +6.16 %, a scratch reading of the same calibrations), where the ratio falls from 1.13 at 1 fF to 1.02 at 6.4 fF while the share has barely moved.
+* **inv_8 is left out at slow_1p08V_125C.** In the same two builds, inv_1 into inv_8, then inv_2 and inv_4 (``paths_inverters``), read +10.4 % and +10.3 % slow in OpenSTA at the rising input, against the 10 % bound. Timed stage by stage (a scratch script), the first stage carries +23.4 ps of the path's +28.9 ps: OpenSTA gives 137 ps where ngspice gives 113.6 ps. inv_8's pin capacitance is the charge over the swing while the input edge is in flight, 22.9 fF, while the charge that inv_1 moves by its own 50 % crossing is 17.0 fF over half the swing, and inv_1's table reads 113.6 ps at about 18.5 fF of load. That charge would bring the stage within 2 %, but the same rule gives inv_1 2.57 fF, past signoff's factor of 1.35 from its charge over the swing (3.55 fF, a scratch run of ``signoff run --only arcs``). A cell that the list names at a corner is now left out there (``flow.listed_out``), so inv_8 stands on the list at slow_1p08V_125C with these figures, and the bias itself as ``niscale:miss:pin_capacitance_full_swing``: paths_inv1_inv4 reads +8.8 to +9.9 % at every corner of 0.6 V and above.

@@ -61,8 +61,11 @@ def test_ratio_over_no_build_fails():
 # WRITTEN INDEX
 
 def test_written_entries_of_the_sample():
+    from niscale import liberty
+
     points, waveform = cost.written_entries(SAMPLE, CELL)
-    assert len(points) == 14 * 12
+    table = liberty.read_cell(SAMPLE, CELL).arcs[0].cell_rise
+    assert len(points) == len(table.index_1) * len(table.index_2) > 100
     assert len(set(points)) == len(points)
     assert points[0] == pytest.approx((1.86e-11, 1e-15), rel=1e-6)
     assert points[1] == pytest.approx((1.86e-11, 2.1993987e-15), rel=1e-6)

@@ -29,9 +29,9 @@ CORNERS = [f"typ_{supply}_{temp}" for supply in ("1p20V", "0p60V", "0p40V", "0p2
 
 # Stage 2 against the library's edge, past 5 % (scratch run of this test's figures, listed)
 MISSES = {("typ_1p20V_m40C", "fall"): 0.055, ("typ_0p60V_m40C", "fall"): 0.053, ("typ_0p60V_25C", "fall"): 0.062,
-          ("typ_0p60V_125C", "rise"): 0.053, ("typ_0p60V_125C", "fall"): 0.060, ("typ_0p40V_m40C", "rise"): 0.090,
-          ("typ_0p40V_25C", "rise"): 0.094, ("typ_0p40V_125C", "rise"): 0.077, ("typ_0p20V_m40C", "rise"): 0.055,
-          ("typ_0p20V_125C", "fall"): -0.051}
+          ("typ_0p60V_125C", "rise"): 0.052, ("typ_0p60V_125C", "fall"): 0.060, ("typ_0p40V_m40C", "rise"): 0.090,
+          ("typ_0p40V_25C", "rise"): 0.093, ("typ_0p40V_125C", "rise"): 0.077, ("typ_0p20V_m40C", "rise"): 0.055,
+          ("typ_0p20V_125C", "fall"): -0.059}
 
 
 def cases():

@@ -240,7 +240,7 @@ def first_stage_edge(buffer, vdd, tin, sense, waveform):
     _, stage, _, lumped, coupling = model._prepare(buffer.first, vdd, tin, gates, net1_sense)
     points = solver._Points(solver._stack([(stage.driver, stage.wd)], [1]),
                             solver._stack([(stage.other, stage.wo)], [1]), vdd, np.array([tin]),
-                            np.array([float(lumped) + coupling]), coupling,
+                            np.array([float(lumped)]), coupling,
                             np.array([solver._start(stage, vdd)]), waveform.shape())
     alone = float(solver.timings(buffer.first, vdd, tin, gates, (net1_sense,), waveform=waveform)[net1_sense].tout50)
     times = np.linspace(0.0, tin + 4.0 * alone, 8001)
@@ -250,9 +250,9 @@ def first_stage_edge(buffer, vdd, tin, sense, waveform):
 
 
 # Tout50 of buf_1 at typ_1p20V_25C, 100 ps on the library's edge into 50 fF, together and stage by stage (ps):
-# rise 309.88 against 306.64, fall 295.15 against 290.53. The stages in series miss the second stage's
-# coupling pulling back on net1 while the output moves, so they come out early, and by less than the 3.7 %
-# and 6.7 % that would be missed with the edges swapped. At 10 fF the two edges lie 0.3 % apart, closer
+# rise 306.91 against 303.72, fall 285.54 against 280.85 (commit b65d534). The stages in series miss the second
+# stage's coupling pulling back on net1 while the output moves, so they come out early, and by less than the
+# 6.0 % and 9.3 % that would be missed with the edges swapped. At 10 fF the two edges lie 0.3 % apart, closer
 # than that approximation, so a swapped edge could not be seen there.
 SERIES_TOLERANCE = 0.025
 
