@@ -13,15 +13,12 @@
 .func strong(l, s) {l*s/pwr(pwr(abs(l), knee) + pwr(s, knee), 1/knee)}
 
 * current from top to bottom, Vgs = v(gate, source), Vds = v(top, bottom)
-* The reverse exponent is held at 80: a Newton step of buf_4's output stage at fast_1p65V_m40C put Vds
-* near -10 V, where the product overflowed and the run stopped. It binds only below -80 ut (-1.6 V at
-* -40 C), which no settled point reaches.
 .subckt joined top bottom gate source w=1 i0=1 sn=1 vt0=0.4 eta=0 al=1.5 ks=1 kl=1 lm=0
 Bovd overdrive 0 v = v(gate, source) - vt0 + eta*v(top, bottom)
 Bdrv drive 0 v = smoothing*sn*ut*softplus(v(overdrive)/(smoothing*sn*ut))
 Bhalf half 0 v = pwr(v(drive), al/2)
 Bids top bottom i = logistic(v(overdrive)/(sn*ut))
-+ * (i0*w*(1 - exp(min(-v(top, bottom)/ut, 80)))
++ * (i0*w*(1 - exp(-v(top, bottom)/ut))
 +    + strong(kl*w*v(half)*v(top, bottom), ks*w*v(half)*v(half)*(1 + lm*v(top, bottom))))
 .ends
 

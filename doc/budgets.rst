@@ -91,7 +91,7 @@ The gates of ``make check-CORNER`` with sg13g2_inv_1 and sg13g2_inv_4 were run o
 
 Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 steps), 9 to 16 s of playback (the same points on the fitted equations) and 3 to 4 s of the solver check, about 20 to 37 s in all. The timed chains and the mapping are run once per corner and cost 18 to 29 s. With two cells that share carries the total past 40 s at 1.2 V and 0.4 V. The per-cell part alone is 37 s at typ_1p20V_25C and 34 s at typ_0p40V_m40C, so more cells per corner bring the figure toward it but not far under 40 s; the unseen runs at 160 steps and the playback's behavioural sources are where the rest goes.
 
-``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the six cells at the eighteen typ corners took 2015 s on this eight-core machine at commit 3c71244, with the fits stored and an empty deck cache: 412 s of library, 1595 s of gates at the eighteen corners, and 8 s of signoff, whose arcs check reported 7 s for 864 items. The four inverters alone took 478 s at commit f03d495 (101 s of library, 369 s of gates).
+``make signoff-all`` (``make lib``, ``make -k -j8 check`` and ``signoff run signoff/sg13g2.toml``) for the six cells at all 23 corners took 3376 s (56 min) on this eight-core machine at commit ba5b649, from an empty build folder, so the device fits and every ngspice run were made afresh: 763 s of library, 2573 s of gates and 40 s of signoff. The budget is 90 minutes. The gates missed at four corners in that run, which the last changes of the step of the shipped corners mended (``design_review.rst``). The same target at commit 440ccfc, in a clone that was given the deck cache and fits of the earlier builds, took 3955 s (1521 s of library, 2382 s of gates, 52 s of signoff) while ``make fullgrid`` ran on six of the eight cores and the clean-clone CI on the other two, so its times are not a budget figure. For the six cells at the eighteen typ corners the target had taken 2015 s at commit 3c71244, with the fits stored and an empty deck cache (412 s of library, 1595 s of gates, 8 s of signoff).
 
 The buffers carry most of that time. At the same run each buffer took 43 to 82 s of its corner's build, against 4 to 7 s for an inverter (``build/lib/CORNER/build.json``, typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C, eight corners built side by side). A profile of buf_1 at typ_1p20V_25C puts nearly all of it in the device current of the two-node solver, and most of that in the index refinement. Each time step solves net1 in about two rounds, and each round solves the output inside it and takes the second stage's gate slope by central difference, so a step calls a stage's current about sixteen times (72,000 calls over 4,600 steps), against about three calls for an inverter's step, on 253 time nodes of the second pass against 141. In the gates the buffers' playback decks take several times an inverter's, because ngspice steps the B sources of both stages. An analytic gate slope and a joint Newton step on both nodes would cut the solver's share; we did not build them in this step.
 

@@ -229,31 +229,3 @@ def test_buffer_playback_against_the_solver_at_one_point(typical):
         # the edges' transitions lie far enough apart to show a swap
         other = float(solved[model.opposite(sense)].transition)
         assert other != pytest.approx(reference.transition, rel=0.005, abs=0.0), sense
-
-
-@pytest.mark.spice
-def test_reverse_exponent_is_held_past_eighty_thermal_voltages():
-    """Below -80 ut the deck's reverse term stops growing, so a wild Newton step cannot overflow; above it the
-    deck is device.current."""
-    import math
-
-    from niscale import spice
-    params = sample("n")
-    text = (spice.DECKS / "playback.sp").read_text()
-    functions = text[text.index("* Equations (2) to (4)"):text.index("VDD vdd 0")]
-    functions = functions.replace("${ut}", f"{params.ut:.8g}").replace("${smoothing}", f"{device.SMOOTHING:g}")
-    biases = [(0.5, -0.3), (0.5, -79 * params.ut), (0.5, -81 * params.ut), (0.5, -10.0)]
-    arguments = playback._arguments(params, params.finger_width)
-    lines = ["* reverse exponent check", functions.replace("${knee}", f"{device.KNEE:g}")]
-    for index, (vgs, vds) in enumerate(biases):
-        lines += [f"VG{index} g{index} 0 {vgs}", f"VD{index} d{index} 0 {vds:.8g}",
-                  f"X{index} d{index} 0 g{index} 0 joined {arguments}"]
-    lines += [".control", "set num_threads=1", "op"]
-    lines += [f"let current_{index} = -i(vd{index})" for index in range(len(biases))]
-    lines += [f"print current_{index}" for index in range(len(biases))] + ["quit", ".endc", ".end"]
-    values = spice.run("\n".join(lines), expect=[f"current_{index}" for index in range(len(biases))]).values
-    found = [values[f"current_{index}"] for index in range(len(biases))]
-    expected = [float(device.current(params, params.finger_width, vgs, vds)) for vgs, vds in biases]
-    assert found[:2] == pytest.approx(expected[:2], rel=1e-5)
-    assert abs(found[2]) < abs(expected[2]) * math.exp(-0.9)
-    assert math.isfinite(found[3]) and abs(found[3]) <= abs(found[2])
