@@ -95,7 +95,7 @@ Each cell costs 8 to 17 s of unseen points (32 points, one run per edge, 160 ste
 
 The buffers carry most of that time. At the same run each buffer took 43 to 82 s of its corner's build, against 4 to 7 s for an inverter (``build/lib/CORNER/build.json``, typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C, eight corners built side by side). A profile of buf_1 at typ_1p20V_25C puts nearly all of it in the device current of the two-node solver, and most of that in the index refinement. Each time step solves net1 in about two rounds, and each round solves the output inside it and takes the second stage's gate slope by central difference, so a step calls a stage's current about sixteen times (72,000 calls over 4,600 steps), against about three calls for an inverter's step, on 253 time nodes of the second pass against 141. In the gates the buffers' playback decks take several times an inverter's, because ngspice steps the B sources of both stages. An analytic gate slope and a joint Newton step on both nodes would cut the solver's share; we did not build them in this step.
 
-``make fullgrid`` judged the buffers (36 cells at the eighteen corners, 16,352 entries) in 48 min 12 s with ``WORKERS=8``, while ``make -k -j8 check`` ran on the same eight cores, on the libraries built from the tree of commit 14a3012. Each of the 144 tables' worst entries reads the same in the libraries that ``make signoff-all`` built at commit 3c71244. The inverters (60 cells at sixteen corners) took 654 s alone at commit c680b19 and INVERTER_FULLGRID on the libraries of commit 3c71244.
+``make fullgrid`` judged the six cells at the 23 corners (87,492 entries) on the libraries built from the tree of commit b65d534 with ``WORKERS=6`` on six cores. The corners' own wall times add up to 9955 s, while ``make signoff-all``, the clean-clone CI and for the last corners a second loop of two workers shared the machine, so the figure is not a budget figure. One entry missed, and inv_8 is left out at typ_0p60V_25C for it (``corners.rst``). Before that, ``make fullgrid`` judged the buffers (36 cells at the eighteen corners, 16,352 entries) in 48 min 12 s with ``WORKERS=8``, while ``make -k -j8 check`` ran on the same eight cores, on the libraries built from the tree of commit 14a3012. Each of the 144 tables' worst entries reads the same in the libraries that ``make signoff-all`` built at commit 3c71244. The inverters (60 cells at sixteen corners) took 654 s alone at commit c680b19 and INVERTER_FULLGRID on the libraries of commit 3c71244.
 
 Clean-clone CI
 --------------
