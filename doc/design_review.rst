@@ -327,4 +327,4 @@ Found in the step of the shipped corners
 * **Tout50's ratio across the loads now takes the delay share.** ``make signoff-all`` at commit ba5b649, with the ratio of both quantities read in log(load + the output's own capacitance), missed unseen points at the two highest supplies: 3 of 768 at typ_1p50V_25C and 7 of 768 at fast_1p65V_m40C, all of them cell_fall of the inverters at 640 to 1077 ps into 6 to 24 fF, worst -7.82 % (inv_4, 737 ps into 7.3 fF at fast_1p65V_m40C). The delay there is a few percent of Tout50, and at typ_1p50V_25C inv_4's point needed a Tout50 ratio of 0.9937 where the reading gave 0.9901. The ratio at that slew falls from 0.997 at 1 fF to 0.982 at 70 fF, and in log load it moved toward the middle load's value too soon. Read across the lattice loads in the point's own delay share, as along the slews, the libraries of commit b65d534 passed every unseen point at all 23 corners (worst +4.87 %, buf_4's rise_transition at fast_1p65V_m40C). The share did not serve the transition: read that way too, inv_2, inv_4 and inv_8 at typ_0p80V_m40C missed in fall_transition at 173 ps into 5 to 6 fF (up to +6.16 %, a scratch reading of the same calibrations), where the ratio falls from 1.13 at 1 fF to 1.02 at 6.4 fF while the share has barely moved.
 * **inv_8 is left out at slow_1p08V_125C.** In the same two builds, inv_1 into inv_8, then inv_2 and inv_4 (``paths_inverters``), read +10.4 % and +10.3 % slow in OpenSTA at the rising input, against the 10 % bound. Timed stage by stage (a scratch script), the first stage carries +23.4 ps of the path's +28.9 ps: OpenSTA gives 137 ps where ngspice gives 113.6 ps. inv_8's pin capacitance is the charge over the swing while the input edge is in flight, 22.9 fF, while the charge that inv_1 moves by its own 50 % crossing is 17.0 fF over half the swing, and inv_1's table reads 113.6 ps at about 18.5 fF of load. That charge would bring the stage within 2 %, but the same rule gives inv_1 2.57 fF, past signoff's factor of 1.35 from its charge over the swing (3.55 fF, a scratch run of ``signoff run --only arcs``). A cell that the list names at a corner is now left out there (``flow.listed_out``), so inv_8 stands on the list at slow_1p08V_125C with these figures, and the bias itself as ``niscale:miss:pin_capacitance_full_swing``: paths_inv1_inv4 reads +8.8 to +9.9 % at every corner of 0.6 V and above.
 * **The playback of buf_4 stops at fast_1p65V_m40C, and buf_4 is left out there.** ngspice leaves the playback run of its fitted equations with an overflow in the output stage's NMOS B source (-2.7e224 times -1.5e228) after a Newton step has put its Vds near -10 V, so the own solver check has no playback to be held to and the gates of that corner failed in the builds of commits b65d534 and 440ccfc. Holding the deck's reverse exponent at 80 thermal voltages let that run finish, but buf_4's playback at typ_1p00V_125C, which had run before, then stopped in its PMOS (pwr of 3.3e221). Holding the overdrive within 10 V as well stopped both, with Vds near 1e180 in a Newton step. The deck was put back as it was, and buf_4 stands on the list at fast_1p65V_m40C until its playback runs.
-* **inv_8 is left out at typ_0p60V_25C.** ``make fullgrid`` on the libraries of commit b65d534 judged 87,492 entries of the six cells at the 23 corners, and one missed: inv_8's rise_transition at 6.72 ns into 1 fF, +5.15 % (ngspice 982.6 ps, table 1033.2 ps), between the lattice's middle and slowest slews. It stands on the list with that figure, as inv_1 at typ_0p60V_m40C did for one entry in the step of the input edge.
+* **inv_8 is left out at typ_0p60V_25C.** ``make fullgrid`` on the libraries of commit b65d534 judged 87,492 entries of the six cells at the 23 corners, and one missed: inv_8's rise_transition at 6.72 ns into 1 fF, +5.15 % (ngspice 982.6 ps, table 1033.2 ps), between the lattice's middle and slowest slews. It stands on the list with that figure, as inv_1 at typ_0p60V_m40C once did for one entry.
