@@ -483,8 +483,11 @@ class Surrogate(Shape):
     def shares(self, edge, slews, loads):
         """The own solver's delay over Tout50 on slews x loads, slews held inside the lattice."""
         slews = np.clip(np.asarray(slews, dtype=float), self.slews[0], self.slews[-1])
-        tout50 = self.solved_values(edge, "tout50", slews, loads)
-        return (tout50 - slews[:, None] * self.waveform.middle) / tout50
+        return self.share(self.solved_values(edge, "tout50", slews, loads), slews[:, None])
+
+    def share(self, tout50, slews):
+        """Delay over Tout50 on the library's edge."""
+        return (tout50 - slews * self.waveform.middle) / tout50
 
     def prefetch(self, slews, loads):
         super().prefetch(slews, loads)
@@ -502,7 +505,7 @@ class Surrogate(Shape):
         if quantity == "tout50":
             held = np.clip(slew, self.slews[0], self.slews[-1]), np.clip(load, self.loads[0], self.loads[-1])
             tout50 = self.at_points(edge, "tout50", zip(held[0].ravel(), held[1].ravel())).reshape(slew.shape)
-            point_share = (tout50 - held[0] * self.waveform.middle) / tout50
+            point_share = self.share(tout50, held[0])
         return share_reading(self.ratios[(edge, quantity)], self.nodes[edge], shares, self.loads, load, self.offset,
                              point_share)
 

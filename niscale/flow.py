@@ -562,6 +562,7 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     """Characterise the cells at the corner and write its library, which also keeps every cell built there
     before (their records in the corner's cells folder)."""
     corner = kit.corner(corner_name)
+    listed = listed_out(corner.name, cell_names)
     seconds = {}
     clock = Clock(seconds)
     cells = [netlist.read_cell(name) for name in cell_names]
@@ -570,7 +571,6 @@ def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2
     index = scaled_index(corner.name)
     indexes = {cell.name: own_index(index, cell.name) for cell in cells}
     clock("slew scale")
-    listed = listed_out(corner.name, cell_names)
     for cell in cells:
         if cell.name in listed:
             record = CellRecord(cell.name, corner.name, waveform.name, left_out=f"listed: {listed[cell.name]}")

@@ -326,7 +326,8 @@ def test_share_reading_refuses_shares_that_do_not_grow_with_the_load(order):
         calibrate.share_reading(grid, ACROSS_NODES, shares, SHARE_LOADS, 5.0, 0.0, np.array(0.7))
 
 
-def test_surrogate_tout50_is_exact_at_the_lattice_with_a_ratio_that_moves_with_the_share():
+def stored_inverter():
+    """The inverter of tests/cases/model_params.json."""
     import json
     import os
 
@@ -334,14 +335,25 @@ def test_surrogate_tout50_is_exact_at_the_lattice_with_a_ratio_that_moves_with_t
 
     with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
         data = json.load(handle)
-    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
-                              data["wn"], data["wp"])
+    return model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
+                          data["wn"], data["wp"])
+
+
+def solved_lattice():
+    """The stored inverter, a calibration on the library's edge whose lattice the own solver has solved, and
+    that solution."""
+    inverter = stored_inverter()
     result = calibration([0.0] * 8, [0.0] * 8)
-    slews = [point[0] for point in result.points]
-    loads = [point[1] for point in result.points]
-    solved = calibrate.solve(inverter, 1.2, slews, loads)
+    solved = calibrate.solve(inverter, 1.2, [point[0] for point in result.points],
+                             [point[1] for point in result.points])
     result.waveform = calibrate.DRIVER.name
     result.solved["edge"] = solved
+    return inverter, result, solved
+
+
+def test_surrogate_tout50_is_exact_at_the_lattice_with_a_ratio_that_moves_with_the_share():
+    inverter, result, solved = solved_lattice()
+    slews = [point[0] for point in result.points]
     for edge in calibrate.EDGES:
         tout50 = np.array(solved[edge]["tout50"])
         share = (tout50 - np.array(slews) * calibrate.DRIVER.middle) / tout50
@@ -375,21 +387,7 @@ def test_ratio_grid_takes_a_shape_of_one_value_per_run():
 
 
 def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
-    import json
-    import os
-
-    from niscale import device, model
-
-    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
-        data = json.load(handle)
-    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
-                              data["wn"], data["wp"])
-    result = calibration([0.0] * 8, [0.0] * 8)
-    slews = [point[0] for point in result.points]
-    loads = [point[1] for point in result.points]
-    solved = calibrate.solve(inverter, 1.2, slews, loads)
-    result.waveform = calibrate.DRIVER.name
-    result.solved["edge"] = solved
+    inverter, result, solved = solved_lattice()
 
     # ngspice a constant 1.1 (Tout50) and 0.9 (transition) times the solver: the tables follow the solver
     factors = {"tout50": 1.1, "transition": 0.9}
@@ -410,17 +408,9 @@ def test_surrogate_is_ngspice_at_the_lattice_and_solver_shaped_between():
 
 
 def test_buffers_take_their_own_bounds_and_inverters_keep_theirs():
-    import json
-    import os
-
-    from niscale import device, model
-
-    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params.json")) as handle:
-        data = json.load(handle)
-    inverter = model.Inverter(device.DeviceParams(**data["nmos"]), device.DeviceParams(**data["pmos"]),
-                              data["wn"], data["wp"])
+    inverter = stored_inverter()
     assert calibrate.bounds(inverter) == ARC_BOUNDS["inverter"]
-    assert calibrate.bounds(model.Buffer(inverter, inverter)) == ARC_BOUNDS["buffer"]
+    assert calibrate.bounds(calibrate.model.Buffer(inverter, inverter)) == ARC_BOUNDS["buffer"]
 
 
 @pytest.mark.parametrize("arc, error, misses", [("inverter", 0.121, 1), ("buffer", 0.121, 0), ("buffer", 0.201, 1)])
