@@ -21,7 +21,7 @@ WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 BENCH_CORES ?=
 
 .PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check \
-        histograms bench clean $(addprefix check-,$(CORNERS))
+        histograms bench inversion clean $(addprefix check-,$(CORNERS))
 
 all: lib
 
@@ -63,6 +63,11 @@ fullgrid: $(VENV)/.installed
 histograms: $(VENV)/.installed
 	corners="$$($(PY) -m niscale written $(CORNER_ARGS))" && \
 	$(PY) bench/histograms.py $$(for corner in $$corners; do printf -- '--corner %s ' $$corner; done)
+
+# The supply at which the 125 C delay equals the 25 C delay, by cell and edge, from the surrogate and from ngspice.
+# It builds each cell at the typical corners of both temperatures that its search reaches, where not yet built.
+inversion: $(VENV)/.installed
+	$(PY) -m niscale inversion $(CELL_ARGS) --workers $(JOBS)
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q

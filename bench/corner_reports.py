@@ -623,7 +623,7 @@ def buffer_end_lines(data):
     ends, none = [], []
     for name, found in data.items():
         for cell, state in found.get("cells", {}).items():
-            if not cell.startswith("sg13g2_buf") or "reason" in state or found["corner"].vdd > flow.LOW_SUPPLY + 1e-9:
+            if not cell.startswith("sg13g2_buf") or "reason" in state or found["corner"].vdd >= flow.END_SUPPLY - 1e-9:
                 continue
             if state["end"]:
                 ends.append(f"{cell} {ps(state['end']['slew_s'])} at {name} (scaled kit end "

@@ -22,7 +22,10 @@ FO4_CELL = "sg13g2_inv_1"
 FO4_FANOUT = 4
 FO4_START = 1e-12         # s, a step-like first slew
 FO4_ROUNDS = 8
-LOW_SUPPLY = 0.4          # V; at this supply and below the slew axis ends early (case C1)
+END_SUPPLY = 0.6          # V; below it the slew axis ends early (cases C1 and U4)
+HOT = 125.0               # C; the hot corners from 0.8 V to 1.2 V take the 25 C slew scale of their supply
+ROOM = 25.0
+SHARED_SCALE = (0.8, 1.2)
 END_RATIO = 0.1           # least delay over Tout50, either edge, at the smallest load, on the written slew axis
 END_POINTS = 41           # solver points along the normalised log slew axis to find the end
 FUNCTIONS = {1: "!{pin}", 2: "{pin}"}
@@ -73,21 +76,24 @@ class CellRecord:
     end: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time of each step of the build
     kit_index: dict = field(default_factory=dict)   # the cell's scaled kit index, before its slew axis end
+    unseen: str = ""          # off the specification's list: the verdict of its own unseen points
 
 
 @dataclass
 class CornerIndex:
-    corner: str
+    corner: kit.Corner
     header: str               # shipped corner whose index is read
     slews: np.ndarray         # s
     loads: np.ndarray         # F
     scale: float              # time scale of the corner over the header corner's
     fo4: dict = field(default_factory=dict)     # corner -> FO4 delay, s; empty at a shipped corner
-    end: dict = field(default_factory=dict)     # the low-supply end of the slew axis; empty where none is set
+    end: dict = field(default_factory=dict)     # the slew axis end; empty where none is set
+    scale_corner: str = ""    # the corner whose FO4 delay sets the scale; empty at a shipped corner
 
     def report(self):
-        return {"header_corner": self.header, "scale": self.scale, "fo4_s": self.fo4, "end": self.end,
-                "index_1_s": self.slews.tolist(), "index_2_f": self.loads.tolist()}
+        return {"header_corner": self.header, "scale": self.scale, "scale_corner": self.scale_corner,
+                "fo4_s": self.fo4, "end": self.end, "index_1_s": self.slews.tolist(),
+                "index_2_f": self.loads.tolist()}
 
 
 def shipped(corner):
@@ -105,6 +111,16 @@ def header_name(corner):
 def header_corner(corner):
     """The kit's shipped corner whose header the library takes: the corner itself where shipped, else typ 1.2 V 25 C."""
     return kit.kit_liberty(header_name(corner))
+
+
+def scale_corner(corner):
+    """The corner whose FO4 delay sets the slew scale: the corner itself, but at 125 C from 0.8 V to 1.2 V
+    (typical) the 25 C corner of the same supply, so that a lattice point of one temperature is one of the
+    other too and the inversion's reference point is calibrated at both (U5)."""
+    low, high = SHARED_SCALE
+    if corner.process == "tt" and abs(corner.temp - HOT) < 1e-9 and low - 1e-9 <= corner.vdd <= high + 1e-9:
+        return kit.make_corner(corner.vdd, ROOM, "typ")
+    return corner
 
 
 def reference_inverter(corner):
@@ -168,16 +184,24 @@ def delay_ratio(corner, load, waveform=DRIVER, inverter=None):
     return ratio
 
 
-def scaled_index(corner_name, cell_name=FO4_CELL):
-    """The kit's own index of the cell at the header corner, its slews scaled by the FO4 delay of the corner over
-    that of the header corner. At a shipped corner the kit's index is used as it is. The loads are never scaled."""
-    corner = kit.corner(corner_name)
+def as_corner(corner):
+    """A corner value from itself or from its name."""
+    return corner if isinstance(corner, kit.Corner) else kit.corner(corner)
+
+
+def scaled_index(corner, cell_name=FO4_CELL):
+    """The kit's own index of the cell at the header corner, its slews scaled by the FO4 delay of the scale
+    corner over that of the header corner. At a shipped corner the kit's index is used as it is. The loads are
+    never scaled."""
+    corner = as_corner(corner)
     nominal = kit.corner(header_name(corner))
     if nominal.name == corner.name:
-        return own_index(CornerIndex(corner.name, nominal.name, None, None, 1.0), cell_name)
-    fo4 = {corner.name: fo4_delay(corner), nominal.name: fo4_delay(nominal)}
-    return own_index(CornerIndex(corner.name, nominal.name, None, None, fo4[corner.name] / fo4[nominal.name], fo4),
-                     cell_name)
+        return own_index(CornerIndex(corner, nominal.name, None, None, 1.0), cell_name)
+    timed = scale_corner(corner)
+    fo4 = {timed.name: fo4_delay(timed)}
+    fo4[nominal.name] = fo4[timed.name] if nominal.name == timed.name else fo4_delay(nominal)
+    return own_index(CornerIndex(corner, nominal.name, None, None, fo4[timed.name] / fo4[nominal.name], fo4,
+                                 scale_corner=timed.name), cell_name)
 
 
 def own_index(index, cell_name):
@@ -187,32 +211,42 @@ def own_index(index, cell_name):
         slews, loads = liberty.cell_index(kit.kit_liberty(index.header), cell_name)
     except liberty.LibertyError as error:
         raise CornerError(f"no kit index for {cell_name} at the header corner {index.header}: {error}") from None
-    return CornerIndex(index.corner, index.header, slews * index.scale, loads, index.scale, index.fo4)
+    return CornerIndex(index.corner, index.header, slews * index.scale, loads, index.scale, index.fo4,
+                       scale_corner=index.scale_corner)
+
+
+def needs_end(corner, slews, ratio):
+    """Whether the slew axis gets an end: below END_SUPPLY always, and elsewhere where the own solver's delay
+    at the smallest load has changed sign by the last slew of the scaled index (U4)."""
+    if corner.vdd < END_SUPPLY - 1e-9:
+        return True
+    return float(ratio(np.asarray(slews[-1:], dtype=float))[0]) <= 0.0
 
 
 def with_end(index, cell_name, inverter, waveform=DRIVER):
-    """The index of one cell: at LOW_SUPPLY and below, the slew axis ends where the cell's own solver delay
-    at the smallest load falls to END_RATIO of its Tout50 on either edge (case C1). The kit values past
+    """The index of one cell, its slew axis ending where the cell's own solver delay at the smallest load falls
+    to END_RATIO of its Tout50 on either edge (cases C1 and U4), wherever needs_end holds. The kit values past
     that slew are dropped and the end is added."""
-    corner = kit.corner(index.corner)
-    if corner.vdd > LOW_SUPPLY + 1e-9:
+    corner = index.corner
+    ratio = delay_ratio(corner, index.loads[0], waveform, inverter)
+    if not needs_end(corner, index.slews, ratio):
         return index
-    found = axis_end(index.slews, delay_ratio(corner, index.loads[0], waveform, inverter))
+    found = axis_end(index.slews, ratio)
     if found is None:
         return index
     end = {"slew_s": found, "scaled_kit_end_s": float(index.slews[-1]), "ratio": END_RATIO,
            "load_f": float(index.loads[0]), "cell": cell_name}
     slews = np.append(index.slews[index.slews < found], found)
-    return CornerIndex(index.corner, index.header, slews, index.loads, index.scale, index.fo4, end)
+    return CornerIndex(index.corner, index.header, slews, index.loads, index.scale, index.fo4, end,
+                       index.scale_corner)
 
 
-def corner_index(corner_name, waveform=DRIVER, cell_name=FO4_CELL):
+def corner_index(corner, waveform=DRIVER, cell_name=FO4_CELL):
     """The cell's scaled kit index at the corner with its own slew axis end (scaled_index, with_end)."""
-    index = scaled_index(corner_name, cell_name)
-    if kit.corner(corner_name).vdd > LOW_SUPPLY + 1e-9:
-        return index
+    corner = as_corner(corner)
+    index = scaled_index(corner, cell_name)
     cell = netlist.read_cell(cell_name)
-    inverter = calibrate.inverter(cell, fit.cell_params(cell, kit.corner(corner_name)))
+    inverter = calibrate.inverter(cell, fit.cell_params(cell, corner))
     return with_end(index, cell_name, inverter, waveform)
 
 
@@ -221,7 +255,7 @@ def library_path(corner, folder=LIB):
 
 
 def index_lines(index):
-    if index.header == index.corner:
+    if index.header == index.corner.name:
         return ["Index: each cell's own seven slews and seven loads in the kit's Liberty here, plus points where",
                 "  bilinear reading departed from the surrogate by more than a third of 5 % or 2 ps, at most "
                 f"{MAX_ADDED} added per axis."]
@@ -229,8 +263,11 @@ def index_lines(index):
         f"Index: each cell's own seven slews and seven loads in the kit's Liberty of {index.header}, the slews times",
         f"  {index.scale:.6g}, plus points where bilinear reading departed from the surrogate by more than a",
         f"  third of 5 % or 2 ps, at most {MAX_ADDED} added per axis.",
-        f"Slew scale {index.scale:.6g}: FO4 delay of the model of {FO4_CELL} here, {index.fo4[index.corner]:.4g} s, "
-        f"over that at {index.header}, {index.fo4[index.header]:.4g} s;",
+        f"Slew scale {index.scale:.6g}: FO4 delay of the model of {FO4_CELL} "
+        f"{'here' if index.scale_corner == index.corner.name else 'at ' + index.scale_corner}, "
+        f"{index.fo4[index.scale_corner]:.4g} s, over that at {index.header}, {index.fo4[index.header]:.4g} s;",
+        *([f"  the 25 C scale of the supply, so that the lattice points are those of {index.scale_corner};"]
+          if index.scale_corner != index.corner.name else []),
         "  FO4: mean rise and fall delay into four times its input capacitance, at a slew equal to its own mean",
         "  output transition.",
     ]
@@ -282,11 +319,21 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
         f"{corner.temp:g} C and {corner.vdd:g} V.",
     ]
+    if not kit.listed(corner):
+        lines += [f"Off the specification's list: each cell was judged at its own unseen points ({unseen_count()} drawn "
+                  "with a fixed seed on",
+                  f"  the built index and stratified entries), {BOUND_PCT:g} % or {BOUND_S * 1e12:g} ps, and only "
+                  "the cells that pass are written."]
     for label, miss in build.fit_misses.items():
         lines.append(f"Fit bound missed (reported, listed as niscale:fit:{corner.name}): {miss}")
     for cell, reason in build.left_out.items():
         lines.append(f"Left out: {cell}: {reason}")
     return lines
+
+
+def unseen_count():
+    from .checks import unseen
+    return 2 * unseen.COUNT
 
 
 def shape_tables(surrogate):
@@ -419,7 +466,7 @@ def prefit(corner, cells, workers=2):
             for kind, width, length in netlist.geometries(cells)}
     nominal = kit.corner(header_name(corner))
     if nominal.name != corner.name:
-        for owner in (corner, nominal):
+        for owner in (scale_corner(corner), nominal):
             jobs |= {(kind, width, length, owner.process, owner.temp, owner.vdd)
                      for kind, width, length in netlist.geometries([netlist.read_cell(FO4_CELL)])}
     jobs = sorted(job for job in jobs if not fit.stored(*job))
@@ -558,17 +605,17 @@ def listed_out(corner_name, cell_names, path=None):
             if (key := f"{LIBRARY}:liberty:{name}/{corner_name}/present") in keys}
 
 
-def build_corner(corner_name, cell_names, waveform=DRIVER, folder=LIB, workers=2):
-    """Characterise the cells at the corner and write its library, which also keeps every cell built there
-    before (their records in the corner's cells folder)."""
-    corner = kit.corner(corner_name)
+def build_corner(corner, cell_names, waveform=DRIVER, folder=LIB, workers=2):
+    """Characterise the cells at the corner (a value or its name) and write its library, which also keeps every
+    cell built there before (their records in the corner's cells folder)."""
+    corner = as_corner(corner)
     listed = listed_out(corner.name, cell_names)
     seconds = {}
     clock = Clock(seconds)
     cells = [netlist.read_cell(name) for name in cell_names]
     prefit(corner, cells, workers)
     clock("device sweeps and fits")
-    index = scaled_index(corner.name)
+    index = scaled_index(corner)
     indexes = {cell.name: own_index(index, cell.name) for cell in cells}
     clock("slew scale")
     for cell in cells:

@@ -434,6 +434,19 @@ def cell_index(path, cell_name):
     return first.index_1.copy(), first.index_2.copy()
 
 
+
+def kit_index(liberty_path, template):
+    """The index of a delay template of a Liberty file, in s and F."""
+    header = read_header(liberty_path)
+    found = header.templates.get(template)
+    if found is None:
+        raise LibertyError(f"{liberty_path}: no lu_table_template {template}; it has {', '.join(sorted(header.templates))}")
+    if found.variables != DELAY_VARIABLES:
+        raise LibertyError(f"{liberty_path}: template {template} is indexed by {', '.join(found.variables)}, "
+                           f"not {', '.join(DELAY_VARIABLES)}")
+    return found.index_1 * header.time_scale, found.index_2 * header.capacitance_scale
+
+
 # LEF AREA
 
 @lru_cache(maxsize=2)

@@ -234,19 +234,3 @@ def refine(index_1, index_2, surrogate, bound_s, bound_pct, max_points, prefetch
             f"{worst['ratio']:.2f} times a third of the bound",
             axes[0], axes[1], worst)
     return axes[0], axes[1]
-
-
-# KIT INDEX
-
-def kit_index(liberty_path, template):
-    from . import liberty
-
-    header = liberty.read_header(liberty_path)
-    found = header.templates.get(template)
-    if found is None:
-        raise liberty.LibertyError(f"{liberty_path}: no lu_table_template {template}; "
-                                   f"it has {', '.join(sorted(header.templates))}")
-    if found.variables != liberty.DELAY_VARIABLES:
-        raise liberty.LibertyError(f"{liberty_path}: template {template} is indexed by {', '.join(found.variables)}, "
-                                   f"not {', '.join(liberty.DELAY_VARIABLES)}")
-    return found.index_1 * header.time_scale, found.index_2 * header.capacitance_scale

@@ -18,9 +18,54 @@ def test_unknown_kit_names_what_exists(capsys):
     assert "ihp-sg13g2" in capsys.readouterr().err
 
 
-def test_unknown_corner_names_the_specification_corners(capsys):
-    assert cli.main(["lib", "--corner", "typ_0p55V_85C"]) == 2
-    assert "typ_1p20V_25C" in capsys.readouterr().err
+@pytest.mark.parametrize("name", ["typ_0p55V_85", "tt_0p55V_85C", "typ_0p5V_85C"])
+def test_garbled_corner_names_the_specification_corners(capsys, tmp_path, monkeypatch, name):
+    monkeypatch.setattr(flow, "LIB", tmp_path)
+    assert cli.main(["lib", "--corner", name]) == 2
+    error = capsys.readouterr().err
+    assert name in error and ("typ_1p20V_25C" in error or "typ_0p50V_85C" in error or "typ, slow, fast" in error)
+    assert not list(tmp_path.rglob("*"))
+
+
+# CORNERS ON DEMAND
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--supply", "0.15", "--temp", "25"], "supply 0.15 V lies outside 0.2 to 1.5 V"),
+    (["--supply", "1.55", "--temp", "25"], "supply 1.55 V lies outside"),
+    (["--supply", "0.45", "--temp", "126"], "temperature 126 C lies outside -40 to 125 C"),
+    (["--supply", "0.45", "--temp", "hot"], "temperature 'hot' is not a number"),
+    (["--supply", "0.45", "--temp", "nan"], "temperature 'nan' is not a finite number"),
+    (["--supply", "0.45", "--temp", "85", "--process", "nokit"], "process 'nokit'"),
+    (["--supply", "1.0", "--temp", "-40", "--process", "fast"], "supply 1 V lies outside 1.32 to 1.65 V"),
+    (["--supply", "0.45"], "--supply and --temp together"),
+    (["--corner", "typ_1p20V_25C", "--supply", "0.45", "--temp", "85"], "not both"),
+])
+def test_a_corner_on_demand_outside_the_judged_range_is_refused_and_writes_nothing(capsys, tmp_path, monkeypatch,
+                                                                                   arguments, message):
+    monkeypatch.setattr(flow, "LIB", tmp_path)
+    monkeypatch.setattr(flow, "build_corner", lambda *args, **kwargs: pytest.fail("nothing may be built"))
+    assert cli.main(["lib", *arguments, "--cell", "sg13g2_inv_1"]) == 2
+    assert message in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*"))
+
+
+def test_the_kit_corner_file_must_hold_the_process(monkeypatch):
+    monkeypatch.setattr(kit, "kit_sections", lambda: ("mos_tt", "mos_ss"))
+    with pytest.raises(kit.KitError, match="has no section mos_ff"):
+        kit.make_corner(1.5, -40, "fast")
+    assert kit.make_corner(0.55, 85).name == "typ_0p55V_85C"
+
+
+def test_corner_names_in_the_kits_style():
+    assert kit.corner_name("typ", 0.55, 85) == "typ_0p55V_85C"
+    assert kit.corner_name("typ", 1.0996, -12.5) == "typ_1p0996V_m12p5C"
+    assert kit.corner_name("slow", 1.2, 125) == "slow_1p20V_125C"
+    for name in ("typ_0p55V_85C", "typ_1p0996V_m12p5C", "typ_0p20V_m40C"):
+        assert kit.corner(name).name == name
+    found = kit.corner("typ_0p25V_m10C")
+    assert (found.process, found.vdd, found.temp) == ("tt", 0.25, -10.0)
+    assert kit.make_corner(1.2, 25) is kit.corner("typ_1p20V_25C")
+    assert kit.listed(kit.corner("typ_1p20V_25C")) and not kit.listed(found)
 
 
 def test_missing_pdk_root_says_so(capsys, monkeypatch):
@@ -33,16 +78,23 @@ def test_a_corner_that_fails_leaves_the_others_built(capsys, monkeypatch):
     built = []
 
     def build_corner(name, cells, folder=None):
-        kit.corner(name)
+        if name == "typ_0p20V_25C":
+            raise flow.CornerError("no slew scale")
         built.append(name)
         return flow.CornerBuild(name, f"build/lib/{name}.lib", cells=list(cells))
 
     monkeypatch.setattr(flow, "build_corner", build_corner)
-    code = cli.main(["lib", "--corner", "typ_0p55V_85C", "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_1"])
+    code = cli.main(["lib", "--corner", "typ_0p20V_25C", "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_1"])
     captured = capsys.readouterr()
     assert code == 2 and built == ["typ_1p20V_25C"]
     assert "typ_1p20V_25C: wrote sg13g2_inv_1" in captured.out
-    assert "no library written at typ_0p55V_85C" in captured.err
+    assert "no library written at typ_0p20V_25C" in captured.err
+
+
+def test_a_corner_off_the_list_is_built_alone(capsys, monkeypatch):
+    monkeypatch.setattr(flow, "build_corner", lambda *args, **kwargs: pytest.fail("nothing may be built"))
+    assert cli.main(["lib", "--corner", "typ_0p55V_85C", "--corner", "typ_1p20V_25C"]) == 2
+    assert "built alone" in capsys.readouterr().err
 
 
 def test_workers_must_be_a_count(capsys):

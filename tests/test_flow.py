@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from niscale import flow, kit, tables
+from niscale import flow, kit, liberty, tables
 
 NS = 1e-9
 PF = 1e-12
@@ -18,7 +18,7 @@ def test_shipped_corner_keeps_the_kit_index(name, monkeypatch):
         raise AssertionError("a shipped corner needs no FO4 delay")
     monkeypatch.setattr(flow, "fo4_delay", no_model)
     index = flow.corner_index(name)
-    slews, loads = tables.kit_index(kit.kit_liberty(name), flow.DELAY_TEMPLATE)
+    slews, loads = liberty.kit_index(kit.kit_liberty(name), flow.DELAY_TEMPLATE)
     assert index.scale == 1.0 and index.header == name and index.fo4 == {}
     assert np.array_equal(index.slews, slews) and np.array_equal(index.loads, loads)
     assert index.slews == pytest.approx(KIT_SLEWS, rel=1e-12)
@@ -135,7 +135,7 @@ def test_scale_grows_as_the_supply_falls():
     assert all(lower < higher for lower, higher in zip(scales, scales[1:])), scales
     for index in indexes[1:]:
         assert index.header == "typ_1p20V_25C"
-        assert index.scale == pytest.approx(index.fo4[index.corner] / index.fo4[index.header], rel=1e-12)
+        assert index.scale == pytest.approx(index.fo4[index.scale_corner] / index.fo4[index.header], rel=1e-12)
         kept = len(index.slews) - 1 if index.end else len(index.slews)
         assert index.slews[:kept] == pytest.approx(KIT_SLEWS[:kept] * index.scale, rel=1e-12)
         assert np.array_equal(index.loads, indexes[0].loads)
@@ -178,8 +178,30 @@ def test_axis_end_cuts_only_at_low_supply(monkeypatch):
     assert low.end["slew_s"] == low.slews[-1] and low.end["ratio"] == flow.END_RATIO
     assert low.end["scaled_kit_end_s"] == pytest.approx(KIT_SLEWS[-1] * 100, rel=1e-12)
     assert low.end["cell"] == "sg13g2_inv_1"
+    # at 0.6 V the scaled slews end at 251 ns, where this ratio is -0.46: the delay has changed sign
     middle = flow.with_end(flow.scaled_index("typ_0p60V_25C"), "sg13g2_inv_1", None)
-    assert middle.end == {} and middle.slews == pytest.approx(KIT_SLEWS * 100, rel=1e-12)
+    assert middle.slews[-1] == pytest.approx(1e-8, rel=1e-9) and middle.end["ratio"] == flow.END_RATIO
+
+
+def ratio_at_last_slew(value):
+    """A linear_ratio that reaches `value` at the last scaled slew of 0.6 V, 251 ns."""
+    return linear_ratio(0.5 + (value - 0.5) * np.log(100.0) / np.log(KIT_SLEWS[-1] * 100 / 1e-9))
+
+
+@pytest.mark.parametrize("name, at_last, ends", [
+    ("typ_0p60V_25C", 1e-6, False),     # below END_RATIO by the last slew but no sign change: the axis stays
+    ("typ_0p60V_25C", -1e-6, True),     # just past the sign change
+    ("typ_0p60V_25C", 0.05, False),
+    ("typ_0p45V_125C", 0.05, True),     # below 0.6 V the end is always searched
+    ("typ_0p45V_125C", 0.2, False),     # searched, but the ratio never falls to END_RATIO
+])
+def test_axis_end_below_0p6V_and_wherever_the_delay_changes_sign(monkeypatch, name, at_last, ends):
+    monkeypatch.setattr(flow, "fo4_delay", lambda corner: {"typ_1p20V_25C": 1e-11}.get(corner.name, 1e-9))
+    monkeypatch.setattr(flow, "delay_ratio", lambda corner, load, waveform, inverter: ratio_at_last_slew(at_last))
+    index = flow.with_end(flow.scaled_index(name), "sg13g2_inv_1", None)
+    assert bool(index.end) == ends
+    if not ends:
+        assert index.slews == pytest.approx(KIT_SLEWS * 100, rel=1e-12)
 
 
 @pytest.mark.spice
@@ -196,6 +218,23 @@ def test_axis_end_at_the_twelve_corners_lies_where_the_solver_gives_its_ratio():
         assert any("Slew axis end" in line for line in flow.end_lines({index.end["cell"]: index.end}))
     for name in ("typ_0p40V_m40C", "typ_0p40V_25C"):
         assert flow.corner_index(name).end == {}, name
+
+
+@pytest.mark.spice
+def test_axis_end_at_0p45V_125C_comes_before_the_solvers_sign_change_of_inv_8():
+    """U4: between the grid supplies inv_8's rise delay into 1 fF changes sign inside the scaled index (near
+    47 ns in ngspice, the index ending near 55 ns), so the axis ends where the solver's ratio is END_RATIO."""
+    corner = kit.corner("typ_0p45V_125C")
+    scaled = flow.scaled_index(corner, "sg13g2_inv_8")
+    index = flow.corner_index(corner, cell_name="sg13g2_inv_8")
+    assert 50e-9 < scaled.slews[-1] < 65e-9
+    assert index.end and index.slews[-1] < 47e-9
+    cell = flow.netlist.read_cell("sg13g2_inv_8")
+    inverter = flow.calibrate.inverter(cell, flow.fit.cell_params(cell, corner))
+    ratio = flow.delay_ratio(corner, index.loads[0], inverter=inverter)
+    at_end, at_kit_end = ratio([index.slews[-1], scaled.slews[-1]])
+    assert at_end == pytest.approx(flow.END_RATIO, abs=0.005)
+    assert at_kit_end <= 0.0
 
 
 # MAX_CAPACITANCE

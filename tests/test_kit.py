@@ -23,7 +23,12 @@ def test_missing_pdk_root_says_so(monkeypatch):
 
 def test_unknown_corner_lists_the_known_ones():
     with pytest.raises(kit.KitError, match="typ_1p20V_25C"):
-        kit.corner("typ_0p55V_85C")
+        kit.corner("typical_0p55V_85C_nokit")
+
+
+def test_corner_off_the_list_resolves_from_its_name():
+    found = kit.corner("typ_0p55V_85C")
+    assert (found.name, found.process, found.vdd, found.temp) == ("typ_0p55V_85C", "tt", 0.55, 85.0)
 
 
 def test_corner_without_shipped_liberty():

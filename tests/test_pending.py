@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from niscale.checks import pending
@@ -111,6 +113,22 @@ def test_inversion_row_fails_once_built(tmp_path):
     assert problems(tmp_path, row) == []
     found = problems(tmp_path, row, {"niscale/inversion.py": ""})
     assert any("inversion.py" in problem for problem in found)
+
+
+@pytest.mark.parametrize("agrees, fails", [(True, True), (False, False)])
+def test_inversion_row_with_its_figure_stands_while_its_search_misses(tmp_path, agrees, fails):
+    row = "niscale:inversion:sg13g2_inv_1/rise   surrogate 1150 mV, ngspice 1100 mV, difference +50 mV"
+    saved = {"build/inversion/sg13g2_inv_1_rise.json": json.dumps({"agrees": agrees})}
+    found = problems(tmp_path, row, {"niscale/inversion.py": "", **saved})
+    assert any("agrees within 30 mV" in problem for problem in found) == fails
+    (tmp_path / "unsearched").mkdir()
+    assert problems(tmp_path / "unsearched", row, {"niscale/inversion.py": ""}) == []
+
+
+def test_inversion_row_with_a_garbled_search_result_stops_the_list(tmp_path):
+    row = "niscale:inversion:sg13g2_inv_1/rise   surrogate 1150 mV, ngspice 1100 mV, difference +50 mV"
+    with pytest.raises(pending.PendingError, match="cannot read"):
+        problems(tmp_path, row, {"build/inversion/sg13g2_inv_1_rise.json": "{\"agr"})
 
 
 # ACCURACY GATES

@@ -37,7 +37,8 @@ def record(name, end, seed, waveform=edge.DRIVER):
 
 @pytest.fixture
 def index():
-    return flow.CornerIndex(CORNER, "typ_1p20V_25C", SLEWS, LOADS, 5.0, {CORNER: 5e-11, "typ_1p20V_25C": 1e-11})
+    return flow.CornerIndex(kit.corner(CORNER), "typ_1p20V_25C", SLEWS, LOADS, 5.0,
+                            {CORNER: 5e-11, "typ_1p20V_25C": 1e-11}, scale_corner=CORNER)
 
 
 # RECORDS

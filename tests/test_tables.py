@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from niscale import kit, liberty
-from niscale.tables import RefineLimit, Table, TableError, interpolate, kit_index, refine
+from niscale.liberty import kit_index
+from niscale.tables import RefineLimit, Table, TableError, interpolate, refine
 from niscale.tables import mesh_points as tables_mesh_points
 
 PS = 1e-12

@@ -53,7 +53,7 @@ def test_points_keep_their_rules():
 
 def test_low_supply_point_lies_midway_between_lattice_points():
     corner = kit.corner("typ_0p20V_m40C")
-    slews, loads = tables.kit_index(kit.kit_liberty(CORNER), flow.DELAY_TEMPLATE)
+    slews, loads = liberty.kit_index(kit.kit_liberty(CORNER), flow.DELAY_TEMPLATE)
     points = unseen.generate(corner, slews, loads)
     grid = calibrate.lattice((slews[0], slews[-1]), (loads[0], loads[-1]))
     slew, load = points[1]

@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import sys
 import tomllib
@@ -12,6 +13,7 @@ GATE_PARTS = {"unseen", "paths", "reference", "arcs", "median"}
 GATE_WORDS = re.compile(r"\bunseen\b|\btimed paths?\b|\bkit median\b|\bmedian error\b|\breference gate\b|"
                         r"\baccuracy gate\b", re.IGNORECASE)
 LEFT_OUT = re.compile(r"^(sg13g2|sample):liberty:[^:]+/present$")
+PLACEHOLDER = "not yet computed"   # the locked list's reason for an inversion row before the search existed
 OWN_CHECKS = {"unseen", "paths", "playback", "inversion", "mapping", "pending", "fault", "miss"}
 
 
@@ -93,8 +95,17 @@ def built(row, root, faults):
         return f"the fault {row.item} has its [[fault]] entry in {faults[row.item]}"
     if row.key == "niscale:solver" and (root / "niscale" / "solver.py").is_file():
         return "niscale/solver.py exists"
-    if row.check == "inversion" and row.item and (root / "niscale" / "inversion.py").is_file():
-        return "niscale/inversion.py exists"
+    if row.check == "inversion" and row.item:
+        saved = root / "build" / "inversion" / f"{row.item.replace('/', '_')}.json"
+        if saved.is_file():
+            try:
+                agrees = json.loads(saved.read_text())["agrees"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise PendingError(f"cannot read {saved}: {error!r}") from None
+            if agrees is True:
+                return f"its last search agrees within 30 mV ({saved.relative_to(root)})"
+        if PLACEHOLDER in row.reason and (root / "niscale" / "inversion.py").is_file():
+            return "niscale/inversion.py exists, so the row must give the search's figure"
     return ""
 
 

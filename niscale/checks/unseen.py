@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import calibrate, kit, liberty, measure, netlist, tables
-from ..flow import BOUND_PCT, BOUND_S, LOW_SUPPLY, corner_index, library_path
+from ..flow import BOUND_PCT, BOUND_S, END_SUPPLY, corner_index, library_path
 
 CASES = kit.ROOT / "tests" / "cases"
 SEED = 1
@@ -71,8 +71,10 @@ def nearest_entry(position, axis, name="position"):
 
 # GENERATION
 
-def generate(corner, slews, loads):
-    """Sixteen points over the table range in log axes, drawn once with seed 1, as (slew, load) values."""
+def generate(corner, slews, loads, guard=None):
+    """Sixteen points over the table range in log axes, drawn once with seed 1, as (slew, load) values.
+
+    The guard point near the rise delay's sign change is drawn below END_SUPPLY, or where `guard` says so."""
     grid = calibrate.lattice((slews[0], slews[-1]), (loads[0], loads[-1]))
     rng = np.random.default_rng(SEED)
     low_s, high_s, low_c, high_c = map(np.log, (slews[0], slews[-1], loads[0], loads[-1]))
@@ -83,7 +85,7 @@ def generate(corner, slews, loads):
                    float(np.exp(rng.uniform(np.log(loads[-2]), high_c)))))
 
     # near the sign change of the rise delay, midway between lattice points (case C3)
-    if corner.vdd <= LOW_SUPPLY + 1e-9:
+    if (corner.vdd < END_SUPPLY - 1e-9) if guard is None else guard:
         points.append((float(np.sqrt(grid.slews[-1] * grid.slews[-2])), float(np.sqrt(grid.loads[0] * grid.loads[1]))))
 
     while len(points) < COUNT:
@@ -137,7 +139,7 @@ def write_cases(corner_name, cell_name, library_file=None):
         if not (np.isclose(axis[0], ends[0], rtol=1e-6, atol=0) and np.isclose(axis[-1], ends[-1], rtol=1e-6, atol=0)):
             raise UnseenError(f"{path}: the written {name} index runs from {axis[0]:.6g} to {axis[-1]:.6g}, "
                               f"the corner's index from {ends[0]:.6g} to {ends[-1]:.6g}; rebuild the library")
-    random = generate(corner, index.slews, index.loads)
+    random = generate(corner, index.slews, index.loads, guard=bool(index.end) or corner.vdd < END_SUPPLY - 1e-9)
     entries = stratified(table.index_1, table.index_2, table_lattice(table))
     payload = {
         "generator": f"python -m niscale.checks.unseen --generate --corner {corner_name} --cell {cell_name}",

@@ -10,11 +10,13 @@ The flow for one cell at one corner is:
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load. A buffer is its two stages in series, the second driven by a ramp of the first stage's modelled transition.
 - `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s. A buffer's two nodes are solved together in one Newton system per step, at about eleven times the cost.
-- `flow.scaled_index` takes the cell's own index in the kit's Liberty of the header corner (seven slews, and seven loads that grow with the cell's drive, to 2.4 pF for sg13g2_inv_8); a cell that Liberty lacks is refused. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The scale stands in the library's header comment and in `build.json`.
-- At 0.4 V and below each cell's slew axis ends where its own solver delay into the smallest load, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (case C1 of `doc/design_review.rst`). Larger inverters change sign at shorter transitions, so the end is found per cell (`flow.with_end`). It is the cell's table end and its input pin's `max_transition`, and the least over the cells is the library's `default_max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
+- `flow.scaled_index` takes the cell's own index in the kit's Liberty of the header corner (seven slews, and seven loads that grow with the cell's drive, to 2.4 pF for sg13g2_inv_8); a cell that Liberty lacks is refused. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The typical corners at 125 °C from 0.8 V to 1.2 V take the scale of the 25 °C corner of their supply, so that their calibration lattice is the 25 °C one and the inversion's reference point is calibrated at both temperatures. The scale and the corner that set it stand in the library's header comment and in `build.json`.
+- Below 0.6 V, and at any corner where the own solver's delay into the smallest load has changed sign by the last scaled slew, each cell's slew axis ends where that delay, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (cases C1 and U4 of `doc/design_review.rst`). At typ_0p80V_125C this ends sg13g2_inv_8's axis. Larger inverters change sign at shorter transitions, so the end is found per cell (`flow.with_end`). It is the cell's table end and its input pin's `max_transition`, and the least over the cells is the library's `default_max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
 - `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, the class being the paper's region of the own solver's 50 % crossing, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load. Across the lattice loads Tout50's ratio is read quadratically in the point's own delay over Tout50, and the transition's in log(load + the output's own capacitance in the model, its junctions and the drain side of its coupling). Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, median of the eight runs.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
+- A corner off the specification's list is built on demand (`niscale lib --supply V --temp T`, named as the kit names corners, typ_0p45V_125C). It is fitted and calibrated like any other, and then each cell is judged at its own 32 unseen points against ngspice of the kit netlist (16 drawn with seed 1 on the built index and 16 stratified written entries, with the guard point where the slew axis ends). Only the cells within 5 % or 2 ps at every point are written, and the command writes `build/ondemand/CORNER.toml`, a signoff configuration of that library.
+- `inversion.py` finds, for each cell and output edge, the supply at which the 125 °C delay equals the 25 °C delay, once from the surrogate and once by bisection in ngspice, at one reference point (`doc/inversion.rst`).
 - A cell that `signoff/pending` names at a corner (`sg13g2:liberty:CELL/CORNER/present`) is not built there, and `build.json` gives the row's reason. A gate's miss that the raw checks cannot see, such as a timed path, leaves its cell out this way until it passes.
 
 `doc/model.rst` gives the equations as rebuilt from the paper, `doc/fit.rst` the device fit, `doc/solver.rst` the solver and the full-grid figures, `doc/input_edge.rst` the input edge, the pin capacitance and the raw check bounds, `doc/table_one.rst` the paper's Table I on this kit (model, solver and kit netlist side by side, on straight ramps), `doc/budgets.rst` the cost of a build and of the gates, and `doc/design_review.rst` the findings of the design review with the test or run that covers each.
@@ -34,6 +36,8 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `make signoff` | runs `signoff run signoff/sg13g2.toml` on the built libraries |
 | `make sample-lib`, `make sample-check` | build and gate the CI sample: the corners of `signoff/sample.toml` that have a library, and the cells of its locked limits that `signoff/pending` does not list as not yet built (`python -m niscale.sample` prints them and refuses anything outside the lock) |
 | `make samples` | builds the CI sample's cells at `SAMPLES` (typ_1p20V_25C and typ_0p20V_125C) in `build/samples/`, a folder of their own, and copies the libraries to `samples/`, which `signoff/sample.toml` holds to the CI build |
+| `python -m niscale lib --supply V --temp T [--process typ]` | builds `--cell` (every cell unless given) at a corner off the specification's list, within the supplies and temperatures that its corners of that process span, judges each cell at its own unseen points and writes only the cells that pass, and `build/ondemand/CORNER.toml` for `signoff run`; it exits with 1 when no cell passes, and refuses a supply or temperature out of range or a process that the kit's corner file lacks before anything runs |
+| `make inversion` | the inversion supply of `CELLS` by output edge, from the surrogate and from ngspice, into `build/inversion/`; it builds a cell at the typical corners that its search reaches where they are not built, and fails where the list and the 30 mV agreement differ; `python -m niscale inversion --rst-only --rst doc/inversion.rst` writes the document from the last results |
 | `make signoff-all` | builds `CELLS` at `CORNERS`, runs the own gates and `signoff run signoff/sg13g2.toml`, and writes `build/signoff-all.txt` with the commit, the cores and the time of each part |
 
 | `python -m niscale.checks.unseen --generate --corner C --cell X` | draws the cell's 32 unseen points at a corner from its built library: 16 at random (seed 1) and 16 written entries, one in each cell of a 4 x 4 partition of the written index, none within 1 % of a calibration point; it stores them in `tests/cases/` as positions on the normalised log axes (0 at the first index value, 1 at the last), which the gates resolve against the written index |
@@ -43,7 +47,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python bench/fit_locate.py` | reruns the fit check at each miss of the stored calibrations with one part of the solver from ngspice (swept currents of the drawn transistors, measured junction and coupling charges) and gives each part's share (`doc/fit.rst`) |
 | `python bench/build_cost.py --cores 2,3` | times a cold build of sg13g2_inv_1 at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry (kit netlist, 40 steps, one run per worker of a pool of two), and prints their ratio against the goal of 25; `make bench` runs it on `BENCH_CORES` |
 
-`.ci/run` installs a fresh virtual environment, fits the devices, builds and gates the CI sample, runs the tests and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C, typ_0p20V_125C and slow_1p08V_125C. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and at the kit's five other corners, and every cell is written at every corner. A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
+`.ci/run` installs a fresh virtual environment, fits the devices, builds the CI sample, runs the inversion of sg13g2_inv_1 (building inv_1 at the typical corners of 0.8, 1.0 and 1.2 V at 25 and 125 °C) and prints both supplies of each edge, runs the tests, gates the sample and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C, typ_0p20V_125C and slow_1p08V_125C. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and at the kit's five other corners, and every cell is written at every corner except the three that `signoff/pending` leaves out with their figures (sg13g2_inv_8 at slow_1p08V_125C and typ_0p60V_25C, sg13g2_buf_4 at fast_1p65V_m40C). A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
 
 ## Tools
 
