@@ -7,9 +7,16 @@ Every figure is read from build/ (build/lib/CORNER/build.json, the library, buil
 corner for which the kit ships a Liberty, signoff's reference csv and report.json under build/signoff/sg13g2) or
 doc/figures; a missing or unreadable output stops the script, and so does a cell that is neither written nor left out
 at a corner. --run names the runs that made the outputs, and is written into the document as it is given.
+
+    python bench/corner_reports.py --run "..." --on-demand typ_0p45V_125C
+
+--on-demand adds a corner built off the specification's list (python -m niscale lib --supply 0.45 --temp 125). Its
+figures are read from build/lib/CORNER/build.json and unseen.json, signoff's build/signoff/CORNER/report.json and,
+where the full grid was run there, build/checks/fullgrid_CORNER.json.
 """
 import argparse
 import csv
+import hashlib
 import json
 import math
 import statistics
@@ -19,7 +26,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from niscale import flow, kit, liberty
-from niscale.checks import pending
+from niscale.checks import pending, unseen as unseen_check
 from niscale.flow import library_path
 
 LIB = kit.ROOT / "build" / "lib"
@@ -28,11 +35,15 @@ PENDING = kit.ROOT / "signoff" / "pending"
 OUT = kit.ROOT / "doc" / "corners.rst"
 FIGURES = kit.ROOT / "doc" / "figures"
 SIGNOFF = kit.ROOT / "build" / "signoff" / "sg13g2"
+ON_DEMAND = kit.ROOT / "build" / "signoff"      # signoff's report of each corner on demand, in a folder of its name
+CONFIGURATIONS = kit.ROOT / "build" / "ondemand"
 CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_buf_1", "sg13g2_buf_4")
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RAW = ("fit_tout50", "approximation_tout50", "approximation_delay")
 KINDS = ("random", "stratified", "added")
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+STATUSES = {"pass": "passed", "fail": "failed", "error": "failed", "open": "open", "n/a": "not applicable"}
 
 
 class ReportError(Exception):
@@ -101,19 +112,60 @@ def fullgrid_figures(data):
             "cells": cells, "left_out": [str(cell) for cell in data.get("left_out", {})]}
 
 
+def unseen_item(item):
+    if item["table"] not in TABLES or item["kind"] not in KINDS:
+        raise ReportError(f"unknown unseen figure {item['table']} of kind {item['kind']}")
+    return {"table": item["table"], "kind": item["kind"], "slew_s": float(item["slew"]), "load_f": float(item["load"]),
+            "error": float(item["error"]), "passed": bool(item["passed"])}
+
+
+def every_table(cell, items):
+    missing = [table for table in TABLES if not any(item["table"] == table for item in items)]
+    if missing:
+        raise ReportError(f"no unseen figures of {cell} {', '.join(missing)}")
+
+
 def unseen_figures(data):
     cells = {}
     for item in data["items"]:
-        if item["table"] not in TABLES or item["kind"] not in KINDS:
-            raise ReportError(f"unknown unseen figure {item['table']} of kind {item['kind']}")
-        cells.setdefault(str(item["cell"]), []).append({
-            "table": item["table"], "kind": item["kind"], "slew_s": float(item["slew"]),
-            "load_f": float(item["load"]), "error": float(item["error"]), "passed": bool(item["passed"])})
+        cells.setdefault(str(item["cell"]), []).append(unseen_item(item))
     for cell, items in cells.items():
-        missing = [table for table in TABLES if not any(item["table"] == table for item in items)]
-        if missing:
-            raise ReportError(f"no unseen figures of {cell} {', '.join(missing)}")
+        every_table(cell, items)
     return cells
+
+
+def on_demand_unseen(data):
+    """The unseen figures of a corner on demand by cell, each with the verdict that the build gave it."""
+    cells = {}
+    for cell, found in data.items():
+        others = sorted({str(item["cell"]) for item in found["items"]} - {cell})
+        if others:
+            raise ReportError(f"the unseen figures of {cell} hold figures of {', '.join(others)}")
+        items = [unseen_item(item) for item in found["items"]]
+        every_table(cell, items)
+        if not isinstance(found["passed"], bool):
+            raise ReportError(f"the verdict of {cell} is {found['passed']!r}")
+        if found["passed"] != all(item["passed"] for item in items):
+            raise ReportError(f"{cell} is marked {'passed' if found['passed'] else 'failed'}, which its figures "
+                              "contradict")
+        cells[str(cell)] = {"passed": found["passed"], "items": items}
+    return cells
+
+
+def signoff_verdict(data):
+    verdict = data["verdict"]
+    if verdict not in VERDICTS:
+        raise ValueError(f"verdict {verdict!r}")
+    checks = {}
+    for name, check in data["checks"].items():
+        if check["status"] not in STATUSES:
+            raise ValueError(f"check {name} has status {check['status']!r}")
+        checks[str(name)] = check["status"]
+    if not checks:
+        raise ValueError("no check")
+    return {"name": str(data["name"]), "verdict": verdict, "checks": checks,
+            "not_run": [str(name) for name in data["not_run"]],
+            "inputs": {str(path): str(digest) for path, digest in data["inputs"].items()}}
 
 
 def path_figures(data):
@@ -294,6 +346,73 @@ def gather(corner_name, cell_names=CELLS, rows=()):
                                 "tables": found["fullgrid"]["cells"][cell], "unseen": found["unseen"][cell],
                                 "playback": found["playback"][cell]}
     return found
+
+
+def gather_on_demand(corner_name, cell_names=CELLS):
+    """A corner off the specification's list: its build, its own unseen points, signoff's report of its library
+    and, where one was run, its full grid."""
+    if any(entry.name == corner_name for entry in kit.corners()):
+        raise ReportError(f"{corner_name} is a corner of the specification; give it with --corner")
+    corner = kit.corner(corner_name)
+    library = library_path(corner, LIB)
+    build = read(library.parent / "build.json", build_figures)
+    judged = read(library.parent / "unseen.json", on_demand_unseen)
+    written, left_out = build["cells"], build["left_out"]
+
+    # WRITTEN OR LEFT OUT
+    extra = sorted((set(written) | set(left_out)) - set(cell_names))
+    if extra:
+        raise ReportError(f"{corner_name}: the build also holds {', '.join(extra)}; name every cell with --cell")
+    both = [cell for cell in written if cell in left_out]
+    if both:
+        raise ReportError(f"{corner_name}: {', '.join(both)} written and left out at once")
+    for cell in written:
+        if cell not in judged:
+            raise ReportError(f"{corner_name}: {cell} is written, but unseen.json does not judge it")
+        if not judged[cell]["passed"]:
+            raise ReportError(f"{corner_name}: {cell} is written, but missed its unseen points")
+    stray = sorted(set(judged) - set(written) - set(left_out))
+    if stray:
+        raise ReportError(f"{corner_name}: unseen.json judges {', '.join(stray)}, which the build neither wrote nor "
+                          "left out")
+
+    # FULL GRID OF ONE CELL
+    grid = None
+    if (CHECKS / f"fullgrid_{corner_name}.json").exists():
+        grid = read(CHECKS / f"fullgrid_{corner_name}.json", fullgrid_figures)
+        stale = [cell for cell in grid["left_out"] if cell not in left_out]
+        stale += [cell for cell in grid["cells"] if cell not in written]
+        if stale:
+            raise ReportError(f"{corner_name}: the full grid does not match the build at {', '.join(stale)}")
+
+    found = {"corner": corner, "build": build, "fullgrid": grid, "signoff": None, "cells": {}}
+    for cell in cell_names:
+        if cell in written or cell in left_out:
+            found["cells"][cell] = {"reason": left_out.get(cell), "unseen": judged.get(cell),
+                                    "end": build["ends"].get(cell),
+                                    "tables": grid["cells"].get(cell) if grid else None}
+    if not found["cells"]:
+        raise ReportError(f"{corner_name}: the build holds none of {names_text(cell_names)}")
+    if written:
+        found["signoff"] = signoff_of(corner, library)
+    return found
+
+
+def signoff_of(corner, library):
+    """Signoff's report of the corner, which must have judged the library as it stands."""
+    path = ON_DEMAND / corner.name / "report.json"
+    report = read(path, signoff_verdict)
+    if report["name"] != corner.name:
+        raise ReportError(f"{path} is signoff's report of {report['name']}, not of {corner.name}")
+    try:
+        digest = hashlib.sha256(library.read_bytes()).hexdigest()
+    except OSError as error:
+        raise ReportError(f"cannot read the library of {corner.name}: {error}") from None
+    judged = [value for name, value in report["inputs"].items() if (kit.ROOT / name).resolve() == library.resolve()]
+    if judged != [digest]:
+        raise ReportError(f"{path} did not judge {shown(library)} as it stands; run signoff on "
+                          f"{shown(CONFIGURATIONS / (corner.name + '.toml'))} again")
+    return report
 
 
 def whole_corner(corner, build, listed, cell_names):
@@ -618,6 +737,93 @@ def corner_section(found):
     return lines
 
 
+def on_demand_rows(found):
+    rows = []
+    for cell, state in found["cells"].items():
+        row = [found["corner"].name, cell, "left out" if state["reason"] is not None else "written"]
+        if state["unseen"] is None:
+            rows.append(row + ["Left out before its unseen points, see below."])
+            continue
+        items = state["unseen"]["items"]
+        worst = max(items, key=lambda item: abs(item["error"]))
+        row += [f"{len(items)}, {sum(not item['passed'] for item in items)}", f"{worst['table']} {worst_text(worst)}",
+                ps(state["end"]["slew_s"]) if state["end"] else "none"]
+        grid = state["tables"]
+        if grid is None:
+            rows.append(row + ["Not written." if state["reason"] is not None else "No full-grid run."])
+            continue
+        row.append(str(grid[TABLES[0]]["entries"]))
+        row += [f"{len(grid[table]['misses'])}, {grid[table]['worst']['error']:+.2%}" for table in TABLES]
+        rows.append(row)
+    return rows
+
+
+def signoff_line(found):
+    corner, report = found["corner"], found["signoff"]
+    if report is None:
+        return f"* {corner.name}: no cell is written, so the build made no signoff configuration."
+    groups = {}
+    for name, status in report["checks"].items():
+        groups.setdefault(STATUSES[status], []).append(name)
+    if report["not_run"]:
+        groups["not run"] = report["not_run"]
+    said = [f"{names_text(groups[words])} {words}" for words in ("passed", "failed", "open", "not applicable",
+                                                                 "not run") if words in groups]
+    configuration = shown(CONFIGURATIONS / f"{corner.name}.toml")
+    return (f"* {corner.name} (``signoff run {configuration}``): ``SIGNOFF {report['verdict']}``, with "
+            f"{names_text(said)}.")
+
+
+def on_demand_section(chosen):
+    title = "Corners on demand"
+    lines = [title, "-" * len(title), ""]
+    count = unseen_check.COUNT
+    lines.append(
+        "A corner off the specification's list is built on request with ``python -m niscale lib --supply V --temp C`` "
+        "(``--process`` typ, slow or fast) and is named as the kit names its corners. Its slew axis is scaled as at "
+        "the grid corners, and every cell is then judged at its own unseen points against ngspice of the kit netlist: "
+        f"{count} points drawn with seed {unseen_check.SEED} over the built index, {count} stratified entries of the "
+        "written table, and a point in the middle of the table's last interval where none of them lies there. Where "
+        "the slew axis has an end, and at the low supplies where one is sought, one of the drawn points is the guard "
+        "point midway between the last two lattice slews and the first two lattice loads, near the sign change of "
+        f"the rise delay. A cell passes when every figure lies within {flow.BOUND_PCT:g} % or "
+        f"{flow.BOUND_S * 1e12:g} ps, and only the cells that pass are written.")
+    lines.append("")
+    lines.append(
+        "Such a corner is not run in CI. The build writes a signoff configuration for its library, "
+        f"``{shown(CONFIGURATIONS)}/CORNER.toml``, and signoff is run on it by hand. The full grid is run on one "
+        "cell (``make fullgrid CORNERS=CORNER CELLS=CELL``).")
+    lines.append("")
+
+    counts = {}
+    for found in chosen:
+        for cell, state in found["cells"].items():
+            if state["unseen"] is not None:
+                kinds = tuple(sum(1 for item in state["unseen"]["items"] if item["kind"] == kind) // len(TABLES)
+                              for kind in KINDS)
+                counts.setdefault(kinds, []).append(f"{cell} at {found['corner'].name}")
+    for kinds, owners in counts.items():
+        lines.append(f"The unseen points of {names_text(owners) if len(counts) > 1 else 'every judged cell'} are "
+                     f"{kinds[0]} random, {kinds[1]} stratified and {kinds[2]} added, and each gives four figures.")
+    for found in chosen:
+        grid = found["fullgrid"]
+        if grid is not None:
+            lines.append(f"At {found['corner'].name} the full grid was run as ``{grid['command']}``, at "
+                         f"{grid['steps']} steps per ramp and transition on {grid['workers']} workers in "
+                         f"{grid['wall_s']:.0f} s.")
+    lines.append("")
+
+    rows = [row for found in chosen for row in on_demand_rows(found)]
+    lines += table_rst(["corner", "cell", "library", "unseen figures, misses", "unseen worst", "slew axis end",
+                        "full-grid entries"] + list(TABLES), rows)
+    reasons = [f"* {cell} at {found['corner'].name}: {state['reason']}." for found in chosen
+               for cell, state in found["cells"].items() if state["reason"] is not None]
+    if reasons:
+        lines += ["Left out:", ""] + reasons + [""]
+    lines += ["Signoff on each corner's library:", ""] + [signoff_line(found) for found in chosen] + [""]
+    return lines
+
+
 def buffer_end_lines(data):
     """What the low-supply axis-end rule gives for the buffers, whose delay the rule was not made for."""
     ends, none = [], []
@@ -673,7 +879,7 @@ def corners_text(corners):
     return text
 
 
-def document(data, run, cell_names, reference):
+def document(data, run, cell_names, reference, on_demand=()):
     corners = [found["corner"] for found in data.values()]
     count = f"{len(corners)} corners" if len(corners) > 1 else "one corner"
     title = f"Corner reports: {names_text(cell_names)} at {corners_text(corners)}"
@@ -713,6 +919,8 @@ def document(data, run, cell_names, reference):
     lines += kit_section(reference)
     for found in data.values():
         lines += corner_section(found)
+    if on_demand:
+        lines += on_demand_section(on_demand)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -727,14 +935,17 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the commit and commands that made the outputs")
     parser.add_argument("--corner", action="append", help=f"default: {names_text(CORNERS)}")
     parser.add_argument("--cell", action="append", help=f"default: {names_text(CELLS)}")
+    parser.add_argument("--on-demand", action="append", default=[], metavar="CORNER",
+                        help="a corner built off the specification's list, added in its own section")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     cell_names = list(dict.fromkeys(args.cell or CELLS))
     try:
         rows = pending.read_rows(PENDING)
         data = {name: gather(name, cell_names, rows) for name in (args.corner or CORNERS)}
+        on_demand = [gather_on_demand(name, cell_names) for name in dict.fromkeys(args.on_demand)]
         reference = [kit_figures(name, cells) for name, cells in reference_cells(data).items()]
-        text = document(data, args.run, cell_names, reference)
+        text = document(data, args.run, cell_names, reference, on_demand)
     except (ReportError, kit.KitError, pending.PendingError) as error:
         print(f"corner reports: {error}", file=sys.stderr)
         return 2

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import re
 from types import SimpleNamespace
@@ -118,11 +119,13 @@ def root(tmp_path, monkeypatch):
     return tmp_path
 
 
-def report(root, *corners):
+def report(root, *corners, on_demand=()):
     out = root / "corners.rst"
     arguments = ["--run", "make lib on the test's outputs", "--out", str(out), "--cell", INV1, "--cell", INV4]
     for corner in corners:
         arguments += ["--corner", corner]
+    for corner in on_demand:
+        arguments += ["--on-demand", corner]
     return reports.main(arguments), out
 
 
@@ -524,3 +527,139 @@ def test_buffer_end_lines_name_each_buffer_end_and_leave_out_inverters_and_high_
 def test_buffer_end_lines_are_empty_without_a_buffer_at_low_supply():
     data = {"typ_0p20V_125C": {"corner": SimpleNamespace(vdd=0.2), "cells": {INV1: {"end": END}}}}
     assert reports.buffer_end_lines(data) == []
+
+
+# CORNERS ON DEMAND
+
+DEMAND = "typ_0p45V_125C"
+INV2 = "sg13g2_inv_2"
+MISSED = "unseen points missed: sg13g2_inv_4: 1 of 4 unseen figures miss"
+
+
+@pytest.fixture
+def demand(root, monkeypatch):
+    monkeypatch.setattr(reports, "ON_DEMAND", root / "demand")
+    # main's kit.corner resolves names off the specification's list; until it is merged, this one is resolved here
+    resolve = reports.kit.corner
+    monkeypatch.setattr(reports.kit, "corner", lambda name, *rest: reports.kit.Corner(name, "tt", 0.45, 125.0)
+                        if name == DEMAND else resolve(name, *rest))
+    return root
+
+
+def demand_items(cell, figures):
+    """One unseen figure per (table, error), each at its own slew and load."""
+    return [{"cell": cell, "table": table, "slew": 1e-10 * (number + 1), "load": 1e-15 * (number + 1),
+             "spice": 1e-10, "model": 1e-10 * (1 + error), "kind": "random", "error": error,
+             "passed": abs(error) <= 0.05} for number, (table, error) in enumerate(figures)]
+
+
+def demand_outputs(root, written=(INV1,), left_out=None, unseen=None, grid=None):
+    """The outputs of niscale lib on demand, the full grid and signoff at DEMAND, under root."""
+    left_out = left_out if left_out is not None else {INV4: MISSED}
+    unseen = unseen if unseen is not None else {
+        INV1: list(zip(reports.TABLES, [0.01, -0.02, 0.03, 0.004])),
+        INV4: list(zip(reports.TABLES, [0.01, 0.07, -0.02, 0.0]))}
+    grid = grid if grid is not None else {INV1: [0.02, -0.07, 0.01]}
+    folder = root / "lib" / DEMAND
+    folder.mkdir(parents=True)
+    library = folder / f"niscale_sg13g2_{DEMAND}.lib"
+    library.write_text(f"library (niscale_sg13g2_{DEMAND}) {{ }}\n")
+    raw = {"fit_tout50": 0.01, "approximation_tout50": -0.1, "approximation_delay": 0.05}
+    build = {"corner": DEMAND, "library": str(library), "cells": list(written), "left_out": left_out,
+             "calibrations": {cell: {"worst": raw} for cell in [*written, *left_out]},
+             "indexes": {cell: [12, 14] for cell in written}, "ends": {INV1: END},
+             "axes": {"header_corner": "typ_1p20V_25C", "scale": 22.05}}
+    (folder / "build.json").write_text(json.dumps(build))
+    (folder / "unseen.json").write_text(json.dumps({
+        cell: {"passed": all(abs(error) <= 0.05 for _, error in figures), "text": f"{cell}: judged",
+               "items": demand_items(cell, figures)} for cell, figures in unseen.items()}))
+
+    checks = root / "checks"
+    checks.mkdir(exist_ok=True)
+    (checks / f"fullgrid_{DEMAND}.json").write_text(json.dumps({
+        "command": f"python -m niscale.checks.fullgrid --corner {DEMAND} --cell {INV1} --workers 2", "steps": 160,
+        "workers": 2, "wall_s": 55.2, "bound": {"percent": 5.0, "seconds": 2e-12}, "left_out": {},
+        "tables": [grid_row(cell, table, errors) for cell, errors in grid.items() for table in reports.TABLES]}))
+
+    signoff = root / "demand" / DEMAND
+    signoff.mkdir(parents=True)
+    checks = {"lock": "pass", "liberty": "pass", "arcs": "pass", "reference": "n/a", "faults": "n/a"}
+    (signoff / "report.json").write_text(json.dumps({
+        "name": DEMAND, "verdict": "PASS", "not_run": [], "figures": {},
+        "checks": {name: {"status": status, "items": []} for name, status in checks.items()},
+        "inputs": {str(library): hashlib.sha256(library.read_bytes()).hexdigest()}}))
+
+
+def test_on_demand_section_gives_each_cell_its_verdict(demand):
+    demand_outputs(demand, left_out={INV4: MISSED, INV2: REASON})
+    lines = reports.on_demand_section([reports.gather_on_demand(DEMAND, (INV1, INV2, INV4))])
+    text = "\n".join(lines)
+    assert lines[:2] == ["Corners on demand", "-----------------"]
+    assert "16 points drawn with seed 1 over the built index, 16 stratified entries" in text
+    assert "within 5 % or 2 ps, and only the cells that pass are written" in text
+    rows = [line.split("|")[1:-1] for line in lines if line.startswith(f"| {DEMAND} ")]
+    rows = [[cell.strip() for cell in row] for row in rows]
+    # inv_1: worst +3 % on the third figure, at 300 ps into 3 fF; full grid -7 % misses in every table
+    assert rows[0] == [DEMAND, INV1, "written", "4, 0", "rise_transition +3.00% at 300 ps, 3 fF", "6.631 us", "3",
+                       "1, -7.00%", "1, -7.00%", "1, -7.00%", "1, -7.00%"]
+    assert rows[1][:3] == [DEMAND, INV2, "left out"]
+    assert rows[1][3].startswith("Left out before its unseen points")
+    assert rows[2][:6] == [DEMAND, INV4, "left out", "4, 1", "cell_fall +7.00% at 200 ps, 2 fF", "none"]
+    assert rows[2][6].startswith("Not written.")
+    assert f"* {INV4} at {DEMAND}: {MISSED}." in lines and f"* {INV2} at {DEMAND}: {REASON}." in lines
+    assert (f"* {DEMAND} (``signoff run build/ondemand/{DEMAND}.toml``): ``SIGNOFF PASS``, with lock, liberty and "
+            "arcs passed and reference and faults not applicable.") in lines
+    assert f"At {DEMAND} the full grid was run as ``python -m niscale.checks.fullgrid --corner {DEMAND}" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_on_demand_worst_is_the_greatest_magnitude_in_either_order(demand, reverse):
+    figures = [("cell_rise", 0.03), ("cell_fall", -0.04), ("rise_transition", 0.01), ("fall_transition", 0.035)]
+    demand_outputs(demand, left_out={}, unseen={INV1: figures[::-1] if reverse else figures})
+    row = reports.on_demand_rows(reports.gather_on_demand(DEMAND, CELLS))[0]
+    slew = 300 if reverse else 200
+    assert row[3:5] == ["4, 0", f"cell_fall -4.00% at {slew} ps, {slew // 100:d} fF"]
+
+
+def test_on_demand_corner_goes_after_the_grid_corners(demand):
+    outputs(demand, TYPICAL)
+    demand_outputs(demand)
+    status, out = report(demand, TYPICAL, on_demand=[DEMAND])
+    assert status == 0
+    text = out.read_text()
+    assert text.index(f"\n{TYPICAL}: 1.2 V, 25 °C\n") < text.index("\nCorners on demand\n")
+    assert re.search(rf"^\| {DEMAND} +\| {INV1} +\| written ", text, re.MULTILINE)
+
+
+def test_on_demand_corner_without_unseen_figures_stops_the_report(demand, capsys):
+    outputs(demand, TYPICAL)
+    demand_outputs(demand)
+    (demand / "lib" / DEMAND / "unseen.json").unlink()
+    status, out = report(demand, TYPICAL, on_demand=[DEMAND])
+    assert status == 2 and not out.exists()
+    assert re.search(rf"cannot read .*{DEMAND}/unseen\.json", capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("json", "cannot read .*report.json"),
+    ("verdict", "cannot read .*report.json: ValueError\\(\"verdict 'MAYBE'\"\\)"),
+    ("library", "did not judge .* as it stands"),
+])
+def test_garbled_signoff_report_on_demand_stops_the_report(demand, capsys, change, message):
+    outputs(demand, TYPICAL)
+    demand_outputs(demand)
+    path = demand / "demand" / DEMAND / "report.json"
+    if change == "json":
+        path.write_text(path.read_text()[:40])
+    elif change == "verdict":
+        path.write_text(path.read_text().replace('"PASS"', '"MAYBE"'))
+    else:
+        (demand / "lib" / DEMAND / f"niscale_sg13g2_{DEMAND}.lib").write_text("library (rebuilt) { }\n")
+    status, out = report(demand, TYPICAL, on_demand=[DEMAND])
+    assert status == 2 and not out.exists()
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_corner_of_the_specification_is_no_corner_on_demand(demand):
+    with pytest.raises(reports.ReportError, match="give it with --corner"):
+        reports.gather_on_demand(TYPICAL, CELLS)
