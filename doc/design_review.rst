@@ -121,7 +121,7 @@ Cases from the second reading
 
 C1. Near the sign change of the low-supply rise delay, a 1 % error in Tout50 is larger than 5 % of the delay, and the refinement would keep adding points along the crossing. The case holds. ``tests/test_low_supply.py`` runs inv_1 at typ_0p20V_m40C into 1 fF: cell_rise is +17.7 us at 0.23 ms and -3.2 us at 0.46 ms, where Tout50 is 380 us, so 5 % of the delay needs Tout50 right to 0.04 %. The refinement is already limited by a count of added points per axis (``flow.MAX_ADDED``). For 0.4 V and below, the transition axis is to end before the delay nears zero, that end is to be written as ``max_transition``, and the cells' own output transitions are to be checked against it. This comes with step 2 and stands on the list as ``niscale:miss:low_supply_rise_crossing``.
 
-C2. A table made on demand for a supply and temperature off the grid has no measured error. The case holds for the plan. Such a corner is to get its own sixteen unseen points in ngspice, the output is to carry the measured error, and a cell that misses 5 % or 2 ps is to be refused. The on-demand command is not built yet and stands on the list as ``niscale:miss:on_demand_unmeasured``.
+C2. A table made on demand for a supply and temperature off the grid has no measured error. The case holds for the plan. Such a corner now gets its own 32 unseen points in ngspice (``niscale/ondemand.py``), drawn with a fixed seed on the built index, and a cell that misses 5 % or 2 ps at any of them is refused and printed with its figure (``tests/test_ondemand.py``, just past and just inside both bounds). The library's header says how it was judged, and ``build/lib/CORNER/unseen.json`` keeps every figure.
 
 C3. The unseen point that guards the sign-change region coincided with a calibration point. The generator in ``niscale/checks/unseen.py`` places it midway in log axes between the two slowest lattice slews and the two smallest lattice loads, and keeps the 1 % distance from every lattice point. It applies at 0.4 V and below, which step 2 builds.
 
@@ -315,6 +315,16 @@ A review of the revised plan, on a scratch build of commit 9af566f at the kit's 
      - serious
      - Each point is classed by the own solver's trajectory, by the paper's regions (``calibrate.crossing_classes``), and the bounds were measured again under this rule (``input_edge.rst``, old and new side by side).
      - ``tests/test_calibrate.py`` (equal errors on either side of Tinref get one class and one verdict, the classes by hand at the threshold and at the end of the edge, a missing or garbled crossing refused). ``python bench/raw_corners.py --points`` at the five shipped corners prints every point's class.
+   * - U4
+     - On demand between the grid supplies, the rise delay's sign change lies inside the table. At 0.45 V and 125 °C inv_8's rise delay into 1 fF crosses zero near 47 ns in ngspice, inside a scaled index that ends near 54 to 63 ns, and only 0.4 V and below searched for an axis end.
+     - serious
+     - The axis-end search and the guard point run below 0.6 V, on the grid and on demand, and wherever the own solver's delay at the smallest load has changed sign by the last scaled slew (``flow.needs_end``).
+     - ``tests/test_flow.py`` (the rule on stand-in ratios just either side of the sign change at 0.6 V and below 0.6 V, and on the solver at typ_0p45V_125C, where inv_8's axis ends at 14.9 ns against a scaled end of 55.3 ns and the solver's delay at that end is below zero). The on-demand build at typ_0p45V_125C wrote all six cells, every unseen point within the bound, and ``make fullgrid`` on inv_8 there missed none of 752 entries. On the grid the rule ends one more axis, inv_8's at typ_0p80V_125C (1.17 ns against 7.61 ns), whose unseen points were drawn again with their guard point.
+   * - U5
+     - The inversion's reference point is not a lattice point at 125 °C. The lattice's first slew is 18.6 ps at typ_1p20V_25C and 19.2 ps at typ_1p20V_125C, and at 0.8 V the 125 °C slews are 14 % shorter.
+     - minor
+     - The 125 °C corners from 0.8 V to 1.2 V take the 25 °C slew scale of their supply (``flow.scale_corner``), and the axis-end rule of U4 covers them.
+     - ``inversion.reference`` refuses a bracket whose 125 °C lattice differs from the 25 °C one in that range (``tests/test_inversion.py``). The three corners were rebuilt. At every grid supply from 0.8 V to 1.2 V the reference point is a calibration point at both temperatures for all six cells (``doc/inversion.rst``).
 
 Found in the step of the shipped corners
 ----------------------------------------

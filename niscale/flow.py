@@ -620,7 +620,7 @@ def build_corner(corner, cell_names, waveform=DRIVER, folder=LIB, workers=2):
     clock("slew scale")
     for cell in cells:
         if cell.name in listed:
-            record = CellRecord(cell.name, corner.name, waveform.name, left_out=f"listed: {listed[cell.name]}")
+            record = CellRecord(cell.name, corner.name, waveform.name, left_out=f"listed: {listed[cell.name].removeprefix('left out: ')}")
         else:
             record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)
         save_record(record, folder)

@@ -119,8 +119,11 @@ def build(corner, cell_names, waveform=DRIVER, folder=flow.LIB, workers=2):
     if kit.listed(corner):
         raise OnDemandError(f"{corner.name} is a corner of the specification; build it with --corner")
     built = flow.build_corner(corner, cell_names, waveform, folder, workers)
+    seconds = dict(built.seconds)
+    clock = flow.Clock(seconds)
     written = [name for name in cell_names if name in built.cells]
     verdicts = judge(corner, built.library, written, waveform, workers) if written else {}
+    clock("unseen points")
     records = flow.load_records(corner.name, waveform, folder)
     for name, verdict in verdicts.items():
         record, _ = records[name]
@@ -130,7 +133,7 @@ def build(corner, cell_names, waveform=DRIVER, folder=flow.LIB, workers=2):
             record.left_out = f"unseen points missed: {verdict.text()}"
         flow.save_record(record, folder)
     index = flow.scaled_index(corner)
-    final = flow.assemble(corner, index, waveform, folder, cell_names)
+    final = flow.assemble(corner, index, waveform, folder, cell_names, seconds)
     if folder == flow.LIB and final.cells:
         configuration(corner, final.cells, SIGNOFF / f"{corner.name}.toml", waveform)
     Path(final.library).parent.joinpath("unseen.json").write_text(json.dumps(

@@ -366,3 +366,7 @@ def test_build_corner_leaves_a_listed_cell_out_and_builds_the_rest(tmp_path, mon
     assert built == ["sg13g2_inv_1"]
     assert [(record.cell, record.left_out) for record in saved] == \
         [("sg13g2_inv_1", ""), ("sg13g2_inv_8", "listed: left out with its figure")]
+    path.write_text("sg13g2:liberty:sg13g2_inv_8/slow_1p08V_125C/present   left out: paths +10.3 %\n")
+    saved.clear()
+    flow.build_corner("slow_1p08V_125C", ["sg13g2_inv_8"], folder=tmp_path)
+    assert saved[0].left_out == "listed: paths +10.3 %"

@@ -119,6 +119,7 @@ def test_only_the_cells_that_pass_are_written(stubbed):
     assert set(liberty.read_library(path)) == {"sg13g2_inv_1"}
     assert "Off the specification's list" in path.read_text()
     assert json.loads((path.parent / "unseen.json").read_text())["sg13g2_inv_2"]["passed"] is False
+    assert {"unseen points", "library written"} <= set(json.loads((path.parent / "build.json").read_text())["seconds"])
 
 
 def test_the_command_prints_a_refused_cell_and_fails_when_none_passes(stubbed, capsys):
