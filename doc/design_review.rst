@@ -338,3 +338,10 @@ Found in the step of the shipped corners
 * **inv_8 is left out at slow_1p08V_125C.** In the same two builds, inv_1 into inv_8, then inv_2 and inv_4 (``paths_inverters``), read +10.4 % and +10.3 % slow in OpenSTA at the rising input, against the 10 % bound. Timed stage by stage (a scratch script), the first stage carries +23.4 ps of the path's +28.9 ps: OpenSTA gives 137 ps where ngspice gives 113.6 ps. inv_8's pin capacitance is the charge over the swing while the input edge is in flight, 22.9 fF, while the charge that inv_1 moves by its own 50 % crossing is 17.0 fF over half the swing, and inv_1's table reads 113.6 ps at about 18.5 fF of load. That charge would bring the stage within 2 %, but the same rule gives inv_1 2.57 fF, past signoff's factor of 1.35 from its charge over the swing (3.55 fF, a scratch run of ``signoff run --only arcs``). A cell that the list names at a corner is now left out there (``flow.listed_out``), so inv_8 stands on the list at slow_1p08V_125C with these figures, and the bias itself as ``niscale:miss:pin_capacitance_full_swing``: paths_inv1_inv4 reads +8.8 to +9.9 % at every corner of 0.6 V and above.
 * **The playback of buf_4 stops at fast_1p65V_m40C, and buf_4 is left out there.** ngspice leaves the playback run of its fitted equations with an overflow in the output stage's NMOS B source (-2.7e224 times -1.5e228) after a Newton step has put its Vds near -10 V, so the own solver check has no playback to be held to and the gates of that corner failed in the builds of commits b65d534 and 440ccfc. Holding the deck's reverse exponent at 80 thermal voltages let that run finish, but buf_4's playback at typ_1p00V_125C, which had run before, then stopped in its PMOS (pwr of 3.3e221). Holding the overdrive within 10 V as well stopped both, with Vds near 1e180 in a Newton step. The deck was put back as it was, and buf_4 stands on the list at fast_1p65V_m40C until its playback runs.
 * **inv_8 is left out at typ_0p60V_25C.** ``make fullgrid`` on the libraries of commit b65d534 judged 87,492 entries of the six cells at the 23 corners, and one missed: inv_8's rise_transition at 6.72 ns into 1 fF, +5.15 % (ngspice 982.6 ps, table 1033.2 ps), between the lattice's middle and slowest slews. It stands on the list with that figure, as inv_1 at typ_0p60V_m40C once did for one entry.
+
+Found in the step of the inversion and the tables on demand
+-----------------------------------------------------------
+
+* **The hot corner at 0.8 V now ends inv_8's slew axis.** On the 25 °C scale the slews of typ_0p80V_125C reach 7.61 ns, and the own solver's rise delay of inv_8 into 1 fF has changed sign by then, so the rule of U4 ends its axis where the delay is 10 % of Tout50, at 1.17 ns. inv_8's ``max_transition`` there is that end. The corner's gates and its full grid pass with it (figures in ``corners.rst``). The other cells and the corners of 1.0 and 1.2 V keep their axes.
+* **The list printer refused every inversion row once the search existed.** Its rule was written for the locked placeholder, so an edge that missed 30 mV could not have stood on the list with its figure. A row now fails where the search's last result for that edge agrees, or where the row still gives the placeholder, and the inversion command itself fails where the list and the agreement differ.
+* **The surrogate's rise supply lies above ngspice's for every cell.** The rise crossings of the six cells are 4.9 to 11.0 mV higher from the surrogate, and the fall crossings -3.0 to +6.9 mV off (``inversion.rst``). All twelve agree within 30 mV, so their rows left the list.
