@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,9 @@ def load_bench(name):
     path = Path(__file__).resolve().parent.parent / "bench" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
     module = importlib.util.module_from_spec(spec)
+
+    # registered, so that a process pool can find the module's functions by name
+    sys.modules[spec.name] = module
     spec.loader.exec_module(module)
     return module
 

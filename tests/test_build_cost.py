@@ -11,6 +11,7 @@ cost = load_bench("build_cost")
 SAMPLE = Path(__file__).resolve().parent.parent / "samples" / "niscale_sg13g2_typ_1p20V_25C.lib"
 CORNER = "typ_1p20V_25C"
 CELL = "sg13g2_inv_1"
+OTHER = "sg13g2_inv_4"
 
 
 # CHUNKS
@@ -63,10 +64,13 @@ def test_ratio_over_no_build_fails():
 def test_written_entries_of_the_sample():
     from niscale import liberty
 
-    points, waveform = cost.written_entries(SAMPLE, CELL)
-    table = liberty.read_cell(SAMPLE, CELL).arcs[0].cell_rise
-    assert len(points) == len(table.index_1) * len(table.index_2) > 100
-    assert len(set(points)) == len(points)
+    found, waveform = cost.written_entries(SAMPLE, [CELL, OTHER])
+    assert list(found) == [CELL, OTHER]
+    for name, points in found.items():
+        table = liberty.read_cell(SAMPLE, name).arcs[0].cell_rise
+        assert len(points) == len(table.index_1) * len(table.index_2) > 100
+        assert len(set(points)) == len(points)
+    points = found[CELL]
     assert points[0] == pytest.approx((1.86e-11, 1e-15), rel=1e-6)
     assert points[1] == pytest.approx((1.86e-11, 2.1993987e-15), rel=1e-6)
     assert waveform.duration > 1.0
@@ -74,19 +78,24 @@ def test_written_entries_of_the_sample():
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(cost.BenchError, match="no library at"):
-        cost.written_entries(tmp_path / "none.lib", CELL)
+        cost.written_entries(tmp_path / "none.lib", [CELL])
 
 
 def test_cell_missing_from_the_library_fails(library_without):
-    with pytest.raises(cost.BenchError, match=f"lacks {CELL}"):
-        cost.written_entries(library_without(CELL), CELL)
+    with pytest.raises(cost.BenchError, match=f"lacks {CELL} "):
+        cost.written_entries(library_without(CELL), [CELL])
+
+
+def test_every_missing_cell_is_named(library_without):
+    with pytest.raises(cost.BenchError, match=f"lacks {CELL}, sg13g2_inv_2 "):
+        cost.written_entries(library_without(CELL, "sg13g2_inv_2"), [CELL, "sg13g2_inv_2"])
 
 
 def test_garbled_library_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n")
     with pytest.raises(cost.BenchError, match="cannot read"):
-        cost.written_entries(path, CELL)
+        cost.written_entries(path, [CELL])
 
 
 # MEASURED RUNS
@@ -121,28 +130,47 @@ def steps_folder(tmp_path, corner_steps, cell_steps):
     folder = tmp_path / "typ_1p20V_25C"
     (folder / "cells").mkdir(parents=True)
     (folder / "build.json").write_text(json.dumps({"seconds": corner_steps}))
-    (folder / "cells" / "sg13g2_inv_1.json").write_text(json.dumps({"seconds": cell_steps}))
+    for name, steps in cell_steps.items():
+        (folder / "cells" / f"{name}.json").write_text(json.dumps({"seconds": steps}))
     return folder / "niscale_sg13g2_typ_1p20V_25C.lib"
 
 
 def test_build_steps_against_hand_values(tmp_path):
-    library = steps_folder(tmp_path, {"device sweeps and fits": 2.5, "slew scale": 0.25, "sg13g2_inv_1": 4.0,
+    library = steps_folder(tmp_path, {"device sweeps and fits": 2.5, "slew scale": 0.25, CELL: 4.0, OTHER: 1.5,
                                       "library written": 0.125},
-                           {"fits read and slew axis end": 0.5, "waiting for the lattice runs": 3.5})
-    rows = cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
-    assert list(rows) == ["device sweeps and fits", "slew scale", "sg13g2_inv_1: fits read and slew axis end",
-                          "sg13g2_inv_1: waiting for the lattice runs", "library written", cost.REST]
-    # 8 - 2.5 - 0.25 - 4 - 0.125
-    assert rows[cost.REST] == pytest.approx(1.125)
+                           {CELL: {"fits read and slew axis end": 0.5, "waiting for the lattice runs": 3.5},
+                            OTHER: {"refinement and tables": 1.5}})
+    rows = cost.build_steps(library, [CELL, OTHER], cost.Run(wall=10.0, cpu=13.0, output=""))
+    assert list(rows) == ["device sweeps and fits", "slew scale", f"{CELL}: fits read and slew axis end",
+                          f"{CELL}: waiting for the lattice runs", f"{OTHER}: refinement and tables",
+                          "library written", cost.REST]
+    # 10 - 2.5 - 0.25 - 4 - 1.5 - 0.125
+    assert rows[cost.REST] == pytest.approx(1.625)
+    assert cost.cell_wall(rows, CELL) == pytest.approx(4.0)
+    assert cost.cell_wall(rows, OTHER) == pytest.approx(1.5)
 
 
 def test_build_steps_missing_or_of_another_cell_fail(tmp_path):
-    library = steps_folder(tmp_path, {"sg13g2_inv_4": 4.0}, {"refinement and tables": 1.0})
-    with pytest.raises(cost.BenchError, match="do not name sg13g2_inv_1"):
-        cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
-    (library.parent / "build.json").unlink()
+    library = steps_folder(tmp_path, {"sg13g2_inv_4": 4.0}, {CELL: {"refinement and tables": 1.0},
+                                                             OTHER: {"refinement and tables": 4.0}})
+    with pytest.raises(cost.BenchError, match=f"do not name {CELL}$"):
+        cost.build_steps(library, [CELL, OTHER], cost.Run(wall=8.0, cpu=11.0, output=""))
+    (library.parent / "cells" / f"{OTHER}.json").unlink()
     with pytest.raises(cost.BenchError, match="cannot read the build's step times"):
-        cost.build_steps(library, "sg13g2_inv_1", cost.Run(wall=8.0, cpu=11.0, output=""))
+        cost.build_steps(library, [CELL, OTHER], cost.Run(wall=8.0, cpu=11.0, output=""))
+
+
+def test_garbled_step_times_fail(tmp_path):
+    library = steps_folder(tmp_path, {CELL: 4.0}, {CELL: {"refinement and tables": 1.0}})
+    (library.parent / "build.json").write_text('{"seconds": ')
+    with pytest.raises(cost.BenchError, match="cannot read the build's step times"):
+        cost.build_steps(library, [CELL], cost.Run(wall=8.0, cpu=11.0, output=""))
+
+
+# CHILD
+
+def test_child_without_a_cell_fails():
+    assert cost.main(["characterise", str(SAMPLE), CORNER, "2"]) == 2
 
 
 # FULL CHARACTERISATION
@@ -151,14 +179,20 @@ def test_build_steps_missing_or_of_another_cell_fail(tmp_path):
 def test_chunked_runs_match_one_run_of_all_points():
     from niscale import kit, measure, netlist
 
-    points, waveform = cost.written_entries(SAMPLE, CELL)
-    chosen = [points[0], points[13], points[40]]
-    chunks, results = cost.characterise(chosen, waveform, CORNER, CELL, 2)
-    assert chunks == [[0, 2], [1]]
-    whole = measure.pulse_points(netlist.read_cell(CELL), kit.corner(CORNER), chosen, netlist="kit",
-                                 steps=measure.STEPS, waveform=waveform)
-    for apart, together in zip(results, whole):
-        assert (apart.slew, apart.load) == (together.slew, together.load)
-        for edge in ("rise", "fall"):
-            assert getattr(apart, edge).delay == pytest.approx(getattr(together, edge).delay, rel=1e-3)
-            assert getattr(apart, edge).transition == pytest.approx(getattr(together, edge).transition, rel=1e-3)
+    found, waveform = cost.written_entries(SAMPLE, [CELL, OTHER])
+    work = {CELL: [found[CELL][0], found[CELL][13], found[CELL][40]], OTHER: [found[OTHER][5], found[OTHER][60]]}
+    characterised = cost.characterise(work, waveform, CORNER, 2)
+    assert list(characterised) == [CELL, OTHER]
+    assert characterised[CELL][0] == [[0, 2], [1]]
+    assert characterised[OTHER][0] == [[0], [1]]
+    for name, points in work.items():
+        _, results, cpu = characterised[name]
+        assert cpu > 0.0
+        whole = measure.pulse_points(netlist.read_cell(name), kit.corner(CORNER), points, netlist="kit",
+                                     steps=measure.STEPS, waveform=waveform)
+        for apart, together in zip(results, whole):
+            assert (apart.slew, apart.load) == (together.slew, together.load)
+            for edge in ("rise", "fall"):
+                assert getattr(apart, edge).delay == pytest.approx(getattr(together, edge).delay, rel=1e-3)
+                assert getattr(apart, edge).transition == pytest.approx(getattr(together, edge).transition,
+                                                                        rel=1e-3)
