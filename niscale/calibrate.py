@@ -37,6 +37,7 @@ DROPPED = (1, 2)          # middle slew at the largest load; 3 x 3 less one give
 MAX_RUNS = 8
 EDGES = ("rise", "fall")
 QUANTITIES = ("tout50", "transition")
+NET1 = "net1_tout50"      # a buffer's net1 crossing, kept beside its output's solution for the input classes
 CALIB = kit.ROOT / "build" / "calib"
 
 
@@ -119,7 +120,9 @@ def solved_classes(cell_model, vdd, points, solution, waveform):
     slews = np.array([point[0] for point in points])
     loads = np.array([point[1] for point in points])
     crossings = {edge: solution[edge]["tout50"] for edge in EDGES}
-    if isinstance(cell_model, model.Buffer):
+    if isinstance(cell_model, model.Buffer) and all(NET1 in solution[edge] for edge in EDGES):
+        crossings = {edge: solution[edge][NET1] for edge in EDGES}
+    elif isinstance(cell_model, model.Buffer):
         found = solver.chain_timings(cell_model, vdd, slews * waveform.duration, loads, waveform=waveform, node="net1")
         crossings = {edge: found[edge].tout50 for edge in EDGES}
     return {edge: crossing_classes(cell_model, vdd, slews, loads, edge, crossings[edge], waveform) for edge in EDGES}
@@ -127,14 +130,23 @@ def solved_classes(cell_model, vdd, points, solution, waveform):
 
 def solve(cell_model, vdd, slews, loads, waveform=DRIVER):
     """Own solver's Tout50, output transition and delay of both edges at the (slew, load) points (Liberty
-    slews, s), driven by `waveform`, an edge of niscale.edge."""
-    slews = np.asarray(slews, dtype=float)
-    timings = solver.timings(cell_model, vdd, slews * waveform.duration, np.asarray(loads, dtype=float),
-                             waveform=waveform)
-    return {edge: {"tout50": np.asarray(timing.tout50, dtype=float).tolist(),
-                   "transition": np.asarray(timing.transition, dtype=float).tolist(),
-                   "delay": np.asarray(timing.delay, dtype=float).tolist()}
-            for edge, timing in timings.items()}
+    slews, s), driven by `waveform`, an edge of niscale.edge. Of a buffer, each edge also holds net1's
+    Tout50 under NET1, from the same integration."""
+    tin = np.asarray(slews, dtype=float) * waveform.duration
+    loads = np.asarray(loads, dtype=float)
+    net1 = {}
+    if isinstance(cell_model, model.Buffer):
+        nodes = solver.chain_nodes(cell_model, vdd, tin, loads, waveform=waveform)
+        timings, net1 = nodes["output"], nodes["net1"]
+    else:
+        timings = solver.timings(cell_model, vdd, tin, loads, waveform=waveform)
+    found = {edge: {"tout50": np.asarray(timing.tout50, dtype=float).tolist(),
+                    "transition": np.asarray(timing.transition, dtype=float).tolist(),
+                    "delay": np.asarray(timing.delay, dtype=float).tolist()}
+             for edge, timing in timings.items()}
+    for edge, timing in net1.items():
+        found[edge][NET1] = np.asarray(timing.tout50, dtype=float).tolist()
+    return found
 
 
 def solve_points(cell_model, vdd, points, waveform=DRIVER, known=None):
@@ -145,16 +157,24 @@ def solve_points(cell_model, vdd, points, waveform=DRIVER, known=None):
                                  if (float(slew), float(load)) not in known))
     if missing:
         found = solve(cell_model, vdd, [key[0] for key in missing], [key[1] for key in missing], waveform)
+        kept = QUANTITIES + ((NET1,) if NET1 in found[EDGES[0]] else ())
         for number, key in enumerate(missing):
-            known[key] = {(edge, quantity): found[edge][quantity][number] for edge in EDGES for quantity in QUANTITIES}
+            known[key] = {(edge, quantity): found[edge][quantity][number] for edge in EDGES for quantity in kept}
     return known
 
 
 def lattice_solution(points, solved):
-    """solve()'s form at the lattice points, from a solve_points dictionary."""
+    """solve()'s form at the lattice points, from a solve_points dictionary; a buffer's net1 crossings too
+    where every point holds them."""
     keys = [(float(slew), float(load)) for slew, load in points]
-    return {edge: {quantity: [solved[key][(edge, quantity)] for key in keys] for quantity in QUANTITIES}
+    kept = QUANTITIES + ((NET1,) if all((EDGES[0], NET1) in solved[key] for key in keys) else ())
+    return {edge: {quantity: [solved[key][(edge, quantity)] for key in keys] for quantity in kept}
             for edge in EDGES}
+
+
+def without_net1(solution):
+    return {edge: {quantity: values for quantity, values in found.items() if quantity != NET1}
+            for edge, found in solution.items()}
 
 
 @dataclass
@@ -318,6 +338,7 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
               "ramp": ramp if ramp is not None else solve(cell_model, corner.vdd, slews, loads, RAMP)}
     classes = {"edge": solved_classes(cell_model, corner.vdd, points, solved["edge"], waveform),
                "ramp": solved_classes(cell_model, corner.vdd, points, solved["ramp"], RAMP)}
+    solved = {kind: without_net1(solution) for kind, solution in solved.items()}
     checks = raw_checks(cell_model, points, ngspice, raw, solved, grid.loads, classes)
     capacitance = float(np.median([result.capacitance for result in results]))
     in_flight = float(np.median([result.in_flight for result in results]))
@@ -408,20 +429,31 @@ def share_reading(grid, nodes, shares, loads, load, offset, point_share=None):
 
 
 class Shape:
-    """The own solver's tables on the library's edge, each point solved once for both edges and kept."""
+    """The own solver's tables on the library's edge, each point solved once for both edges and kept.
 
-    def __init__(self, cell_model, vdd, waveform=DRIVER, solved=None):
+    With the calibration's `lattice`, each prefetch also solves every slew, held inside the lattice, at the
+    lattice loads, where the corrected tables read the delay share.
+    """
+
+    def __init__(self, cell_model, vdd, waveform=DRIVER, solved=None, lattice=None):
         self.cell_model = cell_model
         self.vdd = vdd
         self.waveform = waveform
         self.solved = {} if solved is None else solved
+        self.lattice = lattice
 
     def _mesh(self, slews, loads):
         return np.meshgrid(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float), indexing="ij")
 
     def prefetch(self, slews, loads):
-        """Solve every point not yet solved, in one batch."""
-        solve_points(self.cell_model, self.vdd, zip(np.ravel(slews), np.ravel(loads)), self.waveform, self.solved)
+        """Solve every point not yet solved, in one batch, because a batch costs about the same for one point
+        as for hundreds."""
+        slews, loads = np.ravel(slews), np.ravel(loads)
+        if self.lattice is not None:
+            held = np.clip(np.unique(slews), self.lattice.slews[0], self.lattice.slews[-1])
+            slew, load = self._mesh(held, self.lattice.loads)
+            slews, loads = np.concatenate([slews, slew.ravel()]), np.concatenate([loads, load.ravel()])
+        solve_points(self.cell_model, self.vdd, zip(slews, loads), self.waveform, self.solved)
 
     def at_points(self, edge, quantity, points):
         keys = [(float(slew), float(load)) for slew, load in points]
@@ -466,10 +498,10 @@ class Surrogate(Shape):
         if waveform.name != calibration.waveform:
             raise CalibrationError(f"{calibration.cell} {calibration.corner}: calibrated on the {calibration.waveform} "
                                    f"edge, not on {waveform.name}")
-        super().__init__(cell_model, vdd, waveform, dict(solved or {}))
-        self.calibration = calibration
         self.slews = np.array(calibration.slews)
         self.loads = np.array(calibration.loads)
+        super().__init__(cell_model, vdd, waveform, dict(solved or {}), Lattice(self.slews, self.loads))
+        self.calibration = calibration
         runs = [(float(slew), float(load)) for slew, load in calibration.points]
         lattice = calibration.solved["edge"]
         self.solved.update({run: {(edge, quantity): lattice[edge][quantity][number]
@@ -488,11 +520,6 @@ class Surrogate(Shape):
     def share(self, tout50, slews):
         """Delay over Tout50 on the library's edge."""
         return (tout50 - slews * self.waveform.middle) / tout50
-
-    def prefetch(self, slews, loads):
-        super().prefetch(slews, loads)
-        slews = np.clip(np.unique(np.ravel(slews)), self.slews[0], self.slews[-1])
-        super().prefetch(*self._mesh(slews, self.loads))
 
     def ratio(self, edge, quantity, slew, load):
         """The ngspice over solver ratio at (slew, load) arrays of one shape, by share_reading."""

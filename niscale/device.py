@@ -129,3 +129,66 @@ def current_slope(params, width, vgs, vds):
     gate_slope = parts.gate * (1.0 - parts.gate) * params.eta / parts.slope
     total = parts.sub + parts.strong
     return parts.gate * total, gate_slope * total + parts.gate * (sub_slope + strong_slope)
+
+
+class Bank:
+    """Several devices evaluated in one pass, one per leading row of the bias arrays, with the terms of their
+    parameters alone worked out once.
+
+    The arithmetic of each row is that of `current_slope`, in the same order, because the solver's tables must
+    not move when it evaluates its devices together.
+    """
+
+    def __init__(self, devices):
+        def stacked(values):
+            return np.stack([np.atleast_1d(np.asarray(value, dtype=float)) for value in values])
+
+        self.size = len(devices)
+        self.vth0, self.eta, self.alpha, self.lam, self.ut = (
+            stacked(getattr(params, name) for params, _ in devices) for name in ("vth0", "eta", "alpha", "lam", "ut"))
+        n = stacked(params.n for params, _ in devices)
+        self.slope = n * self.ut
+        self.width_smoothing = SMOOTHING * self.slope
+        self.half_alpha = self.alpha / 2.0
+        self.klin_width = stacked(params.klin * width for params, width in devices)
+        self.ksat_width = stacked(params.ksat * width for params, width in devices)
+        self.i0_width = stacked(params.i0 * width for params, width in devices)
+
+    def current_slope(self, vgs, vds, sloped=None):
+        """Currents of every row, and their slopes in Vds for the first `sloped` rows (all by default)."""
+        vov = vgs - (self.vth0 - self.eta * vds)
+        scaled = vov / self.width_smoothing
+        tail = np.log1p(np.exp(-np.abs(scaled)))
+        drive = self.width_smoothing * (np.maximum(scaled, 0.0) + tail)
+        half = np.power(drive, self.half_alpha)
+        full = np.power(drive, self.alpha)
+        linear = self.klin_width * half * vds
+        lam_factor = 1.0 + self.lam * vds
+        saturated = self.ksat_width * full * lam_factor
+        norm = np.power(np.abs(linear) ** KNEE + saturated ** KNEE, 1.0 / KNEE)
+        strong = linear * saturated / norm
+        decay = np.exp(-vds / self.ut)
+        sub = self.i0_width * (1.0 - decay)
+        gate = logistic(vov / self.slope)
+        total = sub + strong
+        current = gate * total
+        if sloped == 0:
+            return current, None
+
+        rows = slice(0, self.size if sloped is None else sloped)
+        if sloped is not None and sloped < self.size:
+            vds, scaled, tail, drive, half, full, linear, lam_factor, saturated, norm, strong, decay, gate, total = (
+                value[rows] for value in (vds, scaled, tail, drive, half, full, linear, lam_factor, saturated, norm,
+                                          strong, decay, gate, total))
+
+        # logistic(scaled), with the softplus tail of the drive, as |-x| is |x|
+        drive_slope = np.exp(-(np.maximum(-scaled, 0.0) + tail)) * self.eta[rows]
+        linear_slope = self.klin_width[rows] * (self.half_alpha[rows] * half / drive * drive_slope * vds + half)
+        saturated_slope = self.ksat_width[rows] * (self.alpha[rows] * full / drive * drive_slope * lam_factor
+                                                   + full * self.lam[rows])
+        norm_slope = (np.power(np.abs(linear), KNEE - 1.0) * np.sign(linear) * linear_slope
+                      + np.power(saturated, KNEE - 1.0) * saturated_slope) * np.power(norm, 1.0 - KNEE)
+        strong_slope = (linear_slope * saturated + linear * saturated_slope - strong * norm_slope) / norm
+        sub_slope = self.i0_width[rows] * decay / self.ut[rows]
+        gate_slope = gate * (1.0 - gate) * self.eta[rows] / self.slope[rows]
+        return current, gate_slope * total + gate * (sub_slope + strong_slope)

@@ -462,10 +462,19 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     with ThreadPoolExecutor(max_workers=1) as pool:
         runs = pool.submit(calibrate.run_lattice, cell, corner, slew_range, load_range, "written", waveform)
         try:
+            # The lattice's nine nodes and the first round of the refinement go in one batch; the lattice
+            # alone is solved again where that batch fails, so its own failure still names the lattice.
+            shape = calibrate.Shape(cell_model, corner.vdd, waveform, solved, grid)
+            nodes = np.meshgrid(grid.slews, grid.loads, indexing="ij")
+            first = np.array(tables.mesh_points(slews, loads))
+            try:
+                shape.prefetch(np.concatenate([nodes[0].ravel(), first[:, 0]]),
+                               np.concatenate([nodes[1].ravel(), first[:, 1]]))
+            except solver.SolverError:
+                pass
             calibrate.solve_points(cell_model, corner.vdd, grid.points, waveform, solved)
             ramp = calibrate.solve(cell_model, corner.vdd, [point[0] for point in grid.points],
                                    [point[1] for point in grid.points], calibrate.RAMP)
-            shape = calibrate.Shape(cell_model, corner.vdd, waveform, solved)
 
             def ahead(slews, loads):
                 if runs.done():

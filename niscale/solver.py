@@ -36,11 +36,18 @@ class _Points:
     start: np.ndarray         # V, driver's Vds before the ramp
     shape: tuple              # input level against time as a share of the edge
 
-    def current(self, vin, vout):
+    def __post_init__(self):
+        self.bank = device.Bank([(self.driver, self.driver.width), (self.other, self.other.width)])
+
+    def gates(self, vin):
+        """Gate biases of the driver and the opposing device, for `current`."""
+        return np.array([vin, self.vdd - vin])
+
+    def current(self, vin, vout, gates=None):
         """Current into the output node, opposing device minus driver, and its slope in vout."""
-        driver, driver_slope = device.current_slope(self.driver, self.driver.width, vin, vout)
-        other, other_slope = device.current_slope(self.other, self.other.width, self.vdd - vin, self.vdd - vout)
-        return other - driver, -other_slope - driver_slope
+        currents, slopes = self.bank.current_slope(self.gates(vin) if gates is None else gates,
+                                                   np.array([vout, self.vdd - vout]))
+        return currents[1] - currents[0], -slopes[1] - slopes[0]
 
 
 def _stack(devices, counts):
@@ -84,20 +91,22 @@ def _safeguarded(residual_of, guess, capacitance, vdd, name, tolerance=RESIDUAL)
     high = np.full_like(guess, 1.5 * vdd)
     last = np.full_like(guess, np.inf)
     before = np.full_like(guess, np.inf)
+    scale = capacitance * vdd
     for _ in range(NEWTON):
         residual, slope = residual_of(guess)
-        done = np.abs(residual) / (capacitance * vdd) <= tolerance
-        if np.all(done):
+        done = np.abs(residual) / scale <= tolerance
+        if done.all():
             return guess
         above = residual > 0.0
-        high = np.where(above, np.minimum(high, guess), np.minimum(high, guess - residual / capacitance))
-        low = np.where(above, np.maximum(low, guess - residual / capacitance), np.maximum(low, guess))
+        bound = guess - residual / capacitance
+        high = np.minimum(high, np.where(above, guess, bound))
+        low = np.maximum(low, np.where(above, bound, guess))
         newton = guess - residual / slope
         accepted = (newton > low) & (newton < high) & (np.abs(newton - guess) <= 0.5 * before)
         following = np.where(accepted, newton, 0.5 * (low + high))
         before, last = last, np.abs(following - guess)
         guess = np.where(done, guess, following)
-    worst = np.max(np.abs(residual) / (capacitance * vdd))
+    worst = np.max(np.abs(residual) / scale)
     raise SolverError(f"Newton left a charge error of {worst:.2g} C Vdd in {name} after {NEWTON} rounds")
 
 
@@ -122,9 +131,10 @@ def _integrate(points, times):
             carried = (vout[:, k - 1] - vout[:, k - 2]) * step / (times[:, k - 1] - times[:, k - 2])
             guess = np.clip(guess + carried, -0.5 * vdd, 1.5 * vdd)
         held = {}
+        gates = points.gates(vin[:, k])
 
         def residual_of(value):
-            current, slope = points.current(vin[:, k], value)
+            current, slope = points.current(None, value, gates)
             held["current"] = current
             return capacitance * value - 0.5 * step * current - known, capacitance - 0.5 * step * slope
 
@@ -286,6 +296,12 @@ class _Chain:
     start: tuple              # V, net1 and the output before the edge
     shape: tuple
 
+    def __post_init__(self):
+        first = [(item, item.width) for item in self.first]
+        second = [(item, item.width) for item in self.second]
+        self.output_bank = device.Bank(second)
+        self.net1_bank = device.Bank(first + second + second)
+
     def vin(self, times):
         level = np.interp(times / self.ramp[:, None], *self.shape)
         return self.vdd * np.where(self.rising[:, None], level, 1.0 - level)
@@ -297,9 +313,21 @@ class _Chain:
         pull_up, up_slope = device.current_slope(pmos, pmos.width, self.vdd - vg, self.vdd - v)
         return pull_up - pull_down, -up_slope - down_slope
 
-    def gate_slope(self, stage, vg, v):
+    def output_current(self, vg, v):
+        """`current` of the second stage."""
+        currents, slopes = self.output_bank.current_slope(np.array([vg, self.vdd - vg]), np.array([v, self.vdd - v]))
+        return currents[1] - currents[0], -slopes[1] - slopes[0]
+
+    def net1_terms(self, vin, node1, out):
+        """`current` of the first stage at net1, and the slope of the second stage's current in its gate (a
+        central difference of GATE_STEP), in one pass over the devices."""
         step = GATE_STEP * self.vdd
-        return (self.current(stage, vg + step, v)[0] - self.current(stage, vg - step, v)[0]) / (2.0 * step)
+        up, down = node1 + step, node1 - step
+        currents, slopes = self.net1_bank.current_slope(
+            np.array([vin, self.vdd - vin, up, self.vdd - up, down, self.vdd - down]),
+            np.array([node1, self.vdd - node1, out, self.vdd - out, out, self.vdd - out]), 2)
+        gate = ((currents[3] - currents[2]) - (currents[5] - currents[4])) / (2.0 * step)
+        return currents[1] - currents[0], -slopes[1] - slopes[0], gate
 
 
 
@@ -349,25 +377,28 @@ def _integrate_chain(chain, times):
         known2 = c22 * out[:, k - 1] - coupling2 * net1[:, k - 1] + half * present2
         held = {"out": out[:, k - 1].copy()}
 
+        # Each solve returns right after its residual at the value it returns, so the currents and slopes of
+        # the last residuals are those at the step's solution and are kept rather than worked out again.
         def output_residual(value, node1):
-            current, slope = chain.current(chain.second, node1, value)
+            current, slope = chain.output_current(node1, value)
+            held["current2"], held["slope2"] = current, slope
             return c22 * value - coupling2 * node1 - half * current - known2, c22 - half * slope
 
         def net1_residual(node1):
             value = _safeguarded(lambda guess: output_residual(guess, node1), held["out"], c22, vdd, f"step {k}",
                                  INNER)
             held["out"] = value
-            current, slope = chain.current(chain.first, vin[:, k], node1)
+            current, slope, gate = chain.net1_terms(vin[:, k], node1, value)
+            held["current1"] = current
             residual = c11 * node1 - coupling2 * value - half * current - known1
-            _, out_slope = chain.current(chain.second, node1, value)
-            follows = (coupling2 + half * chain.gate_slope(chain.second, node1, value)) / (c22 - half * out_slope)
+            follows = (coupling2 + half * gate) / (c22 - half * held["slope2"])
             return residual, c11 - half * slope - coupling2 * follows
 
+        # The output at the step's net1 is the inner solve's last value, held a thousand times tighter than
+        # RESIDUAL, so a solve of its own would stop at its first residual.
         net1[:, k] = _safeguarded(net1_residual, net1[:, k - 1], least, vdd, f"step {k}")
-        out[:, k] = _safeguarded(lambda guess: output_residual(guess, net1[:, k]), held["out"], c22, vdd,
-                                 f"step {k}")
-        present1, _ = chain.current(chain.first, vin[:, k], net1[:, k])
-        present2, _ = chain.current(chain.second, net1[:, k], out[:, k])
+        out[:, k] = held["out"]
+        present1, present2 = held["current1"], held["current2"]
     return net1, out
 
 
@@ -418,6 +449,11 @@ def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="out
     """
     if node not in ("net1", "output"):
         raise SolverError(f"node must be 'net1' or 'output', got {node!r}")
+    return chain_nodes(buffer, vdd, tin, cload, edges, waveform)[node]
+
+
+def chain_nodes(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP):
+    """`chain_timings` of net1 and of the output from the same integration, by node ("net1", "output")."""
     if not isinstance(buffer, model.Buffer):
         raise SolverError(f"expected a Buffer, got {type(buffer).__name__}")
     for edge in edges:
@@ -449,11 +485,11 @@ def chain_timings(buffer, vdd, tin, cload, edges=EDGES, waveform=RAMP, node="out
         share = np.where(rises, values, vdd - values) / vdd
         if np.any(share >= 1.0 - LEVELS[0]):
             raise SolverError(f"{name} starts at {np.max(share):.1%} of its swing, past its first crossing")
-    solved = _chain_solve(chain, rising)
-    tout50, transition = solved[0 if node == "net1" else 1]
     found = {}
-    for number, edge in enumerate(edges):
-        part = slice(number * size, (number + 1) * size)
-        edge_tout50 = tout50[part].reshape(grid)
-        found[edge] = Timing(edge_tout50, edge_tout50 - middle * tin, transition[part].reshape(grid))
+    for node, (tout50, transition) in zip(("net1", "output"), _chain_solve(chain, rising)):
+        found[node] = {}
+        for number, edge in enumerate(edges):
+            part = slice(number * size, (number + 1) * size)
+            edge_tout50 = tout50[part].reshape(grid)
+            found[node][edge] = Timing(edge_tout50, edge_tout50 - middle * tin, transition[part].reshape(grid))
     return found

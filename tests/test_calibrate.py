@@ -199,6 +199,55 @@ def test_crossing_classes_refuse_a_missing_or_garbled_crossing(crossings):
                                    calibrate.DRIVER)
 
 
+def cases_buffer():
+    import dataclasses
+
+    from niscale import model
+
+    inverter = cases_inverter()
+    return model.Buffer(inverter, dataclasses.replace(inverter, wn=3 * inverter.wn, wp=3 * inverter.wp))
+
+
+def test_a_buffers_classes_come_from_the_net1_crossings_solved_with_its_output(monkeypatch):
+    from niscale import solver
+
+    buffer = cases_buffer()
+    points = [(2e-11, 1e-15), (4e-10, 2e-14), (3e-9, 2e-13)]
+    solution = calibrate.solve(buffer, 1.2, [point[0] for point in points], [point[1] for point in points])
+    alone = solver.chain_timings(buffer, 1.2, np.array([point[0] for point in points]) * calibrate.DRIVER.duration,
+                                 np.array([point[1] for point in points]), waveform=calibrate.DRIVER, node="net1")
+    for edge in calibrate.EDGES:
+        assert solution[edge][calibrate.NET1] == alone[edge].tout50.tolist()
+    classes = calibrate.solved_classes(buffer, 1.2, points, calibrate.without_net1(solution), calibrate.DRIVER)
+
+    def no_second_integration(*args, **kwargs):
+        raise AssertionError("net1 solved again")
+
+    monkeypatch.setattr(solver, "chain_timings", no_second_integration)
+    assert calibrate.solved_classes(buffer, 1.2, points, solution, calibrate.DRIVER) == classes
+    kept = calibrate.lattice_solution(points, calibrate.solve_points(buffer, 1.2, points))
+    assert all(kept[edge][calibrate.NET1] == solution[edge][calibrate.NET1] for edge in calibrate.EDGES)
+    solution["rise"][calibrate.NET1] = solution["rise"][calibrate.NET1][:2]
+    with pytest.raises(calibrate.CalibrationError, match="solved crossings"):
+        calibrate.solved_classes(buffer, 1.2, points, solution, calibrate.DRIVER)
+
+
+def test_the_solver_shape_solves_the_lattice_loads_of_its_slews_in_the_same_batch(monkeypatch):
+    batches = []
+    solve = calibrate.solve
+    monkeypatch.setattr(calibrate, "solve", lambda *args, **kwargs: batches.append(len(args[2])) or
+                        solve(*args, **kwargs))
+    grid = calibrate.lattice(SLEWS, LOADS)
+    shape = calibrate.Shape(cases_inverter(), 1.2, lattice=grid)
+    slews, loads = [1e-9, 5e-9, 1e-11], [5e-15, 5e-15, 5e-15]
+    shape.prefetch(slews, loads)
+    held = [1e-9, SLEWS[1], SLEWS[0]]
+    expected = set(zip(slews, loads)) | {(slew, load) for slew in held for load in grid.loads.tolist()}
+    assert set(shape.solved) == expected and batches == [len(expected)]
+    shape.prefetch(slews, loads)
+    assert batches == [len(expected)]
+
+
 def test_equal_errors_on_either_side_of_the_models_tinref_get_one_class_and_one_verdict():
     from niscale import model
 

@@ -79,3 +79,23 @@ def test_current_grows_with_gate_and_drain():
     assert np.all(np.diff(device.current(params, params.finger_width, gates, 0.6)) > 0)
     assert np.all(np.diff(device.current(params, params.finger_width, 1.0, drains)) > 0)
     assert float(device.current(params, params.finger_width, 1.0, 0.0)) == 0.0
+
+
+# DEVICES TOGETHER
+
+def test_a_bank_gives_each_device_the_numbers_of_current_slope_to_the_last_bit():
+    nmos, pmos = sample("n"), sample("p")
+    gates = np.linspace(-0.3, 1.5, 37)
+    drains = np.linspace(1.5, -0.3, 37)
+    devices = [(nmos, nmos.finger_width), (pmos, 2 * pmos.finger_width), (nmos, 3 * nmos.finger_width)]
+    biases = [(gates, drains), (1.2 - gates, 1.2 - drains), (gates + 0.01, drains)]
+    bank = device.Bank(devices)
+    currents, slopes = bank.current_slope(np.array([vgs for vgs, _ in biases]), np.array([vds for _, vds in biases]), 2)
+    assert currents.shape == (3, 37) and slopes.shape == (2, 37)
+    for row, ((params, width), (vgs, vds)) in enumerate(zip(devices, biases)):
+        current, slope = device.current_slope(params, width, vgs, vds)
+        np.testing.assert_array_equal(currents[row], current)
+        if row < 2:
+            np.testing.assert_array_equal(slopes[row], slope)
+    every, _ = bank.current_slope(np.array([vgs for vgs, _ in biases]), np.array([vds for _, vds in biases]), 0)
+    np.testing.assert_array_equal(every, currents)

@@ -166,9 +166,9 @@ class Calibrated(Exception):
 
 
 def test_the_solver_working_ahead_of_the_lattice_stops_when_the_runs_are_done(monkeypatch):
-    """Runs that are done before the refinement on the solver's own tables starts leave it one round, in
-    which it solves nothing."""
-    from niscale import calibrate, netlist
+    """Runs that are done before the refinement on the solver's own tables starts leave it the one batch of the
+    lattice's nodes and the first round, which the corrected tables read too, and no round of its own."""
+    from niscale import calibrate, netlist, tables
 
     corner = kit.corner("typ_1p20V_25C")
     cell = netlist.read_cell("sg13g2_inv_1")
@@ -176,7 +176,7 @@ def test_the_solver_working_ahead_of_the_lattice_stops_when_the_runs_are_done(mo
     original = calibrate.Shape.prefetch
 
     def prefetch(self, slews, loads):
-        fetched.append(len(slews))
+        fetched.append(set(zip(np.ravel(slews).tolist(), np.ravel(loads).tolist())))
         original(self, slews, loads)
 
     def calibrated(*args, **kwargs):
@@ -185,6 +185,33 @@ def test_the_solver_working_ahead_of_the_lattice_stops_when_the_runs_are_done(mo
     monkeypatch.setattr(calibrate.Shape, "prefetch", prefetch)
     monkeypatch.setattr(calibrate, "run_lattice", lambda *args, **kwargs: [])
     monkeypatch.setattr(calibrate, "calibrate", calibrated)
+    index = flow.scaled_index(corner.name)
+    with pytest.raises(Calibrated):
+        flow.build_cell(corner, cell, index, save_calibration=False)
+    grid = calibrate.lattice((index.slews[0], index.slews[-1]), (index.loads[0], index.loads[-1]))
+    nodes = {(slew, load) for slew in grid.slews.tolist() for load in grid.loads.tolist()}
+    assert fetched == [nodes | set(tables.mesh_points(index.slews, index.loads))]
+
+
+def test_a_failure_in_the_first_batch_is_judged_on_the_lattice_alone(monkeypatch):
+    """A point of the first round that the solver cannot solve does not leave the cell out at the lattice."""
+    from niscale import calibrate, netlist, solver
+
+    corner = kit.corner("typ_1p20V_25C")
+    cell = netlist.read_cell("sg13g2_inv_1")
+    solve_points = calibrate.solve_points
+
+    def lattice_only(cell_model, vdd, points, waveform=calibrate.DRIVER, known=None):
+        points = list(points)
+        if len(points) > calibrate.MAX_RUNS:
+            raise solver.SolverError("a point of the first round")
+        return solve_points(cell_model, vdd, points, waveform, known)
+
+    def calibrated(*args, **kwargs):
+        raise Calibrated
+
+    monkeypatch.setattr(calibrate, "solve_points", lattice_only)
+    monkeypatch.setattr(calibrate, "run_lattice", lambda *args, **kwargs: [])
+    monkeypatch.setattr(calibrate, "calibrate", calibrated)
     with pytest.raises(Calibrated):
         flow.build_cell(corner, cell, flow.scaled_index(corner.name), save_calibration=False)
-    assert fetched == []

@@ -118,6 +118,39 @@ def test_edges_together_equal_edges_apart(inverter):
         assert np.allclose(together[edge].transition, apart.transition, rtol=1e-12)
 
 
+# Tout50 and transition (s) of the stored inverter and of the buffer made of it, 1.2 V, on the library's edge, at
+# 2e-11, 4e-10 and 3e-9 s into 1e-15, 2e-14 and 2e-13 F, as the solver gave them at commit e9f9c63. The tables
+# must not move when the solver is made faster.
+KEPT = {
+    ("inverter", "rise"): ([1.8780998774184572e-11, 2.266786095662987e-10, 1.7863670576894526e-09],
+                           [9.968759274288713e-12, 1.0574704582179124e-10, 9.248793775495328e-10]),
+    ("inverter", "fall"): ([1.559834489837645e-11, 1.9616475157023066e-10, 1.5400578189368227e-09],
+                           [6.8906688613627344e-12, 8.37484445425368e-11, 7.142667561698958e-10]),
+    ("buffer", "rise"): ([4.536458558266958e-11, 2.0751905139124904e-10, 1.1860599008686733e-09],
+                         [1.7955347409009332e-11, 4.5087187524761113e-11, 2.976693597069104e-10]),
+    ("buffer", "fall"): ([5.289778427999148e-11, 2.2469249762356733e-10, 1.2955445307285e-09],
+                         [2.250172632143367e-11, 4.2280507739287086e-11, 2.165925397607859e-10]),
+    ("net1", "rise"): ([2.79444711208426e-11, 1.6368834834156542e-10, 9.353553856224722e-10], None),
+    ("net1", "fall"): ([4.141070929055997e-11, 1.909326136344196e-10, 1.1098679043046315e-09], None),
+}
+
+
+def test_solver_keeps_its_numbers(inverter):
+    buffer = model.Buffer(inverter, dataclasses.replace(inverter, wn=3 * inverter.wn, wp=3 * inverter.wp))
+    tin = np.array([2e-11, 4e-10, 3e-9])
+    load = np.array([1e-15, 2e-14, 2e-13])
+    found = {"inverter": solver.timings(inverter, VDD, tin, load, waveform=edge.DRIVER)}
+    found.update(solver.chain_nodes(buffer, VDD, tin, load, waveform=edge.DRIVER))
+    found["buffer"] = found.pop("output")
+    for (name, sense), (tout50, transition) in KEPT.items():
+        np.testing.assert_allclose(found[name][sense].tout50, tout50, rtol=1e-12, atol=0.0)
+        if transition is not None:
+            np.testing.assert_allclose(found[name][sense].transition, transition, rtol=1e-12, atol=0.0)
+    alone = solver.chain_timings(buffer, VDD, tin, load, waveform=edge.DRIVER, node="net1")
+    for sense in model.EDGES:
+        np.testing.assert_array_equal(alone[sense].tout50, found["net1"][sense].tout50)
+
+
 def test_a_steeper_ramp_and_a_smaller_load_are_faster(inverter):
     tin = np.array([[1e-11], [1e-10], [1e-9]])
     load = np.array([[1e-15, 1e-14, 1e-13]])
