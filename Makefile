@@ -17,7 +17,8 @@ CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 WORKERS ?=
 WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
-# two cores for the cold build and the full characterisation of bench/build_cost.py; unset, the first two allowed
+# two cores for the cold builds and the full characterisation of bench/build_cost.py and bench/build_split.py;
+# unset, the first two allowed
 BENCH_CORES ?=
 
 .PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check \
@@ -104,6 +105,7 @@ bench: $(VENV)/.installed
 	$(PY) bench/solver_table.py
 	$(PY) bench/timing.py
 	$(PY) bench/build_cost.py $(if $(BENCH_CORES),--cores $(BENCH_CORES))
+	$(PY) bench/build_split.py $(if $(BENCH_CORES),--cores $(BENCH_CORES))
 
 clean:
 	rm -rf build

@@ -12,8 +12,10 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 def load_bench(name):
     """A script of bench/ as a module, for the tests of its own code."""
-    path = Path(__file__).resolve().parent.parent / "bench" / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    folder = Path(__file__).resolve().parent.parent / "bench"
+    if str(folder) not in sys.path:
+        sys.path.append(str(folder))
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
 
     # registered, so that a process pool can find the module's functions by name
