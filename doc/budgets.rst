@@ -100,7 +100,7 @@ The buffers carry most of that time. At the same run each buffer took 43 to 82 s
 Clean-clone CI
 --------------
 
-``.ci/run`` on a clean clone of commit 7abd207 with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 1052 s (17 min 31 s of wall time under ``time``), against the budget of 40 minutes. It builds the sample (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C and typ_0p20V_125C), gates it and runs ``signoff run signoff/sample.toml`` whole with its five faults. The other cores were idle but for a minute of the solver check on the buffers.
+``.ci/run`` on a clean clone of commit 34a590d with an empty HOME, pinned to two cores (``taskset -c 0,1``), ended with exit 0 in 1893 s (31 min 32 s of wall time), against the budget of 40 minutes. It builds the sample (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C, typ_0p20V_125C and slow_1p08V_125C), runs the inversion of sg13g2_inv_1, gates the sample and runs ``signoff run signoff/sample.toml`` whole with its five faults. The build-cost bench ran on two other cores throughout, and ``make fullgrid`` (from the deck cache) and a cold build on demand ran on others for part of the run.
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +108,28 @@ Clean-clone CI
    * - part
      - seconds
    * - virtual environment
-     - 36
+     - 67
    * - device fits (``make fits``, all 23 corners)
-     - 50
+     - 84
    * - sample library (``make sample-lib``)
-     - 101
-   * - tests (``make test``, 829 passed and 27 expected failures)
-     - 344
+     - 172
+   * - inversion of sg13g2_inv_1 (``make inversion``), with inv_1 built at five corners
+     - 181
+   * - tests (``make test``, 968 passed and 27 expected failures)
+     - 499
    * - own gates on the sample (``make sample-check``)
-     - 480
-   * - ``signoff run signoff/sample.toml``, faults 36 s of it
-     - 41
+     - 819
+   * - ``signoff run signoff/sample.toml``, faults 61 s of it
+     - 71
 
-The run is 393 s longer than at commit 7b35bfe (659 s, the two inverters). The sample library grew by 75 s and the gates by 316 s, which is buf_4's solver in the build and its playback and solver check in the gates, and the tests by 70 s. The verdict was SIGNOFF OPEN, with only slow_1p08V_125C open. Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 598 ns into 720 fF, -58.6 %). The kit median of the sample's three cells at typ_1p20V_25C was 4.38 %.
+The inversion builds sg13g2_inv_1 at the typical corners of 0.8, 1.0 and 1.2 V at 25 and 125 °C that the sample lacks, runs 24 pairs of ngspice transients for its own bisection, and fits the devices at the twenty supplies that the surrogate's bisection tries. Both searches gave the same supplies as on this machine's build (``inversion.rst``). The verdict was SIGNOFF PASS. Each fault was caught where its entry says: positive_unate by liberty, femto_as_pico by arcs (the pin capacitance), fit_swapped and qcm_dropped by liberty (inv_1 left out at typ_0p40V_m40C), and inv4_length_doubled by arcs (inv_4's cell_fall at typ_0p40V_m40C, 624 ns into 720 fF, -57.9 %). The kit median of the sample's three cells was 4.71 % at typ_1p20V_25C and 4.03 % at slow_1p08V_125C.
+
+Corners on demand
+-----------------
+
+``python -m niscale lib --supply 0.35 --temp 50`` built all six cells from nothing, in a copy of the package with an empty build folder (no fits, no deck cache), pinned to two cores with ``--workers 2``, at commit 698a803. It took 354 s of wall time and 583 s of CPU, and every cell passed its unseen points. By the build's own step times, the device sweeps and fits took 5 s, the four inverters 4 to 6 s each, buf_1 and buf_4 67 and 53 s, and the unseen points 208 s, which is 59 % of the wall time. The unseen points are 32 pulse runs per cell at 160 steps per edge, on the same two cores, and at 0.35 V each run integrates microseconds of the slowest edges. The other corners on demand took 389 s (1.10 V, 125 °C), 394 s (0.45 V, 125 °C) and 499 s (0.30 V, 25 °C) on two cores at commit 1471bd8, before the solver's speed-up and with other work on the machine.
+
+Inversion
+---------
+
+``niscale inversion`` of all six cells took 159 s for sg13g2_inv_1 alone and 659 s for the other five on three workers, at commit 1471bd8 with every grid corner built. The time goes to the surrogate's bisection, which fits each device at both temperatures of every supply it tries (ten per edge), and to the own bisection in ngspice, 48 runs of sg13g2_inv_1 for both edges (each run one supply and temperature).
