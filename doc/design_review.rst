@@ -315,6 +315,11 @@ A review of the revised plan, on a scratch build of commit 9af566f at the kit's 
      - serious
      - Each point is classed by the own solver's trajectory, by the paper's regions (``calibrate.crossing_classes``), and the bounds were measured again under this rule (``input_edge.rst``, old and new side by side).
      - ``tests/test_calibrate.py`` (equal errors on either side of Tinref get one class and one verdict, the classes by hand at the threshold and at the end of the edge, a missing or garbled crossing refused). ``python bench/raw_corners.py --points`` at the five shipped corners prints every point's class.
+   * - U3
+     - The six-cell cold-build budget of 10 cannot be met with the measured cost split. At typ_0p20V_25C, 7.6 CPU-s shared plus 4 per cell gives 34.6 CPU-s against 181.8 for the full grid, a ratio of 5.3.
+     - serious
+     - The budget is 8 at typ_0p40V_25C, stated at 1.2 V and 0.2 V, goal 25, and the solver's share per cell is cut: the devices of a time step are evaluated together, a buffer's net1 is taken from the integration that solved its output, and the lattice, the first refinement round and each round's lattice loads are solved in one batch. The written tables are unchanged.
+     - ``make bench`` (``bench/build_cost.py``) with all six cells on two cores (``budgets.rst``). At commit e9f9c63 the ratio was 5.0, 6.5 and 9.1 at 1.2, 0.4 and 0.2 V. After the change it is 9.6, 10.1 and 10.2, so the budget of 8 is met and the goal of 25 is not. ``bench/build_split.py`` gives the split. The libraries of all 23 corners built after the change equal those built before it, and ``tests/test_solver.py`` holds the solver's figures to those of the earlier code.
    * - U4
      - On demand between the grid supplies, the rise delay's sign change lies inside the table. At 0.45 V and 125 °C inv_8's rise delay into 1 fF crosses zero near 47 ns in ngspice, inside a scaled index that ends near 54 to 63 ns, and only 0.4 V and below searched for an axis end.
      - serious
