@@ -7,7 +7,9 @@ import time
 from pathlib import Path
 
 from build_cost import CELLS, CORNERS, BenchError, cold_tree, core_list, default_cores, measured, own_copy
-from niscale import calibrate, flow
+import numpy as np
+
+from niscale import flow, solver
 
 IMPORTS = "imports and start-up (numpy, niscale, lmfit, liberty-parser)"
 SWEEPS = "device sweeps, ngspice"
@@ -95,15 +97,19 @@ class Split:
         return wrapped
 
     def solver(self, function):
-        def wrapped(cell_model, vdd, slews, loads, *args, **kwargs):
+        """An entry of the own solver, timed where no other entry called it."""
+        def wrapped(cell_model, vdd, tin, cload, *args, **kwargs):
+            if self.current is None or "solver" in self.inside:
+                return function(cell_model, vdd, tin, cload, *args, **kwargs)
+            self.inside.add("solver")
             start = time.thread_time()
             try:
-                return function(cell_model, vdd, slews, loads, *args, **kwargs)
+                return function(cell_model, vdd, tin, cload, *args, **kwargs)
             finally:
-                if self.current is not None:
-                    self.current[phase(caller_names())] += time.thread_time() - start
-                    self.current[BATCHES] += 1
-                    self.current[POINTS] += len(slews)
+                self.current[phase(caller_names())] += time.thread_time() - start
+                self.current[BATCHES] += 1
+                self.current[POINTS] += int(np.broadcast(tin, cload).size)
+                self.inside.discard("solver")
         return wrapped
 
 
@@ -119,7 +125,9 @@ def measure_build(corner_name, cell_names):
     flow.own_index = split.own(flow.own_index, SCALE)
     flow.assemble = split.own(flow.assemble, WRITTEN)
     flow.build_cell = split.cell(flow.build_cell)
-    calibrate.solve = split.solver(calibrate.solve)
+    for name in ("timings", "chain_timings", "chain_nodes"):
+        if hasattr(solver, name):
+            setattr(solver, name, split.solver(getattr(solver, name)))
     build = flow.build_corner(corner_name, cell_names)
     missing = [name for name in cell_names if name not in build.cells]
     if missing:
