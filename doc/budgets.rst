@@ -1,7 +1,7 @@
 Build and gate cost
 ===================
 
-A corner is built for one cell from nothing in four steps. The device sweeps of every transistor geometry run on two threads that wait on ngspice, while the process imports lmfit and liberty-parser, and each device is fitted as its sweeps come in. The model's FO4 delay at the corner and at the header corner sets the slew scale, and at 0.4 V and below the cell's own solver sets its axis end. The eight lattice runs then go to ngspice in one process, and meanwhile this process solves the lattice and refines the index on the solver's own tables until the runs are done. The lattice's nine nodes and the first round of the refinement are solved in one batch, and each round's batch also holds its slews at the lattice loads, where the corrected tables read the delay share. The refinement after the runs reads the corrected tables of all four arcs together, one solver batch a round, and mostly finds its points solved already. ``build.json`` and each cell record keep the wall time of these steps.
+A corner is built for one cell from nothing in four steps. The device sweeps of every transistor geometry run on two threads that wait on ngspice, while the process imports lmfit and liberty-parser, and each device is fitted as its sweeps come in. The model's FO4 delay at the corner and at the header corner sets the slew scale, and below 0.6 V, or where the solver's delay changes sign inside the scaled index, the cell's own solver sets its axis end. The eight lattice runs then go to ngspice in one process, and meanwhile this process solves the lattice and refines the index on the solver's own tables until the runs are done. The lattice's nine nodes and the first round of the refinement are solved in one batch, and each round's batch also holds its slews at the lattice loads, where the corrected tables read the delay share. The refinement after the runs reads the corrected tables of all four arcs together, one solver batch a round, and mostly finds its points solved already. ``build.json`` and each cell record keep the wall time of these steps.
 
 Cold build against a full characterisation
 ------------------------------------------
