@@ -791,7 +791,7 @@ def on_demand_section(chosen):
     lines.append("")
     lines.append(
         "Such a corner is not run in CI. The build writes a signoff configuration for its library, "
-        f"``{shown(CONFIGURATIONS)}/CORNER.toml``, and signoff is run on it by hand. The full grid is run on one "
+        f"``{shown(CONFIGURATIONS)}/CORNER.toml``, and ``signoff run`` judges it outside CI. The full grid is run on one "
         "cell (``make fullgrid CORNERS=CORNER CELLS=CELL``).")
     lines.append("")
 

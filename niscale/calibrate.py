@@ -237,6 +237,19 @@ class Calibration:
         return path
 
 
+def load(corner_name, cell_name):
+    """A saved calibration; a missing or garbled file is refused."""
+    path = CALIB / corner_name / f"{cell_name}.json"
+    try:
+        found = Calibration(**json.loads(path.read_text()))
+    except (OSError, ValueError, TypeError) as error:
+        raise CalibrationError(f"cannot read the calibration of {cell_name} at {corner_name} at {path} ({error})") \
+            from None
+    if (found.cell, found.corner) != (cell_name, corner_name):
+        raise CalibrationError(f"{path} holds {found.cell} at {found.corner}")
+    return found
+
+
 def output_capacitance(cell_model):
     """The output's own capacitance in the model (junctions and the drain side of the coupling), of a buffer its
     second stage's. Below it the ngspice/solver ratio flattens, and the load axis of the ratio is read against it.

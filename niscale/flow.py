@@ -604,12 +604,7 @@ def listed_out(corner_name, cell_names, path=None):
     """Cells that the list leaves out at this corner by name (LIBRARY:liberty:CELL/CORNER/present), each with
     the row's reason. A gate's miss that the raw checks cannot see, such as a timed path, leaves its cell out
     this way until it passes; rows with a wildcard name work not yet done and are not taken."""
-    path = PENDING if path is None else path
-    rows = pending.read_rows(path)
-    for row in rows:
-        if row.problems:
-            raise pending.PendingError(f"{path} line {row.line}: {'; '.join(row.problems)}")
-    keys = {row.key: row.reason for row in rows}
+    keys = pending.reasons(PENDING if path is None else path)
     return {name: keys[key] for name in cell_names
             if (key := f"{LIBRARY}:liberty:{name}/{corner_name}/present") in keys}
 

@@ -78,17 +78,13 @@ def calibration_path(corner, cell_name):
 
 
 def read_calibration(corner, cell_name):
-    path = calibration_path(corner, cell_name)
     try:
-        data = json.loads(path.read_text())
-        found = calibrate.Calibration(**data)
-        found.slews, found.loads = list(map(float, found.slews)), list(map(float, found.loads))
-    except (OSError, ValueError, TypeError) as error:
-        raise InversionError(f"cannot read the calibration of {cell_name} at {corner.name} at {path} ({error})") from None
-    if (found.cell, found.corner) != (cell_name, corner.name):
-        raise InversionError(f"{path} holds {found.cell} at {found.corner}")
+        found = calibrate.load(corner.name, cell_name)
+    except calibrate.CalibrationError as error:
+        raise InversionError(str(error)) from None
     if found.waveform != DRIVER.name:
-        raise InversionError(f"{path} was calibrated on the {found.waveform} edge, not on {DRIVER.name}")
+        raise InversionError(f"{calibration_path(corner, cell_name)} was calibrated on the {found.waveform} edge, "
+                             f"not on {DRIVER.name}")
     return found
 
 
@@ -310,12 +306,7 @@ def crossing(cell_name, edge, spice=None, surrogate=None, build=True):
 def list_problems(results, path=None):
     """Where the list and the crossings differ: a row for every edge that misses or finds no crossing, with its
     figure, and none for an edge whose supplies agree."""
-    path = flow.PENDING if path is None else path
-    rows = pending.read_rows(path)
-    for row in rows:
-        if row.problems:
-            raise pending.PendingError(f"{path} line {row.line}: {'; '.join(row.problems)}")
-    keys = {row.key: row.reason for row in rows}
+    keys = pending.reasons(flow.PENDING if path is None else path)
     problems = []
     for item in results:
         key = ROW.format(cell=item.cell, edge=item.edge)

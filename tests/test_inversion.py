@@ -187,3 +187,16 @@ def test_surrogate_supply_of_inv_1_fall_meets_a_direct_two_temperature_run():
                                            waveform=DRIVER, charges=False)[0]
         delays[temp] = result.fall.delay
     assert delays[inversion.HOT] / delays[inversion.COLD] == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_saved_calibration_reads_back_and_one_of_another_cell_is_refused(monkeypatch, tmp_path):
+    loads = [1 * FF, 4 * FF, 10 * FF]
+    store(monkeypatch, tmp_path, [calibration("typ_1p00V_25C", [30 * PS, 0.3e-9, 3e-9], loads)])
+    found = calibrate.load("typ_1p00V_25C", "sg13g2_inv_1")
+    assert found.slews == [30 * PS, 0.3e-9, 3e-9] and found.loads == loads
+    (tmp_path / "typ_1p00V_25C" / "sg13g2_inv_2.json").write_text(
+        (tmp_path / "typ_1p00V_25C" / "sg13g2_inv_1.json").read_text())
+    with pytest.raises(calibrate.CalibrationError, match="holds sg13g2_inv_1 at typ_1p00V_25C"):
+        calibrate.load("typ_1p00V_25C", "sg13g2_inv_2")
+    with pytest.raises(calibrate.CalibrationError, match="cannot read"):
+        calibrate.load("typ_1p20V_25C", "sg13g2_inv_1")

@@ -47,6 +47,15 @@ def matches(pattern, name):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
 
 
+def reasons(path):
+    """Each row's reason by key; a line that is no row stops the reader with its line number."""
+    rows = read_rows(path)
+    for row in rows:
+        if row.problems:
+            raise PendingError(f"{path} line {row.line}: {'; '.join(row.problems)}")
+    return {row.key: row.reason for row in rows}
+
+
 def read_rows(path):
     """Rows of KEY and reason; a line that is no row is kept as a row with its problem."""
     path = Path(path)
