@@ -217,6 +217,7 @@ class Calibration:
     solved: dict              # "edge" and "ramp" -> edge -> {"tout50", "transition", "delay"}, the own solver
     capacitance: float        # F, median input charge over swing of the runs, until the output settles
     in_flight: float          # F, the same while the input edge is in flight
+    switching: float          # F, median input charge until the output's 50 % crossing over the input's swing then
     runs: int
     waveform: str = DRIVER.name
     checks: list = field(default_factory=list)
@@ -355,8 +356,9 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
     checks = raw_checks(cell_model, points, ngspice, raw, solved, grid.loads, classes)
     capacitance = float(np.median([result.capacitance for result in results]))
     in_flight = float(np.median([result.in_flight for result in results]))
+    switching = float(np.median([result.switching for result in results]))
     return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points, ngspice, raw,
-                       solved, capacitance, in_flight, len(points), waveform.name, checks)
+                       solved, capacitance, in_flight, switching, len(points), waveform.name, checks)
 
 
 def ratio_grid(calibration, edge, quantity, shape=None):

@@ -313,7 +313,8 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         "  stages in series, the second on a ramp of the first's modelled transition. A cell that misses either check",
         "  is left out. A point's input class is the paper's region of the own solver's 50 % crossing.",
         "Buffers: both nodes (net1 and the output) solved together; the input class is the first stage's.",
-        "capacitance: ngspice input charge over swing while the input edge is in flight, median of the 8 runs.",
+        "capacitance: ngspice input charge until the output's 50 % crossing, over the input's swing by then, median",
+        "  of the 8 runs: the charge that a driver delivers before the cell's output switches.",
         *index_lines(index),
         *end_lines(build.ends),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
@@ -401,7 +402,7 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
                             float(slews[-1]))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
-        input_capacitance=calibration.in_flight, output_pin=cell.outputs[0],
+        input_capacitance=calibration.switching, output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
         max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
@@ -546,7 +547,8 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         calibration.save()
     clock("calibration and raw checks")
     record.calibration = {"worst": calibration.worsts(), "runs": calibration.runs,
-                          "capacitance_f": {"settled": calibration.capacitance, "in_flight": calibration.in_flight}}
+                          "capacitance_f": {"settled": calibration.capacitance, "in_flight": calibration.in_flight,
+                                            "switching": calibration.switching}}
     if not calibration.passed:
         record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
         return record

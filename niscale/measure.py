@@ -14,6 +14,10 @@ STEPS = 40                # calibration: steps per input ramp and per output tra
 GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the calibration
 FREQUENCY = 1e9           # Hz, small-signal capacitance read
 ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
+SWING_FLOOR = 0.01        # least input swing, share of the supply, by the output's 50 % crossing
+# the pin capacitance's definition, as the signoff configurations declare it
+CAPACITANCE_RULE = ("input charge until the output's 50 % crossing over the input's swing by then, the charge that "
+                    "a driver delivers before the cell switches, and not the charge over the whole swing")
 TRANSFER_STEPS = 1000     # DC sweep of the input over the supply
 EDGES = ("rise", "fall")
 
@@ -37,6 +41,7 @@ class Point:
     fall: Edge            # output falling
     capacitance: float    # F, input charge over swing until the output settles, mean of both edges; None from timing runs
     in_flight: float      # F, the same charge while the input edge is in flight only; None from timing runs
+    switching: float = None   # F, input charge until the output's 50 % crossing over the input's swing by then
 
 
 def subckt(cell, source):
@@ -302,8 +307,8 @@ def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
         cap = step_cap(first.transitions + second.transitions, steps)
         lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
                   f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
-        lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first)
-        lines += timing_lines(edges[1], back, index, vdd) + charge_lines("fall", back, index, second)
+        lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first, edges[0])
+        lines += timing_lines(edges[1], back, index, vdd) + charge_lines("fall", back, index, second, edges[1])
     return "\n".join(lines)
 
 
@@ -345,12 +350,29 @@ def timing_lines(edge, begin, index, vdd):
     ]
 
 
-def charge_lines(sense, begin, index, time):
-    """Input charge of the input edge of `sense` that starts at `begin`, until the output settles and in flight."""
+def charge_lines(sense, begin, index, time, output_edge):
+    """Input charge of the input edge of `sense` that starts at `begin`: until the output settles, in flight, and
+    until the 50 % crossing of the output edge it drives (timing_lines' o50), with the input's level then."""
+    crossed = f"$&o50_{output_edge}_{index}"
     return [
         f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.settle:.12e}",
         f"meas tran qf_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.ramp:.12e}",
+        f"meas tran qo_{sense}_{index} integ i(vin) from={begin:.12e} to={crossed}",
+        f"meas tran vo_{sense}_{index} find v(in) at={crossed}",
     ]
+
+
+def switching_capacitance(charge, level, vdd, sense):
+    """Charge into the pin until the output's 50 % crossing over the swing that the input has made by then.
+
+    A driver must deliver this charge before the cell's output reaches 50 %, the Miller and inversion charge
+    that has flowed by then included, so it is the capacitance that carries a driver's delay into the cell's.
+    """
+    swing = level if sense == "rise" else vdd - level
+    if not (math.isfinite(swing) and math.isfinite(charge)) or swing <= SWING_FLOOR * vdd:
+        raise MeasureError(f"the output crossed 50 % with the {sense} input at {level!r} V of {vdd:g} V, "
+                           "so no switching capacitance can be taken")
+    return abs(charge) / swing
 
 
 def check_points(points):
@@ -369,16 +391,18 @@ def read_points(values, points, vdd, waveform=DRIVER, charges=True):
         for edge in EDGES:
             tout50 = values[f"tout50_{edge}_{index}"]
             edges[edge] = Edge(tout50, tout50 - middle, values[f"slew_{edge}_{index}"])
-        capacitance = in_flight = None
+        capacitance = in_flight = switching = None
         if charges:
             capacitance = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"])) / vdd
             in_flight = 0.5 * (abs(values[f"qf_rise_{index}"]) + abs(values[f"qf_fall_{index}"])) / vdd
-        results.append(Point(slew, load, edges["rise"], edges["fall"], capacitance, in_flight))
+            switching = 0.5 * sum(switching_capacitance(values[f"qo_{sense}_{index}"], values[f"vo_{sense}_{index}"],
+                                                        vdd, sense) for sense in EDGES)
+        results.append(Point(slew, load, edges["rise"], edges["fall"], capacitance, in_flight, switching))
     return results
 
 
 def expected_values(count, charges=True):
-    names = ("tout50", "slew", "q", "qf") if charges else ("tout50", "slew")
+    names = ("tout50", "slew", "q", "qf", "qo", "vo") if charges else ("tout50", "slew")
     return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES for name in names]
 
 

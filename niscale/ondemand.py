@@ -102,6 +102,7 @@ def configuration(corner, cells, path, waveform=DRIVER):
         "",
         "[models]",
         f"waveform = [{pairs}]",
+        f'differs = {{capacitance = "{measure.CAPACITANCE_RULE}"}}',
         "",
     ])
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -37,7 +37,8 @@ def test_transient_runs_per_cell_and_corner(monkeypatch, inv1, typical):
     def fake_run(deck, expect=(), tables=(), cache=True):
         decks.append(deck)
         transfer = np.column_stack([np.linspace(0.0, 1.2, 13), np.linspace(1.2, 0.0, 13)])
-        return spice.Result({name: 1e-10 for name in expect}, {name: transfer for name in tables})
+        values = {name: 0.6 if name.startswith("vo_") else 1e-10 for name in expect}
+        return spice.Result(values, {name: transfer for name in tables})
 
     monkeypatch.setattr(spice, "run", fake_run)
     grid = calibrate.lattice(SLEWS, LOADS)
@@ -60,8 +61,8 @@ def calibration(errors_rise, errors_fall, kind="fast"):
     classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
     checks = [calibrate.Check("fit", "tout50", errors, classes, calibrate.FIT_BOUNDS)]
     return calibrate.Calibration("sg13g2_inv_1", "typ_1p20V_25C", grid.slews.tolist(), grid.loads.tolist(), points,
-                                 table(), table(), {"edge": table(), "ramp": table()}, 3e-15, 2.9e-15, 8, "test",
-                                 checks)
+                                 table(), table(), {"edge": table(), "ramp": table()}, 3e-15, 2.9e-15, 2.5e-15, 8,
+                                 "test", checks)
 
 
 ARC_BOUNDS = {"inverter": (calibrate.FIT_BOUNDS, calibrate.APPROXIMATION_BOUNDS, calibrate.QCM_BOUND,

@@ -141,3 +141,11 @@ def test_signoff_takes_the_library_edge(configuration):
     times, levels = zip(*points)
     assert levels == pytest.approx(edge.DRIVER.levels, abs=1e-12)
     assert times == pytest.approx(edge.DRIVER.times, abs=1e-6)
+
+
+@pytest.mark.parametrize("configuration", ["sg13g2.toml", "sample.toml"])
+def test_signoff_is_told_the_pin_capacitance_definition(configuration):
+    import tomllib
+    with open(kit.ROOT / "signoff" / configuration, "rb") as handle:
+        differs = tomllib.load(handle)["models"]["differs"]
+    assert differs == {"capacitance": measure.CAPACITANCE_RULE}

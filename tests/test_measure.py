@@ -213,3 +213,77 @@ def test_drive_levels_against_a_second_deck(inv1, typical):
                        expect=["upper", "lower"]).values
     assert found.levels["fall"] == pytest.approx((second["upper"] / 1.2, second["lower"] / 1.2), rel=2e-3)
     assert found.levels["rise"] == pytest.approx((1 - second["lower"] / 1.2, 1 - second["upper"] / 1.2), rel=2e-3)
+
+
+# SWITCHING CAPACITANCE
+
+@pytest.mark.parametrize("sense, level, swing", [("rise", 0.9, 0.9), ("fall", 0.9, 0.3)])
+def test_switching_capacitance_takes_the_swing_of_its_own_sense(sense, level, swing):
+    assert measure.switching_capacitance(-3e-15, level, 1.2, sense) == pytest.approx(3e-15 / swing)
+
+
+def test_switching_capacitance_tells_the_senses_apart():
+    rising = measure.switching_capacitance(2e-15, 0.3, 1.2, "rise")
+    falling = measure.switching_capacitance(2e-15, 0.3, 1.2, "fall")
+    assert rising == pytest.approx(3 * falling)
+
+
+@pytest.mark.parametrize("sense, level, refused", [
+    ("rise", 0.0121, False), ("rise", 0.0119, True), ("fall", 1.1879, False), ("fall", 1.1881, True),
+    ("rise", float("nan"), True), ("rise", -0.2, True)])
+def test_switching_capacitance_needs_the_input_to_have_moved(sense, level, refused):
+    if refused:
+        with pytest.raises(measure.MeasureError, match="no switching capacitance"):
+            measure.switching_capacitance(1e-15, level, 1.2, sense)
+    else:
+        assert measure.switching_capacitance(1e-15, level, 1.2, sense) > 0
+
+
+def test_a_pulse_run_without_its_switching_charge_fails():
+    values = {name: 1e-10 for name in measure.expected_values(1)}
+    values.update({"vo_rise_0": 1.2, "vo_fall_0": 0.0})
+    (point,) = measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP)
+    assert point.switching == pytest.approx(1e-10 / 1.2)
+    assert {"qo_rise_0", "vo_rise_0", "qo_fall_0", "vo_fall_0"} <= set(measure.expected_values(1))
+    del values["qo_fall_0"]
+    with pytest.raises(KeyError):
+        measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP)
+    with pytest.raises(spice.SpiceError, match="qo_fall_0"):
+        spice.check_log("tout50_rise_0 = 1e-10\n", ["qo_fall_0"], "deck.log")
+
+
+SWITCHING = """* input charge of inv_1 until its output's 50 % crossing, 100 ps slew, 10 fF, on {name}
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+{subckt}
+VDD vdd 0 1.2
+VSS vss 0 0
+VIN a 0 pwl({wave})
+X1 y a vdd vss sg13g2_inv_1
+C1 y 0 10f
+.control
+set num_threads=1
+tran 0.05p 4n 0 0.05p
+wrdata wave.txt v(a) v(y) i(vin)
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_switching_capacitance_against_a_second_deck(inv1, typical):
+    """The product reads the charge with ngspice's meas; here the waveforms are integrated apart, on a step 20
+    times finer, and the output's crossing is found on them."""
+    (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
+    found = []
+    for low, high in ((0.0, 1.2), (1.2, 0.0)):
+        wave = edge.DRIVER.wave(1e-9, 100e-12, low, high)
+        table = spice.run(SWITCHING.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), name=f"{low:g} to {high:g}",
+                                           wave=measure.pwl([(0.0, low)] + wave)), tables=["wave.txt"]).tables
+        time, vin, vout, current = (table["wave.txt"][:, column] for column in (0, 1, 3, 5))
+        start = np.searchsorted(time, 1e-9)
+        charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+        crossing = start + np.flatnonzero(np.abs(vout[start:] - vout[start]) >= 0.6)[0]
+        found.append(abs(charge[crossing] - charge[start]) / abs(vin[crossing] - low))
+    assert point.switching == pytest.approx(0.5 * sum(found), rel=0.01)
+    assert point.switching < point.in_flight
