@@ -350,3 +350,8 @@ Found in the step of the inversion and the tables on demand
 * **The hot corner at 0.8 V now ends inv_8's slew axis.** On the 25 °C scale the slews of typ_0p80V_125C reach 7.61 ns, and the own solver's rise delay of inv_8 into 1 fF has changed sign by then, so the rule of U4 ends its axis where the delay is 10 % of Tout50, at 1.17 ns. inv_8's ``max_transition`` there is that end. The corner's gates and its full grid pass with it (figures in ``corners.rst``). The other cells and the corners of 1.0 and 1.2 V keep their axes.
 * **The list printer refused every inversion row once the search existed.** Its rule was written for the locked placeholder, so an edge that missed 30 mV could not have stood on the list with its figure. A row now fails where the search's last result for that edge agrees, or where the row still gives the placeholder, and the inversion command itself fails where the list and the agreement differ.
 * **The surrogate's rise supply lies above ngspice's for every cell.** The rise crossings of the six cells are 4.9 to 11.0 mV higher from the surrogate, and the fall crossings -3.0 to +6.9 mV off (``inversion.rst``). All twelve agree within 30 mV, so their rows left the list.
+
+Found in the step of the timed paths
+------------------------------------
+
+* **A driver sees less than the pin's whole charge.** inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. The pin capacitance is now the charge until the driven cell's output crosses 50 %.

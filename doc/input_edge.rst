@@ -30,7 +30,22 @@ The edge is the falling output of the third sg13g2_inv_1 in a chain with 20 fF o
 
 A falling input is the same edge mirrored. The same table drives the calibration pulses, the unseen points, the full grid, the playback deck, the chains' primary input and the own solver, and ``signoff/sample.toml`` and ``signoff/sg13g2.toml`` give it as ``[models] waveform``. The gates read the edge back from the library they judge, and a library without the group, or with a group whose 20 % to 80 % time differs from its input transition, fails to read. OpenSTA 3.1.0 and Yosys read the group without a warning.
 
-The input pin capacitance is the charge into the pin while the input edge is in flight, over the swing, as the median of the eight calibration runs.
+Pin capacitance
+---------------
+
+The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance, and the driven cell's table, made on an ideal edge, leaves out the time that a real driver spends delivering the Miller charge while the cell switches. Both are met by the charge that the driver must deliver before the driven cell's output crosses 50 %, over the swing that the input has made by then:
+
+.. math::
+
+   C_{in} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}
+
+Each of the eight calibration runs measures it on both input edges (``qo`` and ``vo`` in ``measure.charge_lines``), and the pin capacitance is the median over the runs of the mean of the two edges. The runs are the calibration's own, so no transient is added.
+
+For the inverters this figure lies 3 to 15 % below the charge over the swing while the input edge is in flight, and 8 to 28 % below the charge until the output settles, which is what ``signoff`` takes as pin capacitance. For the buffers it stays within 1.2 % of the in-flight charge, because a buffer's output crosses 50 % only after its first stage has switched. These ratios are read from the calibration records (``build/calib``) of the six cells at the 23 corners built at commit 7a583f6, which keep all three charges. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+
+With this capacitance every edge of the twelve chains of ``tests/cases`` lies within 10 % of ngspice at each of the 23 corners, 530 timed edges in all. The worst is -9.42 % (``paths_inv1_fo4``, falling input at typ_0p40V_25C), and the worst on the slow side +7.68 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). inv_1 straight into inv_8 into 100 fF and straight into inv_4 into 20 fF read at most +6.48 % and +6.99 %, both at fast_1p65V_m40C. Run: ``make signoff-all`` at commit 7a583f6, per corner in ``corners.rst``.
+
+The split between stages is not exact. A real inv_1 that drives a larger cell into its smallest loads makes that cell slower than its table (``niscale:miss:driver_edge_stage``). The charge up to the output's crossing moves that time into the driver's stage, so the sum along a path holds while one stage's delay need not. The fanout-of-four chain reads fastest. The three side inverters on each of its nets drive nothing, so their outputs switch, and their Miller charge flows, within the driver's own edge, while the pin capacitance counts that charge only up to the output's 50 % crossing.
 
 The study
 ---------
@@ -163,12 +178,12 @@ The four best candidates and the ramp were then carried through the whole flow: 
      - 21.85 %
      - 7.37 %
 
-The other three candidates with the in-flight capacitance gave worsts of 7.73 % (typ_0p60V_m40C_rise_20fF), 8.76 % (typ_0p60V_25C_fall_20fF) and 10.10 % (typ_1p20V_m40C_fall_20fF, whose own solver also failed to converge at typ_1p20V_25C, so inv_1 was left out there). We chose typ_0p60V_m40C_fall_20fF with the in-flight capacitance, the least worst path error of the ten pairs.
+The other three candidates with the in-flight capacitance gave worsts of 7.73 % (typ_0p60V_m40C_rise_20fF), 8.76 % (typ_0p60V_25C_fall_20fF) and 10.10 % (typ_1p20V_m40C_fall_20fF, whose own solver also failed to converge at typ_1p20V_25C, so inv_1 was left out there). We chose typ_0p60V_m40C_fall_20fF with the in-flight capacitance, the least worst path error of the ten pairs. The edge stays, and the pin capacitance has since taken the charge until the output's 50 % crossing (above).
 
 The reasons, with the figures above:
 
 * The ramp reads every chain fast from 0.6 V down to 0.4 V, by up to 14.28 % in the fanout-of-4 chain at typ_0p40V_m40C, because a real driver reaches the rail later than a ramp of the same 20 % to 80 % time.
-* With the measured edge the settled capacitance fails at typ_0p20V_m40C (+21.85 %, the fanout-of-4 chain). There the settled window lasts thirty output transitions of milliseconds, and the charge into the pin grows with it (3.80 fF against 2.94 fF in flight). A driver in a chain sees the charge that flows while its own edge is in flight.
+* With the measured edge the settled capacitance fails at typ_0p20V_m40C (+21.85 %, the fanout-of-4 chain). There the settled window lasts thirty output transitions of milliseconds, and the charge into the pin grows with it (3.80 fF against 2.94 fF in flight).
 * With the ramp, the in-flight charge is far too small (2.35 to 3.23 fF), because the ramp ends before the output has moved and the Miller charge flows after it. The measured edge's slow tail covers the output's move, so the two rules differ by less than 1 % at 1.2 V.
 
 Raw checks
