@@ -354,4 +354,4 @@ Found in the step of the inversion and the tables on demand
 Found in the step of the timed paths
 ------------------------------------
 
-* **A driver sees less than the pin's whole charge.** inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. The pin capacitance is now the charge until the driven cell's output crosses 50 %.
+* **A driver sees less than the pin's whole charge.** On commit bda13b4's libraries, inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. Pin capacitance is now the charge until the driven cell's output crosses 50 %.
