@@ -370,8 +370,8 @@ def switching_capacitance(charge, level, vdd, sense):
     """
     swing = level if sense == "rise" else vdd - level
     if not (math.isfinite(swing) and math.isfinite(charge)) or swing <= SWING_FLOOR * vdd:
-        raise MeasureError(f"the output crossed 50 % with the {sense} input at {level!r} V of {vdd:g} V, "
-                           "so no switching capacitance can be taken")
+        raise MeasureError(f"no switching capacitance from a charge of {charge!r} C with the {sense} input at "
+                           f"{level!r} V of {vdd:g} V when the output crossed 50 %")
     return abs(charge) / swing
 
 

@@ -222,12 +222,6 @@ def test_switching_capacitance_takes_the_swing_of_its_own_sense(sense, level, sw
     assert measure.switching_capacitance(-3e-15, level, 1.2, sense) == pytest.approx(3e-15 / swing)
 
 
-def test_switching_capacitance_tells_the_senses_apart():
-    rising = measure.switching_capacitance(2e-15, 0.3, 1.2, "rise")
-    falling = measure.switching_capacitance(2e-15, 0.3, 1.2, "fall")
-    assert rising == pytest.approx(3 * falling)
-
-
 @pytest.mark.parametrize("sense, level, refused", [
     ("rise", 0.0121, False), ("rise", 0.0119, True), ("fall", 1.1879, False), ("fall", 1.1881, True),
     ("rise", float("nan"), True), ("rise", -0.2, True)])
@@ -235,6 +229,8 @@ def test_switching_capacitance_needs_the_input_to_have_moved(sense, level, refus
     if refused:
         with pytest.raises(measure.MeasureError, match="no switching capacitance"):
             measure.switching_capacitance(1e-15, level, 1.2, sense)
+        with pytest.raises(measure.MeasureError, match="no switching capacitance"):
+            measure.switching_capacitance(float("nan"), 0.6, 1.2, sense)
     else:
         assert measure.switching_capacitance(1e-15, level, 1.2, sense) > 0
 
@@ -272,8 +268,8 @@ wrdata wave.txt v(a) v(y) i(vin)
 
 @pytest.mark.spice
 def test_switching_capacitance_against_a_second_deck(inv1, typical):
-    """The product reads the charge with ngspice's meas; here the waveforms are integrated apart, on a step 20
-    times finer, and the output's crossing is found on them."""
+    """The product reads the charge with ngspice's meas at the calibration's step rule; here the waveforms are
+    integrated apart on a 0.05 ps step, and the output's crossing is found on them."""
     (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
     found = []
     for low, high in ((0.0, 1.2), (1.2, 0.0)):
