@@ -787,7 +787,8 @@ def on_demand_section(chosen):
         "the slew axis has an end, and at the low supplies where one is sought, one of the drawn points is the guard "
         "point midway between the last two lattice slews and the first two lattice loads, near the sign change of "
         f"the rise delay. A cell passes when every figure lies within {flow.BOUND_PCT:g} % or "
-        f"{flow.BOUND_S * 1e12:g} ps, and only the cells that pass are written.")
+        f"{flow.BOUND_S * 1e12:g} ps, and only the cells that pass are written. The rest of each table is not "
+        "judged, so a written cell can still miss between its points.")
     lines.append("")
     lines.append(
         "Such a corner is not run in CI. The build writes a signoff configuration for its library, "

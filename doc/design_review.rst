@@ -212,7 +212,7 @@ inv_1 at twelve corners showed that ramp-driven tables read timed chains 2 to 11
 Found in the input-edge step
 ----------------------------
 
-* **One edge cannot hold one stage within 10 %.** Of 72 measured inv_1 output edges, none drove a single inv_1 stage within 9.9 % of the real chain at all twelve corners, and the ramp read 26 % off (``input_edge.rst``). The rising and falling outputs differ in shape at low supply, and one edge serves both input senses. Along a chain the errors of the stages partly cancel, so the choice was made on whole timed paths, where the chosen edge keeps every chain within 7.4 %. The stage figures stand as expected failures in ``tests/test_driver_waveform.py`` under ``niscale:miss:driver_edge_stage``.
+* **One edge cannot hold one stage within 10 %.** Of 72 measured inv_1 output edges, none drove a single inv_1 stage within 9.9 % of the real chain at all twelve corners, and the ramp read 26 % off (``input_edge.rst``). The rising and falling outputs differ in shape at low supply, and one edge serves both input senses. Along a chain the errors of the stages partly cancel, so the edge was chosen on whole timed paths, where it kept the study's three chains within 7.4 %. The stage figures stand as expected failures in ``tests/test_driver_waveform.py`` under ``niscale:miss:driver_edge_stage``.
 * **The pin capacitance depends on its window.** With the measured edge, the charge until the output settles read 3.80 fF at typ_0p20V_m40C, where the window lasts thirty output transitions of milliseconds, and the fanout-of-4 chain read +21.9 % in OpenSTA. The charge while the input edge is in flight (2.94 fF) brought it to +0.2 %, and the two differ by less than 1 % at 1.2 V. With the ramp the in-flight charge is far too small, because the Miller charge flows after a ramp has ended.
 * **Newton cycled on a measured edge.** One candidate edge at typ_1p20V_25C, 2.11 ns into 1 fF, left a charge error of 0.64 C·Vdd after 20 rounds: one point cycled between two guesses near its bounds while a converged point beside it was bisected away again. Newton now holds a converged point and bisects a step that moves more than half as far as the step before last (``tests/test_solver.py`` keeps the case).
 * **A fanout of four reads the input capacitance directly.** ``paths_inv1_fo4`` drives each net with the next stage and three side inverters whose outputs float. With the ramp tables it read -14.3 % at typ_0p40V_m40C, the worst of the three chains, and with the chosen edge and the settled capacitance +21.9 % at typ_0p20V_m40C, where the other chains read at most +11.4 %.
@@ -355,3 +355,8 @@ Found in the step of the timed paths
 ------------------------------------
 
 * **A driver sees less than the pin's whole charge.** On commit bda13b4's libraries, inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. Pin capacitance is now the charge until the driven cell's output crosses 50 %.
+
+Found in a reading of the documents
+-----------------------------------
+
+* **The check on demand judges points, not tables.** sg13g2_inv_8 at typ_0p70V_0C passed its 32 points and was written, while 2 of its 712 full-grid entries miss in rise_transition (``corners.rst``). The README says what is judged.

@@ -385,6 +385,6 @@ Both faults are caught on both buffers at every one of the twelve corners. fit_s
 What the edge leaves
 --------------------
 
-A stage driven by a real inv_1 still differs from the library's edge. ``tests/test_driver_waveform.py`` drives inv_1 into 6 fF with a second inv_1 at every corner and compares its delay with the delay on the library's edge of the same 20 % to 80 % time. Ten of the 24 figures miss 5 %, up to +9.3 % (rise at typ_0p40V_25C, commit b65d534), and they stand as expected failures under ``niscale:miss:driver_edge_stage``. Along a chain these offsets partly cancel, and every timed chain lies within 10 % (``corners.rst``).
+A stage driven by a real inv_1 still differs from the library's edge. ``tests/test_driver_waveform.py`` drives inv_1 into 6 fF with a second inv_1 at every corner and compares its delay with the delay on the library's edge of the same 20 % to 80 % time. Ten of the 24 figures miss 5 %, up to +9.3 % (rise at typ_0p40V_25C, commit b65d534), and they stand as expected failures under ``niscale:miss:driver_edge_stage``. These are the figures of that case alone, and a larger cell driven by inv_1 into its smallest loads is off by more (Pin capacitance, above).
 
 An edge per supply would fit each corner better. At its own corner and load a candidate holds the stage within 2.8 %, but no configuration of ``signoff`` could then judge every corner's arcs with its own edge, so we did not build it.

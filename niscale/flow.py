@@ -324,7 +324,8 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         lines += [f"Off the specification's list: each cell was judged at its own unseen points ({unseen_count()} drawn "
                   "with a fixed seed on",
                   f"  the built index and stratified entries), {BOUND_PCT:g} % or {BOUND_S * 1e12:g} ps, and only "
-                  "the cells that pass are written."]
+                  "the cells that pass are written.",
+                  "  The rest of each table was not judged."]
     for label, miss in build.fit_misses.items():
         lines.append(f"Fit bound missed (reported, listed as niscale:fit:{corner.name}): {miss}")
     for cell, reason in build.left_out.items():

@@ -118,6 +118,7 @@ def test_only_the_cells_that_pass_are_written(stubbed):
     path = flow.library_path(corner, folder / "lib")
     assert set(liberty.read_library(path)) == {"sg13g2_inv_1"}
     assert "Off the specification's list" in path.read_text()
+    assert "The rest of each table was not judged." in path.read_text()
     assert json.loads((path.parent / "unseen.json").read_text())["sg13g2_inv_2"]["passed"] is False
     assert {"unseen points", "library written"} <= set(json.loads((path.parent / "build.json").read_text())["seconds"])
 

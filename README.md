@@ -6,7 +6,7 @@ Every table is characterised with one input edge, a measured inverter output edg
 
 The flow for one cell at one corner is:
 
-- `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages: one for an inverter, two for a buffer (the first drives the internal node `net1` and the second stage's gates). Any other arrangement is refused with the cell named.
+- `netlist.py` reads the cell from the kit's SPICE and CDL netlists into inverter stages: one for an inverter, two for a buffer (the first drives the internal node `net1` and the second stage's gates). Any other arrangement is refused with the cell named. These netlists carry no layout parasitics, so a cell on silicon is slower than its tables, most at the smallest loads.
 - `fit.py` fits equations (2) to (4) of the paper, joined smoothly at threshold, and the gate, coupling and junction capacitances to ngspice sweeps of each device geometry the cell uses, at the corner's process, temperature and supply.
 - `model.py` evaluates Section II of the paper for both output edges over input slew and load. A buffer is its two stages in series, the second driven by a ramp of the first stage's modelled transition.
 - `solver.py` integrates the cell's output node in time on the same fitted equations and capacitances (trapezoidal steps, Newton-corrected, a fixed step count per point), driven by the library's edge or by a straight ramp. One table of both edges takes about 0.4 s. A buffer's two nodes are solved together in one Newton system per step, at about eleven times the cost.
@@ -15,7 +15,7 @@ The flow for one cell at one corner is:
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
 - `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, the class being the paper's region of the own solver's 50 % crossing, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load. Across the lattice loads Tout50's ratio is read quadratically in the point's own delay over Tout50, and the transition's in log(load + the output's own capacitance in the model, its junctions and the drain side of its coupling). Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin until the cell's output crosses 50 %, over the swing that the input has made by then, median of the eight runs. That is the charge a driver must deliver before the cell switches, Miller and inversion charge included (`doc/input_edge.rst`). `signoff` compares pin capacitance as the charge over the whole swing, so both configurations declare this definition under `[models] differs`.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
-- A corner off the specification's list is built on demand (`niscale lib --supply V --temp T`, named as the kit names corners, typ_0p45V_125C). It is fitted and calibrated like any other, and then each cell is judged at its own 32 unseen points against ngspice of the kit netlist (16 drawn with seed 1 on the built index and 16 stratified written entries, with the guard point where the slew axis ends). Only the cells within 5 % or 2 ps at every point are written, and the command writes `build/ondemand/CORNER.toml`, a signoff configuration of that library.
+- A corner off the specification's list is built on demand (`niscale lib --supply V --temp T`, named as the kit names corners, typ_0p45V_125C). It is fitted and calibrated like any other, and then each cell is judged at its own 32 unseen points against ngspice of the kit netlist (16 drawn with seed 1 on the built index and 16 stratified written entries, with the guard point where the slew axis ends). Only the cells within 5 % or 2 ps at each of those points are written, and the command writes `build/ondemand/CORNER.toml`, a signoff configuration of that library. The rest of each table is not judged, and a written cell can still miss between its points. At 0.7 V and 0 °C sg13g2_inv_8 passes its 32 points and is written, while 2 of its 712 entries miss in rise_transition at slow inputs into 1 fF, the weakness that leaves it out at typ_0p60V_25C (worst +5.49 % at 4.95 ns, `python -m niscale.checks.fullgrid --corner typ_0p70V_0C --cell sg13g2_inv_8` at commit 70e7681, in `doc/corners.rst`).
 - `inversion.py` finds, for each cell and output edge, the supply at which the 125 °C delay equals the 25 °C delay, once from the surrogate and once by bisection in ngspice, at one reference point (`doc/inversion.rst`).
 - A cell that `signoff/pending` names at a corner (`sg13g2:liberty:CELL/CORNER/present`) is not built there, and `build.json` gives the row's reason. A gate's miss that the raw checks cannot see, such as a timed path, leaves its cell out this way until it passes.
 
