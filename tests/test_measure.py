@@ -222,17 +222,16 @@ def test_switching_capacitance_takes_the_swing_of_its_own_sense(sense, level, sw
     assert measure.switching_capacitance(-3e-15, level, 1.2, sense) == pytest.approx(3e-15 / swing)
 
 
-@pytest.mark.parametrize("sense, level, refused", [
-    ("rise", 0.0121, False), ("rise", 0.0119, True), ("fall", 1.1879, False), ("fall", 1.1881, True),
-    ("rise", float("nan"), True), ("rise", -0.2, True)])
-def test_switching_capacitance_needs_the_input_to_have_moved(sense, level, refused):
+@pytest.mark.parametrize("sense, charge, level, refused", [
+    ("rise", 1e-15, 0.0121, False), ("rise", 1e-15, 0.0119, True), ("fall", 1e-15, 1.1879, False),
+    ("fall", 1e-15, 1.1881, True), ("rise", 1e-15, float("nan"), True), ("rise", 1e-15, -0.2, True),
+    ("fall", float("nan"), 0.6, True)])
+def test_switching_capacitance_needs_the_input_to_have_moved(sense, charge, level, refused):
     if refused:
         with pytest.raises(measure.MeasureError, match="no switching capacitance"):
-            measure.switching_capacitance(1e-15, level, 1.2, sense)
-        with pytest.raises(measure.MeasureError, match="no switching capacitance"):
-            measure.switching_capacitance(float("nan"), 0.6, 1.2, sense)
+            measure.switching_capacitance(charge, level, 1.2, sense)
     else:
-        assert measure.switching_capacitance(1e-15, level, 1.2, sense) > 0
+        assert measure.switching_capacitance(charge, level, 1.2, sense) > 0
 
 
 def test_a_pulse_run_without_its_switching_charge_fails():
