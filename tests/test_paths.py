@@ -331,6 +331,29 @@ def test_side_loads_of_the_fanout_chain_are_off_the_path():
     assert sum(1 for instance in case.instances if instance.pins["A"] == "n2") == 4
 
 
+@pytest.mark.parametrize("fanout", [6, 8])
+def test_side_branches_two_deep_are_off_the_path(fanout):
+    case = paths.read_case(CASES / f"paths_inv1_fo{fanout}.v")
+    outputs = {instance.name: "Y" for instance in case.instances}
+    assert case.on_path(outputs) == ["stage1", "stage2", "stage3"]
+    assert len(case.instances) == 3 + 2 * 2 * (fanout - 1)
+    for net in ("n1", "n2"):
+        assert sum(1 for instance in case.instances if instance.pins["A"] == net) == fanout
+    assert case.loads == {"y": pytest.approx({6: 18e-15, 8: 24e-15}[fanout])}
+
+
+def test_instance_the_input_does_not_reach_is_off_the_path(tmp_path):
+    (tmp_path / "paths_stray.v").write_text(
+        "module paths_stray (a, b, y);\n  input a, b;\n  output y;\n  wire n1;\n"
+        "  sg13g2_inv_1 stage1 (.A(a), .Y(n1));\n  sg13g2_inv_1 stray (.A(b), .Y(n1));\n"
+        "  sg13g2_inv_1 stage2 (.A(n1), .Y(y));\nendmodule\n")
+    (tmp_path / "paths_stray.json").write_text('{"input": "a", "output": "y", "transition_over_smallest": 3, '
+                                               '"loads_ff": {}}')
+    case = paths.read_case(tmp_path / "paths_stray.v")
+    outputs = {instance.name: "Y" for instance in case.instances}
+    assert case.on_path(outputs) == ["stage1", "stage2"]
+
+
 # MIXED INVERTER PATHS AGAINST THE WRITTEN LIMITS
 
 SAMPLES = kit.ROOT / "samples"

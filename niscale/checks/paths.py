@@ -94,12 +94,22 @@ class PathCase:
         return sorted({instance.cell for instance in self.instances})
 
     def on_path(self, outputs):
-        """Names of the instances on the path: all but side loads, whose output (given by instance name in
-        `outputs`) no instance reads and which is not the case's output."""
+        """Names of the instances that the input reaches and that reach the output; `outputs` gives each
+        instance's output pin by instance name. Side loads, and whatever they drive, are off the path."""
         driven = {instance.name: instance.pins[outputs[instance.name]] for instance in self.instances}
-        read = {net for instance in self.instances for pin, net in instance.pins.items()
-                if pin != outputs[instance.name]}
-        return sorted(name for name, net in driven.items() if net in read or net == self.output)
+        reads = {instance.name: {net for pin, net in instance.pins.items() if pin != outputs[instance.name]}
+                 for instance in self.instances}
+
+        forward, nets = set(), {self.input}
+        while grown := {name for name in reads if name not in forward and reads[name] & nets}:
+            forward |= grown
+            nets |= {driven[name] for name in grown}
+
+        backward, nets = set(), {self.output}
+        while grown := {name for name in driven if name not in backward and driven[name] in nets}:
+            backward |= grown
+            nets |= set().union(*(reads[name] for name in grown))
+        return sorted(forward & backward)
 
 
 STATEMENT_COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.DOTALL)
