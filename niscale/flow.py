@@ -313,8 +313,10 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         "  stages in series, the second on a ramp of the first's modelled transition. A cell that misses either check",
         "  is left out. A point's input class is the paper's region of the own solver's 50 % crossing.",
         "Buffers: both nodes (net1 and the output) solved together; the input class is the first stage's.",
-        "capacitance: ngspice input charge until the output's 50 % crossing, over the input's swing by then, median",
-        "  of the 8 runs: the charge that a driver delivers before the cell's output switches.",
+        "capacitance: two thirds of the ngspice input charge until the output's 50 % crossing, over the input's swing",
+        "  by then, and one third of the charge until the output settles, over the whole swing, medians of the 8 runs:",
+        "  the first is what a driver delivers before the path's next stage switches, the second what a side load",
+        "  has drawn once it has switched.",
         *index_lines(index),
         *end_lines(build.ends),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
@@ -403,7 +405,8 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
                             float(slews[-1]))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
-        input_capacitance=calibration.switching, output_pin=cell.outputs[0],
+        input_capacitance=measure.pin_capacitance(calibration.switching, calibration.capacitance),
+        output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
         max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
@@ -552,6 +555,12 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
                                             "switching": calibration.switching}}
     if not calibration.passed:
         record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
+        return record
+    try:
+        record.calibration["capacitance_f"]["written"] = measure.pin_capacitance(calibration.switching,
+                                                                                 calibration.capacitance)
+    except measure.MeasureError as error:
+        record.left_out = str(error)
         return record
     try:
         model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform, solved)

@@ -234,6 +234,19 @@ def test_switching_capacitance_needs_the_input_to_have_moved(sense, charge, leve
         assert measure.switching_capacitance(charge, level, 1.2, sense) > 0
 
 
+@pytest.mark.parametrize("switching, settled, written", [(3e-15, 6e-15, 4e-15), (6e-15, 3e-15, 5e-15),
+                                                          (2.7e-15, 2.7e-15, 2.7e-15)])
+def test_pin_capacitance_weighs_the_settled_charge_by_a_third(switching, settled, written):
+    assert measure.pin_capacitance(switching, settled) == pytest.approx(written, rel=1e-12)
+
+
+@pytest.mark.parametrize("switching, settled", [(float("nan"), 3e-15), (3e-15, float("inf")), (0.0, 3e-15),
+                                                (3e-15, -1e-15), (None, 3e-15)])
+def test_pin_capacitance_refuses_a_missing_or_garbled_charge(switching, settled):
+    with pytest.raises(measure.MeasureError, match="no pin capacitance"):
+        measure.pin_capacitance(switching, settled)
+
+
 def test_a_pulse_run_without_its_switching_charge_fails():
     values = {name: 1e-10 for name in measure.expected_values(1)}
     values.update({"vo_rise_0": 1.2, "vo_fall_0": 0.0})
