@@ -33,19 +33,58 @@ A falling input is the same edge mirrored. The same table drives the calibration
 Pin capacitance
 ---------------
 
-The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance, and the driven cell's table, made on an ideal edge, leaves out the time that a real driver spends delivering the Miller charge while the cell switches. Both are met by the charge that the driver must deliver before the driven cell's output crosses 50 %, over the swing that the input has made by then:
+The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance for all of it, and a pin on a net plays one of two roles:
+
+* As the path's next stage, the pin draws charge until its own output crosses 50 %. Its table, made on an ideal edge, leaves out the time that a real driver spends delivering that charge while the cell switches, so the driver must be loaded with it.
+* As a side load that switches sooner than the path's next stage, the pin has drawn its whole charge, Miller charge included, by the time that stage switches. This charge comes as a stall in the driver's edge after its 50 % crossing, and the stall makes the next stage slower than its table at the same 20 % to 80 % time.
+
+The first is the charge until the output's 50 % crossing over the swing that the input has made by then, the second the charge until the output settles over the whole swing:
 
 .. math::
 
-   C_{in} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}
+   C_{50} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}, \qquad
+   C_{settled} = \frac{Q_{in}(t_{settled})}{V_{dd}}, \qquad
+   C_{in} = \tfrac{2}{3} C_{50} + \tfrac{1}{3} C_{settled}
 
-Each of the eight calibration runs measures it on both input edges (``qo`` and ``vo`` in ``measure.charge_lines``), and the pin capacitance is the median over the runs of the mean of the two edges. The runs are the calibration's own, so no transient is added.
+Each of the eight calibration runs measures both on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``), each is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. For the inverters the written figure lies 2.7 to 13.2 % above C50 and 5.0 to 18.9 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers it lies within 9.7 % of C50 and within 15.0 % of the settled charge, both worst at typ_0p20V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the six cells at the 23 corners built at commit 509bcbd. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
 
-For the inverters this figure lies 3 to 15 % below the charge over the swing while the input edge is in flight, and 8 to 28 % below the charge until the output settles, which is what ``signoff`` takes as pin capacitance. For the buffers it stays within 1.2 % of the in-flight charge, because a buffer's output crosses 50 % only after its first stage has switched. These ratios are read from the calibration records (``build/calib``) of the six cells at the 23 corners built at commit 7a583f6, which keep all three charges. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+NLDM gives a pin one figure for both roles, so the weight of the settled charge is a compromise, and we chose it on the fourteen chains of ``tests/cases``. A probe rewrote the inverters' pin capacitances in the libraries of commit 486dd94 and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, 632 edges in all:
 
-With this capacitance every edge of the twelve chains of ``tests/cases`` lies within 10 % of ngspice at each of the 23 corners, 530 timed edges in all. The worst is -9.42 % (``paths_inv1_fo4``, falling input at typ_0p40V_25C), and the worst on the slow side +7.68 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). inv_1 straight into inv_8 into 100 fF and straight into inv_4 into 20 fF read at most +6.48 % and +6.99 %, both at fast_1p65V_m40C. Run: ``make signoff-all`` at commit 7a583f6, per corner in ``corners.rst``.
+.. list-table:: Timed chains by the weight of the settled charge (probe on the libraries of commit 486dd94)
+   :header-rows: 1
 
-The split between stages is not exact. A real inv_1 that drives a larger cell into its smallest loads makes that cell slower than its table (``niscale:miss:driver_edge_stage``). The charge up to the output's crossing moves that time into the driver's stage, so the sum along a path holds while one stage's delay need not. The fanout-of-four chain reads fastest. The three side inverters on each of its nets drive nothing, so their outputs switch, and their Miller charge flows, within the driver's own edge, while the pin capacitance counts that charge only up to the output's 50 % crossing.
+   * - weight
+     - edges past 10 %
+     - worst fast
+     - worst slow
+   * - 0 (C50 alone)
+     - 19
+     - -12.66 % (``paths_inv1_fo8``, typ_0p40V_25C)
+     - +8.64 % (``paths_inv1_chain``, typ_0p20V_125C)
+   * - 1/4
+     - 1
+     - -10.12 % (``paths_inv1_fo8``, typ_0p40V_25C)
+     - +9.26 % (``paths_inv1_chain``, typ_0p20V_125C)
+   * - 1/3
+     - 0
+     - -9.27 % (``paths_inv1_fo8``, typ_0p40V_25C)
+     - +9.46 % (``paths_inv1_chain``, typ_0p20V_125C)
+   * - 0.45
+     - 0
+     - -8.09 % (``paths_inv1_fo8``, typ_0p40V_25C)
+     - +9.75 % (``paths_inv1_chain``, typ_0p20V_125C)
+   * - 1/2
+     - 3
+     - -7.60 % (``paths_inv1_fo8``, typ_0p40V_25C)
+     - +10.30 % (``paths_inv1_inv8_heavy``, typ_0p20V_m40C)
+
+The probe timed every chain at every corner, the ones that the gate leaves untimed past the library's limits among them, such as ``paths_inv1_chain`` at typ_0p20V_125C, which hardly moves with the weight. Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. Of the chains that the gate times, ``paths_inv1_fo8`` is the fastest and ``paths_inv1_fo1`` the slowest, and with a third each lies within 0.9 % of the bound.
+
+With this capacitance every edge of the fourteen chains lies within 10 % of ngspice at each of the 23 corners, 618 timed edges in all. The worst is -9.27 % (``paths_inv1_fo8``, falling input at typ_0p40V_25C), and the worst on the slow side +9.17 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). ``paths_inv1_fo6`` reads at worst -7.69 % and ``paths_inv1_fo4`` -5.57 %, both at typ_0p40V_25C, and inv_1 straight into inv_4 into 20 fF and straight into inv_8 into 100 fF at most +8.60 % and +7.69 %, both at typ_0p20V_m40C. At typ_0p20V_125C both new fanout chains put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit 509bcbd, per corner in ``corners.rst``.
+
+Six chains that the weight was not chosen on were then timed the same way at seven corners (typ_1p20V_25C, typ_0p60V_m40C, typ_0p40V_25C, typ_0p40V_m40C, typ_0p20V_m40C, typ_0p20V_125C and fast_1p65V_m40C), on the libraries of that run, by a probe that ignores the library's limits: inv_1 at fanouts of two, three and twelve with each side inverter driving one more, at a fanout of eight with bare side inverters, at a fanout of four with 10 fF of wire on each net, and inv_2 at a fanout of four. Every edge lies within 10 % but those of the fanout of twelve at 0.4 V, -10.52 % at typ_0p40V_25C and -10.46 % at typ_0p40V_m40C (falling input). The fanout of two reads at most +7.17 % (fast_1p65V_m40C).
+
+The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. Along the fourteen chains the two errors offset each other within 10 %, while one stage's delay need not hold. A net of more than eight pins, as the fanout of twelve shows, or one whose side loads switch later than the path's next stage, can fall outside 10 %.
 
 The study
 ---------
@@ -178,7 +217,7 @@ The four best candidates and the ramp were then carried through the whole flow: 
      - 21.85 %
      - 7.37 %
 
-The other three candidates with the in-flight capacitance gave worsts of 7.73 % (typ_0p60V_m40C_rise_20fF), 8.76 % (typ_0p60V_25C_fall_20fF) and 10.10 % (typ_1p20V_m40C_fall_20fF, whose own solver also failed to converge at typ_1p20V_25C, so inv_1 was left out there). We chose typ_0p60V_m40C_fall_20fF with the in-flight capacitance, the least worst path error of the ten pairs. The edge stays, and the pin capacitance has since taken the charge until the output's 50 % crossing (above).
+The other three candidates with the in-flight capacitance gave worsts of 7.73 % (typ_0p60V_m40C_rise_20fF), 8.76 % (typ_0p60V_25C_fall_20fF) and 10.10 % (typ_1p20V_m40C_fall_20fF, whose own solver also failed to converge at typ_1p20V_25C, so inv_1 was left out there). We chose typ_0p60V_m40C_fall_20fF with the in-flight capacitance, the least worst path error of the ten pairs. The edge stays, and the pin capacitance has since changed (above).
 
 The reasons, with the figures above:
 

@@ -280,10 +280,11 @@ wrdata wave.txt v(a) v(y) i(vin)
 
 @pytest.mark.spice
 def test_switching_capacitance_against_a_second_deck(inv1, typical):
-    """The product reads the charge with ngspice's meas at the calibration's step rule; here the waveforms are
-    integrated apart on a 0.05 ps step, and the output's crossing is found on them."""
+    """The product reads the charges with ngspice's meas at the calibration's step rule; here the waveforms are
+    integrated apart on a 0.05 ps step, the output's crossing is found on them, and the settled charge runs to the
+    deck's end, 3 ns after the edge."""
     (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
-    found = []
+    found, settled = [], []
     for low, high in ((0.0, 1.2), (1.2, 0.0)):
         wave = edge.DRIVER.wave(1e-9, 100e-12, low, high)
         table = spice.run(SWITCHING.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), name=f"{low:g} to {high:g}",
@@ -293,5 +294,9 @@ def test_switching_capacitance_against_a_second_deck(inv1, typical):
         charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
         crossing = start + np.flatnonzero(np.abs(vout[start:] - vout[start]) >= 0.6)[0]
         found.append(abs(charge[crossing] - charge[start]) / abs(vin[crossing] - low))
+        settled.append(abs(charge[-1] - charge[start]) / 1.2)
     assert point.switching == pytest.approx(0.5 * sum(found), rel=0.01)
     assert point.switching < point.in_flight
+    assert point.capacitance == pytest.approx(0.5 * sum(settled), rel=0.01)
+    written = (2 * 0.5 * sum(found) + 0.5 * sum(settled)) / 3
+    assert measure.pin_capacitance(point.switching, point.capacitance) == pytest.approx(written, rel=0.01)
