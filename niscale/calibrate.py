@@ -226,6 +226,11 @@ class Calibration:
     def passed(self):
         return not self.misses()
 
+    @property
+    def pin_capacitance(self):
+        """F, the written input capacitance (measure.pin_capacitance)."""
+        return measure.pin_capacitance(self.switching, self.capacitance)
+
     def misses(self):
         return [row for check in self.checks for row in check.misses(self.points)]
 

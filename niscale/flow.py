@@ -405,8 +405,7 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
                             float(slews[-1]))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
-        input_capacitance=measure.pin_capacitance(calibration.switching, calibration.capacitance),
-        output_pin=cell.outputs[0],
+        input_capacitance=calibration.pin_capacitance, output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
         max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
 
@@ -557,8 +556,7 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
         return record
     try:
-        record.calibration["capacitance_f"]["written"] = measure.pin_capacitance(calibration.switching,
-                                                                                 calibration.capacitance)
+        record.calibration["capacitance_f"]["written"] = calibration.pin_capacitance
     except measure.MeasureError as error:
         record.left_out = str(error)
         return record
