@@ -331,7 +331,7 @@ def test_side_loads_of_the_fanout_chain_are_off_the_path():
     assert sum(1 for instance in case.instances if instance.pins["A"] == "n2") == 4
 
 
-@pytest.mark.parametrize("fanout", [6, 8])
+@pytest.mark.parametrize("fanout", [6, 8, 12])
 def test_side_branches_two_deep_are_off_the_path(fanout):
     case = paths.read_case(CASES / f"paths_inv1_fo{fanout}.v")
     outputs = {instance.name: "Y" for instance in case.instances}
@@ -339,7 +339,7 @@ def test_side_branches_two_deep_are_off_the_path(fanout):
     assert len(case.instances) == 3 + 2 * 2 * (fanout - 1)
     for net in ("n1", "n2"):
         assert sum(1 for instance in case.instances if instance.pins["A"] == net) == fanout
-    assert case.loads == {"y": pytest.approx({6: 18e-15, 8: 24e-15}[fanout])}
+    assert case.loads == {"y": pytest.approx({6: 18e-15, 8: 24e-15, 12: 36e-15}[fanout])}
 
 
 def test_instance_the_input_does_not_reach_is_off_the_path(tmp_path):

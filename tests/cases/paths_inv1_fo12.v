@@ -1,0 +1,60 @@
+// Three sg13g2_inv_1 in a chain whose first two nets each drive 11 more inv_1 (a fanout of 12),
+// each of those driving one further inv_1 with its output open. The input transition is inv_1's lattice
+// slew after its smallest, the third of its index where the index has added none below it.
+module paths_inv1_fo12 (a, y);
+  input a;
+  output y;
+  wire n1, n2;
+  wire d1_1, d1_2, d1_3, d1_4, d1_5, d1_6, d1_7, d1_8, d1_9, d1_10, d1_11;
+  wire e1_1, e1_2, e1_3, e1_4, e1_5, e1_6, e1_7, e1_8, e1_9, e1_10, e1_11;
+  wire d2_1, d2_2, d2_3, d2_4, d2_5, d2_6, d2_7, d2_8, d2_9, d2_10, d2_11;
+  wire e2_1, e2_2, e2_3, e2_4, e2_5, e2_6, e2_7, e2_8, e2_9, e2_10, e2_11;
+
+  sg13g2_inv_1 stage1 (.A(a), .Y(n1));
+  sg13g2_inv_1 side1_1 (.A(n1), .Y(d1_1));
+  sg13g2_inv_1 end1_1 (.A(d1_1), .Y(e1_1));
+  sg13g2_inv_1 side1_2 (.A(n1), .Y(d1_2));
+  sg13g2_inv_1 end1_2 (.A(d1_2), .Y(e1_2));
+  sg13g2_inv_1 side1_3 (.A(n1), .Y(d1_3));
+  sg13g2_inv_1 end1_3 (.A(d1_3), .Y(e1_3));
+  sg13g2_inv_1 side1_4 (.A(n1), .Y(d1_4));
+  sg13g2_inv_1 end1_4 (.A(d1_4), .Y(e1_4));
+  sg13g2_inv_1 side1_5 (.A(n1), .Y(d1_5));
+  sg13g2_inv_1 end1_5 (.A(d1_5), .Y(e1_5));
+  sg13g2_inv_1 side1_6 (.A(n1), .Y(d1_6));
+  sg13g2_inv_1 end1_6 (.A(d1_6), .Y(e1_6));
+  sg13g2_inv_1 side1_7 (.A(n1), .Y(d1_7));
+  sg13g2_inv_1 end1_7 (.A(d1_7), .Y(e1_7));
+  sg13g2_inv_1 side1_8 (.A(n1), .Y(d1_8));
+  sg13g2_inv_1 end1_8 (.A(d1_8), .Y(e1_8));
+  sg13g2_inv_1 side1_9 (.A(n1), .Y(d1_9));
+  sg13g2_inv_1 end1_9 (.A(d1_9), .Y(e1_9));
+  sg13g2_inv_1 side1_10 (.A(n1), .Y(d1_10));
+  sg13g2_inv_1 end1_10 (.A(d1_10), .Y(e1_10));
+  sg13g2_inv_1 side1_11 (.A(n1), .Y(d1_11));
+  sg13g2_inv_1 end1_11 (.A(d1_11), .Y(e1_11));
+  sg13g2_inv_1 stage2 (.A(n1), .Y(n2));
+  sg13g2_inv_1 side2_1 (.A(n2), .Y(d2_1));
+  sg13g2_inv_1 end2_1 (.A(d2_1), .Y(e2_1));
+  sg13g2_inv_1 side2_2 (.A(n2), .Y(d2_2));
+  sg13g2_inv_1 end2_2 (.A(d2_2), .Y(e2_2));
+  sg13g2_inv_1 side2_3 (.A(n2), .Y(d2_3));
+  sg13g2_inv_1 end2_3 (.A(d2_3), .Y(e2_3));
+  sg13g2_inv_1 side2_4 (.A(n2), .Y(d2_4));
+  sg13g2_inv_1 end2_4 (.A(d2_4), .Y(e2_4));
+  sg13g2_inv_1 side2_5 (.A(n2), .Y(d2_5));
+  sg13g2_inv_1 end2_5 (.A(d2_5), .Y(e2_5));
+  sg13g2_inv_1 side2_6 (.A(n2), .Y(d2_6));
+  sg13g2_inv_1 end2_6 (.A(d2_6), .Y(e2_6));
+  sg13g2_inv_1 side2_7 (.A(n2), .Y(d2_7));
+  sg13g2_inv_1 end2_7 (.A(d2_7), .Y(e2_7));
+  sg13g2_inv_1 side2_8 (.A(n2), .Y(d2_8));
+  sg13g2_inv_1 end2_8 (.A(d2_8), .Y(e2_8));
+  sg13g2_inv_1 side2_9 (.A(n2), .Y(d2_9));
+  sg13g2_inv_1 end2_9 (.A(d2_9), .Y(e2_9));
+  sg13g2_inv_1 side2_10 (.A(n2), .Y(d2_10));
+  sg13g2_inv_1 end2_10 (.A(d2_10), .Y(e2_10));
+  sg13g2_inv_1 side2_11 (.A(n2), .Y(d2_11));
+  sg13g2_inv_1 end2_11 (.A(d2_11), .Y(e2_11));
+  sg13g2_inv_1 stage3 (.A(n2), .Y(y));
+endmodule
