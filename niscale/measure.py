@@ -15,11 +15,11 @@ GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the c
 FREQUENCY = 1e9           # Hz, small-signal capacitance read
 ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
 SWING_FLOOR = 0.01        # least input swing, share of the supply, by the output's 50 % crossing
-SIDE_SHARE = 1 / 3        # weight of the settled charge in the written pin capacitance
+SIDE_SHARE = 0.45         # weight of the settled charge in the written pin capacitance
 # the pin capacitance's definition, as the signoff configurations declare it
-CAPACITANCE_RULE = ("two thirds of the input charge until the output's 50 % crossing over the input's swing by then "
-                    "and one third of the charge until the output settles over the whole swing, so that one figure "
-                    "serves a path's next stage and the side loads beside it; not the charge over the whole swing")
+CAPACITANCE_RULE = ("0.55 of the input charge until the output's 50 % crossing over the input's swing by then and "
+                    "0.45 of the charge until the output settles over the whole swing, so that one figure serves a "
+                    "path's next stage and the side loads beside it, and not the charge over the whole swing alone")
 TRANSFER_STEPS = 1000     # DC sweep of the input over the supply
 EDGES = ("rise", "fall")
 

@@ -234,9 +234,9 @@ def test_switching_capacitance_needs_the_input_to_have_moved(sense, charge, leve
         assert measure.switching_capacitance(charge, level, 1.2, sense) > 0
 
 
-@pytest.mark.parametrize("switching, settled, written", [(3e-15, 6e-15, 4e-15), (6e-15, 3e-15, 5e-15),
+@pytest.mark.parametrize("switching, settled, written", [(3e-15, 6e-15, 4.35e-15), (6e-15, 3e-15, 4.65e-15),
                                                           (2.7e-15, 2.7e-15, 2.7e-15)])
-def test_pin_capacitance_weighs_the_settled_charge_by_a_third(switching, settled, written):
+def test_pin_capacitance_weighs_the_settled_charge_by_045(switching, settled, written):
     assert measure.pin_capacitance(switching, settled) == pytest.approx(written, rel=1e-12)
 
 
@@ -298,5 +298,5 @@ def test_switching_capacitance_against_a_second_deck(inv1, typical):
     assert point.switching == pytest.approx(0.5 * sum(found), rel=0.01)
     assert point.switching < point.in_flight
     assert point.capacitance == pytest.approx(0.5 * sum(settled), rel=0.01)
-    written = (2 * 0.5 * sum(found) + 0.5 * sum(settled)) / 3
+    written = 0.55 * 0.5 * sum(found) + 0.45 * 0.5 * sum(settled)
     assert measure.pin_capacitance(point.switching, point.capacitance) == pytest.approx(written, rel=0.01)
