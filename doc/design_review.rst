@@ -355,7 +355,7 @@ Found in the step of the timed paths
 ------------------------------------
 
 * **A driver sees less than the pin's whole charge.** On commit bda13b4's libraries, inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. Pin capacitance then became the charge until the driven cell's output crosses 50 %.
-* **Fanout chains read fast.** On commit 486dd94's libraries inv_1 at a fanout of eight read -12.7 % at typ_0p40V_25C, as side loads stall the driver's edge after 50 %. Pin capacitance now adds a third of the settled charge.
+* **Fanout chains read fast.** On commit 486dd94's libraries inv_1 at a fanout of eight read -12.7 % at typ_0p40V_25C, as side loads stall the driver's edge after 50 %. Pin capacitance now weighs the settled charge by 0.45.
 
 Found in a reading of the documents
 -----------------------------------

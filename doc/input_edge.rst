@@ -44,13 +44,13 @@ The first is the charge until the output's 50 % crossing over the swing that the
 
    C_{50} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}, \qquad
    C_{settled} = \frac{Q_{in}(t_{settled})}{V_{dd}}, \qquad
-   C_{in} = \tfrac{2}{3} C_{50} + \tfrac{1}{3} C_{settled}
+   C_{in} = 0.55\,C_{50} + 0.45\,C_{settled}
 
-Each of the eight calibration runs measures both on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``), each is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. For the inverters the written figure lies 2.7 to 13.2 % above C50 and 5.0 to 18.9 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers it lies within 9.7 % of C50 and within 15.0 % of the settled charge, both worst at typ_0p20V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the six cells at the 23 corners built at commit 509bcbd. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+Each of the eight calibration runs measures both on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``), each is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. For the inverters the written figure lies 3.6 to 17.8 % above C50 and 4.1 to 15.6 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers it lies within 13.1 % of C50 and within 12.4 % of the settled charge. All four extremes are those of typ_0p20V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the six cells at the 23 corners built at commit 96ea307. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
 
-NLDM gives a pin one figure for both roles, so the weight of the settled charge is a compromise, and we chose it on the fourteen chains of ``tests/cases``. A probe rewrote the inverters' pin capacitances in the libraries of commit 486dd94 and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, 632 edges in all:
+NLDM gives a pin one figure for both roles, so the weight of the settled charge is a compromise, and we chose it on the fifteen chains of ``tests/cases``. A probe rewrote the pin capacitances of every cell in the libraries of commit 509bcbd and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, leaving out what lies past the library's limits as the gate does, 662 edges in all:
 
-.. list-table:: Timed chains by the weight of the settled charge (probe on the libraries of commit 486dd94)
+.. list-table:: Timed chains by the weight of the settled charge (probe on the libraries of commit 509bcbd)
    :header-rows: 1
 
    * - weight
@@ -58,33 +58,37 @@ NLDM gives a pin one figure for both roles, so the weight of the settled charge 
      - worst fast
      - worst slow
    * - 0 (C50 alone)
-     - 19
-     - -12.66 % (``paths_inv1_fo8``, typ_0p40V_25C)
-     - +8.64 % (``paths_inv1_chain``, typ_0p20V_125C)
+     - 57
+     - -14.32 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +7.68 % (``paths_inv1_fo1``, fast_1p65V_m40C)
    * - 1/4
-     - 1
-     - -10.12 % (``paths_inv1_fo8``, typ_0p40V_25C)
-     - +9.26 % (``paths_inv1_chain``, typ_0p20V_125C)
+     - 5
+     - -11.60 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +8.79 % (``paths_inv1_fo1``, fast_1p65V_m40C)
    * - 1/3
+     - 3
+     - -10.70 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +9.17 % (``paths_inv1_fo1``, fast_1p65V_m40C)
+   * - 0.40
      - 0
-     - -9.27 % (``paths_inv1_fo8``, typ_0p40V_25C)
-     - +9.46 % (``paths_inv1_chain``, typ_0p20V_125C)
+     - -9.98 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +9.46 % (``paths_inv1_fo1``, fast_1p65V_m40C)
    * - 0.45
      - 0
-     - -8.09 % (``paths_inv1_fo8``, typ_0p40V_25C)
-     - +9.75 % (``paths_inv1_chain``, typ_0p20V_125C)
-   * - 1/2
+     - -9.45 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +9.69 % (``paths_inv1_fo1``, fast_1p65V_m40C)
+   * - 0.50
      - 3
-     - -7.60 % (``paths_inv1_fo8``, typ_0p40V_25C)
-     - +10.30 % (``paths_inv1_inv8_heavy``, typ_0p20V_m40C)
+     - -8.91 % (``paths_inv1_fo12``, typ_0p40V_25C)
+     - +10.33 % (``paths_inv1_inv8_heavy``, typ_0p20V_m40C)
 
-The probe timed every chain at every corner, the ones that the gate leaves untimed past the library's limits among them, such as ``paths_inv1_chain`` at typ_0p20V_125C, which hardly moves with the weight. Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. Of the chains that the gate times, ``paths_inv1_fo8`` is the fastest and ``paths_inv1_fo1`` the slowest, and with a third each lies within 0.9 % of the bound.
+Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. A fast error hides a slow chip, so we took the largest weight, in steps of 0.05, under which every chain holds. None of the weights tried leaves much room: at 0.45 the fanout of twelve and the fanout of one lie 0.55 % and 0.31 % inside the bound.
 
-With this capacitance every edge of the fourteen chains lies within 10 % of ngspice at each of the 23 corners, 618 timed edges in all. The worst is -9.27 % (``paths_inv1_fo8``, falling input at typ_0p40V_25C), and the worst on the slow side +9.17 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). ``paths_inv1_fo6`` reads at worst -7.69 % and ``paths_inv1_fo4`` -5.57 %, both at typ_0p40V_25C, and inv_1 straight into inv_4 into 20 fF and straight into inv_8 into 100 fF at most +8.60 % and +7.69 %, both at typ_0p20V_m40C. At typ_0p20V_125C both new fanout chains put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit 509bcbd, per corner in ``corners.rst``.
+With this capacitance every edge of the fifteen chains lies within 10 % of ngspice at each of the 23 corners, 662 timed edges in all. The worst is -9.45 % (``paths_inv1_fo12``, falling input at typ_0p40V_25C), and the worst on the slow side +9.69 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). ``paths_inv1_fo8`` and ``paths_inv1_fo6`` read at worst -8.09 % and -6.54 %, both at typ_0p40V_25C, and inv_1 straight into inv_4 into 20 fF and straight into inv_8 into 100 fF at most +9.62 % and +9.54 %, both at typ_0p20V_m40C. At typ_0p20V_125C the fanout chains of six, eight and twelve put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit 96ea307, per corner in ``corners.rst``.
 
-Six chains that the weight was not chosen on were then timed the same way at seven corners (typ_1p20V_25C, typ_0p60V_m40C, typ_0p40V_25C, typ_0p40V_m40C, typ_0p20V_m40C, typ_0p20V_125C and fast_1p65V_m40C), on the libraries of that run, by a probe that ignores the library's limits: inv_1 at fanouts of two, three and twelve with each side inverter driving one more, at a fanout of eight with bare side inverters, at a fanout of four with 10 fF of wire on each net, and inv_2 at a fanout of four. Every edge lies within 10 % but those of the fanout of twelve at 0.4 V, -10.52 % at typ_0p40V_25C and -10.46 % at typ_0p40V_m40C (falling input). The fanout of two reads at most +7.17 % (fast_1p65V_m40C).
+Five chains outside ``tests/cases`` were timed by the same probe at all 23 corners with the weight at 0.45: inv_1 at fanouts of two and three with each side inverter driving one more, at a fanout of eight with bare side inverters, at a fanout of four with 10 fF of wire on each net, and inv_2 at a fanout of four. They were timed beside the weights above, and none of them set the weight. All 226 of their edges lie within 10 %, at worst -8.02 % (the bare fanout of eight, typ_0p40V_25C) and +8.56 % (the fanout of two, typ_0p20V_m40C).
 
-The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. Along the fourteen chains the two errors offset each other within 10 %, while one stage's delay need not hold. A net of more than eight pins, as the fanout of twelve shows, or one whose side loads switch later than the path's next stage, can fall outside 10 %.
+The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. Along the fifteen chains the two errors offset each other within 10 %, while one stage's delay need not hold. A net of more than twelve pins, or one whose side loads switch later than the path's next stage, was not judged and can fall outside 10 %.
 
 The study
 ---------
