@@ -313,6 +313,82 @@ def test_limits_take_wire_load_and_fanout_pins_and_the_input_transition():
     assert len(past) == 1 and past[0].startswith("input transition")
 
 
+# INPUT TRANSITIONS
+
+def test_each_case_is_timed_at_its_own_and_the_first_middle_and_last_index_transition():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    library = limited_library()
+    index = library.transitions("sg13g2_inv_1")
+    assert paths.input_transitions(case, library) == [
+        ("case", pytest.approx(case.transition_scale * index[0])), ("first", index[0]), ("middle", index[2]),
+        ("last", index[4])]
+
+
+@pytest.mark.parametrize("factor, last", [(1.0001, 4), (0.9999, 3)])
+def test_the_last_transition_is_the_last_within_max_transition(factor, last):
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    index = limited_library().transitions("sg13g2_inv_1")
+    library = limited_library(max_transition=index[4] * factor)
+    found = dict(paths.input_transitions(case, library))
+    assert found["last"] == index[last]
+    assert found["middle"] == index[2]
+
+
+def test_a_transition_that_two_labels_share_is_timed_once():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    index = limited_library().transitions("sg13g2_inv_1")
+    case.transition_scale = index[2] / index[0]
+    assert [label for label, _ in paths.input_transitions(case, limited_library())] == ["case/middle", "first", "last"]
+
+
+def test_no_index_transition_within_max_transition_fails():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    index = limited_library().transitions("sg13g2_inv_1")
+    with pytest.raises(paths.PathsError, match="no index transition within"):
+        paths.input_transitions(case, limited_library(max_transition=index[0] * 0.9999))
+
+
+@pytest.mark.parametrize("factor, outside", [(0.9999, True), (1.0001, False), (1.0, False)])
+def test_transition_at_both_ends_of_the_index(factor, outside):
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    library = limited_library()
+    index = library.transitions("sg13g2_inv_1")
+    assert (paths.transition_past(case, library, index[0] * factor) is not None) is outside
+    assert (paths.transition_past(case, library, index[-1] / factor) is not None) is outside
+
+
+def test_a_case_transition_past_max_transition_is_not_timed_and_the_others_are(tmp_path, monkeypatch):
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    index = limited_library().transitions("sg13g2_inv_1")
+    library = limited_library(max_transition=case.transition_scale * index[0] * 0.9999)
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    timed = []
+
+    def time_path(case, corner, library, transition, label):
+        timed.append(label)
+        return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
+            paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
+    monkeypatch.setattr(paths, "time_path", time_path)
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
+    assert timed == ["first", "middle/last"]
+    [untimed] = [path for path in report.paths if not path.timed]
+    assert untimed.label == "case" and untimed.past[0].startswith("input transition") and report.passed
+
+
+def test_one_failing_transition_fails_the_case(tmp_path, monkeypatch):
+    library = limited_library()
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+
+    def time_path(case, corner, library, transition, label):
+        error = 0.1001 if label == "last" else 0.0
+        return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
+            paths.EdgeResult(edge, 1e-9 * (1 + error), 1e-9, error, error <= paths.BOUND) for edge in paths.EDGES])
+    monkeypatch.setattr(paths, "time_path", time_path)
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
+    assert [path.passed for path in report.paths] == [True, True, True, False]
+    assert not report.passed and "last" in report.text().splitlines()[-2]
+
+
 def test_a_path_past_the_limits_is_reported_not_timed_and_another_must_be_timed(tmp_path, monkeypatch):
     library = limited_library(max_capacitance=20e-15)
     monkeypatch.setattr(paths, "read_library", lambda path: library)
@@ -394,15 +470,15 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
 
     timed = []
 
-    def time_path(case, corner, library):
-        timed.append(case.name)
-        return paths.PathResult(case.name, case.cells, True, edges=[
+    def time_path(case, corner, library, transition, label):
+        timed.append((case.name, label))
+        return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
             paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
     monkeypatch.setattr(paths, "time_path", time_path)
     monkeypatch.setattr(paths, "read_library", lambda path: library)
     report = paths.check(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib", "typ_0p20V_125C", pending_list(tmp_path, []),
                          cases_folder(tmp_path, "paths_inverters", "paths_inverters_graded"))
-    assert timed == ["paths_inverters_graded"]
+    assert timed == [("paths_inverters_graded", label) for label in ("case", "first", "middle", "last")]
     mixed = next(path for path in report.paths if path.name == "paths_inverters")
     assert not mixed.timed and mixed.past == [past] and report.passed
     assert f"not timed, past the library's limits: {past}" in report.text()

@@ -432,6 +432,7 @@ class PathResult:
     cells: list
     timed: bool
     transition: float = 0.0
+    label: str = ""       # which input transition (input_transitions)
     edges: list = field(default_factory=list)
     missing: list = field(default_factory=list)     # pending rows that name the missing cells
     unlisted: list = field(default_factory=list)    # of those, the rows the list lacks
@@ -469,17 +470,18 @@ class Report:
         for path in self.paths:
             if path.timed:
                 for edge in path.edges:
-                    lines.append(f"  {path.name:24} {edge.edge:4} input  OpenSTA {seconds(edge.sta)}  "
-                                 f"ngspice {seconds(edge.ngspice)}  {edge.error:+7.1%}  "
-                                 f"{'pass' if edge.passed else 'FAIL'}")
+                    lines.append(f"  {path.name:24} {path.label:6} {seconds(path.transition)}  {edge.edge:4} input  "
+                                 f"OpenSTA {seconds(edge.sta)}  ngspice {seconds(edge.ngspice)}  "
+                                 f"{edge.error:+7.1%}  {'pass' if edge.passed else 'FAIL'}")
                 if path.problem:
-                    lines.append(f"  {path.name:24} FAIL {path.problem}")
+                    lines.append(f"  {path.name:24} {path.label:6} FAIL {path.problem}")
             else:
                 for row in path.missing:
                     state = "not on the list" if row in path.unlisted else "listed"
                     lines.append(f"  {path.name:24} not timed, {row} ({state})")
                 for reason in path.past:
-                    lines.append(f"  {path.name:24} not timed, past the library's limits: {reason}")
+                    at = f" {path.label}" if path.label else ""
+                    lines.append(f"  {path.name:24}{at} not timed, past the library's limits: {reason}")
                 for cell in path.outside:
                     lines.append(f"  {path.name:24} not timed, {cell} is not among the cells checked here")
         lines += [f"  FAIL {problem}" for problem in self.problems]
@@ -492,18 +494,38 @@ def input_transition(case, library):
     return case.transition_scale * library.transitions(case.instances[0].cell)[0]
 
 
-def past_limits(case, library):
-    """Where the case leaves the library's limits: its input transition past the first cell's max_transition
-    (or below its smallest index transition), or a net's load, its wire load plus the input capacitance of the
-    cells it drives, past the driving cell's max_capacitance. Each is a line of text; none when within."""
-    found = []
+def input_transitions(case, library):
+    """(label, s) of each input transition at which the case is timed: its own ("case"), and the first, the middle
+    and the last of its first cell's index transitions within that cell's max_transition. A transition that two
+    labels share is timed once, under both."""
+    first = case.instances[0].cell
+    limit = library.cells[first].max_transition
+    allowed = [transition for transition in library.transitions(first) if transition <= limit * (1 + 1e-9)]
+    if not allowed:
+        raise PathsError(f"{library.path}: {first} has no index transition within its max_transition "
+                         f"{limit:.4g} s")
+    picked = {}
+    for label, transition in (("case", input_transition(case, library)), ("first", allowed[0]),
+                              ("middle", allowed[len(allowed) // 2]), ("last", allowed[-1])):
+        same = next((known for known in picked if abs(known - transition) <= 1e-9 * transition), transition)
+        picked.setdefault(same, []).append(label)
+    return [("/".join(labels), transition) for transition, labels in picked.items()]
+
+
+def transition_past(case, library, transition):
+    """Text when the input transition lies outside the first cell's index or past its max_transition, else None."""
     first = case.instances[0].cell
     transitions = library.transitions(first)
-    transition = input_transition(case, library)
-    limit = library.cells[first].max_transition
-    if not transitions[0] <= transition <= min(transitions[-1], limit):
-        found.append(f"input transition {transition:.4g} s outside {first}'s {transitions[0]:.4g} to "
-                     f"{min(transitions[-1], limit):.4g} s")
+    limit = min(transitions[-1], library.cells[first].max_transition)
+    if transitions[0] * (1 - 1e-9) <= transition <= limit * (1 + 1e-9):
+        return None
+    return f"input transition {transition:.4g} s outside {first}'s {transitions[0]:.4g} to {limit:.4g} s"
+
+
+def load_past(case, library):
+    """A line of text for each net whose load, its wire load plus the input capacitance of the cells it drives,
+    lies past the driving cell's max_capacitance."""
+    found = []
     for instance in case.instances:
         cell = library.cells[instance.cell]
         net = instance.pins[cell.output_pin]
@@ -516,15 +538,21 @@ def past_limits(case, library):
     return found
 
 
+def past_limits(case, library, transition=None):
+    """Where the case leaves the library's limits at an input transition (the case's own by default): the
+    transition (transition_past), or a net's load (load_past). Each is a line of text; none when within."""
+    transition = input_transition(case, library) if transition is None else transition
+    outside = transition_past(case, library, transition)
+    return ([outside] if outside else []) + load_past(case, library)
+
+
 def _corner(corner):
     return corner if isinstance(corner, kit.Corner) else kit.corner(corner)
 
 
-def time_path(case, corner, library):
-    """A case that lies within the library's limits (past_limits), timed by OpenSTA and by ngspice."""
-    # The smallest index transition follows the corner's time scale, and added grid points never
-    # fall below it, so the same multiple gives a like input at every corner and grid.
-    transition = input_transition(case, library)
+def time_path(case, corner, library, transition, label=""):
+    """A case that lies within the library's limits (past_limits) at this input transition, timed by OpenSTA
+    and by ngspice."""
     timed = time_with_sta(library, case, transition)
 
     longest = max(path.delay for path in timed.values())
@@ -532,7 +560,7 @@ def time_path(case, corner, library):
         raise PathsError(f"OpenSTA gives {case.name} a path delay of {longest} s")
     delays, output_edges = simulate(case, corner, library, transition, SETTLE * longest, path_cap(case, corner))
 
-    result = PathResult(case.name, case.cells, True, transition)
+    result = PathResult(case.name, case.cells, True, transition, label)
     for edge in EDGES:
         if timed[edge].output_edge != output_edges[edge]:
             result.problem = (f"OpenSTA's output edge for the {edge} input is {timed[edge].output_edge}, "
@@ -543,7 +571,8 @@ def time_path(case, corner, library):
 
 
 def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None):
-    """Time every path of the folder whose cells the library holds, against ngspice.
+    """Time every path of the folder whose cells the library holds against ngspice, at each of its input
+    transitions (input_transitions).
 
     A path with a cell that the library lacks needs that cell's list row, unless `cells` (the cells that
     this run builds and checks, as for the CI sample) leaves the cell out."""
@@ -569,11 +598,16 @@ def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None):
             unlisted = [row for row in rows if not any(pending.matches(key, row) for key in listed)]
             report.paths.append(PathResult(case.name, case.cells, False, missing=rows, unlisted=unlisted))
             continue
-        past = past_limits(case, library)
-        if past:
-            report.paths.append(PathResult(case.name, case.cells, False, past=past))
+        loads = load_past(case, library)
+        if loads:
+            report.paths.append(PathResult(case.name, case.cells, False, past=loads))
             continue
-        report.paths.append(time_path(case, corner, library))
+        for label, transition in input_transitions(case, library):
+            outside = transition_past(case, library, transition)
+            if outside:
+                report.paths.append(PathResult(case.name, case.cells, False, transition, label, past=[outside]))
+            else:
+                report.paths.append(time_path(case, corner, library, transition, label))
 
     if not any(path.timed for path in report.paths):
         report.problems.append(f"no path at {corner.name} is built from cells that the library holds")
@@ -600,6 +634,7 @@ def main(argv=None):
     (out / f"paths_{report.corner}.txt").write_text(text + "\n")
     summary = {"corner": report.corner, "library": str(report.library), "bound": BOUND, "passed": report.passed,
                "paths": [{"name": path.name, "timed": path.timed, "transition_s": path.transition,
+                          "label": path.label,
                           "missing": path.missing, "past": path.past, "outside": path.outside,
                           "problem": path.problem,
                           "edges": [{"edge": edge.edge, "sta_s": edge.sta, "ngspice_s": edge.ngspice,
