@@ -174,6 +174,7 @@ def path_figures(data):
         edges = [{"edge": str(edge["edge"]), "sta_s": float(edge["sta_s"]), "ngspice_s": float(edge["ngspice_s"]),
                   "error": float(edge["error"])} for edge in path["edges"]]
         paths.append({"name": str(path["name"]), "timed": bool(path["timed"]), "edges": edges,
+                      "label": str(path["label"]), "transition_s": float(path["transition_s"]),
                       "missing": [str(key) for key in path["missing"]], "past": [str(text) for text in path["past"]],
                       "problem": str(path["problem"])})
     if not any(path["edges"] for path in paths):
@@ -525,18 +526,26 @@ def path_rows(data):
         if found.get("whole"):
             rows.append([name] + ["corner left out"] * len(names))
             continue
-        paths = {path["name"]: path for path in found["paths"]["paths"]}
         row = [name]
         for path_name in names:
-            path = paths.get(path_name)
-            if path is None:
+            chosen = [path for path in found["paths"]["paths"] if path["name"] == path_name]
+            timed = [path for path in chosen if path["timed"]]
+            if not chosen:
                 row.append("absent")
-            elif not path["timed"]:
+            elif not timed:
                 row.append("not timed")
             else:
-                row.append(", ".join(f"{edge['edge']} {edge['error']:+.1%}" for edge in path["edges"]))
+                row.append(", ".join(f"{edge} {worst_error(timed, edge):+.1%}" for edge in ("rise", "fall")))
         rows.append(row)
     return names, rows
+
+
+def worst_error(paths, edge):
+    """The error of greatest size, with its sign, of one input edge over a chain's timed input transitions."""
+    errors = [item["error"] for path in paths for item in path["edges"] if item["edge"] == edge]
+    if not errors:
+        raise ReportError(f"no {edge} input timed on {paths[0]['name']}")
+    return max(errors, key=abs)
 
 
 def supply_histograms(data):
@@ -707,12 +716,15 @@ def corner_section(found):
         lines.append("")
 
     # TIMED PATHS
-    rows = [[path["name"], edge["edge"], ps(edge["sta_s"]), ps(edge["ngspice_s"]), f"{edge['error']:+.1%}"]
+    rows = [[path["name"], path["label"], ps(path["transition_s"]), edge["edge"], ps(edge["sta_s"]),
+             ps(edge["ngspice_s"]), f"{edge['error']:+.1%}"]
             for path in found["paths"]["paths"] for edge in path["edges"]]
-    lines += table_rst(["timed path", "input", "OpenSTA", "ngspice", "error"], rows)
+    lines += table_rst(["timed path", "transition", "input transition", "input", "OpenSTA", "ngspice", "error"], rows)
     for path in found["paths"]["paths"]:
         if path["timed"]:
             continue
+        if path["label"]:
+            path = dict(path, name=f"{path['name']} at its {path['label']} input transition")
         if path["missing"]:
             lines.append(f"{path['name']} is not timed, as it needs cells that ``signoff/pending`` lists as "
                          + names_text(f"``{key}``" for key in path["missing"]) + ".")
@@ -912,7 +924,9 @@ def document(data, run, cell_names, reference, on_demand=()):
     lines += buffer_end_lines(data)
     names, rows = path_rows(data)
     lines += ["The timed paths are the chains of ``tests/cases/paths_*.v``, timed by OpenSTA on each corner's "
-              "library. The table gives OpenSTA's error against ngspice for the rise and the fall input "
+              "library at its own input transition and at the first, the middle and the last index transition of "
+              "its first cell within that cell's max_transition. The table gives OpenSTA's error against ngspice "
+              "of greatest size over those transitions, for the rise and the fall input "
               f"(bound {path_bound:.0%}).", ""]
     lines += table_rst(["corner"] + names, rows)
     lines += ["Histograms per supply", "---------------------", ""]

@@ -73,11 +73,16 @@ def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=N
         "unseen": {"corner": corner, "items": [item for cell, errors in unseen.items()
                                                for item in unseen_items(cell, errors)]},
         "paths": {"corner": corner, "bound": 0.1, "paths": [
-            {"name": "paths_inv1_fo4", "timed": True, "missing": [], "past": [], "problem": "",
+            {"name": "paths_inv1_fo4", "timed": True, "missing": [], "past": [], "problem": "", "label": "case",
+             "transition_s": 4e-11,
              "edges": [{"edge": "rise", "sta_s": 1.004e-10, "ngspice_s": 1e-10, "error": 0.004},
                        {"edge": "fall", "sta_s": 0.988e-10, "ngspice_s": 1e-10, "error": -0.012}]},
+            {"name": "paths_inv1_fo4", "timed": True, "missing": [], "past": [], "problem": "", "label": "last",
+             "transition_s": 2e-10,
+             "edges": [{"edge": "rise", "sta_s": 0.97e-10, "ngspice_s": 1e-10, "error": -0.03},
+                       {"edge": "fall", "sta_s": 0.991e-10, "ngspice_s": 1e-10, "error": -0.009}]},
             {"name": "paths_mixed", "timed": False, "missing": [f"sg13g2:liberty:sg13g2_inv_2/{corner}/present"],
-             "past": [], "problem": "", "edges": []}]},
+             "past": [], "problem": "", "edges": [], "label": "", "transition_s": 0.0}]},
         "solver": {"tout50": {"worst": 0.001, "bound": 0.05}, "transition": {"worst": -0.0003, "bound": 0.01}},
         "playback": {cell: {"delay": {"median": 0.004, "worst": 0.019}} for cell in written},
     }
@@ -663,3 +668,28 @@ def test_garbled_signoff_report_on_demand_stops_the_report(demand, capsys, chang
 def test_corner_of_the_specification_is_no_corner_on_demand(demand):
     with pytest.raises(reports.ReportError, match="give it with --corner"):
         reports.gather_on_demand(TYPICAL, CELLS)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.004, -0.03, -0.03), (-0.03, 0.004, -0.03), (0.05, -0.03, 0.05)])
+def test_a_chains_worst_error_over_its_transitions_in_either_order(first, second, worst):
+    paths = [{"name": "paths_inv1_fo4", "edges": [{"edge": "rise", "error": error}, {"edge": "fall", "error": 0.0}]}
+             for error in (first, second)]
+    assert reports.worst_error(paths, "rise") == worst
+    assert reports.worst_error(paths, "fall") == 0.0
+
+
+def test_a_chain_without_the_edge_fails():
+    with pytest.raises(reports.ReportError, match="no rise input timed on paths_inv1_fo4"):
+        reports.worst_error([{"name": "paths_inv1_fo4", "edges": [{"edge": "fall", "error": 0.0}]}], "rise")
+
+
+def test_the_summary_gives_each_chains_worst_transition():
+    data = {"typ_1p20V_25C": {"paths": {"paths": [
+        {"name": "paths_inv1_fo4", "timed": True, "label": "case", "edges": [{"edge": "rise", "error": 0.004},
+                                                                             {"edge": "fall", "error": -0.012}]},
+        {"name": "paths_inv1_fo4", "timed": True, "label": "last", "edges": [{"edge": "rise", "error": -0.03},
+                                                                             {"edge": "fall", "error": -0.009}]},
+        {"name": "paths_mixed", "timed": False, "label": "", "edges": []}]}}}
+    names, rows = reports.path_rows(data)
+    assert names == ["paths_inv1_fo4", "paths_mixed"]
+    assert rows == [["typ_1p20V_25C", "rise -3.0%, fall -1.2%", "not timed"]]
