@@ -31,6 +31,7 @@ LIBRARIES = STUDY / "libraries.json"
 CELL = "sg13g2_inv_1"
 RULES = ("settled", "in_flight")   # input pin capacitance: until the output settles, or while the edge is in flight
 PIN_CAPACITANCE = re.compile(r"^(\s+)capacitance : [^;]+;", re.MULTILINE)
+EDGE_CAPACITANCE = re.compile(r"^(\s+)(rise|fall)_capacitance : [^;]+;", re.MULTILINE)
 
 
 class StudyError(Exception):
@@ -365,6 +366,8 @@ def capacitance_copy(path, capacitance, rule, header):
     changed, count = PIN_CAPACITANCE.subn(lambda match: f"{match.group(1)}capacitance : {value};", text)
     if count != 1:
         raise StudyError(f"{path}: {count} input pin capacitances, expected one")
+    # the one figure serves both input edges, as in the libraries that this study compared
+    changed = EDGE_CAPACITANCE.sub(lambda match: f"{match.group(1)}{match.group(2)}_capacitance : {value};", changed)
     copy = Path(path).with_name(f"{Path(path).stem}_{rule}.lib")
     copy.write_text(changed)
     return copy

@@ -226,10 +226,12 @@ class Calibration:
     def passed(self):
         return not self.misses()
 
-    @property
-    def pin_capacitance(self):
-        """F, the written input capacitance (measure.pin_capacitance)."""
-        return measure.pin_capacitance(self.switching, self.capacitance)
+    def pin_capacitances(self, inverting):
+        """F by input edge, the written input capacitance (measure.pin_capacitances), from the ngspice runs' output
+        50 % times; `inverting` says that a rising input drives the falling output."""
+        rising, falling = ("fall", "rise") if inverting else ("rise", "fall")
+        ratio = measure.edge_ratio(self.ngspice[rising]["tout50"], self.ngspice[falling]["tout50"])
+        return measure.pin_capacitances(self.switching, self.capacitance, ratio)
 
     def misses(self):
         return [row for check in self.checks for row in check.misses(self.points)]

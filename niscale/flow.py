@@ -313,10 +313,13 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         "  stages in series, the second on a ramp of the first's modelled transition. A cell that misses either check",
         "  is left out. A point's input class is the paper's region of the own solver's 50 % crossing.",
         "Buffers: both nodes (net1 and the output) solved together; the input class is the first stage's.",
-        "capacitance: 0.55 of the ngspice input charge until the output's 50 % crossing, over the input's swing by",
-        "  then, and 0.45 of the charge until the output settles, over the whole swing, medians of the 8 runs:",
-        "  the first is what a driver delivers before the path's next stage switches, the second what a side load",
-        "  has drawn once it has switched.",
+        "rise_capacitance, fall_capacitance: by input edge, the ngspice input charge until the output's 50 %",
+        "  crossing over the input's swing by then, plus 0.45 of the rest of the charge until the output settles,",
+        "  over the whole swing, medians of the 8 runs: the first is what a driver delivers before the path's next",
+        "  stage switches, the rest what a side load draws while the driver's edge is in flight. The share falls in",
+        f"  proportion to nothing as the output edge that the input edge drives grows to {1 + measure.SLOWER_SPAN:g} times",
+        "  the other's 50 % time (median of the runs), where side loads switch after a like driver's edge.",
+        "  capacitance: the larger of the two.",
         *index_lines(index),
         *end_lines(build.ends),
         f"Device parameters: lmfit of equations (2) to (4), joined at threshold, to ngspice sweeps at {corner.process} "
@@ -403,11 +406,13 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
     )
     limit = max_capacitance({"rise_transition": arc.rise_transition, "fall_transition": arc.fall_transition},
                             float(slews[-1]))
+    capacitances = calibration.pin_capacitances(measure.inverting(cell))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
-        input_capacitance=calibration.pin_capacitance, output_pin=cell.outputs[0],
+        input_capacitance=max(capacitances.values()), output_pin=cell.outputs[0],
         function=FUNCTIONS[len(cell.stages)].format(pin=cell.inputs[0]),
-        max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc]), notes
+        max_capacitance=limit, max_transition=float(slews[-1]), arcs=[arc],
+        rise_capacitance=capacitances["rise"], fall_capacitance=capacitances["fall"]), notes
 
 
 # CELL RECORDS
@@ -556,7 +561,8 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
         return record
     try:
-        record.calibration["capacitance_f"]["written"] = calibration.pin_capacitance
+        written = calibration.pin_capacitances(measure.inverting(cell))
+        record.calibration["capacitance_f"].update({"written_rise": written["rise"], "written_fall": written["fall"]})
     except measure.MeasureError as error:
         record.left_out = str(error)
         return record

@@ -109,6 +109,14 @@ class CellModel:
     max_capacitance: float    # F
     max_transition: float     # s, on the input pin
     arcs: list                # of Arc
+    rise_capacitance: float = None    # F, of a rising input; None where the library gives one capacitance
+    fall_capacitance: float = None    # F, of a falling input
+
+    def __post_init__(self):
+        if (self.rise_capacitance is None) != (self.fall_capacitance is None):
+            raise LibertyError(f"cell {self.name}: rise_capacitance and fall_capacitance come together")
+        if self.rise_capacitance is None:
+            self.rise_capacitance = self.fall_capacitance = self.input_capacitance
 
 
 def model_record(cell):
@@ -118,7 +126,8 @@ def model_record(cell):
     arcs = [{"related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
              **{name: table(getattr(arc, name)) for name in TABLE_NAMES}} for arc in cell.arcs]
     return {"name": cell.name, "area": cell.area, "input_pin": cell.input_pin,
-            "input_capacitance": cell.input_capacitance, "output_pin": cell.output_pin, "function": cell.function,
+            "input_capacitance": cell.input_capacitance, "rise_capacitance": cell.rise_capacitance,
+            "fall_capacitance": cell.fall_capacitance, "output_pin": cell.output_pin, "function": cell.function,
             "max_capacitance": cell.max_capacitance, "max_transition": cell.max_transition, "arcs": arcs}
 
 
@@ -131,7 +140,8 @@ def model_from_record(record):
                 for arc in record["arcs"]]
         cell = CellModel(record["name"], float(record["area"]), record["input_pin"],
                          float(record["input_capacitance"]), record["output_pin"], record["function"],
-                         float(record["max_capacitance"]), float(record["max_transition"]), arcs)
+                         float(record["max_capacitance"]), float(record["max_transition"]), arcs,
+                         float(record["rise_capacitance"]), float(record["fall_capacitance"]))
     except (KeyError, TypeError, ValueError, TableError) as error:
         raise LibertyError(f"cell record cannot be read ({error!r})") from None
     _check_cell(cell)
@@ -370,11 +380,14 @@ def _cells(library, header, path):
             tables = {table: _table(timing, table, header, header.templates, arc_where) for table in TABLE_NAMES}
             arcs.append(Arc(related, _text(_attribute(timing, "timing_sense", arc_where)), **tables))
 
+        edges = [_edge_capacitance(input_pin, kind, where, header) for kind in ("rise", "fall")]
         cells[name] = CellModel(
             name=name,
             area=_number(_attribute(cell, "area", where), where),
             input_pin=_text(input_pin.args[0]),
             input_capacitance=_number(_attribute(input_pin, "capacitance", where), where) * header.capacitance_scale,
+            rise_capacitance=edges[0],
+            fall_capacitance=edges[1],
             output_pin=_text(output_pin.args[0]),
             function=_text(_attribute(output_pin, "function", output_where)),
             max_capacitance=_number(_attribute(output_pin, "max_capacitance", output_where), output_where)
@@ -383,6 +396,13 @@ def _cells(library, header, path):
             arcs=arcs,
         )
     return cells
+
+
+def _edge_capacitance(pin, edge, where, header):
+    """F, the pin's rise_capacitance or fall_capacitance, or None where it gives neither."""
+    if not pin.get_attributes(f"{edge}_capacitance"):
+        return None
+    return _number(_attribute(pin, f"{edge}_capacitance", where), where) * header.capacitance_scale
 
 
 # ONE CELL OF A LARGE LIBRARY
@@ -494,6 +514,7 @@ def _check_cell(cell):
     if not cell.arcs:
         raise LibertyError(f"{where} has no timing arc")
     for value, name in ((cell.area, "area"), (cell.input_capacitance, "input capacitance"),
+                        (cell.rise_capacitance, "rise_capacitance"), (cell.fall_capacitance, "fall_capacitance"),
                         (cell.max_capacitance, "max_capacitance"), (cell.max_transition, "max_transition")):
         if not np.isfinite(value) or value <= 0:
             raise LibertyError(f"{where}: {name} {value!r} is not a positive number")
@@ -650,6 +671,8 @@ def _cell_lines(cell, header, shapes):
     yield f"    pin ({cell.input_pin}) {{"
     yield "      direction : input;"
     yield f"      capacitance : {number(cell.input_capacitance / header.capacitance_scale)};"
+    yield f"      rise_capacitance : {number(cell.rise_capacitance / header.capacitance_scale)};"
+    yield f"      fall_capacitance : {number(cell.fall_capacitance / header.capacitance_scale)};"
     yield f"      max_transition : {number(cell.max_transition / header.time_scale)};"
     yield "    }"
     yield f"    pin ({cell.output_pin}) {{"

@@ -16,10 +16,13 @@ FREQUENCY = 1e9           # Hz, small-signal capacitance read
 ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
 SWING_FLOOR = 0.01        # least input swing, share of the supply, by the output's 50 % crossing
 SIDE_SHARE = 0.45         # weight of the settled charge in the written pin capacitance
+SLOWER_SPAN = 0.2         # edge ratio above one over which an input edge's settled share falls to nothing
 # the pin capacitance's definition, as the signoff configurations declare it
-CAPACITANCE_RULE = ("0.55 of the input charge until the output's 50 % crossing over the input's swing by then and "
-                    "0.45 of the charge until the output settles over the whole swing, so that one figure serves a "
-                    "path's next stage and the side loads beside it, and not the charge over the whole swing alone")
+CAPACITANCE_RULE = ("by input edge, the input charge until the output's 50 % crossing over the input's swing by then, "
+                    "plus 0.45 of the rest of the charge until the output settles over the whole swing, a share that "
+                    "falls to nothing as the output edge this input edge drives grows to 1.2 times as slow as the "
+                    "other, so that one figure serves a path's next stage and the side loads beside it, and not the "
+                    "charge over the whole swing alone")
 TRANSFER_STEPS = 1000     # DC sweep of the input over the supply
 EDGES = ("rise", "fall")
 
@@ -377,22 +380,46 @@ def switching_capacitance(charge, level, vdd, sense):
     return abs(charge) / swing
 
 
-def pin_capacitance(switching, settled):
-    """The written input capacitance, from the charge until the output's 50 % crossing and the charge until the
-    output settles, each over its swing (medians of the calibration runs).
+def pin_capacitance(switching, settled, ratio=1.0):
+    """The written input capacitance of one input edge, from the charge until the output's 50 % crossing and the
+    charge until the output settles, each over its swing (medians of the calibration runs), and the edge ratio: the
+    50 % time of the output edge that this input edge drives over that of the edge the other one drives.
 
-    A driver must deliver the first before the path's next stage switches, and a side load on the same net has
-    drawn the second by then when it switches sooner. NLDM gives a pin one figure for both roles, so the written
-    one weighs them; SIDE_SHARE was chosen on the timed chains of tests/cases (doc/input_edge.rst).
+    A driver must deliver the first before the path's next stage switches. A side load on the same net that
+    switches within the driver's edge draws the rest of its charge, Miller charge included, while the edge is in
+    flight and stalls it, so the written figure takes SIDE_SHARE of that rest; SIDE_SHARE was chosen on the timed
+    chains of tests/cases (doc/input_edge.rst). Where the output edge that this input edge drives is the slower one
+    (ratio above one), side loads of this cell switch after a like driver's edge, and the share falls in proportion
+    to nothing at a ratio of 1 + SLOWER_SPAN.
     """
     try:
-        usable = all(math.isfinite(value) and value > 0 for value in (switching, settled))
+        usable = all(math.isfinite(value) and value > 0 for value in (switching, settled, ratio))
     except TypeError:
         usable = False
     if not usable:
-        raise MeasureError(f"no pin capacitance from {switching!r} F until the output's 50 % crossing and "
-                           f"{settled!r} F until it settles")
-    return (1.0 - SIDE_SHARE) * switching + SIDE_SHARE * settled
+        raise MeasureError(f"no pin capacitance from {switching!r} F until the output's 50 % crossing, "
+                           f"{settled!r} F until it settles and an edge ratio of {ratio!r}")
+    share = SIDE_SHARE * (1.0 - min(max((ratio - 1.0) / SLOWER_SPAN, 0.0), 1.0))
+    return switching + share * (settled - switching)
+
+
+def edge_ratio(rising, falling):
+    """The rising input's edge ratio: the median over runs of the 50 % time of the output edge that a rising input
+    drives over that of the edge a falling input drives, each from the start of its input edge (`rising` and
+    `falling`, one per run)."""
+    try:
+        pairs = [(float(up), float(down)) for up, down in zip(rising, falling, strict=True)]
+    except (TypeError, ValueError):
+        pairs = []
+    if not pairs or not all(math.isfinite(value) and value > 0 for pair in pairs for value in pair):
+        raise MeasureError(f"no edge ratio from output 50 % times {rising!r} s and {falling!r} s")
+    return float(np.median([up / down for up, down in pairs]))
+
+
+def pin_capacitances(switching, settled, ratio):
+    """The written input capacitance by input edge, {"rise": F, "fall": F} (pin_capacitance), from the rising
+    input's edge ratio (edge_ratio); the falling input's is its inverse."""
+    return {"rise": pin_capacitance(switching, settled, ratio), "fall": pin_capacitance(switching, settled, 1.0 / ratio)}
 
 
 def check_points(points):

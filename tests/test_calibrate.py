@@ -482,3 +482,12 @@ def test_output_capacitance_by_hand_of_an_inverter_and_of_a_buffers_second_stage
     assert calibrate.output_capacitance(model.Buffer(inverter, wide)) == pytest.approx(3.0 * by_hand, rel=1e-12,
                                                                                        abs=0.0)
     assert calibrate.output_capacitance(model.Buffer(wide, inverter)) == pytest.approx(by_hand, rel=1e-12, abs=0.0)
+
+
+@pytest.mark.parametrize("inverting, rise, fall", [(True, 3.45e-15, 3.9e-15), (False, 3.9e-15, 3.45e-15)])
+def test_written_capacitances_take_the_edge_that_each_input_edge_drives(inverting, rise, fall):
+    # the falling output is 1.1 times as slow as the rising one at every run: an inverter's rising input drives it
+    ngspice = {"fall": {"tout50": [1.1e-9, 2.2e-9, 3.3e-9]}, "rise": {"tout50": [1e-9, 2e-9, 3e-9]}}
+    found = calibrate.Calibration("sg13g2_inv_1", "typ_0p40V_25C", [], [], [], ngspice, {}, {}, 5e-15, 4e-15,
+                                  3e-15, 3).pin_capacitances(inverting)
+    assert found["rise"] == pytest.approx(rise, rel=1e-9) and found["fall"] == pytest.approx(fall, rel=1e-9)

@@ -81,6 +81,20 @@ def test_capacitance_copy_changes_only_the_input_pin(tmp_path):
     assert path.read_text().replace("\n", "") != copy.read_text().replace("\n", "")
 
 
+def test_capacitance_copy_sets_both_edge_capacitances(tmp_path):
+    path = tmp_path / "one.lib"
+    source = (kit.ROOT / "tests" / "cases" / "paths_synthetic.lib").read_text()
+    start = source.index("  cell (sg13g2_inv_2)")
+    text = source[:start] + "}\n"
+    text = text.replace("      capacitance : 0.004;", "      capacitance : 0.004;\n      rise_capacitance : 0.003;\n"
+                        "      fall_capacitance : 0.004;", 1)
+    path.write_text(text)
+    assert liberty.read_library(path)["sg13g2_inv_1"].rise_capacitance == pytest.approx(3e-15)
+    copy = study.capacitance_copy(path, 2.5e-15, "in_flight", liberty.read_header(path))
+    after = liberty.read_library(copy)["sg13g2_inv_1"]
+    assert after.rise_capacitance == after.fall_capacitance == pytest.approx(2.5e-15, rel=1e-6)
+
+
 def test_capacitance_copy_of_two_cells_fails(tmp_path):
     path = tmp_path / "two.lib"
     path.write_text((kit.ROOT / "tests" / "cases" / "paths_synthetic.lib").read_text())

@@ -47,7 +47,7 @@ def cells():
     refined_slews = np.sort(np.concatenate([KIT_SLEWS, [0.0424 * NS, 0.24 * NS]]))
     refined_loads = np.sort(np.concatenate([KIT_LOADS, [0.006 * PF]]))
     inverter = CellModel("sg13g2_inv_1", liberty.cell_area("sg13g2_inv_1"), "A", 3.17 * FF, "Y", "!A", 0.3 * PF,
-                         2.5074 * NS, [arc("A", "negative_unate", KIT_SLEWS, KIT_LOADS, 1)])
+                         2.5074 * NS, [arc("A", "negative_unate", KIT_SLEWS, KIT_LOADS, 1)], 2.41 * FF, 3.17 * FF)
     buffer = CellModel("sg13g2_buf_1", liberty.cell_area("sg13g2_buf_1"), "A", 2.31 * FF, "X", "A", 0.3 * PF,
                        2.5074 * NS, [arc("A", "positive_unate", refined_slews, refined_loads, 11)])
     return [inverter, buffer]
@@ -168,6 +168,8 @@ def test_round_trip_every_figure(tmp_path, header):
         assert read.area == pytest.approx(model.area, rel=1e-12)
         assert (read.input_pin, read.output_pin, read.function) == (model.input_pin, model.output_pin, model.function)
         assert read.input_capacitance == pytest.approx(model.input_capacitance, rel=1e-7)
+        assert read.rise_capacitance == pytest.approx(model.rise_capacitance, rel=1e-7)
+        assert read.fall_capacitance == pytest.approx(model.fall_capacitance, rel=1e-7)
         assert read.max_capacitance == pytest.approx(model.max_capacitance, rel=1e-7)
         assert read.max_transition == pytest.approx(model.max_transition, rel=1e-7)
         assert len(read.arcs) == len(model.arcs)
@@ -190,6 +192,30 @@ def test_round_trip_every_figure(tmp_path, header):
     assert (written.nom_voltage, written.nom_temperature) == (1.2, 25)
     assert [(item.name, item.voltage, item.temperature) for item in written.operating_conditions] == \
         [(CORNER, 1.2, 25)]
+
+
+def test_rise_and_fall_capacitance_are_written_apart(tmp_path, header):
+    inverter, buffer = cells()
+    assert (inverter.rise_capacitance, inverter.fall_capacitance) == (2.41 * FF, 3.17 * FF)
+    assert buffer.rise_capacitance == buffer.fall_capacitance == buffer.input_capacitance
+    text = write(tmp_path / "edges.lib", header).read_text()
+    assert "rise_capacitance : 0.00241;" in text and "fall_capacitance : 0.00317;" in text
+
+
+def test_a_pin_with_one_edge_capacitance_only_raises(tmp_path, header):
+    path = write(tmp_path / "edges.lib", header)
+    path.write_text(path.read_text().replace("      rise_capacitance : 0.00241;\n", "", 1))
+    with pytest.raises(LibertyError, match="come together"):
+        liberty.read_library(path)
+
+
+def test_a_pin_without_edge_capacitances_takes_its_capacitance(tmp_path, header):
+    path = write(tmp_path / "edges.lib", header)
+    lines = [line for line in path.read_text().splitlines(True) if "rise_capacitance" not in line
+             and "fall_capacitance" not in line]
+    path.write_text("".join(lines))
+    read = liberty.read_library(path)["sg13g2_inv_1"]
+    assert read.rise_capacitance == read.fall_capacitance == pytest.approx(3.17 * FF, rel=1e-7)
 
 
 def test_corner_values_written(tmp_path, header):

@@ -247,6 +247,38 @@ def test_pin_capacitance_refuses_a_missing_or_garbled_charge(switching, settled)
         measure.pin_capacitance(switching, settled)
 
 
+@pytest.mark.parametrize("ratio, share", [(0.8, 0.45), (1.0, 0.45), (1.1, 0.225), (1.19, 0.0225), (1.2, 0.0),
+                                          (1.21, 0.0), (2.0, 0.0)])
+def test_the_settled_share_falls_to_nothing_as_the_driven_edge_grows_slower(ratio, share):
+    # 3 fF until the output's 50 % crossing, 5 fF until it settles: the rest, 2 fF, weighed by the share
+    assert measure.pin_capacitance(3e-15, 5e-15, ratio) == pytest.approx(3e-15 + share * 2e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio, rise, fall", [(1.1, 3.45e-15, 3.9e-15), (1 / 1.1, 3.9e-15, 3.45e-15)])
+def test_each_input_edge_takes_its_own_ratio(ratio, rise, fall):
+    found = measure.pin_capacitances(3e-15, 5e-15, ratio)
+    assert found["rise"] == pytest.approx(rise, rel=1e-9) and found["fall"] == pytest.approx(fall, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), float("inf"), None])
+def test_pin_capacitance_refuses_a_garbled_ratio(ratio):
+    with pytest.raises(measure.MeasureError, match="no pin capacitance"):
+        measure.pin_capacitance(3e-15, 5e-15, ratio)
+
+
+@pytest.mark.parametrize("rising, falling, ratio", [([2.0, 3.0, 4.0], [1.0, 3.0, 2.0], 2.0),
+                                                    ([1.0, 3.0, 2.0], [2.0, 3.0, 4.0], 0.5)])
+def test_edge_ratio_is_the_median_of_the_runs(rising, falling, ratio):
+    assert measure.edge_ratio(rising, falling) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("rising, falling", [([1.0, 2.0], [1.0]), ([], []), ([1.0, float("nan")], [1.0, 1.0]),
+                                             ([1.0, 0.0], [1.0, 1.0]), (None, [1.0])])
+def test_edge_ratio_refuses_missing_or_garbled_times(rising, falling):
+    with pytest.raises(measure.MeasureError, match="no edge ratio"):
+        measure.edge_ratio(rising, falling)
+
+
 def test_a_pulse_run_without_its_switching_charge_fails():
     values = {name: 1e-10 for name in measure.expected_values(1)}
     values.update({"vo_rise_0": 1.2, "vo_fall_0": 0.0})

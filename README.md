@@ -13,7 +13,7 @@ The flow for one cell at one corner is:
 - `flow.scaled_index` takes the cell's own index in the kit's Liberty of the header corner (seven slews, and seven loads that grow with the cell's drive, to 2.4 pF for sg13g2_inv_8); a cell that Liberty lacks is refused. Off the shipped corners its slews are scaled by the model's FO4 delay of sg13g2_inv_1 at the corner over that at the header corner (typ_1p20V_25C for typical corners), and the loads are kept. The typical corners at 125 °C from 0.8 V to 1.2 V take the scale of the 25 °C corner of their supply, so that their calibration lattice is the 25 °C one and the inversion's reference point is calibrated at both temperatures. The scale and the corner that set it stand in the library's header comment and in `build.json`.
 - Below 0.6 V, and at any corner where the own solver's delay into the smallest load has changed sign by the last scaled slew, each cell's slew axis ends where that delay, on the library's edge, falls to 10 % of its Tout50 on either edge, before the delay's sign change (cases C1 and U4 of `doc/design_review.rst`). At typ_0p80V_125C this ends sg13g2_inv_8's axis. Larger inverters change sign at shorter transitions, so the end is found per cell (`flow.with_end`). It is the cell's table end and its input pin's `max_transition`, and the least over the cells is the library's `default_max_transition`. Each output pin's `max_capacitance` is the least load at which the cell's own rise or fall transition, read at that input transition as OpenSTA reads the table, reaches it.
 - The solver and the model take each transistor's capacitances as the cell's netlist draws it (`fit.instance`): fingers share drains and gate edges, so sg13g2_inv_4 read as four single fingers of the fit's decks had 1.8 times its drain junction.
-- `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, the class being the paper's region of the own solver's 50 % crossing, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load. Across the lattice loads Tout50's ratio is read quadratically in the point's own delay over Tout50, and the transition's in log(load + the output's own capacitance in the model, its junctions and the drain side of its coupling). Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is the charge into the pin until the cell's output crosses 50 %, over the swing that the input has made by then, median of the eight runs. That is the charge a driver must deliver before the cell switches, Miller and inversion charge included (`doc/input_edge.rst`). `signoff` compares pin capacitance as the charge over the whole swing, so both configurations declare this definition under `[models] differs`.
+- `calibrate.py` runs eight pulse transients of the cell, driven by the library's edge, on a fixed lattice in log slew and log load over that index. Two raw checks run at the eight points before correction, and a cell that misses either is left out at that corner. The fit check holds the edge-driven solver's Tout50 to the ngspice runs, and the approximation check holds the paper's model to the solver, both on a straight ramp, in Tout50 and in the delay of fast inputs at the smallest load. Their bounds are set per input class, the class being the paper's region of the own solver's 50 % crossing, and buffers have bounds of their own (`doc/input_edge.rst`). The tables are the solver's Tout50 and transition times the ngspice/solver ratio through the 3 x 3 lattice, read quadratically in the solver's delay over Tout50 along each lattice load. Across the lattice loads Tout50's ratio is read quadratically in the point's own delay over Tout50, and the transition's in log(load + the output's own capacitance in the model, its junctions and the drain side of its coupling). Read in log slew and log load instead, the ratio missed 5 % of the delay of inv_2, inv_4 and inv_8 at slow inputs into light loads at 0.8 and 1.0 V (`doc/design_review.rst`). The input pin capacitance is written by input edge (`rise_capacitance`, `fall_capacitance`, and the larger as `capacitance`). Each is the charge into the pin until the cell's output crosses 50 %, over the swing that the input has made by then, which a driver must deliver before the cell switches, plus 0.45 of the rest of the charge until the output settles, which a side load on the net draws while the driver's edge is in flight. That share falls to nothing as the output edge that the input edge drives grows to 1.2 times as slow as the other, because side loads then switch after a like driver's edge. All figures are medians of the eight runs (`doc/input_edge.rst`). `signoff` compares pin capacitance as the charge over the whole swing, so both configurations declare this definition under `[models] differs`.
 - `tables.py` and `liberty.py` refine that index where linear reading would depart from the surrogate, and write the library to `build/lib/CORNER/`.
 - A corner off the specification's list is built on demand (`niscale lib --supply V --temp T`, named as the kit names corners, typ_0p45V_125C). It is fitted and calibrated like any other, and then each cell is judged at its own 32 unseen points against ngspice of the kit netlist (16 drawn with seed 1 on the built index and 16 stratified written entries, with the guard point where the slew axis ends). Only the cells within 5 % or 2 ps at each of those points are written, and the command writes `build/ondemand/CORNER.toml`, a signoff configuration of that library. The rest of each table is not judged, and a written cell can still miss between its points. At 0.7 V and 0 °C sg13g2_inv_8 passes its 32 points and is written, while 2 of its 712 entries miss in rise_transition at slow inputs into 1 fF, the weakness that leaves it out at typ_0p60V_25C (worst +5.49 % at 4.95 ns, `python -m niscale.checks.fullgrid --corner typ_0p70V_0C --cell sg13g2_inv_8` at commit 70e7681, in `doc/corners.rst`).
 - `inversion.py` finds, for each cell and output edge, the supply at which the 125 °C delay equals the 25 °C delay, once from the surrogate and once by bisection in ngspice, at one reference point (`doc/inversion.rst`).
