@@ -48,7 +48,7 @@ The delay tables were first shaped by the model's Tout50. On the full written gr
 | `python bench/build_cost.py --cores 2,3` | times one cold build of the six cells (the four inverters, buf_1 and buf_4) at typ_1p20V_25C, typ_0p40V_25C and typ_0p20V_25C in a copy of the package, with its steps as the build records them, against the CPU time of ngspice runs of every written cell_rise entry of the same cells (kit netlist, 40 steps, one run per cell and worker of a pool of two), and prints their ratio against the goal of 25, with each cell's entries and CPU; `make bench` runs it on `BENCH_CORES` |
 | `python bench/build_split.py --cores 2,3` | splits the CPU time of one cold build of the same cells at the same corners by step, in this process and in ngspice, and the own solver's by phase in each cell (at the slew axis end, beside the lattice runs, in the calibration and in the refinement after the runs); `make bench` runs it after `build_cost.py` |
 
-`.ci/run` installs a fresh virtual environment, fits the devices, builds the CI sample, runs the inversion of sg13g2_inv_1 (building inv_1 at the typical corners of 0.8, 1.0 and 1.2 V at 25 and 125 °C) and prints both supplies of each edge, runs the tests, gates the sample and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p40V_m40C, typ_0p20V_125C and slow_1p08V_125C. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and at the kit's five other corners, and every cell is written at every corner except the two that `signoff/pending` leaves out with their figures (sg13g2_inv_8 at typ_0p60V_25C, sg13g2_buf_4 at fast_1p65V_m40C). A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
+`.ci/run` installs a fresh virtual environment, fits the devices, builds the CI sample, runs the inversion of sg13g2_inv_1 (building inv_1 at the typical corners of 0.8, 1.0 and 1.2 V at 25 and 125 °C) and prints both supplies of each edge, runs the tests, gates the sample and runs `signoff run signoff/sample.toml` whole, with every planted fault. The sample is sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_4 at typ_1p20V_25C, typ_0p20V_125C and slow_1p08V_125C; its fourth corner, typ_0p40V_m40C, is left out, because the list leaves inv_1 and inv_4 out there and no timed path of its cells remains. `make fullgrid` and `make signoff-all` run too long for CI and run at review. The step now built covers sg13g2_inv_1, _2, _4 and _8 and sg13g2_buf_1 and _4 at the eighteen typ corners of 1.2, 1.0, 0.8, 0.6, 0.4 and 0.2 V at -40, 25 and 125 °C and at the kit's five other corners, and every cell is written at every corner except those that `signoff/pending` leaves out with their figures: sg13g2_inv_1 at typ_0p20V_m40C, typ_0p20V_25C and the three typ corners of 0.4 V, and sg13g2_inv_4 at typ_0p20V_m40C, the three typ corners of 0.4 V, typ_0p60V_25C and typ_0p60V_125C, where their timed paths miss 10 % at slow input transitions (`doc/input_edge.rst`), sg13g2_inv_8 at typ_0p60V_25C (one full-grid entry), and sg13g2_buf_4 at fast_1p65V_m40C. A library that holds no sg13g2_inv_1, where the list names that cell's row, is mapped with a design of buffers alone (`yosys/buffers.v`) onto sg13g2_buf_1, and the Yosys mapping reports the inversions as not mapped. Each timed path is timed at its own input transition and at the first, the middle and the last index transition of its first cell within that cell's `max_transition`. The timed paths in CI are the ones whose cells the sample builds; a path with another cell is reported as not timed there and is timed by `make signoff-all`. `doc/corners.rst` gives each cell's full-grid and unseen-point figures, each corner's timed paths, the full-grid histograms per supply and the kit median per cell.
 
 ## Tools
 
