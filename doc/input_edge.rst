@@ -36,21 +36,27 @@ Pin capacitance
 The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance for all of it, and a pin on a net plays one of two roles:
 
 * As the path's next stage, the pin draws charge until its own output crosses 50 %. Its table, made on an ideal edge, leaves out the time that a real driver spends delivering that charge while the cell switches, so the driver must be loaded with it.
-* As a side load that switches sooner than the path's next stage, the pin has drawn its whole charge, Miller charge included, by the time that stage switches. This charge comes as a stall in the driver's edge after its 50 % crossing, and the stall makes the next stage slower than its table at the same 20 % to 80 % time.
+* As a side load that switches within the driver's edge, the pin draws the rest of its charge, Miller charge included, while the edge is in flight. That charge stalls the driver's edge after its 50 % crossing, and the stall makes the next stage slower than its table at the same 20 % to 80 % time.
 
-The first is the charge until the output's 50 % crossing over the swing that the input has made by then, the second the charge until the output settles over the whole swing:
+The first is the charge until the output's 50 % crossing over the swing that the input has made by then, the second the charge until the output settles over the whole swing. Each input edge has its own figure, because a side load switches within the driver's edge on one edge of the net and after it on the other:
 
 .. math::
 
    C_{50} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}, \qquad
    C_{settled} = \frac{Q_{in}(t_{settled})}{V_{dd}}, \qquad
-   C_{in} = 0.55\,C_{50} + 0.45\,C_{settled}
+   C_{edge} = C_{50} + s_{edge}\,(C_{settled} - C_{50})
 
-Each of the eight calibration runs measures both on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``), each is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. For the inverters the written figure lies 3.6 to 17.8 % above C50 and 4.1 to 15.6 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers it lies within 13.1 % of C50 and within 12.4 % of the settled charge. All four extremes are those of typ_0p20V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the six cells at the 23 corners built at commit 96ea307. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+.. math::
 
-NLDM gives a pin one figure for both roles, so the weight of the settled charge is a compromise, and we chose it on the fifteen chains of ``tests/cases``. A probe rewrote the pin capacitances of every cell in the libraries of commit 509bcbd and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, leaving out what lies past the library's limits as the gate does, 662 edges in all:
+   s_{edge} = 0.45\,\Bigl(1 - \min\bigl(\max\bigl(\tfrac{r_{edge} - 1}{0.2}, 0\bigr), 1\bigr)\Bigr)
 
-.. list-table:: Timed chains by the weight of the settled charge (probe on the libraries of commit 509bcbd)
+Here r is the edge ratio: the 50 % time of the output edge that this input edge drives over that of the edge that the other input edge drives, the median over the eight runs of their ngspice ratios. A falling input's ratio is the inverse of a rising input's. Where the output edge that an input edge drives is the slower one, a like driver has finished that edge of the net before the side loads switch, so their Miller charge does not stall it, and the share falls to nothing at a ratio of 1.2. Each of the eight calibration runs measures both charges on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``). Each charge is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. The library gives ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA applies by the pin's edge, and the larger of the two as ``capacitance``, which the paths gate also takes against ``max_capacitance``.
+
+At 0.6 V and above the two output edges of each cell lie within 8 % of each other, so both input edges keep most of the share. Below, the NMOS is the slower device: inv_1's falling output takes 1.12 to 1.20 times as long as its rising one at 0.4 V and 1.41 to 1.70 times at 0.2 V (calibration medians). A rising input of inv_1 then takes C50 alone at 0.2 V and at most 0.18 of the rest at 0.4 V, and a falling one keeps the share of 0.45. For the inverters the written figures lie 0 to 16.2 % above C50 and 4.1 to 26.5 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers they lie within 13.1 % of C50 and within 20.3 % of the settled charge. The extremes are those of typ_0p20V_m40C, except the least distance below the settled charge, inv_8's at fast_1p65V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the cells written at the 23 corners by ``make signoff-all`` at commit e114ed2. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+
+NLDM gives a pin one figure per edge for both roles, so the share and the span are compromises, and we chose both on the chains of ``tests/cases``. The share came first, on one figure for both edges. A probe rewrote the pin capacitances of every cell in the libraries of commit 509bcbd and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, each at its own input transition, leaving out what lies past the library's limits as the gate does, 662 edges in all:
+
+.. list-table:: Timed chains by the weight of the settled charge, one figure for both edges, each chain at its own input transition (probe on the libraries of commit 509bcbd)
    :header-rows: 1
 
    * - weight
@@ -82,13 +88,36 @@ NLDM gives a pin one figure for both roles, so the weight of the settled charge 
      - -8.91 % (``paths_inv1_fo12``, typ_0p40V_25C)
      - +10.33 % (``paths_inv1_inv8_heavy``, typ_0p20V_m40C)
 
-Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. A fast error hides a slow chip, so we took the largest weight, in steps of 0.05, under which every chain holds. None of the weights tried leaves much room: at 0.45 the fanout of twelve and the fanout of one lie 0.55 % and 0.31 % inside the bound.
+Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. A fast error hides a slow chip, so we took the largest weight, in steps of 0.05, under which every chain holds at its own transition. At slower input transitions the single-pin chains then read slow at 0.2 and 0.4 V, and the span came second. A second probe rewrote the pin capacitances of the libraries of commit fe7f0da and timed the fifteen chains at every second index transition of their first cell and at the last within its ``max_transition``, at all 23 corners, 4,942 edges:
 
-With this capacitance every edge of the fifteen chains lies within 10 % of ngspice at each of the 23 corners, 662 timed edges in all. The worst is -9.45 % (``paths_inv1_fo12``, falling input at typ_0p40V_25C), and the worst on the slow side +9.69 % (``paths_inv1_fo1``, rising input at fast_1p65V_m40C). ``paths_inv1_fo8`` and ``paths_inv1_fo6`` read at worst -8.09 % and -6.54 %, both at typ_0p40V_25C, and inv_1 straight into inv_4 into 20 fF and straight into inv_8 into 100 fF at most +9.62 % and +9.54 %, both at typ_0p20V_m40C. At typ_0p20V_125C the fanout chains of six, eight and twelve put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit 96ea307, per corner in ``corners.rst``.
+.. list-table:: Timed chains by rule, each chain at every second index transition of its first cell and the last (probe on the libraries of commit fe7f0da)
+   :header-rows: 1
 
-Five chains outside ``tests/cases`` were timed by the same probe at all 23 corners with the weight at 0.45: inv_1 at fanouts of two and three with each side inverter driving one more, at a fanout of eight with bare side inverters, at a fanout of four with 10 fF of wire on each net, and inv_2 at a fanout of four. They were timed beside the weights above, and none of them set the weight. All 226 of their edges lie within 10 %, at worst -8.02 % (the bare fanout of eight, typ_0p40V_25C) and +8.56 % (the fanout of two, typ_0p20V_m40C).
+   * - rule
+     - edges past 10 %
+     - corners with a miss
+   * - one figure, share 0.45 (the rule before)
+     - 118
+     - 7, worst +20.75 % (``paths_inv1_fo1``, typ_0p20V_m40C)
+   * - by edge, span 0.1
+     - 67
+     - 6
+   * - by edge, span 0.2
+     - 77
+     - 6, worst +15.46 % (``paths_inv1_fo1``, typ_0p20V_m40C)
+   * - by edge, span 0.3
+     - 80
+     - 6
 
-The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. Along the fifteen chains the two errors offset each other within 10 %, while one stage's delay need not hold. A net of more than twelve pins, or one whose side loads switch later than the path's next stage, was not judged and can fall outside 10 %.
+Every span tried clears typ_0p20V_125C and leaves the same six corners. We took the middle span, with which the worst figures at the sixteen other corners of 0.6 V and above move by at most 0.75 points from the rule before.
+
+The paths gate times each chain at its own input transition and at the first, the middle and the last index transition of its first cell within that cell's ``max_transition``. With this capacitance the chains of inv_1 still miss 10 % at typ_0p20V_m40C, typ_0p20V_25C and the three typ corners of 0.4 V, at worst +15.46 % (``paths_inv1_fo1``, falling input at inv_1's last index transition at typ_0p20V_m40C) and -11.47 % (``paths_inv1_fo12``, falling input at the first at typ_0p40V_125C). ``paths_inv4_buf4`` (inv_4 into buf_4 into inv_4) misses at inv_4's last index transition at typ_0p20V_m40C, the three typ corners of 0.4 V, typ_0p60V_25C and typ_0p60V_125C, at worst +15.90 % (falling input at typ_0p40V_25C), and at typ_0p60V_125C ``paths_inverters_graded``, which holds inv_4, reads +10.56 %. ``signoff/pending`` leaves inv_1 and inv_4 out at those corners with their figures. Run: the paths gate on the libraries of commit 8782088 at all 23 corners.
+
+No capacitance per edge holds these corners. A probe measured the capacitor that gives an inv_1 driver on the library's edge the same 50 % delay as real inv_1 pins: 2.0 to 2.5 fF per pin at typ_0p20V_m40C and typ_0p40V_25C, at four slews of inv_1's index and at fanouts of one, four and twelve. The capacitor that gives the same 20 % to 80 % transition is 1.8 to 2.6 fF per pin on a rising net at the first three of those slews, and 3.9 to 4.3 fF on a falling net of twelve pins (and of four at 0.2 V), where the receivers switch within the driver's edge. A single-pin chain at a slow input wants the first, and a fanout chain at a fast input wants the second on the same edge. The best rise and fall capacitance per corner, on a grid in the second probe, still leaves 10.6 to 12.1 % at the five corners where inv_1 is left out and 10.9 % at typ_0p60V_125C. At the last transitions the edge adds to the slow side: an inverter driven that slowly gives an edge steeper in its middle than the library's edge of the same 20 % to 80 % time, and the next stage's table reads slow. Stage by stage at typ_0p40V_25C, buf_4 driven by inv_4 from a 516 ns input reads 93.9 ns in OpenSTA against 73.8 ns in ngspice, with the two slews within 1.4 % (``niscale:miss:driver_edge_stage``).
+
+With those cells left out, every timed edge lies within 10 % of ngspice at each of the 23 corners, 2,182 edges of the sixteen chains in all. The worst is -8.37 % (``paths_inv1_fo12``, falling input at inv_1's first index transition at typ_0p60V_125C), and the worst on the slow side +9.82 % (``paths_inv4_buf4``, falling input at inv_4's last index transition at typ_0p80V_25C). ``paths_inv1_inv4_direct`` reads up to +9.74 % (typ_0p20V_125C, the last transition) and ``paths_inv1_fo1`` up to +9.57 % (fast_1p65V_m40C, its own transition). At typ_0p20V_125C the fanout chains of six, eight and twelve put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit e114ed2, per corner in ``corners.rst``.
+
+The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. A single-pin stage at a slow input reads slow, because its driver delivers less than the written charge by its 50 % crossing. Along the chains the errors offset each other within 10 % where the gate passes, while one stage's delay need not hold. Not judged: a net of more than twelve pins, a chain whose first cell is other than inv_1, inv_4 or buf_1, an input transition between the index points that the gate takes, and a net whose side loads switch later than the path's next stage.
 
 The study
 ---------
