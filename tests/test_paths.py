@@ -304,13 +304,13 @@ def test_limits_take_wire_load_and_fanout_pins_and_the_input_transition():
     library = limited_library()
     pin = library.cells["sg13g2_inv_1"].input_capacitance
     heaviest = max(case.loads.values()) + pin           # n1: 50 fF and the next stage's pin
-    assert paths.past_limits(case, limited_library(max_capacitance=heaviest * 1.0001)) == []
-    past = paths.past_limits(case, limited_library(max_capacitance=heaviest * 0.9999))
+    assert paths.load_past(case, limited_library(max_capacitance=heaviest * 1.0001)) == []
+    past = paths.load_past(case, limited_library(max_capacitance=heaviest * 0.9999))
     assert len(past) == 1 and "stage1 drives" in past[0] and "on n1" in past[0]
     transition = case.transition_scale * library.transitions("sg13g2_inv_1")[0]
-    assert paths.past_limits(case, limited_library(max_transition=transition * 1.0001)) == []
-    past = paths.past_limits(case, limited_library(max_transition=transition * 0.9999))
-    assert len(past) == 1 and past[0].startswith("input transition")
+    assert paths.transition_past(case, limited_library(max_transition=transition * 1.0001), transition) is None
+    past = paths.transition_past(case, limited_library(max_transition=transition * 0.9999), transition)
+    assert past.startswith("input transition")
 
 
 # INPUT TRANSITIONS
@@ -464,7 +464,7 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
     limit = library.cells["sg13g2_inv_1"].max_capacitance
     load = net_load(case, library, "n1")
     assert load == pytest.approx(2e-15 + 18.01155e-15) and load > limit
-    [past] = paths.past_limits(case, library)
+    [past] = paths.load_past(case, library)
     assert past == (f"stage1 drives {load * 1e15:.4g} fF on n1, past sg13g2_inv_1's max_capacitance "
                     f"{limit * 1e15:.4g} fF")
 
@@ -488,10 +488,10 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
 def test_mixed_path_limit_of_a_middle_cell(factor, crossed):
     library = four_inverters("typ_1p20V_25C")
     case = paths.read_case(CASES / "paths_inverters.v")
-    assert paths.past_limits(case, library) == []
+    assert paths.load_past(case, library) == []
     load = net_load(case, library, "n3")
     library.cells["sg13g2_inv_2"].max_capacitance = load * factor
-    past = paths.past_limits(case, library)
+    past = paths.load_past(case, library)
     assert bool(past) is crossed
     if crossed:
         assert past[0].startswith(f"stage3 drives {load * 1e15:.4g} fF on n3, past sg13g2_inv_2's max_capacitance")

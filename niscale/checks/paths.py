@@ -538,21 +538,13 @@ def load_past(case, library):
     return found
 
 
-def past_limits(case, library, transition=None):
-    """Where the case leaves the library's limits at an input transition (the case's own by default): the
-    transition (transition_past), or a net's load (load_past). Each is a line of text; none when within."""
-    transition = input_transition(case, library) if transition is None else transition
-    outside = transition_past(case, library, transition)
-    return ([outside] if outside else []) + load_past(case, library)
-
-
 def _corner(corner):
     return corner if isinstance(corner, kit.Corner) else kit.corner(corner)
 
 
 def time_path(case, corner, library, transition, label=""):
-    """A case that lies within the library's limits (past_limits) at this input transition, timed by OpenSTA
-    and by ngspice."""
+    """A case that lies within the library's limits (load_past, transition_past) at this input transition, timed
+    by OpenSTA and by ngspice."""
     timed = time_with_sta(library, case, transition)
 
     longest = max(path.delay for path in timed.values())
