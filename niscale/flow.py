@@ -391,7 +391,9 @@ def max_capacitance(transitions, max_transition):
     return least
 
 
-def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform=DRIVER, solved=None):
+def cell_model_for(cell, corner, calibration, cell_model, slews, loads, capacitances, waveform=DRIVER, solved=None):
+    """The cell's Liberty model and notes; `capacitances` are its written input capacitances by input edge
+    (Calibration.pin_capacitances), F."""
     surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration, waveform, solved)
     index_1, index_2, notes = index_for(surrogate, slews, loads)
     def table(values):
@@ -406,7 +408,6 @@ def cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform
     )
     limit = max_capacitance({"rise_transition": arc.rise_transition, "fall_transition": arc.fall_transition},
                             float(slews[-1]))
-    capacitances = calibration.pin_capacitances(measure.inverting(cell))
     return liberty.CellModel(
         name=cell.name, area=liberty.cell_area(cell.name), input_pin=cell.inputs[0],
         input_capacitance=max(capacitances.values()), output_pin=cell.outputs[0],
@@ -567,7 +568,7 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
         record.left_out = str(error)
         return record
     try:
-        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, waveform, solved)
+        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, written, waveform, solved)
     except solver.SolverError as error:
         record.left_out = f"own solver failed: {error}"
         return record
