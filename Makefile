@@ -16,12 +16,14 @@ JOBS ?= $(shell nproc)
 CORNER_ARGS := $(foreach corner,$(CORNERS),--corner $(corner))
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 WORKERS ?=
+# input transitions of the timed paths: every index transition of a path's first cell, or the first, middle and last
+PATH_TRANSITIONS ?= every
 WORKER_ARGS := $(if $(WORKERS),--workers $(WORKERS))
 # two cores for the cold builds and the full characterisation of bench/build_cost.py and bench/build_split.py;
 # unset, the first two allowed
 BENCH_CORES ?=
 
-.PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check \
+.PHONY: all lib fits check fullgrid test signoff signoff-all pending samples sample-vars sample-lib sample-check path-rows \
         histograms bench inversion clean $(addprefix check-,$(CORNERS))
 
 all: lib
@@ -46,7 +48,8 @@ check: pending
 
 $(addprefix check-,$(CORNERS)): check-%: $(VENV)/.installed
 	$(PY) -m niscale.checks.unseen --corner $*
-	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib $(CELL_ARGS)
+	$(PY) -m niscale.checks.paths --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib $(CELL_ARGS) \
+	  --transitions $(PATH_TRANSITIONS)
 	$(PY) -m niscale.checks.mapping --corner $* --lib build/lib/$*/niscale_sg13g2_$*.lib
 	$(PY) -m niscale.checks.playback --corner $*
 	$(PY) -m niscale.checks.solver --corner $*
@@ -89,7 +92,21 @@ sample-lib: $(VENV)/.installed
 	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $(MAKE) lib $$vars
 
 sample-check: $(VENV)/.installed
-	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $(MAKE) -k -j$(JOBS) check $$vars
+	vars="$$($(PY) -m niscale.sample $(SAMPLE))" && eval $(MAKE) -k -j$(JOBS) check $$vars PATH_TRANSITIONS=picked
+
+# The rows of tests/cases/paths_rows.toml: their cells built at their corners, listed ones too, in a folder of their
+# own, and each row timed there. A row that misses while the list leaves one of its cells out there is a listed miss.
+path-rows: $(VENV)/.installed
+	vars="$$($(PY) -m niscale.checks.paths --row-vars)" && eval $$vars && \
+	cells="$$(for cell in $$ROW_CELLS; do printf -- '--cell %s ' $$cell; done)" && \
+	$(PY) -m niscale lib $$(for corner in $$ROW_CORNERS; do printf -- '--corner %s ' $$corner; done) $$cells \
+	  --out build/rows --keep-listed --workers $(JOBS) || exit 1; \
+	status=0; \
+	for corner in $$ROW_CORNERS; do \
+	  $(PY) -m niscale.checks.paths --corner $$corner --lib build/rows/$$corner/niscale_sg13g2_$$corner.lib \
+	    $$cells --transitions rows || status=1; \
+	done; \
+	exit $$status
 
 pending: $(VENV)/.installed
 	$(PY) -m niscale.checks.pending signoff/pending

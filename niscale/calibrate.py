@@ -217,7 +217,7 @@ class Calibration:
     solved: dict              # "edge" and "ramp" -> edge -> {"tout50", "transition", "delay"}, the own solver
     capacitance: float        # F, median input charge over swing of the runs, until the output settles
     in_flight: float          # F, the same while the input edge is in flight
-    switching: float          # F, median input charge until the output's 50 % crossing over the input's swing then
+    pin: dict                 # input edge to F, the written input capacitance (measure.pin_capacitances)
     runs: int
     waveform: str = DRIVER.name
     checks: list = field(default_factory=list)
@@ -225,13 +225,6 @@ class Calibration:
     @property
     def passed(self):
         return not self.misses()
-
-    def pin_capacitances(self, inverting):
-        """F by input edge, the written input capacitance (measure.pin_capacitances), from the ngspice runs' output
-        50 % times; `inverting` says that a rising input drives the falling output."""
-        rising, falling = ("fall", "rise") if inverting else ("rise", "fall")
-        ratio = measure.edge_ratio(self.ngspice[rising]["tout50"], self.ngspice[falling]["tout50"])
-        return measure.pin_capacitances(self.switching, self.capacitance, ratio)
 
     def misses(self):
         return [row for check in self.checks for row in check.misses(self.points)]
@@ -363,9 +356,9 @@ def calibrate(cell, corner, slew_range, load_range, params=None, netlist_source=
     checks = raw_checks(cell_model, points, ngspice, raw, solved, grid.loads, classes)
     capacitance = float(np.median([result.capacitance for result in results]))
     in_flight = float(np.median([result.in_flight for result in results]))
-    switching = float(np.median([result.switching for result in results]))
+    pin = measure.pin_capacitances(results)
     return Calibration(cell.name, corner.name, grid.slews.tolist(), grid.loads.tolist(), points, ngspice, raw,
-                       solved, capacitance, in_flight, switching, len(points), waveform.name, checks)
+                       solved, capacitance, in_flight, pin, len(points), waveform.name, checks)
 
 
 def ratio_grid(calibration, edge, quantity, shape=None):

@@ -24,8 +24,8 @@ ERRORS = (KitError, NetlistError, SpiceError, FitError, ModelError, CalibrationE
 
 
 def build_one(job):
-    name, cells, folder = job
-    return flow.build_corner(name, cells, folder=folder)
+    name, cells, folder, keep_listed = job
+    return flow.build_corner(name, cells, folder=folder, keep_listed=keep_listed)
 
 
 def corners_asked(args):
@@ -70,14 +70,17 @@ def lib(args):
     args.corner = [corner.name for corner in chosen]
     workers = min(args.workers or 1, len(args.corner))
     folder = Path(args.out) if args.out else flow.LIB
+    if args.keep_listed and folder.resolve() == flow.LIB.resolve():
+        raise CornerError("--keep-listed builds the listed cells, so it needs an --out folder of its own")
     if workers > 1:
         # one corner per worker; each corner runs its lattice beside its fit, so a worker may use two cores
-        outcomes = runner.run_all(build_one, [(name, cells, folder) for name in args.corner], workers)
+        outcomes = runner.run_all(build_one, [(name, cells, folder, args.keep_listed) for name in args.corner],
+                                  workers)
     else:
         outcomes = []
         for name in args.corner:
             try:
-                outcomes.append((flow.build_corner(name, cells, folder=folder), None))
+                outcomes.append((flow.build_corner(name, cells, folder=folder, keep_listed=args.keep_listed), None))
             except ERRORS as error:
                 outcomes.append((None, error))
     failed = []
@@ -208,6 +211,8 @@ def main(argv=None):
     build.add_argument("--workers", type=int, help="corners built at once (default 1)")
     build.add_argument("--out", help="library folder (default build/lib); a corner's library there holds every "
                        "cell built into it")
+    build.add_argument("--keep-listed", action="store_true", help="build the cells that signoff/pending leaves "
+                       "out as well, for the rows of the paths gate; needs --out")
     fitting = commands.add_parser("fits", help="fit every device geometry of the cells at every corner")
     fitting.add_argument("--corner", action="append")
     fitting.add_argument("--cell", action="append")

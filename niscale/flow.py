@@ -313,12 +313,9 @@ def comment_lines(corner, build, index, waveform=DRIVER):
         "  stages in series, the second on a ramp of the first's modelled transition. A cell that misses either check",
         "  is left out. A point's input class is the paper's region of the own solver's 50 % crossing.",
         "Buffers: both nodes (net1 and the output) solved together; the input class is the first stage's.",
-        "rise_capacitance, fall_capacitance: by input edge, the ngspice input charge until the output's 50 %",
-        "  crossing over the input's swing by then, plus 0.45 of the rest of the charge until the output settles,",
-        "  over the whole swing, medians of the 8 runs: the first is what a driver delivers before the path's next",
-        "  stage switches, the rest what a side load draws while the driver's edge is in flight. The share falls in",
-        f"  proportion to nothing as the output edge that the input edge drives grows to {1 + measure.SLOWER_SPAN:g} times",
-        "  the other's 50 % time (median of the runs), where side loads switch after a like driver's edge.",
+        "rise_capacitance, fall_capacitance: by input edge, the largest of the 8 ngspice runs' input charge over the",
+        "  input's swing until its 50 % crossing and between its 20 % and 80 % crossings, so that the figure is",
+        "  nowhere below the load that a driver sees in its delay or its transition.",
         "  capacitance: the larger of the two.",
         *index_lines(index),
         *end_lines(build.ends),
@@ -393,7 +390,7 @@ def max_capacitance(transitions, max_transition):
 
 def cell_model_for(cell, corner, calibration, cell_model, slews, loads, capacitances, waveform=DRIVER, solved=None):
     """The cell's Liberty model and notes; `capacitances` are its written input capacitances by input edge
-    (Calibration.pin_capacitances), F."""
+    (Calibration.pin), F."""
     surrogate = calibrate.Surrogate(cell_model, corner.vdd, calibration, waveform, solved)
     index_1, index_2, notes = index_for(surrogate, slews, loads)
     def table(values):
@@ -557,18 +554,14 @@ def build_cell(corner, cell, index, waveform=DRIVER, save_calibration=True):
     clock("calibration and raw checks")
     record.calibration = {"worst": calibration.worsts(), "runs": calibration.runs,
                           "capacitance_f": {"settled": calibration.capacitance, "in_flight": calibration.in_flight,
-                                            "switching": calibration.switching}}
+                                            "written_rise": calibration.pin["rise"],
+                                            "written_fall": calibration.pin["fall"]}}
     if not calibration.passed:
         record.left_out = "raw checks missed: " + "; ".join(calibration.misses())
         return record
     try:
-        written = calibration.pin_capacitances(measure.inverting(cell))
-        record.calibration["capacitance_f"].update({"written_rise": written["rise"], "written_fall": written["fall"]})
-    except measure.MeasureError as error:
-        record.left_out = str(error)
-        return record
-    try:
-        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, written, waveform, solved)
+        model, notes = cell_model_for(cell, corner, calibration, cell_model, slews, loads, calibration.pin, waveform,
+                                      solved)
     except solver.SolverError as error:
         record.left_out = f"own solver failed: {error}"
         return record
@@ -626,11 +619,12 @@ def listed_out(corner_name, cell_names, path=None):
             if (key := f"{LIBRARY}:liberty:{name}/{corner_name}/present") in keys}
 
 
-def build_corner(corner, cell_names, waveform=DRIVER, folder=LIB, workers=2):
+def build_corner(corner, cell_names, waveform=DRIVER, folder=LIB, workers=2, keep_listed=False):
     """Characterise the cells at the corner (a value or its name) and write its library, which also keeps every
-    cell built there before (their records in the corner's cells folder)."""
+    cell built there before (their records in the corner's cells folder). With `keep_listed`, the cells that the
+    list leaves out are built too, for the rows of the paths gate."""
     corner = as_corner(corner)
-    listed = listed_out(corner.name, cell_names)
+    listed = {} if keep_listed else listed_out(corner.name, cell_names)
     seconds = {}
     clock = Clock(seconds)
     cells = [netlist.read_cell(name) for name in cell_names]

@@ -14,15 +14,12 @@ STEPS = 40                # calibration: steps per input ramp and per output tra
 GATE_STEPS = 4 * STEPS    # own gates, fine enough to show a step error of the calibration
 FREQUENCY = 1e9           # Hz, small-signal capacitance read
 ALTER_VALUES = 998        # ngspice 45 refuses an alter of 1000 numbers
-SWING_FLOOR = 0.01        # least input swing, share of the supply, by the output's 50 % crossing
-SIDE_SHARE = 0.45         # weight of the settled charge in the written pin capacitance
-SLOWER_SPAN = 0.2         # edge ratio above one over which an input edge's settled share falls to nothing
+PIN_LEVELS = (LOWER, 0.5, UPPER)   # input crossings at which the pin's charge is read
 # the pin capacitance's definition, as the signoff configurations declare it
-CAPACITANCE_RULE = ("by input edge, the input charge until the output's 50 % crossing over the input's swing by then, "
-                    "plus 0.45 of the rest of the charge until the output settles over the whole swing, a share that "
-                    "falls to nothing as the output edge this input edge drives grows to 1.2 times as slow as the "
-                    "other, so that one figure serves a path's next stage and the side loads beside it, and not the "
-                    "charge over the whole swing alone")
+CAPACITANCE_RULE = ("by input edge, the largest over the eight calibration runs of the input charge over the "
+                    "input's swing until its 50 % crossing and between its 20 % and 80 % crossings, so that the figure "
+                    "is nowhere below the load that a driver of the pin sees in its delay or its transition at those "
+                    "runs, and not the charge over the whole swing until the output settles")
 TRANSFER_STEPS = 1000     # DC sweep of the input over the supply
 EDGES = ("rise", "fall")
 
@@ -46,7 +43,7 @@ class Point:
     fall: Edge            # output falling
     capacitance: float    # F, input charge over swing until the output settles, mean of both edges; None from timing runs
     in_flight: float      # F, the same charge while the input edge is in flight only; None from timing runs
-    switching: float = None   # F, input charge until the output's 50 % crossing over the input's swing by then
+    pin: dict = None      # input edge to F, the largest load that a driver sees (pin_load); None from timing runs
 
 
 def subckt(cell, source):
@@ -312,8 +309,8 @@ def pulse_control(points, vdd, drive, edges, steps=STEPS, waveform=DRIVER):
         cap = step_cap(first.transitions + second.transitions, steps)
         lines += [f"alter @vin[pwl] = [ {pwl(rising)} ]", f"alter @vfall[pwl] = [ {pwl(falling)} ]",
                   f"alter cl = {load:.6e}", f"tran {min(first.step, second.step):.4e} {stop:.12e} 0 {cap:.4e}"]
-        lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first, edges[0])
-        lines += timing_lines(edges[1], back, index, vdd) + charge_lines("fall", back, index, second, edges[1])
+        lines += timing_lines(edges[0], start, index, vdd) + charge_lines("rise", start, index, first, slew, waveform)
+        lines += timing_lines(edges[1], back, index, vdd) + charge_lines("fall", back, index, second, slew, waveform)
     return "\n".join(lines)
 
 
@@ -355,71 +352,48 @@ def timing_lines(edge, begin, index, vdd):
     ]
 
 
-def charge_lines(sense, begin, index, time, output_edge):
+def charge_lines(sense, begin, index, time, slew, waveform):
     """Input charge of the input edge of `sense` that starts at `begin`: until the output settles, in flight, and
-    until the 50 % crossing of the output edge it drives (timing_lines' o50), with the input's level then."""
-    crossed = f"$&o50_{output_edge}_{index}"
-    return [
+    until each of the input's PIN_LEVELS crossings."""
+    lines = [
         f"meas tran q_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.settle:.12e}",
         f"meas tran qf_{sense}_{index} integ i(vin) from={begin:.12e} to={begin + time.ramp:.12e}",
-        f"meas tran qo_{sense}_{index} integ i(vin) from={begin:.12e} to={crossed}",
-        f"meas tran vo_{sense}_{index} find v(in) at={crossed}",
     ]
+    for level in PIN_LEVELS:
+        at = begin + slew * waveform.time(level)
+        lines.append(f"meas tran qi{round(100 * level)}_{sense}_{index} integ i(vin) from={begin:.12e} to={at:.12e}")
+    return lines
 
 
-def switching_capacitance(charge, level, vdd, sense):
-    """Charge into the pin until the output's 50 % crossing over the swing that the input has made by then.
+def pin_load(charges, vdd):
+    """The largest load that a driver of the pin sees on one input edge, F: the input charge over the input's swing
+    until its 50 % crossing (the driver's delay) and between its 20 % and 80 % crossings (its transition).
+    `charges` are the charges until the PIN_LEVELS crossings, C.
 
-    A driver must deliver this charge before the cell's output reaches 50 %, the Miller and inversion charge
-    that has flowed by then included, so it is the capacitance that carries a driver's delay into the cell's.
-    """
-    swing = level if sense == "rise" else vdd - level
-    if not (math.isfinite(swing) and math.isfinite(charge)) or swing <= SWING_FLOOR * vdd:
-        raise MeasureError(f"no switching capacitance from a charge of {charge!r} C with the {sense} input at "
-                           f"{level!r} V of {vdd:g} V when the output crossed 50 %")
-    return abs(charge) / swing
-
-
-def pin_capacitance(switching, settled, ratio=1.0):
-    """The written input capacitance of one input edge, from the charge until the output's 50 % crossing and the
-    charge until the output settles, each over its swing (medians of the calibration runs), and the edge ratio: the
-    50 % time of the output edge that this input edge drives over that of the edge the other one drives.
-
-    A driver must deliver the first before the path's next stage switches. A side load on the same net that
-    switches within the driver's edge draws the rest of its charge, Miller charge included, while the edge is in
-    flight and stalls it, so the written figure takes SIDE_SHARE of that rest; SIDE_SHARE was chosen on the timed
-    chains of tests/cases (doc/input_edge.rst). Where the output edge that this input edge drives is the slower one
-    (ratio above one), side loads of this cell switch after a like driver's edge, and the share falls in proportion
-    to nothing at a ratio of 1 + SLOWER_SPAN.
-    """
+    The charge that flows after the input edge, Miller charge into a slow output and gate leakage at low supplies,
+    moves no table of the driver, so it is left out."""
     try:
-        usable = all(math.isfinite(value) and value > 0 for value in (switching, settled, ratio))
-    except TypeError:
-        usable = False
-    if not usable:
-        raise MeasureError(f"no pin capacitance from {switching!r} F until the output's 50 % crossing, "
-                           f"{settled!r} F until it settles and an edge ratio of {ratio!r}")
-    share = SIDE_SHARE * (1.0 - min(max((ratio - 1.0) / SLOWER_SPAN, 0.0), 1.0))
-    return switching + share * (settled - switching)
-
-
-def edge_ratio(rising, falling):
-    """The rising input's edge ratio: the median over runs of the 50 % time of the output edge that a rising input
-    drives over that of the edge a falling input drives, each from the start of its input edge (`rising` and
-    `falling`, one per run)."""
-    try:
-        pairs = [(float(up), float(down)) for up, down in zip(rising, falling, strict=True)]
+        values = [float(value) for value in (*charges, vdd)]
     except (TypeError, ValueError):
-        pairs = []
-    if not pairs or not all(math.isfinite(value) and value > 0 for pair in pairs for value in pair):
-        raise MeasureError(f"no edge ratio from output 50 % times {rising!r} s and {falling!r} s")
-    return float(np.median([up / down for up, down in pairs]))
+        values = []
+    if len(values) != len(PIN_LEVELS) + 1 or not all(math.isfinite(value) for value in values) or not vdd > 0:
+        raise MeasureError(f"no pin load from charges {charges!r} C at {vdd!r} V")
+    lower, middle, upper = values[:3]
+    loads = (abs(middle) / (0.5 * vdd), abs(upper - lower) / ((UPPER - LOWER) * vdd))
+    if not all(load > 0 for load in loads):
+        raise MeasureError(f"no pin load from charges {charges!r} C at {vdd!r} V")
+    return max(loads)
 
 
-def pin_capacitances(switching, settled, ratio):
-    """The written input capacitance by input edge, {"rise": F, "fall": F} (pin_capacitance), from the rising
-    input's edge ratio (edge_ratio); the falling input's is its inverse."""
-    return {"rise": pin_capacitance(switching, settled, ratio), "fall": pin_capacitance(switching, settled, 1.0 / ratio)}
+def pin_capacitances(points):
+    """The written input capacitance by input edge, {"rise": F, "fall": F}: the largest pin load of the runs."""
+    found = {}
+    for sense in EDGES:
+        loads = [point.pin.get(sense) if isinstance(point.pin, dict) else None for point in points]
+        if not loads or not all(isinstance(load, float) and math.isfinite(load) and load > 0 for load in loads):
+            raise MeasureError(f"no pin capacitance of the {sense} input from pin loads {loads!r}")
+        found[sense] = max(loads)
+    return found
 
 
 def check_points(points):
@@ -438,18 +412,18 @@ def read_points(values, points, vdd, waveform=DRIVER, charges=True):
         for edge in EDGES:
             tout50 = values[f"tout50_{edge}_{index}"]
             edges[edge] = Edge(tout50, tout50 - middle, values[f"slew_{edge}_{index}"])
-        capacitance = in_flight = switching = None
+        capacitance = in_flight = pin = None
         if charges:
             capacitance = 0.5 * (abs(values[f"q_rise_{index}"]) + abs(values[f"q_fall_{index}"])) / vdd
             in_flight = 0.5 * (abs(values[f"qf_rise_{index}"]) + abs(values[f"qf_fall_{index}"])) / vdd
-            switching = 0.5 * sum(switching_capacitance(values[f"qo_{sense}_{index}"], values[f"vo_{sense}_{index}"],
-                                                        vdd, sense) for sense in EDGES)
-        results.append(Point(slew, load, edges["rise"], edges["fall"], capacitance, in_flight, switching))
+            pin = {sense: pin_load([values[f"qi{round(100 * level)}_{sense}_{index}"] for level in PIN_LEVELS], vdd)
+                   for sense in EDGES}
+        results.append(Point(slew, load, edges["rise"], edges["fall"], capacitance, in_flight, pin))
     return results
 
 
 def expected_values(count, charges=True):
-    names = ("tout50", "slew", "q", "qf", "qo", "vo") if charges else ("tout50", "slew")
+    names = ("tout50", "slew", "q", "qf", "qi20", "qi50", "qi80") if charges else ("tout50", "slew")
     return [f"{name}_{edge}_{index}" for index in range(count) for edge in EDGES for name in names]
 
 

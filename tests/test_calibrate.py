@@ -37,7 +37,7 @@ def test_transient_runs_per_cell_and_corner(monkeypatch, inv1, typical):
     def fake_run(deck, expect=(), tables=(), cache=True):
         decks.append(deck)
         transfer = np.column_stack([np.linspace(0.0, 1.2, 13), np.linspace(1.2, 0.0, 13)])
-        values = {name: 0.6 if name.startswith("vo_") else 1e-10 for name in expect}
+        values = {name: 2e-10 if name.startswith("qi80_") else 1e-10 for name in expect}
         return spice.Result(values, {name: transfer for name in tables})
 
     monkeypatch.setattr(spice, "run", fake_run)
@@ -61,7 +61,7 @@ def calibration(errors_rise, errors_fall, kind="fast"):
     classes = {edge: [kind] * 8 for edge in calibrate.EDGES}
     checks = [calibrate.Check("fit", "tout50", errors, classes, calibrate.FIT_BOUNDS)]
     return calibrate.Calibration("sg13g2_inv_1", "typ_1p20V_25C", grid.slews.tolist(), grid.loads.tolist(), points,
-                                 table(), table(), {"edge": table(), "ramp": table()}, 3e-15, 2.9e-15, 2.5e-15, 8,
+                                 table(), table(), {"edge": table(), "ramp": table()}, 3e-15, 2.9e-15, {"rise": 2.5e-15, "fall": 2.5e-15}, 8,
                                  "test", checks)
 
 
@@ -483,11 +483,3 @@ def test_output_capacitance_by_hand_of_an_inverter_and_of_a_buffers_second_stage
                                                                                        abs=0.0)
     assert calibrate.output_capacitance(model.Buffer(wide, inverter)) == pytest.approx(by_hand, rel=1e-12, abs=0.0)
 
-
-@pytest.mark.parametrize("inverting, rise, fall", [(True, 3.45e-15, 3.9e-15), (False, 3.9e-15, 3.45e-15)])
-def test_written_capacitances_take_the_edge_that_each_input_edge_drives(inverting, rise, fall):
-    # the falling output is 1.1 times as slow as the rising one at every run: an inverter's rising input drives it
-    ngspice = {"fall": {"tout50": [1.1e-9, 2.2e-9, 3.3e-9]}, "rise": {"tout50": [1e-9, 2e-9, 3e-9]}}
-    found = calibrate.Calibration("sg13g2_inv_1", "typ_0p40V_25C", [], [], [], ngspice, {}, {}, 5e-15, 4e-15,
-                                  3e-15, 3).pin_capacitances(inverting)
-    assert found["rise"] == pytest.approx(rise, rel=1e-9) and found["fall"] == pytest.approx(fall, rel=1e-9)

@@ -77,7 +77,7 @@ def test_missing_pdk_root_says_so(capsys, monkeypatch):
 def test_a_corner_that_fails_leaves_the_others_built(capsys, monkeypatch):
     built = []
 
-    def build_corner(name, cells, folder=None):
+    def build_corner(name, cells, folder=None, keep_listed=False):
         if name == "typ_0p20V_25C":
             raise flow.CornerError("no slew scale")
         built.append(name)
@@ -89,6 +89,26 @@ def test_a_corner_that_fails_leaves_the_others_built(capsys, monkeypatch):
     assert code == 2 and built == ["typ_1p20V_25C"]
     assert "typ_1p20V_25C: wrote sg13g2_inv_1" in captured.out
     assert "no library written at typ_0p20V_25C" in captured.err
+
+
+def test_keep_listed_needs_a_folder_of_its_own(capsys, monkeypatch):
+    monkeypatch.setattr(flow, "build_corner", lambda *args, **kwargs: pytest.fail("nothing may be built"))
+    code = cli.main(["lib", "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_1", "--keep-listed"])
+    assert code == 2 and "needs an --out folder" in capsys.readouterr().err
+
+
+def test_keep_listed_builds_the_listed_cells(tmp_path, monkeypatch):
+    asked = []
+
+    def build_corner(name, cells, folder=None, keep_listed=False):
+        asked.append(keep_listed)
+        return flow.CornerBuild(name, f"{folder}/{name}.lib", cells=list(cells))
+
+    monkeypatch.setattr(flow, "build_corner", build_corner)
+    assert cli.main(["lib", "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_1", "--keep-listed",
+                     "--out", str(tmp_path)]) == 0
+    assert cli.main(["lib", "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_1", "--out", str(tmp_path)]) == 0
+    assert asked == [True, False]
 
 
 def test_a_corner_off_the_list_is_built_alone(capsys, monkeypatch):

@@ -370,3 +370,7 @@ def test_build_corner_leaves_a_listed_cell_out_and_builds_the_rest(tmp_path, mon
     saved.clear()
     flow.build_corner("slow_1p08V_125C", ["sg13g2_inv_8"], folder=tmp_path)
     assert saved[0].left_out == "listed: paths +10.3 %"
+    saved.clear()
+    built.clear()
+    flow.build_corner("slow_1p08V_125C", ["sg13g2_inv_1", "sg13g2_inv_8"], folder=tmp_path, keep_listed=True)
+    assert built == ["sg13g2_inv_1", "sg13g2_inv_8"] and [record.left_out for record in saved] == ["", ""]

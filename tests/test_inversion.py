@@ -119,7 +119,8 @@ def test_a_garbled_list_stops_the_check(tmp_path):
 # THE REFERENCE POINT
 
 def calibration(corner, slews, loads, cell="sg13g2_inv_1"):
-    return calibrate.Calibration(cell, corner, list(slews), list(loads), [], {}, {}, {}, 1 * FF, 1 * FF, 1 * FF, 8)
+    return calibrate.Calibration(cell, corner, list(slews), list(loads), [], {}, {}, {}, 1 * FF, 1 * FF, {"rise": 1 * FF, "fall": 1 * FF},
+                                 8)
 
 
 def store(monkeypatch, tmp_path, found):

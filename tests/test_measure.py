@@ -215,84 +215,70 @@ def test_drive_levels_against_a_second_deck(inv1, typical):
     assert found.levels["rise"] == pytest.approx((1 - second["lower"] / 1.2, 1 - second["upper"] / 1.2), rel=2e-3)
 
 
-# SWITCHING CAPACITANCE
+# PIN CAPACITANCE
 
-@pytest.mark.parametrize("sense, level, swing", [("rise", 0.9, 0.9), ("fall", 0.9, 0.3)])
-def test_switching_capacitance_takes_the_swing_of_its_own_sense(sense, level, swing):
-    assert measure.switching_capacitance(-3e-15, level, 1.2, sense) == pytest.approx(3e-15 / swing)
-
-
-@pytest.mark.parametrize("sense, charge, level, refused", [
-    ("rise", 1e-15, 0.0121, False), ("rise", 1e-15, 0.0119, True), ("fall", 1e-15, 1.1879, False),
-    ("fall", 1e-15, 1.1881, True), ("rise", 1e-15, float("nan"), True), ("rise", 1e-15, -0.2, True),
-    ("fall", float("nan"), 0.6, True)])
-def test_switching_capacitance_needs_the_input_to_have_moved(sense, charge, level, refused):
-    if refused:
-        with pytest.raises(measure.MeasureError, match="no switching capacitance"):
-            measure.switching_capacitance(charge, level, 1.2, sense)
-    else:
-        assert measure.switching_capacitance(charge, level, 1.2, sense) > 0
+# charges until the input's 20, 50 and 80 % crossings, C, at 1.2 V: 2.5 fF over the swing until 50 % (delay) and
+# 4 fF between 20 and 80 % (transition)
+CHARGES = (-0.3e-15, -1.5e-15, -3.18e-15)
 
 
-@pytest.mark.parametrize("switching, settled, written", [(3e-15, 6e-15, 4.35e-15), (6e-15, 3e-15, 4.65e-15),
-                                                          (2.7e-15, 2.7e-15, 2.7e-15)])
-def test_pin_capacitance_weighs_the_settled_charge_by_045(switching, settled, written):
-    assert measure.pin_capacitance(switching, settled) == pytest.approx(written, rel=1e-12)
+def test_pin_load_takes_the_transition_span_by_hand():
+    assert measure.pin_load(CHARGES, 1.2) == pytest.approx(4e-15, rel=1e-12)
 
 
-@pytest.mark.parametrize("switching, settled", [(float("nan"), 3e-15), (3e-15, float("inf")), (0.0, 3e-15),
-                                                (3e-15, -1e-15), (None, 3e-15)])
-def test_pin_capacitance_refuses_a_missing_or_garbled_charge(switching, settled):
+@pytest.mark.parametrize("charges, load", [
+    ((-0.3e-15, -3.0e-15, -3.18e-15), 5e-15),        # delay: 3 fC over 0.6 V, transition 3.9 fF
+    ((-0.3e-15, -1.5e-15, -3.9e-15), 5e-15)])        # transition: 3.6 fC over 0.72 V, delay 2.5 fF
+def test_pin_load_takes_the_larger_span(charges, load):
+    assert measure.pin_load(charges, 1.2) == pytest.approx(load, rel=1e-12)
+
+
+@pytest.mark.parametrize("charges, vdd", [
+    ((float("nan"), -1.5e-15, -3.18e-15), 1.2), ((-0.3e-15, float("inf"), -3.18e-15), 1.2), (CHARGES[:2], 1.2),
+    (CHARGES, 0.0), ((0.0, 0.0, 0.0), 1.2), ((-0.3e-15, -1.5e-15, -0.3e-15), 1.2), ((None, None, None), 1.2),
+    (None, 1.2)])
+def test_pin_load_refuses_a_missing_or_garbled_charge(charges, vdd):
+    with pytest.raises(measure.MeasureError, match="no pin load"):
+        measure.pin_load(charges, vdd)
+
+
+def pin_points(*pins):
+    return [measure.Point(1e-10, 1e-15, None, None, 3e-15, 3e-15, pin) for pin in pins]
+
+
+@pytest.mark.parametrize("first, second", [(3e-15, 4e-15), (4e-15, 3e-15)])
+def test_pin_capacitance_is_the_largest_load_of_the_runs_by_edge(first, second):
+    found = measure.pin_capacitances(pin_points({"rise": first, "fall": 2e-15}, {"rise": second, "fall": 2.5e-15}))
+    assert found == {"rise": 4e-15, "fall": 2.5e-15}
+
+
+@pytest.mark.parametrize("pin", [None, {"rise": 3e-15}, {"rise": 3e-15, "fall": float("nan")},
+                                 {"rise": 3e-15, "fall": 0.0}, {"rise": 3e-15, "fall": "3e-15"}])
+def test_pin_capacitance_refuses_a_run_without_its_load(pin):
     with pytest.raises(measure.MeasureError, match="no pin capacitance"):
-        measure.pin_capacitance(switching, settled)
+        measure.pin_capacitances(pin_points({"rise": 3e-15, "fall": 3e-15}, pin))
 
 
-@pytest.mark.parametrize("ratio, share", [(0.8, 0.45), (1.0, 0.45), (1.1, 0.225), (1.19, 0.0225), (1.2, 0.0),
-                                          (1.21, 0.0), (2.0, 0.0)])
-def test_the_settled_share_falls_to_nothing_as_the_driven_edge_grows_slower(ratio, share):
-    # 3 fF until the output's 50 % crossing, 5 fF until it settles: the rest, 2 fF, weighed by the share
-    assert measure.pin_capacitance(3e-15, 5e-15, ratio) == pytest.approx(3e-15 + share * 2e-15, rel=1e-9)
-
-
-@pytest.mark.parametrize("ratio, rise, fall", [(1.1, 3.45e-15, 3.9e-15), (1 / 1.1, 3.9e-15, 3.45e-15)])
-def test_each_input_edge_takes_its_own_ratio(ratio, rise, fall):
-    found = measure.pin_capacitances(3e-15, 5e-15, ratio)
-    assert found["rise"] == pytest.approx(rise, rel=1e-9) and found["fall"] == pytest.approx(fall, rel=1e-9)
-
-
-@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), float("inf"), None])
-def test_pin_capacitance_refuses_a_garbled_ratio(ratio):
+def test_pin_capacitance_needs_a_run():
     with pytest.raises(measure.MeasureError, match="no pin capacitance"):
-        measure.pin_capacitance(3e-15, 5e-15, ratio)
+        measure.pin_capacitances([])
 
 
-@pytest.mark.parametrize("rising, falling, ratio", [([2.0, 3.0, 4.0], [1.0, 3.0, 2.0], 2.0),
-                                                    ([1.0, 3.0, 2.0], [2.0, 3.0, 4.0], 0.5)])
-def test_edge_ratio_is_the_median_of_the_runs(rising, falling, ratio):
-    assert measure.edge_ratio(rising, falling) == pytest.approx(ratio)
-
-
-@pytest.mark.parametrize("rising, falling", [([1.0, 2.0], [1.0]), ([], []), ([1.0, float("nan")], [1.0, 1.0]),
-                                             ([1.0, 0.0], [1.0, 1.0]), (None, [1.0])])
-def test_edge_ratio_refuses_missing_or_garbled_times(rising, falling):
-    with pytest.raises(measure.MeasureError, match="no edge ratio"):
-        measure.edge_ratio(rising, falling)
-
-
-def test_a_pulse_run_without_its_switching_charge_fails():
+def test_a_pulse_run_without_its_pin_charges_fails():
     values = {name: 1e-10 for name in measure.expected_values(1)}
-    values.update({"vo_rise_0": 1.2, "vo_fall_0": 0.0})
+    for sense in measure.EDGES:
+        values.update({f"qi20_{sense}_0": 0.0, f"qi50_{sense}_0": 0.6e-15, f"qi80_{sense}_0": 0.72e-15})
     (point,) = measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP)
-    assert point.switching == pytest.approx(1e-10 / 1.2)
-    assert {"qo_rise_0", "vo_rise_0", "qo_fall_0", "vo_fall_0"} <= set(measure.expected_values(1))
-    del values["qo_fall_0"]
+    assert point.pin == {"rise": pytest.approx(1e-15), "fall": pytest.approx(1e-15)}
+    assert {"qi20_rise_0", "qi50_fall_0", "qi80_fall_0"} <= set(measure.expected_values(1))
+    del values["qi50_fall_0"]
     with pytest.raises(KeyError):
         measure.read_points(values, [(60e-12, 8e-15)], 1.2, edge.RAMP)
-    with pytest.raises(spice.SpiceError, match="qo_fall_0"):
-        spice.check_log("tout50_rise_0 = 1e-10\n", ["qo_fall_0"], "deck.log")
+    with pytest.raises(spice.SpiceError, match="qi50_fall_0"):
+        spice.check_log("tout50_rise_0 = 1e-10\n", ["qi50_fall_0"], "deck.log")
 
 
-SWITCHING = """* input charge of inv_1 until its output's 50 % crossing, 100 ps slew, 10 fF, on {name}
+SWITCHING = """* input charge of inv_1 by its input's crossings, 100 ps slew, 10 fF, on {name}
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 {subckt}
@@ -311,24 +297,20 @@ wrdata wave.txt v(a) v(y) i(vin)
 
 
 @pytest.mark.spice
-def test_switching_capacitance_against_a_second_deck(inv1, typical):
+def test_pin_load_against_a_second_deck(inv1, typical):
     """The product reads the charges with ngspice's meas at the calibration's step rule; here the waveforms are
-    integrated apart on a 0.05 ps step, the output's crossing is found on them, and the settled charge runs to the
-    deck's end, 3 ns after the edge."""
+    integrated apart on a 0.05 ps step and the input's crossings are found on them."""
     (point,) = measure.pulse_points(inv1, typical, [(100e-12, 10e-15)], netlist="kit")
-    found, settled = [], []
-    for low, high in ((0.0, 1.2), (1.2, 0.0)):
+    for sense, (low, high) in zip(measure.EDGES, ((0.0, 1.2), (1.2, 0.0))):
         wave = edge.DRIVER.wave(1e-9, 100e-12, low, high)
         table = spice.run(SWITCHING.format(subckt=netlist.kit_subckt("sg13g2_inv_1"), name=f"{low:g} to {high:g}",
                                            wave=measure.pwl([(0.0, low)] + wave)), tables=["wave.txt"]).tables
-        time, vin, vout, current = (table["wave.txt"][:, column] for column in (0, 1, 3, 5))
+        time, vin, current = (table["wave.txt"][:, column] for column in (0, 1, 5))
         start = np.searchsorted(time, 1e-9)
         charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
-        crossing = start + np.flatnonzero(np.abs(vout[start:] - vout[start]) >= 0.6)[0]
-        found.append(abs(charge[crossing] - charge[start]) / abs(vin[crossing] - low))
-        settled.append(abs(charge[-1] - charge[start]) / 1.2)
-    assert point.switching == pytest.approx(0.5 * sum(found), rel=0.01)
-    assert point.switching < point.in_flight
-    assert point.capacitance == pytest.approx(0.5 * sum(settled), rel=0.01)
-    written = 0.55 * 0.5 * sum(found) + 0.45 * 0.5 * sum(settled)
-    assert measure.pin_capacitance(point.switching, point.capacitance) == pytest.approx(written, rel=0.01)
+        crossed = {level: start + np.flatnonzero(np.abs(vin[start:] - low) >= level * 1.2)[0]
+                   for level in (0.2, 0.5, 0.8)}
+        delay = abs(charge[crossed[0.5]] - charge[start]) / 0.6
+        transition = abs(charge[crossed[0.8]] - charge[crossed[0.2]]) / 0.72
+        assert point.pin[sense] == pytest.approx(max(delay, transition), rel=0.01)
+        assert point.pin[sense] > 1.05 * min(delay, transition)

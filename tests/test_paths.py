@@ -44,6 +44,35 @@ def test_bound_at_ten_percent(sta, passed):
     assert error == pytest.approx(sta / 1e-9 - 1)
 
 
+@pytest.mark.parametrize("sta, passed", [(1.2001e-9, False), (1.1999e-9, True), (0.7999e-9, False), (0.8001e-9, True)])
+def test_pin_loaded_bound_at_twenty_percent(sta, passed):
+    assert paths.compare(sta, 1e-9, paths.PIN_LOADED_BOUND)[1] is passed
+
+
+SINGLE = """// one inv_1 into a capacitor
+module paths_single (a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 stage1 (.A(a), .Y(y));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("name, bound", [("paths_inv1_fo1", paths.PIN_LOADED_BOUND), ("paths_single", paths.BOUND),
+                                         ("paths_side", paths.PIN_LOADED_BOUND)])
+def test_a_stage_into_a_cell_pin_takes_the_wider_bound(tmp_path, name, bound):
+    # paths_side: one inv_1 into the output, with a second inv_1 hung on it as a side load
+    side = SINGLE.replace("paths_single", "paths_side").replace(
+        "endmodule", "  wire dangling;\n  sg13g2_inv_1 side1 (.A(y), .Y(dangling));\nendmodule")
+    for text, stem in ((SINGLE, "paths_single"), (side, "paths_side")):
+        (tmp_path / f"{stem}.v").write_text(text)
+        (tmp_path / f"{stem}.json").write_text('{"input": "a", "output": "y", "transition_over_smallest": 3, '
+                                               '"loads_ff": {"y": 5}}')
+    folder = CASES if name == "paths_inv1_fo1" else tmp_path
+    case = paths.read_case(folder / f"{name}.v")
+    assert paths.path_bound(case, limited_library()) == bound
+
+
 def test_nonpositive_ngspice_delay_is_undecided():
     with pytest.raises(paths.PathsError, match="not positive"):
         paths.compare(1e-9, 0.0)
@@ -315,30 +344,41 @@ def test_limits_take_wire_load_and_fanout_pins_and_the_input_transition():
 
 # INPUT TRANSITIONS
 
-def test_each_case_is_timed_at_its_own_and_the_first_middle_and_last_index_transition():
+def test_each_case_is_timed_at_its_own_and_every_index_transition():
     case = paths.read_case(CASES / "paths_inv1_chain.v")
     library = limited_library()
     index = library.transitions("sg13g2_inv_1")
     assert paths.input_transitions(case, library) == [
-        ("case", pytest.approx(case.transition_scale * index[0])), ("first", index[0]), ("middle", index[2]),
-        ("last", index[4])]
+        ("case", pytest.approx(case.transition_scale * index[0]))] + [
+        (f"i{number}", transition) for number, transition in enumerate(index, 1)]
 
 
-@pytest.mark.parametrize("factor, last", [(1.0001, 4), (0.9999, 3)])
+def test_the_sample_takes_the_first_middle_and_last_index_transition():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    library = limited_library()
+    index = library.transitions("sg13g2_inv_1")
+    assert paths.input_transitions(case, library, "picked") == [
+        ("case", pytest.approx(case.transition_scale * index[0])), ("i1", index[0]), ("i3", index[2]),
+        ("i5", index[4])]
+
+
+@pytest.mark.parametrize("factor, last", [(1.0001, 5), (0.9999, 4)])
 def test_the_last_transition_is_the_last_within_max_transition(factor, last):
     case = paths.read_case(CASES / "paths_inv1_chain.v")
     index = limited_library().transitions("sg13g2_inv_1")
     library = limited_library(max_transition=index[4] * factor)
-    found = dict(paths.input_transitions(case, library))
-    assert found["last"] == index[last]
-    assert found["middle"] == index[2]
+    every = [label for label, _ in paths.input_transitions(case, library)]
+    assert every == ["case"] + [f"i{number}" for number in range(1, last + 1)]
+    picked = dict(paths.input_transitions(case, library, "picked"))
+    assert picked[f"i{last}"] == index[last - 1] and picked["i3"] == index[2]
 
 
 def test_a_transition_that_two_labels_share_is_timed_once():
     case = paths.read_case(CASES / "paths_inv1_chain.v")
     index = limited_library().transitions("sg13g2_inv_1")
     case.transition_scale = index[2] / index[0]
-    assert [label for label, _ in paths.input_transitions(case, limited_library())] == ["case/middle", "first", "last"]
+    assert [label for label, _ in paths.input_transitions(case, limited_library(), "picked")] == \
+        ["case/i3", "i1", "i5"]
 
 
 def test_no_index_transition_within_max_transition_fails():
@@ -346,6 +386,12 @@ def test_no_index_transition_within_max_transition_fails():
     index = limited_library().transitions("sg13g2_inv_1")
     with pytest.raises(paths.PathsError, match="no index transition within"):
         paths.input_transitions(case, limited_library(max_transition=index[0] * 0.9999))
+
+
+def test_an_unknown_choice_of_transitions_fails():
+    case = paths.read_case(CASES / "paths_inv1_chain.v")
+    with pytest.raises(paths.PathsError, match="unknown choice"):
+        paths.input_transitions(case, limited_library(), "all")
 
 
 @pytest.mark.parametrize("factor, outside", [(0.9999, True), (1.0001, False), (1.0, False)])
@@ -357,20 +403,23 @@ def test_transition_at_both_ends_of_the_index(factor, outside):
     assert (paths.transition_past(case, library, index[-1] / factor) is not None) is outside
 
 
+def passing_time_path(timed):
+    def time_path(case, corner, library, transition, label):
+        timed.append(label)
+        return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
+            paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
+    return time_path
+
+
 def test_a_case_transition_past_max_transition_is_not_timed_and_the_others_are(tmp_path, monkeypatch):
     case = paths.read_case(CASES / "paths_inv1_chain.v")
     index = limited_library().transitions("sg13g2_inv_1")
     library = limited_library(max_transition=case.transition_scale * index[0] * 0.9999)
     monkeypatch.setattr(paths, "read_library", lambda path: library)
     timed = []
-
-    def time_path(case, corner, library, transition, label):
-        timed.append(label)
-        return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
-            paths.EdgeResult(edge, 1e-9, 1e-9, 0.0, True) for edge in paths.EDGES])
-    monkeypatch.setattr(paths, "time_path", time_path)
+    monkeypatch.setattr(paths, "time_path", passing_time_path(timed))
     report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
-    assert timed == ["first", "middle/last"]
+    assert timed == ["i1", "i2"]
     [untimed] = [path for path in report.paths if not path.timed]
     assert untimed.label == "case" and untimed.past[0].startswith("input transition") and report.passed
 
@@ -380,13 +429,120 @@ def test_one_failing_transition_fails_the_case(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "read_library", lambda path: library)
 
     def time_path(case, corner, library, transition, label):
-        error = 0.1001 if label == "last" else 0.0
+        error = 0.1001 if label == "i4" else 0.0
         return paths.PathResult(case.name, case.cells, True, transition, label, edges=[
             paths.EdgeResult(edge, 1e-9 * (1 + error), 1e-9, error, error <= paths.BOUND) for edge in paths.EDGES])
     monkeypatch.setattr(paths, "time_path", time_path)
     report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"))
-    assert [path.passed for path in report.paths] == [True, True, True, False]
-    assert not report.passed and "last" in report.text().splitlines()[-2]
+    assert [path.passed for path in report.paths] == [True, True, True, True, False, True]
+    assert not report.passed and " i4 " in next(line for line in report.text().splitlines() if "FAIL" in line)
+
+
+# ROWS
+
+def rows_file(tmp_path, text):
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    return path
+
+
+ROW = '[[row]]\ncase = "paths_inv1_chain"\ncorner = "typ_1p20V_25C"\nindex = {index}\nfound = "+10.01 %"\n'
+
+
+def test_the_committed_rows_name_known_cases_and_corners():
+    rows = paths.read_rows(paths.ROWS, {case.name for case in paths.cases()})
+    assert rows and all(row.found for row in rows)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "cannot read"), ("[[row]]\ncase = 'paths_inv1_chain'\n", "cannot read"), ("[[row]\n", "cannot read"),
+    (ROW.format(index=0), "whole number"), (ROW.format(index=2.0), "whole number"), (ROW.format(index='"2"'),
+                                                                                     "whole number"),
+    (ROW.format(index=2) + "extra = 1\n", "a row takes"), (ROW.format(index=2).replace("paths_inv1_chain", "paths_nokit"),
+                                                           "not among the cases")])
+def test_missing_or_garbled_rows_fail(tmp_path, text, message):
+    with pytest.raises(paths.PathsError, match=message):
+        paths.read_rows(rows_file(tmp_path, text), {"paths_inv1_chain"})
+
+
+def test_a_row_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(kit.KitError):
+        paths.read_rows(rows_file(tmp_path, ROW.format(index=2).replace("typ_1p20V_25C", "nokit_1p20V_25C")))
+
+
+def test_a_missing_rows_file_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="cannot read"):
+        paths.read_rows(tmp_path / "rows.toml")
+
+
+@pytest.mark.parametrize("pick, timed", [("picked", ["case", "i1", "i3", "i5", "i2"]), ("rows", ["i2"]),
+                                         ("every", ["case", "i1", "i2", "i3", "i4", "i5"])])
+def test_a_row_is_timed_with_every_choice(tmp_path, monkeypatch, pick, timed):
+    library = limited_library()
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    found = []
+    monkeypatch.setattr(paths, "time_path", passing_time_path(found))
+    rows = paths.read_rows(rows_file(tmp_path, ROW.format(index=2)))
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS),
+                         cases_folder(tmp_path, "paths_inv1_chain", "paths_inv1_fo1"), pick=pick, rows=rows)
+    chain = [path.label for path in report.paths if path.name == "paths_inv1_chain"]
+    assert chain == timed and report.passed
+    assert any(path.name == "paths_inv1_fo1" for path in report.paths) is (pick != "rows")
+
+
+def test_a_row_of_another_corner_is_not_timed_here(tmp_path, monkeypatch):
+    library = limited_library()
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    found = []
+    monkeypatch.setattr(paths, "time_path", passing_time_path(found))
+    rows = paths.read_rows(rows_file(tmp_path, ROW.format(index=2).replace("typ_1p20V_25C", "typ_0p60V_125C")))
+    folder = cases_folder(tmp_path, "paths_inv1_chain")
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), folder, pick="picked", rows=rows)
+    assert found == ["case", "i1", "i3", "i5"] and report.passed
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), folder, pick="rows", rows=rows)
+    assert not report.passed and report.problems == [f"no row at {CORNER}"]
+
+
+@pytest.mark.parametrize("factor, refused", [(1.0001, False), (0.9999, True)])
+def test_a_row_past_max_transition_fails(tmp_path, monkeypatch, factor, refused):
+    index = limited_library().transitions("sg13g2_inv_1")
+    library = limited_library(max_transition=index[1] * factor)
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    monkeypatch.setattr(paths, "time_path", passing_time_path([]))
+    rows = paths.read_rows(rows_file(tmp_path, ROW.format(index=2)))
+    folder = cases_folder(tmp_path, "paths_inv1_chain")
+    if refused:
+        with pytest.raises(paths.PathsError, match="index transition 2 is not among"):
+            paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), folder, pick="rows", rows=rows)
+    else:
+        assert paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), folder, pick="rows",
+                           rows=rows).passed
+
+
+def test_a_row_whose_cell_this_run_does_not_build_fails(tmp_path):
+    rows = paths.read_rows(rows_file(tmp_path, ROW.format(index=2).replace("paths_inv1_chain", "paths_mixed")))
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, []), cases_folder(tmp_path, "paths_mixed"),
+                         cells=["sg13g2_inv_1", "sg13g2_inv_2"], pick="rows", rows=rows)
+    assert not report.passed and "does not build sg13g2_buf_4" in report.problems[0]
+
+
+def test_a_row_of_a_listed_cell_is_reported_not_timed(tmp_path):
+    rows = paths.read_rows(rows_file(tmp_path, ROW.format(index=2).replace("paths_inv1_chain", "paths_mixed")))
+    listed = ["sg13g2:liberty:sg13g2_buf_4/*/present   left out", "sg13g2:liberty:sg13g2_inv_8/*/present   left out"]
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, listed), cases_folder(tmp_path, "paths_mixed"),
+                         pick="rows", rows=rows)
+    [path] = report.paths
+    assert not path.timed and path.passed and report.passed and "(listed)" in report.text()
+
+
+def test_row_vars_name_the_corners_and_the_cells_of_their_cases(tmp_path):
+    text = ROW.format(index=2) + ROW.format(index=3).replace("typ_1p20V_25C", "typ_0p60V_125C").replace(
+        "paths_inv1_chain", "paths_mixed")
+    rows = paths.read_rows(rows_file(tmp_path, text))
+    assert paths.row_vars(rows) == ('ROW_CORNERS="typ_1p20V_25C typ_0p60V_125C" '
+                                    'ROW_CELLS="sg13g2_buf_4 sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8"')
+    with pytest.raises(paths.PathsError, match="no rows"):
+        paths.row_vars([])
 
 
 def test_a_path_past_the_limits_is_reported_not_timed_and_another_must_be_timed(tmp_path, monkeypatch):
@@ -477,8 +633,10 @@ def test_mixed_path_past_one_cells_max_capacitance_is_reported_with_it_and_not_t
     monkeypatch.setattr(paths, "time_path", time_path)
     monkeypatch.setattr(paths, "read_library", lambda path: library)
     report = paths.check(SAMPLES / "niscale_sg13g2_typ_0p20V_125C.lib", "typ_0p20V_125C", pending_list(tmp_path, []),
-                         cases_folder(tmp_path, "paths_inverters", "paths_inverters_graded"))
-    assert timed == [("paths_inverters_graded", label) for label in ("case", "first", "middle", "last")]
+                         cases_folder(tmp_path, "paths_inverters", "paths_inverters_graded"), pick="picked")
+    graded = paths.read_case(CASES / "paths_inverters_graded.v")
+    labels = [label for label, _ in paths.input_transitions(graded, library, "picked")]
+    assert timed == [("paths_inverters_graded", label) for label in labels] and len(labels) == 4
     mixed = next(path for path in report.paths if path.name == "paths_inverters")
     assert not mixed.timed and mixed.past == [past] and report.passed
     assert f"not timed, past the library's limits: {past}" in report.text()
@@ -513,3 +671,37 @@ def test_absent_cell_of_the_run_still_needs_its_row(tmp_path):
     assert path.outside == [] and not path.passed
     assert path.unlisted == ["sg13g2:liberty:sg13g2_buf_4/typ_1p20V_25C/present",
                              "sg13g2:liberty:sg13g2_inv_8/typ_1p20V_25C/present"]
+
+
+def missing_time_path(error):
+    def time_path(case, corner, library, transition, label):
+        return paths.PathResult(case.name, case.cells, True, transition, label, bound=paths.PIN_LOADED_BOUND, edges=[
+            paths.EdgeResult(edge, 1e-9 * (1 + error), 1e-9, error, abs(error) <= paths.PIN_LOADED_BOUND)
+            for edge in paths.EDGES])
+    return time_path
+
+
+@pytest.mark.parametrize("error, rows, passed", [
+    (0.2001, [], False), (0.2001, ["sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present   left out"], True),
+    (0.2001, ["sg13g2:liberty:sg13g2_inv_1/typ_0p60V_125C/present   left out"], False), (0.1999, [], True)])
+def test_a_timed_miss_of_a_listed_cell_is_a_listed_miss(tmp_path, monkeypatch, error, rows, passed):
+    library = limited_library()
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    monkeypatch.setattr(paths, "time_path", missing_time_path(error))
+    found = paths.read_rows(rows_file(tmp_path, ROW.format(index=2)))
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, rows), cases_folder(tmp_path, "paths_inv1_chain"),
+                         pick="rows", rows=found)
+    [path] = report.paths
+    assert report.passed is passed and path.listed == [row.split()[0] for row in rows if CORNER in row]
+    if rows and passed:
+        assert "FAIL, listed (sg13g2:liberty:sg13g2_inv_1/typ_1p20V_25C/present)" in report.text()
+
+
+def test_a_wildcard_row_does_not_excuse_a_timed_miss(tmp_path, monkeypatch):
+    library = limited_library()
+    monkeypatch.setattr(paths, "read_library", lambda path: library)
+    monkeypatch.setattr(paths, "time_path", missing_time_path(0.2001))
+    found = paths.read_rows(rows_file(tmp_path, ROW.format(index=2)))
+    report = paths.check(SYNTHETIC, CORNER, pending_list(tmp_path, LOCKED_ROWS), cases_folder(tmp_path, "paths_inv1_chain"),
+                         pick="rows", rows=found)
+    assert not report.passed and report.paths[0].listed == []

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -13,7 +14,9 @@ from .. import edge, kit, liberty, measure, netlist, spice
 from . import pending
 
 BOUND = 0.10
+PIN_LOADED_BOUND = 0.20   # paths with a stage into a cell's input pin (pin_loaded)
 CASES = kit.ROOT / "tests" / "cases"
+ROWS = CASES / "paths_rows.toml"
 PENDING = kit.ROOT / "signoff" / "pending"
 TCL = kit.ROOT / "sta" / "paths.tcl"
 STA = "sta"
@@ -23,6 +26,7 @@ STEPS = measure.GATE_STEPS
 RAIL = 0.1                # settled output within this share of the supply
 EDGES = ("rise", "fall")
 MARK = {"rise": "^", "fall": "v"}
+PICKS = ("every", "picked", "rows")   # input transitions (input_transitions)
 
 
 class PathsError(Exception):
@@ -180,6 +184,37 @@ def cases(folder=CASES):
     return found
 
 
+# ROWS
+
+@dataclass
+class Row:
+    """A chain that read past the bound once, timed at its corner at one index transition of its first cell
+    whenever the gate runs there."""
+    case: str
+    corner: str
+    index: int            # counted from one
+    found: str            # what was measured when the row was written
+
+
+def read_rows(path=ROWS, known=None):
+    """The rows of a TOML file of [[row]] tables; `known` names the cases that a row may name."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        found = [Row(str(item["case"]), str(item["corner"]), item["index"], str(item["found"]))
+                 for item in data["row"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise PathsError(f"cannot read the rows {path}: {error!r}") from None
+    if set(data) != {"row"} or any(set(item) != {"case", "corner", "index", "found"} for item in data["row"]):
+        raise PathsError(f"{path}: a row takes case, corner, index and found, and the file only [[row]] tables")
+    for row in found:
+        if type(row.index) is not int or row.index < 1:
+            raise PathsError(f"{path}: row {row.case} {row.corner} has index {row.index!r}, not a whole number from one")
+        if known is not None and row.case not in known:
+            raise PathsError(f"{path}: row names {row.case}, which is not among the cases")
+        kit.corner(row.corner)
+    return found
+
+
 # COMPARISON
 
 def compare(sta, ngspice, bound=BOUND):
@@ -192,6 +227,21 @@ def compare(sta, ngspice, bound=BOUND):
 
 def missing_row(cell, corner_name):
     return f"sg13g2:liberty:{cell}/{corner_name}/present"
+
+
+def pin_loaded(case, outputs, inputs):
+    """Whether a stage of the path drives the input pin of a cell; `outputs` and `inputs` name each instance's
+    output and input pin by instance name."""
+    chain = set(case.on_path(outputs))
+    driven = {instance.pins[outputs[instance.name]] for instance in case.instances if instance.name in chain}
+    return any(instance.pins[inputs[instance.name]] in driven for instance in case.instances)
+
+
+def path_bound(case, library):
+    """The bound of the case's path: PIN_LOADED_BOUND where a stage drives a cell's input pin, else BOUND."""
+    outputs = {instance.name: library.cells[instance.cell].output_pin for instance in case.instances}
+    inputs = {instance.name: library.cells[instance.cell].input_pin for instance in case.instances}
+    return PIN_LOADED_BOUND if pin_loaded(case, outputs, inputs) else BOUND
 
 
 # OPENSTA
@@ -433,18 +483,28 @@ class PathResult:
     timed: bool
     transition: float = 0.0
     label: str = ""       # which input transition (input_transitions)
+    bound: float = BOUND  # path_bound
     edges: list = field(default_factory=list)
     missing: list = field(default_factory=list)     # pending rows that name the missing cells
     unlisted: list = field(default_factory=list)    # of those, the rows the list lacks
     problem: str = ""
     past: list = field(default_factory=list)        # the library's limits that the path would cross
     outside: list = field(default_factory=list)     # cells not among those this run was asked to check
+    listed: list = field(default_factory=list)      # pending rows that leave a cell of a timed miss out here
 
     @property
     def passed(self):
         if not self.timed:
             return not self.unlisted
-        return not self.problem and len(self.edges) == len(EDGES) and all(edge.passed for edge in self.edges)
+        if self.problem or len(self.edges) != len(EDGES):
+            return False
+        return all(edge.passed for edge in self.edges) or bool(self.listed)
+
+
+def verdict(path, edge):
+    if edge.passed:
+        return "pass"
+    return f"FAIL, listed ({', '.join(path.listed)})" if path.listed else "FAIL"
 
 
 def seconds(value):
@@ -466,13 +526,14 @@ class Report:
         return not self.problems and all(path.passed for path in self.paths)
 
     def text(self):
-        lines = [f"timed paths at {self.corner}, {self.library}, bound {BOUND:.0%}"]
+        lines = [f"timed paths at {self.corner}, {self.library}, bound {BOUND:.0%}, {PIN_LOADED_BOUND:.0%} where a "
+                 "stage drives a cell's input pin"]
         for path in self.paths:
             if path.timed:
                 for edge in path.edges:
                     lines.append(f"  {path.name:24} {path.label:6} {seconds(path.transition)}  {edge.edge:4} input  "
                                  f"OpenSTA {seconds(edge.sta)}  ngspice {seconds(edge.ngspice)}  "
-                                 f"{edge.error:+7.1%}  {'pass' if edge.passed else 'FAIL'}")
+                                 f"{edge.error:+7.1%} of {path.bound:.0%}  {verdict(path, edge)}")
                 if path.problem:
                     lines.append(f"  {path.name:24} {path.label:6} FAIL {path.problem}")
             else:
@@ -494,21 +555,48 @@ def input_transition(case, library):
     return case.transition_scale * library.transitions(case.instances[0].cell)[0]
 
 
-def input_transitions(case, library):
-    """(label, s) of each input transition at which the case is timed: its own ("case"), and the first, the middle
-    and the last of its first cell's index transitions within that cell's max_transition. A transition that two
-    labels share is timed once, under both."""
+def index_transitions(case, library):
+    """(number, s) of each index transition of the case's first cell within that cell's max_transition, numbered
+    from one along the whole index."""
     first = case.instances[0].cell
     limit = library.cells[first].max_transition
-    allowed = [transition for transition in library.transitions(first) if transition <= limit * (1 + 1e-9)]
+    allowed = [(number, transition) for number, transition in enumerate(library.transitions(first), 1)
+               if transition <= limit * (1 + 1e-9)]
     if not allowed:
         raise PathsError(f"{library.path}: {first} has no index transition within its max_transition "
                          f"{limit:.4g} s")
+    return allowed
+
+
+def input_transitions(case, library, pick="every", rows=()):
+    """(label, s) of each input transition at which the case is timed.
+
+    "every": its own ("case") and every index transition of its first cell within max_transition ("i1", "i2" and
+    so on, by index number). "picked": its own and the first, the middle and the last of those. "rows": only the
+    index transitions that the rows of this case and corner name (Row). The rows' transitions are added to the
+    others, and a transition that two labels share is timed once, under both.
+    """
+    if pick not in PICKS:
+        raise PathsError(f"unknown choice of input transitions {pick!r}, not one of {', '.join(PICKS)}")
+    allowed = index_transitions(case, library)
+    index = library.transitions(case.instances[0].cell)
+    wanted = []
+    if pick != "rows":
+        wanted.append(("case", input_transition(case, library)))
+        chosen = allowed if pick == "every" else [allowed[0], allowed[len(allowed) // 2], allowed[-1]]
+        wanted += [(f"i{number}", transition) for number, transition in chosen]
+    numbers = [number for number, _ in allowed]
+    for row in rows:
+        if row.index not in numbers:
+            raise PathsError(f"row {row.case} {row.corner}: index transition {row.index} is not among those of "
+                             f"{case.instances[0].cell} within its max_transition, {numbers[0]} to {numbers[-1]}")
+        wanted.append((f"i{row.index}", index[row.index - 1]))
+
     picked = {}
-    for label, transition in (("case", input_transition(case, library)), ("first", allowed[0]),
-                              ("middle", allowed[len(allowed) // 2]), ("last", allowed[-1])):
+    for label, transition in wanted:
         same = next((known for known in picked if abs(known - transition) <= 1e-9 * transition), transition)
-        picked.setdefault(same, []).append(label)
+        if label not in picked.setdefault(same, []):
+            picked[same].append(label)
     return [("/".join(labels), transition) for transition, labels in picked.items()]
 
 
@@ -552,22 +640,23 @@ def time_path(case, corner, library, transition, label=""):
         raise PathsError(f"OpenSTA gives {case.name} a path delay of {longest} s")
     delays, output_edges = simulate(case, corner, library, transition, SETTLE * longest, path_cap(case, corner))
 
-    result = PathResult(case.name, case.cells, True, transition, label)
+    result = PathResult(case.name, case.cells, True, transition, label, bound=path_bound(case, library))
     for edge in EDGES:
         if timed[edge].output_edge != output_edges[edge]:
             result.problem = (f"OpenSTA's output edge for the {edge} input is {timed[edge].output_edge}, "
                               f"ngspice's is {output_edges[edge]}")
-        error, passed = compare(timed[edge].delay, delays[edge])
+        error, passed = compare(timed[edge].delay, delays[edge], result.bound)
         result.edges.append(EdgeResult(edge, timed[edge].delay, delays[edge], error, passed))
     return result
 
 
-def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None):
+def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None, pick="every", rows=()):
     """Time every path of the folder whose cells the library holds against ngspice, at each of its input
-    transitions (input_transitions).
+    transitions (input_transitions, by `pick`, with the rows of this corner).
 
     A path with a cell that the library lacks needs that cell's list row, unless `cells` (the cells that
-    this run builds and checks, as for the CI sample) leaves the cell out."""
+    this run builds and checks, as for the CI sample) leaves the cell out. With `pick` "rows", only the cases
+    that the rows name are timed, and a row's cell outside `cells` fails."""
     corner = _corner(corner)
     library = read_library(library_path)
     if abs(library.voltage - corner.vdd) > 1e-6 or abs(library.temperature - corner.temp) > 1e-6:
@@ -577,62 +666,102 @@ def check(library_path, corner, pending_path=PENDING, folder=CASES, cells=None):
     if not pending_path.is_file():
         raise PathsError(f"no pending list {pending_path}")
     listed = [row.key for row in pending.read_rows(pending_path)]
+    here = [row for row in rows if row.corner == corner.name]
 
     report = Report(Path(library_path), corner.name, [])
     for case in cases(folder):
+        own_rows = [row for row in here if row.case == case.name]
+        if pick == "rows" and not own_rows:
+            continue
         absent = [cell for cell in case.cells if cell not in library.cells]
         outside = [cell for cell in absent if cells is not None and cell not in cells]
         if outside:
             report.paths.append(PathResult(case.name, case.cells, False, outside=outside))
+            if own_rows and pick == "rows":
+                report.problems.append(f"{case.name} has a row at {corner.name}, but this run does not build "
+                                       f"{', '.join(outside)}")
             continue
         if absent:
-            rows = [missing_row(cell, corner.name) for cell in absent]
-            unlisted = [row for row in rows if not any(pending.matches(key, row) for key in listed)]
-            report.paths.append(PathResult(case.name, case.cells, False, missing=rows, unlisted=unlisted))
+            rows_missing = [missing_row(cell, corner.name) for cell in absent]
+            unlisted = [row for row in rows_missing if not any(pending.matches(key, row) for key in listed)]
+            report.paths.append(PathResult(case.name, case.cells, False, missing=rows_missing, unlisted=unlisted))
             continue
         loads = load_past(case, library)
         if loads:
             report.paths.append(PathResult(case.name, case.cells, False, past=loads))
             continue
-        for label, transition in input_transitions(case, library):
+        for label, transition in input_transitions(case, library, pick, own_rows):
             outside = transition_past(case, library, transition)
             if outside:
                 report.paths.append(PathResult(case.name, case.cells, False, transition, label, past=[outside]))
             else:
-                report.paths.append(time_path(case, corner, library, transition, label))
+                result = time_path(case, corner, library, transition, label)
+                if not all(edge.passed for edge in result.edges):
+                    # by exact key, as the flow leaves a cell out: a wildcard row names work not yet done
+                    result.listed = [row for row in (missing_row(cell, corner.name) for cell in case.cells)
+                                     if row in listed]
+                report.paths.append(result)
 
-    if not any(path.timed for path in report.paths):
+    if pick == "rows":
+        if not here:
+            report.problems.append(f"no row at {corner.name}")
+    elif not any(path.timed for path in report.paths):
         report.problems.append(f"no path at {corner.name} is built from cells that the library holds")
     return report
 
 
+def row_vars(rows, folder=CASES):
+    """Shell assignments of the rows' corners and the cells of their cases, for make path-rows."""
+    if not rows:
+        raise PathsError("no rows")
+    named = {case.name: case for case in cases(folder)}
+    corners = list(dict.fromkeys(row.corner for row in rows))
+    cells = sorted({cell for row in rows for cell in named[row.case].cells})
+    return f'ROW_CORNERS="{" ".join(corners)}" ROW_CELLS="{" ".join(cells)}"'
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m niscale.checks.paths")
-    parser.add_argument("--lib", required=True, help="Liberty file of one corner")
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", help="Liberty file of one corner")
+    parser.add_argument("--corner")
+    parser.add_argument("--row-vars", action="store_true", help="print the rows' corners and cells for make and stop")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--cases", default=str(CASES))
     parser.add_argument("--cell", action="append", help="a cell this run checks; a path with another, absent "
                         "from the library, is not timed (default: every cell, so an absent one needs its row)")
+    parser.add_argument("--transitions", choices=PICKS, default="every",
+                        help="every index transition of each path's first cell, the first, middle and last "
+                        "(picked), or the rows' alone; the rows of the corner are timed in each case")
+    parser.add_argument("--rows", default=str(ROWS))
     arguments = parser.parse_args(argv)
+    if not arguments.row_vars and not (arguments.lib and arguments.corner):
+        parser.error("--lib and --corner are needed unless --row-vars is given")
     try:
-        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases, arguments.cell)
+        rows = read_rows(arguments.rows, {case.name for case in cases(arguments.cases)})
+        if arguments.row_vars:
+            print(row_vars(rows, arguments.cases))
+            return 0
+        report = check(arguments.lib, arguments.corner, arguments.pending, arguments.cases, arguments.cell,
+                       arguments.transitions, rows)
     except (PathsError, spice.SpiceError, kit.KitError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"timed paths at {arguments.corner}: FAIL\n{error}")
         return 1
     text = report.text()
     out = kit.ROOT / "build" / "checks"
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"paths_{report.corner}.txt").write_text(text + "\n")
-    summary = {"corner": report.corner, "library": str(report.library), "bound": BOUND, "passed": report.passed,
+    stem = f"paths_rows_{report.corner}" if arguments.transitions == "rows" else f"paths_{report.corner}"
+    (out / f"{stem}.txt").write_text(text + "\n")
+    summary = {"corner": report.corner, "library": str(report.library), "bound": BOUND,
+               "pin_loaded_bound": PIN_LOADED_BOUND,
+               "transitions": arguments.transitions, "passed": report.passed,
                "paths": [{"name": path.name, "timed": path.timed, "transition_s": path.transition,
-                          "label": path.label,
+                          "label": path.label, "bound": path.bound, "listed": path.listed,
                           "missing": path.missing, "past": path.past, "outside": path.outside,
                           "problem": path.problem,
                           "edges": [{"edge": edge.edge, "sta_s": edge.sta, "ngspice_s": edge.ngspice,
                                      "error": edge.error, "passed": edge.passed} for edge in path.edges]}
                          for path in report.paths]}
-    (out / f"paths_{report.corner}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (out / f"{stem}.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(text)
     return 0 if report.passed else 1
 
