@@ -637,7 +637,8 @@ def build_corner(corner, cell_names, waveform=DRIVER, folder=LIB, workers=2, kee
         if cell.name in listed:
             record = CellRecord(cell.name, corner.name, waveform.name, left_out=f"listed: {listed[cell.name].removeprefix('left out: ')}")
         else:
-            record = build_cell(corner, cell, indexes[cell.name], waveform, save_calibration=folder == LIB)
+            record = build_cell(corner, cell, indexes[cell.name], waveform,
+                                save_calibration=folder == LIB or keep_listed)
         save_record(record, folder)
         clock(f"{cell.name}")
     build = assemble(corner, index, waveform, folder, [cell.name for cell in cells], seconds)

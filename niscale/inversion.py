@@ -91,11 +91,12 @@ def read_calibration(corner, cell_name):
 def calibration(corner, cell_name, build=True):
     """The cell's calibration at a grid corner, built there first where it is missing."""
     if not calibration_path(corner, cell_name).is_file() and build:
-        listed = flow.listed_out(corner.name, [cell_name])
-        if listed:
-            raise InversionError(f"no calibration of {cell_name} at {corner.name}: the list leaves it out there "
-                                 f"({listed[cell_name]})")
-        flow.build_corner(corner, [cell_name])
+        # A cell that the list leaves out of the library still has its calibration, which the inversion reads;
+        # it is built in a folder of its own, so the written library keeps the list's choice.
+        if flow.listed_out(corner.name, [cell_name]):
+            flow.build_corner(corner, [cell_name], folder=OUT / "lib", keep_listed=True)
+        else:
+            flow.build_corner(corner, [cell_name])
     if not calibration_path(corner, cell_name).is_file():
         raise InversionError(f"no calibration of {cell_name} at {corner.name}; build the cell there")
     return read_calibration(corner, cell_name)

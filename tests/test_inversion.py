@@ -201,3 +201,21 @@ def test_a_saved_calibration_reads_back_and_one_of_another_cell_is_refused(monke
         calibrate.load("typ_1p00V_25C", "sg13g2_inv_2")
     with pytest.raises(calibrate.CalibrationError, match="cannot read"):
         calibrate.load("typ_1p20V_25C", "sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("listed", [False, True])
+def test_a_listed_cell_is_calibrated_outside_the_written_library(monkeypatch, tmp_path, listed):
+    monkeypatch.setattr(calibrate, "CALIB", tmp_path / "calib")
+    pending = tmp_path / "pending"
+    pending.write_text("sg13g2:liberty:sg13g2_inv_1/typ_1p00V_25C/present   left out: paths +23 %\n" if listed
+                       else "niscale:next:nand_nor   later\n")
+    monkeypatch.setattr(flow, "PENDING", pending)
+    asked = []
+
+    def build_corner(corner, cells, folder=flow.LIB, keep_listed=False):
+        asked.append((folder, keep_listed))
+        store(monkeypatch, tmp_path / "calib", [calibration("typ_1p00V_25C", [30 * PS, 0.3e-9, 3e-9],
+                                                            [1 * FF, 4 * FF, 10 * FF])])
+    monkeypatch.setattr(flow, "build_corner", build_corner)
+    assert inversion.calibration(kit.corner("typ_1p00V_25C"), "sg13g2_inv_1").corner == "typ_1p00V_25C"
+    assert asked == [(inversion.OUT / "lib", True) if listed else (flow.LIB, False)]

@@ -39,7 +39,7 @@ def project(tmp_path, corners, rows=(), limits=LIMITS):
 
 def test_the_committed_sample():
     corners, cells = sample.read(kit.ROOT / "signoff" / "sample.toml", kit.ROOT / "signoff" / "pending")
-    assert corners == ["typ_1p20V_25C", "typ_0p20V_125C", "slow_1p08V_125C"]
+    assert corners == ["typ_1p20V_25C", "typ_0p40V_m40C", "typ_0p20V_125C", "slow_1p08V_125C"]
     assert cells == ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_4"]
 
 
