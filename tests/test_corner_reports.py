@@ -72,7 +72,7 @@ def outputs(root, corner, written=(INV1, INV4), left_out=(), grid=None, unseen=N
                                 for table in reports.TABLES]},
         "unseen": {"corner": corner, "items": [item for cell, errors in unseen.items()
                                                for item in unseen_items(cell, errors)]},
-        "paths": {"corner": corner, "bound": 0.1, "paths": [
+        "paths": {"corner": corner, "bound": 0.1, "pin_loaded_bound": 0.2, "passed": True, "paths": [
             {"name": "paths_inv1_fo4", "timed": True, "missing": [], "past": [], "problem": "", "label": "case",
              "transition_s": 4e-11,
              "edges": [{"edge": "rise", "sta_s": 1.004e-10, "ngspice_s": 1e-10, "error": 0.004},
@@ -693,3 +693,24 @@ def test_the_summary_gives_each_chains_worst_transition():
     names, rows = reports.path_rows(data)
     assert names == ["paths_inv1_fo4", "paths_mixed"]
     assert rows == [["typ_1p20V_25C", "rise -3.0%, fall -1.2%", "not timed"]]
+
+
+def untimed_paths(passed, missing):
+    return {"bound": 0.1, "pin_loaded_bound": 0.2, "passed": passed, "paths": [
+        {"name": "paths_inv1_fo4", "timed": False, "missing": missing, "past": [], "problem": "", "label": "",
+         "transition_s": 0.0, "edges": []}]}
+
+
+def test_a_corner_whose_chains_all_hold_a_listed_cell_is_reported_as_failing(tmp_path):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps(untimed_paths(False, ["sg13g2:liberty:sg13g2_inv_1/fast_1p65V_m40C/present"])))
+    assert reports.read(path, reports.path_figures)["passed"] is False
+
+
+@pytest.mark.parametrize("passed, missing", [(True, ["sg13g2:liberty:sg13g2_inv_1/fast_1p65V_m40C/present"]),
+                                             (False, [])])
+def test_no_timed_path_otherwise_stops_the_report(tmp_path, passed, missing):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps(untimed_paths(passed, missing)))
+    with pytest.raises(reports.ReportError, match="no timed path"):
+        reports.read(path, reports.path_figures)
