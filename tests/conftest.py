@@ -58,3 +58,23 @@ def library_without(tmp_path):
         path.write_text(text)
         return path
     return write
+
+
+def inv1_library_path():
+    """inv_1's library at typ_1p20V_25C, which the list leaves out of the written library and the samples: the
+    inversion's build of it (CI runs the inversion before the tests), or one made here where it is missing."""
+    from niscale import flow, inversion, liberty
+
+    path = inversion.OUT / "lib" / "typ_1p20V_25C" / "niscale_sg13g2_typ_1p20V_25C.lib"
+    try:
+        if "sg13g2_inv_1" in liberty.read_library(path):
+            return path
+    except (OSError, liberty.LibertyError):
+        pass
+    flow.build_corner("typ_1p20V_25C", ["sg13g2_inv_1"], folder=inversion.OUT / "lib", keep_listed=True)
+    return path
+
+
+@pytest.fixture(scope="session")
+def inv1_library():
+    return inv1_library_path()

@@ -12,6 +12,7 @@ SAMPLE = Path(__file__).resolve().parent.parent / "samples" / "niscale_sg13g2_ty
 CORNER = "typ_1p20V_25C"
 CELL = "sg13g2_inv_1"
 OTHER = "sg13g2_inv_4"
+BUFFER = "sg13g2_buf_4"   # with OTHER, the cells that the committed sample holds at CORNER
 
 
 # CHUNKS
@@ -64,15 +65,15 @@ def test_ratio_over_no_build_fails():
 def test_written_entries_of_the_sample():
     from niscale import liberty
 
-    found, waveform = cost.written_entries(SAMPLE, [CELL, OTHER])
-    assert list(found) == [CELL, OTHER]
+    found, waveform = cost.written_entries(SAMPLE, [OTHER, BUFFER])
+    assert list(found) == [OTHER, BUFFER]
     for name, points in found.items():
         table = liberty.read_cell(SAMPLE, name).arcs[0].cell_rise
         assert len(points) == len(table.index_1) * len(table.index_2) > 100
         assert len(set(points)) == len(points)
-    points = found[CELL]
+    points = found[OTHER]
     assert points[0] == pytest.approx((1.86e-11, 1e-15), rel=1e-6)
-    assert points[1] == pytest.approx((1.86e-11, 2.1993987e-15), rel=1e-6)
+    assert points[1] == pytest.approx((1.86e-11, 3.1104195e-15), rel=1e-6)
     assert waveform.duration > 1.0
 
 
@@ -179,12 +180,12 @@ def test_child_without_a_cell_fails():
 def test_chunked_runs_match_one_run_of_all_points():
     from niscale import kit, measure, netlist
 
-    found, waveform = cost.written_entries(SAMPLE, [CELL, OTHER])
-    work = {CELL: [found[CELL][0], found[CELL][13], found[CELL][40]], OTHER: [found[OTHER][5], found[OTHER][60]]}
+    found, waveform = cost.written_entries(SAMPLE, [OTHER, BUFFER])
+    work = {OTHER: [found[OTHER][0], found[OTHER][13], found[OTHER][40]], BUFFER: [found[BUFFER][5], found[BUFFER][60]]}
     characterised = cost.characterise(work, waveform, CORNER, 2)
-    assert list(characterised) == [CELL, OTHER]
-    assert characterised[CELL][0] == [[0, 2], [1]]
-    assert characterised[OTHER][0] == [[0], [1]]
+    assert list(characterised) == [OTHER, BUFFER]
+    assert characterised[OTHER][0] == [[0, 2], [1]]
+    assert characterised[BUFFER][0] == [[0], [1]]
     for name, points in work.items():
         _, results, cpu = characterised[name]
         assert cpu > 0.0

@@ -597,11 +597,16 @@ WRITTEN = {"typ_0p20V_125C": {"sg13g2_inv_2": (4.8414275e-15, 21.958413e-15),
 
 
 def four_inverters(corner):
-    """The committed sample of the corner, with inv_2 and inv_8 as copies of its inv_4 at their own pin
-    capacitance and max_capacitance."""
+    """The committed sample of the corner, with inv_1 from its own build at typ_1p20V_25C, where the list leaves it
+    out of the sample, and inv_2 and inv_8 as copies of its inv_4 at their own pin capacitance and
+    max_capacitance."""
     from dataclasses import replace
 
+    from conftest import inv1_library_path
+
     library = paths.read_library(SAMPLES / f"niscale_sg13g2_{corner}.lib")
+    if "sg13g2_inv_1" not in library.cells:
+        library.cells["sg13g2_inv_1"] = paths.read_library(inv1_library_path()).cells["sg13g2_inv_1"]
     for name, (pin, limit) in WRITTEN[corner].items():
         library.cells[name] = replace(library.cells["sg13g2_inv_4"], name=name, input_capacitance=pin,
                                       max_capacitance=limit)

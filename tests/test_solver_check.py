@@ -81,12 +81,13 @@ def test_main_exits_two_on_a_missing_library(tmp_path, capsys):
     assert "cannot read the library" in capsys.readouterr().err
 
 
-def test_points_are_the_lattice_and_the_stored_unseen_points_and_missing_ones_fail(monkeypatch, tmp_path):
+def test_points_are_the_lattice_and_the_stored_unseen_points_and_missing_ones_fail(monkeypatch, tmp_path,
+                                                                                    inv1_library):
     from niscale import kit, liberty
     from niscale.checks import unseen
 
     corner = kit.corner("typ_1p20V_25C")
-    table = liberty.read_library(kit.ROOT / "samples" / "niscale_sg13g2_typ_1p20V_25C.lib")["sg13g2_inv_1"].arcs[0].cell_rise
+    table = liberty.read_library(inv1_library)["sg13g2_inv_1"].arcs[0].cell_rise
     lattice, points, kinds = check.cell_points(corner, "sg13g2_inv_1", table)
     assert len(lattice) == 8 and kinds.count("random") == 16 and kinds.count("stratified") == 16
     assert (points, kinds) == unseen.gate_points(corner.name, "sg13g2_inv_1", table)

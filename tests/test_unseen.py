@@ -11,7 +11,6 @@ CORNER = "typ_1p20V_25C"
 
 LOW = ("typ_0p40V_m40C", "typ_0p40V_25C", "typ_0p40V_125C", "typ_0p20V_m40C", "typ_0p20V_25C", "typ_0p20V_125C")
 TWELVE = ("typ_1p20V_m40C", "typ_1p20V_25C", "typ_1p20V_125C", "typ_0p60V_m40C", "typ_0p60V_25C", "typ_0p60V_125C") + LOW
-SAMPLE = kit.ROOT / "samples" / "niscale_sg13g2_typ_1p20V_25C.lib"
 # the first point stored as values before the points became positions
 FIRST_POINT = (1.7940486074187935e-09, 2.925039179938105e-13)
 
@@ -26,14 +25,14 @@ def index_table(index_1, index_2):
     return tables.Table(np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float), values * 1e-12)
 
 
-def sample_table():
-    return liberty.read_library(SAMPLE)["sg13g2_inv_1"].arcs[0].cell_rise
+def inv1_table(path):
+    return liberty.read_library(path)["sg13g2_inv_1"].arcs[0].cell_rise
 
 
-def test_committed_random_points_equal_the_generator_and_keep_their_places():
+def test_committed_random_points_equal_the_generator_and_keep_their_places(inv1_library):
     corner = kit.corner(CORNER)
     generated = unseen.generate(corner, *kit_axes(corner))
-    table = sample_table()
+    table = inv1_table(inv1_library)
     points, kinds = unseen.resolve(unseen.read_cases(CORNER, "sg13g2_inv_1"), table, unseen.table_lattice(table))
     assert kinds == ["random"] * 16 + ["stratified"] * 16
     assert np.allclose(generated, points[:16], rtol=1e-12)
@@ -154,9 +153,9 @@ def test_stratified_picker_fails_on_a_short_axis_and_on_a_cell_of_lattice_points
         unseen.stratified(index_1, index_2, grid)
 
 
-def test_generation_refuses_a_library_of_another_index(tmp_path, monkeypatch):
+def test_generation_refuses_a_library_of_another_index(tmp_path, monkeypatch, inv1_library):
     monkeypatch.setattr(unseen, "CASES", tmp_path)
-    text = SAMPLE.read_text().replace("2.5074", "2.6")
+    text = inv1_library.read_text().replace("2.5074", "2.6")
     path = tmp_path / "other.lib"
     path.write_text(text)
     with pytest.raises(unseen.UnseenError, match="rebuild the library"):
@@ -165,9 +164,9 @@ def test_generation_refuses_a_library_of_another_index(tmp_path, monkeypatch):
         unseen.write_cases(CORNER, "sg13g2_inv_1", tmp_path / "none.lib")
 
 
-def test_generation_writes_what_the_reader_reads(tmp_path, monkeypatch):
+def test_generation_writes_what_the_reader_reads(tmp_path, monkeypatch, inv1_library):
     monkeypatch.setattr(unseen, "CASES", tmp_path)
-    unseen.write_cases(CORNER, "sg13g2_inv_1", SAMPLE)
+    unseen.write_cases(CORNER, "sg13g2_inv_1", inv1_library)
     committed = json.loads(unseen.case_path(CORNER, "sg13g2_inv_1").read_text())
     assert committed["axes"] == unseen.AXES
     assert unseen.read_cases(CORNER, "sg13g2_inv_1") == \
