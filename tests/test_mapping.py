@@ -78,11 +78,34 @@ def test_unlisted_inverter_fails_naming_its_row(tmp_path, library_without, rows)
 
 
 def test_library_without_inverter_or_buffer_fails(tmp_path, library_without):
-    library = library_without("sg13g2_inv_1", "sg13g2_buf_1")
+    library = library_without("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_buf_1")
     report = mapping.check(library, CORNER, pending_list(tmp_path, [ROW]), tmp_path / "out")
     assert not report.passed
-    assert report.problems == ["the library holds neither sg13g2_inv_1 nor sg13g2_buf_1, so nothing can be mapped"]
+    assert report.problems == ["the library holds no inverter and no buffer, so nothing can be mapped"]
     assert not report.netlist.exists()
+
+
+@pytest.mark.parametrize("dropped, cells", [(("sg13g2_inv_1",), {"sg13g2_inv_2": 2, "sg13g2_buf_1": 4}),
+                                            (("sg13g2_inv_1", "sg13g2_buf_1"), {"sg13g2_inv_2": 10})])
+def test_listed_inverter_maps_inversions_onto_the_next_inverter(tmp_path, library_without, dropped, cells):
+    report = mapping.check(library_without(*dropped), CORNER, pending_list(tmp_path, [ROW]), tmp_path / "out")
+    assert report.passed, report.text()
+    assert report.design == mapping.DESIGN and report.cells == cells
+    assert f"sg13g2_inv_1 absent, inversions mapped onto sg13g2_inv_2, {ROW} (listed)" in report.text()
+    assert "sg13g2_inv_1" not in report.netlist.read_text()
+
+
+def test_the_smallest_held_cells_are_taken_in_either_order(tmp_path):
+    text = SYNTHETIC.read_text()
+    start = text.index("  cell (sg13g2_inv_1)")
+    end = text.index("  cell (sg13g2_inv_2)")
+    # the same cells with inv_2 written first
+    second = text[end:text.index("  cell (sg13g2_buf_1)")]
+    path = tmp_path / "reordered.lib"
+    path.write_text(text[:start] + second + text[start:end] + text[text.index("  cell (sg13g2_buf_1)"):])
+    report = mapping.check(path, CORNER, folder=tmp_path / "out")
+    assert report.passed, report.text()
+    assert report.cells == {"sg13g2_inv_1": 2, "sg13g2_buf_1": 4}
 
 
 def test_buffer_with_other_pin_names_fails(tmp_path, library_without):
@@ -178,8 +201,8 @@ def test_unmapped_gates_fail(tmp_path, monkeypatch, library_without):
     for name in ("design.v", "techmap.v"):
         (folder / name).write_text((mapping.SCRIPT.parent / name).read_text())
     script = mapping.SCRIPT.read_text()
-    assert "yosys techmap -map $here/techmap.v\n" in script
-    (folder / "map.tcl").write_text(script.replace("yosys techmap -map $here/techmap.v\n", ""))
+    assert "yosys techmap {*}$defines -map $here/techmap.v\n" in script
+    (folder / "map.tcl").write_text(script.replace("yosys techmap {*}$defines -map $here/techmap.v\n", ""))
     monkeypatch.setattr(mapping, "SCRIPT", folder / "map.tcl")
     report = mapping.check(library_without("sg13g2_buf_1"), CORNER, folder=tmp_path / "out")
     assert not report.passed

@@ -13,11 +13,11 @@ yosys insbuf
 
 # MAPPING
 # ABC refuses a library of only inverters and buffers, so the two gate types are mapped with techmap.v.
-if {[info exists ::env(NISCALE_BUFFER)]} {
-  yosys techmap -D NISCALE_BUFFER -map $here/techmap.v
-} else {
-  yosys techmap -map $here/techmap.v
+set defines {}
+foreach name {NISCALE_INVERTER NISCALE_BUFFER} {
+  if {[info exists ::env($name)]} { lappend defines -D $name=$::env($name) }
 }
+yosys techmap {*}$defines -map $here/techmap.v
 yosys opt_clean
 yosys hierarchy -check -top $top
 yosys check -assert

@@ -1,19 +1,21 @@
-// Hand mapping of the yosys inverter and buffer gates onto the written cells.
+// Hand mapping of the yosys inverter and buffer gates onto the written cells that map.tcl names.
 
+`ifdef NISCALE_INVERTER
 module \$_NOT_ (A, Y);
   input A;
   output Y;
-  sg13g2_inv_1 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
+  `NISCALE_INVERTER _TECHMAP_REPLACE_ (.A(A), .Y(Y));
 endmodule
+`endif
 
 module \$_BUF_ (A, Y);
   input A;
   output Y;
 `ifdef NISCALE_BUFFER
-  sg13g2_buf_1 _TECHMAP_REPLACE_ (.A(A), .X(Y));
+  `NISCALE_BUFFER _TECHMAP_REPLACE_ (.A(A), .X(Y));
 `else
   wire middle;
-  sg13g2_inv_1 first (.A(A), .Y(middle));
-  sg13g2_inv_1 second (.A(middle), .Y(Y));
+  `NISCALE_INVERTER first (.A(A), .Y(middle));
+  `NISCALE_INVERTER second (.A(middle), .Y(Y));
 `endif
 endmodule

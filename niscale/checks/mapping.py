@@ -19,7 +19,8 @@ TCL = kit.ROOT / "sta" / "mapping.tcl"
 BUILD = kit.ROOT / "build" / "mapping"
 TOP = "niscale_design"
 INVERTER = "sg13g2_inv_1"
-BUFFER = "sg13g2_buf_1"
+INVERTERS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8")   # smallest first
+BUFFER_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4")                               # smallest first
 YOSYS = "yosys"
 STA = "sta"
 LOG_LINES = 20
@@ -40,6 +41,7 @@ class Report:
     problems: list = field(default_factory=list)
     missing: str = ""          # pending row that names the absent inverter
     unlisted: bool = False     # the list lacks that row
+    inverter: str = ""         # the cell that inversions map onto
 
     @property
     def passed(self):
@@ -50,7 +52,10 @@ class Report:
         lines = [f"mapping of {design} onto {self.library} at {self.corner}"]
         if self.missing:
             state = "not on the list" if self.unlisted else "listed"
-            lines.append(f"  inversions not mapped, {self.missing} ({state})")
+            if self.inverter:
+                lines.append(f"  {INVERTER} absent, inversions mapped onto {self.inverter}, {self.missing} ({state})")
+            else:
+                lines.append(f"  inversions not mapped, {self.missing} ({state})")
         if self.cells:
             lines.append("  cells   " + ", ".join(f"{count} {name}" for name, count in sorted(self.cells.items())))
         if self.outputs:
@@ -120,13 +125,15 @@ def _tool(name):
         raise MappingError(f"{name} is not on PATH")
 
 
-def map_design(library, mapped, buffer, design=DESIGN):
-    """Run yosys/map.tcl on the design; return the problems it reports."""
+def map_design(library, mapped, inverter, buffer, design=DESIGN):
+    """Run yosys/map.tcl on the design with the inverter and the buffer that it maps onto (None for neither);
+    return the problems it reports."""
     environment = dict(os.environ, NISCALE_LIBERTY=str(library), NISCALE_MAPPED=str(mapped),
                        NISCALE_DESIGN=str(design))
-    environment.pop("NISCALE_BUFFER", None)
-    if buffer:
-        environment["NISCALE_BUFFER"] = "1"
+    for name, cell in (("NISCALE_INVERTER", inverter), ("NISCALE_BUFFER", buffer)):
+        environment.pop(name, None)
+        if cell:
+            environment[name] = cell
     process = subprocess.run([YOSYS, "-q", "-c", str(SCRIPT), "-l", str(mapped.with_suffix(".log"))],
                              cwd=mapped.parent, env=environment, capture_output=True, text=True)
     log = process.stdout + process.stderr
@@ -174,10 +181,10 @@ def read_back(library, mapped, report):
 
 
 def check(library_path, corner, pending_path=PENDING, folder=None):
-    """Map yosys/design.v onto the library's cells and read the result back in OpenSTA.
+    """Map yosys/design.v onto the library's smallest inverter and buffer and read the result back in OpenSTA.
 
-    A library without the inverter needs that cell's list row, and then yosys/buffers.v is mapped onto
-    the buffer instead."""
+    A library without inv_1 needs that cell's list row. Inversions then map onto the next inverter it holds,
+    and with no inverter yosys/buffers.v is mapped onto the buffer instead."""
     library = Path(library_path).resolve()
     cells, voltage, temperature = read_library(library)
     corner = read_corner(corner, voltage, temperature, library)
@@ -188,21 +195,25 @@ def check(library_path, corner, pending_path=PENDING, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     report = Report(library, corner.name, folder / "mapped.v")
     report.netlist.unlink(missing_ok=True)
+    inverter = next((cell for cell in INVERTERS if cell in cells), None)
+    buffer = next((cell for cell in BUFFER_CELLS if cell in cells), None)
+    report.inverter = inverter or ""
 
     # LEFT-OUT INVERTER
     if INVERTER not in cells:
         report.missing = missing_row(INVERTER, corner.name)
         report.unlisted = not any(pending.matches(key, report.missing) for key in listed)
-        report.design = BUFFERS
         if report.unlisted:
             report.problems.append(f"the library holds no {INVERTER}, the cell that inversions map onto, "
                                    f"and {pending_path} has no row {report.missing}")
-        if BUFFER not in cells:
-            report.problems.append(f"the library holds neither {INVERTER} nor {BUFFER}, so nothing can be mapped")
-        if report.problems:
-            return report
+    if inverter is None:
+        report.design = BUFFERS
+        if buffer is None:
+            report.problems.append("the library holds no inverter and no buffer, so nothing can be mapped")
+    if report.problems:
+        return report
 
-    report.problems += map_design(library, report.netlist, BUFFER in cells, report.design)
+    report.problems += map_design(library, report.netlist, inverter, buffer, report.design)
     if report.problems:
         return report
 
