@@ -357,6 +357,7 @@ Found in the step of the timed paths
 * **A driver sees less than the pin's whole charge.** On commit bda13b4's libraries, inv_1 straight into inv_4 or inv_8 read up to 13.3 % slow. Pin capacitance then became the charge until the driven cell's output crosses 50 %.
 * **Fanout chains read fast.** On commit 486dd94's libraries inv_1 at a fanout of eight read -12.7 % at typ_0p40V_25C, as side loads stall the driver's edge after 50 %. Pin capacitance then weighed the settled charge by 0.45.
 * **Slow inputs read slow.** At inv_1's last index transition, chains read up to +20.75 % at typ_0p20V_m40C (commit fe7f0da). Pin capacitance is now per input edge; inv_1 and inv_4 are listed where paths still miss.
+* **A safe pin capacitance reads every chain slow.** As the largest load a driver sees, chains led by inv_1 read up to +29.4 %, past their 20 % bound at 22 corners (commit 0c7884f), so inv_1 is listed there (``tests/cases/paths_rows.toml``).
 
 Found in a reading of the documents
 -----------------------------------

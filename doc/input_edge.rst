@@ -33,91 +33,48 @@ A falling input is the same edge mirrored. The same table drives the calibration
 Pin capacitance
 ---------------
 
-The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance for all of it, and a pin on a net plays one of two roles:
-
-* As the path's next stage, the pin draws charge until its own output crosses 50 %. Its table, made on an ideal edge, leaves out the time that a real driver spends delivering that charge while the cell switches, so the driver must be loaded with it.
-* As a side load that switches within the driver's edge, the pin draws the rest of its charge, Miller charge included, while the edge is in flight. That charge stalls the driver's edge after its 50 % crossing, and the stall makes the next stage slower than its table at the same 20 % to 80 % time.
-
-The first is the charge until the output's 50 % crossing over the swing that the input has made by then, the second the charge until the output settles over the whole swing. Each input edge has its own figure, because a side load switches within the driver's edge on one edge of the net and after it on the other:
+The charge into an input pin is not linear in the input voltage. The channel's inversion charge comes once the input passes threshold, and the Miller charge of the gate-drain coupling flows while the output moves. A driver's table is read at one capacitance for all of it, so we write the largest load that a driver of the pin sees. For each input edge it is the largest, over the eight calibration runs, of two charges over the swing that carries them:
 
 .. math::
 
-   C_{50} = \frac{Q_{in}(t_{out,50})}{\Delta V_{in}(t_{out,50})}, \qquad
-   C_{settled} = \frac{Q_{in}(t_{settled})}{V_{dd}}, \qquad
-   C_{edge} = C_{50} + s_{edge}\,(C_{settled} - C_{50})
+   C_{edge} = \max_{runs} \Bigl( \frac{Q_{in}(t_{50})}{0.5\,V_{dd}},\;
+                                 \frac{Q_{in}(t_{80}) - Q_{in}(t_{20})}{0.6\,V_{dd}} \Bigr)
 
-.. math::
+Here t20, t50 and t80 are the input's own 20, 50 and 80 % crossings, which the edge fixes. The first term is the charge that a driver delivers by its 50 % crossing and the second the charge it delivers over its 20 % to 80 % time. A capacitor of this size loads the driver's delay and transition tables at least as much as the pin does at any run, so a stage into the pin may read slow and never fast. No weight or span is chosen.
 
-   s_{edge} = 0.45\,\Bigl(1 - \min\bigl(\max\bigl(\tfrac{r_{edge} - 1}{0.2}, 0\bigr), 1\bigr)\Bigr)
+* Each run integrates the input current up to the three crossings on both input edges (``qi20``, ``qi50`` and ``qi80`` in ``measure.charge_lines``). The runs are the calibration's own, so no transient is added.
+* The charge that flows after the input edge has ended is left out. That is the Miller charge into a slow output and, at low supplies, gate leakage over the long settling of the largest load. It moves no table of the driver.
+* The library gives ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA applies by the pin's edge, and the larger of the two as ``capacitance``. The paths gate also takes the larger one against ``max_capacitance``.
+* ``signoff`` compares pin capacitance as the charge over the whole swing until the output settles. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare our definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
 
-Here r is the edge ratio: the 50 % time of the output edge that this input edge drives over that of the edge that the other input edge drives, the median over the eight runs of their ngspice ratios. A falling input's ratio is the inverse of a rising input's. Where the output edge that an input edge drives is the slower one, a like driver has finished that edge of the net before the side loads switch, so their Miller charge does not stall it, and the share falls to nothing at a ratio of 1.2. Each of the eight calibration runs measures both charges on both input edges (``qo``, ``vo`` and ``q`` in ``measure.charge_lines``). Each charge is the median over the runs of the mean of the two edges, and ``measure.pin_capacitance`` weighs them. The runs are the calibration's own, so no transient is added. The library gives ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA applies by the pin's edge, and the larger of the two as ``capacitance``, which the paths gate also takes against ``max_capacitance``.
+The largest load comes where the cell's output switches within the input's 20 % to 80 % time, that is at a slow input into a light load. The Miller charge of the whole output swing then lands inside the transition window. For inv_1 at typ_0p60V_125C the eight runs give 2.3 to 4.0 fF, and the written figure is 4.02 fF on both edges. Over the six cells at the 23 corners the written figures lie 0.92 to 1.21 times the settled charge, with a median of 1.18 for the inverters and for the buffers. These figures come from the calibrations of ``make lib`` at commit 0c7884f.
 
-At 0.6 V and above the two output edges of each cell lie within 8 % of each other, so both input edges keep most of the share. Below, the NMOS is the slower device: inv_1's falling output takes 1.12 to 1.20 times as long as its rising one at 0.4 V and 1.41 to 1.70 times at 0.2 V (calibration medians). A rising input of inv_1 then takes C50 alone at 0.2 V and at most 0.18 of the rest at 0.4 V, and a falling one keeps the share of 0.45. For the inverters the written figures lie 0 to 16.2 % above C50 and 4.1 to 26.5 % below the settled charge, which is what ``signoff`` takes as pin capacitance. For the buffers they lie within 13.1 % of C50 and within 20.3 % of the settled charge. The extremes are those of typ_0p20V_m40C, except the least distance below the settled charge, inv_8's at fast_1p65V_m40C. These ratios are read from the cell records (``build/lib/CORNER/cells``) of the cells written at the 23 corners by ``make signoff-all`` at commit e114ed2. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare the definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
+Timed paths
+-----------
 
-NLDM gives a pin one figure per edge for both roles, so the share and the span are compromises, and we chose both on the chains of ``tests/cases``. The share came first, on one figure for both edges. A probe rewrote the pin capacitances of every cell in the libraries of commit 509bcbd and timed every chain in OpenSTA against stored ngspice runs of the paths gate's decks at all 23 corners, each at its own input transition, leaving out what lies past the library's limits as the gate does, 662 edges in all:
+The paths gate times the chains of ``tests/cases/paths_*.v`` in OpenSTA on each corner's library, against ngspice of the kit's plain netlists with the library's edge at the primary input. The bound depends on the path:
 
-.. list-table:: Timed chains by the weight of the settled charge, one figure for both edges, each chain at its own input transition (probe on the libraries of commit 509bcbd)
+.. list-table:: Bounds of the paths gate on OpenSTA's path delay against ngspice
    :header-rows: 1
 
-   * - weight
-     - edges past 10 %
-     - worst fast
-     - worst slow
-   * - 0 (C50 alone)
-     - 57
-     - -14.32 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +7.68 % (``paths_inv1_fo1``, fast_1p65V_m40C)
-   * - 1/4
-     - 5
-     - -11.60 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +8.79 % (``paths_inv1_fo1``, fast_1p65V_m40C)
-   * - 1/3
-     - 3
-     - -10.70 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +9.17 % (``paths_inv1_fo1``, fast_1p65V_m40C)
-   * - 0.40
-     - 0
-     - -9.98 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +9.46 % (``paths_inv1_fo1``, fast_1p65V_m40C)
-   * - 0.45
-     - 0
-     - -9.45 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +9.69 % (``paths_inv1_fo1``, fast_1p65V_m40C)
-   * - 0.50
-     - 3
-     - -8.91 % (``paths_inv1_fo12``, typ_0p40V_25C)
-     - +10.33 % (``paths_inv1_inv8_heavy``, typ_0p20V_m40C)
+   * - class of path
+     - bound
+   * - every stage drives wire only
+     - 10 %
+   * - a stage drives the input pin of a cell
+     - 20 %
 
-Fanout chains read fast and single-pin nets slow, and the weight moves the two against each other. A fast error hides a slow chip, so we took the largest weight, in steps of 0.05, under which every chain holds at its own transition. At slower input transitions the single-pin chains then read slow at 0.2 and 0.4 V, and the span came second. A second probe rewrote the pin capacitances of the libraries of commit fe7f0da and timed the fifteen chains at every second index transition of their first cell and at the last within its ``max_transition``, at all 23 corners, 4,942 edges:
+Every chain in ``tests/cases`` is of the second class. NLDM loads a driver with one capacitance per pin edge, while a real pin draws a charge that depends on the pin's own cell and load, and the kit's own tables miss such chains by more than 10 %. ``bench/kit_paths.py`` timed the kit's Liberty in OpenSTA on the same chains, the same way, at typ_1p20V_25C, slow_1p35V_125C and fast_1p65V_m40C. The ngspice side ran the kit's cells as extracted from the kit's GDS by Magic 8.3.629, with capacitance only and ``cthresh 0`` (``bench/kit_extract.sh``). ``bench/kit_cells.py`` checked each extracted cell's devices against the plain netlist. The input transitions were every index transition of our first cell within its ``max_transition``. Of 1,368 edges, 879 lie past 10 %, and the worst is -22.39 % (``paths_inv1_fo4``, falling input at 2.507 ns, typ_1p20V_25C). Against the kit's plain netlists the same timing reads -15.54 to +16.45 %, with 144 edges past 10 %. The 20 % bound is that measured reason, held to twice the 10 % bound. Run: ``python bench/kit_paths.py`` (2,053 s on three workers) on the libraries of the working copy of commit 0c7884f, whose index and edge it takes. Resistance was not extracted.
 
-.. list-table:: Timed chains by rule, each chain at every second index transition of its first cell and the last (probe on the libraries of commit fe7f0da)
-   :header-rows: 1
+``make check`` times each chain at its own input transition and at every index transition of its first cell within that cell's ``max_transition``, because the chains read slowest at the index points. The CI sample (``make sample-check``) takes the first, the middle and the last of them. The rows of ``tests/cases/paths_rows.toml`` name chains that read past their bound once, each at one corner and one index transition, and the gate times a corner's rows whenever it runs there. ``make path-rows`` builds the rows' cells at their corners, listed cells too, in ``build/rows``, and times each row in CI. A row that misses where the list leaves one of its cells out is reported as a listed miss.
 
-   * - rule
-     - edges past 10 %
-     - corners with a miss
-   * - one figure, share 0.45 (the rule before)
-     - 118
-     - 7, worst +20.75 % (``paths_inv1_fo1``, typ_0p20V_m40C)
-   * - by edge, span 0.1
-     - 67
-     - 6
-   * - by edge, span 0.2
-     - 77
-     - 6, worst +15.46 % (``paths_inv1_fo1``, typ_0p20V_m40C)
-   * - by edge, span 0.3
-     - 80
-     - 6
+With this capacitance every timed edge reads slow, at least +0.22 % over all cells at the 23 corners. Chains led by inv_1 read past 20 % at 22 corners, at worst +29.44 % (``paths_inv1_fo1``, falling input at inv_1's index transition 11, 219.2 us, typ_0p20V_m40C). ``paths_inv1_inv8_heavy`` reads +22.6 to +25.8 % at each of them. inv_8's written pin is its largest load, reached with a light output load and a slow input, while behind 100 fF inv_8 switches after inv_1's edge and draws less. The customer's chain, five inv_1 into 5 fF at typ_0p60V_125C with a falling input at inv_1's twelfth index transition, reads +21.63 %. Only typ_0p20V_125C keeps inv_1, at worst +18.63 % (``paths_inv1_inv4_direct``, rising input at inv_1's first index transition). Run: the paths gate at every index transition on the libraries of commit 0c7884f, with every cell built. ``signoff/pending`` leaves inv_1 out at the 22 corners with these figures.
 
-Every span tried clears typ_0p20V_125C and leaves the same six corners. We took the middle span, with which the worst figures at the sixteen other corners of 0.6 V and above move by at most 0.75 points from the rule before.
+With inv_1 left out, 1,358 edges at 22 corners lie within their bound. The worst is +18.63 % (above), and ``paths_inv4_buf4`` reads up to +17.25 % (falling input at inv_4's last index transition, typ_0p40V_25C). The least is -0.50 % (``paths_buf1_buf4``, typ_0p20V_125C). At fast_1p65V_m40C the list leaves out inv_1 and buf_4, every chain holds one of them, and the gate fails there for want of a chain. Run: ``make signoff-all`` at commit aee3b4b.
 
-The paths gate times each chain at its own input transition and at the first, the middle and the last index transition of its first cell within that cell's ``max_transition``. With this capacitance the chains of inv_1 still miss 10 % at typ_0p20V_m40C, typ_0p20V_25C and the three typ corners of 0.4 V, at worst +15.46 % (``paths_inv1_fo1``, falling input at inv_1's last index transition at typ_0p20V_m40C) and -11.47 % (``paths_inv1_fo12``, falling input at the first at typ_0p40V_125C). ``paths_inv4_buf4`` (inv_4 into buf_4 into inv_4) misses at inv_4's last index transition at typ_0p20V_m40C, the three typ corners of 0.4 V, typ_0p60V_25C and typ_0p60V_125C, at worst +15.90 % (falling input at typ_0p40V_25C), and at typ_0p60V_125C ``paths_inverters_graded``, which holds inv_4, reads +10.56 %. ``signoff/pending`` leaves inv_1 and inv_4 out at those corners with their figures. Run: the paths gate on the libraries of commit 8782088 at all 23 corners.
+Of the 17 rows, five read past 20 % and stand as listed misses of inv_1: ``paths_inv1_fo1`` at typ_0p20V_m40C (+29.4 %) and typ_0p60V_125C (+21.6 %, the customer's chain), and ``paths_inverters_graded`` at typ_0p40V_25C (+21.9 %), typ_0p40V_125C (+25.4 %) and typ_0p60V_125C (+22.2 %), each on its falling input. The row of ``paths_inv1_fo12`` at typ_0p20V_25C is not timed, because its first two nets now lie past inv_1's ``max_capacitance`` of 39 fF there. The other eleven pass. Run: ``make path-rows`` at commit 1e82792.
 
-No capacitance per edge holds these corners. A probe measured the capacitor that gives an inv_1 driver on the library's edge the same 50 % delay as real inv_1 pins: 2.0 to 2.5 fF per pin at typ_0p20V_m40C and typ_0p40V_25C, at four slews of inv_1's index and at fanouts of one, four and twelve. The capacitor that gives the same 20 % to 80 % transition is 1.8 to 2.6 fF per pin on a rising net at the first three of those slews, and 3.9 to 4.3 fF on a falling net of twelve pins (and of four at 0.2 V), where the receivers switch within the driver's edge. A single-pin chain at a slow input wants the first, and a fanout chain at a fast input wants the second on the same edge. The best rise and fall capacitance per corner, on a grid in the second probe, still leaves 10.6 to 12.1 % at the five corners where inv_1 is left out and 10.9 % at typ_0p60V_125C. At the last transitions the edge adds to the slow side: an inverter driven that slowly gives an edge steeper in its middle than the library's edge of the same 20 % to 80 % time, and the next stage's table reads slow. Stage by stage at typ_0p40V_25C, buf_4 driven by inv_4 from a 516 ns input reads 93.9 ns in OpenSTA against 73.8 ns in ngspice, with the two slews within 1.4 % (``niscale:miss:driver_edge_stage``).
-
-With those cells left out, every timed edge lies within 10 % of ngspice at each of the 23 corners, 2,182 edges of the sixteen chains in all. The worst is -8.37 % (``paths_inv1_fo12``, falling input at inv_1's first index transition at typ_0p60V_125C), and the worst on the slow side +9.82 % (``paths_inv4_buf4``, falling input at inv_4's last index transition at typ_0p80V_25C). ``paths_inv1_inv4_direct`` reads up to +9.74 % (typ_0p20V_125C, the last transition) and ``paths_inv1_fo1`` up to +9.57 % (fast_1p65V_m40C, its own transition). At typ_0p20V_125C the fanout chains of six, eight and twelve put more than inv_1's max_capacitance of 15.9 fF on their first net, so the gate does not time them there. Run: ``make signoff-all`` at commit e114ed2, per corner in ``corners.rst``.
-
-The split between stages is not exact. A driver into a net of several inverters reads slow in its own table, because the written figure exceeds the charge that it delivers before its own 50 % crossing. The stage after it reads fast, because the stall in the real edge is missing from its table (``niscale:miss:driver_edge_stage``), and a heavier net makes it worse. A single-pin stage at a slow input reads slow, because its driver delivers less than the written charge by its 50 % crossing. Along the chains the errors offset each other within 10 % where the gate passes, while one stage's delay need not hold. Not judged: a net of more than twelve pins, a chain whose first cell is other than inv_1, inv_4 or buf_1, an input transition between the index points that the gate takes, and a net whose side loads switch later than the path's next stage.
+Not judged: a net of more than twelve pins, a chain whose first cell is other than inv_1, inv_4 or buf_1, an input transition between the index points, and a net whose side loads switch later than the path's next stage. Where inv_1 is left out, no chain puts an inv_2 or inv_8 pin on the path, so those pins are not timed there.
 
 The study
 ---------
