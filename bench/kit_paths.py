@@ -129,16 +129,8 @@ puts "kit_paths done"
 
 def sta_limits(library, case, transition):
     """Pins that OpenSTA finds past the kit library's max_transition, max_capacitance or max_fanout."""
-    loads = " ".join(f"{{{net} {load / library.capacitance_unit:.6g}}}" for net, load in case.loads.items())
-    driver = "\n".join([
-        f"set library {{{library.path.resolve()}}}",
-        f"set netlist {{{case.netlist.resolve()}}}",
-        f"set top {case.top}",
-        f"set input {case.input}",
-        f"set transition {transition / library.time_unit:.6g}",
-        f"set loads {{{loads}}}",
-        LIMITS_TCL.format(read="{" + str(paths.TCL.parent / "read.tcl") + "}"),
-    ])
+    driver = "\n".join(paths.sta_variables(library, case, transition)
+                       + [LIMITS_TCL.format(read="{" + str(paths.TCL.parent / "read.tcl") + "}")])
     with tempfile.TemporaryDirectory(prefix="kit-paths-") as folder:
         script = Path(folder) / "limits.tcl"
         script.write_text(driver)

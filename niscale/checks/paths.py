@@ -308,11 +308,10 @@ def parse_sta(log, case, outputs):
     return paths
 
 
-def time_with_sta(library, case, transition):
-    if shutil.which(STA) is None:
-        raise PathsError(f"OpenSTA ({STA}) is not on PATH")
+def sta_variables(library, case, transition):
+    """The Tcl lines that hand a case, its loads and its input transition to an OpenSTA script."""
     loads = " ".join(f"{{{net} {load / library.capacitance_unit:.6g}}}" for net, load in case.loads.items())
-    driver = "\n".join([
+    return [
         f"set library {_tcl_word(library.path.resolve())}",
         f"set netlist {_tcl_word(case.netlist.resolve())}",
         f"set top {case.top}",
@@ -320,8 +319,13 @@ def time_with_sta(library, case, transition):
         f"set output {case.output}",
         f"set transition {transition / library.time_unit:.6g}",
         f"set loads {{{loads}}}",
-        f"source {_tcl_word(TCL)}",
-    ]) + "\n"
+    ]
+
+
+def time_with_sta(library, case, transition):
+    if shutil.which(STA) is None:
+        raise PathsError(f"OpenSTA ({STA}) is not on PATH")
+    driver = "\n".join(sta_variables(library, case, transition) + [f"source {_tcl_word(TCL)}"]) + "\n"
     with tempfile.TemporaryDirectory(prefix="niscale-paths-") as folder:
         script = Path(folder) / "driver.tcl"
         script.write_text(driver)
