@@ -47,7 +47,7 @@ Here t20, t50 and t80 are the input's own 20, 50 and 80 % crossings, which the e
 * The library gives ``rise_capacitance`` and ``fall_capacitance``, which OpenSTA applies by the pin's edge, and the larger of the two as ``capacitance``. The paths gate also takes the larger one against ``max_capacitance``.
 * ``signoff`` compares pin capacitance as the charge over the whole swing until the output settles. ``signoff/sample.toml``, ``signoff/sg13g2.toml`` and each configuration on demand declare our definition under ``[models] differs``, so ``signoff`` prints the capacitance as not compared.
 
-The largest load comes where the cell's output switches within the input's 20 % to 80 % time, that is at a slow input into a light load. The Miller charge of the whole output swing then lands inside the transition window. For inv_1 at typ_0p60V_125C the eight runs give 2.3 to 4.0 fF, and the written figure is 4.02 fF on both edges. Over the six cells at the 23 corners the written figures lie 0.92 to 1.21 times the settled charge, with a median of 1.18 for the inverters and for the buffers. These figures come from the calibrations of ``make lib`` at commit 0c7884f.
+The largest load comes where the cell's output switches within the input's 20 % to 80 % time, that is at a slow input into a light load. The Miller charge of the whole output swing then lands inside the transition window. For inv_1 at typ_0p60V_125C the eight runs give 2.3 to 4.0 fF, and the written figure is 4.02 fF on both edges. Over the six cells at the 23 corners the written figures lie 0.92 to 1.21 times the settled charge, with a median of 1.18 for the inverters and for the buffers. These figures come from the calibrations that ``make signoff-all`` rebuilt at commit aee3b4b.
 
 Timed paths
 -----------
@@ -64,15 +64,15 @@ The paths gate times the chains of ``tests/cases/paths_*.v`` in OpenSTA on each 
    * - a stage drives the input pin of a cell
      - 20 %
 
-Every chain in ``tests/cases`` is of the second class. NLDM loads a driver with one capacitance per pin edge, while a real pin draws a charge that depends on the pin's own cell and load, and the kit's own tables miss such chains by more than 10 %. ``bench/kit_paths.py`` timed the kit's Liberty in OpenSTA on the same chains, the same way, at typ_1p20V_25C, slow_1p35V_125C and fast_1p65V_m40C. The ngspice side ran the kit's cells as extracted from the kit's GDS by Magic 8.3.629, with capacitance only and ``cthresh 0`` (``bench/kit_extract.sh``). ``bench/kit_cells.py`` checked each extracted cell's devices against the plain netlist. The input transitions were every index transition of our first cell within its ``max_transition``. Of 1,368 edges, 879 lie past 10 %, and the worst is -22.39 % (``paths_inv1_fo4``, falling input at 2.507 ns, typ_1p20V_25C). Against the kit's plain netlists the same timing reads -15.54 to +16.45 %, with 144 edges past 10 %. The 20 % bound is that measured reason, held to twice the 10 % bound. Run: ``python bench/kit_paths.py`` (2,053 s on three workers) on the libraries of the working copy of commit 0c7884f, whose index and edge it takes. Resistance was not extracted.
+Every chain in ``tests/cases`` is of the second class. NLDM loads a driver with one capacitance per pin edge, while a real pin draws a charge that depends on the pin's own cell and load, and the kit's own tables miss such chains by more than 10 %. ``bench/kit_paths.py`` timed the kit's Liberty in OpenSTA on the same chains, the same way, at typ_1p20V_25C, slow_1p35V_125C and fast_1p65V_m40C. The ngspice side ran the kit's cells as extracted from the kit's GDS by Magic 8.3.629, with capacitance only and ``cthresh 0`` (``bench/kit_extract.sh``). ``bench/kit_cells.py`` checked each extracted cell's devices against the plain netlist. The input transitions were every index transition of our first cell within its ``max_transition``. Of 1,368 edges, 879 lie past 10 %, and the worst is -22.39 % (``paths_inv1_fo4``, falling input at 2.507 ns, typ_1p20V_25C). Against the kit's plain netlists the same timing reads -15.54 to +16.45 %, with 144 edges past 10 %. The 20 % bound is that measured reason, held to twice the 10 % bound. Run: ``python bench/kit_paths.py`` (2,053 s on three workers), from the working copy that became commit 0c7884f, taking only the index and the edge of its libraries. Resistance was not extracted.
 
 ``make check`` times each chain at its own input transition and at every index transition of its first cell within that cell's ``max_transition``, because the chains read slowest at the index points. The CI sample (``make sample-check``) takes the first, the middle and the last of them. The rows of ``tests/cases/paths_rows.toml`` name chains that read past their bound once, each at one corner and one index transition, and the gate times a corner's rows whenever it runs there. ``make path-rows`` builds the rows' cells at their corners, listed cells too, in ``build/rows``, and times each row in CI. A row that misses where the list leaves one of its cells out is reported as a listed miss.
 
-With this capacitance every timed edge reads slow, at least +0.22 % over all cells at the 23 corners. Chains led by inv_1 read past 20 % at 22 corners, at worst +29.44 % (``paths_inv1_fo1``, falling input at inv_1's index transition 11, 219.2 us, typ_0p20V_m40C). ``paths_inv1_inv8_heavy`` reads +22.6 to +25.8 % at each of them. inv_8's written pin is its largest load, reached with a light output load and a slow input, while behind 100 fF inv_8 switches after inv_1's edge and draws less. The customer's chain, five inv_1 into 5 fF at typ_0p60V_125C with a falling input at inv_1's twelfth index transition, reads +21.63 %. Only typ_0p20V_125C keeps inv_1, at worst +18.63 % (``paths_inv1_inv4_direct``, rising input at inv_1's first index transition). Run: the paths gate at every index transition on the libraries of commit 0c7884f, with every cell built. ``signoff/pending`` leaves inv_1 out at the 22 corners with these figures.
+With this capacitance every timed edge reads slow, at least +0.22 % over all cells at the 23 corners. Chains led by inv_1 read past 20 % at 22 corners, at worst +29.44 % (``paths_inv1_fo1``, falling input at inv_1's index transition 11, 219.2 us, typ_0p20V_m40C). ``paths_inv1_inv8_heavy`` reads +22.6 to +25.8 % at each of them. inv_8's written pin is its largest load, reached with a light output load and a slow input, while behind 100 fF inv_8 switches after inv_1's edge and draws less. The customer's chain, five inv_1 into 5 fF at typ_0p60V_125C with a falling input at inv_1's twelfth index transition, reads +21.63 %. Only typ_0p20V_125C keeps inv_1, at worst +18.63 % (``paths_inv1_inv4_direct``, rising input at inv_1's first index transition). Run: the paths gate at every index transition on libraries built from the working copy that became commit 0c7884f, with every cell built. ``signoff/pending`` leaves inv_1 out at the 22 corners with these figures.
 
 With inv_1 left out, 1,358 edges at 22 corners lie within their bound. The worst is +18.63 % (above), and ``paths_inv4_buf4`` reads up to +17.25 % (falling input at inv_4's last index transition, typ_0p40V_25C). The least is -0.50 % (``paths_buf1_buf4``, typ_0p20V_125C). At fast_1p65V_m40C the list leaves out inv_1 and buf_4, every chain holds one of them, and the gate fails there for want of a chain. Run: ``make signoff-all`` at commit aee3b4b.
 
-Of the 17 rows, five read past 20 % and stand as listed misses of inv_1: ``paths_inv1_fo1`` at typ_0p20V_m40C (+29.4 %) and typ_0p60V_125C (+21.6 %, the customer's chain), and ``paths_inverters_graded`` at typ_0p40V_25C (+21.9 %), typ_0p40V_125C (+25.4 %) and typ_0p60V_125C (+22.2 %), each on its falling input. The row of ``paths_inv1_fo12`` at typ_0p20V_25C is not timed, because its first two nets now lie past inv_1's ``max_capacitance`` of 39 fF there. The other eleven pass. Run: ``make path-rows`` at commit 1e82792.
+Of the 17 rows, five read past 20 % and stand as listed misses of inv_1: ``paths_inv1_fo1`` at typ_0p20V_m40C (+29.4 %) and typ_0p60V_125C (+21.6 %, the customer's chain), and ``paths_inverters_graded`` at typ_0p40V_25C (+21.9 %), typ_0p40V_125C (+25.4 %) and typ_0p60V_125C (+22.2 %), each on its falling input. The row of ``paths_inv1_fo12`` at typ_0p20V_25C is not timed, because its first two nets now lie past inv_1's ``max_capacitance`` of 39 fF there. The other eleven pass. Run: ``make path-rows`` at commit 4e66d86.
 
 Not judged: a net of more than twelve pins, a chain whose first cell is other than inv_1, inv_4 or buf_1, an input transition between the index points, and a net whose side loads switch later than the path's next stage. Where inv_1 is left out, no chain puts an inv_2 or inv_8 pin on the path, so those pins are not timed there.
 

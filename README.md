@@ -62,7 +62,7 @@ Where the list leaves sg13g2_inv_1 out, the Yosys mapping maps inversions onto t
 
 ## Accuracy
 
-Every written delay and transition entry is held to ngspice of the kit netlist within 5 % or 2 ps, whichever is larger, over the whole table (`make fullgrid`) and at points that the calibration never saw (the unseen points). Whole paths timed by OpenSTA are held to ngspice within 10 %, or within 20 % where a stage drives a cell's input pin, as every chain of `tests/cases` does. The wider bound rests on the kit's own Liberty, which misses such chains too. Timed the same way at typ_1p20V_25C, slow_1p35V_125C and fast_1p65V_m40C against ngspice of the kit's cells extracted from their layouts by Magic (capacitance only), it reads -22.39 % at worst, with 879 of 1,368 edges past 10 % (`python bench/kit_paths.py` on the libraries of commit 0c7884f). The written pin capacitance is the largest load that a driver sees, so a path reads slow and never fast, and a cell whose chains still read past 20 % is left out. At fast_1p65V_m40C no chain of the written cells remains, so the paths gate fails there.
+Every written delay and transition entry is held to ngspice of the kit netlist within 5 % or 2 ps, whichever is larger, over the whole table (`make fullgrid`) and at points that the calibration never saw (the unseen points). Whole paths timed by OpenSTA are held to ngspice within 10 %, or within 20 % where a stage drives a cell's input pin, as every chain of `tests/cases` does. The wider bound rests on the kit's own Liberty, which misses such chains too. Timed the same way at typ_1p20V_25C, slow_1p35V_125C and fast_1p65V_m40C against ngspice of the kit's cells extracted from their layouts by Magic (capacitance only), it reads -22.39 % at worst, with 879 of 1,368 edges past 10 % (`python bench/kit_paths.py`, run from the working copy that became commit 0c7884f). The written pin capacitance is the largest load that a driver sees, so a path reads slow and never fast, and a cell whose chains still read past 20 % is left out. At fast_1p65V_m40C no chain of the written cells remains, so the paths gate fails there.
 
 ## Tools
 
